@@ -1,0 +1,405 @@
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+KIT_NAME = "asap7"
+TEMP_MIN = -40.0
+TEMP_MAX = 125.0
+FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
+CARDS = ("tt", "ff", "ss")
+PROJECT_ROOT = Path(__file__).resolve().parents[2]
+
+
+class KitError(Exception):
+    pass
+
+
+class CornerError(KitError):
+    pass
+
+
+class NetlistMismatch(KitError):
+    pass
+
+
+@dataclass
+class Kit:
+    name: str
+    root: Path
+    platform: Path
+
+    @property
+    def osdi(self):
+        return self.root / "models" / "osdi" / "bsimcmg.osdi"
+
+    def card(self, card):
+        return self.root / "models" / "ngspice" / f"7nm_{card.upper()}.pm"
+
+    def netlist_file(self, flavour):
+        return self.root / "netlist" / f"asap7sc7p5t_28_{flavour}.sp"
+
+    def header_file(self, flavour, card):
+        return self.platform / "lib" / "NLDM" / f"asap7sc7p5t_SEQ_{FLAVOURS[flavour]}_{card.upper()}_nldm_220123.lib"
+
+    def lef_file(self, flavour):
+        return self.platform / "lef" / f"asap7sc7p5t_28_{flavour}_1x_220121a.lef"
+
+
+def open_kit(name=KIT_NAME):
+    if name != KIT_NAME:
+        raise KitError(f"unknown kit {name!r}: only {KIT_NAME} is supported")
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    kit = Kit(name, pdk_root / "asap7", flow_home / "platforms" / "asap7")
+    for path in (kit.root, kit.platform, kit.osdi):
+        if not path.exists():
+            raise KitError(f"kit {name}: {path} is missing")
+    return kit
+
+
+def flavour_of(cell):
+    match = re.search(r"_ASAP7_75t_(R|L|SL)$", cell)
+    if not match:
+        raise KitError(f"cell {cell!r} has no ASAP7 flavour suffix")
+    return match.group(1)
+
+
+# kit liberty header
+
+@dataclass
+class Header:
+    library: str
+    nom_voltage: float
+    nom_temperature: float
+    time_unit: str
+    capacitive_load_unit: tuple
+    voltage_unit: str
+    current_unit: str
+    leakage_power_unit: str
+    pulling_resistance_unit: str
+    thresholds: dict
+    slew_derate: float
+    delay_index_1: list
+    delay_index_2: list
+
+
+def _header_text(path):
+    if not path.exists():
+        raise KitError(f"kit header {path} is missing")
+    text = path.read_text(errors="replace")
+    start = text.find("library")
+    cut = text.find("  cell (", start)
+    if start < 0 or cut < 0:
+        raise KitError(f"kit header {path}: no library group before the first cell")
+    return text[start:cut] + "}\n"
+
+
+def read_header(path):
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    try:
+        library = parse_liberty(_header_text(path))
+    except KitError:
+        raise
+    except Exception as error:
+        raise KitError(f"kit header {path} does not parse: {error}") from error
+
+    def attribute(name, convert=float):
+        value = library.get(name)
+        if value is None:
+            raise KitError(f"kit header {path}: {name} is missing")
+        try:
+            return convert(value)
+        except (TypeError, ValueError) as error:
+            raise KitError(f"kit header {path}: {name} = {value!r} is garbled") from error
+
+    def text(value):
+        return str(value).strip('"')
+
+    thresholds = {}
+    for key in ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                "output_threshold_pct_rise", "output_threshold_pct_fall",
+                "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"):
+        thresholds[key] = attribute(key)
+
+    load_unit = None
+    for attr in library.attributes:
+        if attr.name == "capacitive_load_unit":
+            load_unit = (float(attr.value[0]), str(attr.value[1]))
+    if load_unit is None:
+        raise KitError(f"kit header {path}: capacitive_load_unit is missing")
+
+    template = None
+    for group in library.get_groups("lu_table_template"):
+        if group.args and str(group.args[0]) == "delay_template_7x7":
+            template = group
+    if template is None:
+        raise KitError(f"kit header {path}: delay_template_7x7 is missing")
+    index_1 = [float(v) for v in template.get_array("index_1").flatten()]
+    index_2 = [float(v) for v in template.get_array("index_2").flatten()]
+
+    return Header(
+        library=str(library.args[0]) if library.args else path.stem,
+        nom_voltage=attribute("nom_voltage"),
+        nom_temperature=attribute("nom_temperature"),
+        time_unit=attribute("time_unit", text),
+        capacitive_load_unit=load_unit,
+        voltage_unit=attribute("voltage_unit", text),
+        current_unit=attribute("current_unit", text),
+        leakage_power_unit=attribute("leakage_power_unit", text),
+        pulling_resistance_unit=attribute("pulling_resistance_unit", text),
+        thresholds=thresholds,
+        slew_derate=attribute("slew_derate_from_library"),
+        delay_index_1=index_1,
+        delay_index_2=index_2,
+    )
+
+
+def time_scale(unit):
+    match = re.fullmatch(r"\s*1\s*(ps|ns|fs)\s*", unit)
+    if not match:
+        raise KitError(f"time unit {unit!r} is not understood")
+    return {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9}[match.group(1)]
+
+
+# corners
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    card: str
+    vdd: float
+    temp: float
+
+    def as_dict(self):
+        return {"name": self.name, "card": self.card, "vdd": self.vdd, "temp": self.temp}
+
+
+def corner_name(card, vdd, temp):
+    millivolts = round(vdd * 1000)
+    volts = f"{millivolts // 1000}p{millivolts % 1000:03d}".rstrip("0")
+    if volts.endswith("p"):
+        volts += "0"
+    if len(volts.split("p")[1]) < 2:
+        volts += "0"
+    sign = "m" if temp < 0 else ""
+    return f"{card}_{volts}v_{sign}{abs(round(temp))}c"
+
+
+def make_corner(card, vdd, temp, nominal_vdd, name=None):
+    card = card.lower()
+    name = name or corner_name(card, vdd, temp)
+    if card not in CARDS:
+        raise CornerError(f"corner {name}: card {card!r} is not one of {', '.join(CARDS)}")
+    if not TEMP_MIN <= temp <= TEMP_MAX:
+        raise CornerError(f"corner {name}: temperature {temp} C is outside {TEMP_MIN:g} to {TEMP_MAX:g} C")
+    if vdd > nominal_vdd + 1e-9:
+        raise CornerError(f"corner {name}: supply {vdd} V is above the card's nominal {nominal_vdd} V")
+    if vdd <= 0:
+        raise CornerError(f"corner {name}: supply {vdd} V is not positive")
+    return Corner(name, card, float(vdd), float(temp))
+
+
+def load_corners(path, kit, flavour="R"):
+    data = tomllib.loads(Path(path).read_text())
+    corners = []
+    for row in data.get("corner", []):
+        header = read_header(kit.header_file(flavour, row["card"]))
+        corners.append(make_corner(row["card"], row["vdd"], row["temp"], header.nom_voltage, row.get("name")))
+    return corners
+
+
+def load_cells(path=None):
+    path = Path(path or PROJECT_ROOT / "config" / "cells.toml")
+    data = tomllib.loads(path.read_text())
+    return {row["name"]: row for row in data["cell"]}
+
+
+# netlist preparation
+
+@dataclass
+class Device:
+    name: str
+    terminals: tuple
+    model: str
+    length: float
+    nfin: int
+
+    def key(self):
+        return (self.terminals, self.model, self.length, self.nfin)
+
+
+@dataclass
+class Prepared:
+    cell: str
+    text: str
+    devices: dict = field(default_factory=dict)
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def _strip_annotation(line):
+    cut = line.find("$")
+    return line[:cut].rstrip() if cut >= 0 else line
+
+
+def _subckt_blocks(lines):
+    blocks = {}
+    name = None
+    body = []
+    for line in lines:
+        lower = line.lower()
+        if lower.startswith(".subckt"):
+            name = line.split()[1]
+            body = [line]
+        elif name is not None:
+            body.append(line)
+            if lower.startswith(".ends"):
+                blocks[name] = body
+                name = None
+    return blocks
+
+
+_blocks_cache = {}
+
+
+def kit_blocks(path):
+    path = Path(path)
+    if not path.exists():
+        raise KitError(f"kit netlist {path} is missing")
+    key = (str(path), path.stat().st_mtime)
+    if key not in _blocks_cache:
+        lines = [_strip_annotation(line) for line in _logical_lines(path.read_text(errors="replace"))]
+        _blocks_cache[key] = _subckt_blocks(lines)
+    return _blocks_cache[key]
+
+
+def _parameter(words, name):
+    for word in words:
+        if word.lower().startswith(name.lower() + "="):
+            return word.split("=", 1)[1]
+    return None
+
+
+def _number(value):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", value)
+    if not match:
+        raise KitError(f"number {value!r} is garbled")
+    suffix = match.group(2).lower()
+    return float(match.group(1)) * (scale.get(suffix[:1], 1.0) if suffix else 1.0)
+
+
+def device_table(lines):
+    devices = {}
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0].upper() not in "MN" or words[0].lower().startswith(".") or len(words) < 6:
+            continue
+        name = words[0].upper()
+        if name.startswith("NM"):
+            name = name[1:]
+        if not name.startswith("M"):
+            continue
+        length = _parameter(words, "L")
+        nfin = _parameter(words, "nfin")
+        if length is None or nfin is None:
+            raise KitError(f"device {name}: L or nfin is missing")
+        devices[name] = Device(name, tuple(words[1:5]), words[5], _number(length), int(float(nfin)))
+    return devices
+
+
+def _cell_lines(blocks, cell):
+    if cell not in blocks:
+        raise KitError(f"cell {cell} is not in the kit netlist")
+    main = blocks[cell]
+    used = []
+    for line in main:
+        words = line.split()
+        if words and words[0][0] in "xX":
+            sub = words[-1]
+            if sub not in blocks:
+                raise KitError(f"cell {cell}: subcircuit {sub} is missing")
+            if sub not in used:
+                used.append(sub)
+    return main, used
+
+
+def kit_devices(kit, cell):
+    blocks = kit_blocks(kit.netlist_file(flavour_of(cell)))
+    main, _ = _cell_lines(blocks, cell)
+    return device_table(main)
+
+
+def _prepare_line(line):
+    words = line.split()
+    if not words:
+        return line
+    if words[0][0] in "mM" and not words[0].lower().startswith(".model"):
+        words = ["N" + words[0]] + [w for w in words[1:] if not w.upper().startswith("W=")]
+    return " ".join(words)
+
+
+def prepare_cell(kit, cell):
+    blocks = kit_blocks(kit.netlist_file(flavour_of(cell)))
+    main, used = _cell_lines(blocks, cell)
+    out = [f"* {cell} prepared by ivsyncwindow from the kit netlist"]
+    for sub in used:
+        out.extend(blocks[sub])
+    out.extend(_prepare_line(line) for line in main)
+    text = "\n".join(line for line in out if line.strip() and not line.lstrip().startswith("*")) + "\n"
+    text = f"* {cell} prepared by ivsyncwindow from the kit netlist\n" + text
+    return Prepared(cell, text, device_table(text.splitlines()))
+
+
+def compare_devices(reference, prepared, cell):
+    problems = []
+    for name in sorted(set(reference) | set(prepared)):
+        if name not in prepared:
+            problems.append(f"{name} is missing from the prepared copy")
+        elif name not in reference:
+            problems.append(f"{name} is not in the kit netlist")
+        elif reference[name].key() != prepared[name].key():
+            ref, got = reference[name], prepared[name]
+            problems.append(f"{name} differs: kit {ref.terminals} {ref.model} L={ref.length:g} nfin={ref.nfin},"
+                            f" prepared {got.terminals} {got.model} L={got.length:g} nfin={got.nfin}")
+    if problems:
+        raise NetlistMismatch(f"{cell}: prepared netlist differs from the kit: " + "; ".join(problems))
+
+
+def write_prepared(kit, cell, build):
+    prepared = prepare_cell(kit, cell)
+    path = Path(build) / "netlists" / flavour_of(cell) / f"{cell}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(prepared.text)
+    return path
+
+
+def check_prepared(kit, cell, path):
+    path = Path(path)
+    if not path.exists():
+        raise KitError(f"prepared netlist {path} is missing")
+    compare_devices(kit_devices(kit, cell), device_table(path.read_text().splitlines()), cell)
+
+
+def cell_area(kit, cell):
+    lef = kit.lef_file(flavour_of(cell))
+    if not lef.exists():
+        raise KitError(f"kit LEF {lef} is missing")
+    text = lef.read_text(errors="replace")
+    match = re.search(rf"MACRO {re.escape(cell)}\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", text, re.S)
+    if not match:
+        raise KitError(f"cell {cell} has no SIZE in {lef.name}")
+    return round(float(match.group(1)) * float(match.group(2)), 6)

@@ -1,0 +1,52 @@
+import os
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import ngspice
+from .cache import Cache, deck_key
+
+
+class Simulator:
+    """Runs decks through ngspice with the result cache, one process and one thread a run."""
+
+    def __init__(self, kit, build, workers=None, executor=None):
+        self.kit = kit
+        self.build = Path(build)
+        self.cache = Cache(self.build / "cache")
+        self.runs_root = self.build / "runs"
+        self.workers = workers or int(os.environ.get("IVS_WORKERS", os.cpu_count() or 1))
+        self.executor = executor or ThreadPoolExecutor(max_workers=self.workers)
+        self.lock = threading.Lock()
+        self.counts = {"runs": 0, "cached": 0, "failed": 0, "cpu_s": 0.0}
+
+    def count(self, key, amount=1):
+        with self.lock:
+            self.counts[key] += amount
+
+    def run(self, deck, files, expected, may_fail=()):
+        key = deck_key(deck, files, ngspice.version())
+        entry = self.cache.get(key)
+        if entry is not None:
+            self.count("cached")
+            return entry["values"], key
+        start = time.process_time()
+        wall = time.monotonic()
+        try:
+            result = ngspice.run(deck, expected, self.kit.osdi, self.runs_root, may_fail)
+        except ngspice.RunFailed:
+            self.count("failed")
+            raise
+        finally:
+            self.count("cpu_s", time.monotonic() - wall)
+        self.count("runs")
+        self.cache.put(key, result.values, result.failed)
+        return result.values, key
+
+    def submit(self, deck, files, expected, may_fail=()):
+        return self.executor.submit(self.run, deck, files, expected, may_fail)
+
+    def map(self, jobs):
+        futures = [self.submit(*job) for job in jobs]
+        return [future.result() for future in futures]

@@ -1,0 +1,210 @@
+import math
+from dataclasses import dataclass, field, replace
+
+CAPTURE = "capture"
+REJECT = "reject"
+UNRESOLVED = "unresolved"
+
+
+class SearchError(Exception):
+    pass
+
+
+@dataclass
+class Point:
+    separation: float
+    outcome: str
+    final: float
+    latch: float
+    tout: float | None
+    tlatch_high: float | None
+    tlatch_low: float | None
+    key: str
+    stage: int
+    deck_size: int
+    step: float
+    stop: float
+
+
+@dataclass
+class Search:
+    cell: str
+    corner: str
+    edge: str
+    lo: float
+    hi: float
+    points: list = field(default_factory=list)
+    stages: int = 0
+    floor: float | None = None
+    floor_reason: str = ""
+    deck_sizes: list = field(default_factory=list)
+
+    @property
+    def bracket(self):
+        return self.hi - self.lo
+
+    @property
+    def wc(self):
+        return 0.5 * (self.lo + self.hi)
+
+
+def classify(final, latch, vdd, new_output):
+    old_output = vdd - new_output
+    if abs(latch) < 0.8 * vdd:
+        return UNRESOLVED
+    if abs(final - new_output) < 0.1 * vdd:
+        return CAPTURE
+    if abs(final - old_output) < 0.1 * vdd:
+        return REJECT
+    return UNRESOLVED
+
+
+def new_output_level(cell, edge, vdd):
+    data_new = vdd if edge == "rise" else 0.0
+    return vdd - data_new if cell.get("output_inverted") else data_new
+
+
+def monotonic(outcomes):
+    """Outcomes ordered by separation must be rejects followed by captures."""
+    seen_capture = False
+    for outcome in outcomes:
+        if outcome == CAPTURE:
+            seen_capture = True
+        elif outcome == REJECT and seen_capture:
+            return False
+    return True
+
+
+def stage_separations(lo, hi, size, parallel):
+    """New separations of one stage, and how they are split into decks."""
+    if size == 1:
+        count = parallel
+        inner = [lo + (hi - lo) * (k + 1) / (count + 1) for k in range(count)]
+        return inner, [[s] for s in inner]
+    if size < 3:
+        raise SearchError("a batch deck needs at least three instances: both bracket ends and one new separation")
+    count = parallel * (size - 2)
+    inner = [lo + (hi - lo) * (k + 1) / (count + 1) for k in range(count)]
+    groups = [[lo, hi] + inner[d::parallel] for d in range(parallel)]
+    return inner, groups
+
+
+def shrink_factor(size, parallel):
+    return (parallel if size == 1 else parallel * (size - 2)) + 1
+
+
+def stage_cap(start, target, size, parallel, margin=4):
+    return int(math.ceil(math.log(start / target) / math.log(shrink_factor(size, parallel)))) + margin
+
+
+class Runner:
+    """Runs separation decks of one bench and turns measures into points."""
+
+    def __init__(self, bench, simulator):
+        self.bench = bench
+        self.sim = simulator
+        self.new_output = new_output_level(bench.cell, bench.edge, bench.corner.vdd)
+
+    def run_group(self, separations, stage, bench=None):
+        bench = bench or self.bench
+        expected, may_fail = bench.expected(len(separations))
+        values, key = self.sim.run(bench.deck(separations), bench.files, expected, may_fail)
+        return self.points(separations, values, key, stage, bench)
+
+    def submit_group(self, separations, stage, bench=None):
+        return self.sim.executor.submit(self.run_group, separations, stage, bench)
+
+    def points(self, separations, values, key, stage, bench):
+        points = []
+        vdd = bench.corner.vdd
+        for index, separation in enumerate(separations):
+            final = values[f"final{index}"]
+            latch = values[f"latch{index}"]
+            points.append(Point(
+                separation=separation, outcome=classify(final, latch, vdd, self.new_output),
+                final=final, latch=latch, tout=values.get(f"tout{index}"),
+                tlatch_high=values.get(f"tlatchp{index}"), tlatch_low=values.get(f"tlatchn{index}"),
+                key=key, stage=stage, deck_size=len(separations), step=bench.step, stop=bench.stop))
+        return points
+
+    def run_groups(self, groups, stage):
+        """Run decks side by side; a deck with an unresolved instance runs once more at twice the stop time."""
+        futures = [self.submit_group(group, stage) for group in groups]
+        results = [future.result() for future in futures]
+        for index, points in enumerate(results):
+            if any(p.outcome == UNRESOLVED for p in points):
+                longer = replace(self.bench, stop_after=2 * self.bench.stop_after)
+                points = self.run_group(groups[index], stage, longer)
+                if any(p.outcome == UNRESOLVED for p in points):
+                    bad = [f"{p.separation:.6e}" for p in points if p.outcome == UNRESOLVED]
+                    raise SearchError(f"{self.bench.name} {self.bench.corner.name} {self.bench.edge}: "
+                                      f"instances at separations {', '.join(bad)} s settle to neither rail "
+                                      f"at twice the stop time")
+                results[index] = points
+        return results
+
+
+def find_bracket(runner, start=60e-12, limit=None):
+    limit = limit or 0.8 * runner.bench.phase
+    lo, hi = -start, start
+    while True:
+        points = [p for group in runner.run_groups([[lo], [hi]], 0) for p in group]
+        outcomes = [p.outcome for p in points]
+        if outcomes == [REJECT, CAPTURE]:
+            return lo, hi, points
+        if outcomes == [CAPTURE, REJECT]:
+            raise SearchError(f"{runner.bench.name}: capture at {lo:.3e} s and reject at {hi:.3e} s; "
+                              f"the data sense is reversed")
+        if max(abs(lo), hi) * 2 > limit:
+            raise SearchError(f"{runner.bench.name} {runner.bench.corner.name} {runner.bench.edge}: no flip "
+                              f"between {lo:.3e} and {hi:.3e} s")
+        if outcomes[0] == CAPTURE:
+            lo *= 2
+        else:
+            hi *= 2
+
+
+def search(runner, target, size=1, parallel=2, batch_floor=None):
+    """Narrow the bracket around wc until it is below target, the floor or the stage cap."""
+    bench = runner.bench
+    lo, hi, points = find_bracket(runner)
+    result = Search(bench.name, bench.corner.name, bench.edge, lo, hi, points=list(points))
+    cap = stage_cap(hi - lo, target, 1 if size == 1 else size, parallel)
+    stage = 0
+    while result.bracket > target and stage < cap:
+        stage += 1
+        deck_size = size if size == 1 or batch_floor is None or result.bracket > batch_floor else 1
+        _, groups = stage_separations(result.lo, result.hi, deck_size, parallel)
+        results = runner.run_groups(groups, stage)
+        result.deck_sizes.append(deck_size)
+        stage_points = [p for group in results for p in group]
+        result.points.extend(stage_points)
+        known = {result.lo: REJECT, result.hi: CAPTURE}
+        consistent = True
+        for group_points in results:
+            for point in group_points:
+                if point.separation in known and point.outcome != known[point.separation]:
+                    consistent = False
+            if not monotonic([p.outcome for p in sorted(group_points, key=lambda p: p.separation)]):
+                consistent = False
+        merged = sorted([(s, o) for s, o in known.items()] +
+                        [(p.separation, p.outcome) for p in stage_points if p.separation not in known])
+        if not monotonic([o for _, o in merged]):
+            consistent = False
+        if not consistent:
+            result.floor = result.bracket
+            result.floor_reason = f"outcomes not monotonic in separation at stage {stage} ({deck_size} instances a deck)"
+            if deck_size > 1:
+                size = 1
+                batch_floor = result.bracket
+                continue
+            break
+        for (s1, o1), (s2, o2) in zip(merged, merged[1:]):
+            if o1 == REJECT and o2 == CAPTURE:
+                result.lo, result.hi = s1, s2
+                break
+    result.stages = stage
+    if result.floor is None:
+        result.floor = result.bracket
+        result.floor_reason = "not reached: outcomes stayed monotonic down to the final bracket"
+    return result

@@ -1,0 +1,103 @@
+import tomllib
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from . import decks
+from .kit import PROJECT_ROOT, flavour_of
+
+PS = 1e-12
+FF = 1e-15
+
+
+def load_settings(path=None):
+    path = Path(path or PROJECT_ROOT / "config" / "settings.toml")
+    return tomllib.loads(path.read_text())
+
+
+@dataclass
+class SeparationBench:
+    """One cell, corner and data edge, with everything a separation deck needs."""
+    cell: dict
+    corner: object
+    edge: str
+    netlist: Path
+    card: Path
+    ports: list
+    clock_slew: float
+    data_slew: float
+    load: float
+    phase: float
+    stop_after: float
+    step: float
+    options: str
+
+    @property
+    def name(self):
+        return self.cell["name"]
+
+    @property
+    def clock(self):
+        return decks.Clock(self.cell["metastable_edge"], self.corner.vdd, self.clock_slew, self.phase)
+
+    @property
+    def edge_time(self):
+        return self.clock.edge_mid(2)
+
+    @property
+    def stop(self):
+        return self.edge_time + self.stop_after
+
+    @property
+    def files(self):
+        return [self.netlist, self.card]
+
+    def nets(self, index):
+        nets = {"VSS": "vss", "VDD": "vdd", self.cell["clock"]: "clk",
+                self.cell["data"]: f"d{index}", self.cell["output"]: f"q{index}"}
+        for pin in self.cell.get("side_inputs", {}):
+            nets[pin] = f"{pin.lower()}_tie"
+        return nets
+
+    def deck(self, separations, step=None):
+        instances = []
+        for index, separation in enumerate(separations):
+            instances.append({"separation": separation, "data_mid": self.edge_time - separation,
+                              "ports": decks.instance_ports(self.ports, self.nets(index))})
+        return decks.render(
+            "separation.sp.j2", cell=self.name, corner=self.corner, edge=self.edge,
+            options=self.options, card=self.card, netlist=self.netlist,
+            side_inputs={pin: level * self.corner.vdd for pin, level in self.cell.get("side_inputs", {}).items()},
+            clock_pwl=self.clock.points(self.stop), instances=instances,
+            tanh_scale=decks.tanh_scale(self.data_slew), load=self.load,
+            step=step or self.step, stop=self.stop, master=self.cell["master"])
+
+    @staticmethod
+    def expected(count):
+        names, may_fail = [], []
+        for index in range(count):
+            names += [f"final{index}", f"latch{index}"]
+            may_fail += [f"tout{index}", f"tlatchp{index}", f"tlatchn{index}"]
+        return names + may_fail, may_fail
+
+    def with_step(self, step):
+        return replace(self, step=step)
+
+
+def subckt_ports(netlist, cell):
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise KeyError(f"{cell} has no .subckt line in {netlist}")
+
+
+def make_bench(cell, corner, edge, netlist, kit, settings):
+    supply = settings["supply"][corner.name] if corner.name in settings.get("supply", {}) else settings["default"]
+    ladder = settings["ladder"][supply["ladder"]]
+    return SeparationBench(
+        cell=cell, corner=corner, edge=edge, netlist=Path(netlist).resolve(), card=kit.card(corner.card),
+        ports=subckt_ports(netlist, cell["name"]),
+        clock_slew=settings["clock_slew_ps"] * PS, data_slew=settings["data_slew_ps"] * PS,
+        load=settings["load_ff"] * FF, phase=supply["phase_ps"] * PS,
+        stop_after=supply["stop_after_ps"] * PS, step=ladder["step_ps"] * PS,
+        options=ladder["options"])
