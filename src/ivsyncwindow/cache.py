@@ -5,16 +5,10 @@ import tempfile
 import warnings
 from pathlib import Path
 
-_file_hashes = {}
-
 
 def file_hash(path):
-    path = Path(path)
-    stat = path.stat()
-    key = (str(path), stat.st_mtime_ns, stat.st_size)
-    if key not in _file_hashes:
-        _file_hashes[key] = hashlib.sha256(path.read_bytes()).hexdigest()
-    return _file_hashes[key]
+    # hashed on every call: a file rewritten within one timestamp tick keeps its mtime and size
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 def deck_key(deck_text, files, simulator_version):
@@ -39,12 +33,15 @@ class Cache:
             return None
         try:
             entry = json.loads(path.read_text())
-            if entry.get("status") != "ok" or not isinstance(entry.get("values"), dict):
+            if not isinstance(entry, dict) or entry.get("status") != "ok" or not isinstance(entry.get("values"), dict):
                 raise ValueError("entry has no ok status and values")
             return entry
         except (ValueError, OSError) as error:
             aside = path.with_suffix(".garbled")
-            os.replace(path, aside)
+            try:
+                os.replace(path, aside)
+            except FileNotFoundError:
+                pass
             warnings.warn(f"cache entry {path.name} does not parse ({error}); moved to {aside.name}, the deck runs again")
             return None
 

@@ -129,7 +129,10 @@ def read_header(path):
     load_unit = None
     for attr in library.attributes:
         if attr.name == "capacitive_load_unit":
-            load_unit = (float(attr.value[0]), str(attr.value[1]))
+            try:
+                load_unit = (float(attr.value[0]), str(attr.value[1]))
+            except (TypeError, ValueError, IndexError) as error:
+                raise KitError(f"kit header {path}: capacitive_load_unit = {attr.value!r} is garbled") from error
     if load_unit is None:
         raise KitError(f"kit header {path}: capacitive_load_unit is missing")
 
@@ -139,8 +142,16 @@ def read_header(path):
             template = group
     if template is None:
         raise KitError(f"kit header {path}: delay_template_7x7 is missing")
-    index_1 = [float(v) for v in template.get_array("index_1").flatten()]
-    index_2 = [float(v) for v in template.get_array("index_2").flatten()]
+    indices = []
+    for name in ("index_1", "index_2"):
+        try:
+            values = [float(v) for v in template.get_array(name).flatten()]
+        except Exception as error:
+            raise KitError(f"kit header {path}: delay_template_7x7 {name} is missing or garbled") from error
+        if len(values) != 7:
+            raise KitError(f"kit header {path}: delay_template_7x7 {name} has {len(values)} values, not 7")
+        indices.append(values)
+    index_1, index_2 = indices
 
     return Header(
         library=str(library.args[0]) if library.args else path.stem,
@@ -228,9 +239,10 @@ class Device:
     model: str
     length: float
     nfin: int
+    params: tuple = ()
 
     def key(self):
-        return (self.terminals, self.model, self.length, self.nfin)
+        return (self.terminals, self.model, self.length, self.nfin, self.params)
 
 
 @dataclass
@@ -317,7 +329,16 @@ def device_table(lines):
         nfin = _parameter(words, "nfin")
         if length is None or nfin is None:
             raise KitError(f"device {name}: L or nfin is missing")
-        devices[name] = Device(name, tuple(words[1:5]), words[5], _number(length), int(float(nfin)))
+        try:
+            length, fins = _number(length), _number(nfin)
+        except KitError as error:
+            raise KitError(f"device {name}: {error}") from error
+        fins = int(fins) if fins.is_integer() else fins
+
+        # any other instance parameter (a multiplier, say) must match too
+        params = tuple(sorted(word.lower() for word in words[6:]
+                              if "=" in word and word.split("=", 1)[0].lower() not in ("l", "w", "nfin")))
+        devices[name] = Device(name, tuple(words[1:5]), words[5], length, fins, params)
     return devices
 
 
@@ -373,8 +394,9 @@ def compare_devices(reference, prepared, cell):
             problems.append(f"{name} is not in the kit netlist")
         elif reference[name].key() != prepared[name].key():
             ref, got = reference[name], prepared[name]
-            problems.append(f"{name} differs: kit {ref.terminals} {ref.model} L={ref.length:g} nfin={ref.nfin},"
-                            f" prepared {got.terminals} {got.model} L={got.length:g} nfin={got.nfin}")
+            problems.append(f"{name} differs: kit {ref.terminals} {ref.model} L={ref.length:g} nfin={ref.nfin:g}"
+                            f" {' '.join(ref.params)}, prepared {got.terminals} {got.model} L={got.length:g}"
+                            f" nfin={got.nfin:g} {' '.join(got.params)}")
     if problems:
         raise NetlistMismatch(f"{cell}: prepared netlist differs from the kit: " + "; ".join(problems))
 

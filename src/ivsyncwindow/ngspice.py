@@ -72,14 +72,10 @@ def parse_output(text, expected, may_fail=()):
     return values, failed, problems
 
 
-_local = threading.local()
-
-
 def worker_folder(root):
-    if not hasattr(_local, "folder"):
-        _local.folder = Path(root) / f"worker-{os.getpid()}-{threading.get_ident()}"
-        _local.folder.mkdir(parents=True, exist_ok=True)
-    return _local.folder
+    folder = Path(root) / f"worker-{os.getpid()}-{threading.get_ident()}"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
 
 
 def run(deck_text, expected, osdi, runs_root, may_fail=(), timeout=3600):

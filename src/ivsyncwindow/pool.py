@@ -19,19 +19,18 @@ class Simulator:
         self.workers = workers or int(os.environ.get("IVS_WORKERS", os.cpu_count() or 1))
         self.executor = executor or ThreadPoolExecutor(max_workers=self.workers)
         self.lock = threading.Lock()
-        self.counts = {"runs": 0, "cached": 0, "failed": 0, "cpu_s": 0.0}
+        self.counts = {"runs": 0, "cached": 0, "failed": 0, "run_s": 0.0}
 
     def count(self, key, amount=1):
         with self.lock:
             self.counts[key] += amount
 
     def run(self, deck, files, expected, may_fail=()):
-        key = deck_key(deck, files, ngspice.version())
+        key = deck_key(deck, list(files) + [self.kit.osdi], ngspice.version())
         entry = self.cache.get(key)
         if entry is not None:
             self.count("cached")
             return entry["values"], key
-        start = time.process_time()
         wall = time.monotonic()
         try:
             result = ngspice.run(deck, expected, self.kit.osdi, self.runs_root, may_fail)
@@ -39,7 +38,7 @@ class Simulator:
             self.count("failed")
             raise
         finally:
-            self.count("cpu_s", time.monotonic() - wall)
+            self.count("run_s", time.monotonic() - wall)
         self.count("runs")
         self.cache.put(key, result.values, result.failed)
         return result.values, key

@@ -37,6 +37,8 @@ class Search:
     stages: int = 0
     floor: float | None = None
     floor_reason: str = ""
+    batch_floor: float | None = None
+    batch_floor_reason: str = ""
     deck_sizes: list = field(default_factory=list)
 
     @property
@@ -169,7 +171,7 @@ def search(runner, target, size=1, parallel=2, batch_floor=None):
     bench = runner.bench
     lo, hi, points = find_bracket(runner)
     result = Search(bench.name, bench.corner.name, bench.edge, lo, hi, points=list(points))
-    cap = stage_cap(hi - lo, target, 1 if size == 1 else size, parallel)
+    cap = stage_cap(hi - lo, target, size, parallel)
     stage = 0
     while result.bracket > target and stage < cap:
         stage += 1
@@ -192,12 +194,17 @@ def search(runner, target, size=1, parallel=2, batch_floor=None):
         if not monotonic([o for _, o in merged]):
             consistent = False
         if not consistent:
-            result.floor = result.bracket
-            result.floor_reason = f"outcomes not monotonic in separation at stage {stage} ({deck_size} instances a deck)"
+            reason = f"outcomes not monotonic in separation at stage {stage} ({deck_size} instances a deck)"
             if deck_size > 1:
+                # the batch floor is reached: go on with one instance a deck and a cap for that shrink
+                result.batch_floor = result.bracket
+                result.batch_floor_reason = reason
                 size = 1
                 batch_floor = result.bracket
+                cap = stage + stage_cap(result.bracket, target, 1, parallel)
                 continue
+            result.floor = result.bracket
+            result.floor_reason = reason
             break
         for (s1, o1), (s2, o2) in zip(merged, merged[1:]):
             if o1 == REJECT and o2 == CAPTURE:
@@ -206,5 +213,8 @@ def search(runner, target, size=1, parallel=2, batch_floor=None):
     result.stages = stage
     if result.floor is None:
         result.floor = result.bracket
-        result.floor_reason = "not reached: outcomes stayed monotonic down to the final bracket"
+        if result.bracket > target:
+            result.floor_reason = f"stage cap of {cap} reached above the target bracket"
+        else:
+            result.floor_reason = "not reached: outcomes stayed monotonic down to the final bracket"
     return result

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Run the tolerance ladder of config/settings.toml at one cell, corner and data edge.
+
+Every rung gets its own wc search and then the same distances from its own wc, one instance a
+deck, so tau, C and Tp can be compared rung against rung.
+"""
+import argparse
+import sys
+import time
+from dataclasses import replace
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
+
+from ivsyncwindow import char, convergence, kit as kitlib, recovery, testbench  # noqa: E402
+from ivsyncwindow.pool import Simulator  # noqa: E402
+from ivsyncwindow.search import CAPTURE, REJECT, Runner  # noqa: E402
+
+PS = 1e-12
+
+
+def rung_figures(bench, simulator, base, settings, distances):
+    runner = Runner(bench, simulator)
+    found = convergence.half_step_search(runner, base["wc"], base["search"].floor,
+                                         settings["search"]["target_bracket_s"])
+    wc = found.wc
+    tp_separation = wc + base["tp_separation"] - base["wc"]
+    figures = {"wc_ps": wc / PS, "runs": len(found.points)}
+    for side in (CAPTURE, REJECT):
+        direction = 1.0 if side == CAPTURE else -1.0
+        separations = [wc + direction * d for d in distances[side]] + [tp_separation]
+        points = [p for group in runner.run_groups([[s] for s in separations], 0) for p in group]
+        tp, tau, window = convergence.side_figures(points[:-1], points[-1], wc, bench, base["latch_offsets"],
+                                                   base["latch_sign"], side)
+        figures[side] = {"tp_ps": tp / PS, "tau_ps": tau / PS, "window_ps": window / PS}
+        figures["runs"] += len(points)
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cell", default="DFFHQNx1_ASAP7_75t_R")
+    parser.add_argument("--corner", default="tt_0p70v_25c")
+    parser.add_argument("--edge", default="rise")
+    parser.add_argument("--rungs", nargs="+")
+    parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--build", default="build")
+    args = parser.parse_args()
+
+    kit = kitlib.open_kit()
+    cell = kitlib.load_cells()[args.cell]
+    corners = {c.name: c for c in kitlib.load_corners(kitlib.PROJECT_ROOT / "config" / "corners.toml", kit,
+                                                       kitlib.flavour_of(args.cell))}
+    corner = corners[args.corner]
+    settings = testbench.load_settings()
+    netlist = kitlib.write_prepared(kit, args.cell, args.build)
+    simulator = Simulator(kit, args.build, workers=args.workers)
+    bench = testbench.make_bench(cell, corner, args.edge, netlist, kit, settings)
+    base = char.characterise_edge(bench, simulator, settings)
+    distances = {side: [s.distance for s in convergence.spread_over(base["fits"][side].samples)]
+                 for side in (CAPTURE, REJECT)}
+
+    rows = []
+    for name in args.rungs or list(settings["ladder"]):
+        rung = settings["ladder"][name]
+        started = time.monotonic()
+        rung_bench = replace(bench, step=rung["step_ps"] * PS, options=rung["options"])
+        try:
+            figures = rung_figures(rung_bench, simulator, base, settings, distances)
+            error = ""
+        except Exception as failure:
+            figures, error = None, str(failure).splitlines()[0]
+        rows.append((name, rung, figures, error, time.monotonic() - started))
+        print(f"{name}: {figures or error}", flush=True)
+
+    print(f"\n{args.cell} {args.corner} {args.edge} data, distances from each rung's own wc:")
+    print("| rung | step (ps) | options | wc (ps) | Tp (ps) | tau capture (ps) | C capture (ps) "
+          "| tau reject (ps) | C reject (ps) | runs | wall (s) |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
+    for name, rung, figures, error, wall in rows:
+        if figures is None:
+            print(f"| {name} | {rung['step_ps']} | {rung['options']} | failed: {error} | | | | | | | {wall:.0f} |")
+            continue
+        capture, reject = figures[CAPTURE], figures[REJECT]
+        print(f"| {name} | {rung['step_ps']} | {rung['options']} | {figures['wc_ps']:.6f} | {capture['tp_ps']:.3f} "
+              f"| {capture['tau_ps']:.4f} | {capture['window_ps']:.4f} | {reject['tau_ps']:.4f} "
+              f"| {reject['window_ps']:.4f} | {figures['runs']} | {wall:.0f} |")
+
+
+if __name__ == "__main__":
+    main()

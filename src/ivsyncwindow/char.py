@@ -1,0 +1,81 @@
+import math
+import time
+from dataclasses import asdict
+
+import numpy as np
+
+from . import recovery, search
+from .search import CAPTURE, REJECT, Runner
+
+PS = 1e-12
+
+
+def fit_distances(floor, outer, per_decade):
+    low = math.log10(recovery.FLOOR_MARGIN * floor)
+    high = math.log10(outer)
+    start = math.ceil(low * per_decade) / per_decade
+    count = int(math.floor((high - start) * per_decade + 1e-9)) + 1
+    return [10 ** (start + k / per_decade) for k in range(count)]
+
+
+def latch_sign(points, wc):
+    signs = {math.copysign(1.0, p.latch) for p in points if p.outcome == CAPTURE}
+    if len(signs) != 1:
+        raise recovery.FitError("captured instances end with the master latch on both sides")
+    return signs.pop()
+
+
+def resolve(runner, points, wc, tp_point):
+    bench = runner.bench
+    clock_start = bench.edge_time - bench.clock.ramp / 2
+    tp = recovery.tp_of(tp_point, bench.edge_time)
+    sign = latch_sign(points, wc)
+    capture, reject, offsets = recovery.resolving_samples(points, wc, bench.edge_time, clock_start, sign)
+    return tp, capture, reject, sign, offsets
+
+
+def fit_edge(runner, points, wc, floor, tp_point, label):
+    tp, capture, reject, sign, offsets = resolve(runner, points, wc, tp_point)
+    fits = {}
+    errors = []
+    for side, samples in ((CAPTURE, capture), (REJECT, reject)):
+        try:
+            fits[side] = recovery.fit_side(samples, tp, floor, side, label)
+        except recovery.FitError as error:
+            errors.append(str(error))
+    return tp, fits, errors, capture, reject, sign, offsets
+
+
+def characterise_edge(bench, simulator, settings):
+    """wc search, fit points either side, the Tp point, and the recovery fit of one cell, corner and edge."""
+    started = time.monotonic()
+    runs_before = dict(simulator.counts)
+    runner = Runner(bench, simulator)
+    search_settings = settings["search"]
+    found = search.search(runner, search_settings["target_bracket_s"],
+                          size=search_settings["deck_size"], parallel=search_settings["parallel"])
+    wc = found.wc
+
+    distances = fit_distances(found.floor, search_settings["fit_outer_s"], search_settings["fit_per_decade"])
+    separations = [wc + d for d in distances] + [wc - d for d in distances]
+    tp_separation = wc + bench.phase / 2
+    groups = [[s] for s in separations + [tp_separation]]
+    extra = [p for group in runner.run_groups(groups, found.stages + 1) for p in group]
+    tp_point = extra[-1]
+    fit_points = extra[:-1]
+    for p in fit_points:
+        expected = CAPTURE if p.separation > wc else REJECT
+        if p.outcome != expected:
+            raise search.SearchError(f"{bench.name} {bench.corner.name} {bench.edge}: fit point at "
+                                     f"{p.separation - wc:+.3e} s from wc gave {p.outcome}")
+    points = found.points + fit_points
+    label = f"{bench.name} {bench.corner.name} {bench.edge} data"
+    tp, fits, errors, capture, reject, sign, offsets = fit_edge(runner, points, wc, found.floor, tp_point, label)
+    counts = {key: simulator.counts[key] - runs_before[key] for key in ("runs", "cached", "failed")}
+    return {
+        "label": label, "search": found, "wc": wc, "tp": tp, "tp_separation": tp_separation,
+        "fits": fits, "errors": errors, "points": points, "tp_point": tp_point,
+        "capture": capture, "reject": reject, "counts": counts,
+        "latch_sign": sign, "latch_offsets": offsets,
+        "wall_s": time.monotonic() - started,
+    }

@@ -1,0 +1,240 @@
+import argparse
+import json
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict
+from pathlib import Path
+
+from . import char, convergence, kit as kitlib, table, testbench
+from .pool import Simulator
+from .search import Point, Runner
+
+PS = 1e-12
+EDGES = ("rise", "fall")
+
+
+def log(message):
+    print(f"[{time.strftime('%H:%M:%S')}] {message}", flush=True)
+
+
+def load_sample(path):
+    data = tomllib.loads(Path(path).read_text())
+    return data["cells"], data["corners"]
+
+
+def select(args):
+    kit = kitlib.open_kit(args.kit)
+    cells = kitlib.load_cells(kitlib.PROJECT_ROOT / "config" / "cells.toml")
+    sample_cells, sample_corners = load_sample(args.sample)
+    names = args.cells or sample_cells
+    corner_names = args.corners or sample_corners
+    missing = [name for name in names if name not in cells]
+    if missing:
+        raise SystemExit(f"cells not in config/cells.toml: {', '.join(missing)}")
+    corners = {}
+    for name in names:
+        flavour = kitlib.flavour_of(name)
+        known = {c.name: c for c in kitlib.load_corners(kitlib.PROJECT_ROOT / "config" / "corners.toml", kit, flavour)}
+        for corner_name in corner_names:
+            if corner_name not in known:
+                raise SystemExit(f"corner {corner_name} is not in config/corners.toml")
+            corners[corner_name] = known[corner_name]
+    return kit, {name: cells[name] for name in names}, [corners[n] for n in corner_names]
+
+
+def char_path(build, cell, corner):
+    return Path(build) / "char" / cell / f"{corner}.json"
+
+
+def serialise_edge(result):
+    found = result["search"]
+    return {
+        "wc_s": result["wc"], "tp_separation_s": result["tp_separation"],
+        "floor_s": found.floor, "floor_reason": found.floor_reason, "stages": found.stages,
+        "bracket_s": found.bracket, "lo_s": found.lo, "hi_s": found.hi,
+        "points": [asdict(p) for p in result["points"]], "tp_point": asdict(result["tp_point"]),
+        "counts": result["counts"], "wall_s": result["wall_s"],
+    }
+
+
+def characterise_edge(bench, simulator, settings):
+    label = f"{bench.name} {bench.corner.name} {bench.edge} data"
+    log(f"{label}: wc search and fit points")
+    result = char.characterise_edge(bench, simulator, settings)
+    if result["errors"]:
+        raise SystemExit("; ".join(result["errors"]))
+    log(f"{label}: wc {result['wc'] / PS:.6f} ps, Tp {result['tp'] / PS:.2f} ps, tau "
+        + ", ".join(f"{side} {fit.tau / PS:.3f} ps" for side, fit in result["fits"].items())
+        + f", {result['counts']['runs']} runs in {result['wall_s']:.0f} s; convergence at half step")
+    report = convergence.check(bench, simulator, result, settings)
+    log(f"{label}: half-step spread {report['worst'] * 100:.3f} % ({report['worst_item']}), "
+        f"wc shift {report['wc_shift_ps'] * 1e3:.4f} fs")
+    entry = serialise_edge(result)
+    entry["convergence"] = report
+    return entry
+
+
+def cmd_char(args):
+    from . import nldm
+
+    kit, cells, corners = select(args)
+    settings = testbench.load_settings()
+    simulator = Simulator(kit, args.build, workers=args.workers)
+    started = time.monotonic()
+    netlists = {}
+    for name in cells:
+        netlists[name] = kitlib.write_prepared(kit, name, args.build)
+        kitlib.check_prepared(kit, name, netlists[name])
+        log(f"{name}: prepared netlist matches the kit file device by device")
+
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=32) as tasks:
+        for name, cell in cells.items():
+            for corner in corners:
+                header = kitlib.read_header(kit.header_file(kitlib.flavour_of(name), corner.card))
+                jobs[(name, corner.name, "delay")] = tasks.submit(
+                    nldm.characterise, kit, cell, corner, netlists[name], simulator, header, settings)
+                for edge in EDGES:
+                    bench = testbench.make_bench(cell, corner, edge, netlists[name], kit, settings)
+                    jobs[(name, corner.name, edge)] = tasks.submit(characterise_edge, bench, simulator, settings)
+        failures = []
+        results = {}
+        for key, future in jobs.items():
+            try:
+                results[key] = future.result()
+            except Exception as error:
+                failures.append(f"{' '.join(key)}: {error}")
+    for name in cells:
+        for corner in corners:
+            document = {
+                "generator": "ivsyncwindow char", "cell": name, "corner": corner.as_dict(),
+                "conditions": conditions(testbench.make_bench(cells[name], corner, "rise", netlists[name], kit, settings)),
+                "edges": {edge: results.get((name, corner.name, edge)) for edge in EDGES},
+                "delay": results.get((name, corner.name, "delay")),
+            }
+            path = char_path(args.build, name, corner.name)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(document, indent=1, sort_keys=True, default=str) + "\n")
+    counts = simulator.counts
+    log(f"characterisation: {counts['runs']} ngspice runs, {counts['cached']} from the cache, "
+        f"{counts['failed']} failed, {time.monotonic() - started:.0f} s")
+    if failures:
+        for failure in failures:
+            print(f"FAILED {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def conditions(bench):
+    return {
+        "clock_slew_ps": bench.clock_slew / PS, "data_slew_ps": bench.data_slew / PS,
+        "load_ff": bench.load / 1e-15, "data_edge": "tanh B-source, 10 % to 90 % time equal to data_slew_ps",
+        "clock_edge": "straight ramp, 10 % to 90 % time equal to clock_slew_ps",
+        "step_ps": bench.step / PS, "options": bench.options,
+        "stop_after_edge_ps": bench.stop_after / PS, "phase_ps": bench.phase / PS,
+    }
+
+
+class _Stored:
+    def __init__(self, bench):
+        self.bench = bench
+
+
+def fit_stored(bench, entry):
+    points = [Point(**p) for p in entry["points"]]
+    tp_point = Point(**entry["tp_point"])
+    label = f"{bench.name} {bench.corner.name} {bench.edge} data"
+    tp, fits, errors, *_ = char.fit_edge(_Stored(bench), points, entry["wc_s"], entry["floor_s"], tp_point, label)
+    return tp, fits, errors
+
+
+def cmd_fit(args):
+    kit, cells, corners = select(args)
+    settings = testbench.load_settings()
+    failures = []
+    for name, cell in cells.items():
+        netlist = Path(args.build) / "netlists" / kitlib.flavour_of(name) / f"{name}.sp"
+        document = {"generator": table.GENERATOR, "cell": name, "units": {"time": "ps", "capacitance": "fF"},
+                    "corners": {}}
+        json_path = Path(args.build) / "json" / f"{name}.json"
+        if json_path.exists():
+            document["corners"] = table.read(json_path).get("corners", {})
+        for corner in corners:
+            stored = json.loads(char_path(args.build, name, corner.name).read_text())
+            entry = {"corner": stored["corner"], "conditions": stored["conditions"], "edges": {},
+                     "delay": stored["delay"]}
+            for edge in EDGES:
+                raw = stored["edges"][edge]
+                if raw is None:
+                    failures.append(f"{name} {corner.name} {edge}: no characterisation stored")
+                    continue
+                bench = testbench.make_bench(cell, corner, edge, netlist, kit, settings)
+                tp, fits, errors = fit_stored(bench, raw)
+                if errors:
+                    failures.extend(errors)
+                    continue
+                sides = {side: table.side_entry(fit) for side, fit in fits.items()}
+                tau, window = table.combined(sides)
+                entry["edges"][edge] = {
+                    "tp_ps": tp / PS, "wc_ps": raw["wc_s"] / PS, "tau_ps": tau, "window_ps": window,
+                    "sides": sides, "noise_floor_ps": raw["floor_s"] / PS, "floor_reason": raw["floor_reason"],
+                    "search_stages": raw["stages"], "bracket_ps": raw["bracket_s"] / PS,
+                    "stop_ps": bench.stop_after / PS, "runs": raw["counts"],
+                    "convergence": raw["convergence"], "points": len(raw["points"]),
+                }
+            document["corners"][corner.name] = entry
+        table.write(json_path, document)
+        log(f"{name}: wrote {json_path}")
+    for failure in failures:
+        print(f"FAILED {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def cmd_lib(args):
+    from . import liberty
+
+    kit, cells, corners = select(args)
+    failures = []
+    for name, cell in cells.items():
+        document = table.read(Path(args.build) / "json" / f"{name}.json")
+        for corner in corners:
+            entry = document["corners"].get(corner.name)
+            if entry is None or set(entry["edges"]) != set(EDGES):
+                failures.append(f"{name} {corner.name}: no fitted constants for both data edges")
+                continue
+            constants = {edge: {key: entry["edges"][edge][key] for key in ("tau_ps", "window_ps", "wc_ps", "tp_ps")}
+                         for edge in EDGES}
+            header = kitlib.read_header(kit.header_file(kitlib.flavour_of(name), corner.card))
+            path = Path(args.build) / "lib" / corner.name / f"{name}.lib"
+            liberty.write(path, cell, corner, header, kitlib.cell_area(kit, name), entry["delay"]["tables"],
+                          entry["delay"]["capacitance"], constants)
+            log(f"{name}: wrote {path}")
+    for failure in failures:
+        print(f"FAILED {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ivsyncwindow")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--kit", default=kitlib.KIT_NAME)
+    parser.add_argument("--sample", default=str(kitlib.PROJECT_ROOT / "config" / "ci_sample.toml"))
+    parser.add_argument("--cells", nargs="+")
+    parser.add_argument("--corners", nargs="+")
+    sub = parser.add_subparsers(dest="verb", required=True)
+    char_parser = sub.add_parser("char", help="run the wc searches, fits, convergence, delay tables and capacitance")
+    char_parser.add_argument("--workers", type=int, default=None)
+    sub.add_parser("fit", help="fit the recovery law from stored runs and write build/json")
+    sub.add_parser("lib", help="write build/lib/<corner>/<cell>.lib")
+    args = parser.parse_args(argv)
+    try:
+        return {"char": cmd_char, "fit": cmd_fit, "lib": cmd_lib}[args.verb](args)
+    except (kitlib.KitError, FileNotFoundError, ValueError) as error:
+        print(f"ivsyncwindow: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

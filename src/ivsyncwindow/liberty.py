@@ -1,0 +1,137 @@
+import math
+from pathlib import Path
+
+import jinja2
+
+from .interp import check_table
+from .kit import PROJECT_ROOT, time_scale
+from .nldm import TABLES
+
+EDGES = ("rise", "fall")
+CONSTANTS = (("tau", "tau_ps"), ("window", "window_ps"), ("wc", "wc_ps"), ("tp", "tp_ps"))
+POSITIVE = {"tau_ps", "window_ps", "tp_ps"}
+CAPACITANCES = ("rise_capacitance", "fall_capacitance", "capacitance")
+CAPACITANCE_SCALES = {"ff": 1e-15, "pf": 1e-12}
+THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+              "output_threshold_pct_rise", "output_threshold_pct_fall",
+              "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
+
+_environment = None
+
+
+class LibertyError(Exception):
+    pass
+
+
+class MissingConstant(LibertyError):
+    pass
+
+
+def environment():
+    global _environment
+    if _environment is None:
+        _environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(PROJECT_ROOT / "templates")),
+                                          undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
+                                          trim_blocks=True, lstrip_blocks=True)
+    return _environment
+
+
+def number(value):
+    return f"{float(value):.6g}"
+
+
+def library_name(cell, corner):
+    return f"ivsyncwindow_{cell}_{corner.name}"
+
+
+def conditions_name(corner):
+    return corner.name.upper()
+
+
+def constant_attributes(constants, time_unit):
+    """The metastability constants as D-pin attributes, in the library's time unit."""
+    per_ps = 1e-12 / time_scale(time_unit)
+    attributes = {}
+    for edge in EDGES:
+        if not isinstance(constants, dict) or not isinstance(constants.get(edge), dict):
+            raise MissingConstant(f"constants for {edge} data are missing")
+        for short, key in CONSTANTS:
+            name = f"ivs_{short}_{edge}"
+            if key not in constants[edge]:
+                raise MissingConstant(f"{name}: {edge} {key} is missing")
+            try:
+                value = float(constants[edge][key])
+            except (TypeError, ValueError) as error:
+                raise LibertyError(f"{name}: {edge} {key} = {constants[edge][key]!r} is not a number") from error
+            if not math.isfinite(value) or key in POSITIVE and value <= 0:
+                raise LibertyError(f"{name}: {edge} {key} = {value!r} is not a usable value")
+            attributes[name] = number(value * per_ps)
+    return attributes
+
+
+def pin_capacitance(caps, pin, per_ff):
+    if pin not in caps:
+        raise LibertyError(f"pin {pin} has no capacitance")
+    values = {}
+    for key in CAPACITANCES:
+        value = caps[pin].get(key)
+        if value is None or not math.isfinite(float(value)) or float(value) <= 0:
+            raise LibertyError(f"pin {pin}: {key} = {value!r} is missing or not positive")
+        values[key] = number(float(value) * per_ff)
+    return values
+
+
+def render(cell, corner, header, area, tables, caps, constants):
+    per_ps = 1e-12 / time_scale(header.time_unit)
+    load_count, load_unit = header.capacitive_load_unit
+    if load_unit.lower() not in CAPACITANCE_SCALES:
+        raise LibertyError(f"capacitive load unit {load_unit!r} is not understood")
+    per_ff = 1e-15 / (load_count * CAPACITANCE_SCALES[load_unit.lower()])
+
+    index_1 = [value * per_ps for value in tables["index_1"]]
+    index_2 = [value * per_ff for value in tables["index_2"]]
+    rendered = []
+    for name in TABLES:
+        if name not in tables:
+            raise LibertyError(f"table {name} is missing")
+        _, _, values = check_table(index_1, index_2, tables[name])
+        rendered.append({"name": name, "rows": [", ".join(number(value * per_ps) for value in row) for row in values]})
+
+    missing = [key for key in THRESHOLDS if key not in header.thresholds]
+    if missing:
+        raise LibertyError(f"kit header has no {', '.join(missing)}")
+    falling = cell["metastable_edge"] == "fall"
+    return environment().get_template("cell.lib.j2").render(
+        library=library_name(cell["name"], corner), cell=cell["name"], area=number(area),
+        units={"time": header.time_unit, "capacitive_load": (number(load_count), load_unit),
+               "voltage": header.voltage_unit, "current": header.current_unit,
+               "leakage_power": header.leakage_power_unit, "pulling_resistance": header.pulling_resistance_unit},
+        thresholds=[(key, number(header.thresholds[key])) for key in THRESHOLDS],
+        slew_derate=number(header.slew_derate),
+        voltage=number(corner.vdd), temperature=number(corner.temp), conditions=conditions_name(corner),
+        constants=constant_attributes(constants, header.time_unit),
+        template=f"ivs_delay_{len(index_1)}x{len(index_2)}",
+        index_1=", ".join(number(value) for value in index_1),
+        index_2=", ".join(number(value) for value in index_2),
+        clock=cell["clock"], data=cell["data"], output=cell["output"],
+        clocked_on=("!" if falling else "") + cell["clock"],
+        function="IQN" if cell.get("output_inverted") else "IQ",
+        timing_type="falling_edge" if falling else "rising_edge",
+        clock_pin=pin_capacitance(caps, cell["clock"], per_ff),
+        data_pin=pin_capacitance(caps, cell["data"], per_ff),
+        tables=rendered)
+
+
+def write(path, cell, corner, header, area, tables, caps, constants):
+    text = render(cell, corner, header, area, tables, caps, constants)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".tmp")
+    temporary.write_text(text)
+    temporary.replace(path)
+    return path
+
+
+def default_path(build, cell, corner):
+    return Path(build) / "lib" / corner.name / f"{cell['name']}.lib"

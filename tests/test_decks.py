@@ -1,0 +1,118 @@
+import math
+import re
+
+import pytest
+
+from ivsyncwindow import decks, kit as kitlib, testbench
+
+PS = 1e-12
+SEPARATIONS = [-60 * PS, 6.695 * PS, 60 * PS]
+
+
+@pytest.fixture(scope="module")
+def corner():
+    return kitlib.make_corner("tt", 0.7, 25, 0.7)
+
+
+def make_bench(kit, cells, corner, tmp_path, name, edge):
+    netlist = kitlib.write_prepared(kit, name, tmp_path)
+    return testbench.make_bench(cells[name], corner, edge, netlist, kit, testbench.load_settings())
+
+
+def clock_points(deck):
+    match = re.search(r"^VCLK clk 0 PWL\((.*)\)$", deck, re.M)
+    numbers = [float(word) for word in match.group(1).split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def transitions(points):
+    return [(t0, v0, t1, v1) for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 != v1]
+
+
+def data_centres(deck):
+    found = re.findall(r"^B_D(\d+) d\1 0 V = .*\(1([+-])tanh\(\(time-([-+0-9.e]+)\)/([-+0-9.e]+)\)\)$", deck, re.M)
+    return [(sign, float(centre), float(scale)) for _, sign, centre, scale in found]
+
+
+@pytest.mark.parametrize("name, active, edge", [
+    ("DFFLQNx2_ASAP7_75t_SL", "fall", "rise"),
+    ("DFFLQNx2_ASAP7_75t_SL", "fall", "fall"),
+    ("DFFHQNx1_ASAP7_75t_R", "rise", "rise"),
+    ("DFFHQNx1_ASAP7_75t_R", "rise", "fall"),
+])
+def test_measured_clock_edge(kit, cells, corner, tmp_path, name, active, edge):
+    bench = make_bench(kit, cells, corner, tmp_path, name, edge)
+    deck = bench.deck(SEPARATIONS)
+    edges = transitions(clock_points(deck))
+    assert len(edges) == 3
+
+    # pre-roll in the measured sense, release, measured edge
+    falls = [v1 < v0 for _, v0, _, v1 in edges]
+    assert falls == ([True, False, True] if active == "fall" else [False, True, False])
+
+    t0, v0, t1, v1 = edges[2]
+    half = t0 + (t1 - t0) * (0.5 * corner.vdd - v0) / (v1 - v0)
+    assert half == pytest.approx(bench.edge_time, rel=1e-9, abs=0)
+    assert t1 - t0 == pytest.approx(bench.clock_slew / 0.8, rel=1e-6)
+
+
+@pytest.mark.parametrize("edge, sign", [("rise", "+"), ("fall", "-")])
+def test_data_edge_centre(kit, cells, corner, tmp_path, edge, sign):
+    bench = make_bench(kit, cells, corner, tmp_path, "DFFLQNx2_ASAP7_75t_SL", edge)
+    deck = bench.deck(SEPARATIONS)
+    centres = data_centres(deck)
+    assert len(centres) == len(SEPARATIONS)
+    for separation, (got_sign, centre, scale) in zip(SEPARATIONS, centres):
+        assert got_sign == sign
+        assert centre == pytest.approx(bench.edge_time - separation, rel=1e-14, abs=0)
+
+        # 10 % to 90 % of 0.5*(1 + tanh(t/a)) takes 2*atanh(0.8)*a
+        assert 2 * math.atanh(0.8) * scale == pytest.approx(bench.data_slew, rel=1e-6)
+
+
+def test_instances_and_measures(kit, cells, corner, tmp_path):
+    bench = make_bench(kit, cells, corner, tmp_path, "DFFLQNx2_ASAP7_75t_SL", "rise")
+    deck = bench.deck(SEPARATIONS)
+    ports = testbench.subckt_ports(bench.netlist, bench.name)
+    for index in range(len(SEPARATIONS)):
+        line = re.search(rf"^X{index} (.*) {bench.name}$", deck, re.M).group(1).split()
+        assert len(line) == len(ports)
+        assert line[ports.index("D")] == f"d{index}"
+        assert line[ports.index("QN")] == f"q{index}"
+        assert line[ports.index("CLK")] == "clk"
+        for measure in ("final", "latch", "tout", "tlatchp", "tlatchn"):
+            assert re.search(rf"^\.measure tran {measure}{index} ", deck, re.M)
+    expected, _ = bench.expected(len(SEPARATIONS))
+    assert len(expected) == 5 * len(SEPARATIONS)
+
+
+@pytest.mark.parametrize("name, count", [("DFFHQNx1_ASAP7_75t_R", 1), ("DFFLQNx2_ASAP7_75t_SL", 4)])
+def test_rendered_deck_form(kit, cells, corner, tmp_path, name, count):
+    bench = make_bench(kit, cells, corner, tmp_path, name, "rise")
+    lines = bench.deck(SEPARATIONS[:1] * count).splitlines()
+    assert lines[0].startswith("* ") and name in lines[0]
+    assert ".option klu" in lines
+    tran = [line for line in lines if line.startswith(".tran")]
+    assert len(tran) == 1 and tran[0].split()[-1] == "uic"
+    assert lines[-1] == ".end"
+
+
+@pytest.mark.parametrize("template", sorted(p.name for p in (kitlib.PROJECT_ROOT / "decks").glob("*.j2")))
+def test_every_template_has_title_klu_and_uic(template):
+    lines = (kitlib.PROJECT_ROOT / "decks" / template).read_text().splitlines()
+    assert lines[0].startswith("* ")
+    assert any(line.strip() == ".option klu" for line in lines)
+    tran = [line for line in lines if line.lstrip().lower().startswith(".tran")]
+    assert tran and all(line.split()[-1].lower() == "uic" for line in tran)
+
+
+def test_templates_exist():
+    assert (kitlib.PROJECT_ROOT / "decks" / "separation.sp.j2").exists()
+
+
+def test_clock_helpers():
+    clock = decks.Clock("fall", 0.7, 20 * PS, 300 * PS)
+    assert clock.ramp == pytest.approx(25 * PS)
+    assert clock.edges() == pytest.approx([300 * PS, 600 * PS, 900 * PS])
+    assert clock.edge_mid(2) == pytest.approx(912.5 * PS)
+    assert decks.tanh_scale(20 * PS) == pytest.approx(20 * PS / (2 * math.atanh(0.8)))
