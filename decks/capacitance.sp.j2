@@ -17,13 +17,13 @@ CLOAD out 0 {{ '%.6e'|format(load) }}
 
 .tran {{ '%.4e'|format(step) }} {{ '%.6e'|format(stop) }} uic
 
-{% for event in events %}
+{% for event in events -%}
 * {{ event.source }} {{ event.direction }}s
 .measure tran q_{{ event.name }} integ i({{ event.source }}) from={{ '%.6e'|format(event.start) }} to={{ '%.6e'|format(event.end) }}
 .measure tran tail_{{ event.name }} integ i({{ event.source }}) from={{ '%.6e'|format(event.tail) }} to={{ '%.6e'|format(event.end) }}
 .measure tran before_{{ event.name }} find i({{ event.source }}) at={{ '%.6e'|format(event.start) }}
 .measure tran after_{{ event.name }} find i({{ event.source }}) at={{ '%.6e'|format(event.end) }}
-{% endfor %}
+{% endfor -%}
 .measure tran out_lowest min v(out) from={{ '%.6e'|format(quiet_from) }} to={{ '%.6e'|format(stop) }}
 .measure tran out_highest max v(out) from={{ '%.6e'|format(quiet_from) }} to={{ '%.6e'|format(stop) }}
 .end

@@ -19,14 +19,14 @@ CLOAD out 0 {{ '%.6e'|format(load) }}
 
 .tran {{ '%.4e'|format(step) }} {{ '%.6e'|format(stop) }} uic
 
-{% for arc in arcs %}
+{% for arc in arcs -%}
 * capture of {{ arc.value }}: output {{ arc.output_edge }}s
 .measure tran {{ arc.delay }} trig v(clk) val={{ '%.6g'|format(arc.clock_level) }} {{ arc.clock_edge }}=1 td={{ '%.6e'|format(arc.start) }} targ v(out) val={{ '%.6g'|format(arc.output_level) }} {{ arc.output_edge }}=1 td={{ '%.6e'|format(arc.start) }}
 .measure tran {{ arc.transition }} trig v(out) val={{ '%.6g'|format(arc.slew_first) }} {{ arc.output_edge }}=1 td={{ '%.6e'|format(arc.start) }} targ v(out) val={{ '%.6g'|format(arc.slew_second) }} {{ arc.output_edge }}=1 td={{ '%.6e'|format(arc.start) }}
 .measure tran before_{{ arc.delay }} find v(out) at={{ '%.6e'|format(arc.start) }}
 .measure tran after_{{ arc.delay }} find v(out) at={{ '%.6e'|format(arc.window_end) }}
-{% if settle %}
+{% if settle -%}
 .measure tran settle_{{ arc.delay }} when v(out)={{ '%.6g'|format(arc.settle_level) }} {{ arc.output_edge }}=1 td={{ '%.6e'|format(arc.start) }}
 {% endif %}
-{% endfor %}
+{% endfor -%}
 .end

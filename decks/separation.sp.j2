@@ -19,7 +19,8 @@ X{{ loop.index0 }} {{ inst.ports }} {{ cell }}
 C{{ loop.index0 }} q{{ loop.index0 }} 0 {{ '%.6e'|format(load) }}
 {% endfor %}
 
-.tran {{ '%.4e'|format(step) }} {{ '%.6e'|format(stop) }} uic
+* the run goes a few steps past the measure time so that a find at the stop time stays in range
+.tran {{ '%.4e'|format(step) }} {{ '%.6e'|format(stop + 4 * step) }} uic
 
 {% for inst in instances %}
 .measure tran final{{ loop.index0 }} find v(q{{ loop.index0 }}) at={{ '%.6e'|format(stop) }}

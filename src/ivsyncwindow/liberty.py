@@ -131,7 +131,3 @@ def write(path, cell, corner, header, area, tables, caps, constants):
     temporary.write_text(text)
     temporary.replace(path)
     return path
-
-
-def default_path(build, cell, corner):
-    return Path(build) / "lib" / corner.name / f"{cell['name']}.lib"

@@ -26,11 +26,11 @@ TAIL_LIMIT = 0.01
 TIMESTEP_RETRIES = 2
 TAIL_PS = 2.0
 
-# ngspice can abort with "Timestep too small" when an accepted step stops a hair short of a
-# breakpoint that lies an exact number of maximum steps after the last one. Phase lengths are
-# therefore kept off round numbers, and a deck that aborts so is run again with every phase
-# nudged by a fraction of a picosecond, which moves no measured edge.
-CALIBRATION_WINDOW_PS = 617.3
+# ngspice 45 was seen to abort with "Timestep too small" on the last step of delay decks whose
+# phases were round numbers of picoseconds, and to finish the same decks with the stop time moved
+# off them. Phase lengths are therefore kept off round numbers, and a deck that aborts so runs
+# again with every phase nudged by a fraction of a picosecond, which moves no measured edge.
+CALIBRATION_WINDOW_PS = 1234.7
 NUDGE_PS = 0.0371
 
 
@@ -39,7 +39,9 @@ class NldmError(Exception):
 
 
 class RefinementFailed(NldmError):
-    pass
+    def __init__(self, message, misses=None):
+        super().__init__(message)
+        self.misses = misses or {}
 
 
 class CapacitanceError(NldmError):
@@ -149,11 +151,9 @@ def split_axes(table, index_1, index_2, cell, bound):
 
 
 def refine(measure, index_1, index_2, rounds=MAX_ROUNDS, tables=TABLES):
-    """Grows the grid until bilinear interpolation meets every direct run at the cell centres.
+    """Adds index values until bilinear interpolation meets a direct run in every grid cell.
 
-    Each cell is probed once at its centre in both axes, which is where bilinear interpolation is
-    furthest from all four corners. measure takes a list of (slew_ps, load_ff) points and returns
-    a dict of point to {table: value_ps}.
+    measure takes a list of (slew_ps, load_ff) points and returns {point: {table: value_ps}}.
     """
     index_1 = sorted(round_index(v) for v in index_1)
     index_2 = sorted(round_index(v) for v in index_2)
@@ -165,6 +165,7 @@ def refine(measure, index_1, index_2, rounds=MAX_ROUNDS, tables=TABLES):
     for round_number in range(rounds + 1):
         cells = grid_cells(index_1, index_2)
         fresh = [cell for cell in cells if cell not in probes]
+        # one probe a cell, at its centre in both axes, the point furthest from all four corners
         centres = {cell: (midpoint(cell[0], cell[1]), midpoint(cell[2], cell[3])) for cell in fresh}
         wanted = [(s, l) for s in index_1 for l in index_2] + list(centres.values())
         missing = list(dict.fromkeys(point for point in wanted if point not in values))
@@ -190,13 +191,14 @@ def refine(measure, index_1, index_2, rounds=MAX_ROUNDS, tables=TABLES):
         if not missed:
             break
         if round_number == rounds:
-            lines = []
+            lines, misses = [], {}
             for name in tables:
                 worst = worst_probe(probe for probe in missed if probe.table == name)
                 if worst is not None:
+                    misses[name] = worst.as_dict()
                     lines.append(f"{name} misses by {worst.error_ps:.3g} ps ({100 * worst.error_ps / abs(worst.direct_ps):.2f} %)"
                                  f" against {worst.bound_ps:.3g} ps at slew {worst.slew_ps:g} ps, load {worst.load_ff:g} fF")
-            raise RefinementFailed(f"interpolation still misses after {rounds} rounds: " + "; ".join(lines))
+            raise RefinementFailed(f"interpolation still misses after {rounds} rounds: " + "; ".join(lines), misses)
 
         grid = {name: [[values[(s, l)][name] for l in index_2] for s in index_1] for name in tables}
         new_1, new_2 = set(), set()
@@ -307,13 +309,12 @@ class DelayBench:
         rises = (captured == 1) != bool(self.cell.get("output_inverted", False))
         return "rise" if rises else "fall"
 
-    def clock_points(self, edges, stop):
-        levels = {"rise": self.vdd, "fall": 0.0}
-        level = levels[self.inactive]
+    def clock_points(self, edges):
+        level = self.level(self.inactive)
         points = [(0.0, level)]
         for start, direction, ramp in edges:
-            points += [(start * PS, level), ((start + ramp) * PS, levels[direction])]
-            level = levels[direction]
+            points += [(start * PS, level), ((start + ramp) * PS, self.level(direction))]
+            level = self.level(direction)
         return decks.pwl(points)
 
     @staticmethod
@@ -373,14 +374,14 @@ class DelayBench:
         text = decks.render(
             "delay.sp.j2", cell=self.name, corner=self.corner, slew_ps=slew_ps, load_ff=load_ff,
             options=self.options, card=self.card, netlist=self.netlist, ports=self.ports_line(),
-            clock_pwl=self.clock_points(timeline["edges"], timeline["stop"]),
+            clock_pwl=self.clock_points(timeline["edges"]),
             data_pwl=self.data_points(timeline["changes"], 0.0),
             load=load_ff * FF, step=self.step_ps * PS, stop=timeline["stop"] * PS, arcs=arcs, settle=settle)
         names = []
         for arc in arcs:
             names += [arc["delay"], arc["transition"], f"before_{arc['delay']}", f"after_{arc['delay']}"]
         if settle:
-            # a calibration window that is still too short is doubled, not failed
+            # a calibration window that is still too short grows, it does not fail
             names += [f"settle_{arc['delay']}" for arc in arcs]
             return text, names, list(names), timeline
         return text, names, [], timeline
@@ -408,17 +409,19 @@ class DelayBench:
             result[f"{edge}_transition"] = transition
         return result
 
-    def measure_points(self, simulator, points, retries=None):
+    def measure_points(self, simulator, points, ledger=None):
         def job(point, nudge):
             text, names, may_fail, _ = self.delay_deck(point[0], point[1], nudge=nudge)
             return text, self.files, names, may_fail
 
-        raw, _ = run_with_retries(simulator, job, points, retries)
+        raw, _ = run_with_retries(simulator, job, points, ledger)
         return {point: self.delay_values(raw[point], *point) for point in points}
 
     # capacitance deck
 
     def capacitance_deck(self, phase_ps, nudge=0):
+        # data toggles while the clock holds its active level, so the master is closed and D drives
+        # only its input stage; the clock then makes one inactive and one active edge with D held
         pin_ramp = {direction: self.ramp_ps(self.data_slew_ps, direction) for direction in ("rise", "fall")}
         phase = phase_ps + nudge * NUDGE_PS
         start = phase
@@ -438,7 +441,7 @@ class DelayBench:
         text = decks.render(
             "capacitance.sp.j2", cell=self.name, corner=self.corner, slew_ps=self.data_slew_ps,
             options=self.options, card=self.card, netlist=self.netlist, ports=self.ports_line(),
-            clock_pwl=self.clock_points(edges, stop), data_pwl=self.data_points(changes, 0.0),
+            clock_pwl=self.clock_points(edges), data_pwl=self.data_points(changes, 0.0),
             load=self.load_ff * FF, step=self.step_ps * PS, stop=stop * PS, events=events,
             quiet_from=(start + phase) * PS)
         names = [f"{kind}_{event['name']}" for event in events for kind in ("q", "tail", "before", "after")]
@@ -470,9 +473,17 @@ class DelayBench:
         return pins
 
 
-def run_with_retries(simulator, job, points, retries=None):
+@dataclass
+class Ledger:
+    decks: int = 0
+    retries: list = field(default_factory=list)
+
+
+def run_with_retries(simulator, job, points, ledger=None):
     """Runs one deck per point side by side; a deck that ngspice aborts with a time-step error runs again nudged."""
+    ledger = ledger if ledger is not None else Ledger()
     futures = {point: simulator.submit(*job(point, 0)) for point in points}
+    ledger.decks += len(points)
     attempts = dict.fromkeys(points, 0)
     results = {}
     for point in points:
@@ -484,10 +495,10 @@ def run_with_retries(simulator, job, points, retries=None):
                 if "timestep too small" not in str(error).lower() or attempts[point] >= TIMESTEP_RETRIES:
                     raise NldmError(f"run at {point} failed after {attempts[point] + 1} attempts: {error}") from error
                 attempts[point] += 1
-                if retries is not None:
-                    retries.append({"point": list(point), "attempt": attempts[point],
-                                    "message": str(error).splitlines()[0]})
+                ledger.retries.append({"point": list(point), "attempt": attempts[point],
+                                       "message": str(error).splitlines()[0]})
                 futures[point] = simulator.submit(*job(point, attempts[point]))
+                ledger.decks += 1
         results[point] = values
     return results, attempts
 
@@ -503,7 +514,7 @@ def make_bench(kit, cell, corner, netlist, header, settings):
         options=ladder["options"], load_ff=float(settings["load_ff"]))
 
 
-def calibrate(bench, simulator, slew_ps, loads_ff, retries=None):
+def calibrate(bench, simulator, slew_ps, loads_ff, ledger=None):
     """Sizes the deck phases from two long runs at the fastest slew, the lightest and the heaviest load.
 
     The output settles latest after the end of a fast clock ramp, so the fastest slew sets the
@@ -519,26 +530,28 @@ def calibrate(bench, simulator, slew_ps, loads_ff, retries=None):
             return text, calibration.files, names, may_fail
 
         points = [(slew_ps, load) for load in loads_ff]
-        raw, attempts = run_with_retries(simulator, job, points, retries)
+        raw, attempts = run_with_retries(simulator, job, points, ledger)
         settled = {}
+        late = []
         for point in points:
             values = raw[point]
             _, names, _, timeline = calibration.delay_deck(*point, settle=True, nudge=attempts[point])
             if any(name not in values for name in names):
+                late.append(None)
                 continue
-            times = []
-            for arc in timeline["arcs"]:
-                settle = values[f"settle_cell_{calibration.output_edge(arc['captured'])}"] / PS
-                if settle > arc["window_end"]:
-                    break
-                times.append(settle - arc["ramp_end"])
+            times = [values[f"settle_cell_{calibration.output_edge(arc['captured'])}"] / PS - arc["ramp_end"]
+                     for arc in timeline["arcs"]]
+            if max(times) > window:
+                late.append(max(times))
             else:
                 settled[point] = (max(times), calibration.delay_values(values, *point))
         if len(settled) == len(points):
             break
-        window *= 2
+        # an output that settled after its window tells how long the next one must be
+        known = None not in late
+        window = max(WINDOW_MARGIN * max(late), 1.25 * window) if known else 2 * window
     else:
-        raise NldmError(f"{bench.name} {bench.corner.name}: output did not settle within {window / 2:g} ps"
+        raise NldmError(f"{bench.name} {bench.corner.name}: output did not settle within its window"
                         f" after {CALIBRATION_TRIES} calibration runs")
 
     light, heavy = points[0], points[-1]
@@ -549,7 +562,7 @@ def calibrate(bench, simulator, slew_ps, loads_ff, retries=None):
     return Windows(intercept, max(slope, 0.0), gap, gap)
 
 
-def measure_capacitance(bench, simulator, retries=None):
+def measure_capacitance(bench, simulator, ledger=None):
     phase = 2 * bench.windows.gap_ps
 
     def job(point, nudge):
@@ -557,7 +570,7 @@ def measure_capacitance(bench, simulator, retries=None):
         return text, bench.files, names, may_fail
 
     point = ("capacitance", phase)
-    raw, attempts = run_with_retries(simulator, job, [point], retries)
+    raw, attempts = run_with_retries(simulator, job, [point], ledger)
     _, _, _, events, used_phase = bench.capacitance_deck(phase, attempts[point])
     return bench.capacitance_values(raw[point], events, used_phase)
 
@@ -566,12 +579,11 @@ def characterise(kit, cell, corner, netlist, simulator, header, settings, rounds
     """Clock-to-output tables over clock slew and load, and CLK and D pin capacitance, for one cell and corner."""
     kits.check_prepared(kit, cell["name"], netlist)
     bench = make_bench(kit, cell, corner, netlist, header, settings)
-    counts = dict(simulator.counts)
-    retries = []
+    ledger = Ledger()
 
     index_1 = [float(v) for v in header.delay_index_1]
     index_2 = [float(v) for v in header.delay_index_2]
-    windows = calibrate(bench, simulator, min(index_1), [min(index_2), max(index_2)], retries)
+    windows = calibrate(bench, simulator, min(index_1), [min(index_2), max(index_2)], ledger)
     bench = replace(bench, windows=windows)
     if log:
         log(f"{cell['name']} {corner.name}: windows {windows.as_dict()}")
@@ -579,22 +591,22 @@ def characterise(kit, cell, corner, netlist, simulator, header, settings, rounds
     def measure(points):
         if log:
             log(f"{cell['name']} {corner.name}: {len(points)} delay decks")
-        return bench.measure_points(simulator, points, retries)
+        return bench.measure_points(simulator, points, ledger)
 
     refinement = refine(measure, index_1, index_2, rounds)
-    capacitance = measure_capacitance(bench, simulator, retries)
+    capacitance = measure_capacitance(bench, simulator, ledger)
 
     final = set(id(probe) for probe in refinement.final_probes)
     worst = worst_probe(refinement.final_probes)
-    delay = {"index_1": refinement.index_1, "index_2": refinement.index_2}
-    delay.update(refinement.tables)
+    tables = {"index_1": refinement.index_1, "index_2": refinement.index_2}
+    tables.update(refinement.tables)
     return {
         "cell": cell["name"],
         "corner": corner.as_dict(),
         "clock_edge": bench.active,
         "thresholds": dict(header.thresholds),
         "slew_derate": header.slew_derate,
-        "delay": delay,
+        "tables": tables,
         "capacitance": capacitance,
         "added_index_1": refinement.added_1,
         "added_index_2": refinement.added_2,
@@ -603,6 +615,6 @@ def characterise(kit, cell, corner, netlist, simulator, header, settings, rounds
         "probes": [probe.as_dict(id(probe) in final) for probe in refinement.probes],
         "worst_probe": worst.as_dict() if worst else None,
         "windows": windows.as_dict(),
-        "runs": {key: simulator.counts[key] - counts.get(key, 0) for key in simulator.counts},
-        "retries": retries,
+        "decks": ledger.decks,
+        "retries": ledger.retries,
     }

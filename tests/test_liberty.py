@@ -1,0 +1,134 @@
+import dataclasses
+
+import pytest
+from liberty.parser import parse_liberty
+
+from ivsyncwindow import kit, liberty
+
+CELL = {"name": "DFFHQNx1_ASAP7_75t_R", "clock": "CLK", "data": "D", "output": "QN",
+        "metastable_edge": "rise", "output_inverted": True}
+FALLING = dict(CELL, name="DFFLQNx2_ASAP7_75t_SL", metastable_edge="fall")
+CORNER = kit.Corner("tt_0p50v_25c", "tt", 0.5, 25.0)
+
+TABLES = {
+    "index_1": [5.0, 40.0],
+    "index_2": [0.72, 2.88, 11.52],
+    "cell_rise": [[50.0, 61.0, 90.0], [57.0, 68.0, 99.0]],
+    "cell_fall": [[48.0, 59.0, 87.0], [55.0, 66.0, 96.0]],
+    "rise_transition": [[18.0, 38.0, 110.0], [19.0, 39.0, 111.0]],
+    "fall_transition": [[17.0, 35.0, 95.0], [18.0, 36.0, 96.0]],
+}
+CAPS = {"CLK": {"rise_capacitance": 0.47, "fall_capacitance": 0.48, "capacitance": 0.475},
+        "D": {"rise_capacitance": 0.5, "fall_capacitance": 0.44, "capacitance": 0.47}}
+CONSTANTS = {"rise": {"tau_ps": 13.2, "window_ps": 21.5, "wc_ps": 7.34, "tp_ps": 55.1},
+             "fall": {"tau_ps": 12.1, "window_ps": 18.4, "wc_ps": -2.75, "tp_ps": 57.9}}
+
+
+@pytest.fixture(scope="module")
+def header():
+    library = kit.open_kit()
+    return kit.read_header(library.header_file("R", "tt"))
+
+
+def parsed(text):
+    library = parse_liberty(text)
+    cell = library.get_groups("cell")[0]
+    pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    return library, cell, pins
+
+
+def render(header, cell=CELL, constants=CONSTANTS, caps=CAPS):
+    return liberty.render(cell, CORNER, header, 0.2916, TABLES, caps, constants)
+
+
+def test_first_line_names_the_generator(header):
+    first = render(header).splitlines()[0]
+    assert first.startswith("/*") and "ivsyncwindow lib" in first and "not edit" in first
+
+
+def test_constants_are_defined_and_on_the_data_pin_in_ps(header):
+    text = render(header)
+    for edge in ("rise", "fall"):
+        for name in ("tau", "window", "wc", "tp"):
+            assert f"define (ivs_{name}_{edge}, pin, float);" in text
+    _, _, pins = parsed(text)
+    data = pins["D"]
+    assert float(data["ivs_tau_rise"]) == pytest.approx(13.2)
+    assert float(data["ivs_tau_fall"]) == pytest.approx(12.1)
+    assert float(data["ivs_window_rise"]) == pytest.approx(21.5)
+    assert float(data["ivs_window_fall"]) == pytest.approx(18.4)
+    assert float(data["ivs_wc_rise"]) == pytest.approx(7.34)
+    assert float(data["ivs_wc_fall"]) == pytest.approx(-2.75)
+    assert float(data["ivs_tp_rise"]) == pytest.approx(55.1)
+    assert float(data["ivs_tp_fall"]) == pytest.approx(57.9)
+    assert data["ivs_tau_rise"] is not None and pins["CLK"]["ivs_tau_rise"] is None
+
+
+def test_constants_follow_the_time_unit(header):
+    nanoseconds = dataclasses.replace(header, time_unit="1ns")
+    _, _, pins = parsed(render(nanoseconds))
+    assert float(pins["D"]["ivs_tau_rise"]) == pytest.approx(0.0132)
+    assert float(pins["D"]["ivs_tp_fall"]) == pytest.approx(0.0579)
+
+
+def test_header_thresholds_and_units_come_from_the_kit_header(header):
+    library, _, _ = parsed(render(header))
+    for key, value in header.thresholds.items():
+        assert float(library[key]) == value
+    assert float(library["slew_derate_from_library"]) == header.slew_derate
+    assert str(library["time_unit"]).strip('"') == header.time_unit
+
+    moved = dict(header.thresholds, slew_lower_threshold_pct_rise=30.0, slew_upper_threshold_pct_fall=70.0,
+                 input_threshold_pct_fall=45.0)
+    library, _, _ = parsed(render(dataclasses.replace(header, thresholds=moved, slew_derate=0.6)))
+    assert float(library["slew_lower_threshold_pct_rise"]) == 30.0
+    assert float(library["slew_upper_threshold_pct_fall"]) == 70.0
+    assert float(library["input_threshold_pct_fall"]) == 45.0
+    assert float(library["slew_derate_from_library"]) == 0.6
+
+
+def test_corner_conditions_not_the_kit_nominal(header):
+    library, _, _ = parsed(render(header))
+    assert float(library["nom_voltage"]) == 0.5
+    conditions = library.get_groups("operating_conditions")[0]
+    assert float(conditions["voltage"]) == 0.5 and float(conditions["temperature"]) == 25.0
+    assert "normalized_driver_waveform" not in render(header)
+
+
+def test_tables_keep_rise_and_fall_apart(header):
+    _, _, pins = parsed(render(header))
+    timing = pins["QN"].get_groups("timing")[0]
+    assert timing["timing_type"] == "rising_edge"
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        values = timing.get_groups(name)[0].get_array("values")
+        assert values.tolist() == TABLES[name]
+
+
+def test_falling_edge_cell(header):
+    text = render(header, cell=FALLING)
+    library, cell, pins = parsed(text)
+    assert cell.get_groups("ff")[0]["clocked_on"] == "!CLK"
+    assert pins["QN"].get_groups("timing")[0]["timing_type"] == "falling_edge"
+
+
+def test_missing_constant_fails_by_name(header):
+    constants = {"rise": dict(CONSTANTS["rise"]), "fall": dict(CONSTANTS["fall"])}
+    del constants["fall"]["wc_ps"]
+    with pytest.raises(liberty.MissingConstant, match="ivs_wc_fall"):
+        render(header, constants=constants)
+    with pytest.raises(liberty.MissingConstant, match="rise"):
+        render(header, constants={"fall": CONSTANTS["fall"]})
+
+
+def test_garbled_constant_fails(header):
+    constants = {"rise": dict(CONSTANTS["rise"], tau_ps="thirteen"), "fall": CONSTANTS["fall"]}
+    with pytest.raises(liberty.LibertyError, match="ivs_tau_rise"):
+        render(header, constants=constants)
+    constants = {"rise": CONSTANTS["rise"], "fall": dict(CONSTANTS["fall"], tau_ps=-12.1)}
+    with pytest.raises(liberty.LibertyError, match="ivs_tau_fall"):
+        render(header, constants=constants)
+
+
+def test_missing_capacitance_fails(header):
+    with pytest.raises(liberty.LibertyError, match="pin D"):
+        render(header, caps={"CLK": CAPS["CLK"]})
