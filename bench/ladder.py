@@ -22,10 +22,10 @@ PS = 1e-12
 def rung_figures(bench, simulator, base, settings, distances):
     runner = Runner(bench, simulator)
     found = convergence.half_step_search(runner, base["wc"], base["search"].floor,
-                                         settings["search"]["target_bracket_s"])
+                                         bench.fit_from / recovery.FLOOR_MARGIN)
     wc = found.wc
     tp_separation = wc + base["tp_separation"] - base["wc"]
-    figures = {"wc_ps": wc / PS, "runs": len(found.points)}
+    figures = {"wc_ps": wc / PS, "runs": len(found.points), "tr": {}}
     for side in (CAPTURE, REJECT):
         direction = 1.0 if side == CAPTURE else -1.0
         separations = [wc + direction * d for d in distances[side]] + [tp_separation]
@@ -33,6 +33,9 @@ def rung_figures(bench, simulator, base, settings, distances):
         tp, tau, window = convergence.side_figures(points[:-1], points[-1], wc, bench, base["latch_offsets"],
                                                    base["latch_sign"], side)
         figures[side] = {"tp_ps": tp / PS, "tau_ps": tau / PS, "window_ps": window / PS}
+        for distance, point in zip(distances[side], points):
+            new, old = recovery.latch_times(point, base["latch_sign"])
+            figures["tr"][(side, distance)] = ((point.tout if side == CAPTURE else old) - bench.edge_time) / PS
         figures["runs"] += len(points)
     return figures
 
@@ -57,8 +60,10 @@ def main():
     simulator = Simulator(kit, args.build, workers=args.workers)
     bench = testbench.make_bench(cell, corner, args.edge, netlist, kit, settings)
     base = char.characterise_edge(bench, simulator, settings)
-    distances = {side: [s.distance for s in convergence.spread_over(base["fits"][side].samples)]
-                 for side in (CAPTURE, REJECT)}
+    # every search and fit point of the base run from a tenth of the fit window's start outwards
+    nearest = bench.fit_from / 10
+    distances = {CAPTURE: sorted({s.distance for s in base["capture"] if nearest <= s.distance <= 1e-14}),
+                 REJECT: sorted({s.distance for s in base["reject"] if nearest <= s.distance <= 1e-14})}
 
     rows = []
     for name in args.rungs or list(settings["ladder"]):
@@ -85,6 +90,17 @@ def main():
         print(f"| {name} | {rung['step_ps']} | {rung['options']} | {figures['wc_ps']:.6f} | {capture['tp_ps']:.3f} "
               f"| {capture['tau_ps']:.4f} | {capture['window_ps']:.4f} | {reject['tau_ps']:.4f} "
               f"| {reject['window_ps']:.4f} | {figures['runs']} | {wall:.0f} |")
+
+
+    names = [name for name, _, figures, _, _ in rows if figures is not None]
+    reference = names[0]
+    print(f"\nTr at each distance from its own wc, and the change against the {reference} rung (ps):")
+    print("| side | distance (s) | " + " | ".join(names) + " |")
+    print("|---|---|" + "---|" * len(names))
+    table = {name: figures["tr"] for name, _, figures, _, _ in rows if figures is not None}
+    for key in sorted(table[reference]):
+        cells = [f"{table[reference][key]:.3f}"] + [f"{table[name][key] - table[reference][key]:+.3f}" for name in names[1:]]
+        print(f"| {key[0]} | {key[1]:.3e} | " + " | ".join(cells) + " |")
 
 
 if __name__ == "__main__":

@@ -77,16 +77,18 @@ def test_window_stops_where_the_local_slope_leaves_its_deepest_value():
     for d in distances:
         tm = 13 * PS * math.log(1 * PS / d) if d <= 1e-15 else 13 * PS * math.log(1 * PS / 1e-15) + 6.5 * PS * math.log(1e-15 / d)
         samples.append(Sample(d, 67 * PS + tm, 0.0))
-    chosen, slopes = recovery.choose_window(samples, 1e-21)
+    chosen, slopes = recovery.choose_window(samples, 1e-19)
     assert chosen[0].distance == distances[0]
     assert 1e-16 <= chosen[-1].distance <= 1e-15
     assert slopes[0] == pytest.approx(13 * PS, rel=1e-3)
 
 
-def test_window_starts_a_hundred_floors_out():
+def test_window_starts_at_the_nearest_usable_distance():
     samples = synthetic(13 * PS, 1 * PS, 67 * PS, np.logspace(-19, -15, 13))
-    chosen, _ = recovery.choose_window(samples, 1e-19)
-    assert min(s.distance for s in chosen) >= 1e-17 * (1 - 1e-9)
+    chosen, _ = recovery.choose_window(samples, 1e-17)
+    assert min(s.distance for s in chosen) == pytest.approx(1e-17)
+    chosen, _ = recovery.choose_window(samples, 1.01e-17)
+    assert min(s.distance for s in chosen) > 1.01e-17
 
 
 def test_tau_matches_the_slope_of_two_raw_points():

@@ -67,7 +67,7 @@ class Simulator:
         self.executor = InlineExecutor()
         self.decks = []
 
-    def run(self, deck, files, expected, may_fail=()):
+    def run(self, deck, files, expected, may_fail=(), tally=None):
         separations, stop = deck
         self.decks.append(deck)
         values = {}

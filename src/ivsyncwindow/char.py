@@ -10,8 +10,8 @@ from .search import CAPTURE, REJECT, Runner
 PS = 1e-12
 
 
-def fit_distances(floor, outer, per_decade):
-    low = math.log10(recovery.FLOOR_MARGIN * floor)
+def fit_distances(nearest, outer, per_decade):
+    low = math.log10(nearest)
     high = math.log10(outer)
     start = math.ceil(low * per_decade) / per_decade
     count = int(math.floor((high - start) * per_decade + 1e-9)) + 1
@@ -34,13 +34,13 @@ def resolve(runner, points, wc, tp_point):
     return tp, capture, reject, sign, offsets
 
 
-def fit_edge(runner, points, wc, floor, tp_point, label):
+def fit_edge(runner, points, wc, nearest, tp_point, label):
     tp, capture, reject, sign, offsets = resolve(runner, points, wc, tp_point)
     fits = {}
     errors = []
     for side, samples in ((CAPTURE, capture), (REJECT, reject)):
         try:
-            fits[side] = recovery.fit_side(samples, tp, floor, side, label)
+            fits[side] = recovery.fit_side(samples, tp, nearest, side, label)
         except recovery.FitError as error:
             errors.append(str(error))
     return tp, fits, errors, capture, reject, sign, offsets
@@ -49,14 +49,14 @@ def fit_edge(runner, points, wc, floor, tp_point, label):
 def characterise_edge(bench, simulator, settings):
     """wc search, fit points either side, the Tp point, and the recovery fit of one cell, corner and edge."""
     started = time.monotonic()
-    runs_before = dict(simulator.counts)
     runner = Runner(bench, simulator)
     search_settings = settings["search"]
-    found = search.search(runner, search_settings["target_bracket_s"],
+    found = search.search(runner, bench.fit_from / recovery.FLOOR_MARGIN,
                           size=search_settings["deck_size"], parallel=search_settings["parallel"])
     wc = found.wc
+    nearest = max(bench.fit_from, recovery.FLOOR_MARGIN * found.floor)
 
-    distances = fit_distances(found.floor, search_settings["fit_outer_s"], search_settings["fit_per_decade"])
+    distances = fit_distances(nearest, search_settings["fit_outer_s"], search_settings["fit_per_decade"])
     separations = [wc + d for d in distances] + [wc - d for d in distances]
     tp_separation = wc + bench.phase / 2
     groups = [[s] for s in separations + [tp_separation]]
@@ -70,10 +70,10 @@ def characterise_edge(bench, simulator, settings):
                                      f"{p.separation - wc:+.3e} s from wc gave {p.outcome}")
     points = found.points + fit_points
     label = f"{bench.name} {bench.corner.name} {bench.edge} data"
-    tp, fits, errors, capture, reject, sign, offsets = fit_edge(runner, points, wc, found.floor, tp_point, label)
-    counts = {key: simulator.counts[key] - runs_before[key] for key in ("runs", "cached", "failed")}
+    tp, fits, errors, capture, reject, sign, offsets = fit_edge(runner, points, wc, nearest, tp_point, label)
+    counts = {key: runner.tally.get(key, 0) for key in ("runs", "cached", "failed", "run_s")}
     return {
-        "label": label, "search": found, "wc": wc, "tp": tp, "tp_separation": tp_separation,
+        "label": label, "search": found, "wc": wc, "nearest": nearest, "tp": tp, "tp_separation": tp_separation,
         "fits": fits, "errors": errors, "points": points, "tp_point": tp_point,
         "capture": capture, "reject": reject, "counts": counts,
         "latch_sign": sign, "latch_offsets": offsets,

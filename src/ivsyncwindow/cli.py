@@ -51,7 +51,7 @@ def char_path(build, cell, corner):
 def serialise_edge(result):
     found = result["search"]
     return {
-        "wc_s": result["wc"], "tp_separation_s": result["tp_separation"],
+        "wc_s": result["wc"], "tp_separation_s": result["tp_separation"], "nearest_s": result["nearest"],
         "floor_s": found.floor, "floor_reason": found.floor_reason, "stages": found.stages,
         "bracket_s": found.bracket, "lo_s": found.lo, "hi_s": found.hi,
         "points": [asdict(p) for p in result["points"]], "tp_point": asdict(result["tp_point"]),
@@ -146,7 +146,7 @@ def fit_stored(bench, entry):
     points = [Point(**p) for p in entry["points"]]
     tp_point = Point(**entry["tp_point"])
     label = f"{bench.name} {bench.corner.name} {bench.edge} data"
-    tp, fits, errors, *_ = char.fit_edge(_Stored(bench), points, entry["wc_s"], entry["floor_s"], tp_point, label)
+    tp, fits, errors, *_ = char.fit_edge(_Stored(bench), points, entry["wc_s"], entry["nearest_s"], tp_point, label)
     return tp, fits, errors
 
 

@@ -91,7 +91,7 @@ def check(bench, simulator, edge_result, settings):
     half = bench.with_step(bench.step / 2)
     half_runner = Runner(half, simulator)
 
-    refound = half_step_search(half_runner, wc, found.floor, settings["search"]["target_bracket_s"])
+    refound = half_step_search(half_runner, wc, found.floor, bench.fit_from / recovery.FLOOR_MARGIN)
     wc_half = refound.wc
     tp_offset = edge_result["tp_separation"] - wc
     full_tp = recovery.tp_of(edge_result["tp_point"], bench.edge_time)

@@ -21,25 +21,27 @@ class Simulator:
         self.lock = threading.Lock()
         self.counts = {"runs": 0, "cached": 0, "failed": 0, "run_s": 0.0}
 
-    def count(self, key, amount=1):
+    def count(self, key, amount=1, tally=None):
         with self.lock:
             self.counts[key] += amount
+            if tally is not None:
+                tally[key] = tally.get(key, 0) + amount
 
-    def run(self, deck, files, expected, may_fail=()):
+    def run(self, deck, files, expected, may_fail=(), tally=None):
         key = deck_key(deck, list(files) + [self.kit.osdi], ngspice.version())
         entry = self.cache.get(key)
         if entry is not None:
-            self.count("cached")
+            self.count("cached", tally=tally)
             return entry["values"], key
         wall = time.monotonic()
         try:
             result = ngspice.run(deck, expected, self.kit.osdi, self.runs_root, may_fail)
         except ngspice.RunFailed:
-            self.count("failed")
+            self.count("failed", tally=tally)
             raise
         finally:
-            self.count("run_s", time.monotonic() - wall)
-        self.count("runs")
+            self.count("run_s", time.monotonic() - wall, tally=tally)
+        self.count("runs", tally=tally)
         self.cache.put(key, result.values, result.failed)
         return result.values, key
 

@@ -99,9 +99,9 @@ def local_slopes(samples, span=SLOPE_SPAN):
     return slopes
 
 
-def choose_window(samples, floor):
-    """Samples from a hundred floors out to where the local slope leaves 1 % of its deepest value."""
-    usable = [s for s in samples if s.distance >= FLOOR_MARGIN * floor]
+def choose_window(samples, nearest):
+    """Samples from the nearest usable distance out to where the local slope leaves 1 % of its deepest value."""
+    usable = [s for s in samples if s.distance >= nearest * (1 - 1e-9)]
     if len(usable) < 3:
         return usable, []
     slopes = local_slopes(usable)
@@ -153,9 +153,9 @@ def worst_residual(fits):
     return max(fits, key=lambda fit: fit.worst_residual)
 
 
-def fit_side(samples, tp, floor, side, label):
-    chosen, slopes = choose_window(samples, floor)
+def fit_side(samples, tp, nearest, side, label):
+    chosen, slopes = choose_window(samples, nearest)
     fit = fit_line(chosen, tp, side, label)
     fit.local_slopes = [(s.distance, slope) for s, slope in zip(
-        [s for s in samples if s.distance >= FLOOR_MARGIN * floor], slopes)]
+        [s for s in samples if s.distance >= nearest * (1 - 1e-9)], slopes)]
     return fit

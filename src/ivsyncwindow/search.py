@@ -106,11 +106,12 @@ class Runner:
         self.bench = bench
         self.sim = simulator
         self.new_output = new_output_level(bench.cell, bench.edge, bench.corner.vdd)
+        self.tally = {}
 
     def run_group(self, separations, stage, bench=None):
         bench = bench or self.bench
         expected, may_fail = bench.expected(len(separations))
-        values, key = self.sim.run(bench.deck(separations), bench.files, expected, may_fail)
+        values, key = self.sim.run(bench.deck(separations), bench.files, expected, may_fail, tally=self.tally)
         return self.points(separations, values, key, stage, bench)
 
     def submit_group(self, separations, stage, bench=None):

@@ -30,6 +30,7 @@ class SeparationBench:
     stop_after: float
     step: float
     options: str
+    fit_from: float = 0.0
 
     @property
     def name(self):
@@ -100,4 +101,4 @@ def make_bench(cell, corner, edge, netlist, kit, settings):
         clock_slew=settings["clock_slew_ps"] * PS, data_slew=settings["data_slew_ps"] * PS,
         load=settings["load_ff"] * FF, phase=supply["phase_ps"] * PS,
         stop_after=supply["stop_after_ps"] * PS, step=ladder["step_ps"] * PS,
-        options=ladder["options"])
+        options=ladder["options"], fit_from=supply["fit_from_s"])

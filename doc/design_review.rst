@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed against the specification by reviewers who had no part in it. The table keeps each fault they showed, the fix taken into the plan, and the test or run that covers it now. A fault whose covering part belongs to a later step of the plan names that step, and its part stands in ``signoff/pending`` until it is built.
+
+Faults of the first review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - Convergence re-ran only the last search stage, whose separations lie within a few floors of wc, so it held no fit point and no Tp point, and the check was undecided at every corner.
+     - high
+     - Six fit points a side, spread over the fit window, and the Tp separation run again at half the maximum step. The wc shift is measured with a short fresh search at half step. The half-step points are placed about the half-step wc, one instance a deck, because the step moves wc itself (at 0.70 V a 0.1 % change of the step moved it by 1e-16 s, see ``reports/ladder.md``).
+     - ``tests/test_convergence.py`` (the half-step runs hold the fit's distances and the Tp point); the convergence figures of the CI run in ``reports/ci_sample.md``.
+   * - Tr and Tp rules did not fit the latch (DHLx1, Tp never settles when Tr is read from the closing edge) or the clock gate's falling enable (no GCLK edge on the capture side).
+     - high
+     - Each cell and data edge names its Tr reference in ``config/cells.toml`` (``tr_reference``). The latch and clock-gate references are built with those cells.
+     - Third step of the plan. Pending rows ``ivs:cells:DHLx1_ASAP7_75t_L`` and ``ivs:cells:ICGx1_ASAP7_75t_SL``.
+   * - The clock-offset delay was read from the pin's own 50 % crossing, which moves with the offset, so p was lost in noise and the beta-sign fault could not be caught.
+     - high
+     - Td and the offset separations are taken from the undisturbed programmed edge, and the sign check compares Tp(+Vp) - Tp(0) with the written p·Vp.
+     - Fourth step of the plan. Pending rows ``ivs:interference`` and ``ivs:fault:beta-sign``.
+   * - The CI budget was never summed, and a fault that re-characterised could pass the CI time-out.
+     - high
+     - The CI sample is one cell at the two locked corners. Every step of ``.ci/run`` has its own time-out and prints its wall time. No fault's build re-characterises.
+     - ``.ci/run`` step times on a two-core run, in ``reports/ci_sample.md``.
+   * - The surrogate and MTBF scores had nothing to train on in CI.
+     - high
+     - A committed training table written by the release run; CI scores against its own corners, which are never trained on.
+     - Fifth step of the plan. Pending row ``ivs:surrogate``.
+   * - The 0.5-decade MTBF gate needs tau far tighter than any bound, because log10 MTBF moves by N·delta/ln 10.
+     - high
+     - Each MTBF row carries its propagated uncertainty, and the comparison is made at the settling time where the direct-run MTBF is 1e9 years.
+     - Sixth step of the plan. Pending rows ``ivs:mtbf`` and ``ivs:mtbf:score``.
+   * - The held-out draw rarely lands on the worst corner (lowest supply, -40 C and 125 C).
+     - high
+     - Fixed held-out direct runs at each card's lowest supply at -40 C and 125 C.
+     - Fifth step of the plan. Pending row ``ivs:surrogate``.
+   * - "A few dozen runs" could not hold with per-card fits and full delay tables at every corner.
+     - high
+     - One supply and temperature law across cards and flavours; the run count is printed beside the 660 combinations.
+     - Fifth step of the plan. Pending row ``ivs:surrogate``.
+   * - Low supply breaks the per-run figures and the release sign-off (5.5 ns decks at 0.40 V, six hours for one configuration).
+     - medium
+     - One sign-off configuration per card, measured deck times, and a stop time per corner from the supply's tau.
+     - Measured 0.50 V run times in ``reports/ci_sample.md``; ``signoff/tt.toml`` exists, the FF and SS configurations come with their corners (pending rows ``ivs:corners:ff`` and ``ivs:corners:ss``).
+
+Hazards confirmed by the review
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - Instances in one deck share time steps, so an outcome depends on the other instances and a batch deck loses the flip five decades above a single-instance bisection.
+     - high
+     - Every batch deck repeats its bracket ends, outcomes must be monotonic in a deck, and the search drops to one instance a deck at the batch floor. CI runs one instance a deck (K = 1, P = 2), because the step moves wc by more than the fit's nearest distance.
+     - ``tests/test_search.py`` (floor in both orders, drop to single decks); the CI run's floor and stage counts.
+   * - The flip-flop's operating point does not converge with the OSDI BSIM-CMG model.
+     - high
+     - Every deck starts with ``uic`` and a pre-roll clock edge that loads the old data value.
+     - ``tests/test_decks.py`` (``uic``, title line and ``.option klu`` in every template); every CI run.
+   * - ngspice aborts with "Timestep too small" where a ramp corner falls, depending on the separation.
+     - medium
+     - Smooth tanh data edges in separation decks, the run continued a few steps past the measure time, and the tolerance ladder run over a spread of separations at both supplies. The tightest rung (``reltol=1e-5``, ``abstol=1e-13``) aborts and is not used.
+     - ``bench/ladder.py`` at both CI corners, in ``reports/ladder.md``.
+
+Cases of the second review
+--------------------------
+
+These cases were found by reading the plan and the specification. None of the parts they concern is built yet, so none has been simulated. Each rule is written into the description of its part in ``doc/method.rst`` and the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - MTBF applies the master latch's tau to the whole settling time, but after the opposite clock edge the slave latch resolves the held value with its own tau (DFFHQNx1 at 0.45 V and 100 MHz: 20.8 e-folds instead of 25 if the slave's tau is 240 ps, 1.8 decades).
+     - high
+     - Not built yet. Measure the slave's tau with the clock at its other level, split Ts at the opposite clock edge from the SDC waveform, and confirm with one direct search whose opposite edge falls during resolution.
+     - Sixth step of the plan. Pending row ``ivs:mtbf:slave``.
+   * - p is measured at 20 ps clock slew only, while the undisturbed-edge reference makes p proportional to the slew (20 ps / (0.8 · 0.70 V) = 35.7 ps/V, the plan's own figure), so a 320 ps clock edge understates E[dw_d] about five times.
+     - high
+     - Not built yet. Measure and write p over the clock slew grid, use it at the crossing's clock slew from OpenSTA, and play p back at a second slew.
+     - Fourth step of the plan. Pending row ``ivs:interference:slew``.
+   * - The latch's Tp is the transparent D-to-Q delay, which an offset on the closing clock edge hardly moves, so p, beta and the E[dw_d] excess come out near zero.
+     - high
+     - Not built yet. For latches, fit p from the shift of the resolving time at a fixed small distance from each offset's own wc, measured from the undisturbed closing edge, and use the same measurement in playback.
+     - Fourth step of the plan. Pending row ``ivs:interference:latch-p``.
+   * - Ts is not defined against OpenSTA's figures: slack already excludes the clock-to-output delay (at 0.70 V, subtracting Tp again moves MTBF by 1.8 decades), and the library has no setup arc when MTBF is built.
+     - high
+     - Not built yet. Ts - Tp is the setup slack of the synchronizer path with Tp its clock-to-output delay; setup arcs come before the MTBF report, and one crossing is checked against a hand calculation.
+     - Sixth and seventh steps of the plan. Pending rows ``ivs:mtbf:settling-time`` and ``ivs:constraints``.

@@ -1,0 +1,58 @@
+# ivsyncwindow
+
+ivsyncwindow characterises the metastability of ASAP7 flip-flops with ngspice, down to supplies well under the kit's nominal, and writes models that timing tools read. For each cell, data edge and corner it finds the critical separation wc by bisection on the kit's transistor netlist, fits the recovery law |wi - wc| = C·exp(-Tm/tau) on each side of wc, checks the fit at half the time step, and measures the clock-to-output delay tables and pin capacitances. The results go to a JSON table and to one Liberty file per cell and corner, with the constants as `define()`d attributes on the data pin.
+
+The method follows "Effect of RFI on the Error Probabilities of Synchronizer Circuits" (Li, Zaky and Balmain), sections II and III. Every number comes from the project's own ngspice runs.
+
+## Set-up
+
+On a fresh machine, from the repository root, the first command installs the package and characterises the default sample (DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c and tt_0p50v_25c), and the second runs the tests:
+
+    python3 -m pip install -e '.[test]' && ivsyncwindow char && ivsyncwindow fit && ivsyncwindow lib
+    python3 -m pytest -q
+
+The characterisation takes about 20 minutes on two cores and uses every core it finds (`--workers N` sets the number of ngspice processes). Tests marked `sample` read the characterised sample in `build/`, so the first command must have run.
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice 45 with OSDI | every simulation, one thread a run |
+| the ASAP7 kit in `$PDK_ROOT/asap7` | cell netlists (`.sp`), model cards, `bsimcmg.osdi` |
+| the ASAP7 platform in `$FLOW_HOME/platforms/asap7` | Liberty header (units, thresholds, nominal corner) and LEF (area) |
+| `signoff` | the project's sign-off, see below |
+| OpenSTA (`sta`) and Yosys | read the written Liberty inside the sign-off |
+
+The Python packages are numpy, scipy, lmfit, scikit-learn, jinja2, liberty-parser and pytest, all from PyPI.
+
+## Commands
+
+| command | reads | writes |
+|---|---|---|
+| `ivsyncwindow char` | kit netlists and cards, `config/` | `build/netlists/`, `build/cache/`, `build/char/<cell>/<corner>.json` |
+| `ivsyncwindow fit` | `build/char/` | `build/json/<cell>.json` |
+| `ivsyncwindow lib` | `build/json/`, kit header and LEF | `build/lib/<corner>/<cell>.lib` |
+
+`--cells` and `--corners` select from `config/cells.toml` and `config/corners.toml`; the default is `config/ci_sample.toml`. The falling-edge sample is made by
+
+    ivsyncwindow --cells DFFLQNx2_ASAP7_75t_SL --corners tt_0p70v_25c char
+
+and the same options for `fit` and `lib`.
+
+## Sign-off
+
+The project is signed off by the `signoff` command installed on the machine. CI runs `signoff run signoff/ivsyncwindow.toml` on the sample it has just built, and `signoff run signoff/tt.toml` judges the committed Liberty samples in `libs/`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet figures and unbuilt parts, which CI prints.
+
+## Layout
+
+| path | holds |
+|---|---|
+| `src/ivsyncwindow/` | the package |
+| `decks/` | ngspice deck templates |
+| `templates/` | Liberty template |
+| `config/` | cell list, corners, CI sample, measurement settings and tolerance ladder |
+| `bench/` | the tolerance ladder bench |
+| `signoff/` | sign-off configurations, locked limits, pending list |
+| `libs/`, `reports/` | committed Liberty samples and the CI sample report, each naming its generator |
+| `doc/` | method and design review |
+| `tests/` | unit tests, `tests/cases/` (own inputs) and `tests/fixtures/` (inputs from elsewhere) |
