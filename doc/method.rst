@@ -1,0 +1,106 @@
+Method
+======
+
+ivsyncwindow measures the metastability of a flip-flop on the kit's transistor netlist and fits the recovery law of "Effect of RFI on the Error Probabilities of Synchronizer Circuits" (Li, Zaky and Balmain), section II:
+
+.. math::
+
+   |w_i - w_c| = C \exp(-T_m / \tau), \qquad T_m = T_r - T_p
+
+Every figure below comes from ngspice 45 runs of the kit's ``.sp`` netlist with the BSIM-CMG OSDI model, one thread a run.
+
+Definitions
+-----------
+
+Times are seconds inside the code. Files carry the unit in the key (``tau_ps``) or in the Liberty header. Delays are read at 50 % of the supply and transitions between 10 % and 90 %, as the kit header states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Definition
+   * - separation wi
+     - Time from the data pin's 50 % crossing to the programmed 50 % crossing of the metastable clock edge, positive when data leads.
+   * - wc
+     - The separation at which the captured value flips, found by bisection.
+   * - capture side, reject side
+     - Separations above wc capture the new data value; separations below keep the old one.
+   * - Tr
+     - Resolving time. On the capture side it runs from the clock edge to the last 50 % crossing of the output. The reject side has no output edge, so Tr is read on the master latch's two storage nets, as the last time their difference returns through half the supply, plus the latch-to-output delay that the capture side shows at the same distance from wc.
+   * - Tp
+     - The clock-to-output delay with the data edge half a clock phase ahead of wc on the capture side.
+   * - tau, C
+     - Slope and intercept of Tm against ln abs(wi - wc), fitted on each side with lmfit, so both carry standard errors.
+   * - tau, window of an edge
+     - The Liberty attribute ``ivs_tau_<edge>`` is the larger of the two sides' tau and ``ivs_window_<edge>`` the sum of their C, so C·exp(-Tm/tau) never understates the window of either side.
+
+Testbench
+---------
+
+A separation deck holds an ideal clock source, the cell with a load capacitor on its output, and a data source. The clock is a straight ramp with the corner's slew. It makes a pre-roll edge that loads the old data value, releases, and then makes the measured edge, because the flip-flops' operating point does not converge with this model and every run starts with ``uic``. The data edge is a tanh B-source with the same 10 % to 90 % time, so it puts no breakpoint into the time-step control. A deck ends a few steps after its measure time, because a find at the exact stop time was seen to fall out of range.
+
+.. list-table:: Measurement conditions (``config/settings.toml``)
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - clock slew, data slew
+     - 20 ps (10 % to 90 %)
+   * - output load
+     - 2.88 fF
+   * - clock phase
+     - 300 ps
+   * - stop time after the measured edge
+     - 450 ps at 0.70 V, 2000 ps at 0.50 V (about Tp plus 15 tau)
+   * - maximum step, tolerances
+     - 0.5 ps, ``reltol=1e-3 abstol=1e-12 vntol=1e-6``
+
+The master latch nets of each cell are named in ``config/cells.toml``. For DFFHQNx1_ASAP7_75t_R and DFFLQNx2_ASAP7_75t_SL they are the gates of the master's forward inverter (``N_M6_g``) and of its feedback inverter (``N_M5_g``).
+
+Search for wc
+-------------
+
+The search starts from plus and minus 60 ps and widens until the two ends capture different values. Each stage then runs P separations inside the bracket side by side, one instance a deck, and keeps the adjacent pair across the flip. Outcomes must stay monotonic in separation, and where they do not the search stops and records the floor. Batch decks of K instances, each repeating both bracket ends, are supported and fall back to one instance a deck at their floor. CI uses K = 1 and P = 2.
+
+Instances in one deck share the time steps, and the step itself moves wc: at 0.70 V a 0.1 % change of the maximum step moved wc by 1e-16 s and halving it by 2.2e-15 s. Resolving times near wc are therefore only comparable between runs of the same deck size and step, and every fit point is run one instance a deck about the wc of its own step.
+
+An instance that settles to neither rail is never classified. Its deck runs once more at twice the stop time, and then the search fails.
+
+The search stops at a bracket one hundredth of the nearest fit distance, or at the stage cap derived from the shrink factor.
+
+Fit window
+----------
+
+The nearest fit distance is a hundred times the resolving-time jitter floor. The jitter floor is the distance below which a 0.1 % change of the maximum step moves Tr by more than about 1 % of tau, measured by the ``perturbed`` rung of ``bench/ladder.py`` (``reports/ladder.md``). It is 2e-17 s at 0.70 V and 4e-17 s at 0.50 V in ``config/settings.toml``. Fit points are run at eight distances a decade from there to 1e-14 s on each side, in addition to every search point.
+
+The window's outer end is where the local slope of Tr against -ln abs(wi - wc), taken over a decade either side of each point, leaves 1 % of its value at the nearest point. A side with fewer than six points in its window, or with a point whose residual exceeds 1 % of its Tr, fails by name. The JSON keeps every local slope.
+
+Convergence
+-----------
+
+A short fresh search at half the maximum step starts a hundred floors either side of wc, widens by decades until its ends straddle the flip, and measures the shift of wc. Six fit points a side, spread over the window, and the Tp separation are then run at half step about the half-step wc, one instance a deck. Tp, tau and C fitted from them must agree within 1 % with the full-step fit of the same distances.
+
+C is extrapolated to Tm = 0, far outside the window, so its relative change is about ln(C/abs(wi - wc)) times that of tau, about twelve times. A check that holds tau to 1 % therefore holds C only to about 12 %, and the half-step C spread is reported beside the tau spread.
+
+Delay tables and capacitance
+----------------------------
+
+Clock-to-output ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` are measured over the kit's clock slews (5 to 320 ps) and loads (0.72 to 46.08 fF), one deck for each pair, with a pre-roll edge and captures of 1 and 0 while D moves only in the inactive clock phase. The clock ramp's 10 % to 90 % time equals the index slew. Every grid cell is probed at its centre. Where bilinear interpolation misses the direct run by more than 2.5 % or 1 ps (half the arc bound of 5 % or 2 ps), an index value is added in that interval and the table is measured again, for at most three rounds.
+
+CLK and D capacitance is charge over swing: the source current is integrated over each transition of a 20 ps ramp, less leakage, and divided by the supply.
+
+Outputs
+-------
+
+``build/json/<cell>.json`` holds, per corner and data edge, Tp, wc, tau and C per side with their standard errors, the window, residuals and local slopes, the convergence report, the noise floor, the stop time, the run counts and the measurement conditions, every time in ps. ``build/lib/<corner>/<cell>.lib`` is rendered from ``templates/cell.lib.j2`` with the kit header's units and thresholds, the corner's voltage and temperature, the ``ff`` group, the four clock-to-output tables, pin capacitance and the metastability constants as ``define()``\ d attributes on the data pin. No driver waveform is written, so the sign-off drives a straight ramp, as the decks do.
+
+Parts not built yet
+-------------------
+
+These rules are fixed for parts that later steps build.
+
+* MTBF. The master latch's tau holds until the opposite clock edge. After it the slave latch resolves the held value with its own tau, measured with the clock at its other level, and Ts is split at that edge from the SDC waveform. One direct search whose opposite edge falls during resolution confirms the split.
+* MTBF. Ts - Tp is the setup slack of the synchronizer path that OpenSTA reports, with Tp the clock-to-output delay in that path, so setup arcs are written before the MTBF report.
+* Interference. p is proportional to the clock slew when Td is read from the undisturbed edge, so p is measured over the clock slew grid and used at the crossing's clock slew, and playback checks p at a second slew.
+* Interference. For a latch, p is fitted from the shift of the resolving time at a fixed small distance from each offset's own wc, measured from the undisturbed closing edge.
