@@ -40,26 +40,12 @@ def rung_figures(bench, simulator, base, settings, distances):
     return figures
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--cell", default="DFFHQNx1_ASAP7_75t_R")
-    parser.add_argument("--corner", default="tt_0p70v_25c")
-    parser.add_argument("--edge", default="rise")
-    parser.add_argument("--rungs", nargs="+")
-    parser.add_argument("--workers", type=int, default=4)
-    parser.add_argument("--build", default="build")
-    args = parser.parse_args()
-
-    kit = kitlib.open_kit()
+def ladder(kit, args, corner, settings, simulator):
     cell = kitlib.load_cells()[args.cell]
-    corners = {c.name: c for c in kitlib.load_corners(kitlib.PROJECT_ROOT / "config" / "corners.toml", kit,
-                                                       kitlib.flavour_of(args.cell))}
-    corner = corners[args.corner]
-    settings = testbench.load_settings()
     netlist = kitlib.write_prepared(kit, args.cell, args.build)
-    simulator = Simulator(kit, args.build, workers=args.workers)
     bench = testbench.make_bench(cell, corner, args.edge, netlist, kit, settings)
     base = char.characterise_edge(bench, simulator, settings)
+
     # every search and fit point of the base run from a tenth of the fit window's start outwards
     nearest = bench.fit_from / 10
     distances = {CAPTURE: sorted({s.distance for s in base["capture"] if nearest <= s.distance <= 1e-14}),
@@ -76,31 +62,57 @@ def main():
         except Exception as failure:
             figures, error = None, str(failure).splitlines()[0]
         rows.append((name, rung, figures, error, time.monotonic() - started))
-        print(f"{name}: {figures or error}", flush=True)
 
-    print(f"\n{args.cell} {args.corner} {args.edge} data, distances from each rung's own wc:")
-    print("| rung | step (ps) | options | wc (ps) | Tp (ps) | tau capture (ps) | C capture (ps) "
-          "| tau reject (ps) | C reject (ps) | runs | wall (s) |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|")
+    lines = [f"## {args.cell}, {corner.name}, {args.edge} data", "",
+             "Each rung fits every point from a tenth of the fit window's start to 1e-14 s, about its own wc.", "",
+             "| rung | step (ps) | options | wc (ps) | Tp (ps) | tau capture (ps) | C capture (ps) "
+             "| tau reject (ps) | C reject (ps) | runs | wall (s) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, rung, figures, error, wall in rows:
         if figures is None:
-            print(f"| {name} | {rung['step_ps']} | {rung['options']} | failed: {error} | | | | | | | {wall:.0f} |")
+            lines.append(f"| {name} | {rung['step_ps']} | {rung['options']} | failed: {error} | | | | | | | {wall:.0f} |")
             continue
         capture, reject = figures[CAPTURE], figures[REJECT]
-        print(f"| {name} | {rung['step_ps']} | {rung['options']} | {figures['wc_ps']:.6f} | {capture['tp_ps']:.3f} "
-              f"| {capture['tau_ps']:.4f} | {capture['window_ps']:.4f} | {reject['tau_ps']:.4f} "
-              f"| {reject['window_ps']:.4f} | {figures['runs']} | {wall:.0f} |")
-
+        lines.append(f"| {name} | {rung['step_ps']} | {rung['options']} | {figures['wc_ps']:.6f} | {capture['tp_ps']:.3f} "
+                     f"| {capture['tau_ps']:.4f} | {capture['window_ps']:.4f} | {reject['tau_ps']:.4f} "
+                     f"| {reject['window_ps']:.4f} | {figures['runs']} | {wall:.0f} |")
 
     names = [name for name, _, figures, _, _ in rows if figures is not None]
     reference = names[0]
-    print(f"\nTr at each distance from its own wc, and the change against the {reference} rung (ps):")
-    print("| side | distance (s) | " + " | ".join(names) + " |")
-    print("|---|---|" + "---|" * len(names))
+    lines += ["", f"Tr at each distance from its own wc, and its change against the {reference} rung (ps):", "",
+              "| side | distance (s) | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
     table = {name: figures["tr"] for name, _, figures, _, _ in rows if figures is not None}
     for key in sorted(table[reference]):
         cells = [f"{table[reference][key]:.3f}"] + [f"{table[name][key] - table[reference][key]:+.3f}" for name in names[1:]]
-        print(f"| {key[0]} | {key[1]:.3e} | " + " | ".join(cells) + " |")
+        lines.append(f"| {key[0]} | {key[1]:.3e} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cell", default="DFFHQNx1_ASAP7_75t_R")
+    parser.add_argument("--corners", nargs="+", default=["tt_0p70v_25c"])
+    parser.add_argument("--edge", default="rise")
+    parser.add_argument("--rungs", nargs="+")
+    parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--out")
+    args = parser.parse_args()
+
+    kit = kitlib.open_kit()
+    corners = {c.name: c for c in kitlib.load_corners(kitlib.PROJECT_ROOT / "config" / "corners.toml", kit,
+                                                       kitlib.flavour_of(args.cell))}
+    settings = testbench.load_settings()
+    simulator = Simulator(kit, args.build, workers=args.workers)
+    command = "python3 bench/ladder.py " + " ".join(sys.argv[1:])
+    lines = ["# Tolerance ladder", "",
+             f"Generated by `bench/ladder.py` with `{command}`. Do not edit: the next run overwrites this file.", ""]
+    for name in args.corners:
+        lines += ladder(kit, args, corners[name], settings, simulator) + [""]
+    text = "\n".join(lines)
+    print(text)
+    if args.out:
+        Path(args.out).write_text(text)
 
 
 if __name__ == "__main__":

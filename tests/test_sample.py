@@ -104,3 +104,21 @@ def test_wc_against_two_runs_a_hundred_floors_either_side(table):
             runner = Runner(bench, simulator)
             below, above = (runner.run_group([s], 0)[0] for s in (wc - offset, wc + offset))
             assert (below.outcome, above.outcome) == (REJECT, CAPTURE), f"{corner_name} {edge}"
+
+
+def test_convergence_of_tp_and_tau_at_half_step(table):
+    for corner, edge, entry in entries(table):
+        for side, figures in entry["convergence"]["sides"].items():
+            for name in ("tp", "tau"):
+                assert figures["spread"][name] <= 0.01, f"{corner} {edge} {side} {name}: {figures['spread'][name]:.4f}"
+
+
+@pytest.mark.xfail(strict=False, reason="listed miss ivs:convergence:window in signoff/pending: C moves about twelve "
+                                         "times as much as tau at half step and exceeds 1 % on some sides")
+def test_convergence_of_the_window_at_half_step(table):
+    misses = []
+    for corner, edge, entry in entries(table):
+        for side, figures in entry["convergence"]["sides"].items():
+            if figures["spread"]["window"] > 0.01:
+                misses.append(f"{corner} {edge} {side} {figures['spread']['window'] * 100:.2f} %")
+    assert not misses, "; ".join(misses)

@@ -216,21 +216,51 @@ def cmd_lib(args):
     return 1 if failures else 0
 
 
+def cmd_report(args):
+    from . import report
+
+    kit, cells, corners = select(args)
+    documents = {}
+    for name in cells:
+        document = table.read(Path(args.build) / "json" / f"{name}.json")
+        document["corners"] = {c.name: document["corners"][c.name] for c in corners if c.name in document["corners"]}
+        missing = [c.name for c in corners if c.name not in document["corners"]]
+        if missing:
+            print(f"ivsyncwindow: {name} has no fitted entry for {', '.join(missing)}", file=sys.stderr)
+            return 1
+        documents[name] = document
+    signoff_reports = [(config, Path(args.build) / "signoff" / Path(config).stem / "report.json")
+                       for config in args.signoff]
+    text = report.render(documents, cells, args.command, signoff_reports, Path(args.ci_log) if args.ci_log else None)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    log(f"wrote {args.out}")
+    return 0
+
+
 def main(argv=None):
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--build", default="build")
+    common.add_argument("--kit", default=kitlib.KIT_NAME)
+    common.add_argument("--sample", default=str(kitlib.PROJECT_ROOT / "config" / "ci_sample.toml"))
+    common.add_argument("--cells", nargs="+")
+    common.add_argument("--corners", nargs="+")
     parser = argparse.ArgumentParser(prog="ivsyncwindow")
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--kit", default=kitlib.KIT_NAME)
-    parser.add_argument("--sample", default=str(kitlib.PROJECT_ROOT / "config" / "ci_sample.toml"))
-    parser.add_argument("--cells", nargs="+")
-    parser.add_argument("--corners", nargs="+")
     sub = parser.add_subparsers(dest="verb", required=True)
-    char_parser = sub.add_parser("char", help="run the wc searches, fits, convergence, delay tables and capacitance")
+    char_parser = sub.add_parser("char", parents=[common],
+                                 help="run the wc searches, fits, convergence, delay tables and capacitance")
     char_parser.add_argument("--workers", type=int, default=None)
-    sub.add_parser("fit", help="fit the recovery law from stored runs and write build/json")
-    sub.add_parser("lib", help="write build/lib/<corner>/<cell>.lib")
+    sub.add_parser("fit", parents=[common], help="fit the recovery law from stored runs and write build/json")
+    sub.add_parser("lib", parents=[common], help="write build/lib/<corner>/<cell>.lib")
+    report_parser = sub.add_parser("report", parents=[common],
+                                   help="write a short Markdown report of the characterised sample")
+    report_parser.add_argument("--out", default="reports/ci_sample.md")
+    report_parser.add_argument("--command", default="ivsyncwindow char && ivsyncwindow fit && ivsyncwindow lib")
+    report_parser.add_argument("--signoff", nargs="*", default=[])
+    report_parser.add_argument("--ci-log")
     args = parser.parse_args(argv)
     try:
-        return {"char": cmd_char, "fit": cmd_fit, "lib": cmd_lib}[args.verb](args)
+        return {"char": cmd_char, "fit": cmd_fit, "lib": cmd_lib, "report": cmd_report}[args.verb](args)
     except (kitlib.KitError, FileNotFoundError, ValueError) as error:
         print(f"ivsyncwindow: {error}", file=sys.stderr)
         return 2

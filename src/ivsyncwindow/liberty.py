@@ -66,7 +66,8 @@ def constant_attributes(constants, time_unit):
                 raise LibertyError(f"{name}: {edge} {key} = {constants[edge][key]!r} is not a number") from error
             if not math.isfinite(value) or key in POSITIVE and value <= 0:
                 raise LibertyError(f"{name}: {edge} {key} = {value!r} is not a usable value")
-            attributes[name] = number(value * per_ps)
+            # wc must keep the search's resolution (1e-19 s is 1e-7 ps), so constants get ten digits
+            attributes[name] = f"{value * per_ps:.10g}"
     return attributes
 
 

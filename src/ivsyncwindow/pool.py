@@ -16,7 +16,7 @@ class Simulator:
         self.build = Path(build)
         self.cache = Cache(self.build / "cache")
         self.runs_root = self.build / "runs"
-        self.workers = workers or int(os.environ.get("IVS_WORKERS", os.cpu_count() or 1))
+        self.workers = workers or int(os.environ.get("IVS_WORKERS", len(os.sched_getaffinity(0))))
         self.executor = executor or ThreadPoolExecutor(max_workers=self.workers)
         self.lock = threading.Lock()
         self.counts = {"runs": 0, "cached": 0, "failed": 0, "run_s": 0.0}

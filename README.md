@@ -35,7 +35,7 @@ The Python packages are numpy, scipy, lmfit, scikit-learn, jinja2, liberty-parse
 
 `--cells` and `--corners` select from `config/cells.toml` and `config/corners.toml`; the default is `config/ci_sample.toml`. The falling-edge sample is made by
 
-    ivsyncwindow --cells DFFLQNx2_ASAP7_75t_SL --corners tt_0p70v_25c char
+    ivsyncwindow char --cells DFFLQNx2_ASAP7_75t_SL --corners tt_0p70v_25c
 
 and the same options for `fit` and `lib`.
 
