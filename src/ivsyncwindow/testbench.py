@@ -101,4 +101,5 @@ def make_bench(cell, corner, edge, netlist, kit, settings):
         clock_slew=settings["clock_slew_ps"] * PS, data_slew=settings["data_slew_ps"] * PS,
         load=settings["load_ff"] * FF, phase=supply["phase_ps"] * PS,
         stop_after=supply["stop_after_ps"] * PS, step=ladder["step_ps"] * PS,
-        options=ladder["options"], fit_from=supply["fit_from_s"])
+        options=ladder["options"],
+        fit_from=cell.get("fit_from_s", {}).get(corner.name, supply["fit_from_s"]))
