@@ -107,3 +107,9 @@ def test_latch_offset_follows_distance():
     offsets = [(math.log(1e-17), 20 * PS), (math.log(1e-15), 24 * PS)]
     assert recovery.latch_offset(offsets, math.log(1e-16)) == pytest.approx(22 * PS)
     assert recovery.latch_offset(offsets, math.log(1e-19)) == pytest.approx(20 * PS)
+
+
+def test_flat_resolving_times_fail_by_name():
+    samples = [Sample(d, 100 * PS + 1e-6 * PS * k, 0.0) for k, d in enumerate(np.logspace(-17, -15, 8))]
+    with pytest.raises(FitError, match="capture side"):
+        recovery.fit_line(samples, 67 * PS, "capture", "synthetic")

@@ -34,16 +34,27 @@ def resolve(runner, points, wc, tp_point):
     return tp, capture, reject, sign, offsets
 
 
-def fit_edge(runner, points, wc, nearest, tp_point, label):
+def fit_edge(runner, points, wc, nearest, tp_point, label, short=None):
     tp, capture, reject, sign, offsets = resolve(runner, points, wc, tp_point)
     fits = {}
     errors = []
     for side, samples in ((CAPTURE, capture), (REJECT, reject)):
         try:
             fits[side] = recovery.fit_side(samples, tp, nearest, side, label)
+        except recovery.TooFewPoints as error:
+            errors.append(str(error))
+            if short is not None:
+                short[side] = error.samples
         except recovery.FitError as error:
             errors.append(str(error))
     return tp, fits, errors, capture, reject, sign, offsets
+
+
+def window_fill(samples, nearest):
+    """Distances that halve, in ln, every gap of a window that holds too few points."""
+    distances = sorted(s.distance for s in samples) or [nearest]
+    fill = [math.sqrt(a * b) for a, b in zip(distances, distances[1:])]
+    return fill + [distances[-1] * 10 ** (1 / 16)]
 
 
 def characterise_edge(bench, simulator, settings):
@@ -70,7 +81,22 @@ def characterise_edge(bench, simulator, settings):
                                      f"{p.separation - wc:+.3e} s from wc gave {p.outcome}")
     points = found.points + fit_points
     label = f"{bench.name} {bench.corner.name} {bench.edge} data"
-    tp, fits, errors, capture, reject, sign, offsets = fit_edge(runner, points, wc, nearest, tp_point, label)
+
+    # a side whose window holds too few points gets points in every gap of it, for a fixed count of rounds
+    for round_ in range(search_settings["fill_rounds"] + 1):
+        short = {}
+        tp, fits, errors, capture, reject, sign, offsets = fit_edge(runner, points, wc, nearest, tp_point, label, short)
+        if not short or round_ == search_settings["fill_rounds"]:
+            break
+        added = []
+        for side, samples in short.items():
+            direction = 1.0 if side == CAPTURE else -1.0
+            added += [wc + direction * d for d in window_fill(samples, nearest)]
+        filled = [p for group in runner.run_groups([[s] for s in added], found.stages + 2 + round_) for p in group]
+        for p in filled:
+            if p.outcome != (CAPTURE if p.separation > wc else REJECT):
+                raise search.SearchError(f"{label}: fill point at {p.separation - wc:+.3e} s from wc gave {p.outcome}")
+        points = points + filled
     counts = {key: runner.tally.get(key, 0) for key in ("runs", "cached", "failed", "run_s")}
     return {
         "label": label, "search": found, "wc": wc, "nearest": nearest, "tp": tp, "tp_separation": tp_separation,

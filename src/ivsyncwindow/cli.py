@@ -221,17 +221,20 @@ def cmd_report(args):
 
     kit, cells, corners = select(args)
     documents = {}
+    absent = []
     for name in cells:
         document = table.read(Path(args.build) / "json" / f"{name}.json")
-        document["corners"] = {c.name: document["corners"][c.name] for c in corners if c.name in document["corners"]}
-        missing = [c.name for c in corners if c.name not in document["corners"]]
-        if missing:
-            print(f"ivsyncwindow: {name} has no fitted entry for {', '.join(missing)}", file=sys.stderr)
+        present = {c.name: document["corners"][c.name] for c in corners if c.name in document["corners"]}
+        absent += [f"{name} at {c.name}" for c in corners if c.name not in document["corners"]]
+        if not present:
+            print(f"ivsyncwindow: {name} has no fitted entry at any corner asked for", file=sys.stderr)
             return 1
+        document["corners"] = present
         documents[name] = document
     signoff_reports = [(config, Path(args.build) / "signoff" / Path(config).stem / "report.json")
                        for config in args.signoff]
-    text = report.render(documents, cells, args.command, signoff_reports, Path(args.ci_log) if args.ci_log else None)
+    text = report.render(documents, cells, args.command, signoff_reports,
+                         Path(args.ci_log) if args.ci_log else None, absent)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     log(f"wrote {args.out}")

@@ -17,6 +17,13 @@ class FitError(Exception):
     pass
 
 
+class TooFewPoints(FitError):
+    def __init__(self, message, side, samples):
+        super().__init__(message)
+        self.side = side
+        self.samples = samples
+
+
 @dataclass
 class Sample:
     distance: float
@@ -122,7 +129,8 @@ def recovery_model(log_distance, tau, log_window):
 
 def fit_line(samples, tp, side, label):
     if len(samples) < MIN_POINTS:
-        raise FitError(f"{label} {side} side: {len(samples)} points in the fit window, at least {MIN_POINTS} needed")
+        raise TooFewPoints(f"{label} {side} side: {len(samples)} points in the fit window, at least {MIN_POINTS} needed",
+                           side, samples)
     log_distance = np.log([s.distance for s in samples])
     tm = np.array([s.resolving - tp for s in samples])
     slope, intercept = np.polyfit(log_distance, tm, 1)
@@ -134,6 +142,8 @@ def fit_line(samples, tp, side, label):
     log_window = result.params["log_window"].value
     if not tau > 0:
         raise FitError(f"{label} {side} side: fitted tau {tau:.3e} s is not positive")
+    if log_window > 700:
+        raise FitError(f"{label} {side} side: the fitted window overflows (tau {tau:.3e} s, ln C {log_window:.3g})")
     residuals = tm - recovery_model(log_distance, tau, log_window)
     relative = np.abs(residuals) / np.array([s.resolving for s in samples])
     worst = int(np.argmax(relative))
