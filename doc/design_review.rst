@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification by reviewers who had no part in it. The table keeps each fault they showed, the fix taken into the plan, and the test or run that covers it now. A fault whose covering part belongs to a later step of the plan names that step, and its part stands in ``signoff/pending`` until it is built.
+The plan's design review was made against the specification alone, by readers who had no part in the plan. The table keeps each fault that was shown with a failing case, the fix taken into the plan, and the test or run that covers it now. A fault whose covering part belongs to a later step of the plan names that step, and its part stands in ``signoff/pending`` until it is built.
 
 Faults of the first review
 --------------------------
@@ -38,9 +38,9 @@ Faults of the first review
      - high
      - Each MTBF row carries its propagated uncertainty, and the comparison is made at the settling time where the direct-run MTBF is 1e9 years.
      - Sixth step of the plan. Pending rows ``ivs:mtbf`` and ``ivs:mtbf:score``.
-   * - The held-out draw rarely lands on the worst corner (lowest supply, -40 C and 125 C).
+   * - The surrogate's test draw, kept out of training, rarely lands on the worst corner (lowest supply, -40 C and 125 C).
      - high
-     - Fixed held-out direct runs at each card's lowest supply at -40 C and 125 C.
+     - Fixed test corners from direct runs at each card's lowest supply at -40 C and 125 C.
      - Fifth step of the plan. Pending row ``ivs:surrogate``.
    * - "A few dozen runs" could not hold with per-card fits and full delay tables at every corner.
      - high

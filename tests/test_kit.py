@@ -205,3 +205,9 @@ def test_unknown_cell_fails(kit):
 
 def test_cell_area(kit):
     assert kitlib.cell_area(kit, FLOP) == 0.2916
+
+
+def test_unset_kit_variable_fails_by_name(monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(kitlib.KitError, match="FLOW_HOME"):
+        kitlib.open_kit()

@@ -50,8 +50,11 @@ class Kit:
 def open_kit(name=KIT_NAME):
     if name != KIT_NAME:
         raise KitError(f"unknown kit {name!r}: only {KIT_NAME} is supported")
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    missing = [variable for variable in ("PDK_ROOT", "FLOW_HOME") if not os.environ.get(variable)]
+    if missing:
+        raise KitError(f"kit {name}: {' and '.join(missing)} not set")
+    pdk_root = Path(os.environ["PDK_ROOT"])
+    flow_home = Path(os.environ["FLOW_HOME"])
     kit = Kit(name, pdk_root / "asap7", flow_home / "platforms" / "asap7")
     for path in (kit.root, kit.platform, kit.osdi):
         if not path.exists():
