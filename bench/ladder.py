@@ -30,7 +30,8 @@ def rung_figures(bench, simulator, base, settings, distances):
         direction = 1.0 if side == CAPTURE else -1.0
         separations = [wc + direction * d for d in distances[side]] + [tp_separation]
         points = [p for group in runner.run_groups([[s] for s in separations], 0) for p in group]
-        tp, tau, window = convergence.side_figures(points[:-1], points[-1], wc, bench, base["latch_offsets"],
+        fitted = [p for d, p in zip(distances[side], points) if d >= bench.fit_from * (1 - 1e-9)]
+        tp, tau, window = convergence.side_figures(fitted, points[-1], wc, bench, base["latch_offsets"],
                                                    base["latch_sign"], side)
         figures[side] = {"tp_ps": tp / PS, "tau_ps": tau / PS, "window_ps": window / PS}
         for distance, point in zip(distances[side], points):
@@ -64,7 +65,8 @@ def ladder(kit, args, corner, settings, simulator):
         rows.append((name, rung, figures, error, time.monotonic() - started))
 
     lines = [f"## {args.cell}, {corner.name}, {args.edge} data", "",
-             "Each rung fits every point from a tenth of the fit window's start to 1e-14 s, about its own wc.", "",
+             "Each rung runs every point of the base run from a tenth of the fit window's start to 1e-14 s, about "
+             "its own wc, and fits those from the window's start outwards.", "",
              "| rung | step (ps) | options | wc (ps) | Tp (ps) | tau capture (ps) | C capture (ps) "
              "| tau reject (ps) | C reject (ps) | runs | wall (s) |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
