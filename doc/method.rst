@@ -74,7 +74,14 @@ Fit window
 
 The nearest fit distance is a hundred times the resolving-time jitter floor. The jitter floor is the distance below which a 0.1 % change of the maximum step moves Tr by more than about 1 % of tau, measured by the ``perturbed`` rung of ``bench/ladder.py`` (``reports/ladder.md``). It is 2e-17 s at 0.70 V and 4e-17 s at 0.50 V in ``config/settings.toml``. Fit points are run at eight distances a decade from there to 1e-14 s on each side, in addition to every search point.
 
-The window's outer end is where the local slope of Tr against -ln abs(wi - wc), taken over a decade either side of each point, leaves 1 % of its value at the nearest point. A side with fewer than six points in its window, or with a point whose residual exceeds 1 % of its Tr, fails by name. The JSON keeps every local slope.
+The window's outer end is where the local slope of Tr against -ln abs(wi - wc), taken over a decade either side of each point, leaves 1 % of its value at the nearest point. A side with fewer than six points in its window gets a point in every gap of the window and one beyond it, for at most two rounds, and then fails by name, as does a side with a point whose residual exceeds 1 % of its Tr. The JSON keeps every local slope.
+
+The SLVT flip-flop has no flat stretch of local slope: on DFFLQNx2_ASAP7_75t_SL at tt_0p70v_25c the slope falls by about 1 % every half decade from 1e-17 s outwards, so its windows span about half a decade and its tau is less certain than the RVT cell's. Its nearest fit distance is set per cell in ``config/cells.toml`` from its own ladder run (``reports/ladder_dfflqnx2.md``).
+
+Tolerance ladder
+----------------
+
+``bench/ladder.py`` runs each rung of ``config/settings.toml`` at one cell, corner and edge with its own wc search, and the same distances about that wc. At both CI corners (``reports/ladder.md``) the half step, the perturbed step and ``reltol=1e-4`` changed tau by at most 0.4 % on the capture side and 0.7 % on the reject side. The rung with ``reltol=1e-5``, ``abstol=1e-13`` and ``vntol=1e-7`` aborted with "Timestep too small" at 0.70 V and gave resolving times off any line (22 % residual) at 0.50 V, so the base rung (0.5 ps, ``reltol=1e-3``) is used.
 
 Convergence
 -----------
