@@ -72,7 +72,7 @@ Hazards confirmed by the review
      - ``tests/test_decks.py`` (``uic``, title line and ``.option klu`` in every template); every CI run.
    * - ngspice aborts with "Timestep too small" where a ramp corner falls, depending on the separation.
      - medium
-     - Smooth tanh data edges in separation decks, the run continued a few steps past the measure time, and the tolerance ladder run over a spread of separations at both supplies. The tightest rung (``reltol=1e-5``, ``abstol=1e-13``) aborts and is not used.
+     - Smooth tanh data edges in separation decks, the run continued a few steps past the measure time, and the tolerance ladder run over a spread of separations at both supplies. The tightest rung (``reltol=1e-5``, ``abstol=1e-13``) aborts at 0.70 V and gives resolving times off any line at 0.50 V, so it is not used.
      - ``bench/ladder.py`` at both CI corners, in ``reports/ladder.md``.
 
 Cases of the second review
