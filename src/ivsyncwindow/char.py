@@ -1,8 +1,5 @@
 import math
 import time
-from dataclasses import asdict
-
-import numpy as np
 
 from . import recovery, search
 from .search import CAPTURE, REJECT, Runner

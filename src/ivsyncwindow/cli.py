@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import char, convergence, kit as kitlib, table, testbench
 from .pool import Simulator
-from .search import Point, Runner
+from .search import Point
 
 PS = 1e-12
 EDGES = ("rise", "fall")

@@ -1,5 +1,4 @@
 import math
-from dataclasses import replace
 
 import numpy as np
 
@@ -63,7 +62,6 @@ def half_step_search(runner, wc, floor, target):
 
 
 def side_figures(points, tp_point, wc, bench, latch_offsets, sign, side):
-    clock_start = bench.edge_time - bench.clock.ramp / 2
     tp = recovery.tp_of(tp_point, bench.edge_time)
     samples = []
     for p in points:

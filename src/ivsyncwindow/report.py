@@ -2,7 +2,7 @@ import json
 import re
 from pathlib import Path
 
-from . import nldm, table
+from . import nldm
 
 SIDES = ("capture", "reject")
 

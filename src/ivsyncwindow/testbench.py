@@ -1,9 +1,9 @@
 import tomllib
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import decks
-from .kit import PROJECT_ROOT, flavour_of
+from .kit import PROJECT_ROOT
 
 PS = 1e-12
 FF = 1e-15
