@@ -78,7 +78,7 @@ Hazards confirmed by the review
 Cases of the second review
 --------------------------
 
-These cases were found by reading the plan and the specification. None of the parts they concern is built yet, so none has been simulated. Each rule is written into the description of its part in ``doc/method.rst`` and the case stands in ``signoff/pending``.
+These cases were found by reading the plan and the specification. None of the parts they concern is built yet. The second case was shown with a probe; the others have not been simulated. Each rule is written into the description of its part in ``doc/method.rst`` and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,7 @@ These cases were found by reading the plan and the specification. None of the pa
    * - p is measured at 20 ps clock slew only, while the undisturbed-edge reference makes p proportional to the slew (20 ps / (0.8 · 0.70 V) = 35.7 ps/V, the plan's own figure), so a 320 ps clock edge understates E[dw_d] about five times.
      - high
      - Not built yet. Measure and write p over the clock slew grid, use it at the crossing's clock slew from OpenSTA, and play p back at a second slew.
-     - Fourth step of the plan. Pending row ``ivs:interference:slew``.
+     - ``python3 bench/offset_probe.py`` (DFFHQNx1_ASAP7_75t_R, tt_0p70v_25c, Vp = 70 mV) gave p = -47.1, -142.3 and -571.4 ps/V at clock slews of 20, 80 and 320 ps, so the case holds. Fourth step of the plan. Pending row ``ivs:interference:slew``.
    * - The latch's Tp is the transparent D-to-Q delay, which an offset on the closing clock edge hardly moves, so p, beta and the E[dw_d] excess come out near zero.
      - high
      - Not built yet. For latches, fit p from the shift of the resolving time at a fixed small distance from each offset's own wc, measured from the undisturbed closing edge, and use the same measurement in playback.
