@@ -35,9 +35,9 @@ The Python packages are numpy, scipy, lmfit, scikit-learn, jinja2, liberty-parse
 
 `--cells` and `--corners` select from `config/cells.toml` and `config/corners.toml`; the default is `config/ci_sample.toml`. The falling-edge sample is made by
 
-    ivsyncwindow char --cells DFFLQNx2_ASAP7_75t_SL --corners tt_0p70v_25c
+    ivsyncwindow char --build build/falling --cells DFFLQNx2_ASAP7_75t_SL --corners tt_0p70v_25c
 
-and the same options for `fit` and `lib`.
+and the same options for `fit` and `lib`. It uses a build folder of its own because the CI sign-off reads every Liberty file in `build/lib/<corner>/`.
 
 ## Sign-off
 
