@@ -102,8 +102,7 @@ def main():
     args = parser.parse_args()
 
     kit = kitlib.open_kit()
-    corners = {c.name: c for c in kitlib.load_corners(kitlib.PROJECT_ROOT / "config" / "corners.toml", kit,
-                                                       kitlib.flavour_of(args.cell))}
+    corners = kitlib.corners_for(kit, args.cell)
     settings = testbench.load_settings()
     simulator = Simulator(kit, args.build, workers=args.workers)
     command = "python3 bench/ladder.py " + " ".join(sys.argv[1:])

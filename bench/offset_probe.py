@@ -36,8 +36,7 @@ def main():
 
     kit = kitlib.open_kit()
     cell = kitlib.load_cells()[args.cell]
-    corners = {c.name: c for c in kitlib.load_corners(kitlib.PROJECT_ROOT / "config" / "corners.toml", kit,
-                                                       kitlib.flavour_of(args.cell))}
+    corners = kitlib.corners_for(kit, args.cell)
     corner = corners[args.corner]
     settings = testbench.load_settings()
     netlist = kitlib.write_prepared(kit, args.cell, args.build)

@@ -6,10 +6,8 @@ import numpy as np
 import pytest
 
 from ivsyncwindow import convergence, recovery
-from ivsyncwindow.kit import Corner
 from ivsyncwindow.search import CAPTURE, REJECT, Search
-from ivsyncwindow.testbench import SeparationBench
-from test_search import InlineExecutor
+from test_search import Bench as SearchBench, InlineExecutor
 
 PS = 1e-12
 VDD = 0.7
@@ -20,33 +18,16 @@ OFFSET = 20 * PS
 
 
 @dataclass
-class Bench:
-    cell: dict = field(default_factory=lambda: {"name": "DFFHQNx1_ASAP7_75t_R", "output_inverted": True})
-    corner: Corner = Corner("tt_0p70v_25c", "tt", VDD, 25.0)
-    edge: str = "rise"
+class Bench(SearchBench):
     stop_after: float = 450 * PS
-    step: float = 0.5 * PS
-    phase: float = 300 * PS
-    edge_time: float = EDGE_TIME
     fit_from: float = 2e-17
-    files: tuple = ()
     clock: object = field(default_factory=lambda: SimpleNamespace(ramp=25 * PS))
-
-    @property
-    def name(self):
-        return self.cell["name"]
-
-    @property
-    def stop(self):
-        return self.edge_time + self.stop_after
 
     def deck(self, separations):
         return tuple(separations), self.step
 
     def with_step(self, step):
         return replace(self, step=step)
-
-    expected = staticmethod(SeparationBench.expected)
 
 
 class Synthetic:

@@ -92,7 +92,7 @@ def test_wc_against_two_runs_a_hundred_floors_either_side(table):
     kit = kitlib.open_kit()
     cells = kitlib.load_cells()
     settings = testbench.load_settings()
-    corners = {c.name: c for c in kitlib.load_corners(ROOT / "config" / "corners.toml", kit, "R")}
+    corners = kitlib.corners_for(kit, CELL)
     netlist = BUILD / "netlists" / "R" / f"{CELL}.sp"
     simulator = Simulator(kit, BUILD, workers=2)
     for corner_name in CORNERS:

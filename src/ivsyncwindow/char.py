@@ -22,8 +22,7 @@ def latch_sign(points, wc):
     return signs.pop()
 
 
-def resolve(runner, points, wc, tp_point):
-    bench = runner.bench
+def resolve(bench, points, wc, tp_point):
     clock_start = bench.edge_time - bench.clock.ramp / 2
     tp = recovery.tp_of(tp_point, bench.edge_time)
     sign = latch_sign(points, wc)
@@ -31,8 +30,8 @@ def resolve(runner, points, wc, tp_point):
     return tp, capture, reject, sign, offsets
 
 
-def fit_edge(runner, points, wc, nearest, tp_point, label, short=None):
-    tp, capture, reject, sign, offsets = resolve(runner, points, wc, tp_point)
+def fit_edge(bench, points, wc, nearest, tp_point, label, short=None):
+    tp, capture, reject, sign, offsets = resolve(bench, points, wc, tp_point)
     fits = {}
     errors = []
     for side, samples in ((CAPTURE, capture), (REJECT, reject)):
@@ -82,7 +81,7 @@ def characterise_edge(bench, simulator, settings):
     # a side whose window holds too few points gets points in every gap of it, for a fixed count of rounds
     for round_ in range(search_settings["fill_rounds"] + 1):
         short = {}
-        tp, fits, errors, capture, reject, sign, offsets = fit_edge(runner, points, wc, nearest, tp_point, label, short)
+        tp, fits, errors, capture, reject, sign, offsets = fit_edge(bench, points, wc, nearest, tp_point, label, short)
         if not short or round_ == search_settings["fill_rounds"]:
             break
         added = []

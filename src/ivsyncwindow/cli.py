@@ -35,13 +35,18 @@ def select(args):
         raise SystemExit(f"cells not in config/cells.toml: {', '.join(missing)}")
     corners = {}
     for name in names:
-        flavour = kitlib.flavour_of(name)
-        known = {c.name: c for c in kitlib.load_corners(kitlib.PROJECT_ROOT / "config" / "corners.toml", kit, flavour)}
+        known = kitlib.corners_for(kit, name)
         for corner_name in corner_names:
             if corner_name not in known:
                 raise SystemExit(f"corner {corner_name} is not in config/corners.toml")
             corners[corner_name] = known[corner_name]
     return kit, {name: cells[name] for name in names}, [corners[n] for n in corner_names]
+
+
+def report_failures(failures):
+    for failure in failures:
+        print(f"FAILED {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 def char_path(build, cell, corner):
@@ -120,11 +125,7 @@ def cmd_char(args):
     counts = simulator.counts
     log(f"characterisation: {counts['runs']} ngspice runs, {counts['cached']} from the cache, "
         f"{counts['failed']} failed, {time.monotonic() - started:.0f} s")
-    if failures:
-        for failure in failures:
-            print(f"FAILED {failure}", file=sys.stderr)
-        return 1
-    return 0
+    return report_failures(failures)
 
 
 def conditions(bench):
@@ -137,16 +138,11 @@ def conditions(bench):
     }
 
 
-class _Stored:
-    def __init__(self, bench):
-        self.bench = bench
-
-
 def fit_stored(bench, entry):
     points = [Point(**p) for p in entry["points"]]
     tp_point = Point(**entry["tp_point"])
     label = f"{bench.name} {bench.corner.name} {bench.edge} data"
-    tp, fits, errors, *_ = char.fit_edge(_Stored(bench), points, entry["wc_s"], entry["nearest_s"], tp_point, label)
+    tp, fits, errors, *_ = char.fit_edge(bench, points, entry["wc_s"], entry["nearest_s"], tp_point, label)
     return tp, fits, errors
 
 
@@ -187,9 +183,7 @@ def cmd_fit(args):
             document["corners"][corner.name] = entry
         table.write(json_path, document)
         log(f"{name}: wrote {json_path}")
-    for failure in failures:
-        print(f"FAILED {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return report_failures(failures)
 
 
 def cmd_lib(args):
@@ -211,9 +205,7 @@ def cmd_lib(args):
             liberty.write(path, cell, corner, header, kitlib.cell_area(kit, name), entry["delay"]["tables"],
                           entry["delay"]["capacitance"], constants)
             log(f"{name}: wrote {path}")
-    for failure in failures:
-        print(f"FAILED {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return report_failures(failures)
 
 
 def cmd_report(args):

@@ -40,25 +40,7 @@ def half_step_search(runner, wc, floor, target):
         if start > WIDEN_LIMIT:
             raise ConvergenceError(f"at half step wc moved more than {WIDEN_LIMIT:.1e} s")
     found = search.Search(runner.bench.name, runner.bench.corner.name, runner.bench.edge, lo, hi, points=points)
-    stage = 0
-    cap = search.stage_cap(hi - lo, target, 1, 2)
-    while found.bracket > target and stage < cap:
-        stage += 1
-        _, groups = search.stage_separations(found.lo, found.hi, 1, 2)
-        stage_points = [p for group in runner.run_groups(groups, stage) for p in group]
-        found.points.extend(stage_points)
-        merged = sorted([(found.lo, search.REJECT), (found.hi, search.CAPTURE)] +
-                        [(p.separation, p.outcome) for p in stage_points])
-        if not search.monotonic([o for _, o in merged]):
-            found.floor = found.bracket
-            found.floor_reason = f"outcomes not monotonic at stage {stage}"
-            break
-        for (s1, o1), (s2, o2) in zip(merged, merged[1:]):
-            if o1 == search.REJECT and o2 == search.CAPTURE:
-                found.lo, found.hi = s1, s2
-                break
-    found.stages = stage
-    return found
+    return search.narrow(runner, found, target)
 
 
 def side_figures(points, tp_point, wc, bench, latch_offsets, sign, side):

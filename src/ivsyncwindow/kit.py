@@ -227,6 +227,12 @@ def load_corners(path, kit, flavour="R"):
     return corners
 
 
+def corners_for(kit, cell, path=None):
+    """The corners of config/corners.toml, validated against the header of the cell's flavour."""
+    path = path or PROJECT_ROOT / "config" / "corners.toml"
+    return {c.name: c for c in load_corners(path, kit, flavour_of(cell))}
+
+
 def load_cells(path=None):
     path = Path(path or PROJECT_ROOT / "config" / "cells.toml")
     data = tomllib.loads(path.read_text())

@@ -168,11 +168,16 @@ def find_bracket(runner, start=60e-12, limit=None):
 
 
 def search(runner, target, size=1, parallel=2, batch_floor=None):
-    """Narrow the bracket around wc until it is below target, the floor or the stage cap."""
+    """Find a bracket around wc and narrow it until it is below target, the floor or the stage cap."""
     bench = runner.bench
     lo, hi, points = find_bracket(runner)
     result = Search(bench.name, bench.corner.name, bench.edge, lo, hi, points=list(points))
-    cap = stage_cap(hi - lo, target, size, parallel)
+    return narrow(runner, result, target, size, parallel, batch_floor)
+
+
+def narrow(runner, result, target, size=1, parallel=2, batch_floor=None):
+    """Shrink a bracket whose ends reject and capture, keeping every point in result."""
+    cap = stage_cap(result.bracket, target, size, parallel)
     stage = 0
     while result.bracket > target and stage < cap:
         stage += 1
