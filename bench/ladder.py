@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
-from ivsyncwindow import char, convergence, kit as kitlib, recovery, testbench  # noqa: E402
+from ivsyncwindow import char, convergence, kit as kitlib, recovery, search, testbench  # noqa: E402
 from ivsyncwindow.pool import Simulator  # noqa: E402
 from ivsyncwindow.search import CAPTURE, REJECT, Runner  # noqa: E402
 
@@ -21,23 +21,25 @@ PS = 1e-12
 
 def rung_figures(bench, simulator, base, settings, distances):
     runner = Runner(bench, simulator)
-    found = convergence.half_step_search(runner, base["wc"], base["search"].floor,
-                                         bench.fit_from / recovery.FLOOR_MARGIN)
+    found = search.search_about(runner, base["wc"], recovery.FLOOR_MARGIN * base["search"].floor,
+                                settings["search"]["target_s"])
     wc = found.wc
     tp_separation = wc + base["tp_separation"] - base["wc"]
     figures = {"wc_ps": wc / PS, "runs": len(found.points), "tr": {}}
+    separations = [wc + d for d in distances[CAPTURE]] + [wc - d for d in distances[REJECT]] + [tp_separation]
+    points = [p for group in runner.run_groups([[s] for s in separations], 0) for p in group]
+    figures["runs"] += len(points)
+    tp = recovery.tp_of(points[-1], bench.edge_time)
+    samples = recovery.resolving_samples(points[:-1], wc, bench.edge_time, char.clock_start(bench), base["latch_sign"])
+    fitted = {side: [s for s in samples[side] if s.distance >= base["nearest"] * (1 - 1e-9)] for side in samples}
+    sides = convergence.side_figures(fitted[CAPTURE], fitted[REJECT], tp, f"{bench.name} rung")
     for side in (CAPTURE, REJECT):
-        direction = 1.0 if side == CAPTURE else -1.0
-        separations = [wc + direction * d for d in distances[side]] + [tp_separation]
-        points = [p for group in runner.run_groups([[s] for s in separations], 0) for p in group]
-        fitted = [p for d, p in zip(distances[side], points) if d >= bench.fit_from * (1 - 1e-9)]
-        tp, tau, window = convergence.side_figures(fitted, points[-1], wc, bench, base["latch_offsets"],
-                                                   base["latch_sign"], side)
-        figures[side] = {"tp_ps": tp / PS, "tau_ps": tau / PS, "window_ps": window / PS}
-        for distance, point in zip(distances[side], points):
-            new, old = recovery.latch_times(point, base["latch_sign"])
-            figures["tr"][(side, distance)] = ((point.tout if side == CAPTURE else old) - bench.edge_time) / PS
-        figures["runs"] += len(points)
+        figures[side] = {name: value / PS for name, value in sides[side].items()}
+        figures[side]["tp_ps"] = figures[side].pop("tp")
+        figures[side]["tau_ps"] = figures[side].pop("tau")
+        figures[side]["window_ps"] = figures[side].pop("window")
+        for sample in samples[side]:
+            figures["tr"][(side, round(sample.distance, 30))] = sample.resolving / PS
     return figures
 
 
@@ -48,9 +50,9 @@ def ladder(kit, args, corner, settings, simulator):
     base = char.characterise_edge(bench, simulator, settings)
 
     # every search and fit point of the base run from a tenth of the fit window's start outwards
-    nearest = bench.fit_from / 10
-    distances = {CAPTURE: sorted({s.distance for s in base["capture"] if nearest <= s.distance <= 1e-14}),
-                 REJECT: sorted({s.distance for s in base["reject"] if nearest <= s.distance <= 1e-14})}
+    nearest = base["nearest"] / 10
+    distances = {side: sorted({s.distance for s in base["samples"][side] if nearest <= s.distance <= 1e-14})
+                 for side in (CAPTURE, REJECT)}
 
     rows = []
     for name in args.rungs or list(settings["ladder"]):
@@ -66,7 +68,8 @@ def ladder(kit, args, corner, settings, simulator):
 
     lines = [f"## {args.cell}, {corner.name}, {args.edge} data", "",
              "Each rung runs every point of the base run from a tenth of the fit window's start to 1e-14 s, about "
-             "its own wc, and fits those from the window's start outwards.", "",
+             "its own wc, and fits those from the window's start outwards. The crossing times below are the "
+             "master latch's.", "",
              "| rung | step (ps) | options | wc (ps) | Tp (ps) | tau capture (ps) | C capture (ps) "
              "| tau reject (ps) | C reject (ps) | runs | wall (s) |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]

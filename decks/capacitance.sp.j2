@@ -1,4 +1,4 @@
-* ivsyncwindow capacitance deck: {{ cell }} {{ corner.name }}, pin ramps {{ '%g'|format(slew_ps) }} ps
+* ivsyncwindow capacitance deck: {{ cell }} {{ corner.name }}, clock ramps {{ '%g'|format(clock_slew_ps) }} ps, data ramps {{ '%g'|format(data_slew_ps) }} ps
 .option klu
 .option {{ options }}
 .temp {{ corner.temp }}
@@ -8,7 +8,7 @@
 VDD vdd 0 {{ corner.vdd }}
 VSS vss 0 0
 
-* clock: settle, pre-roll edge, held while data toggles, then one inactive and one active edge
+* clock: settle, pre-roll edge, held active, inactive edge, held inactive, active edge; data toggles in both holds
 VCLK clk 0 PWL({{ clock_pwl }})
 VD d 0 PWL({{ data_pwl }})
 
@@ -18,7 +18,7 @@ CLOAD out 0 {{ '%.6e'|format(load) }}
 .tran {{ '%.4e'|format(step) }} {{ '%.6e'|format(stop) }} uic
 
 {% for event in events -%}
-* {{ event.source }} {{ event.direction }}s
+* {{ event.source }} {{ event.direction }}s{{ ', ' ~ event.state|replace('_', ' ') if event.state else '' }}
 .measure tran q_{{ event.name }} integ i({{ event.source }}) from={{ '%.6e'|format(event.start) }} to={{ '%.6e'|format(event.end) }}
 .measure tran tail_{{ event.name }} integ i({{ event.source }}) from={{ '%.6e'|format(event.tail) }} to={{ '%.6e'|format(event.end) }}
 .measure tran before_{{ event.name }} find i({{ event.source }}) at={{ '%.6e'|format(event.start) }}

@@ -26,14 +26,20 @@ Times are seconds inside the code. Files carry the unit in the key (``tau_ps``) 
      - The separation at which the captured value flips, found by bisection.
    * - capture side, reject side
      - Separations above wc capture the new data value; separations below keep the old one.
+   * - master crossing
+     - The last time the difference of the master latch's two storage nets passes half the supply, toward the value the side ends with: the new value on the capture side, the old value on the reject side.
    * - Tr
-     - Resolving time. On the capture side it runs from the clock edge to the last 50 % crossing of the output. The reject side has no output edge, so Tr is read on the master latch's two storage nets, as the last time their difference returns through half the supply, plus the latch-to-output delay that the capture side shows at the same distance from wc.
+     - Resolving time. On the capture side it runs from the clock edge to the last 50 % crossing of the output. The reject side has no output edge, so its Tr is its master crossing plus one constant, the latch-to-output delay (output crossing less master crossing) at the capture side's nearest fit point.
    * - Tp
      - The clock-to-output delay with the data edge half a clock phase ahead of wc on the capture side.
-   * - tau, C
-     - Slope and intercept of Tm against ln abs(wi - wc), fitted on each side with lmfit, so both carry standard errors.
+   * - tau
+     - The slope of each side's own master crossing against -ln abs(wi - wc), fitted with lmfit over the side's window, with its standard error. No side borrows a figure from the other.
+   * - C
+     - abs(wi - wc)·exp(Tm / tau) with tau held, evaluated at the three nearest points of the side's window and given as their geometric mean. Their range over C is reported as the spread.
    * - tau, window of an edge
      - The Liberty attribute ``ivs_tau_<edge>`` is the larger of the two sides' tau and ``ivs_window_<edge>`` the sum of their C, so C·exp(-Tm/tau) never understates the window of either side.
+
+tau is read on the master latch, not on the output, because the latch-to-output delay still changes near wc. On DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c with rising data it falls by about 0.54 ps for every e-fold of distance toward wc, so the output's local slope drifts from 13.07 to 12.70 ps between 2.4e-17 and 1e-14 s while the master's stays within 13.60 to 13.67 ps. A tau read on the output was 4 % low on that cell and 8 % low on DFFLQNx2_ASAP7_75t_SL, and the window at Tm = 1 ns came out about fourteen times too small. C is taken where the output delay has come closest to its value at wc, at the window's nearest points.
 
 Testbench
 ---------
@@ -72,11 +78,11 @@ The search stops at a bracket one hundredth of the nearest fit distance, or at t
 Fit window
 ----------
 
-The nearest fit distance is a hundred times the resolving-time jitter floor. The jitter floor is the distance below which a 0.1 % change of the maximum step moves Tr by more than about 1 % of tau, measured by the ``perturbed`` rung of ``bench/ladder.py`` (``reports/ladder.md``). It is 2e-17 s at 0.70 V and 4e-17 s at 0.50 V in ``config/settings.toml``. Fit points are run at eight distances a decade from there to 1e-14 s on each side, in addition to every search point.
+The search narrows to 5e-20 s or to its monotonic floor. A second, short search is then run at a maximum step shortened by a part in a thousand, starting a hundred floors either side of wc. Fit points are run at eight distances a decade from a hundred floors out to 1e-14 s on each side, and at four distances a decade out to 1e-15 s at the shortened step, each placed about its own step's wc. A step is never compared at a fixed wi, because a 0.1 % change of the step moves wc by about 1e-16 s.
 
-The window's outer end is where the local slope of Tr against -ln abs(wi - wc), taken over a decade either side of each point, leaves 1 % of its value at the nearest point. A side with fewer than six points in its window gets a point in every gap of the window and one beyond it, for at most two rounds, and then fails by name, as does a side with a point whose residual exceeds 1 % of its Tr. The JSON keeps every local slope.
+The fit starts at the nearest of those distances from which every master crossing (and on the capture side every output crossing) at the shortened step agrees with the base step within 1 % of tau. The same rule serves every cell and corner, and ``config/`` holds no fit start. A cell and edge where even the farthest distance disagrees fails by name.
 
-The SLVT flip-flop has no flat stretch of local slope: on DFFLQNx2_ASAP7_75t_SL at tt_0p70v_25c the slope falls by about 1 % every half decade from 1e-17 s outwards, so its windows span about half a decade and its tau is less certain than the RVT cell's. Its nearest fit distance is set per cell in ``config/cells.toml`` from its own ladder run (``reports/ladder_dfflqnx2.md``).
+The window's outer end is where the master's local slope, taken over a decade either side of each point, leaves 1 % of its value at the nearest point. A side with fewer than six points in its window gets a point in every gap of the window and one beyond it, for at most two rounds, and then fails by name, as does a side with a point whose residual exceeds 1 % of its crossing time. The JSON keeps the master's and the output's local slopes side by side.
 
 Tolerance ladder
 ----------------
@@ -86,9 +92,9 @@ Tolerance ladder
 Convergence
 -----------
 
-A short fresh search at half the maximum step starts a hundred floors either side of wc, widens by decades until its ends straddle the flip, and measures the shift of wc. Six fit points a side, spread over the window, and the Tp separation are then run at half step about the half-step wc, one instance a deck. Tp, tau and C fitted from them must agree within 1 % with the full-step fit of the same distances.
+A short fresh search at half the maximum step starts a hundred floors either side of wc, widens by decades until its ends straddle the flip, and measures the shift of wc. Six fit points a side, spread over the window, and the Tp separation are then run at half step about the half-step wc, one instance a deck. Tp, tau and C are fitted from them exactly as from the full-step points, the reject side taking its latch-to-output delay from the half-step capture side.
 
-C is extrapolated to Tm = 0, far outside the window, so its relative change is about ln(C/abs(wi - wc)) times that of tau, about twelve times. A check that holds tau to 1 % therefore holds C only to about 12 %, and the half-step C spread is reported beside the tau spread.
+A Tp or tau spread above 1 % leaves the cell at that corner out of the written Liberty file, removes a file that an earlier run wrote there, and is listed in ``signoff/pending`` as ``ivs:convergence:<cell>:<corner>`` with the spread. C is extrapolated to Tm = 0, so its relative change is about Tm/tau (about ten at the window) times that of tau. A C spread above 1 % is therefore listed as ``ivs:window-spread:<cell>:<corner>`` but the edge is still written, because the written window is judged at unseen separations by playback.
 
 Delay tables and capacitance
 ----------------------------

@@ -1,13 +1,17 @@
 import json
 import os
+import shutil
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from ivsyncwindow import ngspice, pool
+from ivsyncwindow import kit as kitlib, ngspice, pool, testbench
 from ivsyncwindow.cache import Cache, deck_key
 
 DECK = "* title\n.tran 1p 1n uic\n.end\n"
+FLOP = "DFFHQNx1_ASAP7_75t_R"
+SEPARATIONS = [-60e-12, 20e-12]
 
 
 @pytest.fixture
@@ -75,6 +79,27 @@ def test_deck_key_follows_every_input(tmp_path, model_files):
     card = model_files[1]
     card.write_text(card.read_text().replace("type=1", "type=2"))
     assert deck_key(DECK, model_files, "ngspice-45") not in (base, changed)
+
+
+def test_deck_key_holds_no_file_path(tmp_path, model_files):
+    deck = "".join(f'.include "{path}"\n' for path in model_files) + DECK
+    moved = tmp_path / "moved dir"
+    moved.mkdir()
+    copies = [Path(shutil.copy(path, moved)) for path in model_files]
+    deck_moved = "".join(f'.include "{path}"\n' for path in copies) + DECK
+    assert deck_key(deck, model_files, "ngspice-45") == deck_key(deck_moved, copies, "ngspice-45")
+
+
+def test_deck_key_matches_the_resolved_spelling(tmp_path, model_files):
+    link = tmp_path / "link"
+    link.symlink_to(tmp_path)
+    linked = [link / path.name for path in model_files]
+    deck = "".join(f'.include "{path.resolve()}"\n' for path in model_files) + DECK
+    moved = tmp_path / "moved"
+    moved.mkdir()
+    copies = [Path(shutil.copy(path, moved)) for path in model_files]
+    deck_moved = "".join(f'.include "{path}"\n' for path in copies) + DECK
+    assert deck_key(deck, linked, "ngspice-45") == deck_key(deck_moved, copies, "ngspice-45")
 
 
 def test_deck_key_missing_file_fails(tmp_path):
@@ -157,3 +182,53 @@ def test_changed_model_library_runs_again(simulator, model_files, monkeypatch):
     simulator.kit.osdi.write_bytes(b"osdi 2")
     simulator.run(DECK, model_files, ["final0"])
     assert fake.calls == 2
+
+
+# build folder moved to another path
+
+def separation_run(kit, cells, netlist):
+    corner = kitlib.make_corner("tt", 0.7, 25, 0.7)
+    bench = testbench.make_bench(cells[FLOP], corner, "rise", netlist, kit, testbench.load_settings())
+    expected, may_fail = testbench.SeparationBench.expected(len(SEPARATIONS))
+    return bench.deck(SEPARATIONS), bench.files, expected, may_fail
+
+
+@pytest.fixture
+def moved_build(kit, tmp_path):
+    build = tmp_path / "build"
+    netlist = kitlib.write_prepared(kit, FLOP, build)
+    moved = tmp_path / "elsewhere" / "build copy"
+    shutil.copytree(build, moved)
+    return netlist, moved / netlist.relative_to(build)
+
+
+def test_moved_build_keeps_its_key(kit, cells, moved_build):
+    netlist, copy = moved_build
+    deck, files, _, _ = separation_run(kit, cells, netlist)
+    deck_moved, files_moved, _, _ = separation_run(kit, cells, copy)
+    assert str(netlist) in deck and str(copy) in deck_moved
+    assert deck_key(deck, files, "ngspice-45") == deck_key(deck_moved, files_moved, "ngspice-45")
+
+    text = copy.read_bytes()
+    copy.write_bytes(text.replace(b"nfin=1", b"nfin=2", 1))
+    assert deck_key(deck, files, "ngspice-45") != deck_key(deck_moved, files_moved, "ngspice-45")
+
+
+def test_moved_build_is_served_from_its_cache(kit, cells, moved_build, monkeypatch):
+    monkeypatch.setattr(ngspice, "version", lambda: "ngspice-45 (stand-in)")
+    fake = FakeRun()
+    monkeypatch.setattr(ngspice, "run", fake)
+    netlist, copy = moved_build
+    build, moved = netlist.parents[2], copy.parents[2]
+
+    first = pool.Simulator(kit, build, workers=1)
+    values, key = first.run(*separation_run(kit, cells, netlist))
+    first.executor.shutdown()
+    shutil.copytree(build / "cache", moved / "cache")
+
+    second = pool.Simulator(kit, moved, workers=1)
+    again, moved_key = second.run(*separation_run(kit, cells, copy))
+    second.executor.shutdown()
+    assert fake.calls == 1
+    assert (moved_key, again) == (key, values)
+    assert second.counts["cached"] == 1

@@ -21,3 +21,55 @@ def test_window_fill_halves_every_gap_in_ln_and_adds_one_beyond():
 
 def test_window_fill_of_an_empty_window_starts_at_the_nearest_distance():
     assert char.window_fill([], 3e-17) == pytest.approx([3e-17 * 10 ** (1 / 16)])
+
+
+# fit start from a perturbed step
+
+import math
+
+from ivsyncwindow.search import CAPTURE, REJECT
+from test_convergence import Bench, Synthetic, PS
+
+SETTINGS = {"search": {"target_s": 5e-20, "deck_size": 1, "parallel": 2, "step_perturbation": 1e-3,
+                       "start_outer_s": 1e-15, "start_per_decade": 4, "fit_outer_s": 1e-14, "fit_per_decade": 8,
+                       "fill_rounds": 2}}
+
+
+class Jittery(Synthetic):
+    """Crossings at any step but the base one move by share·tau below a distance, each side on its own."""
+
+    def __init__(self, below, share, side=CAPTURE):
+        super().__init__(6.67 * PS, 13 * PS)
+        self.below, self.share, self.side = below, share, side
+
+    def run(self, deck, files, expected, may_fail=(), tally=None):
+        values, key = super().run(deck, files, expected, may_fail, tally)
+        separations, step = deck
+        if step == 0.5 * PS:
+            return values, key
+        for index, separation in enumerate(separations):
+            distance = separation - self.wc(step)
+            side = CAPTURE if distance > 0 else REJECT
+            if side == self.side and abs(distance) < self.below:
+                name = f"tlatchn{index}" if side == CAPTURE else f"tlatchp{index}"
+                values[name] += self.share * self.tau
+        return values, key
+
+
+@pytest.mark.parametrize("side", [CAPTURE, REJECT])
+@pytest.mark.parametrize("share, start", [(0.0102, 10 ** (-16.5)), (0.0098, None)])
+def test_fit_start_is_where_the_perturbed_step_agrees(side, share, start):
+    simulator = Jittery(3e-17, share, side)
+    result = char.characterise_edge(Bench(), simulator, SETTINGS)
+    base = result["fit_start"]["base_s"]
+    expected = start or char.fit_distances(base, 1e-15, 4)[0]
+    assert result["nearest"] == pytest.approx(expected, rel=1e-6)
+    assert min(s.distance for s in result["fits"][CAPTURE].samples) >= result["nearest"] * (1 - 1e-9)
+    assert result["fits"][CAPTURE].tau == pytest.approx(13 * PS, rel=1e-3)
+    assert result["fit_start"]["perturbed_wc_s"] == pytest.approx(simulator.wc(0.4995 * PS), abs=1e-19)
+
+
+def test_fit_start_fails_by_name_when_even_the_farthest_probe_disagrees():
+    simulator = Jittery(1, 0.02)
+    with pytest.raises(Exception, match="fit start.*farthest"):
+        char.characterise_edge(Bench(), simulator, SETTINGS)

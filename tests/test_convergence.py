@@ -20,7 +20,6 @@ OFFSET = 20 * PS
 @dataclass
 class Bench(SearchBench):
     stop_after: float = 450 * PS
-    fit_from: float = 2e-17
     clock: object = field(default_factory=lambda: SimpleNamespace(ramp=25 * PS))
 
     def deck(self, separations):
@@ -31,10 +30,11 @@ class Bench(SearchBench):
 
 
 class Synthetic:
-    """A flip-flop whose wc moves with the step and whose tau at half step is scaled by tau_ratio."""
+    """A flip-flop whose wc moves with the step; at half step tau, C, Tp or the latch-to-output delay can change."""
 
-    def __init__(self, wc0, tau, tau_ratio=1.0, window_ratio=1.0):
-        self.wc0, self.tau, self.tau_ratio, self.window_ratio = wc0, tau, tau_ratio, window_ratio
+    def __init__(self, wc0, tau, tau_ratio=1.0, window_ratio=1.0, tp_ratio=1.0, delay_shift=0.0):
+        self.wc0, self.tau = wc0, tau
+        self.tau_ratio, self.window_ratio, self.tp_ratio, self.delay_shift = tau_ratio, window_ratio, tp_ratio, delay_shift
         self.executor = InlineExecutor()
         self.decks = []
 
@@ -47,46 +47,54 @@ class Synthetic:
         half = step < 0.5 * PS
         tau = self.tau * (self.tau_ratio if half else 1.0)
         window = WINDOW * (self.window_ratio if half else 1.0)
+        tp = TP * (self.tp_ratio if half else 1.0)
+        delay = OFFSET + (self.delay_shift if half else 0.0)
         values = {}
         for index, separation in enumerate(separations):
             distance = separation - self.wc(step)
-            tr = TP + max(tau * math.log(window / max(abs(distance), 1e-30)), 0.0)
+            master = EDGE_TIME + TP - OFFSET + max(tau * math.log(window / max(abs(distance), 1e-30)), 0.0)
             if distance > 0:
-                values.update({f"final{index}": 0.0, f"latch{index}": -VDD, f"tout{index}": EDGE_TIME + tr,
-                               f"tlatchn{index}": EDGE_TIME + tr - OFFSET, f"tlatchp{index}": EDGE_TIME - 5 * PS})
+                values.update({f"final{index}": 0.0, f"latch{index}": -VDD,
+                               f"tout{index}": master + delay + (tp - TP),
+                               f"tlatchn{index}": master, f"tlatchp{index}": EDGE_TIME - 5 * PS})
             else:
                 values.update({f"final{index}": VDD, f"latch{index}": VDD, f"tout{index}": 0.0,
-                               f"tlatchp{index}": EDGE_TIME + tr - OFFSET})
+                               f"tlatchp{index}": master})
         return values, f"deck{len(self.decks)}"
 
 
 def edge_result(simulator, bench):
     wc = simulator.wc(bench.step)
     distances = np.logspace(math.log10(2e-17), -15, 12)
-    fits = {}
+    samples = {}
     for side in (CAPTURE, REJECT):
-        samples = [recovery.Sample(d, TP + simulator.tau * math.log(WINDOW / d), wc + (d if side == CAPTURE else -d))
-                   for d in distances]
-        fits[side] = recovery.fit_line(samples, TP, side, "synthetic")
+        samples[side] = []
+        for d in distances:
+            master = TP - OFFSET + simulator.tau * math.log(WINDOW / d)
+            output = master + OFFSET if side == CAPTURE else None
+            samples[side].append(recovery.Sample(d, master, wc + (d if side == CAPTURE else -d), output))
+    fits, errors = recovery.fit_sides(samples[CAPTURE], samples[REJECT], TP, "synthetic")
+    assert not errors
     found = Search("cell", "corner", "rise", wc - 1e-19, wc + 1e-19, floor=2e-19)
     tp_point = SimpleNamespace(outcome=CAPTURE, tout=EDGE_TIME + TP, separation=wc + 150 * PS)
     return {"search": found, "wc": wc, "latch_sign": -1.0, "fits": fits, "tp_separation": wc + 150 * PS,
-            "tp_point": tp_point, "latch_offsets": [(math.log(1e-18), OFFSET), (math.log(1e-14), OFFSET)]}
+            "tp_point": tp_point}
+
+
+def checked(**change):
+    bench = Bench()
+    simulator = Synthetic(6.67 * PS, 13 * PS, **change)
+    return convergence.check(bench, simulator, edge_result(simulator, bench), {}), simulator
 
 
 def test_half_step_runs_hold_the_fit_distances_and_the_tp_point():
-    simulator = Synthetic(6.67 * PS, 13 * PS)
-    bench = Bench()
-    result = edge_result(simulator, bench)
-    report = convergence.check(bench, simulator, result, {})
-
-    half_decks = [d for d in simulator.decks if d[1] == 0.25 * PS and len(d[0]) == 1]
-    separations = {d[0][0] for d in half_decks}
+    report, simulator = checked()
+    result = edge_result(simulator, Bench())
+    separations = {d[0][0] for d in simulator.decks if d[1] == 0.25 * PS and len(d[0]) == 1}
     wc_half = result["wc"] + report["wc_shift_ps"] * PS
     for side in (CAPTURE, REJECT):
-        chosen = convergence.spread_over(result["fits"][side].samples)
         direction = 1 if side == CAPTURE else -1
-        for sample in chosen:
+        for sample in convergence.spread_over(result["fits"][side].samples):
             assert any(abs(s - (wc_half + direction * sample.distance)) < 1e-27 for s in separations)
     assert any(abs(s - (wc_half + 150 * PS)) < 1e-27 for s in separations)
     assert report["wc_shift_ps"] == pytest.approx(-2e-15 / PS, rel=1e-3)
@@ -95,32 +103,55 @@ def test_half_step_runs_hold_the_fit_distances_and_the_tp_point():
 def test_unchanged_law_agrees_to_the_bracket():
     # the half-step wc is known to a bracket of a hundredth of the nearest distance, which alone
     # moves C by a few tenths of a percent
-    simulator = Synthetic(6.67 * PS, 13 * PS)
-    bench = Bench()
-    report = convergence.check(bench, simulator, edge_result(simulator, bench), {})
-    assert report["passed"] and report["worst"] < 0.005
+    report, _ = checked()
+    assert report["passed"] and report["window_passed"] and report["worst"] < 0.005
 
 
 @pytest.mark.parametrize("ratio, passed", [(1.0115, False), (1.008, True), (0.9885, False), (0.992, True)])
 def test_tau_spread_either_side_of_one_percent(ratio, passed):
-    bench = Bench()
-    simulator = Synthetic(6.67 * PS, 13 * PS, tau_ratio=ratio)
-    report = convergence.check(bench, simulator, edge_result(simulator, bench), {})
+    report, _ = checked(tau_ratio=ratio)
     for side in (CAPTURE, REJECT):
         assert report["sides"][side]["spread"]["tau"] == pytest.approx(abs(ratio - 1), abs=0.0015)
     assert report["passed"] is passed
     if not passed:
-        assert report["worst_item"].endswith("tau")
+        assert report["gate_item"].endswith("tau")
+
+
+@pytest.mark.parametrize("ratio, passed", [(1.0105, False), (1.0095, True)])
+def test_tp_spread_either_side_of_one_percent(ratio, passed):
+    report, _ = checked(tp_ratio=ratio)
+    assert report["worst_by_figure"]["tp"]["spread"] == pytest.approx(ratio - 1, rel=1e-6)
+    assert report["passed"] is passed
 
 
 @pytest.mark.parametrize("ratio, passed", [(1.016, False), (1.005, True)])
-def test_window_spread_either_side_of_one_percent(ratio, passed):
-    bench = Bench()
-    simulator = Synthetic(6.67 * PS, 13 * PS, window_ratio=ratio)
-    report = convergence.check(bench, simulator, edge_result(simulator, bench), {})
-    assert report["passed"] is passed
+def test_window_spread_is_reported_and_does_not_gate(ratio, passed):
+    report, _ = checked(window_ratio=ratio)
+    assert report["passed"]
+    assert report["window_passed"] is passed
     if not passed:
         assert report["worst_item"].endswith("window")
+
+
+def test_reject_side_takes_its_delay_from_the_half_step():
+    # a latch-to-output delay 2 ps longer at half step moves Tp and every output crossing alike;
+    # the reject side's C moves by exp(2 ps / tau), 17 %, if it borrowed the full-step delay
+    report, _ = checked(delay_shift=2 * PS)
+    assert report["sides"][REJECT]["spread"]["window"] < 0.005
+    assert report["sides"][CAPTURE]["spread"]["window"] < 0.005
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worse_side_is_reported_in_either_order(order):
+    figures = [{"spread": {"tp": 0.001, "tau": 0.004, "window": 0.02}},
+               {"spread": {"tp": 0.002, "tau": 0.013, "window": 0.005}}]
+    names = [CAPTURE, REJECT] if order == 0 else [REJECT, CAPTURE]
+    sides = dict(zip(names, figures))
+    result = convergence.verdict(sides)
+    assert result["worst_by_figure"]["tau"] == {"side": names[1], "spread": 0.013}
+    assert result["worst_by_figure"]["window"] == {"side": names[0], "spread": 0.02}
+    assert result["gate_item"] == f"{names[1]} tau"
+    assert not result["passed"] and not result["window_passed"]
 
 
 def test_too_few_fit_points_fail():

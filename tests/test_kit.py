@@ -3,10 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from ivsyncwindow import kit as kitlib
+from ivsyncwindow import kit as kitlib, testbench
 from ivsyncwindow.kit import CornerError, KitError, NetlistMismatch
 
 CASES = Path(__file__).parent / "cases" / "kit"
+CONFIG = Path(__file__).parent / "cases" / "config"
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 
 
@@ -211,3 +212,67 @@ def test_unset_kit_variable_fails_by_name(monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(kitlib.KitError, match="FLOW_HOME"):
         kitlib.open_kit()
+
+
+# configuration files
+
+def fails_naming(path, words=""):
+    return pytest.raises(KitError, match=re.escape(str(path)) + ".*" + words)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("cells_garbled.toml", "does not parse"),
+    ("corners_garbled.toml", "does not parse"),
+    ("settings_garbled.toml", "does not parse"),
+    ("ci_sample_garbled.toml", "does not parse"),
+    ("settings_not_utf8.toml", "does not parse"),
+    ("absent.toml", "is missing"),
+])
+def test_garbled_toml_fails_by_name(case, words):
+    with fails_naming(CONFIG / case, words):
+        kitlib.read_toml(CONFIG / case)
+
+
+def test_configured_files_read():
+    for name in ("cells", "corners", "settings", "ci_sample"):
+        assert kitlib.read_toml(kitlib.PROJECT_ROOT / "config" / f"{name}.toml")
+
+
+def test_folder_in_place_of_toml_fails_by_name(tmp_path):
+    with fails_naming(tmp_path, "cannot be read"):
+        kitlib.read_toml(tmp_path)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("cells_garbled.toml", "does not parse"),
+    ("absent.toml", "is missing"),
+    ("cells_no_name.toml", "cell row 2 has no name"),
+    ("cells_no_master.toml", "cell DFFHQNx1_ASAP7_75t_R has no master"),
+    ("cells_twice.toml", "cell DFFHQNx1_ASAP7_75t_R is listed twice"),
+    ("cells_none.toml", r"no \[\[cell\]\] rows"),
+])
+def test_garbled_cells_fail_by_name(case, words):
+    with fails_naming(CONFIG / case, words):
+        kitlib.load_cells(CONFIG / case)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("corners_garbled.toml", "does not parse"),
+    ("absent.toml", "is missing"),
+    ("corners_no_vdd.toml", "corner tt_0p70v_25c has no vdd"),
+    ("corners_vdd_text.toml", "corner tt_0p70v_25c: vdd = '0.70' is not a number"),
+    ("corners_unknown_card.toml", "corner xx_0p70v_25c: card 'xx'"),
+    ("corners_too_hot.toml", "corner tt_0p70v_125c: temperature 125.1 C"),
+])
+def test_garbled_corners_fail_by_name(kit, case, words):
+    with fails_naming(CONFIG / case, words):
+        kitlib.load_corners(CONFIG / case, kit)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("settings_garbled.toml", "does not parse"),
+    ("absent.toml", "is missing"),
+])
+def test_garbled_settings_fail_by_name(case, words):
+    with fails_naming(CONFIG / case, words):
+        testbench.load_settings(CONFIG / case)

@@ -3,7 +3,7 @@ import dataclasses
 import pytest
 from liberty.parser import parse_liberty
 
-from ivsyncwindow import kit, liberty
+from ivsyncwindow import kit, liberty, nldm
 
 CELL = {"name": "DFFHQNx1_ASAP7_75t_R", "clock": "CLK", "data": "D", "output": "QN",
         "metastable_edge": "rise", "output_inverted": True}
@@ -18,8 +18,16 @@ TABLES = {
     "rise_transition": [[18.0, 38.0, 110.0], [19.0, 39.0, 111.0]],
     "fall_transition": [[17.0, 35.0, 95.0], [18.0, 36.0, 96.0]],
 }
-CAPS = {"CLK": {"rise_capacitance": 0.47, "fall_capacitance": 0.48, "capacitance": 0.475},
-        "D": {"rise_capacitance": 0.5, "fall_capacitance": 0.44, "capacitance": 0.47}}
+CLOSED = {"rise_capacitance": 0.498, "fall_capacitance": 0.44, "capacitance": 0.469}
+TRANSPARENT = {"rise_capacitance": 0.549, "fall_capacitance": 0.547, "capacitance": 0.548}
+
+
+def caps_with(closed=CLOSED, transparent=TRANSPARENT):
+    data = nldm.state_summary({"master_closed": closed, "master_transparent": transparent}, "D")
+    return {"CLK": {"rise_capacitance": 0.47, "fall_capacitance": 0.48, "capacitance": 0.475}, "D": data}
+
+
+CAPS = caps_with()
 CONSTANTS = {"rise": {"tau_ps": 13.2, "window_ps": 21.5, "wc_ps": 7.34, "tp_ps": 55.1},
              "fall": {"tau_ps": 12.1, "window_ps": 18.4, "wc_ps": -2.75, "tp_ps": 57.9}}
 
@@ -132,3 +140,59 @@ def test_garbled_constant_fails(header):
 def test_missing_capacitance_fails(header):
     with pytest.raises(liberty.LibertyError, match="pin D"):
         render(header, caps={"CLK": CAPS["CLK"]})
+
+
+def test_data_pin_takes_the_larger_state_in_both_orders(header):
+    for closed, transparent in ((CLOSED, TRANSPARENT), (TRANSPARENT, CLOSED)):
+        _, _, pins = parsed(render(header, caps=caps_with(closed, transparent)))
+        data = pins["D"]
+        assert float(data["capacitance"]) == pytest.approx(0.548)
+        assert float(data["rise_capacitance"]) == pytest.approx(0.549)
+        assert float(data["fall_capacitance"]) == pytest.approx(0.547)
+
+
+def test_data_pin_ranges_hold_both_states(header):
+    text = render(header)
+    assert "rise_capacitance_range (0.498, 0.549);" in text
+    assert "fall_capacitance_range (0.44, 0.547);" in text
+    _, _, pins = parsed(text)
+    assert list(pins["D"]["rise_capacitance_range"]) == pytest.approx([0.498, 0.549])
+    assert list(pins["D"]["fall_capacitance_range"]) == pytest.approx([0.44, 0.547])
+    assert pins["CLK"]["rise_capacitance_range"] is None
+
+
+def test_ranges_follow_the_capacitance_unit(header):
+    picofarads = dataclasses.replace(header, capacitive_load_unit=(1.0, "pf"))
+    _, _, pins = parsed(render(picofarads))
+    assert list(pins["D"]["rise_capacitance_range"]) == pytest.approx([0.000498, 0.000549])
+    assert float(pins["D"]["capacitance"]) == pytest.approx(0.000548)
+
+
+def test_missing_state_fails(header):
+    caps = caps_with()
+    del caps["D"]["states"]["master_transparent"]
+    with pytest.raises(liberty.LibertyError, match="pin D: no capacitance with the master transparent"):
+        render(header, caps=caps)
+    caps = caps_with()
+    del caps["D"]["states"]
+    with pytest.raises(liberty.LibertyError, match="per master state"):
+        render(header, caps=caps)
+
+
+def test_garbled_capacitance_fails(header):
+    caps = caps_with()
+    caps["D"]["states"]["master_closed"] = dict(CLOSED, fall_capacitance="thin")
+    with pytest.raises(liberty.LibertyError, match="master_closed fall_capacitance"):
+        render(header, caps=caps)
+    caps = caps_with()
+    caps["D"]["rise_capacitance_range"] = [0.549]
+    with pytest.raises(liberty.LibertyError, match="rise_capacitance_range .* not a pair"):
+        render(header, caps=caps)
+    caps = caps_with()
+    caps["D"]["fall_capacitance_range"] = [0.547, 0.44]
+    with pytest.raises(liberty.LibertyError, match="fall_capacitance_range"):
+        render(header, caps=caps)
+    caps = caps_with()
+    caps["D"]["capacitance"] = 0.469
+    with pytest.raises(liberty.LibertyError, match="pin D: capacitance"):
+        render(header, caps=caps)

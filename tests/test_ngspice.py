@@ -1,3 +1,4 @@
+import shutil
 from pathlib import Path
 
 import pytest
@@ -100,3 +101,33 @@ def test_worker_folder_follows_its_root(tmp_path):
     assert first.parent == tmp_path / "one" and second.parent == tmp_path / "two"
     first.rmdir()
     assert ngspice.worker_folder(tmp_path / "one").is_dir()
+
+
+# library and card paths with a space
+
+def test_spiceinit_quotes_the_library(tmp_path):
+    osdi = tmp_path / "kit dir" / "bsimcmg.osdi"
+    assert f"osdi '{osdi}'\n" in ngspice.spiceinit(osdi).splitlines(keepends=True)
+
+
+def test_spiceinit_refuses_a_single_quote(tmp_path):
+    with pytest.raises(ngspice.RunFailed, match="single quote"):
+        ngspice.spiceinit(tmp_path / "kit's dir" / "bsimcmg.osdi")
+
+
+def test_unloaded_library_is_a_problem():
+    _, _, problems = ngspice.parse_output(log("osdi_unquoted.log"), ["idrain"])
+    assert 'Error opening osdi lib "/tmp/ivs": No such file or directory!' in problems
+    assert "Error: Library /tmp/ivs couldn't be loaded!" in problems
+    assert "measure idrain is missing" in problems
+
+
+def test_paths_with_a_space_run(kit, tmp_path):
+    models = tmp_path / "kit dir" / "models dir"
+    models.mkdir(parents=True)
+    (models / "bsimcmg.osdi").symlink_to(kit.osdi)
+    card = models / "7nm_TT.pm"
+    shutil.copyfile(kit.card("tt"), card)
+    deck = log("one_fin.sp").replace("{card}", str(card))
+    result = ngspice.run(deck, ["idrain"], models / "bsimcmg.osdi", tmp_path / "runs dir")
+    assert 1e-5 < -result.values["idrain"] < 1e-4

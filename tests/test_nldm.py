@@ -138,37 +138,149 @@ def test_output_short_of_its_rail_fails():
         bench().delay_values(values, 20.0, 2.88)
 
 
-def capacitance_values(charge_fc=0.35, tail_share=0.0):
+CLOSED = {"rise": 0.498, "fall": 0.440}
+TRANSPARENT = {"rise": 0.549, "fall": 0.549}
+
+
+def capacitance_values(events, charge_fc=0.35, tail_share=0.0, closed=None, transparent=None):
+    """Measures of a capacitance deck: charge_fc on every edge, or per edge in fF at 0.7 V for each master state."""
+    states = {"master_closed": closed, "master_transparent": transparent}
     values = {"out_lowest": 0.699, "out_highest": 0.7}
-    for name, sign in (("d_rise", -1), ("d_fall", 1), ("clk_fall", 1), ("clk_rise", -1)):
-        charge = sign * charge_fc * 1e-15
+    for event in events:
+        figures = states.get(event["state"])
+        magnitude = figures[event["direction"]] * 0.7 if figures else charge_fc
+        charge = (-magnitude if event["direction"] == "rise" else magnitude) * 1e-15
+        name = event["name"]
         values.update({f"q_{name}": charge, f"tail_{name}": tail_share * charge,
                        f"before_{name}": 0.0, f"after_{name}": 0.0})
     return values
 
 
-def test_capacitance_is_charge_over_swing():
-    testbench_ = bench()
+def measured_pins(testbench_=None, **kwargs):
+    testbench_ = testbench_ or bench()
     _, _, _, events, phase = testbench_.capacitance_deck(195.6)
-    pins = testbench_.capacitance_values(capacitance_values(), events, phase)
+    return testbench_.capacitance_values(capacitance_values(events, **kwargs), events, phase)
+
+
+def test_capacitance_is_charge_over_swing():
+    pins = measured_pins()
     assert pins["D"]["rise_capacitance"] == pytest.approx(0.5)
     assert pins["CLK"]["fall_capacitance"] == pytest.approx(0.5)
     assert pins["D"]["capacitance"] == pytest.approx(0.5)
+    assert "states" not in pins["CLK"]
+
+
+def test_transparent_master_is_written_when_larger():
+    pins = measured_pins(closed=CLOSED, transparent=TRANSPARENT)
+    data = pins["D"]
+    assert data["capacitance"] == pytest.approx(0.549)
+    assert data["rise_capacitance"] == pytest.approx(0.549)
+    assert data["fall_capacitance"] == pytest.approx(0.549)
+    assert data["states"]["master_closed"] == pytest.approx(
+        {"rise_capacitance": 0.498, "fall_capacitance": 0.440, "capacitance": 0.469})
+    assert data["states"]["master_transparent"]["capacitance"] == pytest.approx(0.549)
+
+
+def test_closed_master_is_written_when_larger():
+    pins = measured_pins(closed=TRANSPARENT, transparent=CLOSED)
+    data = pins["D"]
+    assert data["capacitance"] == pytest.approx(0.549)
+    assert data["states"]["master_closed"]["capacitance"] == pytest.approx(0.549)
+    assert data["states"]["master_transparent"]["capacitance"] == pytest.approx(0.469)
+    assert data["rise_capacitance_range"] == pytest.approx([0.498, 0.549])
+
+
+def test_each_edge_takes_its_own_larger_state():
+    pins = measured_pins(closed={"rise": 0.56, "fall": 0.44}, transparent={"rise": 0.52, "fall": 0.50})
+    data = pins["D"]
+    assert data["rise_capacitance"] == pytest.approx(0.56)
+    assert data["fall_capacitance"] == pytest.approx(0.50)
+    # the means are 0.50 and 0.51, so capacitance is the transparent mean, not the mean of the maxima
+    assert data["capacitance"] == pytest.approx(0.51)
+    assert data["rise_capacitance_range"] == pytest.approx([0.52, 0.56])
+    assert data["fall_capacitance_range"] == pytest.approx([0.44, 0.50])
+
+    swapped = measured_pins(closed={"rise": 0.52, "fall": 0.50}, transparent={"rise": 0.56, "fall": 0.44})["D"]
+    for key in ("capacitance", "rise_capacitance", "fall_capacitance", "rise_capacitance_range",
+                "fall_capacitance_range"):
+        assert swapped[key] == pytest.approx(data[key])
+
+
+def test_ranges_hold_both_states():
+    data = measured_pins(closed=CLOSED, transparent=TRANSPARENT)["D"]
+    assert data["rise_capacitance_range"] == pytest.approx([0.498, 0.549])
+    assert data["fall_capacitance_range"] == pytest.approx([0.440, 0.549])
+
+
+def test_a_missing_state_fails():
+    states = {"master_closed": {"rise_capacitance": 0.498, "fall_capacitance": 0.44, "capacitance": 0.469}}
+    with pytest.raises(nldm.CapacitanceError, match="master transparent"):
+        nldm.state_summary(states, "D")
+
+
+def test_missing_or_garbled_measure_fails():
+    testbench_ = bench()
+    _, _, _, events, phase = testbench_.capacitance_deck(195.6)
+    values = capacitance_values(events)
+    del values["q_d_fall_master_transparent"]
+    with pytest.raises(nldm.CapacitanceError, match="q_d_fall_master_transparent"):
+        testbench_.capacitance_values(values, events, phase)
+    values = dict(capacitance_values(events), tail_d_rise_master_closed=float("nan"))
+    with pytest.raises(nldm.CapacitanceError, match="tail_d_rise_master_closed"):
+        testbench_.capacitance_values(values, events, phase)
 
 
 def test_capacitance_of_the_wrong_sign_fails():
-    testbench_ = bench()
-    _, _, _, events, phase = testbench_.capacitance_deck(195.6)
-    with pytest.raises(nldm.CapacitanceError, match="D rise"):
-        testbench_.capacitance_values(capacitance_values(charge_fc=-0.35), events, phase)
+    with pytest.raises(nldm.CapacitanceError, match="D rise with the master closed"):
+        measured_pins(charge_fc=-0.35)
 
 
 def test_capacitance_still_charging_fails():
+    measured_pins(tail_share=0.0099)
+    with pytest.raises(nldm.CapacitanceError, match="still draws"):
+        measured_pins(tail_share=0.0101)
+
+
+def test_output_that_moves_during_the_capacitance_deck_fails():
     testbench_ = bench()
     _, _, _, events, phase = testbench_.capacitance_deck(195.6)
-    testbench_.capacitance_values(capacitance_values(tail_share=0.0099), events, phase)
-    with pytest.raises(nldm.CapacitanceError, match="still draws"):
-        testbench_.capacitance_values(capacitance_values(tail_share=0.0101), events, phase)
+    values = dict(capacitance_values(events), out_lowest=0.685)
+    with pytest.raises(nldm.CapacitanceError, match="output moved"):
+        testbench_.capacitance_values(values, events, phase)
+
+
+def second_deck(scale=1.0):
+    return measured_pins(closed=CLOSED, transparent={edge: scale * value for edge, value in TRANSPARENT.items()})
+
+
+def test_second_deck_within_two_percent_passes():
+    pins = second_deck()
+    for scale in (1.0199, 0.9801):
+        record = nldm.check_capacitance(bench(), pins, second_deck(scale=scale), 40.0)
+        assert record["state"] == "master_transparent" and record["pin"] == "D"
+        assert record["capacitance"] == pytest.approx(0.549)
+        assert record["check_capacitance"] == pytest.approx(0.549 * scale)
+        assert record["difference_percent"] == pytest.approx(1.99)
+
+
+def test_second_deck_past_two_percent_fails():
+    pins = second_deck()
+    for scale in (1.0201, 0.9799):
+        with pytest.raises(nldm.CapacitanceError) as error:
+            nldm.check_capacitance(bench(), pins, second_deck(scale=scale), 40.0)
+        message = str(error.value)
+        for word in ("DFFHQNx1_ASAP7_75t_R", "tt_0p70v_25c", "D with the master transparent", "0.549 fF",
+                     f"{0.549 * scale:.4g} fF", "40 ps"):
+            assert word in message
+
+
+def test_second_deck_checks_the_written_state():
+    pins = measured_pins(closed=TRANSPARENT, transparent=CLOSED)
+    moved = measured_pins(closed=TRANSPARENT, transparent={"rise": 0.6, "fall": 0.6})
+    assert nldm.check_capacitance(bench(), pins, moved, 40.0)["state"] == "master_closed"
+    moved = measured_pins(closed={"rise": 0.6, "fall": 0.6}, transparent=CLOSED)
+    with pytest.raises(nldm.CapacitanceError, match="master closed"):
+        nldm.check_capacitance(bench(), pins, moved, 40.0)
 
 
 class FakeSimulator:
@@ -187,6 +299,34 @@ class FakeSimulator:
         else:
             future.set_result((outcome, "key"))
         return future
+
+
+def capacitance_run(testbench_, scale):
+    """A capacitance deck's measures, with the transparent figures scaled in the deck of the slower data ramp."""
+    def outcome(deck):
+        slew = float(re.search(r"data ramps (\S+) ps", deck).group(1))
+        events = testbench_.capacitance_deck(2 * testbench_.windows.gap_ps, 0, slew)[3]
+        factor = 1.0 if slew == testbench_.data_slew_ps else scale
+        return capacitance_values(events, closed=CLOSED,
+                                  transparent={edge: factor * value for edge, value in TRANSPARENT.items()})
+    return outcome
+
+
+def test_capacitance_step_runs_a_second_deck_at_twice_the_data_ramp():
+    testbench_ = bench()
+    simulator = FakeSimulator([capacitance_run(testbench_, 1.015)] * 2)
+    pins, record = nldm.measure_capacitance(testbench_, simulator)
+    assert ["data ramps 20 ps" in deck for deck in simulator.decks] == [True, False]
+    assert "data ramps 40 ps" in simulator.decks[1]
+    assert pins["D"]["capacitance"] == pytest.approx(0.549)
+    assert record["check_slew_ps"] == 40.0 and record["check_capacitance"] == pytest.approx(0.549 * 1.015)
+
+
+def test_capacitance_step_fails_on_a_second_deck_that_disagrees():
+    testbench_ = bench()
+    simulator = FakeSimulator([capacitance_run(testbench_, 0.975)] * 2)
+    with pytest.raises(nldm.CapacitanceError, match="2.50 % apart"):
+        nldm.measure_capacitance(testbench_, simulator)
 
 
 def test_time_step_abort_runs_again_nudged():
@@ -281,6 +421,35 @@ def test_rising_edge_cell_measures_on_the_rising_clock():
     for _, direction, start in measured_edges(text):
         assert direction == "rise"
         assert level(clock, start) == pytest.approx(0.0)
+
+
+def ramps(points):
+    return [(t0, t1, "rise" if v1 > v0 else "fall") for (t0, v0), (t1, v1) in zip(points, points[1:]) if v1 != v0]
+
+
+@pytest.mark.parametrize("name, closed_level", [("DFFHQNx1_ASAP7_75t_R", 0.7), ("DFFLQNx2_ASAP7_75t_SL", 0.0)])
+def test_capacitance_deck_moves_data_in_both_clock_states(name, closed_level):
+    text = bench(name).capacitance_deck(195.6)[0]
+    clock = pwl(text, "VCLK")
+    data = ramps(pwl(text, "VD"))
+    transparent_level = 0.7 - closed_level
+    states = [(direction, level(clock, start), level(clock, end)) for start, end, direction in data]
+    assert states == [("rise", closed_level, closed_level), ("fall", closed_level, closed_level),
+                      ("rise", transparent_level, transparent_level), ("fall", transparent_level, transparent_level)]
+
+    windows = {match.group(1): (float(match.group(2)), float(match.group(3))) for match in
+               re.finditer(r"^\.measure tran q_(d_\w+) integ i\(vd\) from=(\S+) to=(\S+)", text, re.M)}
+    assert list(windows) == ["d_rise_master_closed", "d_fall_master_closed",
+                             "d_rise_master_transparent", "d_fall_master_transparent"]
+    for (start, end), ramp in zip(windows.values(), data):
+        assert start == pytest.approx(ramp[0])
+        for clock_start, clock_end, _ in ramps(clock):
+            assert clock_end <= start or clock_start >= end
+
+    quiet = re.search(r"^\.measure tran out_lowest min v\(out\) from=(\S+) to=(\S+)", text, re.M)
+    assert float(quiet.group(1)) <= data[0][0] and float(quiet.group(2)) >= max(end for _, end in windows.values())
+    assert [direction for _, _, direction in ramps(clock)] == (["rise", "fall", "rise"] if closed_level
+                                                               else ["fall", "rise", "fall"])
 
 
 def calibration_run(settle_ps, delay_ps=50.0, keep=True):

@@ -5,86 +5,143 @@ import pytest
 
 from ivsyncwindow import recovery
 from ivsyncwindow.recovery import FitError, Sample
+from ivsyncwindow.search import CAPTURE, REJECT
 
 PS = 1e-12
+TAU = 13.0 * PS
+TP = 66.9 * PS
+WINDOW = 0.93 * PS
+DELAY = 20 * PS
 
 
-def synthetic(tau, window, tp, distances):
-    return [Sample(d, tp + tau * math.log(window / d), 0.0) for d in distances]
+def master_time(distance, tau=TAU, window=WINDOW, tp=TP, delay=DELAY):
+    return tp + tau * math.log(window / distance) - delay
 
 
-def test_known_tau_and_window_come_back():
-    tau, window, tp = 13.0 * PS, 0.93 * PS, 66.9 * PS
-    samples = synthetic(tau, window, tp, np.logspace(-17.5, -15, 8))
-    fit = recovery.fit_line(samples, tp, "capture", "synthetic")
-    assert fit.tau == pytest.approx(tau, rel=1e-6)
-    assert fit.window == pytest.approx(window, rel=1e-6)
-    assert fit.worst_residual < 1e-9
+def side(distances, output=True, tau=TAU, window=WINDOW, delay=DELAY, delay_slope=0.0):
+    samples = []
+    for d in distances:
+        master = master_time(d, tau, window, TP, delay)
+        # latch-to-output delay that falls by delay_slope for every e-fold toward wc
+        out = master + delay + delay_slope * math.log(d / distances[0]) if output else None
+        samples.append(Sample(d, master, 0.0, out))
+    return samples
+
+
+def test_known_tau_and_windows_come_back():
+    distances = np.logspace(-17.5, -15, 8)
+    fits, errors = recovery.fit_sides(side(distances), side(distances, output=False, window=1.2 * PS), TP, "synthetic")
+    assert not errors
+    assert fits[CAPTURE].tau == pytest.approx(TAU, rel=1e-6)
+    assert fits[REJECT].tau == pytest.approx(TAU, rel=1e-6)
+    assert fits[CAPTURE].window == pytest.approx(WINDOW, rel=1e-6)
+    assert fits[REJECT].window == pytest.approx(1.2 * PS, rel=1e-6)
+    assert fits[CAPTURE].window_spread < 1e-9
+    assert fits[REJECT].latch_to_output == pytest.approx(DELAY)
+
+
+def test_tau_from_the_master_when_the_output_delay_drifts():
+    # latch-to-output delay falling 0.5 ps an e-fold toward wc bends the output, not the master
+    distances = np.logspace(-16.6, -14, 24)
+    capture = side(distances, delay_slope=0.5 * PS)
+    fits, errors = recovery.fit_sides(capture, side(distances, output=False), TP, "synthetic")
+    assert not errors
+    assert fits[CAPTURE].tau == pytest.approx(TAU, rel=1e-6)
+    output_slope = -np.polyfit(np.log(distances), [s.output for s in capture], 1)[0]
+    assert abs(output_slope - TAU) / TAU > 0.03
+
+
+def test_window_constant_against_one_point_by_hand():
+    distances = np.logspace(-17, -15, 8)
+    capture = side(distances, delay_slope=0.5 * PS)
+    fits, _ = recovery.fit_sides(capture, side(distances, output=False), TP, "synthetic")
+    values = [s.distance * math.exp((s.output - TP) / TAU) for s in capture[:3]]
+    assert fits[CAPTURE].window_values == pytest.approx(values, rel=1e-6)
+    assert fits[CAPTURE].window == pytest.approx(math.prod(values) ** (1 / 3), rel=1e-6)
+    assert fits[CAPTURE].window_spread == pytest.approx((max(values) - min(values)) / fits[CAPTURE].window, rel=1e-6)
+    # the reject side adds the capture side's delay at its nearest point
+    reject = fits[REJECT]
+    near = side(distances, output=False)[0]
+    assert reject.window_values[0] == pytest.approx(
+        near.distance * math.exp((near.resolving + capture[0].output - capture[0].resolving - TP) / TAU), rel=1e-6)
+
+
+def test_a_tau_in_ns_would_not_pass_for_ps():
+    distances = np.logspace(-17, -15, 8)
+    fits, _ = recovery.fit_sides(side(distances), side(distances, output=False), TP, "synthetic")
+    assert fits[CAPTURE].tau / PS == pytest.approx(13.0, rel=1e-6)
 
 
 def test_five_points_on_a_side_fail():
-    samples = synthetic(13 * PS, 1 * PS, 67 * PS, np.logspace(-17, -15, 5))
-    with pytest.raises(FitError, match="reject side: 5 points"):
-        recovery.fit_line(samples, 67 * PS, "reject", "synthetic")
+    five, eight = np.logspace(-17, -15, 5), np.logspace(-17, -15, 8)
+    fits, errors = recovery.fit_sides(side(eight), side(five, output=False), TP, "synthetic")
+    assert REJECT not in fits and CAPTURE in fits
+    assert isinstance(errors[0], recovery.TooFewPoints) and "reject side: 5 points" in str(errors[0])
 
 
 def test_six_points_are_enough():
-    samples = synthetic(13 * PS, 1 * PS, 67 * PS, np.logspace(-17, -15, 6))
-    assert recovery.fit_line(samples, 67 * PS, "reject", "synthetic").tau == pytest.approx(13 * PS, rel=1e-6)
+    six = np.logspace(-17, -15, 6)
+    fits, errors = recovery.fit_sides(side(six), side(six, output=False), TP, "synthetic")
+    assert not errors and fits[REJECT].tau == pytest.approx(TAU, rel=1e-6)
+
+
+def test_output_side_without_output_crossings_fails_both_sides():
+    distances = np.logspace(-17, -15, 8)
+    fits, errors = recovery.fit_sides(side(distances, output=False), side(distances, output=False), TP, "synthetic")
+    assert not fits and "capture side" in str(errors[0])
 
 
 def disturbed(index, amount):
-    samples = synthetic(13 * PS, 1 * PS, 67 * PS, np.logspace(-17.5, -15, 8))
-    samples[index] = Sample(samples[index].distance, samples[index].resolving + amount, 0.0)
+    samples = side(np.logspace(-17.5, -15, 8))
+    samples[index].resolving += amount
     return samples
 
 
 @pytest.mark.parametrize("first, second", [(1, 6), (6, 1)])
 def test_worst_residual_is_the_larger_disturbance_in_either_order(first, second):
     samples = disturbed(first, 0.6 * PS)
-    samples[second] = Sample(samples[second].distance, samples[second].resolving + 0.2 * PS, 0.0)
-    fit = recovery.fit_line(samples, 67 * PS, "capture", "synthetic")
-    assert fit.worst_distance == samples[first].distance
+    samples[second].resolving += 0.2 * PS
+    _, _, _, worst_at = recovery.fit_tau(samples, CAPTURE, "synthetic")
+    assert worst_at == samples[first].distance
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_worst_of_two_sides_is_picked_in_either_order(order):
-    small = recovery.fit_line(disturbed(3, 0.2 * PS), 67 * PS, "capture", "synthetic")
-    large = recovery.fit_line(disturbed(3, 0.8 * PS), 67 * PS, "reject", "synthetic")
-    fits = [small, large] if order == 0 else [large, small]
-    assert recovery.worst_residual(fits) is large
+    small, _ = recovery.fit_sides(disturbed(3, 0.2 * PS), side(np.logspace(-17.5, -15, 8), output=False), TP, "s")
+    large, _ = recovery.fit_sides(disturbed(3, 0.8 * PS), side(np.logspace(-17.5, -15, 8), output=False), TP, "s")
+    fits = [small[CAPTURE], large[CAPTURE]] if order == 0 else [large[CAPTURE], small[CAPTURE]]
+    assert recovery.worst_residual(fits) is large[CAPTURE]
 
 
 def test_residual_just_past_one_percent_fails():
-    # one point 2.4 % of its Tr off the line leaves a residual just above 1 % after the fit
-    samples = synthetic(13 * PS, 1 * PS, 67 * PS, np.logspace(-17.5, -15, 8))
-    samples[0] = Sample(samples[0].distance, samples[0].resolving * 1.024, 0.0)
+    # one point 2.4 % of its time off the line leaves a residual just above 1 % after the fit
+    samples = side(np.logspace(-17.5, -15, 8))
+    samples[0].resolving *= 1.024
     with pytest.raises(FitError, match="relative residual"):
-        recovery.fit_line(samples, 67 * PS, "capture", "synthetic")
+        recovery.fit_tau(samples, CAPTURE, "synthetic")
 
 
 def test_residual_just_inside_one_percent_passes():
-    samples = synthetic(13 * PS, 1 * PS, 67 * PS, np.logspace(-17.5, -15, 8))
-    samples[0] = Sample(samples[0].distance, samples[0].resolving * 1.012, 0.0)
-    fit = recovery.fit_line(samples, 67 * PS, "capture", "synthetic")
-    assert fit.worst_residual < recovery.MAX_RESIDUAL
+    samples = side(np.logspace(-17.5, -15, 8))
+    samples[0].resolving *= 1.012
+    assert recovery.fit_tau(samples, CAPTURE, "synthetic")[2] < recovery.MAX_RESIDUAL
 
 
-def test_window_stops_where_the_local_slope_leaves_its_deepest_value():
+def test_window_stops_where_the_master_slope_leaves_its_deepest_value():
     # exponential regime below 1e-15 s, then the slope halves
     distances = np.logspace(-18, -13, 16)
     samples = []
     for d in distances:
-        tm = 13 * PS * math.log(1 * PS / d) if d <= 1e-15 else 13 * PS * math.log(1 * PS / 1e-15) + 6.5 * PS * math.log(1e-15 / d)
-        samples.append(Sample(d, 67 * PS + tm, 0.0))
+        tm = TAU * math.log(1 * PS / d) if d <= 1e-15 else TAU * math.log(1 * PS / 1e-15) + 0.5 * TAU * math.log(1e-15 / d)
+        samples.append(Sample(d, 47 * PS + tm, 0.0))
     chosen, slopes = recovery.choose_window(samples, 1e-19)
     assert chosen[0].distance == distances[0]
     assert 1e-16 <= chosen[-1].distance <= 1e-15
-    assert slopes[0] == pytest.approx(13 * PS, rel=1e-3)
+    assert slopes[0] == pytest.approx(TAU, rel=1e-3)
 
 
 def test_window_starts_at_the_nearest_usable_distance():
-    samples = synthetic(13 * PS, 1 * PS, 67 * PS, np.logspace(-19, -15, 13))
+    samples = side(np.logspace(-19, -15, 13))
     chosen, _ = recovery.choose_window(samples, 1e-17)
     assert min(s.distance for s in chosen) == pytest.approx(1e-17)
     chosen, _ = recovery.choose_window(samples, 1.01e-17)
@@ -92,24 +149,54 @@ def test_window_starts_at_the_nearest_usable_distance():
 
 
 def test_tau_matches_the_slope_of_two_raw_points():
-    # hand check: tau is the drop of Tr per e-fold of distance between two points of the line
-    tau, window, tp = 13.05 * PS, 0.93 * PS, 66.9 * PS
-    samples = synthetic(tau, window, tp, np.logspace(-17.5, -15, 8))
-    fit = recovery.fit_line(samples, tp, "capture", "synthetic")
+    samples = side(np.logspace(-17.5, -15, 8))
+    tau = recovery.fit_tau(samples, CAPTURE, "synthetic")[0]
     near, far = samples[0], samples[-1]
-    by_hand = (near.resolving - far.resolving) / math.log(far.distance / near.distance)
-    assert fit.tau == pytest.approx(by_hand, rel=1e-9)
-    window_by_hand = near.distance * math.exp((near.resolving - tp) / fit.tau)
-    assert fit.window == pytest.approx(window_by_hand, rel=1e-6)
+    assert tau == pytest.approx((near.resolving - far.resolving) / math.log(far.distance / near.distance), rel=1e-9)
 
 
-def test_latch_offset_follows_distance():
-    offsets = [(math.log(1e-17), 20 * PS), (math.log(1e-15), 24 * PS)]
-    assert recovery.latch_offset(offsets, math.log(1e-16)) == pytest.approx(22 * PS)
-    assert recovery.latch_offset(offsets, math.log(1e-19)) == pytest.approx(20 * PS)
-
-
-def test_flat_resolving_times_fail_by_name():
+def test_flat_crossing_times_fail_by_name():
     samples = [Sample(d, 100 * PS + 1e-6 * PS * k, 0.0) for k, d in enumerate(np.logspace(-17, -15, 8))]
     with pytest.raises(FitError, match="capture side"):
-        recovery.fit_line(samples, 67 * PS, "capture", "synthetic")
+        recovery.fit_tau(samples, CAPTURE, "synthetic")
+
+
+def test_samples_take_each_side_its_own_crossing():
+    from types import SimpleNamespace as Point
+    edge = 900 * PS
+    capture = Point(outcome=CAPTURE, separation=1e-15, tout=edge + 150 * PS, tlatch_low=edge + 130 * PS,
+                    tlatch_high=edge - 50 * PS)
+    reject = Point(outcome=REJECT, separation=-1e-15, tout=None, tlatch_low=edge - 50 * PS, tlatch_high=edge + 128 * PS)
+    early = Point(outcome=REJECT, separation=-2e-15, tout=None, tlatch_low=None, tlatch_high=edge - 60 * PS)
+    sides = recovery.resolving_samples([capture, reject, early], 0.0, edge, edge - 12.5 * PS, -1.0)
+    assert [(s.resolving, s.output) for s in sides[CAPTURE]] == [(pytest.approx(130 * PS), pytest.approx(150 * PS))]
+    assert [(s.resolving, s.output) for s in sides[REJECT]] == [(pytest.approx(128 * PS), None)]
+
+
+# fit start
+
+@pytest.mark.parametrize("last, expected", [(0.0099, 1e-17), (0.0101, 2e-17)])
+def test_fit_start_either_side_of_one_percent(last, expected):
+    differences = [(1e-17, last * TAU), (2e-17, 0.005 * TAU), (4e-17, -0.002 * TAU)]
+    assert recovery.agreeing_start(differences, TAU) == expected
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fit_start_keeps_outside_every_miss_in_either_order(order):
+    differences = [(1e-17, 0.2 * TAU), (2e-17, 0.0), (4e-17, -0.03 * TAU), (8e-17, 0.001 * TAU)]
+    assert recovery.agreeing_start(differences[::order], TAU) == 8e-17
+
+
+def test_fit_start_fails_when_the_farthest_point_misses():
+    with pytest.raises(FitError, match="farthest"):
+        recovery.agreeing_start([(1e-17, 0.0), (1e-15, 0.02 * TAU)], TAU)
+
+
+@pytest.mark.parametrize("differences, tau", [([], TAU), ([(1e-17, 0.0)], float("nan")), ([(1e-17, 0.0)], -TAU)])
+def test_fit_start_without_usable_input_fails(differences, tau):
+    with pytest.raises(FitError):
+        recovery.agreeing_start(differences, tau)
+
+
+def test_fit_start_treats_a_garbled_difference_as_a_miss():
+    assert recovery.agreeing_start([(1e-17, float("nan")), (2e-17, 0.0)], TAU) == 2e-17

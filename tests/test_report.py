@@ -4,8 +4,10 @@ import pytest
 
 from ivsyncwindow import report
 
-SIDE = {"tau_ps": 13.0, "tau_stderr_ps": 0.01, "window_ps": 0.9, "points": 10, "window_from_ps": 2e-5,
-        "window_to_ps": 2e-4, "worst_residual_rel": 0.0004}
+SIDE = {"tau_ps": 13.0, "tau_stderr_ps": 0.01, "window_ps": 0.9, "window_spread_rel": 0.004, "points": 10,
+        "window_from_ps": 2e-5, "window_to_ps": 2e-4, "worst_residual_rel": 0.0004, "latch_to_output_ps": 20.1,
+        "local_slopes_ps": [[2e-5, 13.61], [1e-4, 13.6], [2e-4, 13.65]],
+        "output_local_slopes_ps": [[2e-5, 13.07], [2e-4, 12.7]]}
 SPREAD = {"spread": {"tp": 0.0001, "tau": 0.002, "window": 0.02}}
 
 
@@ -14,7 +16,8 @@ def document():
               "cell_rise": [[60.0, 300.0], [80.0, 330.0]], "cell_fall": [[61.0, 301.0], [81.0, 331.0]],
               "rise_transition": [[10.0, 400.0], [40.0, 420.0]], "fall_transition": [[11.0, 401.0], [41.0, 421.0]]}
     edge = {"tp_ps": 66.9, "wc_ps": 6.67, "tau_ps": 13.0, "window_ps": 1.8, "sides": {"capture": SIDE, "reject": SIDE},
-            "noise_floor_ps": 1e-7, "search_stages": 19, "stop_ps": 450, "runs": {"runs": 85, "cached": 0, "run_s": 100},
+            "noise_floor_ps": 1e-7, "search_stages": 19, "fit_from_ps": 2e-5,
+            "fit_start": {"perturbed_wc_s": 6.6701e-12}, "gate": {"write": True}, "stop_ps": 450, "runs": {"runs": 85, "cached": 0, "run_s": 100},
             "convergence": {"wc_shift_ps": -0.002, "sides": {"capture": SPREAD, "reject": SPREAD}}}
     return {"corners": {"tt_0p70v_25c": {"conditions": {"clock_slew_ps": 20.0, "load_ff": 2.88},
                                          "edges": {"rise": edge, "fall": edge},
@@ -31,6 +34,7 @@ def test_report_names_its_generator_and_a_missing_signoff_run(tmp_path):
     assert "`signoff run signoff/tt.toml`: not run" in text
     assert "| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | rise | cell_fall |" in text
     assert "| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | fall | cell_rise |" in text
+    assert "| 13.610 / 13.650 | 13.070 / 12.700 |" in text
 
 
 def test_report_reads_the_signoff_verdict(tmp_path):

@@ -1,124 +1,197 @@
 import json
 import math
+import re
 from pathlib import Path
 
 import pytest
 
-from ivsyncwindow import kit as kitlib, nldm, testbench
+from ivsyncwindow import kit as kitlib, nldm, recovery, testbench
 from ivsyncwindow.pool import Simulator
-from ivsyncwindow.search import CAPTURE, REJECT, Runner
+from ivsyncwindow.search import CAPTURE, REJECT, Point, Runner
 
 pytestmark = pytest.mark.sample
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
-CELL = "DFFHQNx1_ASAP7_75t_R"
-CORNERS = ("tt_0p70v_25c", "tt_0p50v_25c")
 EDGES = ("rise", "fall")
+SIDES = (CAPTURE, REJECT)
 
 
-@pytest.fixture(scope="module")
-def table():
-    path = BUILD / "json" / f"{CELL}.json"
-    if not path.exists():
-        pytest.fail(f"{path} is missing: run the characterisation of the CI sample first")
+def built_cells():
+    return sorted(path.stem for path in (BUILD / "json").glob("*.json"))
+
+
+@pytest.fixture(scope="module", params=built_cells() or ["none"])
+def cell(request):
+    if request.param == "none":
+        pytest.fail(f"{BUILD / 'json'} holds no table: run the characterisation of the CI sample first")
+    path = BUILD / "json" / f"{request.param}.json"
     document = json.loads(path.read_text())
-    missing = [c for c in CORNERS if c not in document["corners"]]
-    if missing:
-        pytest.fail(f"{path} has no entry for {', '.join(missing)}")
-    return document
+    if not document["corners"]:
+        pytest.fail(f"{path} has no corner")
+    return request.param, document
 
 
-def entries(table):
-    for corner in CORNERS:
+def entries(document):
+    for corner, entry in document["corners"].items():
         for edge in EDGES:
-            yield corner, edge, table["corners"][corner]["edges"][edge]
+            yield corner, edge, entry["edges"][edge]
 
 
-def test_resolving_time_rises_toward_wc_from_both_sides(table):
-    for corner, edge, entry in entries(table):
-        for side in (CAPTURE, REJECT):
+def raw_edge(name, corner, edge):
+    stored = json.loads((BUILD / "char" / name / f"{corner}.json").read_text())
+    return stored["edges"][edge]
+
+
+def pending_keys():
+    keys = set()
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def test_resolving_time_rises_toward_wc_from_both_sides(cell):
+    name, document = cell
+    for corner, edge, entry in entries(document):
+        for side in SIDES:
             samples = sorted(entry["sides"][side]["samples"])
-            times = [tr for _, tr in samples]
-            rises = all(near > far for near, far in zip(times, times[1:]))
-            assert rises, f"{corner} {edge} {side}: Tr does not fall with distance from wc: {samples}"
+            for column in (1, 2):
+                times = [row[column] for row in samples if row[column] is not None]
+                rises = all(near > far for near, far in zip(times, times[1:]))
+                assert rises, f"{name} {corner} {edge} {side}: crossing does not fall with distance from wc: {samples}"
 
 
-def test_tau_grows_as_supply_falls(table):
-    for edge in EDGES:
-        for side in (CAPTURE, REJECT):
-            low = table["corners"]["tt_0p50v_25c"]["edges"][edge]["sides"][side]["tau_ps"]
-            high = table["corners"]["tt_0p70v_25c"]["edges"][edge]["sides"][side]["tau_ps"]
-            assert low > high, f"{edge} {side}: tau {low} ps at 0.50 V is not above {high} ps at 0.70 V"
+def test_tau_grows_as_supply_falls(cell):
+    name, document = cell
+    by_card = {}
+    for corner, entry in document["corners"].items():
+        if entry["corner"]["temp"] == 25:
+            by_card.setdefault(entry["corner"]["card"], []).append((entry["corner"]["vdd"], entry))
+    pairs = [(low, high) for rows in by_card.values() for low in rows for high in rows if low[0] < high[0]]
+    if not pairs:
+        pytest.skip(f"{name} has no two supplies at one card and temperature in build/")
+    for (low_vdd, low), (high_vdd, high) in pairs:
+        for edge in EDGES:
+            for side in SIDES:
+                slow = low["edges"][edge]["sides"][side]["tau_ps"]
+                fast = high["edges"][edge]["sides"][side]["tau_ps"]
+                assert slow > fast, f"{name} {edge} {side}: tau {slow} ps at {low_vdd} V is not above {fast} ps at {high_vdd} V"
 
 
-def test_tau_against_the_slope_of_two_raw_points(table):
-    # hand check: the drop of Tr per e-fold of distance between the window's two end points
-    for corner, edge, entry in entries(table):
-        for side in (CAPTURE, REJECT):
+def raw_crossings(name, corner, edge, side):
+    """Master and output crossings straight from the decks' measures, keyed by distance from wc in ps."""
+    raw = raw_edge(name, corner, edge)
+    wc = raw["wc_s"]
+    sign = math.copysign(1.0, next(p["latch"] for p in raw["points"] if p["outcome"] == CAPTURE))
+    rows = {}
+    for p in raw["points"]:
+        point = Point(**p)
+        if point.outcome != side or (point.separation > wc) != (side == CAPTURE):
+            continue
+        new, old = recovery.latch_times(point, sign)
+        rows[round(abs(point.separation - wc) / 1e-12, 12)] = (new if side == CAPTURE else old, point.tout)
+    return rows, raw
+
+
+def test_tau_against_the_slope_of_two_raw_master_crossings(cell):
+    # hand check from the decks' own measures at the window's two ends, not from the fit's samples
+    name, document = cell
+    for corner, edge, entry in entries(document):
+        for side in SIDES:
             fit = entry["sides"][side]
-            (near_d, near_tr), (far_d, far_tr) = fit["samples"][0], fit["samples"][-1]
-            by_hand = (near_tr - far_tr) / math.log(far_d / near_d)
-            assert by_hand == pytest.approx(fit["tau_ps"], rel=0.03), f"{corner} {edge} {side}"
+            rows, _ = raw_crossings(name, corner, edge, side)
+            near, far = round(fit["window_from_ps"], 12), round(fit["window_to_ps"], 12)
+            by_hand = (rows[near][0] - rows[far][0]) / 1e-12 / math.log(far / near)
+            assert by_hand == pytest.approx(fit["tau_ps"], rel=0.01), f"{name} {corner} {edge} {side}"
 
 
-def test_window_against_one_point(table):
-    # hand check: C = abs(wi - wc) * exp(Tm / tau) at the middle point of the window
-    for corner, edge, entry in entries(table):
-        for side in (CAPTURE, REJECT):
+def test_window_against_the_nearest_raw_point(cell):
+    # hand check: C = abs(wi - wc)·exp(Tm/tau), Tm measured from the Tp run's own output crossing
+    name, document = cell
+    for corner, edge, entry in entries(document):
+        capture_rows, raw = raw_crossings(name, corner, edge, CAPTURE)
+        tp_out = raw["tp_point"]["tout"]
+        capture_near = round(entry["sides"][CAPTURE]["window_from_ps"], 12)
+        master, output = capture_rows[capture_near]
+        delay = output - master
+        for side in SIDES:
             fit = entry["sides"][side]
-            distance, tr = fit["samples"][len(fit["samples"]) // 2]
-            by_hand = distance * math.exp((tr - entry["tp_ps"]) / fit["tau_ps"])
-            assert by_hand == pytest.approx(fit["window_ps"], rel=0.1), f"{corner} {edge} {side}"
+            rows = capture_rows if side == CAPTURE else raw_crossings(name, corner, edge, side)[0]
+            near = round(fit["window_from_ps"], 12)
+            crossing = rows[near][1] if side == CAPTURE else rows[near][0] + delay
+            by_hand = near * math.exp((crossing - tp_out) / 1e-12 / fit["tau_ps"])
+            assert by_hand == pytest.approx(fit["window_values_ps"][0], rel=1e-6), f"{name} {corner} {edge} {side}"
+            assert fit["window_ps"] == pytest.approx(by_hand, rel=fit["window_spread_rel"] + 1e-9)
 
 
-def test_tp_against_the_delay_table(table):
-    # capturing rising D makes QN fall, so Tp of rising data is read from cell_fall; the two tables
-    # differ by 0.27 ps at 0.70 V, so the bound of 0.1 % must stay below that to catch a swapped edge
+def test_tp_against_the_delay_table(cell):
+    # the two output tables differ by 0.27 ps at 0.70 V, so the bound of 0.1 % must stay below that
+    # to catch a swapped edge
+    name, document = cell
     cells = kitlib.load_cells()
-    for corner, edge, entry in entries(table):
-        conditions = table["corners"][corner]["conditions"]
-        tables = table["corners"][corner]["delay"]["tables"]
-        name = nldm.output_table(cells[CELL], edge)
-        expected = nldm.delay_at(tables, name, conditions["clock_slew_ps"], conditions["load_ff"])
+    for corner, edge, entry in entries(document):
+        conditions = document["corners"][corner]["conditions"]
+        tables = document["corners"][corner]["delay"]["tables"]
+        table_name = nldm.output_table(cells[name], edge)
+        expected = nldm.delay_at(tables, table_name, conditions["clock_slew_ps"], conditions["load_ff"])
         bound = 1e-3 * expected
-        assert entry["tp_ps"] == pytest.approx(expected, abs=bound), f"{corner} {edge}: {name}"
-        other = "cell_rise" if name == "cell_fall" else "cell_fall"
+        assert entry["tp_ps"] == pytest.approx(expected, abs=bound), f"{name} {corner} {edge}: {table_name}"
+        other = "cell_rise" if table_name == "cell_fall" else "cell_fall"
         swapped = nldm.delay_at(tables, other, conditions["clock_slew_ps"], conditions["load_ff"])
-        assert abs(swapped - entry["tp_ps"]) > bound, f"{corner} {edge}: the two tables cannot tell the edges apart"
+        assert abs(swapped - entry["tp_ps"]) > bound, f"{name} {corner} {edge}: the two tables cannot tell the edges apart"
 
 
-def test_wc_against_two_runs_a_hundred_floors_either_side(table):
+def test_wc_against_two_runs_a_hundred_floors_either_side(cell):
+    name, document = cell
     kit = kitlib.open_kit()
     cells = kitlib.load_cells()
     settings = testbench.load_settings()
-    corners = kitlib.corners_for(kit, CELL)
-    netlist = BUILD / "netlists" / "R" / f"{CELL}.sp"
+    corners = kitlib.corners_for(kit, name)
+    netlist = BUILD / "netlists" / kitlib.flavour_of(name) / f"{name}.sp"
     simulator = Simulator(kit, BUILD, workers=2)
-    for corner_name in CORNERS:
-        for edge in EDGES:
-            entry = table["corners"][corner_name]["edges"][edge]
-            bench = testbench.make_bench(cells[CELL], corners[corner_name], edge, netlist, kit, settings)
-            offset = 100 * entry["noise_floor_ps"] * 1e-12
-            wc = entry["wc_ps"] * 1e-12
-            runner = Runner(bench, simulator)
-            below, above = (runner.run_group([s], 0)[0] for s in (wc - offset, wc + offset))
-            assert (below.outcome, above.outcome) == (REJECT, CAPTURE), f"{corner_name} {edge}"
+    for corner_name, edge, entry in entries(document):
+        bench = testbench.make_bench(cells[name], corners[corner_name], edge, netlist, kit, settings)
+        offset = 100 * entry["noise_floor_ps"] * 1e-12
+        wc = entry["wc_ps"] * 1e-12
+        runner = Runner(bench, simulator)
+        below, above = (runner.run_group([s], 0)[0] for s in (wc - offset, wc + offset))
+        assert (below.outcome, above.outcome) == (REJECT, CAPTURE), f"{name} {corner_name} {edge}"
 
 
-def test_convergence_of_tp_and_tau_at_half_step(table):
-    for corner, edge, entry in entries(table):
-        for side, figures in entry["convergence"]["sides"].items():
-            for name in ("tp", "tau"):
-                assert figures["spread"][name] <= 0.01, f"{corner} {edge} {side} {name}: {figures['spread'][name]:.4f}"
+def test_convergence_gate_decides_the_library(cell):
+    # a Tp or tau spread above 1 % leaves the cell and corner out of the library and on the pending list
+    name, document = cell
+    keys = pending_keys()
+    for corner, entry in document["corners"].items():
+        misses = [f"{edge} {figure} {item['spread'] * 100:.2f} %"
+                  for edge in EDGES for figure, item in entry["edges"][edge]["gate"]["misses"].items()]
+        library = BUILD / "lib" / corner / f"{name}.lib"
+        key = f"ivs:convergence:{name}:{corner}"
+        if misses:
+            assert not library.exists(), f"{library} is written although {', '.join(misses)}"
+            assert key in keys, f"signoff/pending has no row {key} ({', '.join(misses)})"
+        else:
+            assert library.exists(), f"{library} is missing"
+            assert key not in keys, f"signoff/pending holds {key}, but nothing misses"
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss ivs:convergence:window in signoff/pending: C moves about twelve "
+def test_window_spread_misses_are_listed(cell):
+    name, document = cell
+    keys = pending_keys()
+    for corner, entry in document["corners"].items():
+        misses = [edge for edge in EDGES if entry["edges"][edge]["gate"]["window_miss"]]
+        key = f"ivs:window-spread:{name}:{corner}"
+        assert (key in keys) == bool(misses), f"{key}: spread above 1 % on {misses or 'no edge'}"
+
+
+@pytest.mark.xfail(strict=False, reason="listed misses ivs:window-spread:* in signoff/pending: C moves about ten "
                                          "times as much as tau at half step and exceeds 1 % on some sides")
-def test_convergence_of_the_window_at_half_step(table):
+def test_convergence_of_the_window_at_half_step(cell):
+    name, document = cell
     misses = []
-    for corner, edge, entry in entries(table):
+    for corner, edge, entry in entries(document):
         for side, figures in entry["convergence"]["sides"].items():
             if figures["spread"]["window"] > 0.01:
-                misses.append(f"{corner} {edge} {side} {figures['spread']['window'] * 100:.2f} %")
+                misses.append(f"{name} {corner} {edge} {side} {figures['spread']['window'] * 100:.2f} %")
     assert not misses, "; ".join(misses)

@@ -1,6 +1,7 @@
 import hashlib
 import json
 import os
+import re
 import tempfile
 import warnings
 from pathlib import Path
@@ -12,9 +13,22 @@ def file_hash(path):
 
 
 def deck_key(deck_text, files, simulator_version):
+    files = list(files)
+    hashes = [file_hash(path) for path in files]
+    spellings = {}
+    for path, content in zip(files, hashes):
+        spellings[str(path)] = content
+        spellings[str(Path(path).resolve())] = content
+
+    # each file path in the deck becomes that file's hash, so a moved or copied build folder keeps its keys;
+    # longer spellings go first so that one path never replaces the start of another
+    if spellings:
+        pattern = re.compile("|".join(map(re.escape, sorted(spellings, key=len, reverse=True))))
+        deck_text = pattern.sub(lambda match: spellings[match.group(0)], deck_text)
+
     digest = hashlib.sha256(deck_text.encode())
-    for path in files:
-        digest.update(file_hash(path).encode())
+    for content in hashes:
+        digest.update(content.encode())
     digest.update(simulator_version.encode())
     return digest.hexdigest()
 

@@ -10,7 +10,7 @@ PS = 1e-12
 def fit_distances(nearest, outer, per_decade):
     low = math.log10(nearest)
     high = math.log10(outer)
-    start = math.ceil(low * per_decade) / per_decade
+    start = math.ceil(low * per_decade - 1e-9) / per_decade
     count = int(math.floor((high - start) * per_decade + 1e-9)) + 1
     return [10 ** (start + k / per_decade) for k in range(count)]
 
@@ -22,28 +22,25 @@ def latch_sign(points, wc):
     return signs.pop()
 
 
-def resolve(bench, points, wc, tp_point):
-    clock_start = bench.edge_time - bench.clock.ramp / 2
-    tp = recovery.tp_of(tp_point, bench.edge_time)
-    sign = latch_sign(points, wc)
-    capture, reject, offsets = recovery.resolving_samples(points, wc, bench.edge_time, clock_start, sign)
-    return tp, capture, reject, sign, offsets
+def clock_start(bench):
+    return bench.edge_time - bench.clock.ramp / 2
+
+
+def samples_of(bench, points, wc, sign):
+    return recovery.resolving_samples(points, wc, bench.edge_time, clock_start(bench), sign)
 
 
 def fit_edge(bench, points, wc, nearest, tp_point, label, short=None):
-    tp, capture, reject, sign, offsets = resolve(bench, points, wc, tp_point)
-    fits = {}
-    errors = []
-    for side, samples in ((CAPTURE, capture), (REJECT, reject)):
-        try:
-            fits[side] = recovery.fit_side(samples, tp, nearest, side, label)
-        except recovery.TooFewPoints as error:
-            errors.append(str(error))
-            if short is not None:
-                short[side] = error.samples
-        except recovery.FitError as error:
-            errors.append(str(error))
-    return tp, fits, errors, capture, reject, sign, offsets
+    tp = recovery.tp_of(tp_point, bench.edge_time)
+    sign = latch_sign(points, wc)
+    samples = samples_of(bench, points, wc, sign)
+    fits, errors = recovery.fit_sides(samples[CAPTURE], samples[REJECT], tp, label, nearest)
+    messages = []
+    for error in errors:
+        messages.append(str(error))
+        if short is not None and isinstance(error, recovery.TooFewPoints):
+            short[error.side] = error.samples
+    return tp, fits, messages, samples, sign
 
 
 def window_fill(samples, nearest):
@@ -53,51 +50,102 @@ def window_fill(samples, nearest):
     return fill + [distances[-1] * 10 ** (1 / 16)]
 
 
+def run_sides(runner, wc, distances, stage, extra=()):
+    separations = [wc + d for d in distances] + [wc - d for d in distances] + list(extra)
+    points = [p for group in runner.run_groups([[s] for s in separations], stage) for p in group]
+    for p in points[:2 * len(distances)]:
+        expected = CAPTURE if p.separation > wc else REJECT
+        if p.outcome != expected:
+            raise search.SearchError(f"{runner.bench.name} {runner.bench.corner.name} {runner.bench.edge}: point at "
+                                     f"{p.separation - wc:+.3e} s from wc at step {runner.bench.step:.4e} s gave {p.outcome}")
+    return points
+
+
+def matched(samples, distance):
+    for sample in samples:
+        if abs(sample.distance / distance - 1) < 1e-6:
+            return sample
+    return None
+
+
+def fit_start(bench, base_points, wc, perturbed_points, perturbed_wc, distances):
+    """The nearest distance from which both steps give the same crossing times about their own wc."""
+    sign = latch_sign(base_points, wc)
+    base = samples_of(bench, base_points, wc, sign)
+    perturbed = samples_of(bench, perturbed_points, perturbed_wc, sign)
+    starts, table = {}, {}
+    for side in (CAPTURE, REJECT):
+        rows = []
+        for distance in distances:
+            one, other = matched(base[side], distance), matched(perturbed[side], distance)
+            if one is None or other is None:
+                continue
+            master = other.resolving - one.resolving
+            output = (other.output - one.output) if one.output is not None and other.output is not None else 0.0
+            rows.append((distance, master, output))
+        compared = [matched(base[side], row[0]) for row in rows]
+        tau = recovery.slope_estimate(compared)
+        worst = [(distance, max(abs(master), abs(output))) for distance, master, output in rows]
+        starts[side] = recovery.agreeing_start(worst, tau)
+        table[side] = {"tau_estimate_s": tau, "start_s": starts[side],
+                       "differences": [[d / PS, m / PS, o / PS] for d, m, o in rows]}
+    return max(starts.values()), table
+
+
 def characterise_edge(bench, simulator, settings):
-    """wc search, fit points either side, the Tp point, and the recovery fit of one cell, corner and edge."""
+    """wc search, fit start from a perturbed step, fit points either side, the Tp point, and the recovery fit."""
     started = time.monotonic()
     runner = Runner(bench, simulator)
     search_settings = settings["search"]
-    found = search.search(runner, bench.fit_from / recovery.FLOOR_MARGIN,
-                          size=search_settings["deck_size"], parallel=search_settings["parallel"])
+    target = search_settings["target_s"]
+    found = search.search(runner, target, size=search_settings["deck_size"], parallel=search_settings["parallel"])
     wc = found.wc
-    nearest = max(bench.fit_from, recovery.FLOOR_MARGIN * found.floor)
+    label = f"{bench.name} {bench.corner.name} {bench.edge} data"
 
-    distances = fit_distances(nearest, search_settings["fit_outer_s"], search_settings["fit_per_decade"])
-    separations = [wc + d for d in distances] + [wc - d for d in distances]
+    # a step changed by a part in a thousand shows where time-step jitter still moves the crossings
+    perturbed_bench = bench.with_step(bench.step * (1 - search_settings["step_perturbation"]))
+    perturbed_runner = Runner(perturbed_bench, simulator)
+    perturbed_found = search.search_about(perturbed_runner, wc, recovery.FLOOR_MARGIN * found.floor, target)
+    perturbed_wc = perturbed_found.wc
+    base = recovery.FLOOR_MARGIN * max(found.floor, perturbed_found.floor)
+
+    distances = fit_distances(base, search_settings["fit_outer_s"], search_settings["fit_per_decade"])
+    probes = fit_distances(base, search_settings["start_outer_s"], search_settings["start_per_decade"])
     tp_separation = wc + bench.phase / 2
-    groups = [[s] for s in separations + [tp_separation]]
-    extra = [p for group in runner.run_groups(groups, found.stages + 1) for p in group]
+    extra = run_sides(runner, wc, distances, found.stages + 1, [tp_separation])
     tp_point = extra[-1]
     fit_points = extra[:-1]
-    for p in fit_points:
-        expected = CAPTURE if p.separation > wc else REJECT
-        if p.outcome != expected:
-            raise search.SearchError(f"{bench.name} {bench.corner.name} {bench.edge}: fit point at "
-                                     f"{p.separation - wc:+.3e} s from wc gave {p.outcome}")
+    perturbed_points = run_sides(perturbed_runner, perturbed_wc, probes, perturbed_found.stages + 1)
+    try:
+        nearest, start_table = fit_start(bench, found.points + fit_points, wc,
+                                         perturbed_found.points + perturbed_points, perturbed_wc, probes)
+    except recovery.FitError as error:
+        raise recovery.FitError(f"{label}: fit start: {error}") from error
     points = found.points + fit_points
-    label = f"{bench.name} {bench.corner.name} {bench.edge} data"
 
     # a side whose window holds too few points gets points in every gap of it, for a fixed count of rounds
     for round_ in range(search_settings["fill_rounds"] + 1):
         short = {}
-        tp, fits, errors, capture, reject, sign, offsets = fit_edge(bench, points, wc, nearest, tp_point, label, short)
+        tp, fits, errors, samples, sign = fit_edge(bench, points, wc, nearest, tp_point, label, short)
         if not short or round_ == search_settings["fill_rounds"]:
             break
         added = []
-        for side, samples in short.items():
+        for side, window in short.items():
             direction = 1.0 if side == CAPTURE else -1.0
-            added += [wc + direction * d for d in window_fill(samples, nearest)]
+            added += [wc + direction * d for d in window_fill(window, nearest)]
         filled = [p for group in runner.run_groups([[s] for s in added], found.stages + 2 + round_) for p in group]
         for p in filled:
             if p.outcome != (CAPTURE if p.separation > wc else REJECT):
                 raise search.SearchError(f"{label}: fill point at {p.separation - wc:+.3e} s from wc gave {p.outcome}")
         points = points + filled
-    counts = {key: runner.tally.get(key, 0) for key in ("runs", "cached", "failed", "run_s")}
+    counts = {key: runner.tally.get(key, 0) + perturbed_runner.tally.get(key, 0)
+              for key in ("runs", "cached", "failed", "run_s")}
     return {
         "label": label, "search": found, "wc": wc, "nearest": nearest, "tp": tp, "tp_separation": tp_separation,
-        "fits": fits, "errors": errors, "points": points, "tp_point": tp_point,
-        "capture": capture, "reject": reject, "counts": counts,
-        "latch_sign": sign, "latch_offsets": offsets,
+        "fits": fits, "errors": errors, "points": points, "tp_point": tp_point, "samples": samples,
+        "counts": counts, "latch_sign": sign,
+        "fit_start": {"perturbed_step_s": perturbed_bench.step, "perturbed_wc_s": perturbed_wc,
+                      "perturbed_floor_s": perturbed_found.floor, "perturbed_stages": perturbed_found.stages,
+                      "base_s": base, "sides": start_table},
         "wall_s": time.monotonic() - started,
     }

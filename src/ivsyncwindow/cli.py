@@ -2,12 +2,11 @@ import argparse
 import json
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
-from . import char, convergence, kit as kitlib, table, testbench
+from . import char, convergence, kit as kitlib, recovery, table, testbench
 from .pool import Simulator
 from .search import Point
 
@@ -20,7 +19,9 @@ def log(message):
 
 
 def load_sample(path):
-    data = tomllib.loads(Path(path).read_text())
+    data = kitlib.read_toml(path)
+    if not isinstance(data.get("cells"), list) or not isinstance(data.get("corners"), list):
+        raise kitlib.KitError(f"{path}: the sample needs a list of cells and a list of corners")
     return data["cells"], data["corners"]
 
 
@@ -58,7 +59,7 @@ def serialise_edge(result):
     return {
         "wc_s": result["wc"], "tp_separation_s": result["tp_separation"], "nearest_s": result["nearest"],
         "floor_s": found.floor, "floor_reason": found.floor_reason, "stages": found.stages,
-        "bracket_s": found.bracket, "lo_s": found.lo, "hi_s": found.hi,
+        "bracket_s": found.bracket, "lo_s": found.lo, "hi_s": found.hi, "fit_start": result["fit_start"],
         "points": [asdict(p) for p in result["points"]], "tp_point": asdict(result["tp_point"]),
         "counts": result["counts"], "wall_s": result["wall_s"],
     }
@@ -66,11 +67,11 @@ def serialise_edge(result):
 
 def characterise_edge(bench, simulator, settings):
     label = f"{bench.name} {bench.corner.name} {bench.edge} data"
-    log(f"{label}: wc search and fit points")
+    log(f"{label}: wc search, fit start and fit points")
     result = char.characterise_edge(bench, simulator, settings)
     if result["errors"]:
-        raise SystemExit("; ".join(result["errors"]))
-    log(f"{label}: wc {result['wc'] / PS:.6f} ps, Tp {result['tp'] / PS:.2f} ps, tau "
+        raise recovery.FitError("; ".join(result["errors"]))
+    log(f"{label}: wc {result['wc'] / PS:.6f} ps, fit from {result['nearest']:.3e} s, Tp {result['tp'] / PS:.2f} ps, tau "
         + ", ".join(f"{side} {fit.tau / PS:.3f} ps" for side, fit in result["fits"].items())
         + f", {result['counts']['runs']} runs in {result['wall_s']:.0f} s; convergence at half step")
     report = convergence.check(bench, simulator, result, settings)
@@ -111,17 +112,22 @@ def cmd_char(args):
                 results[key] = future.result()
             except Exception as error:
                 failures.append(f"{' '.join(key)}: {error}")
+
+    # a cell and corner with any failed part keeps the file of its last good run
     for name in cells:
         for corner in corners:
+            keys = [(name, corner.name, part) for part in EDGES + ("delay",)]
+            path = char_path(args.build, name, corner.name)
+            if any(key not in results for key in keys):
+                log(f"{name} {corner.name}: not written, {path} is left as it was")
+                continue
             document = {
                 "generator": "ivsyncwindow char", "cell": name, "corner": corner.as_dict(),
                 "conditions": conditions(testbench.make_bench(cells[name], corner, "rise", netlists[name], kit, settings)),
-                "edges": {edge: results.get((name, corner.name, edge)) for edge in EDGES},
-                "delay": results.get((name, corner.name, "delay")),
+                "edges": {edge: results[(name, corner.name, edge)] for edge in EDGES},
+                "delay": results[(name, corner.name, "delay")],
             }
-            path = char_path(args.build, name, corner.name)
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(json.dumps(document, indent=1, sort_keys=True, default=str) + "\n")
+            table.write_text(path, json.dumps(document, indent=1, sort_keys=True, default=str) + "\n")
     counts = simulator.counts
     log(f"characterisation: {counts['runs']} ngspice runs, {counts['cached']} from the cache, "
         f"{counts['failed']} failed, {time.monotonic() - started:.0f} s")
@@ -138,12 +144,44 @@ def conditions(bench):
     }
 
 
+def read_char(build, cell, corner):
+    path = char_path(build, cell, corner)
+    document = table.read(path, "characterisation")
+    try:
+        edges = {edge: document["edges"][edge] for edge in EDGES}
+        for edge, raw in edges.items():
+            if not isinstance(raw, dict):
+                raise ValueError(f"{edge} data has no characterisation")
+            [Point(**p) for p in raw["points"]]
+            Point(**raw["tp_point"])
+            raw["wc_s"], raw["nearest_s"], raw["convergence"]["worst_by_figure"]
+        document["corner"], document["conditions"], document["delay"]["tables"], document["delay"]["capacitance"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"characterisation {path} is incomplete: {error!r}") from error
+    return document
+
+
 def fit_stored(bench, entry):
     points = [Point(**p) for p in entry["points"]]
     tp_point = Point(**entry["tp_point"])
     label = f"{bench.name} {bench.corner.name} {bench.edge} data"
     tp, fits, errors, *_ = char.fit_edge(bench, points, entry["wc_s"], entry["nearest_s"], tp_point, label)
     return tp, fits, errors
+
+
+def edge_entry(bench, raw, tp, fits):
+    sides = {side: table.side_entry(fit) for side, fit in fits.items()}
+    tau, window = table.combined(sides)
+    entry = {
+        "tp_ps": tp / PS, "wc_ps": raw["wc_s"] / PS, "tau_ps": tau, "window_ps": window,
+        "sides": sides, "noise_floor_ps": raw["floor_s"] / PS, "floor_reason": raw["floor_reason"],
+        "fit_from_ps": raw["nearest_s"] / PS, "fit_start": raw["fit_start"],
+        "search_stages": raw["stages"], "bracket_ps": raw["bracket_s"] / PS,
+        "stop_ps": bench.stop_after / PS, "runs": raw["counts"],
+        "convergence": raw["convergence"], "points": len(raw["points"]),
+    }
+    entry["gate"] = table.gate(entry)
+    return entry
 
 
 def cmd_fit(args):
@@ -157,30 +195,28 @@ def cmd_fit(args):
         json_path = Path(args.build) / "json" / f"{name}.json"
         if json_path.exists():
             document["corners"] = table.read(json_path).get("corners", {})
+        cell_failures = []
         for corner in corners:
-            stored = json.loads(char_path(args.build, name, corner.name).read_text())
+            try:
+                stored = read_char(args.build, name, corner.name)
+            except (FileNotFoundError, ValueError) as error:
+                cell_failures.append(f"{name} {corner.name}: {error}")
+                continue
             entry = {"corner": stored["corner"], "conditions": stored["conditions"], "edges": {},
                      "delay": stored["delay"]}
             for edge in EDGES:
                 raw = stored["edges"][edge]
-                if raw is None:
-                    failures.append(f"{name} {corner.name} {edge}: no characterisation stored")
-                    continue
                 bench = testbench.make_bench(cell, corner, edge, netlist, kit, settings)
                 tp, fits, errors = fit_stored(bench, raw)
-                if errors:
-                    failures.extend(errors)
+                if errors or set(fits) != {"capture", "reject"}:
+                    cell_failures.extend(f"{name} {corner.name} {edge}: {error}" for error in errors or ["a side has no fit"])
                     continue
-                sides = {side: table.side_entry(fit) for side, fit in fits.items()}
-                tau, window = table.combined(sides)
-                entry["edges"][edge] = {
-                    "tp_ps": tp / PS, "wc_ps": raw["wc_s"] / PS, "tau_ps": tau, "window_ps": window,
-                    "sides": sides, "noise_floor_ps": raw["floor_s"] / PS, "floor_reason": raw["floor_reason"],
-                    "search_stages": raw["stages"], "bracket_ps": raw["bracket_s"] / PS,
-                    "stop_ps": bench.stop_after / PS, "runs": raw["counts"],
-                    "convergence": raw["convergence"], "points": len(raw["points"]),
-                }
+                entry["edges"][edge] = edge_entry(bench, raw, tp, fits)
             document["corners"][corner.name] = entry
+        if cell_failures:
+            failures.extend(cell_failures)
+            log(f"{name}: not written, {json_path} is left as it was")
+            continue
         table.write(json_path, document)
         log(f"{name}: wrote {json_path}")
     return report_failures(failures)
@@ -191,20 +227,36 @@ def cmd_lib(args):
 
     kit, cells, corners = select(args)
     failures = []
+    left_out = {}
     for name, cell in cells.items():
         document = table.read(Path(args.build) / "json" / f"{name}.json")
         for corner in corners:
+            path = Path(args.build) / "lib" / corner.name / f"{name}.lib"
             entry = document["corners"].get(corner.name)
             if entry is None or set(entry["edges"]) != set(EDGES):
                 failures.append(f"{name} {corner.name}: no fitted constants for both data edges")
                 continue
+            misses = {edge: entry["edges"][edge]["gate"]["misses"] for edge in EDGES
+                      if not entry["edges"][edge]["gate"]["write"]}
+            if misses:
+                # a model that misses must not stay in the library from an earlier run
+                left_out[f"{name} {corner.name}"] = misses
+                path.unlink(missing_ok=True)
+                log(f"{name} {corner.name}: left out of the library, half-step spread above 1 %: "
+                    + "; ".join(f"{edge} {figure} {item['side']} {item['spread'] * 100:.2f} %"
+                                for edge, figures in misses.items() for figure, item in figures.items()))
+                continue
             constants = {edge: {key: entry["edges"][edge][key] for key in ("tau_ps", "window_ps", "wc_ps", "tp_ps")}
                          for edge in EDGES}
             header = kitlib.read_header(kit.header_file(kitlib.flavour_of(name), corner.card))
-            path = Path(args.build) / "lib" / corner.name / f"{name}.lib"
-            liberty.write(path, cell, corner, header, kitlib.cell_area(kit, name), entry["delay"]["tables"],
-                          entry["delay"]["capacitance"], constants)
+            try:
+                liberty.write(path, cell, corner, header, kitlib.cell_area(kit, name), entry["delay"]["tables"],
+                              entry["delay"]["capacitance"], constants)
+            except liberty.LibertyError as error:
+                failures.append(f"{name} {corner.name}: {error}")
+                continue
             log(f"{name}: wrote {path}")
+    table.write(Path(args.build) / "lib" / "left_out.json", left_out)
     return report_failures(failures)
 
 

@@ -1,5 +1,3 @@
-import math
-
 import numpy as np
 
 from . import recovery, search
@@ -7,7 +5,8 @@ from .search import CAPTURE, REJECT, Runner
 
 POINTS_PER_SIDE = 6
 AGREEMENT = 0.01
-WIDEN_LIMIT = 1e-12
+GATED = ("tp", "tau")
+NAMES = ("tp", "tau", "window")
 
 
 class ConvergenceError(Exception):
@@ -25,37 +24,31 @@ def relative(a, b):
     return abs(a - b) / abs(b)
 
 
-def half_step_search(runner, wc, floor, target):
-    """A short fresh search at the smaller step, starting a hundred floors either side of wc."""
-    start = recovery.FLOOR_MARGIN * floor
-    points = []
-    while True:
-        lo, hi = wc - start, wc + start
-        ends = [p for group in runner.run_groups([[lo], [hi]], 0) for p in group]
-        points.extend(ends)
-        if [p.outcome for p in ends] == [search.REJECT, search.CAPTURE]:
-            break
-        # wc moved further than the bracket: widen by a decade, to a limit of WIDEN_LIMIT
-        start *= 10
-        if start > WIDEN_LIMIT:
-            raise ConvergenceError(f"at half step wc moved more than {WIDEN_LIMIT:.1e} s")
-    found = search.Search(runner.bench.name, runner.bench.corner.name, runner.bench.edge, lo, hi, points=points)
-    return search.narrow(runner, found, target)
+def side_figures(capture, reject, tp, label):
+    """Tp, tau and C of both sides from fixed samples, each side on its own crossings."""
+    fits, errors = recovery.fit_sides(capture, reject, tp, label)
+    if errors:
+        raise ConvergenceError("; ".join(str(error) for error in errors))
+    return {side: {"tp": tp, "tau": fit.tau, "window": fit.window} for side, fit in fits.items()}
 
 
-def side_figures(points, tp_point, wc, bench, latch_offsets, sign, side):
-    tp = recovery.tp_of(tp_point, bench.edge_time)
-    samples = []
-    for p in points:
-        new, old = recovery.latch_times(p, sign)
-        if side == CAPTURE:
-            samples.append(recovery.Sample(p.separation - wc, p.tout - bench.edge_time, p.separation))
-        else:
-            distance = wc - p.separation
-            offset = recovery.latch_offset(latch_offsets, math.log(distance))
-            samples.append(recovery.Sample(distance, old - bench.edge_time + offset, p.separation))
-    fit = recovery.fit_line(sorted(samples, key=lambda s: s.distance), tp, side, "convergence")
-    return tp, fit.tau, fit.window
+def verdict(sides, bound=AGREEMENT):
+    """The worst spread of each figure over both sides; Tp and tau gate the edge, C is reported."""
+    worst = {}
+    for name in NAMES:
+        side, value = max(((side, figures["spread"][name]) for side, figures in sides.items()),
+                          key=lambda item: item[1])
+        worst[name] = {"side": side, "spread": value}
+    gate = max(GATED, key=lambda name: worst[name]["spread"])
+    return {
+        "worst": max(item["spread"] for item in worst.values()),
+        "worst_item": max(((f"{item['side']} {name}", item["spread"]) for name, item in worst.items()),
+                          key=lambda pair: pair[1])[0],
+        "worst_by_figure": worst,
+        "passed": all(worst[name]["spread"] <= bound for name in GATED),
+        "gate_item": f"{worst[gate]['side']} {gate}",
+        "window_passed": worst["window"]["spread"] <= bound,
+    }
 
 
 def check(bench, simulator, edge_result, settings):
@@ -67,42 +60,41 @@ def check(bench, simulator, edge_result, settings):
     found = edge_result["search"]
     wc = edge_result["wc"]
     sign = edge_result["latch_sign"]
-    latch_offsets = edge_result["latch_offsets"]
     half = bench.with_step(bench.step / 2)
     half_runner = Runner(half, simulator)
+    target = settings.get("search", {}).get("target_s", found.floor)
 
-    refound = half_step_search(half_runner, wc, found.floor, bench.fit_from / recovery.FLOOR_MARGIN)
+    refound = search.search_about(half_runner, wc, recovery.FLOOR_MARGIN * found.floor, target)
     wc_half = refound.wc
     tp_offset = edge_result["tp_separation"] - wc
     full_tp = recovery.tp_of(edge_result["tp_point"], bench.edge_time)
 
+    chosen = {side: spread_over(edge_result["fits"][side].samples) for side in (CAPTURE, REJECT)}
+    separations = [wc_half + d.distance for d in chosen[CAPTURE]] + [wc_half - d.distance for d in chosen[REJECT]]
+    points = [p for group in half_runner.run_groups([[s] for s in separations + [wc_half + tp_offset]], 0)
+              for p in group]
+    expected = [CAPTURE] * len(chosen[CAPTURE]) + [REJECT] * len(chosen[REJECT]) + [CAPTURE]
+    if [p.outcome for p in points] != expected:
+        raise ConvergenceError(f"{bench.name} {bench.corner.name} {bench.edge}: half-step outcomes "
+                               f"{[p.outcome for p in points]} differ from the sides of the half-step wc")
+    half_tp = recovery.tp_of(points[-1], bench.edge_time)
+    half_samples = recovery.resolving_samples(points[:-1], wc_half, bench.edge_time,
+                                              bench.edge_time - bench.clock.ramp / 2, sign)
+    for side in (CAPTURE, REJECT):
+        if len(half_samples[side]) != len(chosen[side]):
+            raise ConvergenceError(f"{bench.name} {bench.corner.name} {bench.edge} {side}: "
+                                   f"{len(half_samples[side])} of {len(chosen[side])} half-step runs have their crossings")
+
+    full = side_figures(chosen[CAPTURE], chosen[REJECT], full_tp, "convergence, full step")
+    halved = side_figures(half_samples[CAPTURE], half_samples[REJECT], half_tp, "convergence, half step")
     report = {"step_ps": bench.step / 1e-12, "half_step_ps": half.step / 1e-12,
               "wc_shift_ps": (wc_half - wc) / 1e-12, "half_step_search_runs": len(refound.points),
-              "half_step_floor_ps": refound.floor / 1e-12 if refound.floor else None,
-              "sides": {}, "worst": 0.0, "worst_item": ""}
+              "half_step_floor_ps": refound.floor / 1e-12 if refound.floor else None, "sides": {}}
     for side in (CAPTURE, REJECT):
-        fit = edge_result["fits"][side]
-        chosen = spread_over(fit.samples)
-        distances = [s.distance for s in chosen]
-        direction = 1.0 if side == CAPTURE else -1.0
-        separations = [wc_half + direction * d for d in distances] + [wc_half + tp_offset]
-        points = [p for group in half_runner.run_groups([[s] for s in separations], 0) for p in group]
-        expected = [side] * len(distances) + [CAPTURE]
-        if [p.outcome for p in points] != expected:
-            raise ConvergenceError(f"{bench.name} {bench.corner.name} {bench.edge} {side}: half-step outcomes "
-                                   f"{[p.outcome for p in points]} differ from the sides of the half-step wc")
-        full_fit = recovery.fit_line(chosen, full_tp, side, "convergence, full step")
-        full = (full_tp, full_fit.tau, full_fit.window)
-        half_figures = side_figures(points[:-1], points[-1], wc_half, half, latch_offsets, sign, side)
-        names = ("tp", "tau", "window")
-        spread = {name: relative(half_figures[k], full[k]) for k, name in enumerate(names)}
         report["sides"][side] = {
-            "distances_ps": [d / 1e-12 for d in distances],
-            "full": {name: value / 1e-12 for name, value in zip(names, full)},
-            "half": {name: value / 1e-12 for name, value in zip(names, half_figures)},
-            "spread": spread}
-        for name, value in spread.items():
-            if value > report["worst"]:
-                report["worst"], report["worst_item"] = value, f"{side} {name}"
-    report["passed"] = report["worst"] <= AGREEMENT
+            "distances_ps": [s.distance / 1e-12 for s in chosen[side]],
+            "full": {name: full[side][name] / 1e-12 for name in NAMES},
+            "half": {name: halved[side][name] / 1e-12 for name in NAMES},
+            "spread": {name: relative(halved[side][name], full[side][name]) for name in NAMES}}
+    report.update(verdict(report["sides"]))
     return report

@@ -53,8 +53,9 @@ def open_kit(name=KIT_NAME):
     missing = [variable for variable in ("PDK_ROOT", "FLOW_HOME") if not os.environ.get(variable)]
     if missing:
         raise KitError(f"kit {name}: {' and '.join(missing)} not set")
-    pdk_root = Path(os.environ["PDK_ROOT"])
-    flow_home = Path(os.environ["FLOW_HOME"])
+    # decks run inside their worker folders, so kit paths must not be relative
+    pdk_root = Path(os.environ["PDK_ROOT"]).absolute()
+    flow_home = Path(os.environ["FLOW_HOME"]).absolute()
     kit = Kit(name, pdk_root / "asap7", flow_home / "platforms" / "asap7")
     for path in (kit.root, kit.platform, kit.osdi):
         if not path.exists():
@@ -180,6 +181,38 @@ def time_scale(unit):
     return {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9}[match.group(1)]
 
 
+# configuration files
+
+CELL_KEYS = ("name", "kind", "clock", "metastable_edge", "data", "output", "master")
+CORNER_KEYS = ("card", "vdd", "temp")
+
+
+def read_toml(path):
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_bytes().decode())
+    except FileNotFoundError as error:
+        raise KitError(f"{path} is missing") from error
+    except OSError as error:
+        raise KitError(f"{path} cannot be read: {error.strerror or error}") from error
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"{path} does not parse: {error}") from error
+
+
+def _rows(path, table, keys):
+    rows = read_toml(path).get(table)
+    if not isinstance(rows, list) or not rows:
+        raise KitError(f"{path}: no [[{table}]] rows")
+    for index, row in enumerate(rows):
+        if not isinstance(row, dict):
+            raise KitError(f"{path}: {table} row {index + 1} is not a table")
+        label = row.get("name") if isinstance(row.get("name"), str) else f"row {index + 1}"
+        missing = [key for key in keys if key not in row]
+        if missing:
+            raise KitError(f"{path}: {table} {label} has no {', '.join(missing)}")
+    return rows
+
+
 # corners
 
 @dataclass(frozen=True)
@@ -219,11 +252,20 @@ def make_corner(card, vdd, temp, nominal_vdd, name=None):
 
 
 def load_corners(path, kit, flavour="R"):
-    data = tomllib.loads(Path(path).read_text())
+    path = Path(path)
     corners = []
-    for row in data.get("corner", []):
+    for index, row in enumerate(_rows(path, "corner", CORNER_KEYS)):
+        label = row.get("name", f"row {index + 1}")
+        if not isinstance(row["card"], str) or row["card"].lower() not in CARDS:
+            raise CornerError(f"{path}: corner {label}: card {row['card']!r} is not one of {', '.join(CARDS)}")
+        for key in ("vdd", "temp"):
+            if isinstance(row[key], bool) or not isinstance(row[key], (int, float)):
+                raise CornerError(f"{path}: corner {label}: {key} = {row[key]!r} is not a number")
         header = read_header(kit.header_file(flavour, row["card"]))
-        corners.append(make_corner(row["card"], row["vdd"], row["temp"], header.nom_voltage, row.get("name")))
+        try:
+            corners.append(make_corner(row["card"], row["vdd"], row["temp"], header.nom_voltage, row.get("name")))
+        except CornerError as error:
+            raise CornerError(f"{path}: {error}") from error
     return corners
 
 
@@ -235,8 +277,12 @@ def corners_for(kit, cell, path=None):
 
 def load_cells(path=None):
     path = Path(path or PROJECT_ROOT / "config" / "cells.toml")
-    data = tomllib.loads(path.read_text())
-    return {row["name"]: row for row in data["cell"]}
+    cells = {}
+    for row in _rows(path, "cell", CELL_KEYS):
+        if row["name"] in cells:
+            raise KitError(f"{path}: cell {row['name']} is listed twice")
+        cells[row["name"]] = row
+    return cells
 
 
 # netlist preparation

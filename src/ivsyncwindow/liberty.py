@@ -5,12 +5,13 @@ import jinja2
 
 from .interp import check_table
 from .kit import PROJECT_ROOT, time_scale
-from .nldm import TABLES
+from .nldm import STATES, TABLES, state_summary
 
 EDGES = ("rise", "fall")
 CONSTANTS = (("tau", "tau_ps"), ("window", "window_ps"), ("wc", "wc_ps"), ("tp", "tp_ps"))
 POSITIVE = {"tau_ps", "window_ps", "tp_ps"}
 CAPACITANCES = ("rise_capacitance", "fall_capacitance", "capacitance")
+RANGES = ("rise_capacitance_range", "fall_capacitance_range")
 CAPACITANCE_SCALES = {"ff": 1e-15, "pf": 1e-12}
 THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
               "output_threshold_pct_rise", "output_threshold_pct_fall",
@@ -71,15 +72,53 @@ def constant_attributes(constants, time_unit):
     return attributes
 
 
-def pin_capacitance(caps, pin, per_ff):
-    if pin not in caps:
-        raise LibertyError(f"pin {pin} has no capacitance")
-    values = {}
+def positive_capacitance(pin, key, value):
+    try:
+        capacitance = float(value)
+    except (TypeError, ValueError) as error:
+        raise LibertyError(f"pin {pin}: {key} = {value!r} is missing or not a number") from error
+    if not math.isfinite(capacitance) or capacitance <= 0:
+        raise LibertyError(f"pin {pin}: {key} = {value!r} is not positive")
+    return capacitance
+
+
+def state_figures(figures, pin):
+    """The summary of a pin measured in both master states, checked against its per-state figures."""
+    measured = figures.get("states")
+    if not isinstance(measured, dict):
+        raise LibertyError(f"pin {pin} has no capacitance per master state")
+    states = {}
+    for state in STATES:
+        if not isinstance(measured.get(state), dict):
+            raise LibertyError(f"pin {pin}: no capacitance with the {state.replace('_', ' ')}")
+        states[state] = {key: positive_capacitance(pin, f"{state} {key}", measured[state].get(key))
+                         for key in CAPACITANCES}
+    expected = state_summary(states, f"pin {pin}")
+
     for key in CAPACITANCES:
-        value = caps[pin].get(key)
-        if value is None or not math.isfinite(float(value)) or float(value) <= 0:
-            raise LibertyError(f"pin {pin}: {key} = {value!r} is missing or not positive")
-        values[key] = number(float(value) * per_ff)
+        stored = positive_capacitance(pin, key, figures.get(key))
+        if not math.isclose(stored, expected[key], rel_tol=1e-9):
+            raise LibertyError(f"pin {pin}: {key} = {stored!r} is not the {expected[key]!r} of its master states")
+    for key in RANGES:
+        stored = figures.get(key)
+        if not isinstance(stored, (list, tuple)) or len(stored) != 2:
+            raise LibertyError(f"pin {pin}: {key} = {stored!r} is not a pair")
+        ends = [positive_capacitance(pin, key, value) for value in stored]
+        if not all(math.isclose(end, want, rel_tol=1e-9) for end, want in zip(ends, expected[key])):
+            raise LibertyError(f"pin {pin}: {key} = {stored!r} is not the {expected[key]!r} of its master states")
+    return expected
+
+
+def pin_capacitance(caps, pin, per_ff, states=False):
+    if not isinstance(caps, dict) or not isinstance(caps.get(pin), dict):
+        raise LibertyError(f"pin {pin} has no capacitance")
+    figures = caps[pin]
+    if states:
+        figures = state_figures(figures, pin)
+    values = {key: number(positive_capacitance(pin, key, figures.get(key)) * per_ff) for key in CAPACITANCES}
+    if states:
+        for key in RANGES:
+            values[key] = ", ".join(number(value * per_ff) for value in figures[key])
     return values
 
 
@@ -120,7 +159,7 @@ def render(cell, corner, header, area, tables, caps, constants):
         function="IQN" if cell.get("output_inverted") else "IQ",
         timing_type="falling_edge" if falling else "rising_edge",
         clock_pin=pin_capacitance(caps, cell["clock"], per_ff),
-        data_pin=pin_capacitance(caps, cell["data"], per_ff),
+        data_pin=pin_capacitance(caps, cell["data"], per_ff, states=True),
         tables=rendered)
 
 

@@ -9,7 +9,7 @@ MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9
 FAILED_MEASURE = re.compile(r"^\s*\.meas\w*\s+\w+\s+(\S+)\s.*failed!\s*$", re.I)
 FATAL = re.compile(r"timestep too small|singular matrix|simulation interrupted|fatal|aborted|"
                    r"no such vector|unknown subckt|could not find|can't find|unable to find|"
-                   r"error on line|circuit not parsed", re.I)
+                   r"error on line|circuit not parsed|error opening osdi|couldn't be loaded", re.I)
 MEASURE_ERROR = re.compile(r"^Error: measure\s+(\S+)", re.I)
 
 
@@ -42,7 +42,12 @@ def version():
 
 
 def spiceinit(osdi):
-    return f"set num_threads=1\nset ngbehavior=hsa\nosdi {osdi}\n"
+    # ngspice's command line takes a path with spaces only inside single quotes; double quotes stay in
+    # the file name and a backslash escapes nothing, so a path holding a single quote cannot be given
+    osdi = Path(osdi).absolute()
+    if "'" in str(osdi):
+        raise RunFailed(f"osdi library {osdi}: ngspice cannot load a path that holds a single quote")
+    return f"set num_threads=1\nset ngbehavior=hsa\nosdi '{osdi}'\n"
 
 
 def parse_output(text, expected, may_fail=()):

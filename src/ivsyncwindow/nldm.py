@@ -26,6 +26,10 @@ TAIL_LIMIT = 0.01
 TIMESTEP_RETRIES = 2
 TAIL_PS = 2.0
 
+STATES = ("master_closed", "master_transparent")
+CHECK_SLEW_FACTOR = 2.0
+CHECK_PERCENT = 2.0
+
 # ngspice 45 was seen to abort with "Timestep too small" on the last step of delay decks whose
 # phases were round numbers of picoseconds, and to finish the same decks with the stop time moved
 # off them. Phase lengths are therefore kept off round numbers, and a deck that aborts so runs
@@ -419,58 +423,130 @@ class DelayBench:
 
     # capacitance deck
 
-    def capacitance_deck(self, phase_ps, nudge=0):
-        # data toggles while the clock holds its active level, so the master is closed and D drives
-        # only its input stage; the clock then makes one inactive and one active edge with D held
-        pin_ramp = {direction: self.ramp_ps(self.data_slew_ps, direction) for direction in ("rise", "fall")}
+    @staticmethod
+    def charge_event(pin, source, direction, state, start_ps, phase_ps):
+        name = f"{pin.lower()}_{direction}" + (f"_{state}" if state else "")
+        return {"name": name, "pin": pin, "source": source, "direction": direction, "state": state,
+                "start": start_ps * PS, "end": (start_ps + phase_ps) * PS,
+                "tail": (start_ps + (1 - TAIL_SHARE) * phase_ps) * PS}
+
+    def capacitance_deck(self, phase_ps, nudge=0, data_slew_ps=None):
+        # D toggles first with the clock held at its active level (master closed) and then at its
+        # inactive level (master transparent); the slave is closed in both, so the output holds
+        data_slew_ps = data_slew_ps or self.data_slew_ps
+        clock_ramp = {direction: self.ramp_ps(self.data_slew_ps, direction) for direction in ("rise", "fall")}
+        data_ramp = {direction: self.ramp_ps(data_slew_ps, direction) for direction in ("rise", "fall")}
         phase = phase_ps + nudge * NUDGE_PS
         start = phase
-        edges = [(start, self.active, pin_ramp[self.active])]
-        changes = [(start + phase, pin_ramp["rise"], self.vdd), (start + 2 * phase, pin_ramp["fall"], 0.0)]
-        edges += [(start + 3 * phase, self.inactive, pin_ramp[self.inactive]),
-                  (start + 4 * phase, self.active, pin_ramp[self.active])]
-        stop = start + 5 * phase + TAIL_PS
-        events = []
-        for source, pin, begin, direction in (("vd", self.cell["data"], changes[0][0], "rise"),
-                                              ("vd", self.cell["data"], changes[1][0], "fall"),
-                                              ("vclk", self.cell["clock"], edges[1][0], self.inactive),
-                                              ("vclk", self.cell["clock"], edges[2][0], self.active)):
-            events.append({"name": f"{pin.lower()}_{direction}", "pin": pin, "source": source, "direction": direction,
-                           "start": begin * PS, "end": (begin + phase) * PS,
-                           "tail": (begin + (1 - TAIL_SHARE) * phase) * PS})
+        release = start + 3 * phase
+        capture = start + 6 * phase
+        stop = capture + phase + TAIL_PS
+        edges = [(start, self.active, clock_ramp[self.active]),
+                 (release, self.inactive, clock_ramp[self.inactive]),
+                 (capture, self.active, clock_ramp[self.active])]
+
+        closed = (start + phase, start + 2 * phase)
+        transparent = (release + phase, release + 2 * phase)
+        changes = []
+        for rise, fall in (closed, transparent):
+            changes += [(rise, data_ramp["rise"], self.vdd), (fall, data_ramp["fall"], 0.0)]
+
+        data, clock = self.cell["data"], self.cell["clock"]
+        events = [self.charge_event(data, "vd", "rise", "master_closed", closed[0], phase),
+                  self.charge_event(data, "vd", "fall", "master_closed", closed[1], phase),
+                  self.charge_event(clock, "vclk", self.inactive, None, release, phase),
+                  self.charge_event(data, "vd", "rise", "master_transparent", transparent[0], phase),
+                  self.charge_event(data, "vd", "fall", "master_transparent", transparent[1], phase),
+                  self.charge_event(clock, "vclk", self.active, None, capture, phase)]
+
         text = decks.render(
-            "capacitance.sp.j2", cell=self.name, corner=self.corner, slew_ps=self.data_slew_ps,
-            options=self.options, card=self.card, netlist=self.netlist, ports=self.ports_line(),
-            clock_pwl=self.clock_points(edges), data_pwl=self.data_points(changes, 0.0),
+            "capacitance.sp.j2", cell=self.name, corner=self.corner, clock_slew_ps=self.data_slew_ps,
+            data_slew_ps=data_slew_ps, options=self.options, card=self.card, netlist=self.netlist,
+            ports=self.ports_line(), clock_pwl=self.clock_points(edges), data_pwl=self.data_points(changes, 0.0),
             load=self.load_ff * FF, step=self.step_ps * PS, stop=stop * PS, events=events,
             quiet_from=(start + phase) * PS)
+        return text, self.capacitance_names(events), [], events, phase
+
+    @staticmethod
+    def capacitance_names(events):
         names = [f"{kind}_{event['name']}" for event in events for kind in ("q", "tail", "before", "after")]
-        return text, names + ["out_lowest", "out_highest"], [], events, phase
+        return names + ["out_lowest", "out_highest"]
 
     def capacitance_values(self, values, events, phase_ps):
         where = f"{self.name} {self.corner.name} capacitance deck"
+        unusable = [name for name in self.capacitance_names(events)
+                    if not isinstance(values.get(name), (int, float)) or not math.isfinite(values[name])]
+        if unusable:
+            raise CapacitanceError(f"{where}: {', '.join(unusable)} missing or not a number")
         held = self.level(self.output_edge(0))
         for name in ("out_lowest", "out_highest"):
             if abs(values[name] - held) > LEVEL_TOLERANCE * self.vdd:
                 raise CapacitanceError(f"{where}: output moved to {values[name]:.4g} V while it should hold {held:g} V")
-        pins = {}
+        readings = {}
         for event in events:
             name = event["name"]
+            state = f" with the {event['state'].replace('_', ' ')}" if event["state"] else ""
+            label = f"{event['pin']} {event['direction']}{state}"
             leak = 0.5 * (values[f"before_{name}"] + values[f"after_{name}"])
             charge = values[f"q_{name}"] - leak * phase_ps * PS
             tail = values[f"tail_{name}"] - values[f"after_{name}"] * TAIL_SHARE * phase_ps * PS
             # source current is positive into its + node, so a rising pin draws a negative charge
             capacitance = (-charge if event["direction"] == "rise" else charge) / self.vdd / FF
             if not math.isfinite(capacitance) or capacitance <= 0:
-                raise CapacitanceError(f"{where}: {event['pin']} {event['direction']} gives {capacitance:g} fF")
+                raise CapacitanceError(f"{where}: {label} gives {capacitance:g} fF")
             if abs(tail) > TAIL_LIMIT * abs(charge):
-                raise CapacitanceError(f"{where}: {event['pin']} {event['direction']} still draws"
+                raise CapacitanceError(f"{where}: {label} still draws"
                                        f" {100 * abs(tail / charge):.2f} % of its charge in the last"
                                        f" {100 * TAIL_SHARE:g} % of a {phase_ps:.4g} ps phase")
-            pins.setdefault(event["pin"], {})[f"{event['direction']}_capacitance"] = capacitance
-        for pin in pins.values():
-            pin["capacitance"] = 0.5 * (pin["rise_capacitance"] + pin["fall_capacitance"])
+            readings.setdefault((event["pin"], event["state"]), {})[f"{event['direction']}_capacitance"] = capacitance
+
+        pins, states = {}, {}
+        for (pin, state), figures in readings.items():
+            figures["capacitance"] = 0.5 * (figures["rise_capacitance"] + figures["fall_capacitance"])
+            if state is None:
+                pins[pin] = figures
+            else:
+                states.setdefault(pin, {})[state] = figures
+        for pin, measured in states.items():
+            pins[pin] = state_summary(measured, f"{where}: {pin}")
         return pins
+
+
+def state_summary(states, where):
+    """Figures of a pin measured in both master states: the larger of each, and the range of each edge."""
+    missing = [state for state in STATES if not isinstance(states.get(state), dict)]
+    if missing:
+        names = " or the ".join(state.replace("_", " ") for state in missing)
+        raise CapacitanceError(f"{where}: no capacitance with the {names}")
+    summary = {"capacitance": max(states[state]["capacitance"] for state in STATES)}
+    for edge in ("rise", "fall"):
+        values = [states[state][f"{edge}_capacitance"] for state in STATES]
+        summary[f"{edge}_capacitance"] = max(values)
+        summary[f"{edge}_capacitance_range"] = [min(values), max(values)]
+    summary["states"] = {state: dict(states[state]) for state in STATES}
+    return summary
+
+
+def written_state(pin):
+    """The master state whose capacitance is written, the first of STATES on a tie."""
+    return max(STATES, key=lambda state: pin["states"][state]["capacitance"])
+
+
+def check_capacitance(bench, pins, check_pins, check_slew_ps):
+    """Compares the written state's data capacitance with the same state's from the deck of another data ramp."""
+    data = bench.cell["data"]
+    state = written_state(pins[data])
+    value = pins[data]["states"][state]["capacitance"]
+    again = check_pins[data]["states"][state]["capacitance"]
+    difference = 100 * abs(again - value) / value
+    record = {"pin": data, "state": state, "slew_ps": bench.data_slew_ps, "capacitance": value,
+              "check_slew_ps": check_slew_ps, "check_capacitance": again, "difference_percent": difference,
+              "limit_percent": CHECK_PERCENT}
+    if not math.isfinite(difference) or difference > CHECK_PERCENT:
+        raise CapacitanceError(f"{bench.name} {bench.corner.name}: {data} with the {state.replace('_', ' ')} is"
+                               f" {value:.4g} fF with {bench.data_slew_ps:g} ps data ramps and {again:.4g} fF with"
+                               f" {check_slew_ps:g} ps, {difference:.2f} % apart against {CHECK_PERCENT:g} %")
+    return record
 
 
 @dataclass
@@ -563,16 +639,22 @@ def calibrate(bench, simulator, slew_ps, loads_ff, ledger=None):
 
 
 def measure_capacitance(bench, simulator, ledger=None):
+    """Pin capacitance at the data slew, with the written state's D figure run again at another data ramp."""
     phase = 2 * bench.windows.gap_ps
+    check_slew = CHECK_SLEW_FACTOR * bench.data_slew_ps
 
     def job(point, nudge):
-        text, names, may_fail, _, _ = bench.capacitance_deck(phase, nudge)
+        text, names, may_fail, _, _ = bench.capacitance_deck(phase, nudge, point[1])
         return text, bench.files, names, may_fail
 
-    point = ("capacitance", phase)
-    raw, attempts = run_with_retries(simulator, job, [point], ledger)
-    _, _, _, events, used_phase = bench.capacitance_deck(phase, attempts[point])
-    return bench.capacitance_values(raw[point], events, used_phase)
+    points = [("capacitance", bench.data_slew_ps), ("capacitance", check_slew)]
+    raw, attempts = run_with_retries(simulator, job, points, ledger)
+    measured = {}
+    for point in points:
+        _, _, _, events, used_phase = bench.capacitance_deck(phase, attempts[point], point[1])
+        measured[point] = bench.capacitance_values(raw[point], events, used_phase)
+    pins = measured[points[0]]
+    return pins, check_capacitance(bench, pins, measured[points[1]], check_slew)
 
 
 def characterise(kit, cell, corner, netlist, simulator, header, settings, rounds=MAX_ROUNDS, log=print):
@@ -594,7 +676,7 @@ def characterise(kit, cell, corner, netlist, simulator, header, settings, rounds
         return bench.measure_points(simulator, points, ledger)
 
     refinement = refine(measure, index_1, index_2, rounds)
-    capacitance = measure_capacitance(bench, simulator, ledger)
+    capacitance, capacitance_check = measure_capacitance(bench, simulator, ledger)
 
     final = set(id(probe) for probe in refinement.final_probes)
     worst = worst_probe(refinement.final_probes)
@@ -608,6 +690,7 @@ def characterise(kit, cell, corner, netlist, simulator, header, settings, rounds
         "slew_derate": header.slew_derate,
         "tables": tables,
         "capacitance": capacitance,
+        "capacitance_check": capacitance_check,
         "added_index_1": refinement.added_1,
         "added_index_2": refinement.added_2,
         "rounds": refinement.rounds,

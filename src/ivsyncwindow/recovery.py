@@ -11,6 +11,8 @@ MAX_RESIDUAL = 0.01
 SLOPE_AGREEMENT = 0.01
 FLOOR_MARGIN = 100.0
 SLOPE_SPAN = math.log(10.0)
+WINDOW_POINTS = 3
+START_AGREEMENT = 0.01
 
 
 class FitError(Exception):
@@ -26,9 +28,11 @@ class TooFewPoints(FitError):
 
 @dataclass
 class Sample:
+    """One run on one side of wc: master-latch crossing and, where the side has one, the output crossing."""
     distance: float
     resolving: float
     separation: float
+    output: float | None = None
 
 
 @dataclass
@@ -37,13 +41,16 @@ class SideFit:
     tau: float
     tau_stderr: float
     window: float
-    window_stderr_rel: float
+    window_spread: float
     worst_residual: float
     worst_distance: float
     samples: list = field(default_factory=list)
     window_lo: float = 0.0
     window_hi: float = 0.0
     local_slopes: list = field(default_factory=list)
+    output_slopes: list = field(default_factory=list)
+    window_values: list = field(default_factory=list)
+    latch_to_output: float = 0.0
 
 
 def tp_of(point, edge_time):
@@ -58,43 +65,31 @@ def latch_times(point, latch_new_sign):
     return new, old
 
 
-def resolving_samples(points, wc, edge_time, clock_start, latch_new_sign):
-    """Tr on both sides; the reject side has no output edge and is read on the master nets."""
-    capture, latch_offsets = [], []
+def resolving_samples(points, wc, edge_time, clock_start, latch_new_sign, output_side=CAPTURE):
+    """Each side's own master-latch crossing, and the output crossing on the side that moves the output."""
+    sides = {CAPTURE: [], REJECT: []}
     for p in points:
-        if p.outcome != CAPTURE or p.separation <= wc or p.tout is None:
+        if p.outcome == CAPTURE and p.separation > wc:
+            side, crossing = CAPTURE, latch_times(p, latch_new_sign)[0]
+        elif p.outcome == REJECT and p.separation < wc:
+            side, crossing = REJECT, latch_times(p, latch_new_sign)[1]
+        else:
             continue
-        distance = p.separation - wc
-        capture.append(Sample(distance, p.tout - edge_time, p.separation))
-        new, _ = latch_times(p, latch_new_sign)
-        if new is not None and new > clock_start:
-            latch_offsets.append((math.log(distance), p.tout - new))
-    latch_offsets.sort()
-
-    reject = []
-    for p in points:
-        if p.outcome != REJECT or p.separation >= wc:
+        if crossing is None or crossing <= clock_start:
             continue
-        _, old = latch_times(p, latch_new_sign)
-        if old is None or old <= clock_start or not latch_offsets:
-            continue
-        distance = wc - p.separation
-        offset = latch_offset(latch_offsets, math.log(distance))
-        reject.append(Sample(distance, old - edge_time + offset, p.separation))
-    return sorted(capture, key=lambda s: s.distance), sorted(reject, key=lambda s: s.distance), latch_offsets
+        output = None
+        if side == output_side:
+            if p.tout is None or p.tout <= clock_start:
+                continue
+            output = p.tout - edge_time
+        sides[side].append(Sample(abs(p.separation - wc), crossing - edge_time, p.separation, output))
+    return {side: sorted(samples, key=lambda s: s.distance) for side, samples in sides.items()}
 
 
-def latch_offset(offsets, log_distance):
-    """Latch-to-output delay of the capture side at the same distance from wc."""
-    xs = [x for x, _ in offsets]
-    ys = [y for _, y in offsets]
-    return float(np.interp(log_distance, xs, ys))
-
-
-def local_slopes(samples, span=SLOPE_SPAN):
-    """Slope of Tr against -ln distance over a decade either side of each sample."""
+def local_slopes(samples, span=SLOPE_SPAN, value=lambda s: s.resolving):
+    """Slope of a crossing time against -ln distance over a decade either side of each sample."""
     logs = np.log([s.distance for s in samples])
-    times = np.array([s.resolving for s in samples])
+    times = np.array([value(s) for s in samples])
     slopes = []
     for center in logs:
         near = np.abs(logs - center) <= span + 1e-12
@@ -107,7 +102,7 @@ def local_slopes(samples, span=SLOPE_SPAN):
 
 
 def choose_window(samples, nearest):
-    """Samples from the nearest usable distance out to where the local slope leaves 1 % of its deepest value."""
+    """Samples from the nearest usable distance out to where the master's local slope leaves 1 % of its deepest value."""
     usable = [s for s in samples if s.distance >= nearest * (1 - 1e-9)]
     if len(usable) < 3:
         return usable, []
@@ -123,49 +118,130 @@ def choose_window(samples, nearest):
     return chosen, slopes
 
 
-def recovery_model(log_distance, tau, log_window):
-    return tau * (log_window - log_distance)
+def crossing_model(log_distance, tau, offset):
+    return offset - tau * log_distance
 
 
-def fit_line(samples, tp, side, label):
+def fit_tau(samples, side, label):
+    """tau and its standard error from the master crossing against ln distance."""
     if len(samples) < MIN_POINTS:
         raise TooFewPoints(f"{label} {side} side: {len(samples)} points in the fit window, at least {MIN_POINTS} needed",
                            side, samples)
     log_distance = np.log([s.distance for s in samples])
-    tm = np.array([s.resolving - tp for s in samples])
-    slope, intercept = np.polyfit(log_distance, tm, 1)
-    model = lmfit.Model(recovery_model, independent_vars=["log_distance"])
-    tau0 = -slope if slope < 0 else 1e-12
-    params = model.make_params(tau=tau0, log_window=intercept / tau0)
-    result = model.fit(tm, params, log_distance=log_distance)
+    times = np.array([s.resolving for s in samples])
+    slope, intercept = np.polyfit(log_distance, times, 1)
+    model = lmfit.Model(crossing_model, independent_vars=["log_distance"])
+    params = model.make_params(tau=-slope if slope < 0 else 1e-12, offset=intercept)
+    result = model.fit(times, params, log_distance=log_distance)
     tau = result.params["tau"].value
-    log_window = result.params["log_window"].value
     if not tau > 0:
         raise FitError(f"{label} {side} side: fitted tau {tau:.3e} s is not positive")
-    if log_window > 700:
-        raise FitError(f"{label} {side} side: the fitted window overflows (tau {tau:.3e} s, ln C {log_window:.3g})")
-    residuals = tm - recovery_model(log_distance, tau, log_window)
-    relative = np.abs(residuals) / np.array([s.resolving for s in samples])
+    residuals = times - crossing_model(log_distance, tau, result.params["offset"].value)
+    relative = np.abs(residuals) / np.abs(times)
     worst = int(np.argmax(relative))
-    fit = SideFit(
-        side=side, tau=tau, tau_stderr=result.params["tau"].stderr or float("nan"),
-        window=math.exp(log_window),
-        window_stderr_rel=result.params["log_window"].stderr or float("nan"),
-        worst_residual=float(relative[worst]), worst_distance=samples[worst].distance,
-        samples=samples, window_lo=samples[0].distance, window_hi=samples[-1].distance)
-    if fit.worst_residual > MAX_RESIDUAL:
-        raise FitError(f"{label} {side} side: relative residual {fit.worst_residual:.4f} at "
-                       f"{fit.worst_distance:.3e} s from wc is above {MAX_RESIDUAL}")
-    return fit
+    if relative[worst] > MAX_RESIDUAL:
+        raise FitError(f"{label} {side} side: relative residual {relative[worst]:.4f} at "
+                       f"{samples[worst].distance:.3e} s from wc is above {MAX_RESIDUAL}")
+    stderr = result.params["tau"].stderr
+    return tau, float("nan") if stderr is None else stderr, float(relative[worst]), samples[worst].distance
+
+
+def latch_to_output(samples):
+    """Output crossing less master crossing at the nearest sample that has both."""
+    for sample in samples:
+        if sample.output is not None:
+            return sample.output - sample.resolving
+    raise FitError("no sample with both a master and an output crossing")
+
+
+def window_constant(samples, tau, tp, delay=None, count=WINDOW_POINTS):
+    """C = abs(wi - wc)·exp(Tm/tau) at the nearest samples, as their geometric mean, and its relative spread."""
+    nearest = samples[:count]
+    if len(nearest) < count:
+        raise FitError(f"{len(nearest)} samples for the window constant, {count} needed")
+    values = []
+    for sample in nearest:
+        if sample.output is not None:
+            resolving = sample.output
+        elif delay is not None:
+            resolving = sample.resolving + delay
+        else:
+            raise FitError(f"sample at {sample.distance:.3e} s has no output crossing and no latch-to-output delay")
+        log_value = math.log(sample.distance) + (resolving - tp) / tau
+        if log_value > 700:
+            raise FitError(f"window constant overflows at {sample.distance:.3e} s (tau {tau:.3e} s)")
+        values.append(math.exp(log_value))
+    window = math.exp(sum(math.log(v) for v in values) / len(values))
+    return window, (max(values) - min(values)) / window, values
+
+
+def fit_sides(capture, reject, tp, label, nearest=None, output_side=CAPTURE):
+    """tau per side on its own master crossing, C per side from the output with tau held.
+
+    With nearest given, each side's window is chosen from its local slopes first; otherwise the
+    samples are taken as they are.
+    """
+    by_side = {CAPTURE: capture, REJECT: reject}
+    chosen, slopes = {}, {}
+    for side, samples in by_side.items():
+        if nearest is None:
+            chosen[side], slopes[side] = list(samples), []
+        else:
+            chosen[side], slopes[side] = choose_window(samples, nearest)
+    fits, errors = {}, []
+    try:
+        delay = latch_to_output(chosen[output_side])
+    except FitError as error:
+        return fits, [FitError(f"{label} {output_side} side: {error}")]
+    for side, samples in chosen.items():
+        try:
+            tau, stderr, worst, worst_at = fit_tau(samples, side, label)
+            window, spread, values = window_constant(samples, tau, tp, None if side == output_side else delay)
+        except FitError as error:
+            errors.append(error)
+            continue
+        usable = [s for s in by_side[side] if nearest is None or s.distance >= nearest * (1 - 1e-9)]
+        has_output = [s for s in usable if s.output is not None]
+        fits[side] = SideFit(
+            side=side, tau=tau, tau_stderr=stderr, window=window, window_spread=spread,
+            worst_residual=worst, worst_distance=worst_at, samples=samples,
+            window_lo=samples[0].distance, window_hi=samples[-1].distance,
+            local_slopes=list(zip([s.distance for s in usable], slopes[side] or local_slopes(usable))),
+            output_slopes=list(zip([s.distance for s in has_output],
+                                   local_slopes(has_output, value=lambda s: s.output))) if has_output else [],
+            window_values=values, latch_to_output=delay)
+    return fits, errors
 
 
 def worst_residual(fits):
     return max(fits, key=lambda fit: fit.worst_residual)
 
 
-def fit_side(samples, tp, nearest, side, label):
-    chosen, slopes = choose_window(samples, nearest)
-    fit = fit_line(chosen, tp, side, label)
-    fit.local_slopes = [(s.distance, slope) for s, slope in zip(
-        [s for s in samples if s.distance >= nearest * (1 - 1e-9)], slopes)]
-    return fit
+def agreeing_start(differences, tau, tolerance=START_AGREEMENT):
+    """Nearest distance from which every crossing time at the perturbed step agrees with the base step within tolerance·tau.
+
+    differences holds (distance, perturbed less base time); the farthest distance must agree.
+    """
+    ordered = sorted(differences)
+    if not ordered:
+        raise FitError("no distances to compare at the perturbed step")
+    if not tau > 0:
+        raise FitError(f"tau estimate {tau!r} is not positive")
+    start = None
+    for distance, difference in reversed(ordered):
+        if not math.isfinite(difference) or abs(difference) > tolerance * tau:
+            break
+        start = distance
+    if start is None:
+        distance, difference = ordered[-1]
+        raise FitError(f"crossing times at the perturbed step differ by {abs(difference) / tau * 100:.2f} % of tau "
+                       f"even at the farthest distance compared, {distance:.3e} s")
+    return start
+
+
+def slope_estimate(samples):
+    """tau from a straight line through every sample, as the scale of the agreement bound."""
+    if len(samples) < 2:
+        raise FitError(f"{len(samples)} samples to estimate tau from, 2 needed")
+    slope = np.polyfit(np.log([s.distance for s in samples]), [s.resolving for s in samples], 1)[0]
+    return float(-slope)

@@ -19,6 +19,15 @@ def signoff_verdict(path):
     return report.get("verdict"), report.get("figures", {})
 
 
+def window_ends(slopes, fit):
+    """Local slopes at the window's nearest and farthest points, or a dash where the side has none."""
+    by_distance = {round(distance, 12): slope for distance, slope in slopes}
+    ends = [by_distance.get(round(fit[key], 12)) for key in ("window_from_ps", "window_to_ps")]
+    if any(value is None for value in ends):
+        return "-"
+    return " / ".join("nan" if value != value else f"{value:.3f}" for value in ends)
+
+
 def ci_steps(log):
     steps = []
     for line in Path(log).read_text().splitlines():
@@ -39,8 +48,14 @@ def render(documents, cells, command, signoff_reports, ci_log=None, absent=(), s
         lines += ["Not characterised: " + ", ".join(absent) + ".", ""]
 
     lines += ["## Recovery law", "",
-              "| cell | corner | data | side | Tp | wc | tau | tau std. error | C | points | window from (s) | window to (s) | worst residual (%) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "tau is fitted on each side's own master-latch crossing. The slopes are the local slopes of the master "
+              "and of the output crossing, over a decade either side, at the window's nearest and farthest points. C "
+              "is the geometric mean of abs(wi - wc)·exp(Tm/tau) at the window's three nearest points, and its "
+              "spread is their range over C.", "",
+              "| cell | corner | data | side | Tp | wc | tau | tau std. error | master slope near / far "
+              "| output slope near / far | C | C spread (%) | latch to output | points | window from (s) "
+              "| window to (s) | worst residual (%) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, document in documents.items():
         for corner, entry in document["corners"].items():
             for edge, figures in entry["edges"].items():
@@ -48,8 +63,11 @@ def render(documents, cells, command, signoff_reports, ci_log=None, absent=(), s
                     fit = figures["sides"][side]
                     lines.append(
                         f"| {name} | {corner} | {edge} | {side} | {figures['tp_ps']:.3f} | {figures['wc_ps']:.6f} "
-                        f"| {fit['tau_ps']:.3f} | {fit['tau_stderr_ps']:.3f} | {fit['window_ps']:.4f} | {fit['points']} "
-                        f"| {fit['window_from_ps'] * 1e-12:.2e} | {fit['window_to_ps'] * 1e-12:.2e} | {percent(fit['worst_residual_rel'])} |")
+                        f"| {fit['tau_ps']:.3f} | {fit['tau_stderr_ps']:.3f} "
+                        f"| {window_ends(fit['local_slopes_ps'], fit)} | {window_ends(fit['output_local_slopes_ps'], fit)} "
+                        f"| {fit['window_ps']:.4f} | {percent(fit['window_spread_rel'])} | {fit['latch_to_output_ps']:.3f} "
+                        f"| {fit['points']} | {fit['window_from_ps'] * 1e-12:.2e} | {fit['window_to_ps'] * 1e-12:.2e} "
+                        f"| {percent(fit['worst_residual_rel'])} |")
 
     lines += ["", "## Liberty constants", "",
               "The Liberty attributes take, per data edge, the larger tau of the two sides and the sum of their C.", "",
@@ -64,25 +82,31 @@ def render(documents, cells, command, signoff_reports, ci_log=None, absent=(), s
     if search:
         lines += [f"Each separation deck holds K = {search['deck_size']} instance and P = {search['parallel']} decks "
                   "run side by side, as the quick deck-cost measurement in the method document chose them.", ""]
-    lines += ["The noise floor is the final bracket where outcomes stayed monotonic. The half-step spread is the "
-              "relative change of Tp, tau and C fitted from six points a side at half the maximum step; the "
-              "bound is 1 % for each.", "",
-              "| cell | corner | data | noise floor (s) | stages | stop after edge | wc shift at half step (fs) "
-              "| Tp spread (%) | tau spread capture / reject (%) | C spread capture / reject (%) | runs | cached "
-              "| run time (s) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines += ["The noise floor is the final bracket where outcomes stayed monotonic. The fit starts at the nearest "
+              "distance from which every crossing at a step shortened by a part in a thousand, placed about that "
+              "step's own wc, agrees within 1 % of tau. The half-step spread is the relative change of Tp, tau and C "
+              "fitted from six points a side at half the maximum step. A Tp or tau spread above 1 % leaves the cell "
+              "and corner out of the Liberty file; a C spread above 1 % is listed and written.", "",
+              "| cell | corner | data | noise floor (s) | stages | fit from (s) | wc shift at perturbed step (fs) "
+              "| stop after edge | wc shift at half step (fs) | Tp spread (%) | tau spread capture / reject (%) "
+              "| C spread capture / reject (%) | Liberty | runs | cached | run time (s) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, document in documents.items():
         for corner, entry in document["corners"].items():
             for edge, figures in entry["edges"].items():
                 conv = figures["convergence"]["sides"]
                 tp_spread = max(conv[s]["spread"]["tp"] for s in SIDES)
                 runs = figures["runs"]
+                start = figures["fit_start"]
+                written = "written" if figures["gate"]["write"] else "left out"
                 lines.append(
                     f"| {name} | {corner} | {edge} | {figures['noise_floor_ps'] * 1e-12:.2e} | {figures['search_stages']} "
+                    f"| {figures['fit_from_ps'] * 1e-12:.2e} "
+                    f"| {(start['perturbed_wc_s'] - figures['wc_ps'] * 1e-12) * 1e15:.3f} "
                     f"| {figures['stop_ps']:.0f} | {figures['convergence']['wc_shift_ps'] * 1e3:.3f} | {percent(tp_spread)} "
                     f"| {percent(conv['capture']['spread']['tau'])} / {percent(conv['reject']['spread']['tau'])} "
                     f"| {percent(conv['capture']['spread']['window'])} / {percent(conv['reject']['spread']['window'])} "
-                    f"| {runs['runs']} | {runs['cached']} | {runs.get('run_s', 0):.0f} |")
+                    f"| {written} | {runs['runs']} | {runs['cached']} | {runs.get('run_s', 0):.0f} |")
 
     lines += ["", "## Delay tables and pin capacitance", "",
               "Tp is compared with the clock-to-output table of the output edge that capturing the data edge makes, "

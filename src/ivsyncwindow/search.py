@@ -224,3 +224,20 @@ def narrow(runner, result, target, size=1, parallel=2, batch_floor=None):
         else:
             result.floor_reason = "not reached: outcomes stayed monotonic down to the final bracket"
     return result
+
+
+def search_about(runner, centre, start, target, limit=1e-12):
+    """A fresh search whose first bracket is centre ± start, widened by decades until its ends straddle the flip."""
+    points = []
+    while True:
+        lo, hi = centre - start, centre + start
+        ends = [p for group in runner.run_groups([[lo], [hi]], 0) for p in group]
+        points.extend(ends)
+        if [p.outcome for p in ends] == [REJECT, CAPTURE]:
+            break
+        start *= 10
+        if start > limit:
+            raise SearchError(f"{runner.bench.name} {runner.bench.corner.name} {runner.bench.edge}: at step "
+                              f"{runner.bench.step:.4e} s wc lies more than {limit:.1e} s from {centre:.6e} s")
+    found = Search(runner.bench.name, runner.bench.corner.name, runner.bench.edge, lo, hi, points=points)
+    return narrow(runner, found, target)

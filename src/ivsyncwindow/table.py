@@ -1,4 +1,6 @@
 import json
+import os
+import tempfile
 from pathlib import Path
 
 PS = 1e-12
@@ -10,15 +12,20 @@ def side_entry(fit):
     return {
         "tau_ps": fit.tau / PS,
         "tau_stderr_ps": fit.tau_stderr / PS,
+        "tau_from": "master latch differential crossing",
         "window_ps": fit.window / PS,
-        "window_stderr_rel": fit.window_stderr_rel,
+        "window_spread_rel": fit.window_spread,
+        "window_values_ps": [value / PS for value in fit.window_values],
+        "latch_to_output_ps": fit.latch_to_output / PS,
         "points": len(fit.samples),
         "window_from_ps": fit.window_lo / PS,
         "window_to_ps": fit.window_hi / PS,
         "worst_residual_rel": fit.worst_residual,
         "worst_residual_at_ps": fit.worst_distance / PS,
         "local_slopes_ps": [[distance / PS, slope / PS] for distance, slope in fit.local_slopes],
-        "samples": [[s.distance / PS, s.resolving / PS] for s in fit.samples],
+        "output_local_slopes_ps": [[distance / PS, slope / PS] for distance, slope in fit.output_slopes],
+        "samples": [[s.distance / PS, s.resolving / PS, None if s.output is None else s.output / PS]
+                    for s in fit.samples],
     }
 
 
@@ -29,17 +36,40 @@ def combined(sides):
     return tau, window
 
 
+def gate(edge_entry, bound=0.01):
+    """Whether an edge's constants may be written: the half-step spread of Tp and tau within the bound."""
+    convergence = edge_entry.get("convergence")
+    if not isinstance(convergence, dict) or "worst_by_figure" not in convergence:
+        raise ValueError("edge entry has no convergence verdict")
+    worst = convergence["worst_by_figure"]
+    misses = {name: worst[name] for name in ("tp", "tau") if worst[name]["spread"] > bound}
+    window = worst["window"] if worst["window"]["spread"] > bound else None
+    return {"write": not misses, "misses": misses, "window_miss": window}
+
+
 def write(path, document):
+    write_text(path, json.dumps(document, indent=1, sort_keys=True) + "\n")
+
+
+def write_text(path, text):
+    """Replaces a file whole or not at all."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(document, indent=1, sort_keys=True) + "\n")
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
 
 
-def read(path):
+def read(path, what="JSON table"):
     path = Path(path)
     if not path.exists():
-        raise FileNotFoundError(f"JSON table {path} is missing")
+        raise FileNotFoundError(f"{what} {path} is missing")
     try:
         return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ValueError(f"JSON table {path} does not parse: {error}") from error
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ValueError(f"{what} {path} does not parse: {error}") from error

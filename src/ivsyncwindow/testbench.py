@@ -1,17 +1,15 @@
-import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import decks
-from .kit import PROJECT_ROOT
+from .kit import PROJECT_ROOT, read_toml
 
 PS = 1e-12
 FF = 1e-15
 
 
 def load_settings(path=None):
-    path = Path(path or PROJECT_ROOT / "config" / "settings.toml")
-    return tomllib.loads(path.read_text())
+    return read_toml(path or PROJECT_ROOT / "config" / "settings.toml")
 
 
 @dataclass
@@ -30,7 +28,6 @@ class SeparationBench:
     stop_after: float
     step: float
     options: str
-    fit_from: float = 0.0
 
     @property
     def name(self):
@@ -101,5 +98,4 @@ def make_bench(cell, corner, edge, netlist, kit, settings):
         clock_slew=settings["clock_slew_ps"] * PS, data_slew=settings["data_slew_ps"] * PS,
         load=settings["load_ff"] * FF, phase=supply["phase_ps"] * PS,
         stop_after=supply["stop_after_ps"] * PS, step=ladder["step_ps"] * PS,
-        options=ladder["options"],
-        fit_from=cell.get("fit_from_s", {}).get(corner.name, supply["fit_from_s"]))
+        options=ladder["options"])

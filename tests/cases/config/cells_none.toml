@@ -1,0 +1,5 @@
+[[corner]]
+name = "tt_0p70v_25c"
+card = "tt"
+vdd = 0.70
+temp = 25

@@ -1,0 +1,4 @@
+[[corner]]
+card = "tt"
+vdd = 0.70
+temp = 125.1

@@ -1,0 +1,2 @@
+clock_slew_ps = 20
+name = "ÿþ"

@@ -1,0 +1,143 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from ivsyncwindow import cli, nldm, table
+
+CELL = "DFFHQNx1_ASAP7_75t_R"
+CORNER = "tt_0p70v_25c"
+
+
+def verdict(tp=0.0001, tau=0.002, window=0.004):
+    return {"worst_by_figure": {"tp": {"side": "capture", "spread": tp}, "tau": {"side": "reject", "spread": tau},
+                                "window": {"side": "capture", "spread": window}}}
+
+
+# convergence gate
+
+@pytest.mark.parametrize("figure", ["tp", "tau"])
+@pytest.mark.parametrize("spread, write", [(0.0101, False), (0.0099, True)])
+def test_tp_or_tau_spread_past_one_percent_leaves_the_edge_out(figure, spread, write):
+    gate = table.gate({"convergence": verdict(**{figure: spread})})
+    assert gate["write"] is write
+    assert (figure in gate["misses"]) is not write
+
+
+@pytest.mark.parametrize("spread, listed", [(0.0101, True), (0.0099, False)])
+def test_window_spread_is_listed_and_still_written(spread, listed):
+    gate = table.gate({"convergence": verdict(window=spread)})
+    assert gate["write"]
+    assert (gate["window_miss"] is not None) is listed
+
+
+@pytest.mark.parametrize("entry", [{}, {"convergence": None}, {"convergence": {"sides": {}}}])
+def test_edge_without_a_convergence_verdict_fails(entry):
+    with pytest.raises(ValueError, match="convergence"):
+        table.gate(entry)
+
+
+# failed runs keep earlier files
+
+def args(build, *extra):
+    return cli.main(["--build", str(build), "--cells", CELL, "--corners", CORNER, *extra])
+
+
+def test_failed_char_keeps_the_earlier_file(tmp_path, monkeypatch, capsys):
+    path = cli.char_path(tmp_path, CELL, CORNER)
+    path.parent.mkdir(parents=True)
+    path.write_text('{"earlier": "good run"}\n')
+    before = path.read_bytes()
+
+    def fails(bench, simulator, settings):
+        if bench.edge == "fall":
+            raise RuntimeError("ngspice is not installed")
+        return {"edge": bench.edge}
+
+    monkeypatch.setattr(cli, "characterise_edge", fails)
+    monkeypatch.setattr(nldm, "characterise", lambda *a, **k: {"tables": {}})
+    code = cli.main(["char", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER, "--workers", "1"])
+    assert code != 0
+    assert path.read_bytes() == before
+    assert f"{CELL} {CORNER} fall: ngspice is not installed" in capsys.readouterr().err
+
+
+def test_truncated_char_file_fails_by_name_and_keeps_the_table(tmp_path, capsys):
+    path = cli.char_path(tmp_path, CELL, CORNER)
+    path.parent.mkdir(parents=True)
+    path.write_text('{"generator": "ivsyncwindow char", "edges": {"rise": {"points": [')
+    table_path = tmp_path / "json" / f"{CELL}.json"
+    table_path.parent.mkdir(parents=True)
+    table_path.write_text('{"corners": {}, "earlier": true}\n')
+    before = table_path.read_bytes()
+    code = cli.main(["fit", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER])
+    assert code != 0
+    assert str(path) in capsys.readouterr().err
+    assert table_path.read_bytes() == before
+
+
+def test_char_file_with_a_null_edge_fails_by_name(tmp_path, capsys):
+    path = cli.char_path(tmp_path, CELL, CORNER)
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"edges": {"rise": None, "fall": None}}))
+    assert cli.main(["fit", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER]) != 0
+    assert str(path) in capsys.readouterr().err
+
+
+def test_missing_edge_keeps_the_earlier_liberty(tmp_path, capsys):
+    table.write(tmp_path / "json" / f"{CELL}.json", {"corners": {CORNER: {"edges": {"rise": {}}}}})
+    lib = tmp_path / "lib" / CORNER / f"{CELL}.lib"
+    lib.parent.mkdir(parents=True)
+    lib.write_text("library (earlier) { }\n")
+    before = lib.read_bytes()
+    assert cli.main(["lib", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER]) != 0
+    assert lib.read_bytes() == before
+    assert f"{CELL} {CORNER}: no fitted constants" in capsys.readouterr().err
+
+
+def test_garbled_table_fails_by_name(tmp_path, capsys):
+    path = tmp_path / "json" / f"{CELL}.json"
+    path.parent.mkdir(parents=True)
+    path.write_text("{not json")
+    assert cli.main(["lib", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER]) != 0
+    assert str(path) in capsys.readouterr().err
+
+
+def gated_table(tmp_path, write_rise):
+    edge = {"gate": {"write": True, "misses": {}}, "tau_ps": 13.6, "window_ps": 1.0, "wc_ps": 6.67, "tp_ps": 66.9}
+    rise = dict(edge, gate={"write": write_rise,
+                            "misses": {} if write_rise else {"tau": {"side": "reject", "spread": 0.0101}}})
+    table.write(tmp_path / "json" / f"{CELL}.json",
+                {"corners": {CORNER: {"edges": {"rise": rise, "fall": edge},
+                                      "delay": {"tables": {}, "capacitance": {}}}}})
+
+
+def test_gated_cell_is_left_out_and_an_earlier_liberty_removed(tmp_path, monkeypatch):
+    from ivsyncwindow import liberty
+    gated_table(tmp_path, write_rise=False)
+    lib = tmp_path / "lib" / CORNER / f"{CELL}.lib"
+    lib.parent.mkdir(parents=True)
+    lib.write_text("library (earlier) { }\n")
+    written = []
+    monkeypatch.setattr(liberty, "write", lambda path, *rest: written.append(path))
+    assert cli.main(["lib", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER]) == 0
+    assert not lib.exists() and not written
+    left_out = json.loads((tmp_path / "lib" / "left_out.json").read_text())
+    assert left_out == {f"{CELL} {CORNER}": {"rise": {"tau": {"side": "reject", "spread": 0.0101}}}}
+
+
+def test_cell_within_the_gate_is_written(tmp_path, monkeypatch):
+    from ivsyncwindow import liberty
+    gated_table(tmp_path, write_rise=True)
+    written = []
+    monkeypatch.setattr(liberty, "write", lambda path, *rest: written.append(Path(path)))
+    assert cli.main(["lib", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER]) == 0
+    assert written == [tmp_path / "lib" / CORNER / f"{CELL}.lib"]
+    assert json.loads((tmp_path / "lib" / "left_out.json").read_text()) == {}
+
+
+@pytest.mark.parametrize("name", ["ci_sample_garbled.toml", "missing.toml"])
+def test_garbled_or_missing_sample_fails_by_name(name, capsys):
+    path = Path(__file__).parent / "cases" / "config" / name
+    assert cli.main(["fit", "--sample", str(path)]) != 0
+    assert str(path) in capsys.readouterr().err
