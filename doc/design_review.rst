@@ -104,3 +104,57 @@ These cases were found by reading the plan and the specification. None of the pa
      - high
      - Not built yet. Ts - Tp is the setup slack of the synchronizer path with Tp its clock-to-output delay; setup arcs come before the MTBF report, and one crossing is checked against a hand calculation.
      - Sixth and seventh steps of the plan. Pending rows ``ivs:mtbf:settling-time`` and ``ivs:constraints``.
+
+Review of the built method
+--------------------------
+
+The built method was run again at tt_0p70v_25c and its decks' own measures were read. A separate balanced-latch transient and a probe with bad inputs were also run. The changed parts of the plan then had one reader who worked cases through them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - tau was read on the output, whose local slope drifts from 13.07 to 12.70 ps between 2.4e-17 and 1e-14 s on DFFHQNx1_ASAP7_75t_R (the latch-to-output delay falls about 0.54 ps an e-fold toward wc), while the master's crossing stays within 13.60 to 13.67 ps. The written tau was 4 % low (8 % on the SLVT cell), the window at Tm = 1 ns about fourteen times too small, and the reject side borrowed the capture side's delay.
+     - high
+     - tau per side on that side's own master-latch crossing. C and Tp come from the output with tau held, and no side borrows a figure from the other.
+     - ``tests/test_recovery.py`` (a latch-to-output delay drifting 0.5 ps an e-fold gives tau back from the master, where a fit of the output misses by more than 3 %); ``tests/test_sample.py`` (tau within 1 % of the slope of two raw master crossings from the decks' measures, C against the nearest raw point) on every CI run. The balanced-latch check comes with the cross-checks step (pending row ``ivs:latch-check``).
+   * - The half-step verdict was read by no step, so a 20 % C spread and a 1.8 % tau spread were written into a committed sample.
+     - high
+     - A Tp or tau spread above 1 % leaves the cell and corner out of the Liberty file, removes an earlier file there, and is listed by name. The sample tests cover every cell in ``build/``.
+     - ``tests/test_cli.py`` and ``tests/test_convergence.py`` (spreads just past and just inside 1 %, sides in both orders); ``tests/test_sample.py`` (library written exactly where the gate passes, pending rows exactly where it fails) on every CI run.
+   * - D capacitance was measured with the master closed only: 0.469 fF was written, 0.549 fF loads the net with the clock low.
+     - medium
+     - D is measured in both clock states. The larger is written, both go into the rise and fall ranges, and a second deck with twice the data ramp must agree within 2 %.
+     - ``tests/test_nldm.py`` and ``tests/test_liberty.py`` (larger state in both orders, the 2 % check either side of its limit); the capacitance check of each characterised cell in ``reports/ci_sample.md``.
+   * - A failed ``char`` replaced a good char JSON with null edges and ``fit`` then emptied the table. Errors did not name the file, an unquoted OSDI path broke on a space, and the cache key held absolute paths.
+     - medium
+     - Files are replaced whole and only by a run that succeeded for that cell and corner. Errors name the file. The OSDI path is quoted. The cache key hashes the deck with each included path replaced by its contents' hash.
+     - ``tests/test_cli.py`` (a failed re-run leaves the earlier files byte for byte, a truncated char JSON and a garbled table fail by name); ``tests/test_kit.py`` (garbled configuration files); ``tests/test_ngspice.py`` (a real run from a kit path with a space); ``tests/test_cache.py`` (a moved build folder is served from its cache).
+   * - A perturbed-step or half-step check at a fixed wi fails by itself, because a 0.1 % step change moves wc by 1e-16 s, so a point at 2.4e-17 s moves by 22 ps or changes side.
+     - high
+     - Each step gets its own search, and its points are placed at equal distances from its own wc.
+     - ``tests/test_char.py`` (fit start from a step whose wc moves) and ``tests/test_convergence.py`` (half-step points about the half-step wc).
+   * - A 1 % bound on C that gated the library would have dropped the CI sample (C spread 2.4 %), although C's relative change is about Tm/tau times tau's and 2.4 % moves log10 MTBF by 0.01 decade.
+     - high
+     - Tp and tau gate at 1 %. A C spread above 1 % stands in ``signoff/pending`` by name with its spread, and the edge is written. The written window is judged at unseen separations by playback.
+     - ``tests/test_cli.py`` and ``tests/test_convergence.py`` (a C spread past 1 % is listed and written); ``tests/test_sample.py`` (a pending row exactly where C misses). Playback comes with the cross-checks step (pending row ``ivs:playback``).
+   * - Ts - Tp as the setup slack is wrong for the latch (OpenSTA times DHLx1 from the rising edge, and at 0.45 V into 50 MHz the high phase is 50 tau, 22 decades) and undefined for the clock gate's asynchronous enable.
+     - high
+     - Each kind states where resolution starts, where it must end and which stage follows. Ts comes from OpenSTA's arrival and required times with that rule.
+     - MTBF step of the plan. Pending rows ``ivs:mtbf`` and ``ivs:mtbf:settling-time``.
+   * - A secant search leaves about two points a side in the fit window at 0.50 V, so fill runs cancel most of its saving.
+     - medium
+     - Six log-spaced points a side are run side by side once wc is bracketed, counted in both arms of the search-cost benchmark.
+     - Low-supply step of the plan. Pending row ``ivs:low-supply:search-cost``.
+   * - A stop time of Tp + 15 tau is short of the deepest search point. At 0.70 V an instance 1e-19 s from wc crosses at about 256 ps and must still settle.
+     - low
+     - The stop time covers Tp + tau·ln(C/floor) plus settling.
+     - Low-supply step of the plan. Pending row ``ivs:low-supply:stop-time``. Until then an instance that has not settled runs once more at twice the stop time and is never classified before it settles.
+   * - The balanced-latch check joined the two master nets through a 0 V source and nudged them by plus and minus 1 mV. On DFFHQNx1_ASAP7_75t_R at 0.70 V the saddle lies at an offset of -1.06 mV, and a release from equal voltages kicks the difference to about 1 mV within 7 ps, so both nudges can fall to the same rail.
+     - medium
+     - The DC offset in series with the joining switch is bisected until the two released runs go to opposite rails, and the growth of the difference between the two trajectories is fitted.
+     - Cross-checks step of the plan. Pending row ``ivs:latch-check``.

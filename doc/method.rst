@@ -73,12 +73,12 @@ Instances in one deck share the time steps, and the step itself moves wc: at 0.7
 
 An instance that settles to neither rail is never classified. Its deck runs once more at twice the stop time, and then the search fails.
 
-The search stops at a bracket one hundredth of the nearest fit distance, or at the stage cap derived from the shrink factor.
+The search stops at its target bracket, at its monotonic floor, or at the stage cap derived from the shrink factor.
 
 Fit window
 ----------
 
-The search narrows to 5e-20 s or to its monotonic floor. A second, short search is then run at a maximum step shortened by a part in a thousand, starting a hundred floors either side of wc. Fit points are run at eight distances a decade from a hundred floors out to 1e-14 s on each side, and at four distances a decade out to 1e-15 s at the shortened step, each placed about its own step's wc. A step is never compared at a fixed wi, because a 0.1 % change of the step moves wc by about 1e-16 s.
+The search narrows to 1e-19 s or to its monotonic floor. A second, short search then runs at a maximum step shortened by a part in a thousand, starting a hundred floors either side of wc. Fit points are run at eight distances a decade from a hundred floors out to 1e-14 s on each side, and at four distances a decade out to 1e-15 s at the shortened step, each placed about its own step's wc. A step is never compared at a fixed wi, because a 0.1 % change of the step moves wc by about 1e-16 s.
 
 The fit starts at the nearest of those distances from which every master crossing (and on the capture side every output crossing) at the shortened step agrees with the base step within 1 % of tau. The same rule serves every cell and corner, and ``config/`` holds no fit start. A cell and edge where even the farthest distance disagrees fails by name.
 
@@ -87,12 +87,12 @@ The window's outer end is where the master's local slope, taken over a decade ei
 Tolerance ladder
 ----------------
 
-``bench/ladder.py`` runs each rung of ``config/settings.toml`` at one cell, corner and edge with its own wc search, and the same distances about that wc. At both CI corners (``reports/ladder.md``) the half step, the perturbed step and ``reltol=1e-4`` changed tau by at most 0.4 % on the capture side and 0.7 % on the reject side. The rung with ``reltol=1e-5``, ``abstol=1e-13`` and ``vntol=1e-7`` aborted with "Timestep too small" at 0.70 V and gave resolving times off any line (22 % residual) at 0.50 V, so the base rung (0.5 ps, ``reltol=1e-3``) is used.
+``bench/ladder.py`` runs each rung of ``config/settings.toml`` at one cell, corner and edge with its own wc search, and the same distances about that wc. At both CI corners (``reports/ladder.md``) the half step, the perturbed step and ``reltol=1e-4`` changed tau by at most 0.4 % on the capture side and 0.7 % on the reject side. The rung with ``reltol=1e-5``, ``abstol=1e-13`` and ``vntol=1e-7`` aborted with "Timestep too small" at 0.70 V and gave resolving times off any line (22 % residual) at 0.50 V, so the base rung (0.5 ps, ``reltol=1e-3``) is used. These rungs were run while tau was still read on the output, and the report has not been made again with the master-latch fit.
 
 Convergence
 -----------
 
-A short fresh search at half the maximum step starts a hundred floors either side of wc, widens by decades until its ends straddle the flip, and measures the shift of wc. Six fit points a side, spread over the window, and the Tp separation are then run at half step about the half-step wc, one instance a deck. Tp, tau and C are fitted from them exactly as from the full-step points, the reject side taking its latch-to-output delay from the half-step capture side.
+A short fresh search at half the maximum step starts a hundred floors either side of wc, widens by decades until its ends straddle the flip, narrows to a hundredth of the nearest fit distance, and measures the shift of wc. Six fit points a side, spread over the window, and the Tp separation are then run at half step about the half-step wc, one instance a deck. Tp, tau and C are fitted from them exactly as from the full-step points, the reject side taking its latch-to-output delay from the half-step capture side.
 
 A Tp or tau spread above 1 % leaves the cell at that corner out of the written Liberty file, removes a file that an earlier run wrote there, and is listed in ``signoff/pending`` as ``ivs:convergence:<cell>:<corner>`` with the spread. C is extrapolated to Tm = 0, so its relative change is about Tm/tau (about ten at the window) times that of tau. A C spread above 1 % is therefore listed as ``ivs:window-spread:<cell>:<corner>`` but the edge is still written, because the written window is judged at unseen separations by playback.
 
@@ -101,7 +101,7 @@ Delay tables and capacitance
 
 Clock-to-output ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` are measured over the kit's clock slews (5 to 320 ps) and loads (0.72 to 46.08 fF), one deck for each pair, with a pre-roll edge and captures of 1 and 0 while D moves only in the inactive clock phase. The clock ramp's 10 % to 90 % time equals the index slew. Every grid cell is probed at its centre. Where bilinear interpolation misses the direct run by more than 2.5 % or 1 ps (half the arc bound of 5 % or 2 ps), an index value is added in that interval and the table is measured again, for at most three rounds.
 
-CLK and D capacitance is charge over swing: the source current is integrated over each transition of a 20 ps ramp, less leakage, and divided by the supply.
+CLK and D capacitance is charge over swing: the source current is integrated over each transition of a 20 ps ramp, less leakage, and divided by the supply. D is measured in both clock states, with the master latch closed and with it transparent, because the transparent master loads the driving net more (0.545 fF against 0.469 fF on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c). ``capacitance`` is the larger state's mean of rise and fall, ``rise_capacitance`` and ``fall_capacitance`` the larger of each edge, and ``rise_capacitance_range`` and ``fall_capacitance_range`` hold both states. The written state is measured again in a second deck with twice the data ramp, and a difference above 2 % fails the cell and corner.
 
 Outputs
 -------

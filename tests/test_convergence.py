@@ -78,7 +78,7 @@ def edge_result(simulator, bench):
     found = Search("cell", "corner", "rise", wc - 1e-19, wc + 1e-19, floor=2e-19)
     tp_point = SimpleNamespace(outcome=CAPTURE, tout=EDGE_TIME + TP, separation=wc + 150 * PS)
     return {"search": found, "wc": wc, "latch_sign": -1.0, "fits": fits, "tp_separation": wc + 150 * PS,
-            "tp_point": tp_point}
+            "tp_point": tp_point, "nearest": 2e-17}
 
 
 def checked(**change):

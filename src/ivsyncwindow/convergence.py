@@ -62,7 +62,8 @@ def check(bench, simulator, edge_result, settings):
     sign = edge_result["latch_sign"]
     half = bench.with_step(bench.step / 2)
     half_runner = Runner(half, simulator)
-    target = settings.get("search", {}).get("target_s", found.floor)
+    # the half-step wc needs the same relative accuracy at the nearest fit distance as the full-step one
+    target = edge_result["nearest"] / recovery.FLOOR_MARGIN
 
     refound = search.search_about(half_runner, wc, recovery.FLOOR_MARGIN * found.floor, target)
     wc_half = refound.wc

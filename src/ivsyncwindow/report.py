@@ -128,12 +128,26 @@ def render(documents, cells, command, signoff_reports, ci_log=None, absent=(), s
                         f"{worst.get('slew_ps')} ps, {worst.get('load_ff')} fF") if worst else "none"
                 lines.append(f"| {name} | {corner} | {edge} | {name_of_table} | {figures['tp_ps']:.3f} | {value:.3f} "
                              f"| {grid} | {miss} |")
-    lines += ["", "| cell | corner | pin | rise (fF) | fall (fF) | capacitance (fF) |", "|---|---|---|---|---|---|"]
+    lines += ["", "D is measured with the master latch closed and transparent; the larger state mean is written as "
+              "`capacitance` and both states go into the rise and fall ranges. The check deck repeats the written "
+              "state with twice the data ramp.", "",
+              "| cell | corner | pin | state | rise (fF) | fall (fF) | capacitance (fF) |", "|---|---|---|---|---|---|---|"]
     for name, document in documents.items():
         for corner, entry in document["corners"].items():
             for pin, caps in entry["delay"]["capacitance"].items():
-                lines.append(f"| {name} | {corner} | {pin} | {caps['rise_capacitance']:.4f} "
-                             f"| {caps['fall_capacitance']:.4f} | {caps['capacitance']:.4f} |")
+                rows = [(state.replace("_", " "), figures) for state, figures in caps.get("states", {}).items()]
+                for state, figures in rows + [("written", caps)]:
+                    lines.append(f"| {name} | {corner} | {pin} | {state} | {figures['rise_capacitance']:.4f} "
+                                 f"| {figures['fall_capacitance']:.4f} | {figures['capacitance']:.4f} |")
+    checks = [(name, corner, entry["delay"]["capacitance_check"]) for name, document in documents.items()
+              for corner, entry in document["corners"].items() if "capacitance_check" in entry["delay"]]
+    if checks:
+        lines += ["", "| cell | corner | pin | state | data ramp (ps) | capacitance (fF) | check ramp (ps) "
+                  "| check capacitance (fF) | difference (%) |", "|---|---|---|---|---|---|---|---|---|"]
+        for name, corner, check in checks:
+            lines.append(f"| {name} | {corner} | {check['pin']} | {check['state'].replace('_', ' ')} | {check['slew_ps']:g} "
+                         f"| {check['capacitance']:.4f} | {check['check_slew_ps']:g} | {check['check_capacitance']:.4f} "
+                         f"| {check['difference_percent']:.3f} |")
 
     lines += ["", "## Sign-off", ""]
     for config, path in signoff_reports:
