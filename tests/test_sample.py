@@ -195,3 +195,34 @@ def test_convergence_of_the_window_at_half_step(cell):
             if figures["spread"]["window"] > 0.01:
                 misses.append(f"{name} {corner} {edge} {side} {figures['spread']['window'] * 100:.2f} %")
     assert not misses, "; ".join(misses)
+
+
+def test_char_without_ngspice_leaves_every_earlier_file(cell, tmp_path, monkeypatch):
+    import shutil
+    import subprocess
+
+    from ivsyncwindow import cli, ngspice
+
+    name, document = cell
+    corners = list(document["corners"])
+    build = tmp_path / "build"
+    for folder in ("char", "json", "lib"):
+        shutil.copytree(BUILD / folder, build / folder)
+    files = sorted(path for path in build.rglob("*") if path.is_file())
+    before = {path: path.read_bytes() for path in files}
+
+    # no cache is copied, so every deck must reach ngspice, which is not on the path
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    monkeypatch.setattr(ngspice, "_version", None)
+    with pytest.raises(FileNotFoundError):
+        subprocess.run(["ngspice", "--version"], capture_output=True)
+    code = cli.main(["char", "--build", str(build), "--cells", name, "--corners", *corners, "--workers", "2"])
+    assert code != 0
+    kept = sorted(path for folder in ("char", "json", "lib") for path in (build / folder).rglob("*") if path.is_file())
+    assert kept == files
+    for path, content in before.items():
+        assert path.read_bytes() == content, f"{path} changed after a failed char"
+    for verb in ("fit", "lib"):
+        cli.main([verb, "--build", str(build), "--cells", name, "--corners", *corners])
+        for path, content in before.items():
+            assert path.read_bytes() == content, f"{path} changed after {verb} on the kept files"
