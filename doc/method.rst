@@ -78,16 +78,18 @@ The search stops at its target bracket, at its monotonic floor, or at the stage 
 Fit window
 ----------
 
-The search narrows to 1e-19 s or to its monotonic floor. A second, short search then runs at a maximum step shortened by a part in a thousand, starting a hundred floors either side of wc. Fit points are run at eight distances a decade from a hundred floors out to 1e-14 s on each side, and at four distances a decade out to 1e-15 s at the shortened step, each placed about its own step's wc. A step is never compared at a fixed wi, because a 0.1 % change of the step moves wc by about 1e-16 s.
+The search narrows to 1e-19 s or to its monotonic floor. A second, short search then runs at a maximum step shortened by a part in a thousand, starting a hundred floors either side of wc. Fit points are run at eight distances a decade from a hundred floors out to 1e-14 s on each side, and at four distances a decade out to 3.2e-16 s at the shortened step, each placed about its own step's wc. A step is never compared at a fixed wi, because a 0.1 % change of the step moves wc by about 1e-16 s.
 
 The fit starts at the nearest of those distances from which every master crossing (and on the capture side every output crossing) at the shortened step agrees with the base step within 1 % of tau. The same rule serves every cell and corner, and ``config/`` holds no fit start. A cell and edge where even the farthest distance disagrees fails by name.
 
 The window's outer end is where the master's local slope, taken over a decade either side of each point, leaves 1 % of its value at the nearest point. A side with fewer than six points in its window gets a point in every gap of the window and one beyond it, for at most two rounds, and then fails by name, as does a side with a point whose residual exceeds 1 % of its crossing time. The JSON keeps the master's and the output's local slopes side by side.
 
+On DFFLQNx2_ASAP7_75t_SL at tt_0p70v_25c the master's local slope stays within 1 % from the fit start out to 2.4e-15 to 1.3e-14 s, and tau is 7.52 to 7.66 ps (``reports/ci_sample.md``). The output's local slope is 6.1 to 6.8 ps over the same distances, about 13 % below the master's, because the latch-to-output delay falls by about 1 ps for every e-fold toward wc. The output fit read this drift as a cell with no flat stretch and gave a tau 8 % low. On the capture side the three nearest points give C values that spread by 2.9 % (rising data) and 6.7 % (falling data), and that spread is reported with C.
+
 Tolerance ladder
 ----------------
 
-``bench/ladder.py`` runs each rung of ``config/settings.toml`` at one cell, corner and edge with its own wc search, and the same distances about that wc. At both CI corners (``reports/ladder.md``) the half step, the perturbed step and ``reltol=1e-4`` changed tau by at most 0.4 % on the capture side and 0.7 % on the reject side. The rung with ``reltol=1e-5``, ``abstol=1e-13`` and ``vntol=1e-7`` aborted with "Timestep too small" at 0.70 V and gave resolving times off any line (22 % residual) at 0.50 V, so the base rung (0.5 ps, ``reltol=1e-3``) is used. These rungs were run while tau was still read on the output, and the report has not been made again with the master-latch fit.
+``bench/ladder.py`` runs each rung of ``config/settings.toml`` at one cell, corner and edge with its own wc search, and the same distances about that wc, and fits tau on the master crossing as the characterisation does. On DFFHQNx1_ASAP7_75t_R with rising data (``reports/ladder.md``) the half step, the perturbed step and ``reltol=1e-4`` changed tau by at most 0.03 % at tt_0p70v_25c. At tt_0p50v_25c they changed it by at most 0.3 % on the capture side and 0.9 % on the reject side, where the perturbed step also moved the reject-side crossings by 3 to 8 ps between 4e-15 and 1e-14 s, outside the fit window, for a reason not found. The rung with ``reltol=1e-5``, ``abstol=1e-13`` and ``vntol=1e-7`` aborted with "Timestep too small" at 0.70 V and gave crossing times off any line (8 to 9 % residual) at 0.50 V, so the base rung (0.5 ps, ``reltol=1e-3``) is used.
 
 Convergence
 -----------

@@ -144,28 +144,35 @@ def conditions(bench):
     }
 
 
+EDGE_KEYS = ("wc_s", "nearest_s", "floor_s", "floor_reason", "stages", "bracket_s", "fit_start", "counts", "convergence")
+
+
 def read_char(build, cell, corner):
+    """A stored characterisation with its points as records; a missing part fails with the file's name."""
     path = char_path(build, cell, corner)
     document = table.read(path, "characterisation")
     try:
-        edges = {edge: document["edges"][edge] for edge in EDGES}
-        for edge, raw in edges.items():
+        for edge in EDGES:
+            raw = document["edges"][edge]
             if not isinstance(raw, dict):
                 raise ValueError(f"{edge} data has no characterisation")
-            [Point(**p) for p in raw["points"]]
-            Point(**raw["tp_point"])
-            raw["wc_s"], raw["nearest_s"], raw["convergence"]["worst_by_figure"]
-        document["corner"], document["conditions"], document["delay"]["tables"], document["delay"]["capacitance"]
+            missing = [key for key in EDGE_KEYS if key not in raw]
+            if missing:
+                raise ValueError(f"{edge} data has no {', '.join(missing)}")
+            raw["points"] = [Point(**p) for p in raw["points"]]
+            raw["tp_point"] = Point(**raw["tp_point"])
+        for key in ("corner", "conditions", "delay"):
+            if not isinstance(document.get(key), dict):
+                raise ValueError(f"no {key}")
     except (KeyError, TypeError, ValueError) as error:
-        raise ValueError(f"characterisation {path} is incomplete: {error!r}") from error
+        raise ValueError(f"characterisation {path} is incomplete: {error}") from error
     return document
 
 
 def fit_stored(bench, entry):
-    points = [Point(**p) for p in entry["points"]]
-    tp_point = Point(**entry["tp_point"])
     label = f"{bench.name} {bench.corner.name} {bench.edge} data"
-    tp, fits, errors, *_ = char.fit_edge(bench, points, entry["wc_s"], entry["nearest_s"], tp_point, label)
+    tp, fits, errors, *_ = char.fit_edge(bench, entry["points"], entry["wc_s"], entry["nearest_s"], entry["tp_point"],
+                                        label)
     return tp, fits, errors
 
 
