@@ -81,25 +81,27 @@ def test_deck_key_follows_every_input(tmp_path, model_files):
     assert deck_key(DECK, model_files, "ngspice-45") not in (base, changed)
 
 
+def included(paths):
+    return "".join(f'.include "{path}"\n' for path in paths) + DECK
+
+
+def moved_copies(model_files, folder):
+    folder.mkdir()
+    return [Path(shutil.copy(path, folder)) for path in model_files]
+
+
 def test_deck_key_holds_no_file_path(tmp_path, model_files):
-    deck = "".join(f'.include "{path}"\n' for path in model_files) + DECK
-    moved = tmp_path / "moved dir"
-    moved.mkdir()
-    copies = [Path(shutil.copy(path, moved)) for path in model_files]
-    deck_moved = "".join(f'.include "{path}"\n' for path in copies) + DECK
-    assert deck_key(deck, model_files, "ngspice-45") == deck_key(deck_moved, copies, "ngspice-45")
+    copies = moved_copies(model_files, tmp_path / "moved dir")
+    assert deck_key(included(model_files), model_files, "ngspice-45") == deck_key(included(copies), copies, "ngspice-45")
 
 
 def test_deck_key_matches_the_resolved_spelling(tmp_path, model_files):
     link = tmp_path / "link"
     link.symlink_to(tmp_path)
     linked = [link / path.name for path in model_files]
-    deck = "".join(f'.include "{path.resolve()}"\n' for path in model_files) + DECK
-    moved = tmp_path / "moved"
-    moved.mkdir()
-    copies = [Path(shutil.copy(path, moved)) for path in model_files]
-    deck_moved = "".join(f'.include "{path}"\n' for path in copies) + DECK
-    assert deck_key(deck, linked, "ngspice-45") == deck_key(deck_moved, copies, "ngspice-45")
+    deck = included(path.resolve() for path in model_files)
+    copies = moved_copies(model_files, tmp_path / "moved")
+    assert deck_key(deck, linked, "ngspice-45") == deck_key(included(copies), copies, "ngspice-45")
 
 
 def test_deck_key_missing_file_fails(tmp_path):

@@ -85,14 +85,18 @@ def test_char_file_with_a_null_edge_fails_by_name(tmp_path, capsys):
 
 
 def test_missing_edge_keeps_the_earlier_liberty(tmp_path, capsys):
-    table.write(tmp_path / "json" / f"{CELL}.json", {"corners": {CORNER: {"edges": {"rise": {}}}}})
+    gated_table(tmp_path, write_rise=True)
+    path = tmp_path / "json" / f"{CELL}.json"
+    document = json.loads(path.read_text())
+    del document["corners"][CORNER]["edges"]["fall"]
+    path.write_text(json.dumps(document))
     lib = tmp_path / "lib" / CORNER / f"{CELL}.lib"
     lib.parent.mkdir(parents=True)
     lib.write_text("library (earlier) { }\n")
     before = lib.read_bytes()
     assert cli.main(["lib", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER]) != 0
     assert lib.read_bytes() == before
-    assert f"{CELL} {CORNER}: no fitted constants" in capsys.readouterr().err
+    assert f"{CELL} {CORNER}: no fitted constants for fall data" in capsys.readouterr().err
 
 
 def test_garbled_table_fails_by_name(tmp_path, capsys):
@@ -104,7 +108,8 @@ def test_garbled_table_fails_by_name(tmp_path, capsys):
 
 
 def gated_table(tmp_path, write_rise):
-    edge = {"gate": {"write": True, "misses": {}}, "tau_ps": 13.6, "window_ps": 1.0, "wc_ps": 6.67, "tp_ps": 66.9}
+    edge = {"gate": {"write": True, "misses": {}}, "tau_ps": 13.6, "window_ps": 1.0, "wc_ps": 6.67, "tp_ps": 66.9,
+            "sides": {}, "fit_start": {}, "convergence": {}}
     rise = dict(edge, gate={"write": write_rise,
                             "misses": {} if write_rise else {"tau": {"side": "reject", "spread": 0.0101}}})
     table.write(tmp_path / "json" / f"{CELL}.json",
@@ -141,3 +146,21 @@ def test_garbled_or_missing_sample_fails_by_name(name, capsys):
     path = Path(__file__).parent / "cases" / "config" / name
     assert cli.main(["fit", "--sample", str(path)]) != 0
     assert str(path) in capsys.readouterr().err
+
+
+def test_entry_from_an_earlier_fit_fails_by_name(tmp_path, monkeypatch, capsys):
+    # a table entry without the master-latch figures and the gate must be fitted again, not written or crashed on
+    from ivsyncwindow import liberty
+    gated_table(tmp_path, write_rise=True)
+    path = tmp_path / "json" / f"{CELL}.json"
+    document = json.loads(path.read_text())
+    del document["corners"][CORNER]["edges"]["fall"]["gate"]
+    path.write_text(json.dumps(document))
+    written = []
+    monkeypatch.setattr(liberty, "write", lambda path, *rest: written.append(path))
+    assert cli.main(["lib", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER]) != 0
+    assert not written
+    assert f"{CELL} {CORNER} fall data: no gate; run ivsyncwindow fit again" in capsys.readouterr().err
+    assert cli.main(["report", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER,
+                     "--out", str(tmp_path / "report.md")]) != 0
+    assert not (tmp_path / "report.md").exists()

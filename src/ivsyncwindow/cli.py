@@ -240,8 +240,10 @@ def cmd_lib(args):
         for corner in corners:
             path = Path(args.build) / "lib" / corner.name / f"{name}.lib"
             entry = document["corners"].get(corner.name)
-            if entry is None or set(entry["edges"]) != set(EDGES):
-                failures.append(f"{name} {corner.name}: no fitted constants for both data edges")
+            try:
+                table.check_edges(entry, EDGES, f"{name} {corner.name}")
+            except ValueError as error:
+                failures.append(str(error))
                 continue
             misses = {edge: entry["edges"][edge]["gate"]["misses"] for edge in EDGES
                       if not entry["edges"][edge]["gate"]["write"]}
@@ -276,6 +278,8 @@ def cmd_report(args):
     for name in cells:
         document = table.read(Path(args.build) / "json" / f"{name}.json")
         present = {c.name: document["corners"][c.name] for c in corners if c.name in document["corners"]}
+        for corner_name, entry in present.items():
+            table.check_edges(entry, EDGES, f"{name} {corner_name}")
         absent += [f"{name} at {c.name}" for c in corners if c.name not in document["corners"]]
         if not present:
             print(f"ivsyncwindow: {name} has no fitted entry at any corner asked for", file=sys.stderr)

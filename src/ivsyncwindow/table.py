@@ -47,6 +47,22 @@ def gate(edge_entry, bound=0.01):
     return {"write": not misses, "misses": misses, "window_miss": window}
 
 
+EDGE_KEYS = ("tp_ps", "wc_ps", "tau_ps", "window_ps", "sides", "fit_start", "convergence", "gate")
+
+
+def check_edges(entry, edges, where):
+    """An entry that an earlier version of fit wrote lacks the master-latch figures and the gate, and must be fitted again."""
+    if not isinstance(entry, dict) or not isinstance(entry.get("edges"), dict):
+        raise ValueError(f"{where}: no fitted edges")
+    for edge in edges:
+        figures = entry["edges"].get(edge)
+        if not isinstance(figures, dict):
+            raise ValueError(f"{where}: no fitted constants for {edge} data")
+        missing = [key for key in EDGE_KEYS if key not in figures]
+        if missing:
+            raise ValueError(f"{where} {edge} data: no {', '.join(missing)}; run ivsyncwindow fit again")
+
+
 def write(path, document):
     write_text(path, json.dumps(document, indent=1, sort_keys=True) + "\n")
 
