@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from ivsyncwindow import convergence, recovery
+from ivsyncwindow import convergence, recovery, table
 from ivsyncwindow.search import CAPTURE, REJECT, Search
 from test_search import Bench as SearchBench, InlineExecutor
 
@@ -104,7 +104,8 @@ def test_unchanged_law_agrees_to_the_bracket():
     # the half-step wc is known to a bracket of a hundredth of the nearest distance, which alone
     # moves C by a few tenths of a percent
     report, _ = checked()
-    assert report["passed"] and report["window_passed"] and report["worst"] < 0.005
+    gate = table.gate({"convergence": report})
+    assert gate["write"] and gate["window_miss"] is None and report["worst"] < 0.005
 
 
 @pytest.mark.parametrize("ratio, passed", [(1.0115, False), (1.008, True), (0.9885, False), (0.992, True)])
@@ -112,23 +113,24 @@ def test_tau_spread_either_side_of_one_percent(ratio, passed):
     report, _ = checked(tau_ratio=ratio)
     for side in (CAPTURE, REJECT):
         assert report["sides"][side]["spread"]["tau"] == pytest.approx(abs(ratio - 1), abs=0.0015)
-    assert report["passed"] is passed
-    if not passed:
-        assert report["gate_item"].endswith("tau")
+    gate = table.gate({"convergence": report})
+    assert gate["write"] is passed
+    assert ("tau" in gate["misses"]) is not passed
 
 
 @pytest.mark.parametrize("ratio, passed", [(1.0105, False), (1.0095, True)])
 def test_tp_spread_either_side_of_one_percent(ratio, passed):
     report, _ = checked(tp_ratio=ratio)
     assert report["worst_by_figure"]["tp"]["spread"] == pytest.approx(ratio - 1, rel=1e-6)
-    assert report["passed"] is passed
+    assert table.gate({"convergence": report})["write"] is passed
 
 
 @pytest.mark.parametrize("ratio, passed", [(1.016, False), (1.005, True)])
 def test_window_spread_is_reported_and_does_not_gate(ratio, passed):
     report, _ = checked(window_ratio=ratio)
-    assert report["passed"]
-    assert report["window_passed"] is passed
+    gate = table.gate({"convergence": report})
+    assert gate["write"]
+    assert (gate["window_miss"] is None) is passed
     if not passed:
         assert report["worst_item"].endswith("window")
 
@@ -150,8 +152,10 @@ def test_worse_side_is_reported_in_either_order(order):
     result = convergence.verdict(sides)
     assert result["worst_by_figure"]["tau"] == {"side": names[1], "spread": 0.013}
     assert result["worst_by_figure"]["window"] == {"side": names[0], "spread": 0.02}
-    assert result["gate_item"] == f"{names[1]} tau"
-    assert not result["passed"] and not result["window_passed"]
+    assert result["worst_item"] == f"{names[0]} window"
+    gate = table.gate({"convergence": result})
+    assert not gate["write"] and gate["misses"] == {"tau": {"side": names[1], "spread": 0.013}}
+    assert gate["window_miss"] == {"side": names[0], "spread": 0.02}
 
 
 def test_too_few_fit_points_fail():

@@ -4,8 +4,6 @@ from . import recovery, search
 from .search import CAPTURE, REJECT, Runner
 
 POINTS_PER_SIDE = 6
-AGREEMENT = 0.01
-GATED = ("tp", "tau")
 NAMES = ("tp", "tau", "window")
 
 
@@ -32,23 +30,15 @@ def side_figures(capture, reject, tp, label):
     return {side: {"tp": tp, "tau": fit.tau, "window": fit.window} for side, fit in fits.items()}
 
 
-def verdict(sides, bound=AGREEMENT):
-    """The worst spread of each figure over both sides; Tp and tau gate the edge, C is reported."""
+def verdict(sides):
+    """The worst spread of each figure over both sides, which the library gate reads."""
     worst = {}
     for name in NAMES:
         side, value = max(((side, figures["spread"][name]) for side, figures in sides.items()),
                           key=lambda item: item[1])
         worst[name] = {"side": side, "spread": value}
-    gate = max(GATED, key=lambda name: worst[name]["spread"])
-    return {
-        "worst": max(item["spread"] for item in worst.values()),
-        "worst_item": max(((f"{item['side']} {name}", item["spread"]) for name, item in worst.items()),
-                          key=lambda pair: pair[1])[0],
-        "worst_by_figure": worst,
-        "passed": all(worst[name]["spread"] <= bound for name in GATED),
-        "gate_item": f"{worst[gate]['side']} {gate}",
-        "window_passed": worst["window"]["spread"] <= bound,
-    }
+    name = max(NAMES, key=lambda figure: worst[figure]["spread"])
+    return {"worst": worst[name]["spread"], "worst_item": f"{worst[name]['side']} {name}", "worst_by_figure": worst}
 
 
 def check(bench, simulator, edge_result, settings):

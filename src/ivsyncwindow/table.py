@@ -6,6 +6,8 @@ from pathlib import Path
 PS = 1e-12
 
 GENERATOR = "ivsyncwindow fit"
+AGREEMENT = 0.01
+GATED = ("tp", "tau")
 
 
 def side_entry(fit):
@@ -36,13 +38,16 @@ def combined(sides):
     return tau, window
 
 
-def gate(edge_entry, bound=0.01):
-    """Whether an edge's constants may be written: the half-step spread of Tp and tau within the bound."""
+def gate(edge_entry, bound=AGREEMENT):
+    """Whether an edge's constants may be written: the half-step spread of Tp and tau within the bound.
+
+    A C spread past the bound is returned as a miss to list, and does not stop the edge.
+    """
     convergence = edge_entry.get("convergence")
     if not isinstance(convergence, dict) or "worst_by_figure" not in convergence:
-        raise ValueError("edge entry has no convergence verdict")
+        raise ValueError("edge entry has no convergence spreads")
     worst = convergence["worst_by_figure"]
-    misses = {name: worst[name] for name in ("tp", "tau") if worst[name]["spread"] > bound}
+    misses = {name: worst[name] for name in GATED if worst[name]["spread"] > bound}
     window = worst["window"] if worst["window"]["spread"] > bound else None
     return {"write": not misses, "misses": misses, "window_miss": window}
 
