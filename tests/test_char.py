@@ -73,3 +73,28 @@ def test_fit_start_fails_by_name_when_even_the_farthest_probe_disagrees():
     simulator = Jittery(1, 0.02)
     with pytest.raises(Exception, match="fit start.*farthest"):
         char.characterise_edge(Bench(), simulator, SETTINGS)
+
+
+class Missing(Jittery):
+    """A perturbed-step run whose master crossing measure failed at one distance."""
+
+    def __init__(self, distance):
+        super().__init__(3e-17, 0.0)
+        self.distance = distance
+
+    def run(self, deck, files, expected, may_fail=(), tally=None):
+        values, key = super().run(deck, files, expected, may_fail, tally)
+        separations, step = deck
+        for index, separation in enumerate(separations):
+            # the perturbed search knows wc only to its bracket, so the distance is matched loosely
+            if step != 0.5 * PS and abs(abs(separation - self.wc(step)) / self.distance - 1) < 0.05:
+                values.pop(f"tlatchn{index}", None)
+                values.pop(f"tlatchp{index}", None)
+        return values, key
+
+
+def test_fit_start_stays_outside_a_distance_that_could_not_be_compared():
+    result = char.characterise_edge(Bench(), Missing(10 ** (-16.5)), SETTINGS)
+    assert result["nearest"] == pytest.approx(10 ** (-16.25), rel=1e-6)
+    compared = result["fit_start"]["sides"][CAPTURE]["differences"]
+    assert any(math.isnan(master) for _, master, _ in compared)

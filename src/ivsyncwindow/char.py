@@ -75,17 +75,20 @@ def fit_start(bench, base_points, wc, perturbed_points, perturbed_wc, distances)
     perturbed = samples_of(bench, perturbed_points, perturbed_wc, sign)
     starts, table = {}, {}
     for side in (CAPTURE, REJECT):
-        rows = []
+        # a distance whose crossing is missing at either step counts as a disagreement, not as a gap
+        rows, compared = [], []
         for distance in distances:
             one, other = matched(base[side], distance), matched(perturbed[side], distance)
             if one is None or other is None:
+                rows.append((distance, math.nan, math.nan))
                 continue
+            compared.append(one)
             master = other.resolving - one.resolving
-            output = (other.output - one.output) if one.output is not None and other.output is not None else 0.0
+            output = other.output - one.output if side == CAPTURE else 0.0
             rows.append((distance, master, output))
-        compared = [matched(base[side], row[0]) for row in rows]
         tau = recovery.slope_estimate(compared)
-        worst = [(distance, max(abs(master), abs(output))) for distance, master, output in rows]
+        worst = [(distance, math.nan if math.isnan(master) or math.isnan(output) else max(abs(master), abs(output)))
+                 for distance, master, output in rows]
         starts[side] = recovery.agreeing_start(worst, tau)
         table[side] = {"tau_estimate_s": tau, "start_s": starts[side],
                        "differences": [[d / PS, m / PS, o / PS] for d, m, o in rows]}
