@@ -1,0 +1,29 @@
+* ivsyncwindow timed-path deck: {{ cell }} QN into {{ cell }} D at {{ corner.name }}, clock slew {{ '%g'|format(slew_ps) }} ps
+.option klu
+.option {{ options }}
+.temp {{ corner.temp }}
+.include "{{ card }}"
+.include "{{ netlist }}"
+
+VDD vdd 0 {{ corner.vdd }}
+VSS vss 0 0
+
+* clock: settle, pre-roll edge, capture of 1, capture of 0
+VCLK clk 0 PWL({{ clock_pwl }})
+
+* first-stage data moves only in the middle of the inactive clock phase
+VD d1 0 PWL({{ data_pwl }})
+
+X1 {{ first_ports }} {{ cell }}
+X2 {{ second_ports }} {{ cell }}
+
+* the run goes a few steps past the last measure time so that a find there stays in range
+.tran {{ '%.4e'|format(step) }} {{ '%.6e'|format(stop + 4 * step) }} uic
+
+{% for arc in arcs -%}
+* capture of {{ arc.value }}: d2 {{ arc.edge }}s
+.measure tran arrival_{{ arc.edge }} trig v(clk) val={{ '%.6g'|format(arc.clock_level) }} {{ clock_edge }}=1 td={{ '%.6e'|format(arc.start) }} targ v(d2) val={{ '%.6g'|format(arc.level) }} {{ arc.edge }}=1 td={{ '%.6e'|format(arc.start) }}
+.measure tran before_{{ arc.edge }} find v(d2) at={{ '%.6e'|format(arc.start) }}
+.measure tran after_{{ arc.edge }} find v(d2) at={{ '%.6e'|format(arc.end) }}
+{% endfor -%}
+.end

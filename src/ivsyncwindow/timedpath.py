@@ -1,0 +1,542 @@
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import decks, kit as kits, ngspice, table, testbench
+from .kit import PROJECT_ROOT
+from .pool import Simulator
+
+PS = 1e-12
+BOUND_PERCENT = 10.0
+TRANSITIONS = ("rise", "fall")
+DESIGN = "sync2"
+RTL = PROJECT_ROOT / "synth" / "sync2.v"
+YOSYS_SCRIPT = PROJECT_ROOT / "synth" / "sync2.tcl"
+STA_SCRIPT = PROJECT_ROOT / "sta" / "sync2.tcl"
+TOOL_TIMEOUT = 300
+LEVEL_TOLERANCE = 0.02
+THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+              "output_threshold_pct_rise", "output_threshold_pct_fall",
+              "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
+
+
+class PathError(ValueError):
+    pass
+
+
+# written liberty
+
+@dataclass
+class Library:
+    path: Path
+    time_scale: float
+    thresholds: dict
+    slew_derate: float
+
+    def threshold(self, key, direction):
+        return self.thresholds[f"{key}_threshold_pct_{direction}"] / 100
+
+    def ramp(self, slew, direction):
+        # the library's slew times its derate is the time between its slew thresholds
+        lower = self.threshold("slew_lower", direction)
+        upper = self.threshold("slew_upper", direction)
+        return decks.ramp_time(slew * self.slew_derate, lower, upper)
+
+
+def read_library(path, cell):
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    if not path.is_file():
+        raise PathError(f"Liberty {path} is missing")
+    try:
+        library = parse_liberty(path.read_text(errors="replace"))
+    except Exception as error:
+        raise PathError(f"Liberty {path} does not parse: {str(error).splitlines()[0] if str(error) else error!r}") from error
+
+    def attribute(name):
+        value = library.get(name)
+        if value is None:
+            raise PathError(f"Liberty {path}: {name} is missing")
+        try:
+            return float(str(value).strip('"'))
+        except ValueError as error:
+            raise PathError(f"Liberty {path}: {name} = {value!r} is garbled") from error
+
+    names = [str(group.args[0]).strip('"') for group in library.get_groups("cell") if group.args]
+    if names != [cell]:
+        raise PathError(f"Liberty {path} holds cells {names}, not {cell} alone")
+    unit = library.get("time_unit")
+    try:
+        scale = kits.time_scale(str(unit).strip('"'))
+    except kits.KitError as error:
+        raise PathError(f"Liberty {path}: {error}") from error
+    derate = attribute("slew_derate_from_library")
+    thresholds = {key: attribute(key) for key in THRESHOLDS}
+    if derate <= 0 or any(not 0 <= value <= 100 for value in thresholds.values()):
+        raise PathError(f"Liberty {path}: slew derate or a threshold is out of range")
+    return Library(path, scale, thresholds, derate)
+
+
+# tools
+
+def tool(name):
+    found = shutil.which(name)
+    if found is None:
+        raise PathError(f"{name} is not installed (not on PATH)")
+    return found
+
+
+def version(name, flag):
+    try:
+        out = subprocess.run([tool(name), flag], capture_output=True, text=True, timeout=60)
+    except subprocess.TimeoutExpired as error:
+        raise PathError(f"{name} {flag} timed out") from error
+    lines = [line.strip() for line in (out.stdout + out.stderr).splitlines() if line.strip()]
+    if out.returncode != 0 or not lines:
+        raise PathError(f"{name} {flag} printed no version (exit code {out.returncode})")
+    return lines[0]
+
+
+def run_tool(command, environment, log, what):
+    env = dict(os.environ, **environment)
+    try:
+        proc = subprocess.run(command, capture_output=True, text=True, timeout=TOOL_TIMEOUT, env=env)
+    except subprocess.TimeoutExpired as error:
+        raise PathError(f"{what} timed out after {TOOL_TIMEOUT} s") from error
+    text = proc.stdout + proc.stderr
+    Path(log).write_text(text)
+    if proc.returncode != 0:
+        tail = "\n".join(text.strip().splitlines()[-10:])
+        raise PathError(f"{what} exit code {proc.returncode}, log {log}\n{tail}")
+    return text
+
+
+# mapping
+
+WARNING = re.compile(r"^\s*(warning|error)\b.*$", re.I | re.M)
+YOSYS_PROBLEM = re.compile(r"^\s*(?:abc: )?(warning|error)\b.*$", re.I | re.M)
+
+
+def map_design(liberty, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{DESIGN}.v"
+    stat = folder / "stat.json"
+    for stale in (netlist, stat):
+        stale.unlink(missing_ok=True)
+    command = [tool("yosys"), "-c", str(YOSYS_SCRIPT)]
+    environment = {"SYNC2_LIBERTY": str(Path(liberty).absolute()), "SYNC2_RTL": str(RTL),
+                   "SYNC2_NETLIST": str(netlist.absolute()), "SYNC2_STAT": str(stat.absolute())}
+    log = folder / "yosys.log"
+    text = run_tool(command, environment, log, "yosys")
+    problems = [match.group(0).strip() for match in YOSYS_PROBLEM.finditer(text)]
+    if problems:
+        raise PathError(f"yosys reported, log {log}: " + "; ".join(problems))
+    return {"command": command, "environment": environment, "netlist": netlist, "stat": stat, "log": log}
+
+
+def check_stat(path, cell):
+    path = Path(path)
+    try:
+        document = json.loads(path.read_text())
+        counts = document["modules"][f"\\{DESIGN}"]["num_cells_by_type"]
+    except FileNotFoundError as error:
+        raise PathError(f"yosys statistics {path} are missing") from error
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise PathError(f"yosys statistics {path} are garbled: {error!r}") from error
+    if counts != {cell: 2}:
+        raise PathError(f"yosys statistics {path}: cells {counts}, not two {cell}")
+    return counts
+
+
+@dataclass
+class Instance:
+    name: str
+    kind: str
+    pins: dict
+
+
+IDENTIFIER = r"[A-Za-z_][\w$]*"
+CONNECTION = re.compile(rf"^\.({IDENTIFIER})\(\s*({IDENTIFIER})?\s*\)$")
+
+
+def read_netlist(text, where):
+    """Ports, instances and plain net aliases of one flat module written by write_verilog -noexpr."""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    body = re.sub(r"\bendmodule\b", " ", text)
+    modules = re.findall(r"\bmodule\b", body)
+    if len(modules) != 1:
+        raise PathError(f"netlist {where} holds {len(modules)} modules, not one")
+    instances, aliases, ports = [], {}, {}
+    for statement in body.split(";"):
+        words = statement.split()
+        if not words:
+            continue
+        if words[0] == "module":
+            continue
+        if words[0] in ("input", "output", "inout"):
+            ports[words[-1]] = words[0]
+            continue
+        if words[0] == "wire":
+            continue
+        if words[0] == "assign":
+            match = re.fullmatch(rf"\s*assign\s+({IDENTIFIER})\s*=\s*({IDENTIFIER})\s*", statement)
+            if not match:
+                raise PathError(f"netlist {where}: logic left unmapped: {' '.join(words)}")
+            aliases[match.group(1)] = match.group(2)
+            continue
+        match = re.fullmatch(r"\s*(\S+)\s+(\S+)\s*\((.*)\)\s*", statement, re.S)
+        if not match:
+            raise PathError(f"netlist {where}: statement not understood: {' '.join(words)}")
+        kind, name, connections = match.groups()
+        pins = {}
+        for connection in connections.split(","):
+            found = CONNECTION.match(connection.strip())
+            if not found:
+                raise PathError(f"netlist {where}: {kind} {name} has a connection not understood: {connection.strip()}")
+            pins[found.group(1)] = found.group(2)
+        instances.append(Instance(name, kind, pins))
+    return ports, instances, aliases
+
+
+def check_netlist(path, cell, pins):
+    """The mapped synchronizer: exactly two cells, the first's output into the second's data pin.
+
+    Returns the first and the second instance.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise PathError(f"mapped netlist {path} is missing")
+    ports, instances, aliases = read_netlist(path.read_text(), path)
+    unmapped = [f"{instance.kind} {instance.name}" for instance in instances if instance.kind != cell]
+    if unmapped:
+        raise PathError(f"netlist {path}: cells left unmapped or unknown: {', '.join(unmapped)}")
+    if len(instances) != 2:
+        raise PathError(f"netlist {path}: {len(instances)} {cell} cells, not two")
+
+    def net(name):
+        seen = set()
+        while name in aliases and name not in seen:
+            seen.add(name)
+            name = aliases[name]
+        return name
+
+    clock, data, output = pins["clock"], pins["data"], pins["output"]
+    for instance in instances:
+        if set(instance.pins) != {clock, data, output} or None in instance.pins.values():
+            raise PathError(f"netlist {path}: {instance.name} connects {sorted(instance.pins)}, not {clock}, {data}, {output}")
+        if net(instance.pins[clock]) != "clk":
+            raise PathError(f"netlist {path}: {instance.name} {clock} is not on port clk")
+    firsts = [i for i in instances if net(i.pins[data]) == "din"]
+    if len(firsts) != 1:
+        raise PathError(f"netlist {path}: {len(firsts)} cells take port din on {data}, not one")
+    first = firsts[0]
+    second = next(i for i in instances if i is not first)
+    if net(second.pins[data]) != net(first.pins[output]):
+        raise PathError(f"netlist {path}: {first.name} {output} does not drive {second.name} {data}")
+    if net(second.pins[output]) != "dout" or ports.get("dout") != "output":
+        raise PathError(f"netlist {path}: {second.name} {output} does not drive output port dout")
+    for name in (first.name, second.name):
+        if not re.fullmatch(IDENTIFIER, name):
+            raise PathError(f"netlist {path}: instance name {name} is escaped")
+    return first, second
+
+
+# timing
+
+MARKS = {"rise": "^", "fall": "v"}
+NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+
+
+def run_sta(liberty, netlist, endpoint, period, clock_slew, folder):
+    command = [tool("sta"), "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)]
+    environment = {"SYNC2_LIBERTY": str(Path(liberty).absolute()), "SYNC2_NETLIST": str(Path(netlist).absolute()),
+                   "SYNC2_ENDPOINT": endpoint, "SYNC2_PERIOD": f"{period:.6g}", "SYNC2_CLOCK_SLEW": f"{clock_slew:.6g}"}
+    log = Path(folder) / "sta.log"
+    text = run_tool(command, environment, log, "sta")
+    return {"command": command, "environment": environment, "log": log, "text": text}
+
+
+def report_sections(text, where):
+    sections = {}
+    parts = re.split(r"^sync2 arrival (\w+)\s*$", text, flags=re.M)
+    lead = parts[0]
+    problems = [match.group(0).strip() for match in WARNING.finditer(lead)]
+    for index in range(1, len(parts), 2):
+        transition, body = parts[index], parts[index + 1]
+        if transition in sections:
+            raise PathError(f"STA report {where}: {transition} is reported twice")
+        sections[transition] = body
+        problems += [match.group(0).strip() for match in WARNING.finditer(body)]
+    if problems:
+        raise PathError(f"STA report {where}: " + "; ".join(problems))
+    return sections
+
+
+def parse_arrival(section, transition, start, endpoint, clock_slew, where):
+    """Arrival at endpoint, in library units, from one report_checks -format full section."""
+    label = f"STA report {where}, {transition} at {endpoint}"
+
+    def line(pattern, what):
+        found = re.findall(pattern, section, re.M)
+        if len(found) != 1:
+            raise PathError(f"{label}: {what} {'is missing' if not found else 'appears more than once'}")
+        return found[0]
+
+    line(rf"^Startpoint: {re.escape(start)} \(rising edge-triggered flip-flop clocked by clk\)\s*$",
+         f"startpoint {start} clocked by clk")
+    line(r"^Path Type: max\s*$", "max path type")
+    slew, delay, at = line(rf"^\s+({NUMBER})\s+({NUMBER})\s+({NUMBER}) \^ {re.escape(start)}/CLK \(", "launching clock pin")
+    if abs(float(at)) > 1e-9 or abs(float(delay)) > 1e-9:
+        raise PathError(f"{label}: clock arrives at {at}, not at the ideal edge 0")
+    if abs(float(slew) - clock_slew) > 1e-3 * clock_slew:
+        raise PathError(f"{label}: clock slew {slew}, not {clock_slew:g}")
+    mark = MARKS[transition]
+    _, _, reached = line(rf"^\s+({NUMBER})\s+({NUMBER})\s+({NUMBER}) {re.escape(mark)} {re.escape(endpoint)} \(",
+                         f"{mark} line of {endpoint}")
+    arrival = float(line(rf"^\s+({NUMBER})\s+data arrival time\s*$", "data arrival time"))
+    if abs(arrival - float(reached)) > 1e-9:
+        raise PathError(f"{label}: data arrival time {arrival} differs from {reached} at the endpoint")
+    if not math.isfinite(arrival) or arrival <= 0:
+        raise PathError(f"{label}: arrival {arrival} is not positive")
+    return arrival
+
+
+def parse_report(text, start, endpoint, clock_slew, where):
+    sections = report_sections(text, where)
+    missing = [transition for transition in TRANSITIONS if transition not in sections]
+    if missing:
+        raise PathError(f"STA report {where}: no {' or '.join(missing)} section")
+    return {transition: parse_arrival(sections[transition], transition, start, endpoint, clock_slew, where)
+            for transition in TRANSITIONS}
+
+
+# transistor level
+
+@dataclass
+class PathBench:
+    cell: dict
+    corner: object
+    library: Library
+    netlist: Path
+    card: Path
+    ports: list
+    clock_slew: float
+    data_slew: float
+    phase: float
+    step: float
+    options: str
+
+    @property
+    def active(self):
+        return self.cell["metastable_edge"]
+
+    @property
+    def inactive(self):
+        return "fall" if self.active == "rise" else "rise"
+
+    def level(self, direction):
+        return self.corner.vdd if direction == "rise" else 0.0
+
+    def d2_edge(self, captured):
+        rises = (captured == 1) != bool(self.cell.get("output_inverted", False))
+        return "rise" if rises else "fall"
+
+    def nets(self, data, output):
+        return {"VSS": "vss", "VDD": "vdd", self.cell["clock"]: "clk", self.cell["data"]: data,
+                self.cell["output"]: output}
+
+    def timeline(self):
+        # pre-roll edge loads 0, then captures of 1 and 0, data moving half a phase before each
+        phase = self.phase
+        edges = [(phase * k, self.active if k % 2 else self.inactive) for k in range(1, 6)]
+        changes = [(2.5 * phase, "rise"), (4.5 * phase, "fall")]
+        arcs = [{"value": 1, "start": 3 * phase, "end": 4 * phase},
+                {"value": 0, "start": 5 * phase, "end": 6 * phase}]
+        return edges, changes, arcs, 6 * phase
+
+    def deck(self):
+        edges, changes, arcs, stop = self.timeline()
+        clock = [(0.0, self.level(self.inactive))]
+        for start, direction in edges:
+            clock += [(start, clock[-1][1]), (start + self.library.ramp(self.clock_slew, direction), self.level(direction))]
+        clock.append((stop, clock[-1][1]))
+        data = [(0.0, 0.0)]
+        for start, direction in changes:
+            data += [(start, data[-1][1]), (start + self.library.ramp(self.data_slew, direction), self.level(direction))]
+        rows = []
+        for arc in arcs:
+            edge = self.d2_edge(arc["value"])
+            rows.append(dict(arc, edge=edge, level=self.library.threshold("output", edge) * self.corner.vdd,
+                             clock_level=self.library.threshold("input", self.active) * self.corner.vdd))
+        text = decks.render(
+            "sync2.sp.j2", cell=self.cell["name"], corner=self.corner, slew_ps=self.clock_slew / PS,
+            options=self.options, card=self.card, netlist=self.netlist,
+            clock_pwl=decks.pwl(clock), data_pwl=decks.pwl(data),
+            first_ports=decks.instance_ports(self.ports, self.nets("d1", "d2")),
+            second_ports=decks.instance_ports(self.ports, self.nets("d2", "q2")),
+            clock_edge=self.active, step=self.step, stop=stop, arcs=rows)
+        names = [f"{kind}_{row['edge']}" for row in rows for kind in ("arrival", "before", "after")]
+        return text, names, rows
+
+    def arrivals(self, values, rows):
+        where = f"{self.cell['name']} {self.corner.name} timed-path deck"
+        result = {}
+        for row in rows:
+            edge = row["edge"]
+            start_level = self.level("fall" if edge == "rise" else "rise")
+            for name, wanted in ((f"before_{edge}", start_level), (f"after_{edge}", self.level(edge))):
+                if abs(values[name] - wanted) > LEVEL_TOLERANCE * self.corner.vdd:
+                    raise PathError(f"{where}: {name} is {values[name]:.4g} V, not {wanted:g} V")
+            arrival = values[f"arrival_{edge}"]
+            if not math.isfinite(arrival) or not 0 < arrival < row["end"] - row["start"]:
+                raise PathError(f"{where}: {edge} arrival {arrival:g} s lies outside its clock phase")
+            result[edge] = arrival
+        return result
+
+
+def make_bench(kit, cell, corner, library, netlist, settings):
+    supply = settings.get("supply", {}).get(corner.name, settings["default"])
+    ladder = settings["ladder"][supply["ladder"]]
+    netlist = Path(netlist).resolve()
+    return PathBench(
+        cell=cell, corner=corner, library=library, netlist=netlist, card=kit.card(corner.card),
+        ports=testbench.subckt_ports(netlist, cell["name"]), clock_slew=settings["clock_slew_ps"] * PS,
+        data_slew=settings["data_slew_ps"] * PS, phase=supply["phase_ps"] * PS, step=ladder["step_ps"] * PS,
+        options=ladder["options"])
+
+
+def simulate(bench, simulator, folder):
+    text, names, rows = bench.deck()
+    deck = Path(folder) / f"{DESIGN}.sp"
+    deck.write_text(text)
+    try:
+        values, key = simulator.run(text, [bench.netlist, bench.card], names)
+    except ngspice.RunFailed as error:
+        raise PathError(f"{bench.cell['name']} {bench.corner.name}: ngspice run of {deck} failed: {error}") from error
+    return bench.arrivals(values, rows), {"deck": deck, "key": key}
+
+
+# comparison
+
+def error_percent(sta, spice):
+    if not (math.isfinite(sta) and math.isfinite(spice)) or spice <= 0:
+        raise PathError(f"arrival {spice!r} from ngspice cannot be compared")
+    return 100 * (sta - spice) / spice
+
+
+def worst(rows):
+    """The row with the largest error magnitude, the first of equals."""
+    chosen = None
+    for row in rows:
+        if chosen is None or abs(row["error_pct"]) > abs(chosen["error_pct"]):
+            chosen = row
+    return chosen
+
+
+def misses(rows, bound=BOUND_PERCENT):
+    return [row for row in rows if not abs(row["error_pct"]) <= bound]
+
+
+# command
+
+def liberty_path(root, corner, cell):
+    return Path(root) / corner / f"{cell}.lib"
+
+
+def corner_path(args, kit, cell, corner, settings, simulator, netlist):
+    library_file = liberty_path(args.lib or Path(args.build) / "lib", corner.name, cell["name"])
+    library = read_library(library_file, cell["name"])
+    folder = Path(args.build) / "path" / cell["name"] / corner.name
+    mapping = map_design(library_file, folder)
+    check_stat(mapping["stat"], cell["name"])
+    pins = {key: cell[key] for key in ("clock", "data", "output")}
+    first, second = check_netlist(mapping["netlist"], cell["name"], pins)
+
+    bench = make_bench(kit, cell, corner, library, netlist, settings)
+    slew = bench.clock_slew / library.time_scale
+    period = 2 * bench.phase / library.time_scale
+    endpoint = f"{second.name}/{cell['data']}"
+    timing = run_sta(library_file, mapping["netlist"], endpoint, period, slew, folder)
+    sta = parse_report(timing["text"], first.name, endpoint, slew, timing["log"])
+
+    spice, run = simulate(bench, simulator, folder)
+    rows = []
+    for transition in TRANSITIONS:
+        sta_ps = sta[transition] * library.time_scale / PS
+        spice_ps = spice[transition] / PS
+        rows.append({"corner": corner.name, "transition": transition, "sta_ps": sta_ps, "ngspice_ps": spice_ps,
+                     "error_pct": error_percent(sta_ps, spice_ps)})
+    record = {
+        "liberty": str(library_file), "netlist": str(mapping["netlist"]), "instances": [first.name, second.name],
+        "endpoint": endpoint, "clock_slew_library_units": slew, "period_library_units": period,
+        "yosys": {"command": mapping["command"], "environment": mapping["environment"], "log": str(mapping["log"])},
+        "sta": {"command": timing["command"], "environment": timing["environment"], "log": str(timing["log"])},
+        "ngspice": {"command": "ngspice -b deck.sp", "deck": str(run["deck"]), "cache_key": run["key"]},
+        "rows": rows,
+    }
+    return rows, record
+
+
+def print_table(rows):
+    print(f"{'corner':<14} {'D2':<5} {'STA ps':>9} {'ngspice ps':>11} {'error %':>8}")
+    for row in rows:
+        print(f"{row['corner']:<14} {row['transition']:<5} {row['sta_ps']:>9.3f} {row['ngspice_ps']:>11.3f}"
+              f" {row['error_pct']:>8.2f}")
+
+
+def command(args, kit, cells, corners, log=print):
+    try:
+        tools = {"yosys": version("yosys", "-V"), "sta": version("sta", "-version"), "ngspice": ngspice.version()}
+    except ngspice.RunFailed as error:
+        raise PathError(str(error)) from error
+    settings = testbench.load_settings()
+    simulator = Simulator(kit, args.build)
+    started = time.monotonic()
+    failures = []
+    for name, cell in cells.items():
+        netlist = kits.write_prepared(kit, name, Path(args.build) / "path")
+        kits.check_prepared(kit, name, netlist)
+        rows, records = [], {}
+        for corner in corners:
+            try:
+                corner_rows, records[corner.name] = corner_path(args, kit, cell, corner, settings, simulator, netlist)
+            except (PathError, kits.KitError) as error:
+                failures.append(f"{name} {corner.name}: {error}")
+                continue
+            rows += corner_rows
+        if rows:
+            print_table(rows)
+        for row in misses(rows):
+            failures.append(f"{name} {row['corner']} {row['transition']} at D2: STA {row['sta_ps']:.3f} ps against"
+                            f" ngspice {row['ngspice_ps']:.3f} ps, {row['error_pct']:+.2f} % past {BOUND_PERCENT:g} %")
+        path = Path(args.build) / "path" / f"{name}.json"
+        if len(records) != len(corners):
+            log(f"{name}: not every corner ran, {path} is left as it was")
+            continue
+        chosen = worst(rows)
+        document = {
+            "generator": "ivsyncwindow path", "cell": name, "design": DESIGN, "rtl": str(RTL),
+            "bound_percent": BOUND_PERCENT, "tools": tools,
+            "conditions": {"clock_slew_ps": settings["clock_slew_ps"], "data_slew_ps": settings["data_slew_ps"],
+                           "clock": "ideal, straight ramp", "delay": "clock 50 % to D2 50 % (library thresholds)"},
+            "corners": records, "worst": chosen, "misses": misses(rows),
+        }
+        table.write(path, document)
+        log(f"{name}: worst {chosen['corner']} {chosen['transition']} {chosen['error_pct']:+.2f} %, wrote {path}")
+    counts = simulator.counts
+    log(f"timed path: {counts['runs']} ngspice runs ({counts['run_s']:.1f} s), {counts['cached']} from the cache,"
+        f" {counts['failed']} failed, {time.monotonic() - started:.0f} s in all")
+    for failure in failures:
+        print(f"FAILED {failure}", file=sys.stderr)
+    return 1 if failures else 0
