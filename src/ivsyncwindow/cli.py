@@ -296,6 +296,13 @@ def cmd_report(args):
     return 0
 
 
+def cmd_path(args):
+    from . import timedpath
+
+    kit, cells, corners = select(args)
+    return timedpath.command(args, kit, cells, corners, log)
+
+
 def main(argv=None):
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--build", default="build")
@@ -316,9 +323,13 @@ def main(argv=None):
     report_parser.add_argument("--command", default="ivsyncwindow char && ivsyncwindow fit && ivsyncwindow lib")
     report_parser.add_argument("--signoff", nargs="*", default=[])
     report_parser.add_argument("--ci-log")
+    path_parser = sub.add_parser("path", parents=[common],
+                                 help="map sync2 with Yosys and time it with OpenSTA and ngspice at each corner")
+    path_parser.add_argument("--lib", help="folder of <corner>/<cell>.lib to read instead of <build>/lib")
     args = parser.parse_args(argv)
     try:
-        return {"char": cmd_char, "fit": cmd_fit, "lib": cmd_lib, "report": cmd_report}[args.verb](args)
+        return {"char": cmd_char, "fit": cmd_fit, "lib": cmd_lib, "report": cmd_report,
+                "path": cmd_path}[args.verb](args)
     except (kitlib.KitError, FileNotFoundError, ValueError) as error:
         print(f"ivsyncwindow: {error}", file=sys.stderr)
         return 2
