@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import pytest
@@ -11,6 +12,7 @@ CASES = Path(__file__).parent / "cases" / "path"
 CELL = "DFFHQNx1_ASAP7_75t_R"
 SAMPLE = PROJECT_ROOT / "libs" / "tt_0p70v_25c" / f"{CELL}.lib"
 PINS = {"clock": "CLK", "data": "D", "output": "QN"}
+PATH = ["_1_/CLK", "_1_/QN", "_2_/D"]
 
 
 def row(error, transition="rise", corner="tt_0p70v_25c"):
@@ -51,35 +53,38 @@ def test_worst_is_the_largest_magnitude_in_either_order(first, second):
 
 def test_captured_report_gives_both_arrivals():
     text = (CASES / "sta_report.log").read_text()
-    arrivals = timedpath.parse_report(text, "_1_", "_2_/D", 20.0, "sta_report.log")
+    arrivals = timedpath.parse_report(text, PATH, 20.0, "sta_report.log")
     assert arrivals == {"rise": 52.1525, "fall": 51.3587}
 
 
 def test_garbled_report_fails_naming_it():
     text = (CASES / "sta_report_garbled.log").read_text()
     with pytest.raises(PathError, match="sta_report_garbled.log.*data arrival time"):
-        timedpath.parse_report(text, "_1_", "_2_/D", 20.0, "sta_report_garbled.log")
+        timedpath.parse_report(text, PATH, 20.0, "sta_report_garbled.log")
 
 
 def test_report_without_its_fall_section_fails():
     text = (CASES / "sta_report.log").read_text().split("sync2 arrival fall")[0]
     with pytest.raises(PathError, match="no fall section"):
-        timedpath.parse_report(text, "_1_", "_2_/D", 20.0, "cut")
+        timedpath.parse_report(text, PATH, 20.0, "cut")
 
 
 @pytest.mark.parametrize("change", [("20.0000    0.0000    0.0000 ^", "10.0000    0.0000    0.0000 ^"),
                                     ("^ _2_/D", "v _2_/D"),
+                                    ("^ _1_/QN", "v _1_/QN"),
+                                    ("^ _1_/CLK", "v _1_/CLK"),
+                                    ("^ _2_/D (", "^ _3_/D ("),
                                     ("Startpoint: _1_", "Startpoint: _9_")])
 def test_report_of_another_clock_edge_or_path_fails(change):
     text = (CASES / "sta_report.log").read_text().replace(*change, 1)
     with pytest.raises(PathError):
-        timedpath.parse_report(text, "_1_", "_2_/D", 20.0, "changed")
+        timedpath.parse_report(text, PATH, 20.0, "changed")
 
 
 def test_report_with_a_warning_fails():
     text = "Warning 363: sync2.tcl line 1, pin '_2_/D' not found.\n" + (CASES / "sta_report.log").read_text()
     with pytest.raises(PathError, match="Warning 363"):
-        timedpath.parse_report(text, "_1_", "_2_/D", 20.0, "warned")
+        timedpath.parse_report(text, PATH, 20.0, "warned")
 
 
 # Yosys result
@@ -144,6 +149,28 @@ def test_missing_tool_fails(name, tmp_path, monkeypatch):
         timedpath.tool(name)
 
 
+def test_path_verb_fails_without_yosys(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(timedpath.shutil, "which", lambda tool: None if tool == "yosys" else f"/usr/bin/{tool}")
+    code = cli.main(["path", "--build", str(tmp_path), "--lib", str(PROJECT_ROOT / "libs"),
+                     "--cells", CELL, "--corners", "tt_0p70v_25c"])
+    assert code != 0
+    assert "yosys is not installed" in capsys.readouterr().err
+
+
+def test_path_verb_fails_a_miss_by_name(tmp_path, monkeypatch, capsys):
+    def measured(args, kit, cell, corner, settings, simulator, netlist):
+        rows = [row(2.0, "rise", corner.name), row(10.5, "fall", corner.name)]
+        return rows, {"rows": rows}
+
+    monkeypatch.setattr(timedpath, "corner_path", measured)
+    code = cli.main(["path", "--build", str(tmp_path), "--cells", CELL, "--corners", "tt_0p50v_25c"])
+    assert code == 1
+    assert f"FAILED {CELL} tt_0p50v_25c fall at D2" in capsys.readouterr().err
+    written = json.loads((tmp_path / "path" / f"{CELL}.json").read_text())
+    assert [miss["transition"] for miss in written["misses"]] == ["fall"]
+    assert written["worst"]["error_pct"] == 10.5
+
+
 # ngspice deck
 
 def test_deck_chains_the_two_cells_and_times_from_the_clock(cells):
@@ -188,9 +215,9 @@ def first_row_by_hand(library, table, capacitance):
 def test_sta_arrival_matches_the_written_table_by_hand(tmp_path):
     mapping = timedpath.map_design(SAMPLE, tmp_path)
     first, second = timedpath.check_netlist(mapping["netlist"], CELL, PINS)
-    endpoint = f"{second.name}/D"
-    timing = timedpath.run_sta(SAMPLE, mapping["netlist"], endpoint, 600.0, 20.0, tmp_path)
-    arrivals = timedpath.parse_report(timing["text"], first.name, endpoint, 20.0, timing["log"])
+    path = [f"{first.name}/CLK", f"{first.name}/QN", f"{second.name}/D"]
+    timing = timedpath.run_sta(SAMPLE, mapping["netlist"], path[-1], 600.0, 20.0, tmp_path)
+    arrivals = timedpath.parse_report(timing["text"], path, 20.0, timing["log"])
 
     library = parse_liberty(SAMPLE.read_text())
     cell = library.get_groups("cell")[0]

@@ -122,8 +122,7 @@ def run_tool(command, environment, log, what):
 
 # mapping
 
-WARNING = re.compile(r"^\s*(warning|error)\b.*$", re.I | re.M)
-YOSYS_PROBLEM = re.compile(r"^\s*(?:abc: )?(warning|error)\b.*$", re.I | re.M)
+PROBLEM = re.compile(r"^\s*(?:abc: )?(warning|error)\b.*$", re.I | re.M)
 
 
 def map_design(liberty, folder):
@@ -138,7 +137,7 @@ def map_design(liberty, folder):
                    "SYNC2_NETLIST": str(netlist.absolute()), "SYNC2_STAT": str(stat.absolute())}
     log = folder / "yosys.log"
     text = run_tool(command, environment, log, "yosys")
-    problems = [match.group(0).strip() for match in YOSYS_PROBLEM.finditer(text)]
+    problems = [match.group(0).strip() for match in PROBLEM.finditer(text)]
     if problems:
         raise PathError(f"yosys reported, log {log}: " + "; ".join(problems))
     return {"command": command, "environment": environment, "netlist": netlist, "stat": stat, "log": log}
@@ -271,20 +270,25 @@ def report_sections(text, where):
     sections = {}
     parts = re.split(r"^sync2 arrival (\w+)\s*$", text, flags=re.M)
     lead = parts[0]
-    problems = [match.group(0).strip() for match in WARNING.finditer(lead)]
+    problems = [match.group(0).strip() for match in PROBLEM.finditer(lead)]
     for index in range(1, len(parts), 2):
         transition, body = parts[index], parts[index + 1]
         if transition in sections:
             raise PathError(f"STA report {where}: {transition} is reported twice")
         sections[transition] = body
-        problems += [match.group(0).strip() for match in WARNING.finditer(body)]
+        problems += [match.group(0).strip() for match in PROBLEM.finditer(body)]
     if problems:
         raise PathError(f"STA report {where}: " + "; ".join(problems))
     return sections
 
 
-def parse_arrival(section, transition, start, endpoint, clock_slew, where):
-    """Arrival at endpoint, in library units, from one report_checks -format full section."""
+def parse_arrival(section, transition, pins, clock_slew, where):
+    """Arrival at the last of pins, in library units, from one report_checks -format full section.
+
+    pins is the path expected from the launching clock pin to the endpoint.
+    """
+    clock_pin, endpoint = pins[0], pins[-1]
+    start = clock_pin.split("/")[0]
     label = f"STA report {where}, {transition} at {endpoint}"
 
     def line(pattern, what):
@@ -296,28 +300,31 @@ def parse_arrival(section, transition, start, endpoint, clock_slew, where):
     line(rf"^Startpoint: {re.escape(start)} \(rising edge-triggered flip-flop clocked by clk\)\s*$",
          f"startpoint {start} clocked by clk")
     line(r"^Path Type: max\s*$", "max path type")
-    slew, delay, at = line(rf"^\s+({NUMBER})\s+({NUMBER})\s+({NUMBER}) \^ {re.escape(start)}/CLK \(", "launching clock pin")
-    if abs(float(at)) > 1e-9 or abs(float(delay)) > 1e-9:
-        raise PathError(f"{label}: clock arrives at {at}, not at the ideal edge 0")
+    steps = re.findall(rf"^\s+(?:{NUMBER}\s+)?({NUMBER})\s+({NUMBER})\s+({NUMBER}) ([\^v]) (\S+) \(", section, re.M)
+    if [step[4] for step in steps] != list(pins):
+        raise PathError(f"{label}: path {' '.join(step[4] for step in steps) or 'is missing'}, not {' '.join(pins)}")
+    slew, delay, at, mark, _ = steps[0]
+    if mark != "^" or abs(float(at)) > 1e-9 or abs(float(delay)) > 1e-9:
+        raise PathError(f"{label}: clock {mark} arrives at {at}, not rising at the ideal edge 0")
     if abs(float(slew) - clock_slew) > 1e-3 * clock_slew:
         raise PathError(f"{label}: clock slew {slew}, not {clock_slew:g}")
-    mark = MARKS[transition]
-    _, _, reached = line(rf"^\s+({NUMBER})\s+({NUMBER})\s+({NUMBER}) {re.escape(mark)} {re.escape(endpoint)} \(",
-                         f"{mark} line of {endpoint}")
+    marks = [step[3] for step in steps[1:]]
+    if marks != [MARKS[transition]] * len(marks):
+        raise PathError(f"{label}: edges {' '.join(marks)} after the clock, not {MARKS[transition]} throughout")
     arrival = float(line(rf"^\s+({NUMBER})\s+data arrival time\s*$", "data arrival time"))
-    if abs(arrival - float(reached)) > 1e-9:
-        raise PathError(f"{label}: data arrival time {arrival} differs from {reached} at the endpoint")
+    if abs(arrival - float(steps[-1][2])) > 1e-9:
+        raise PathError(f"{label}: data arrival time {arrival} differs from {steps[-1][2]} at the endpoint")
     if not math.isfinite(arrival) or arrival <= 0:
         raise PathError(f"{label}: arrival {arrival} is not positive")
     return arrival
 
 
-def parse_report(text, start, endpoint, clock_slew, where):
+def parse_report(text, pins, clock_slew, where):
     sections = report_sections(text, where)
     missing = [transition for transition in TRANSITIONS if transition not in sections]
     if missing:
         raise PathError(f"STA report {where}: no {' or '.join(missing)} section")
-    return {transition: parse_arrival(sections[transition], transition, start, endpoint, clock_slew, where)
+    return {transition: parse_arrival(sections[transition], transition, pins, clock_slew, where)
             for transition in TRANSITIONS}
 
 
@@ -466,9 +473,10 @@ def corner_path(args, kit, cell, corner, settings, simulator, netlist):
     bench = make_bench(kit, cell, corner, library, netlist, settings)
     slew = bench.clock_slew / library.time_scale
     period = 2 * bench.phase / library.time_scale
-    endpoint = f"{second.name}/{cell['data']}"
+    path = [f"{first.name}/{cell['clock']}", f"{first.name}/{cell['output']}", f"{second.name}/{cell['data']}"]
+    endpoint = path[-1]
     timing = run_sta(library_file, mapping["netlist"], endpoint, period, slew, folder)
-    sta = parse_report(timing["text"], first.name, endpoint, slew, timing["log"])
+    sta = parse_report(timing["text"], path, slew, timing["log"])
 
     spice, run = simulate(bench, simulator, folder)
     rows = []
