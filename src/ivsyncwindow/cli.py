@@ -296,6 +296,54 @@ def cmd_report(args):
     return 0
 
 
+def cmd_netlist(args):
+    kit, cells, _ = select(args)
+    failures = []
+    for name in cells:
+        path = Path(args.build) / "netlists" / kitlib.flavour_of(name) / f"{name}.sp"
+        try:
+            kitlib.check_prepared(kit, name, path)
+        except kitlib.KitError as error:
+            failures.append(str(error))
+            continue
+        log(f"{name}: {path} matches the kit file device by device")
+    return report_failures(failures)
+
+
+def cmd_playback(args):
+    from . import playback
+
+    kit, cells, corners = select(args)
+    left_out = table.read(Path(args.build) / "lib" / "left_out.json", "list of cells left out of the library")
+    failures = []
+    for name, cell in cells.items():
+        played = [c for c in corners if f"{name} {c.name}" not in left_out]
+        for corner in corners:
+            if corner not in played:
+                log(f"{name} {corner.name}: left out of the library by the half-step gate, not played back")
+        if not played:
+            continue
+        try:
+            points, cost = playback.play(kit, cell, played, args.build, workers=args.workers)
+        except (playback.PlaybackError, kitlib.KitError) as error:
+            failures.append(f"{name}: {error}")
+            continue
+        print(playback.render(points), flush=True)
+        table.write(Path(args.build) / "playback" / f"{name}.json", playback.document(name, points, cost))
+        for (corner_name, edge), point in playback.summary(points).items():
+            if point.error_ps is None:
+                text = f"the run {point.distance_ps:.3e} ps from wc on the {point.side} side gave {point.outcome}"
+            else:
+                text = (f"worst error {point.error_ps:.3f} ps against {point.allowed_ps:.3f} ps allowed, "
+                        f"{point.side} side {point.distance_ps:.3e} ps from wc")
+            log(f"{name} {corner_name} {edge} data: {text}")
+            if point.excess > 1:
+                failures.append(f"{name} {corner_name} {edge} data: playback miss, {text}")
+        log(f"{name}: {len(points)} points, {cost['runs']} ngspice runs, {cost['cached']} from the cache, "
+            f"{cost['wall_s']:.0f} s")
+    return report_failures(failures)
+
+
 def cmd_path(args):
     from . import timedpath
 
@@ -323,12 +371,17 @@ def main(argv=None):
     report_parser.add_argument("--command", default="ivsyncwindow char && ivsyncwindow fit && ivsyncwindow lib")
     report_parser.add_argument("--signoff", nargs="*", default=[])
     report_parser.add_argument("--ci-log")
+    sub.add_parser("netlist", parents=[common], help="compare each prepared netlist in build/netlists with the kit file")
+    playback_parser = sub.add_parser("playback", parents=[common],
+                                     help="predict Tr at unseen separations from the written JSON and Liberty and run them")
+    playback_parser.add_argument("--workers", type=int, default=None)
     path_parser = sub.add_parser("path", parents=[common],
                                  help="map sync2 with Yosys and time it with OpenSTA and ngspice at each corner")
     path_parser.add_argument("--lib", help="folder of <corner>/<cell>.lib to read instead of <build>/lib")
     args = parser.parse_args(argv)
     try:
         return {"char": cmd_char, "fit": cmd_fit, "lib": cmd_lib, "report": cmd_report,
+                "netlist": cmd_netlist, "playback": cmd_playback,
                 "path": cmd_path}[args.verb](args)
     except (kitlib.KitError, FileNotFoundError, ValueError) as error:
         print(f"ivsyncwindow: {error}", file=sys.stderr)

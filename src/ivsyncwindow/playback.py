@@ -1,0 +1,338 @@
+import math
+import time
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from . import kit as kitlib, table
+from .pool import Simulator
+from .search import new_output_level
+from .testbench import SeparationBench, subckt_ports
+
+PS = 1e-12
+FF = 1e-15
+EDGES = ("rise", "fall")
+SIDES = ("capture", "reject")
+RELATIVE_BOUND = 0.05
+ABSOLUTE_BOUND_PS = 2.0
+INSIDE_FRACTIONS = (0.15, 0.5, 0.85)
+OUTSIDE_FACTOR = 10 ** (3 / 16)
+NUDGE = 10 ** (1 / 32)
+UNSEEN_MARGIN = 0.01
+LIBERTY_AGREEMENT = 1e-6
+
+
+class PlaybackError(Exception):
+    pass
+
+
+@dataclass
+class SideModel:
+    tau_ps: float
+    window_ps: float
+    latch_to_output_ps: float
+    window_from_ps: float
+    window_to_ps: float
+    seen_ps: list
+
+
+@dataclass
+class EdgeModel:
+    tp_ps: float
+    wc_ps: float
+    sides: dict
+
+
+@dataclass
+class PlaybackPoint:
+    corner: str
+    edge: str
+    side: str
+    distance_ps: float
+    separation_ps: float
+    where: str
+    predicted_json_ps: float
+    predicted_liberty_ps: float
+    direct_ps: float | None = None
+    outcome: str = ""
+    error_ps: float | None = None
+    allowed_ps: float | None = None
+
+    @property
+    def excess(self):
+        """Error over the allowed error; above 1 is a miss, and a run that did not resolve as predicted is infinite."""
+        if self.error_ps is None or self.allowed_ps is None:
+            return math.inf
+        return self.error_ps / self.allowed_ps
+
+
+def number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PlaybackError(f"{where} = {value!r} is not a finite number")
+    return float(value)
+
+
+# written files
+
+def read_json_models(path, corners):
+    """Per corner and edge, the fitted constants of each side as the JSON table holds them."""
+    document = table.read(path)
+    units = document.get("units", {})
+    if units.get("time") != "ps":
+        raise PlaybackError(f"{path}: time unit {units.get('time')!r}, ps expected")
+    models, conditions = {}, {}
+    for corner in corners:
+        entry = document.get("corners", {}).get(corner)
+        if not isinstance(entry, dict):
+            raise PlaybackError(f"{path}: no entry for {corner}")
+        try:
+            table.check_edges(entry, EDGES, f"{path} {corner}")
+        except ValueError as error:
+            raise PlaybackError(str(error)) from error
+        if not isinstance(entry.get("conditions"), dict):
+            raise PlaybackError(f"{path} {corner}: no conditions")
+        conditions[corner] = entry["conditions"]
+        models[corner] = {}
+        for edge in EDGES:
+            raw = entry["edges"][edge]
+            where = f"{path} {corner} {edge}"
+            sides = {}
+            for side in SIDES:
+                figures = raw["sides"].get(side) if isinstance(raw["sides"], dict) else None
+                if not isinstance(figures, dict):
+                    raise PlaybackError(f"{where}: no {side} side")
+                try:
+                    seen = [number(sample[0], f"{where} {side} sample") for sample in figures["samples"]]
+                    sides[side] = SideModel(
+                        *(number(figures[key], f"{where} {side} {key}") for key in
+                          ("tau_ps", "window_ps", "latch_to_output_ps", "window_from_ps", "window_to_ps")), seen)
+                except (KeyError, TypeError, IndexError) as error:
+                    raise PlaybackError(f"{where} {side}: missing or garbled figure {error}") from error
+            models[corner][edge] = EdgeModel(number(raw["tp_ps"], f"{where} tp_ps"), number(raw["wc_ps"], f"{where} wc_ps"),
+                                             sides)
+    return models, conditions
+
+
+def read_liberty_constants(path, cell):
+    """The define()d constants on the data pin, in ps."""
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    if not path.exists():
+        raise PlaybackError(f"Liberty {path} is missing")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise PlaybackError(f"Liberty {path} does not parse: {error}") from error
+    try:
+        scale = kitlib.time_scale(str(library["time_unit"]).strip('"')) / PS
+    except (KeyError, kitlib.KitError, ValueError) as error:
+        raise PlaybackError(f"Liberty {path}: no usable time_unit ({error})") from error
+    cells = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
+    if len(cells) != 1:
+        raise PlaybackError(f"Liberty {path}: {len(cells)} cells named {cell}")
+    holders = [pin for pin in cells[0].get_groups("pin")
+               if any(str(attribute.name).startswith("ivs_") for attribute in pin.attributes)]
+    if len(holders) != 1:
+        raise PlaybackError(f"Liberty {path}: {len(holders)} pins hold the ivs_ constants, one expected")
+    written = {str(attribute.name): attribute.value for attribute in holders[0].attributes}
+    constants = {}
+    for edge in EDGES:
+        constants[edge] = {}
+        for name in ("tau", "window", "wc", "tp"):
+            attribute = f"ivs_{name}_{edge}"
+            if attribute not in written:
+                raise PlaybackError(f"Liberty {path}: {attribute} is missing")
+            try:
+                value = float(written[attribute])
+            except (TypeError, ValueError) as error:
+                raise PlaybackError(f"Liberty {path}: {attribute} = {written[attribute]!r} is not a number") from error
+            constants[edge][name] = number(value, f"Liberty {path} {attribute}") * scale
+    return constants
+
+
+def check_liberty(models, constants, where):
+    """The Liberty constants are the JSON's: the larger side tau, both windows summed, wc and Tp."""
+    problems = []
+    for edge in EDGES:
+        model = models[edge]
+        expected = {"tau": max(side.tau_ps for side in model.sides.values()),
+                    "window": sum(side.window_ps for side in model.sides.values()),
+                    "wc": model.wc_ps, "tp": model.tp_ps}
+        for name, value in expected.items():
+            written = constants[edge][name]
+            if abs(written - value) > LIBERTY_AGREEMENT * max(abs(value), 1e-6):
+                problems.append(f"ivs_{name}_{edge} is {written:.10g} ps, the JSON gives {value:.10g} ps")
+    if problems:
+        raise PlaybackError(f"{where}: Liberty and JSON disagree: " + "; ".join(problems))
+
+
+# prediction
+
+def predicted(tp_ps, tau_ps, window_ps, distance_ps):
+    return tp_ps + tau_ps * math.log(window_ps / distance_ps)
+
+
+def unseen_distances(side):
+    """Three distances spread over the fit window in ln and one just past its far end, none at a fitted distance."""
+    low, high = math.log(side.window_from_ps), math.log(side.window_to_ps)
+    if not high > low:
+        raise PlaybackError(f"fit window {side.window_from_ps:.3e} to {side.window_to_ps:.3e} ps is empty")
+    chosen = [(math.exp(low + fraction * (high - low)), "inside") for fraction in INSIDE_FRACTIONS]
+    chosen.append((side.window_to_ps * OUTSIDE_FACTOR, "outside"))
+    distances = []
+    for distance, where in chosen:
+        for _ in range(8):
+            if all(abs(distance / seen - 1) > UNSEEN_MARGIN for seen in side.seen_ps):
+                break
+            distance *= NUDGE
+        else:
+            raise PlaybackError(f"no unseen distance near {distance:.3e} ps")
+        distances.append((distance, where))
+    return distances
+
+
+def plan(corner, edge, model, constants):
+    shares = {side: figures.window_ps / sum(s.window_ps for s in model.sides.values())
+              for side, figures in model.sides.items()}
+    points = []
+    for side, figures in model.sides.items():
+        direction = 1.0 if side == "capture" else -1.0
+        for distance, where in unseen_distances(figures):
+            points.append(PlaybackPoint(
+                corner=corner, edge=edge, side=side, distance_ps=distance,
+                separation_ps=model.wc_ps + direction * distance, where=where,
+                predicted_json_ps=predicted(model.tp_ps, figures.tau_ps, figures.window_ps, distance),
+                predicted_liberty_ps=predicted(constants["tp"], constants["tau"], constants["window"] * shares[side],
+                                               distance)))
+    return points
+
+
+def allowed(direct_ps):
+    return max(RELATIVE_BOUND * abs(direct_ps), ABSOLUTE_BOUND_PS)
+
+
+def judge(point, direct_ps, outcome):
+    point.outcome = outcome
+    if outcome != point.side:
+        point.direct_ps = None
+        point.error_ps = None
+        return point
+    point.direct_ps = direct_ps
+    point.allowed_ps = allowed(direct_ps)
+    point.error_ps = max(abs(point.predicted_json_ps - direct_ps), abs(point.predicted_liberty_ps - direct_ps))
+    return point
+
+
+def worst(points):
+    """The point whose error is largest against its own bound; a point that resolved the wrong way is worst of all."""
+    if not points:
+        raise PlaybackError("no playback points")
+    return max(points, key=lambda point: point.excess)
+
+
+# direct runs
+
+def bench_for(cell, corner, edge, netlist, kit, conditions):
+    try:
+        return SeparationBench(
+            cell=cell, corner=corner, edge=edge, netlist=Path(netlist).resolve(), card=kit.card(corner.card),
+            ports=subckt_ports(netlist, cell["name"]),
+            clock_slew=number(conditions["clock_slew_ps"], "clock_slew_ps") * PS,
+            data_slew=number(conditions["data_slew_ps"], "data_slew_ps") * PS,
+            load=number(conditions["load_ff"], "load_ff") * FF, phase=number(conditions["phase_ps"], "phase_ps") * PS,
+            stop_after=number(conditions["stop_after_edge_ps"], "stop_after_edge_ps") * PS,
+            step=number(conditions["step_ps"], "step_ps") * PS, options=str(conditions["options"]))
+    except KeyError as error:
+        raise PlaybackError(f"{cell['name']} {corner.name}: the JSON conditions have no {error}") from error
+
+
+def direct(bench, simulator, separation_s, latch_to_output_ps):
+    """Outcome and resolving time of one single-instance run, read from its own measures."""
+    expected, may_fail = bench.expected(1)
+    values, _ = simulator.run(bench.deck([separation_s]), bench.files, expected, may_fail)
+    vdd = bench.corner.vdd
+    new_output = new_output_level(bench.cell, bench.edge, vdd)
+    final, latch = values["final0"], values["latch0"]
+    if abs(latch) < 0.8 * vdd:
+        return None, "unresolved"
+    if abs(final - new_output) < 0.1 * vdd:
+        tout = values.get("tout0")
+        if tout is None:
+            return None, "capture without an output crossing"
+        return (tout - bench.edge_time) / PS, "capture"
+    if abs(final - (vdd - new_output)) < 0.1 * vdd:
+        crossing = values.get("tlatchp0") if latch > 0 else values.get("tlatchn0")
+        if crossing is None:
+            return None, "reject without a master crossing"
+        return (crossing - bench.edge_time) / PS + latch_to_output_ps, "reject"
+    return None, "unresolved"
+
+
+def prepare_netlist(kit, cell, folder):
+    prepared = kitlib.prepare_cell(kit, cell)
+    path = Path(folder) / "netlists" / f"{cell}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(prepared.text)
+    kitlib.check_prepared(kit, cell, path)
+    return path
+
+
+def play(kit, cell, corners, build, workers=None):
+    """Every playback point of one cell at the given corners, with the direct run of each."""
+    name = cell["name"]
+    folder = Path(build) / "playback"
+    models, conditions = read_json_models(Path(build) / "json" / f"{name}.json", [c.name for c in corners])
+    points = []
+    for corner in corners:
+        constants = read_liberty_constants(Path(build) / "lib" / corner.name / f"{name}.lib", name)
+        check_liberty(models[corner.name], constants, f"{name} {corner.name}")
+        for edge in EDGES:
+            points += plan(corner.name, edge, models[corner.name][edge], constants[edge])
+
+    netlist = prepare_netlist(kit, name, folder)
+    simulator = Simulator(kit, folder, workers=workers)
+    started = time.monotonic()
+    by_name = {c.name: c for c in corners}
+    futures = []
+    for point in points:
+        bench = bench_for(cell, by_name[point.corner], point.edge, netlist, kit, conditions[point.corner])
+        model = models[point.corner][point.edge].sides["capture"]
+        futures.append(simulator.executor.submit(direct, bench, simulator, point.separation_ps * PS,
+                                                 model.latch_to_output_ps))
+    for point, future in zip(points, futures):
+        judge(point, *future.result())
+    simulator.executor.shutdown()
+    return points, {"runs": simulator.counts["runs"], "cached": simulator.counts["cached"],
+                    "run_s": simulator.counts["run_s"], "wall_s": time.monotonic() - started,
+                    "netlist": str(netlist)}
+
+
+def summary(points):
+    """Worst point per corner and edge."""
+    groups = {}
+    for point in points:
+        groups.setdefault((point.corner, point.edge), []).append(point)
+    return {key: worst(group) for key, group in groups.items()}
+
+
+def render(points):
+    lines = ["| corner | data | side | distance (ps) | where | direct Tr (ps) | JSON Tr (ps) | Liberty Tr (ps) | "
+             "error (ps) | allowed (ps) | verdict |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for p in points:
+        direct_text = f"{p.direct_ps:.3f}" if p.direct_ps is not None else p.outcome
+        error_text = f"{p.error_ps:.3f}" if p.error_ps is not None else "-"
+        allowed_text = f"{p.allowed_ps:.3f}" if p.allowed_ps is not None else "-"
+        verdict = "pass" if p.excess <= 1 else "MISS"
+        lines.append(f"| {p.corner} | {p.edge} | {p.side} | {p.distance_ps:.4e} | {p.where} | {direct_text} | "
+                     f"{p.predicted_json_ps:.3f} | {p.predicted_liberty_ps:.3f} | {error_text} | {allowed_text} | {verdict} |")
+    return "\n".join(lines)
+
+
+def document(cell, points, cost):
+    return {"generator": "ivsyncwindow playback", "cell": cell,
+            "bound": {"relative": RELATIVE_BOUND, "absolute_ps": ABSOLUTE_BOUND_PS},
+            "points": [dict(asdict(p), excess=p.excess if math.isfinite(p.excess) else None) for p in points],
+            "worst": {f"{corner} {edge}": {"distance_ps": p.distance_ps, "side": p.side, "error_ps": p.error_ps,
+                                           "allowed_ps": p.allowed_ps, "outcome": p.outcome}
+                      for (corner, edge), p in summary(points).items()},
+            "cost": cost}
