@@ -110,6 +110,64 @@ Outputs
 
 ``build/json/<cell>.json`` holds, per corner and data edge, Tp, wc, tau and C per side with their standard errors, the window, residuals and local slopes, the convergence report, the noise floor, the stop time, the run counts and the measurement conditions, every time in ps. ``build/lib/<corner>/<cell>.lib`` is rendered from ``templates/cell.lib.j2`` with the kit header's units and thresholds, the corner's voltage and temperature, the ``ff`` group, the four clock-to-output tables, pin capacitance and the metastability constants as ``define()``\ d attributes on the data pin. No driver waveform is written, so the sign-off drives a straight ramp, as the decks do.
 
+Cross-checks
+------------
+
+Each cross-check reads only what ``char``, ``fit`` and ``lib`` wrote, runs ngspice again by its own route, and fails with a non-zero exit naming the cell, corner and figure that misses. CI runs all of them on the CI sample after the README tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 20 22
+
+   * - Command
+     - Compares
+     - Bound
+     - Writes
+   * - ``ivsyncwindow netlist``
+     - every device of each prepared netlist in ``build/netlists/`` with the kit file
+     - equal devices
+     - nothing
+   * - ``ivsyncwindow latch``
+     - tau of the balanced master latch with the fitted tau of each data edge and side
+     - 10 %
+     - ``build/latch/<cell>.json``
+   * - ``ivsyncwindow playback``
+     - Tr predicted from the written JSON and Liberty with direct runs at unseen separations
+     - worst point within 5 % or 2 ps, whichever is larger
+     - ``build/playback/<cell>.json``
+   * - ``ivsyncwindow path``
+     - OpenSTA's clock-to-D arrival in a two-flop synchronizer with ngspice of the two cells
+     - 10 %
+     - ``build/path/<cell>.json``
+
+Playback reads each side's tau, C and latch-to-output delay, Tp, wc, the fit window and the measurement conditions from ``build/json/<cell>.json``, and the ``ivs_`` constants from ``build/lib/<corner>/<cell>.lib`` in the library's time unit. The Liberty constants must equal those the JSON gives (the larger side tau, the sum of both sides' C, wc and Tp) to a part in a million. On each side of wc it places three separations spread in ln distance over the fit window and one 1.54 times past its far end, each at least 1 % away from every distance that the fit used. Each separation runs as a single-instance separation deck on a netlist that playback prepares from the kit file into ``build/playback/netlists/`` and checks device by device, so a damaged copy in ``build/netlists/`` does not reach it. On the capture side the direct Tr is the output crossing. On the reject side it is the master crossing plus the written latch-to-output delay, the same reference that C is fitted to. Two predictions are judged at every point: Tp + tau·ln(C/d) with the side's own tau and C from the JSON, and the same with the Liberty's tau, wc and Tp and the Liberty's window split between the sides as the JSON's C values are. A run that resolves to the other side of wc than its prediction is a miss of unbounded size.
+
+The timed path is ``synth/sync2.v``, mapped by Yosys (``synth/sync2.tcl``, ``dfflibmap`` and no ``abc``) with the written Liberty of each corner into two DFFHQNx1_ASAP7_75t_R, QN of the first into D of the second. The RTL keeps the second stage and the output inverted, because ``dfflibmap`` maps a flip-flop onto the QN-only cell with an inverter after QN, and ``opt`` then removes the inverters in pairs. OpenSTA (``sta/sync2.tcl``) reads the same Liberty, sets a 20 ps clock transition on an ideal clock and reports the arrival at the second cell's D for both transitions. ``decks/sync2.sp.j2`` runs the two cells from the kit netlist with the same clock ramp. STA is pessimistic by about 2.5 %, because the Liberty carries the larger D capacitance (master transparent) while the second cell's master is closed at the capture edge.
+
+Planted faults
+--------------
+
+``signoff/ivsyncwindow.toml`` plants three faults in a copy of the project after CI has built the sample. None of them runs the characterisation again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Fault
+     - Planted as
+     - Caught by
+   * - tau written in ns under its ps key
+     - ``tests/faults/tau_unit.patch`` to the JSON writer, which the Liberty writer reads, then ``fit`` and ``lib``
+     - playback at tt_0p70v_25c
+   * - rising-data and falling-data constants swapped at tt_0p50v_25c, where wc differs most between the edges (15.959 against -3.417 ps)
+     - ``tests/faults/edges_swapped.patch`` to the table writer, then ``fit`` and ``lib``
+     - playback at tt_0p50v_25c
+   * - gate length of the master's feedback devices (``feedback_devices`` in ``config/cells.toml``) doubled
+     - ``tests/faults/feedback_length.py`` editing the prepared copy in ``build/netlists/``
+     - ``ivsyncwindow netlist``
+
+The fault commands run the copy's sources with ``PYTHONPATH=src``, because the installed package is an editable install of the original checkout.
+
 Parts not built yet
 -------------------
 

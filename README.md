@@ -21,7 +21,7 @@ The characterisation took 38 minutes (885 ngspice runs) on two cores in the CI r
 | the ASAP7 kit in `$PDK_ROOT/asap7` | cell netlists (`.sp`), model cards, `bsimcmg.osdi` |
 | the ASAP7 platform in `$FLOW_HOME/platforms/asap7` | Liberty header (units, thresholds, nominal corner) and LEF (area) |
 | `signoff` | the project's sign-off, see below |
-| OpenSTA (`sta`) and Yosys | read the written Liberty inside the sign-off |
+| OpenSTA (`sta`) and Yosys | map and time the two-flop synchronizer of `ivsyncwindow path`, and read the written Liberty inside the sign-off |
 
 The Python packages are numpy, scipy, lmfit, scikit-learn, jinja2, liberty-parser and pytest, all from PyPI.
 
@@ -32,6 +32,10 @@ The Python packages are numpy, scipy, lmfit, scikit-learn, jinja2, liberty-parse
 | `ivsyncwindow char` | kit netlists and cards, `config/` | `build/netlists/`, `build/cache/`, `build/char/<cell>/<corner>.json` |
 | `ivsyncwindow fit` | `build/char/` | `build/json/<cell>.json` |
 | `ivsyncwindow lib` | `build/json/`, kit header and LEF | `build/lib/<corner>/<cell>.lib` |
+| `ivsyncwindow netlist` | `build/netlists/`, kit netlist | nothing; fails on any device that differs from the kit |
+| `ivsyncwindow latch` | `build/json/`, kit netlist and cards | `build/latch/<cell>.json`; fails where the balanced-latch tau and a fitted tau differ by more than 10 % |
+| `ivsyncwindow playback` | `build/json/`, `build/lib/`, kit netlist and cards | `build/playback/<cell>.json`; fails where Tr at an unseen separation misses by more than 5 % or 2 ps |
+| `ivsyncwindow path` | `build/lib/`, `synth/`, `sta/`, kit netlist and cards | `build/path/<cell>.json`; fails where OpenSTA and ngspice differ by more than 10 % |
 
 `--cells` and `--corners` select from `config/cells.toml` and `config/corners.toml`; the default is `config/ci_sample.toml`. The falling-edge sample is made by
 
@@ -41,7 +45,7 @@ and the same options for `fit` and `lib`. It uses a build folder of its own beca
 
 ## Sign-off
 
-The project is signed off by the `signoff` command installed on the machine. CI runs `signoff run signoff/ivsyncwindow.toml` on the sample it has just built, and `signoff run signoff/tt.toml` judges the committed Liberty samples in `libs/`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet figures and unbuilt parts, which CI prints.
+The project is signed off by the `signoff` command installed on the machine. CI runs the netlist check, the balanced latch, playback and the timed path on the sample it has just built, each failing CI when missed, and then `signoff run signoff/ivsyncwindow.toml`, which also plants the faults in `tests/faults/` in a copy of the project and requires each to be caught, and `signoff run signoff/tt.toml` judges the committed Liberty samples in `libs/`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet figures and unbuilt parts, which CI prints.
 
 ## Layout
 
@@ -51,8 +55,9 @@ The project is signed off by the `signoff` command installed on the machine. CI 
 | `decks/` | ngspice deck templates |
 | `templates/` | Liberty template |
 | `config/` | cell list, corners, CI sample, measurement settings and tolerance ladder |
-| `bench/` | the tolerance ladder bench |
+| `bench/` | the tolerance ladder and deck-size benches |
+| `synth/`, `sta/` | the two-flop synchronizer, its Yosys script and its OpenSTA script |
 | `signoff/` | sign-off configurations, locked limits, pending list |
 | `libs/`, `reports/` | committed Liberty samples and the CI sample report, each naming its generator |
 | `doc/` | method and design review |
-| `tests/` | unit tests, `tests/cases/` (own inputs) and `tests/fixtures/` (inputs from elsewhere) |
+| `tests/` | unit tests, `tests/cases/` (own inputs), `tests/fixtures/` (inputs from elsewhere) and `tests/faults/` (faults that the sign-off plants) |
