@@ -351,6 +351,13 @@ def cmd_path(args):
     return timedpath.command(args, kit, cells, corners, log)
 
 
+def cmd_latch(args):
+    from . import latch
+
+    kit, cells, corners = select(args)
+    return latch.check(kit, cells, corners, args.build, args.workers, log, per_edge=args.per_edge)
+
+
 def main(argv=None):
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--build", default="build")
@@ -378,11 +385,16 @@ def main(argv=None):
     path_parser = sub.add_parser("path", parents=[common],
                                  help="map sync2 with Yosys and time it with OpenSTA and ngspice at each corner")
     path_parser.add_argument("--lib", help="folder of <corner>/<cell>.lib to read instead of <build>/lib")
+    latch_parser = sub.add_parser("latch", parents=[common],
+                                  help="measure tau on the balanced master latch and compare it with the fitted tau")
+    latch_parser.add_argument("--workers", type=int, default=None)
+    latch_parser.add_argument("--per-edge", action="store_true",
+                              help="hold D at each data edge's final level in turn instead of low for both")
     args = parser.parse_args(argv)
     try:
         return {"char": cmd_char, "fit": cmd_fit, "lib": cmd_lib, "report": cmd_report,
                 "netlist": cmd_netlist, "playback": cmd_playback,
-                "path": cmd_path}[args.verb](args)
+                "path": cmd_path, "latch": cmd_latch}[args.verb](args)
     except (kitlib.KitError, FileNotFoundError, ValueError) as error:
         print(f"ivsyncwindow: {error}", file=sys.stderr)
         return 2
