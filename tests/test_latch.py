@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import shutil
@@ -238,24 +239,26 @@ def test_clock_of_a_falling_edge_cell_is_held_low(kit, cells, tmp_path):
 class Saddle:
     """Answers latch decks from a saddle at offset critical whose unstable mode grows with tau."""
 
-    def __init__(self, bench, critical, tau, flip=None):
-        self.bench = bench
+    def __init__(self, critical, tau, flip=None):
         self.critical = critical
         self.tau = tau
         self.flip = flip
         self.executor = ThreadPoolExecutor(max_workers=2)
+        self.workers = 2
+        self.counts = {"runs": 0, "cached": 0, "failed": 0, "run_s": 0.0}
         self.decks = 0
 
     def run(self, deck, files, expected, may_fail=(), tally=None):
         self.decks += 1
         offset = float(re.search(r"^VOFFSET \S+ joint DC (\S+)$", deck, re.M).group(1))
+        release = float(re.search(r"^VRELEASE release 0 PWL\(0 1 (\S+) 1 ", deck, re.M).group(1))
         times = {name: float(at) for name, at in re.findall(r"^\.measure tran (\w+) find .* at=(\S+)$", deck, re.M)}
         distance = offset - self.critical
         if self.flip is not None and abs(offset - self.flip) < 1e-4:
             distance = -distance
 
         def level(time):
-            growth = distance * math.exp(max(time - self.bench.release, 0.0) / self.tau)
+            growth = distance * math.exp(max(time - release, 0.0) / self.tau)
             return -1e-3 + 0.7 * math.tanh(growth / 0.7)
 
         values = {name: float(f"{level(at):.6e}") for name, at in times.items()}
@@ -265,7 +268,7 @@ class Saddle:
 
 
 def test_search_brackets_the_critical_offset_and_fits_tau(bench):
-    simulator = Saddle(bench, critical=-1.234e-3, tau=14.1 * PS)
+    simulator = Saddle(critical=-1.234e-3, tau=14.1 * PS)
     bracket, fit, spreads = latch.measure(bench, simulator)
     assert bracket.low.offset < -1.234e-3 < bracket.high.offset
     assert bracket.width <= latch.TARGET_WIDTH * bench.vdd
@@ -276,21 +279,61 @@ def test_search_brackets_the_critical_offset_and_fits_tau(bench):
 
 @pytest.mark.parametrize("critical", [-0.3, 0.3])
 def test_search_widens_to_a_far_critical_offset(bench, critical):
-    simulator = Saddle(bench, critical=critical * bench.vdd / 4, tau=13.6 * PS)
+    simulator = Saddle(critical=critical * bench.vdd / 4, tau=13.6 * PS)
     bracket, _, _ = latch.measure(bench, simulator)
     assert bracket.low.offset < critical * bench.vdd / 4 < bracket.high.offset
 
 
 def test_search_fails_when_outcomes_are_not_monotonic(bench):
     span = latch.START_SPAN * bench.vdd
-    simulator = Saddle(bench, critical=-2 * span / 3 - 1e-4, tau=13.6 * PS, flip=span / 3)
+    simulator = Saddle(critical=-2 * span / 3 - 1e-4, tau=13.6 * PS, flip=span / 3)
     with pytest.raises(latch.LatchError, match="not monotonic in offset"):
         latch.measure(bench, simulator)
 
 
 def test_run_that_reaches_neither_rail_fails_after_one_longer_run(bench):
-    simulator = Saddle(bench, critical=-1e-3, tau=13.6 * PS)
+    simulator = Saddle(critical=-1e-3, tau=13.6 * PS)
     search = latch.OffsetSearch(bench, simulator)
     with pytest.raises(latch.LatchError, match="settles to neither rail"):
         search.run(-1e-3, 1e-3, 0)
     assert simulator.decks == 2
+
+
+# the verb on a stand-in simulator
+
+def verb(tmp_path, monkeypatch, tau):
+    path = tmp_path / "json" / f"{CELL}.json"
+    path.parent.mkdir(exist_ok=True)
+    shutil.copy(CASES / "fitted_good.json", path)
+    monkeypatch.setattr(latch, "Simulator", lambda kit, build, workers: Saddle(critical=-1.1e-3, tau=tau))
+    return cli.main(["latch", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER, "--workers", "2"])
+
+
+def test_verb_writes_the_comparison_of_both_edges(tmp_path, monkeypatch, capsys):
+    assert verb(tmp_path, monkeypatch, 10.4 * PS) == 0
+    document = json.loads((tmp_path / "latch" / f"{CELL}.json").read_text())
+    level = document["corners"][CORNER]["data"]["low"]
+    assert level["tau_ps"] == pytest.approx(10.4, rel=1e-3)
+    assert level["critical_offset_v"][0] < -1.1e-3 < level["critical_offset_v"][1]
+    assert [(row["edge"], row["figure"]) for row in level["comparison"] if row["within"]] == [
+        ("rise", "capture"), ("rise", "reject"), ("rise", "edge"),
+        ("fall", "capture"), ("fall", "reject"), ("fall", "edge")]
+    assert re.search(r"low\s+rise\s+reject\s+10\.000\s+10\.[34]\d\d\s+\+[34]\.\d\d %\s+ok", capsys.readouterr().out)
+
+
+def test_verb_fails_by_name_on_a_miss(tmp_path, monkeypatch, capsys):
+    assert verb(tmp_path, monkeypatch, 10.4 * 1.6 * PS) != 0
+    error = capsys.readouterr().err
+    assert f"MISS {CELL} {CORNER} fall data reject" in error
+    assert f"MISS {CELL} {CORNER} rise data capture" in error
+
+
+def test_failed_search_keeps_the_earlier_file(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "latch" / f"{CELL}.json"
+    path.parent.mkdir()
+    path.write_text('{"earlier": "good run"}\n')
+    monkeypatch.setattr(latch, "START_SPAN", 1e-6)
+    monkeypatch.setattr(latch, "WIDEN_STEPS", 0)
+    assert verb(tmp_path, monkeypatch, 10.4 * PS) != 0
+    assert "go to the same rail" in capsys.readouterr().err
+    assert path.read_text() == '{"earlier": "good run"}\n'

@@ -495,8 +495,6 @@ def level_entry(bench, bracket, fit, spreads):
 def check(kit, cells, corners, build, workers, log, per_edge=False):
     settings = testbench.load_settings()
     levels = DATA_LEVELS if per_edge else ONE_LEVEL
-    started = time.monotonic()
-    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
     fitted = {}
     netlists = {}
     for name, cell in cells.items():
@@ -505,6 +503,8 @@ def check(kit, cells, corners, build, workers, log, per_edge=False):
         log(f"{name}: storage nets {' and '.join(cell['master'])} checked against every subnode and brought out")
 
     simulator = Simulator(kit, build, workers=workers)
+    started = time.monotonic()
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
     jobs = {}
     with ThreadPoolExecutor(max_workers=8) as tasks:
         for name, cell in cells.items():
@@ -529,11 +529,16 @@ def check(kit, cells, corners, build, workers, log, per_edge=False):
             log(f"{label}: latch tau {found['tau_ps']:.3f} ps over {found['range_efolds']:.1f} e-folds,"
                 f" {found['runs']} runs")
 
+    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    counts = simulator.counts
+    cost = {"runs": counts["runs"], "cached": counts["cached"], "failed": counts["failed"],
+            "cpu_s": cpu_after.ru_utime + cpu_after.ru_stime - cpu_before.ru_utime - cpu_before.ru_stime,
+            "wall_s": time.monotonic() - started, "workers": simulator.workers}
     misses = []
     rows = []
     for name in cells:
         document = {"generator": "ivsyncwindow latch", "cell": name, "bound_rel": BOUND,
-                    "fitted_from": str(Path(build) / "json" / f"{name}.json"), "corners": {}}
+                    "fitted_from": str(Path(build) / "json" / f"{name}.json"), "cost": cost, "corners": {}}
         for corner in corners:
             entry = {"data": {}}
             for data, edges in levels.items():
@@ -551,15 +556,16 @@ def check(kit, cells, corners, build, workers, log, per_edge=False):
             if set(entry["data"]) == {"high", "low"}:
                 entry["data_level_effect_rel"] = entry["data"]["high"]["tau_ps"] / entry["data"]["low"]["tau_ps"] - 1
             document["corners"][corner.name] = entry
-        table.write(Path(build) / "latch" / f"{name}.json", document)
-        log(f"{name}: wrote {Path(build) / 'latch' / f'{name}.json'}")
+        path = Path(build) / "latch" / f"{name}.json"
+        if any((name, corner.name, data) not in results for corner in corners for data in levels):
+            log(f"{name}: not written, {path} is left as it was")
+            continue
+        table.write(path, document)
+        log(f"{name}: wrote {path}")
 
-    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = cpu_after.ru_utime + cpu_after.ru_stime - cpu_before.ru_utime - cpu_before.ru_stime
     print(render_table(rows), flush=True)
-    counts = simulator.counts
-    log(f"latch check: {counts['runs']} ngspice runs, {counts['cached']} from the cache, {counts['failed']} failed,"
-        f" {cpu:.1f} CPU-s, {time.monotonic() - started:.1f} s")
+    log(f"latch check: {cost['runs']} ngspice runs, {cost['cached']} from the cache, {cost['failed']} failed,"
+        f" {cost['cpu_s']:.1f} CPU-s, {cost['wall_s']:.1f} s")
     for miss in misses:
         print(f"MISS {miss}", file=sys.stderr)
     for failure in failures:
