@@ -328,6 +328,13 @@ def test_verb_fails_by_name_on_a_miss(tmp_path, monkeypatch, capsys):
     assert f"MISS {CELL} {CORNER} rise data capture" in error
 
 
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_verb_reports_a_factor_of_two_as_a_miss(tmp_path, monkeypatch, capsys, factor):
+    assert verb(tmp_path, monkeypatch, 10.4 * factor * PS) != 0
+    error = capsys.readouterr().err
+    assert error.count("MISS") == 6 and "FAILED" not in error
+
+
 def test_failed_search_keeps_the_earlier_file(tmp_path, monkeypatch, capsys):
     path = tmp_path / "latch" / f"{CELL}.json"
     path.parent.mkdir()

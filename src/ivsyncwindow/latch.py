@@ -31,6 +31,7 @@ HOLD_TAUS = 16.0
 GRID_PER_TAU = 4
 STEPS_PER_TAU = 32
 STOP_MARGIN_TAUS = 1.0
+# a stage's runs last long enough to resolve from a three-hundredth of the stage's bracket
 REACH = 300.0
 SWITCH_ON = 1.0
 SWITCH_OFF = 1e12
