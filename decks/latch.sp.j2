@@ -21,7 +21,7 @@ C0 q 0 {{ '%.6e'|format(load) }}
 VRELEASE release 0 PWL(0 1 {{ '%.15e'|format(release) }} 1 {{ '%.15e'|format(release + opening) }} 0)
 VOFFSET {{ storage[0] }} joint DC {{ '%.15e'|format(offset) }}
 SJOIN joint {{ storage[1] }} release 0 latchswitch
-.model latchswitch sw vt=0.5 vh=0 ron={{ switch_on }} roff={{ switch_off }}
+.model latchswitch sw vt=0.5 vh=0 ron={{ '%g'|format(switch_on) }} roff={{ '%g'|format(switch_off) }}
 
 .tran {{ '%.4e'|format(step) }} {{ '%.6e'|format(stop + 4 * step) }} uic
 
