@@ -142,6 +142,8 @@ Each cross-check reads only what ``char``, ``fit`` and ``lib`` wrote, runs ngspi
 
 Playback reads each side's tau, C and latch-to-output delay, Tp, wc, the fit window and the measurement conditions from ``build/json/<cell>.json``, and the ``ivs_`` constants from ``build/lib/<corner>/<cell>.lib`` in the library's time unit. The Liberty constants must equal those the JSON gives (the larger side tau, the sum of both sides' C, wc and Tp) to a part in a million. On each side of wc it places three separations spread in ln distance over the fit window and one 1.54 times past its far end, each at least 1 % away from every distance that the fit used. Each separation runs as a single-instance separation deck on a netlist that playback prepares from the kit file into ``build/playback/netlists/`` and checks device by device, so a damaged copy in ``build/netlists/`` does not reach it. On the capture side the direct Tr is the output crossing. On the reject side it is the master crossing plus the written latch-to-output delay, the same reference that C is fitted to. Two predictions are judged at every point: Tp + tau·ln(C/d) with the side's own tau and C from the JSON, and the same with the Liberty's tau, wc and Tp and the Liberty's window split between the sides as the JSON's C values are. A run that resolves to the other side of wc than its prediction is a miss of unbounded size.
 
+The balanced latch uses a copy of the prepared netlist whose ``.subckt`` line brings out the two master nets, joined through a DC offset source and a switch. The clock makes one edge and is held at the master's latching level for 16 tau before the switch opens, because the slave keeps charging slowly through a weakly driven pass device and shifts the balance point (tau moved from 13.613 to 13.642 ps at 0.70 V between holds of 4 and 16 tau). The offset is narrowed to a third per stage, two offsets side by side, until the bracket is 2e-6 of the supply wide. The difference between the two runs at the bracket ends is fitted over its exponential range, the longest stretch whose local growth rates (a line through five points each) lie within 0.5 % of each other, leaving out points within a thousand times ngspice's print resolution. A range shorter than five e-folds fails. ``config/cells.toml`` lists every parasitic subnode of both master nets (``master_subnodes``), and the check fails where a listed node is missing, lies on another net, or a node of the net is not listed. The data level held on D moved tau by 0.015 % at most, so one series per corner (D low) is compared with both data edges, and ``--per-edge`` runs one series per edge.
+
 The timed path is ``synth/sync2.v``, mapped by Yosys (``synth/sync2.tcl``, ``dfflibmap`` and no ``abc``) with the written Liberty of each corner into two DFFHQNx1_ASAP7_75t_R, QN of the first into D of the second. The RTL keeps the second stage and the output inverted, because ``dfflibmap`` maps a flip-flop onto the QN-only cell with an inverter after QN, and ``opt`` then removes the inverters in pairs. OpenSTA (``sta/sync2.tcl``) reads the same Liberty, sets a 20 ps clock transition on an ideal clock and reports the arrival at the second cell's D for both transitions. ``decks/sync2.sp.j2`` runs the two cells from the kit netlist with the same clock ramp. STA is pessimistic by about 2.5 %, because the Liberty carries the larger D capacitance (master transparent) while the second cell's master is closed at the capture edge.
 
 Planted faults
