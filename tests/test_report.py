@@ -56,3 +56,23 @@ def test_garbled_signoff_report_fails(tmp_path):
     path.write_text("{not json")
     with pytest.raises(ValueError):
         report.render({}, {}, "x", [("signoff/tt.toml", path)])
+
+
+def test_cross_checks_tabulate_what_each_check_wrote(tmp_path):
+    from ivsyncwindow.report import cross_checks
+
+    name = "DFFHQNx1_ASAP7_75t_R"
+    (tmp_path / "latch").mkdir()
+    (tmp_path / "latch" / f"{name}.json").write_text(json.dumps({"corners": {"tt_0p70v_25c": {"data": {"low": {
+        "range_efolds": 6.5, "comparison": [
+            {"edge": "rise", "figure": "capture", "latch_tau_ps": 13.641, "fitted_tau_ps": 13.653, "agreement_pct": -0.09},
+            {"edge": "rise", "figure": "edge", "latch_tau_ps": 13.641, "fitted_tau_ps": 13.653, "agreement_pct": -0.09}]}}}}}))
+    (tmp_path / "playback").mkdir()
+    (tmp_path / "playback" / f"{name}.json").write_text(json.dumps({
+        "points": [{"corner": "tt_0p70v_25c", "edge": "rise"}] * 3,
+        "worst": {"tt_0p70v_25c rise": {"side": "reject", "distance_ps": 1e-3, "error_ps": None, "allowed_ps": None}}}))
+    lines = "\n".join(cross_checks(tmp_path, [name]))
+    assert "| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | low | rise | capture | 13.641 | 13.653 | -0.09 | 6.5 |" in lines
+    assert "| edge |" not in lines
+    assert "| tt_0p70v_25c | rise | 3 | reject | 1.000e-03 | - | - |" in lines
+    assert f"`build/path/{name}.json` is missing" in lines

@@ -289,7 +289,8 @@ def cmd_report(args):
     signoff_reports = [(config, Path(args.build) / "signoff" / Path(config).stem / "report.json")
                        for config in args.signoff]
     text = report.render(documents, cells, args.command, signoff_reports,
-                         Path(args.ci_log) if args.ci_log else None, absent, testbench.load_settings()["search"])
+                         Path(args.ci_log) if args.ci_log else None, absent, testbench.load_settings()["search"],
+                         build=args.build)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     log(f"wrote {args.out}")
