@@ -29,7 +29,7 @@ Faults of the first review
    * - The CI budget was never summed, and a fault that re-characterised could pass the CI time-out.
      - high
      - The CI sample is one cell at the two locked corners. Every step of ``.ci/run`` has its own time-out and prints its wall time. No fault's build re-characterises.
-     - ``.ci/run`` step times on a two-core run, in ``reports/ci_sample.md``.
+     - ``.ci/run`` step times on a two-core run, in ``reports/ci_sample.md``, with the cross-checks and the sign-off run that plants the three faults of ``signoff/ivsyncwindow.toml`` each as its own step.
    * - The surrogate and MTBF scores had nothing to train on in CI.
      - high
      - A committed training table written by the release run; CI scores against its own corners, which are never trained on.
@@ -121,7 +121,7 @@ The built method was run again at tt_0p70v_25c and its decks' own measures were 
    * - tau was read on the output, whose local slope drifts from 13.07 to 12.70 ps between 2.4e-17 and 1e-14 s on DFFHQNx1_ASAP7_75t_R (the latch-to-output delay falls about 0.54 ps an e-fold toward wc), while the master's crossing stays within 13.60 to 13.67 ps. The written tau was 4 % low (8 % on the SLVT cell), the window at Tm = 1 ns about fourteen times too small, and the reject side borrowed the capture side's delay.
      - high
      - tau per side on that side's own master-latch crossing. C and Tp come from the output with tau held, and no side borrows a figure from the other.
-     - ``tests/test_recovery.py`` (a latch-to-output delay drifting 0.5 ps an e-fold gives tau back from the master, where a fit of the output misses by more than 3 %); ``tests/test_sample.py`` (tau within 1 % of the slope of two raw master crossings from the decks' measures, C against the nearest raw point) on every CI run. The balanced-latch check comes with the cross-checks step (pending row ``ivs:latch-check``).
+     - ``tests/test_recovery.py`` (a latch-to-output delay drifting 0.5 ps an e-fold gives tau back from the master, where a fit of the output misses by more than 3 %); ``tests/test_sample.py`` (tau within 1 % of the slope of two raw master crossings from the decks' measures, C against the nearest raw point) on every CI run. ``ivsyncwindow latch`` on every CI run: the balanced master latch gives 13.641 ps at tt_0p70v_25c and 118.996 ps at tt_0p50v_25c, within 1.22 % of every fitted tau against a 10 % bound (table in ``reports/ci_sample.md``).
    * - The half-step verdict was read by no step, so a 20 % C spread and a 1.8 % tau spread were written into a committed sample.
      - high
      - A Tp or tau spread above 1 % leaves the cell and corner out of the Liberty file, removes an earlier file there, and is listed by name. The sample tests cover every cell in ``build/``.
@@ -141,7 +141,7 @@ The built method was run again at tt_0p70v_25c and its decks' own measures were 
    * - A 1 % bound on C that gated the library would have dropped the CI sample (C spread 2.4 %), although C's relative change is about Tm/tau times tau's and 2.4 % moves log10 MTBF by 0.01 decade.
      - high
      - Tp and tau gate at 1 %. A C spread above 1 % stands in ``signoff/pending`` by name with its spread, and the edge is written. The written window is judged at unseen separations by playback.
-     - ``tests/test_cli.py`` and ``tests/test_convergence.py`` (a C spread past 1 % is listed and written); ``tests/test_sample.py`` (a pending row exactly where C misses). Playback comes with the cross-checks step (pending row ``ivs:playback``).
+     - ``tests/test_cli.py`` and ``tests/test_convergence.py`` (a C spread past 1 % is listed and written); ``tests/test_sample.py`` (a pending row exactly where C misses). ``ivsyncwindow playback`` on every CI run judges the written window at four unseen separations a side, edge and corner (worst points in ``reports/ci_sample.md``), and the sign-off's ``tau_unit`` and ``edges_swapped`` faults show that it fails on a wrong tau unit and on swapped edges.
    * - Ts - Tp as the setup slack is wrong for the latch (OpenSTA times DHLx1 from the rising edge, and at 0.45 V into 50 MHz the high phase is 50 tau, 22 decades) and undefined for the clock gate's asynchronous enable.
      - high
      - Each kind states where resolution starts, where it must end and which stage follows. Ts comes from OpenSTA's arrival and required times with that rule.
@@ -157,4 +157,4 @@ The built method was run again at tt_0p70v_25c and its decks' own measures were 
    * - The balanced-latch check joined the two master nets through a 0 V source and nudged them by plus and minus 1 mV. On DFFHQNx1_ASAP7_75t_R at 0.70 V the saddle lies at an offset of -1.06 mV, and a release from equal voltages kicks the difference to about 1 mV within 7 ps, so both nudges can fall to the same rail.
      - medium
      - The DC offset in series with the joining switch is bisected until the two released runs go to opposite rails, and the growth of the difference between the two trajectories is fitted.
-     - Cross-checks step of the plan. Pending row ``ivs:latch-check``.
+     - ``ivsyncwindow latch`` on every CI run (critical offset -1.3555 to -1.3544 mV at tt_0p70v_25c, exponential range 6.5 e-folds) and ``tests/test_latch.py`` (growth rate of a synthetic exponential, a range too short, a factor of two either way).
