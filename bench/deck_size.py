@@ -321,11 +321,16 @@ USED = ["bench/deck_size.py", "decks/separation.sp.j2", "config"] + [
     f"src/ivsyncwindow/{name}.py" for name in ("decks", "kit", "ngspice", "search", "testbench")]
 
 
+def changed_paths(porcelain):
+    return [line[3:] for line in porcelain.splitlines() if line.strip()]
+
+
 def commit_of():
     def git(*words):
-        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    changed = [line[3:] for line in git("status", "--porcelain", "--", *USED).splitlines()]
-    return git("rev-parse", "--short", "HEAD") + (f" with local changes to {', '.join(changed)}" if changed else "")
+        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    changed = changed_paths(git("status", "--porcelain", "--", *USED))
+    head = git("rev-parse", "--short", "HEAD").strip()
+    return head + (f" with local changes to {', '.join(changed)}" if changed else "")
 
 
 def log_line(text):

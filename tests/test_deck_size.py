@@ -329,3 +329,8 @@ def test_next_bracket_between_single_decks_out_of_order():
 def test_next_bracket_of_a_reversed_bracket_fails():
     with pytest.raises(SearchError, match="no reject followed by a capture"):
         deck_size.next_bracket(5.0, 0.0, [[Point(2.0, CAPTURE)]])
+
+
+def test_changed_paths_keep_their_first_letter():
+    porcelain = " M config/cells.toml\nM  bench/deck_size.py\n?? decks/new.sp.j2\n"
+    assert deck_size.changed_paths(porcelain) == ["config/cells.toml", "bench/deck_size.py", "decks/new.sp.j2"]
