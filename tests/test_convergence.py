@@ -84,7 +84,8 @@ def edge_result(simulator, bench):
 def checked(**change):
     bench = Bench()
     simulator = Synthetic(6.67 * PS, 13 * PS, **change)
-    return convergence.check(bench, simulator, edge_result(simulator, bench), {}), simulator
+    return convergence.check(bench, simulator, edge_result(simulator, bench),
+                             {"search": {"deck_size": 1, "parallel": 2}}), simulator
 
 
 def test_half_step_runs_hold_the_fit_distances_and_the_tp_point():

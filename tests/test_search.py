@@ -259,6 +259,16 @@ def test_batch_search_converges_on_wc():
     assert batch and all(deck[0] < deck[2] < deck[1] and deck[0] < deck[3] < deck[1] for deck in batch)
 
 
+
+@pytest.mark.parametrize("parallel", [1, 2, 3])
+def test_search_about_runs_the_given_decks_a_stage(parallel):
+    wc = 6.695 * PS
+    run = runner(threshold(wc))
+    result = searching.search_about(run, wc + 3e-17, 1e-16, 1e-19, size=1, parallel=parallel)
+    assert result.lo < wc < result.hi and result.bracket <= 1e-19
+    narrowing = run.sim.decks[2:]
+    assert len(narrowing) == result.stages * parallel
+
 # noise floor
 
 def flip_once(wc, at_stage_separation):

@@ -108,7 +108,8 @@ def characterise_edge(bench, simulator, settings):
     # a step changed by a part in a thousand shows where time-step jitter still moves the crossings
     perturbed_bench = bench.with_step(bench.step * (1 - search_settings["step_perturbation"]))
     perturbed_runner = Runner(perturbed_bench, simulator)
-    perturbed_found = search.search_about(perturbed_runner, wc, recovery.FLOOR_MARGIN * found.floor, target)
+    perturbed_found = search.search_about(perturbed_runner, wc, recovery.FLOOR_MARGIN * found.floor, target,
+                                          search_settings["deck_size"], search_settings["parallel"])
     perturbed_wc = perturbed_found.wc
     base = recovery.FLOOR_MARGIN * max(found.floor, perturbed_found.floor)
 

@@ -55,7 +55,8 @@ def check(bench, simulator, edge_result, settings):
     # the half-step wc needs the same relative accuracy at the nearest fit distance as the full-step one
     target = edge_result["nearest"] / recovery.FLOOR_MARGIN
 
-    refound = search.search_about(half_runner, wc, recovery.FLOOR_MARGIN * found.floor, target)
+    refound = search.search_about(half_runner, wc, recovery.FLOOR_MARGIN * found.floor, target,
+                                  settings["search"]["deck_size"], settings["search"]["parallel"])
     wc_half = refound.wc
     tp_offset = edge_result["tp_separation"] - wc
     full_tp = recovery.tp_of(edge_result["tp_point"], bench.edge_time)

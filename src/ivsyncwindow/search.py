@@ -226,7 +226,7 @@ def narrow(runner, result, target, size=1, parallel=2, batch_floor=None):
     return result
 
 
-def search_about(runner, centre, start, target, limit=1e-12):
+def search_about(runner, centre, start, target, size=1, parallel=2, limit=1e-12):
     """A fresh search whose first bracket is centre ± start, widened by decades until its ends straddle the flip."""
     points = []
     while True:
@@ -240,4 +240,4 @@ def search_about(runner, centre, start, target, limit=1e-12):
             raise SearchError(f"{runner.bench.name} {runner.bench.corner.name} {runner.bench.edge}: at step "
                               f"{runner.bench.step:.4e} s wc lies more than {limit:.1e} s from {centre:.6e} s")
     found = Search(runner.bench.name, runner.bench.corner.name, runner.bench.edge, lo, hi, points=points)
-    return narrow(runner, found, target)
+    return narrow(runner, found, target, size, parallel)
