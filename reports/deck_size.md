@@ -31,10 +31,10 @@ The tables are made from the record file alone. A cost entry that is missing or 
 
 ## Run
 
-The run was made with PDK_ROOT=/opt/pdk and FLOW_HOME=/opt/orfs/flow by
+The run was made, with `$PDK_ROOT` and `$FLOW_HOME` set to the kit and platform, by
 
 ```
-taskset -c 6,7 /work/venv/bin/python bench/deck_size.py
+taskset -c 6,7 python3 bench/deck_size.py
 ```
 
 Its defaults are DFFHQNx1_ASAP7_75t_R with rising data at the two corners of `config/ci_sample.toml`, K = 1, 2, 4 and 8 with P = 2, and a bracket of plus and minus 60 ps narrowed to 1e-15 s. The run started on 2026-12-20 at 14:03 UTC and took 1035 s wall. It used two cores (6 and 7, by `taskset`) of the shared eight-core machine, on which other jobs held other cores, and ngspice-45. The checkout was at commit 5692235, whose `bench/deck_size.py` is that of 76dfb40. `config/cells.toml` held an uncommitted `master_subnodes` table, which the separation decks do not read (it was committed as cdf19d6). The record is `build/bench/deck_size.json`, and `bench/deck_size.py --table build/bench/deck_size.json` prints the tables again.
