@@ -65,7 +65,7 @@ Hazards confirmed by the review
    * - Instances in one deck share time steps, so an outcome depends on the other instances and a batch deck loses the flip five decades above a single-instance bisection.
      - high
      - Every batch deck repeats its bracket ends, outcomes must be monotonic in a deck, and the search drops to one instance a deck at the batch floor. CI runs one instance a deck (K = 1, P = 2), because the step moves wc by more than the fit's nearest distance.
-     - ``tests/test_search.py`` (floor in both orders, drop to single decks); the CI run's floor and stage counts.
+     - ``tests/test_search.py`` (floor in both orders, drop to single decks); the CI run's floor and stage counts; ``bench/deck_size.py`` in ``reports/deck_size.md`` (every K above 1 costs more CPU time to the same depth at both CI corners).
    * - The flip-flop's operating point does not converge with the OSDI BSIM-CMG model.
      - high
      - Every deck starts with ``uic`` and a pre-roll clock edge that loads the old data value.

@@ -67,7 +67,7 @@ The master latch nets of each cell are named in ``config/cells.toml``. For DFFHQ
 Search for wc
 -------------
 
-The search starts from plus and minus 60 ps and widens until the two ends capture different values. Each stage then runs P separations inside the bracket side by side, one instance a deck, and keeps the adjacent pair across the flip. Outcomes must stay monotonic in separation, and where they do not the search stops and records the floor. Batch decks of K instances, each repeating both bracket ends, are supported and fall back to one instance a deck at their floor. CI uses K = 1 and P = 2. A quick measurement (``python3 bench/deck_cost.py``, DFFHQNx1_ASAP7_75t_R, rising data) gave one deck of four instances 5.36 CPU-s against 5.17 CPU-s for four single decks at 0.70 V, and 10.88 against 11.36 CPU-s at 0.50 V. A batch deck thus saves no CPU time a separation, and with both bracket ends repeated it costs twice as much a new separation. P = 2 matches the two cores of CI, and it is the least P that can show a non-monotonic stage.
+The search starts from plus and minus 60 ps and widens until the two ends capture different values. Each stage then runs P separations inside the bracket side by side, one instance a deck, and keeps the adjacent pair across the flip. Outcomes must stay monotonic in separation, and where they do not the search stops and records the floor. Batch decks of K instances, each repeating both bracket ends, are supported and fall back to one instance a deck at their floor. K = 1 and P = 2 are set from ``bench/deck_size.py`` (``reports/deck_size.md``), which narrows one bracket from plus and minus 60 ps to 1e-15 s with every deck size on DFFHQNx1_ASAP7_75t_R with rising data. Every batch size took more CPU time than single-instance decks at both CI corners (K = 8 took 3.8 and 4.6 times as much) and none reached the depth sooner on two cores. A plain bisection (P = 1) took 28 % (0.70 V) and 14 % (0.50 V) less CPU time than P = 2, but a stage of one separation is always monotonic against its bracket ends, so it can never show the noise floor. P = 2 is the least P that can, and it is kept.
 
 Instances in one deck share the time steps, and the step itself moves wc: at 0.70 V a 0.1 % change of the maximum step moved wc by 1e-16 s and halving it by 2.2e-15 s. Resolving times near wc are therefore only comparable between runs of the same deck size and step, and every fit point is run one instance a deck about the wc of its own step.
 
