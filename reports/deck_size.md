@@ -75,11 +75,11 @@ Deck costs within one row varied by up to about a factor of two. At 0.50 V the f
 
 The cost per new separation does not rank the rows by itself, because the layouts need different numbers of new separations to narrow the bracket by a factor of e. That number is P·n / ln(P·n + 1), which is 1.44 for the bisection, 1.82 for K = 1 with P = 2, 2.49 for K = 2 and K = 4, and 4.68 for K = 8. The total CPU-s to the depth is the figure that compares them. K = 2 at 0.50 V shows the difference, since it is cheaper than K = 1 per new separation (4.74 against 5.36 CPU-s) and dearer in total (151.7 against 117.9 CPU-s).
 
-## Recommendation
+## Setting
 
 | machine | K | P |
 |---|---|---|
-| CI, two cores | 1 | 1 |
-| release, eight cores | 1 | 1 |
+| CI, two cores | 1 | 2 |
+| release, eight cores | 1 | 2 |
 
-Every batch size needed more CPU than single-instance decks to reach 1e-15 s at both corners (K = 8 took 3.8 and 4.6 times as much, K = 2 1.45 and 1.29 times), and none was faster in wall on two cores. CI runs four searches (two corners, two data edges) and the delay decks at once on its two cores, and the release run hands up to 32 cell, corner and data-edge jobs at once to a pool of eight, so the pool stays full and total CPU sets the time, and there the bisection used 28 % (0.70 V) and 14 % (0.50 V) less CPU than P = 2. P = 2 is worth its extra CPU only when a search has more cores than other work, where it reached the depth in 27 % and 39 % less wall than the bisection.
+Every batch size needed more CPU than single-instance decks to reach 1e-15 s at both corners (K = 8 took 3.8 and 4.6 times as much, K = 2 1.45 and 1.29 times), and none was faster in wall on two cores, so K = 1. CI runs four searches (two corners, two data edges) and the delay decks at once on its two cores, and the release run hands up to 32 cell, corner and data-edge jobs to a pool of eight, so the pool stays full and total CPU sets the time. There the bisection used 28 % (0.70 V) and 14 % (0.50 V) less CPU than P = 2, and P = 2 reached the depth in 27 % and 39 % less wall when a search had a core to spare. The bisection is not taken all the same, because a stage of one new separation is always monotonic against its two bracket ends, so a search with P = 1 can never find its noise floor. P = 2 is the least P that can, and `config/settings.toml` keeps it.
