@@ -141,7 +141,7 @@ The built method was run again at tt_0p70v_25c and its decks' own measures were 
    * - A 1 % bound on C that gated the library would have dropped the CI sample (C spread 2.4 %), although C's relative change is about Tm/tau times tau's and 2.4 % moves log10 MTBF by 0.01 decade.
      - high
      - Tp and tau gate at 1 %. A C spread above 1 % stands in ``signoff/pending`` by name with its spread, and the edge is written. The written window is judged at unseen separations by playback.
-     - ``tests/test_cli.py`` and ``tests/test_convergence.py`` (a C spread past 1 % is listed and written); ``tests/test_sample.py`` (a pending row exactly where C misses). ``ivsyncwindow playback`` on every CI run judges the written window at four unseen separations a side, edge and corner (worst points in ``reports/ci_sample.md``), and the sign-off's ``tau_unit`` and ``edges_swapped`` faults show that it fails on a wrong tau unit and on swapped edges.
+     - ``tests/test_cli.py`` and ``tests/test_convergence.py`` (a C spread past 1 % is listed and written); ``tests/test_sample.py`` (a pending row exactly where C misses). ``ivsyncwindow playback`` on every CI run judges the written window at four unseen separations a side, edge and corner (worst points in ``reports/ci_sample.md``), and the sign-off's ``tau_unit`` and ``edges_swapped`` faults show that it fails on a wrong tau unit and on swapped edges. A miss leaves the cell and corner out of the library, as it did DFFLQNx2_ASAP7_75t_SL at tt_0p70v_25c (``ivs:playback:DFFLQNx2_ASAP7_75t_SL:tt_0p70v_25c``).
    * - Ts - Tp as the setup slack is wrong for the latch (OpenSTA times DHLx1 from the rising edge, and at 0.45 V into 50 MHz the high phase is 50 tau, 22 decades) and undefined for the clock gate's asynchronous enable.
      - high
      - Each kind states where resolution starts, where it must end and which stage follows. Ts comes from OpenSTA's arrival and required times with that rule.

@@ -232,3 +232,81 @@ def test_swapped_edges_disagree_with_the_table():
     swapped = {"rise": copy.deepcopy(constants["fall"]), "fall": copy.deepcopy(constants["rise"])}
     with pytest.raises(PlaybackError, match="ivs_wc_rise"):
         playback.check_liberty(models, swapped, "here")
+
+
+# the library gate
+
+def played_points(corner, rise_error, fall_error):
+    points = []
+    for edge_name, error in (("rise", rise_error), ("fall", fall_error)):
+        p = PlaybackPoint(corner, edge_name, "capture", 1e-3, 6.67, "inside", 100.0 + error, 100.0 + error)
+        points.append(playback.judge(p, 100.0, "capture"))
+    return points
+
+
+@pytest.fixture
+def build(tmp_path):
+    for corner in ("tt_0p70v_25c", "tt_0p50v_25c"):
+        (tmp_path / "lib" / corner).mkdir(parents=True)
+        (tmp_path / "lib" / corner / f"{CELL}.lib").write_text("library (sample) { }\n")
+    (tmp_path / "lib" / "left_out.json").write_text("{}\n")
+    return tmp_path
+
+
+def run_playback(build, monkeypatch, errors):
+    from ivsyncwindow import cli
+
+    calls = []
+
+    def play(kit, cell, corners, folder, workers=None):
+        calls.append([c.name for c in corners])
+        return [p for c in corners for p in played_points(c.name, *errors[c.name])], {
+            "runs": 0, "cached": 0, "run_s": 0.0, "wall_s": 0.0, "netlist": ""}
+
+    monkeypatch.setattr(playback, "play", play)
+    code = cli.main(["playback", "--build", str(build), "--cells", CELL,
+                     "--corners", "tt_0p70v_25c", "tt_0p50v_25c"])
+    return code, calls, json.loads((build / "lib" / "left_out.json").read_text())
+
+
+def test_a_miss_leaves_that_corner_out_of_the_library(build, monkeypatch):
+    errors = {"tt_0p70v_25c": (1.0, 5.5), "tt_0p50v_25c": (4.9, 1.0)}
+    code, calls, left_out = run_playback(build, monkeypatch, errors)
+    assert code == 1
+    assert not (build / "lib" / "tt_0p70v_25c" / f"{CELL}.lib").exists()
+    assert (build / "lib" / "tt_0p50v_25c" / f"{CELL}.lib").exists()
+    assert list(left_out) == [f"{CELL} tt_0p70v_25c"]
+    assert list(left_out[f"{CELL} tt_0p70v_25c"]["playback"]) == ["fall"]
+    assert left_out[f"{CELL} tt_0p70v_25c"]["playback"]["fall"]["error_ps"] == pytest.approx(5.5)
+
+
+def test_the_other_edge_missing_leaves_the_other_corner_out(build, monkeypatch):
+    errors = {"tt_0p70v_25c": (4.9, 1.0), "tt_0p50v_25c": (1.0, 5.5)}
+    code, _, left_out = run_playback(build, monkeypatch, errors)
+    assert code == 1
+    assert (build / "lib" / "tt_0p70v_25c" / f"{CELL}.lib").exists()
+    assert not (build / "lib" / "tt_0p50v_25c" / f"{CELL}.lib").exists()
+    assert list(left_out) == [f"{CELL} tt_0p50v_25c"]
+
+
+def test_no_miss_keeps_every_library(build, monkeypatch):
+    code, calls, left_out = run_playback(build, monkeypatch, {"tt_0p70v_25c": (4.9, 1.0), "tt_0p50v_25c": (1.0, 4.9)})
+    assert code == 0 and left_out == {}
+    assert calls == [["tt_0p70v_25c", "tt_0p50v_25c"]]
+
+
+def test_a_corner_already_left_out_is_not_played_back(build, monkeypatch):
+    earlier = {f"{CELL} tt_0p50v_25c": {"rise": {"tau": {"side": "reject", "spread": 0.0101}}}}
+    (build / "lib" / "left_out.json").write_text(json.dumps(earlier))
+    code, calls, left_out = run_playback(build, monkeypatch, {"tt_0p70v_25c": (1.0, 1.0)})
+    assert code == 0 and calls == [["tt_0p70v_25c"]]
+    assert left_out == earlier
+
+
+def test_missing_left_out_list_fails_by_name(build, monkeypatch, capsys):
+    from ivsyncwindow import cli
+
+    (build / "lib" / "left_out.json").unlink()
+    monkeypatch.setattr(playback, "play", lambda *args, **kwargs: pytest.fail("played without the list"))
+    assert cli.main(["playback", "--build", str(build), "--cells", CELL, "--corners", "tt_0p70v_25c"]) == 2
+    assert "left_out.json" in capsys.readouterr().err

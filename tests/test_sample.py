@@ -172,8 +172,34 @@ def test_convergence_gate_decides_the_library(cell):
             assert not library.exists(), f"{library} is written although {', '.join(misses)}"
             assert key in keys, f"signoff/pending has no row {key} ({', '.join(misses)})"
         else:
-            assert library.exists(), f"{library} is missing"
+            assert library.exists() or f"{name} {corner}" in played_out(), f"{library} is missing"
             assert key not in keys, f"signoff/pending holds {key}, but nothing misses"
+
+
+def played_out():
+    left_out = json.loads((BUILD / "lib" / "left_out.json").read_text())
+    return {key for key, reason in left_out.items() if "playback" in reason}
+
+
+def test_playback_decides_the_library(cell):
+    # a model that misses at unseen separations is left out of the library and listed by name
+    name, document = cell
+    path = BUILD / "playback" / f"{name}.json"
+    assert path.exists(), f"{path} is missing: run ivsyncwindow playback after lib"
+    played = json.loads(path.read_text())
+    keys = pending_keys()
+    for corner in document["corners"]:
+        key = f"ivs:playback:{name}:{corner}"
+        library = BUILD / "lib" / corner / f"{name}.lib"
+        worst = [item for label, item in played["worst"].items() if label.split()[0] == corner]
+        missed = [item for item in worst if item["error_ps"] is None or item["error_ps"] > item["allowed_ps"]]
+        if missed:
+            assert not library.exists(), f"{library} is written although playback missed"
+            assert f"{name} {corner}" in played_out()
+            assert key in keys, f"signoff/pending has no row {key}"
+        else:
+            assert key not in keys, f"signoff/pending holds {key}, but playback passed"
+            assert worst or not library.exists(), f"{library} is written but was not played back"
 
 
 def test_window_spread_misses_are_listed(cell):

@@ -315,13 +315,14 @@ def cmd_playback(args):
     from . import playback
 
     kit, cells, corners = select(args)
-    left_out = table.read(Path(args.build) / "lib" / "left_out.json", "list of cells left out of the library")
+    left_out_path = Path(args.build) / "lib" / "left_out.json"
+    left_out = table.read(left_out_path, "list of cells left out of the library")
     failures = []
     for name, cell in cells.items():
         played = [c for c in corners if f"{name} {c.name}" not in left_out]
         for corner in corners:
             if corner not in played:
-                log(f"{name} {corner.name}: left out of the library by the half-step gate, not played back")
+                log(f"{name} {corner.name}: left out of the library ({left_out_path}), not played back")
         if not played:
             continue
         try:
@@ -331,6 +332,7 @@ def cmd_playback(args):
             continue
         print(playback.render(points), flush=True)
         table.write(Path(args.build) / "playback" / f"{name}.json", playback.document(name, points, cost))
+        misses = {}
         for (corner_name, edge), point in playback.summary(points).items():
             if point.error_ps is None:
                 text = f"the run {point.distance_ps:.3e} ps from wc on the {point.side} side gave {point.outcome}"
@@ -340,8 +342,18 @@ def cmd_playback(args):
             log(f"{name} {corner_name} {edge} data: {text}")
             if point.excess > 1:
                 failures.append(f"{name} {corner_name} {edge} data: playback miss, {text}")
+                misses.setdefault(corner_name, {})[edge] = {
+                    "side": point.side, "distance_ps": point.distance_ps, "outcome": point.outcome,
+                    "error_ps": point.error_ps, "allowed_ps": point.allowed_ps}
+
+        # a model that misses at unseen separations must not stay in the library
+        for corner_name, edges in misses.items():
+            (Path(args.build) / "lib" / corner_name / f"{name}.lib").unlink(missing_ok=True)
+            left_out[f"{name} {corner_name}"] = {"playback": edges}
+            log(f"{name} {corner_name}: left out of the library, playback missed on {', '.join(edges)} data")
         log(f"{name}: {len(points)} points, {cost['runs']} ngspice runs, {cost['cached']} from the cache, "
             f"{cost['wall_s']:.0f} s")
+    table.write(left_out_path, left_out)
     return report_failures(failures)
 
 
@@ -376,7 +388,8 @@ def main(argv=None):
     report_parser = sub.add_parser("report", parents=[common],
                                    help="write a short Markdown report of the characterised sample")
     report_parser.add_argument("--out", default="reports/ci_sample.md")
-    report_parser.add_argument("--command", default="ivsyncwindow char && ivsyncwindow fit && ivsyncwindow lib")
+    report_parser.add_argument("--command",
+                               default="ivsyncwindow char && ivsyncwindow fit && ivsyncwindow lib && ivsyncwindow playback")
     report_parser.add_argument("--signoff", nargs="*", default=[])
     report_parser.add_argument("--ci-log")
     sub.add_parser("netlist", parents=[common], help="compare each prepared netlist in build/netlists with the kit file")

@@ -6,12 +6,12 @@ The method follows "Effect of RFI on the Error Probabilities of Synchronizer Cir
 
 ## Set-up
 
-On a fresh machine, from the repository root, the first command installs the package and characterises the default sample (DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c and tt_0p50v_25c), and the second runs the tests:
+On a fresh machine, from the repository root, the first command installs the package, characterises the default sample (DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c and tt_0p50v_25c) and plays its written models back at unseen separations, and the second runs the tests:
 
-    python3 -m pip install -e '.[test]' && ivsyncwindow char && ivsyncwindow fit && ivsyncwindow lib
+    python3 -m pip install -e '.[test]' && ivsyncwindow char && ivsyncwindow fit && ivsyncwindow lib && ivsyncwindow playback
     python3 -m pytest -q
 
-The characterisation took 38 minutes (885 ngspice runs) on two cores in the CI run of `reports/ci_sample.md`, and it uses every core it may run on (`--workers N` sets the number of ngspice processes). Tests marked `sample` read the characterised sample in `build/`, so the first command must have run.
+The characterisation took 38 minutes (885 ngspice runs) on two cores in the CI run of `reports/ci_sample.md`, and it uses every core it may run on (`--workers N` sets the number of ngspice processes). Tests marked `sample` read the characterised sample and its playback in `build/`, so the first command must have run.
 
 ## Tools
 
@@ -34,14 +34,14 @@ The Python packages are numpy, scipy, lmfit, scikit-learn, jinja2, liberty-parse
 | `ivsyncwindow lib` | `build/json/`, kit header and LEF | `build/lib/<corner>/<cell>.lib` |
 | `ivsyncwindow netlist` | `build/netlists/`, kit netlist | nothing; fails on any device that differs from the kit |
 | `ivsyncwindow latch` | `build/json/`, kit netlist and cards | `build/latch/<cell>.json`; fails where the balanced-latch tau and a fitted tau differ by more than 10 % |
-| `ivsyncwindow playback` | `build/json/`, `build/lib/`, kit netlist and cards | `build/playback/<cell>.json`; fails where Tr at an unseen separation misses by more than 5 % or 2 ps |
+| `ivsyncwindow playback` | `build/json/`, `build/lib/`, kit netlist and cards | `build/playback/<cell>.json`; where Tr at an unseen separation misses by more than 5 % or 2 ps, it removes that cell and corner from `build/lib/`, adds it to `build/lib/left_out.json` and fails |
 | `ivsyncwindow path` | `build/lib/`, `synth/`, `sta/`, kit netlist and cards | `build/path/<cell>.json`; fails where OpenSTA and ngspice differ by more than 10 % |
 
 `--cells` and `--corners` select from `config/cells.toml` and `config/corners.toml`; the default is `config/ci_sample.toml`. The falling-edge sample is made by
 
     ivsyncwindow char --build build/falling --cells DFFLQNx2_ASAP7_75t_SL --corners tt_0p70v_25c
 
-and the same options for `fit` and `lib`. It uses a build folder of its own because the CI sign-off reads every Liberty file in `build/lib/<corner>/`.
+and the same options for `fit`, `lib` and `playback`. Playback leaves that cell out of the library at tt_0p70v_25c (see `signoff/pending`). It uses a build folder of its own because the CI sign-off reads every Liberty file in `build/lib/<corner>/`.
 
 ## Sign-off
 
