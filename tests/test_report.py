@@ -71,8 +71,21 @@ def test_cross_checks_tabulate_what_each_check_wrote(tmp_path):
     (tmp_path / "playback" / f"{name}.json").write_text(json.dumps({
         "points": [{"corner": "tt_0p70v_25c", "edge": "rise"}] * 3,
         "worst": {"tt_0p70v_25c rise": {"side": "reject", "distance_ps": 1e-3, "error_ps": None, "allowed_ps": None}}}))
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / "left_out.json").write_text(json.dumps({
+        f"{name} tt_0p70v_25c": {"playback": {"fall": {}}}, f"{name} tt_0p50v_25c": {"rise": {"tau": {}}}}))
     lines = "\n".join(cross_checks(tmp_path, [name]))
+    assert (f"Left out of the library: {name} tt_0p50v_25c by the half-step gate (rise data); "
+            f"{name} tt_0p70v_25c by playback (fall data).") in lines
     assert "| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | low | rise | capture | 13.641 | 13.653 | -0.09 | 6.5 |" in lines
     assert "| edge |" not in lines
     assert "| tt_0p70v_25c | rise | 3 | reject | 1.000e-03 | - | - |" in lines
     assert f"`build/path/{name}.json` is missing" in lines
+
+
+def test_cross_checks_say_when_the_gate_list_is_missing(tmp_path):
+    from ivsyncwindow.report import cross_checks
+
+    lines = "\n".join(cross_checks(tmp_path, ["DFFHQNx1_ASAP7_75t_R"]))
+    assert "`build/lib/left_out.json` is missing" in lines
+    assert "`build/latch/DFFHQNx1_ASAP7_75t_R.json` is missing" in lines

@@ -47,6 +47,10 @@ def read_check(path):
     return json.loads(path.read_text())
 
 
+def edges_of(reason):
+    return reason["playback"] if "playback" in reason else reason
+
+
 def cross_checks(build, names):
     """Tables of the balanced latch, playback and the timed path from what each check wrote into the build folder."""
     build = Path(build)
@@ -88,6 +92,13 @@ def cross_checks(build, names):
                                      f"| {row['ngspice_ps']:.3f} | {row['error_pct']:+.2f} |")
     if missing:
         lines += ["Not run for this report: " + ", ".join(f"`{item}` is missing" for item in missing) + ".", ""]
+    left_out = read_check(build / "lib" / "left_out.json")
+    if left_out is None:
+        lines += ["`build/lib/left_out.json` is missing, so the library gate's verdicts are not known.", ""]
+    elif left_out:
+        lines += ["Left out of the library: " + "; ".join(
+            f"{key} by {'playback' if 'playback' in reason else 'the half-step gate'} ({', '.join(sorted(edges_of(reason)))} data)"
+            for key, reason in sorted(left_out.items())) + ".", ""]
     if latch_rows:
         lines += ["Balanced-latch tau against each fitted tau (agreement is latch over fitted, less one; "
                   "the bound is 10 %).", "",
