@@ -142,7 +142,7 @@ Each cross-check reads only what ``char``, ``fit`` and ``lib`` wrote, runs ngspi
 
 Playback reads each side's tau, C and latch-to-output delay, Tp, wc, the fit window and the measurement conditions from ``build/json/<cell>.json``, and the ``ivs_`` constants from ``build/lib/<corner>/<cell>.lib`` in the library's time unit. The Liberty constants must equal those the JSON gives (the larger side tau, the sum of both sides' C, wc and Tp) to a part in a million. On each side of wc it places three separations spread in ln distance over the fit window and one 1.54 times past its far end, each at least 1 % away from every distance that the fit used. Each separation runs as a single-instance separation deck on a netlist that playback prepares from the kit file into ``build/playback/netlists/`` and checks device by device, so a damaged copy in ``build/netlists/`` does not reach it. On the capture side the direct Tr is the output crossing. On the reject side it is the master crossing plus the written latch-to-output delay, the same reference that C is fitted to. Two predictions are judged at every point: Tp + tau·ln(C/d) with the side's own tau and C from the JSON, and the same with the Liberty's tau, wc and Tp and the Liberty's window split between the sides as the JSON's C values are. A run that resolves to the other side of wc than its prediction is a miss of unbounded size. A cell and corner with a miss on either data edge is removed from ``build/lib/``, added to ``build/lib/left_out.json`` with its worst point, and listed in ``signoff/pending`` as ``ivs:playback:<cell>:<corner>``.
 
-The law applies the master's tau to the output crossing, and C is taken at the window's nearest points, so the prediction on the capture side drifts where the latch-to-output delay still changes. In the runs of ``reports/ci_sample.md``, on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c with rising data the error grows from 0.38 ps near wc to 3.17 ps at the window's far end and 4.45 ps just past it, against 5.87 ps allowed there. On DFFLQNx2_ASAP7_75t_SL, whose output slope is 13 % below the master's, the falling-data capture side misses by 4.65 ps against 3.91 ps inside the window and by 6.48 ps against 3.53 ps just past it, so that cell is left out of the library at tt_0p70v_25c. The reject side, which carries no output edge, stays within 0.1 ps.
+The law applies the master's tau to the output crossing, and C is taken at the window's nearest points, so the prediction on the capture side drifts where the latch-to-output delay still changes. In the runs of ``reports/ci_sample.md``, on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c with rising data the error grows from 0.38 ps near wc to 3.17 ps at the window's far end and 4.45 ps just past it, against 5.87 ps allowed there. On DFFLQNx2_ASAP7_75t_SL, whose output slope is 13 % below the master's, the falling-data capture side misses by 4.65 ps against 3.91 ps inside the window and by 6.48 ps against 3.53 ps just past it, so that cell is left out of the library at tt_0p70v_25c. On that cell the reject side, which carries no output edge, stays within 0.1 ps. The Liberty's prediction applies the larger of the two sides' tau to both, so on DFFHQNx1_ASAP7_75t_R at tt_0p50v_25c with rising data (tau 119.27 ps capture, 117.67 ps reject) it misses the reject side's direct Tr by up to 14.2 ps, against 58.9 ps allowed, where the JSON's own prediction is within 0.7 ps.
 
 The balanced latch uses a copy of the prepared netlist whose ``.subckt`` line brings out the two master nets, joined through a DC offset source and a switch. The clock makes one edge and is held at the master's latching level for 16 tau before the switch opens, because the slave keeps charging slowly through a weakly driven pass device and shifts the balance point (tau moved from 13.613 to 13.642 ps at 0.70 V between holds of 4 and 16 tau). The offset is narrowed to a third per stage, two offsets side by side, until the bracket is 2e-6 of the supply wide. The difference between the two runs at the bracket ends is fitted over its exponential range, the longest stretch whose local growth rates (a line through five points each) lie within 0.5 % of each other, leaving out points within a thousand times ngspice's print resolution. A range shorter than five e-folds fails. ``config/cells.toml`` lists every parasitic subnode of both master nets (``master_subnodes``), and the check fails where a listed node is missing, lies on another net, or a node of the net is not listed. The data level held on D moved tau by 0.015 % at most, so one series per corner (D low) is compared with both data edges, and ``--per-edge`` runs one series per edge.
 
