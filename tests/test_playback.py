@@ -310,3 +310,46 @@ def test_missing_left_out_list_fails_by_name(build, monkeypatch, capsys):
     monkeypatch.setattr(playback, "play", lambda *args, **kwargs: pytest.fail("played without the list"))
     assert cli.main(["playback", "--build", str(build), "--cells", CELL, "--corners", "tt_0p70v_25c"]) == 2
     assert "left_out.json" in capsys.readouterr().err
+
+
+# direct runs
+
+class StubBench:
+    cell = {"name": CELL, "output_inverted": True}
+    edge = "rise"
+    edge_time = 900e-12
+    clock = type("Clock", (), {"ramp": 25e-12})()
+    corner = type("Corner", (), {"vdd": 0.7})()
+    files = []
+
+    @staticmethod
+    def expected(count):
+        return [], []
+
+    @staticmethod
+    def deck(separations):
+        return "deck"
+
+
+class StubSimulator:
+    def __init__(self, values):
+        self.values = values
+
+    def run(self, deck, files, expected, may_fail=()):
+        return self.values, "key"
+
+
+@pytest.mark.parametrize("values,expected", [
+    # rising data into QN: a capture ends low, a reject high with the master at its old sign
+    ({"final0": 0.0, "latch0": -0.7, "tout0": 1000e-12}, (100.0, "capture")),
+    ({"final0": 0.7, "latch0": 0.7, "tlatchp0": 980e-12}, (80.0 + 12.0, "reject")),
+    ({"final0": 0.0, "latch0": -0.7, "tout0": 880e-12}, (None, "capture without an output crossing after the clock edge")),
+    ({"final0": 0.7, "latch0": 0.7, "tlatchp0": 600e-12}, (None, "reject without a master crossing after the clock edge")),
+    ({"final0": 0.7, "latch0": 0.7}, (None, "reject without a master crossing after the clock edge")),
+    ({"final0": 0.35, "latch0": 0.7}, (None, "unresolved")),
+    ({"final0": 0.0, "latch0": 0.2}, (None, "unresolved")),
+])
+def test_direct_run_outcome_and_resolving_time(values, expected):
+    time, outcome = playback.direct(StubBench(), StubSimulator(values), 6.67e-12, 12.0)
+    assert outcome == expected[1]
+    assert time == (None if expected[0] is None else pytest.approx(expected[0]))

@@ -253,17 +253,19 @@ def direct(bench, simulator, separation_s, latch_to_output_ps):
     vdd = bench.corner.vdd
     new_output = new_output_level(bench.cell, bench.edge, vdd)
     final, latch = values["final0"], values["latch0"]
+    # a last crossing before the measured edge belongs to the pre-roll, not to this resolution
+    clock_start = bench.edge_time - bench.clock.ramp / 2
     if abs(latch) < 0.8 * vdd:
         return None, "unresolved"
     if abs(final - new_output) < 0.1 * vdd:
         tout = values.get("tout0")
-        if tout is None:
-            return None, "capture without an output crossing"
+        if tout is None or tout <= clock_start:
+            return None, "capture without an output crossing after the clock edge"
         return (tout - bench.edge_time) / PS, "capture"
     if abs(final - (vdd - new_output)) < 0.1 * vdd:
         crossing = values.get("tlatchp0") if latch > 0 else values.get("tlatchn0")
-        if crossing is None:
-            return None, "reject without a master crossing"
+        if crossing is None or crossing <= clock_start:
+            return None, "reject without a master crossing after the clock edge"
         return (crossing - bench.edge_time) / PS + latch_to_output_ps, "reject"
     return None, "unresolved"
 
