@@ -270,15 +270,6 @@ def direct(bench, simulator, separation_s, latch_to_output_ps):
     return None, "unresolved"
 
 
-def prepare_netlist(kit, cell, folder):
-    prepared = kitlib.prepare_cell(kit, cell)
-    path = Path(folder) / "netlists" / f"{cell}.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(prepared.text)
-    kitlib.check_prepared(kit, cell, path)
-    return path
-
-
 def play(kit, cell, corners, build, workers=None):
     """Every playback point of one cell at the given corners, with the direct run of each."""
     name = cell["name"]
@@ -291,7 +282,9 @@ def play(kit, cell, corners, build, workers=None):
         for edge in EDGES:
             points += plan(corner.name, edge, models[corner.name][edge], constants[edge])
 
-    netlist = prepare_netlist(kit, name, folder)
+    # an own copy from the kit file, so a damaged build/netlists/ never reaches the direct runs
+    netlist = kitlib.write_prepared(kit, name, folder)
+    kitlib.check_prepared(kit, name, netlist)
     simulator = Simulator(kit, folder, workers=workers)
     started = time.monotonic()
     by_name = {c.name: c for c in corners}
