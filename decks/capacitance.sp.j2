@@ -7,7 +7,8 @@
 
 VDD vdd 0 {{ corner.vdd }}
 VSS vss 0 0
-
+{% for pin, level in side_inputs.items() %}V{{ pin }} {{ pin|lower }}_tie 0 {{ level }}
+{% endfor %}
 * clock: settle, pre-roll edge, held active, inactive edge, held inactive, active edge; data toggles in both holds
 VCLK clk 0 PWL({{ clock_pwl }})
 VD d 0 PWL({{ data_pwl }})

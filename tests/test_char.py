@@ -32,7 +32,8 @@ from test_convergence import Bench, Synthetic, PS
 
 SETTINGS = {"search": {"target_s": 5e-20, "deck_size": 1, "parallel": 2, "step_perturbation": 1e-3,
                        "start_outer_s": 1e-15, "start_per_decade": 4, "fit_outer_s": 1e-14, "fit_per_decade": 8,
-                       "fill_rounds": 2}}
+                       "fill_rounds": 2, "stop_estimate_s": 1e-17, "stop_estimate_reach": 1000,
+                       "stop_doublings": 4}}
 
 
 class Jittery(Synthetic):

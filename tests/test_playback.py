@@ -21,14 +21,14 @@ def side(tau, window, seen=(1e-4, 1e-3, 1e-2)):
 def edge(tp, wc, capture, reject):
     return {"tp_ps": tp, "wc_ps": wc, "tau_ps": max(capture["tau_ps"], reject["tau_ps"]),
             "window_ps": capture["window_ps"] + reject["window_ps"], "sides": {"capture": capture, "reject": reject},
-            "fit_start": {}, "convergence": {}, "gate": {}}
+            "fit_start": {}, "convergence": {}, "gate": {}, "stop_ps": 450}
 
 
 def table_document():
     return {"generator": "ivsyncwindow fit", "cell": CELL, "units": {"time": "ps", "capacitance": "fF"},
             "corners": {"tt_0p70v_25c": {
                 "conditions": {"clock_slew_ps": 20, "data_slew_ps": 20, "load_ff": 2.88, "phase_ps": 300,
-                               "stop_after_edge_ps": 450, "step_ps": 0.5, "options": "reltol=1e-3"},
+                               "step_ps": 0.5, "options": "reltol=1e-3"},
                 "edges": {"rise": edge(66.9, 6.67, side(13.65, 0.61), side(13.60, 0.79)),
                           "fall": edge(66.7, -3.09, side(13.54, 0.56), side(13.55, 0.43))}}}}
 
@@ -116,7 +116,7 @@ def test_empty_window_fails():
 
 def test_plan_puts_capture_after_wc_and_reject_before():
     model = EdgeModel(66.9, 6.67, {"capture": SideModel(13.65, 0.6, 12.0, 1e-4, 1e-2, []),
-                                   "reject": SideModel(13.60, 0.8, 12.0, 1e-4, 1e-2, [])})
+                                   "reject": SideModel(13.60, 0.8, 12.0, 1e-4, 1e-2, [])}, 450.0)
     constants = {"tau": 13.65, "window": 1.4, "wc": 6.67, "tp": 66.9}
     points = playback.plan("tt_0p70v_25c", "rise", model, constants)
     assert len(points) == 8
@@ -203,7 +203,7 @@ def test_garbled_liberty_fails_by_name(tmp_path, damage):
 
 def edge_models():
     return {edge_name: EdgeModel(66.9, wc, {"capture": SideModel(13.65, 0.6, 12.0, 1e-4, 1e-2, []),
-                                             "reject": SideModel(13.60, 0.8, 12.0, 1e-4, 1e-2, [])})
+                                             "reject": SideModel(13.60, 0.8, 12.0, 1e-4, 1e-2, [])}, 450.0)
             for edge_name, wc in (("rise", 6.67), ("fall", -3.09))}
 
 

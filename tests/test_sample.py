@@ -151,7 +151,8 @@ def test_wc_against_two_runs_a_hundred_floors_either_side(cell):
     netlist = BUILD / "netlists" / kitlib.flavour_of(name) / f"{name}.sp"
     simulator = Simulator(kit, BUILD, workers=2)
     for corner_name, edge, entry in entries(document):
-        bench = testbench.make_bench(cells[name], corners[corner_name], edge, netlist, kit, settings)
+        bench = testbench.make_bench(cells[name], corners[corner_name], edge, netlist, kit, settings,
+                                     entry["stop_ps"] * 1e-12)
         offset = 100 * entry["noise_floor_ps"] * 1e-12
         wc = entry["wc_ps"] * 1e-12
         runner = Runner(bench, simulator)

@@ -1,5 +1,6 @@
 import math
 import time
+from dataclasses import replace
 
 from . import recovery, search
 from .search import CAPTURE, REJECT, Runner
@@ -95,13 +96,69 @@ def fit_start(bench, base_points, wc, perturbed_points, perturbed_wc, distances)
     return max(starts.values()), table
 
 
+class StopError(search.SearchError):
+    pass
+
+
+def stop_estimate(bench, points, wc, floor, reach):
+    """Time after the measured edge that covers the deepest separation the search will run.
+
+    tau comes from the master crossings of the points within reach of wc, and the output's Tr at
+    the deepest capture is carried down to the floor at that tau. One Tp is added for the output
+    and the master to settle to their rails.
+    """
+    sign = latch_sign(points, wc)
+    samples = samples_of(bench, points, wc, sign)
+    near = {side: [s for s in samples[side] if s.distance <= reach] for side in (CAPTURE, REJECT)}
+    far = [p for p in points if p.outcome == CAPTURE and p.tout is not None and p.separation > wc]
+    if not far:
+        raise StopError(f"{bench.name} {bench.corner.name} {bench.edge}: no capture to read Tp from")
+    tp = max(far, key=lambda p: p.separation).tout - bench.edge_time
+    taus = {}
+    for side, side_samples in near.items():
+        if len(side_samples) < 3:
+            raise StopError(f"{bench.name} {bench.corner.name} {bench.edge}: {len(side_samples)} {side}-side points "
+                            f"within {reach:.1e} s of wc, 3 needed to estimate tau")
+        taus[side] = recovery.slope_estimate(side_samples)
+    tau = max(taus.values())
+    if not tau > 0:
+        raise StopError(f"{bench.name} {bench.corner.name} {bench.edge}: estimated tau {tau:.3e} s is not positive")
+    deepest = near[CAPTURE][0]
+    stop = deepest.output + tau * math.log(deepest.distance / floor) + tp
+    return stop, {"tau_s": tau, "taus_s": taus, "tp_s": tp, "deepest_s": deepest.distance,
+                  "tr_deepest_s": deepest.output, "floor_s": floor, "stop_after_s": stop}
+
+
+def provisional_search(bench, simulator, settings):
+    """wc search down to the estimate bracket, with the stop time doubled wherever an instance has not settled."""
+    search_settings = settings["search"]
+    runner = Runner(bench, simulator)
+    runner.doublings = search_settings["stop_doublings"]
+    runner.keep_longer = True
+    found = search.search(runner, search_settings["stop_estimate_s"], size=search_settings["deck_size"],
+                          parallel=search_settings["parallel"])
+    return runner, found
+
+
 def characterise_edge(bench, simulator, settings):
     """wc search, fit start from a perturbed step, fit points either side, the Tp point, and the recovery fit."""
     started = time.monotonic()
-    runner = Runner(bench, simulator)
     search_settings = settings["search"]
     target = search_settings["target_s"]
-    found = search.search(runner, target, size=search_settings["deck_size"], parallel=search_settings["parallel"])
+
+    # the stop time comes from this corner's own runs: a search at a provisional stop time that
+    # doubles as needed, then the rest of the search at the estimated stop time; the crossings
+    # before the stop do not depend on it
+    scout, found = provisional_search(bench, simulator, settings)
+    stop_after, estimate = stop_estimate(scout.bench, found.points, found.wc, target,
+                                         search_settings["stop_estimate_reach"] * found.bracket)
+    estimate["provisional_stop_after_s"] = scout.bench.stop_after
+    bench = replace(bench, stop_after=stop_after)
+    runner = Runner(bench, simulator)
+    runner.tally = scout.tally
+    if not found.floor_reason.startswith("outcomes not monotonic"):
+        found = search.narrow(runner, found, target, size=search_settings["deck_size"],
+                              parallel=search_settings["parallel"])
     wc = found.wc
     label = f"{bench.name} {bench.corner.name} {bench.edge} data"
 
@@ -147,7 +204,7 @@ def characterise_edge(bench, simulator, settings):
     return {
         "label": label, "search": found, "wc": wc, "nearest": nearest, "tp": tp, "tp_separation": tp_separation,
         "fits": fits, "errors": errors, "points": points, "tp_point": tp_point, "samples": samples,
-        "counts": counts, "latch_sign": sign,
+        "counts": counts, "latch_sign": sign, "bench": bench, "stop_estimate": estimate,
         "fit_start": {"perturbed_step_s": perturbed_bench.step, "perturbed_wc_s": perturbed_wc,
                       "perturbed_floor_s": perturbed_found.floor, "perturbed_stages": perturbed_found.stages,
                       "base_s": base, "sides": start_table},

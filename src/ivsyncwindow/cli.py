@@ -62,6 +62,7 @@ def serialise_edge(result):
         "bracket_s": found.bracket, "lo_s": found.lo, "hi_s": found.hi, "fit_start": result["fit_start"],
         "points": [asdict(p) for p in result["points"]], "tp_point": asdict(result["tp_point"]),
         "counts": result["counts"], "wall_s": result["wall_s"],
+        "stop_after_s": result["bench"].stop_after, "stop_estimate": result["stop_estimate"],
     }
 
 
@@ -74,7 +75,7 @@ def characterise_edge(bench, simulator, settings):
     log(f"{label}: wc {result['wc'] / PS:.6f} ps, fit from {result['nearest']:.3e} s, Tp {result['tp'] / PS:.2f} ps, tau "
         + ", ".join(f"{side} {fit.tau / PS:.3f} ps" for side, fit in result["fits"].items())
         + f", {result['counts']['runs']} runs in {result['wall_s']:.0f} s; convergence at half step")
-    report = convergence.check(bench, simulator, result, settings)
+    report = convergence.check(result["bench"], simulator, result, settings)
     log(f"{label}: half-step spread {report['worst'] * 100:.3f} % ({report['worst_item']}), "
         f"wc shift {report['wc_shift_ps'] * 1e3:.4f} fs")
     entry = serialise_edge(result)
@@ -139,12 +140,12 @@ def conditions(bench):
         "clock_slew_ps": bench.clock_slew / PS, "data_slew_ps": bench.data_slew / PS,
         "load_ff": bench.load / 1e-15, "data_edge": "tanh B-source, 10 % to 90 % time equal to data_slew_ps",
         "clock_edge": "straight ramp, 10 % to 90 % time equal to clock_slew_ps",
-        "step_ps": bench.step / PS, "options": bench.options,
-        "stop_after_edge_ps": bench.stop_after / PS, "phase_ps": bench.phase / PS,
+        "step_ps": bench.step / PS, "options": bench.options, "phase_ps": bench.phase / PS,
     }
 
 
-EDGE_KEYS = ("wc_s", "nearest_s", "floor_s", "floor_reason", "stages", "bracket_s", "fit_start", "counts", "convergence")
+EDGE_KEYS = ("wc_s", "nearest_s", "floor_s", "floor_reason", "stages", "bracket_s", "fit_start", "counts", "convergence",
+             "stop_after_s", "stop_estimate")
 
 
 def read_char(build, cell, corner):
@@ -184,7 +185,8 @@ def edge_entry(bench, raw, tp, fits):
         "sides": sides, "noise_floor_ps": raw["floor_s"] / PS, "floor_reason": raw["floor_reason"],
         "fit_from_ps": raw["nearest_s"] / PS, "fit_start": raw["fit_start"],
         "search_stages": raw["stages"], "bracket_ps": raw["bracket_s"] / PS,
-        "stop_ps": bench.stop_after / PS, "runs": raw["counts"],
+        "stop_ps": raw["stop_after_s"] / PS, "stop_estimate": table.stop_entry(raw["stop_estimate"]),
+        "runs": raw["counts"],
         "convergence": raw["convergence"], "points": len(raw["points"]),
     }
     entry["gate"] = table.gate(entry)
@@ -213,7 +215,7 @@ def cmd_fit(args):
                      "delay": stored["delay"]}
             for edge in EDGES:
                 raw = stored["edges"][edge]
-                bench = testbench.make_bench(cell, corner, edge, netlist, kit, settings)
+                bench = testbench.make_bench(cell, corner, edge, netlist, kit, settings, raw["stop_after_s"])
                 tp, fits, errors = fit_stored(bench, raw)
                 if errors or set(fits) != {"capture", "reject"}:
                     cell_failures.extend(f"{name} {corner.name} {edge}: {error}" for error in errors or ["a side has no fit"])

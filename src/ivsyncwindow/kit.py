@@ -252,18 +252,31 @@ def make_corner(card, vdd, temp, nominal_vdd, name=None):
 
 
 def load_corners(path, kit, flavour="R"):
+    """Corners of a corner list; a row with nominal = true takes its supply and temperature from the card's header."""
     path = Path(path)
     corners = []
-    for index, row in enumerate(_rows(path, "corner", CORNER_KEYS)):
+    for index, row in enumerate(_rows(path, "corner", ("card",))):
         label = row.get("name", f"row {index + 1}")
         if not isinstance(row["card"], str) or row["card"].lower() not in CARDS:
             raise CornerError(f"{path}: corner {label}: card {row['card']!r} is not one of {', '.join(CARDS)}")
-        for key in ("vdd", "temp"):
-            if isinstance(row[key], bool) or not isinstance(row[key], (int, float)):
-                raise CornerError(f"{path}: corner {label}: {key} = {row[key]!r} is not a number")
         header = read_header(kit.header_file(flavour, row["card"]))
+        nominal = row.get("nominal", False)
+        if not isinstance(nominal, bool):
+            raise CornerError(f"{path}: corner {label}: nominal = {nominal!r} is not true or false")
+        given = [key for key in ("vdd", "temp") if key in row]
+        if nominal and given:
+            raise CornerError(f"{path}: corner {label}: a nominal corner takes {' and '.join(given)} from the kit header")
+        if not nominal and len(given) < 2:
+            raise CornerError(f"{path}: corner {label} has no {', '.join(k for k in ('vdd', 'temp') if k not in row)}")
+        values = {"vdd": header.nom_voltage, "temp": header.nom_temperature} if nominal else row
+        for key in ("vdd", "temp"):
+            if isinstance(values[key], bool) or not isinstance(values[key], (int, float)):
+                raise CornerError(f"{path}: corner {label}: {key} = {values[key]!r} is not a number")
+        if nominal and "name" in row and row["name"] != corner_name(row["card"].lower(), values["vdd"], values["temp"]):
+            raise CornerError(f"{path}: corner {label}: the {row['card']} header's nominal corner is "
+                              f"{corner_name(row['card'].lower(), values['vdd'], values['temp'])}")
         try:
-            corners.append(make_corner(row["card"], row["vdd"], row["temp"], header.nom_voltage, row.get("name")))
+            corners.append(make_corner(row["card"], values["vdd"], values["temp"], header.nom_voltage, row.get("name")))
         except CornerError as error:
             raise CornerError(f"{path}: {error}") from error
     return corners

@@ -304,10 +304,14 @@ class DelayBench:
 
     def ports_line(self):
         nets = {"VSS": "vss", "VDD": "vdd", self.cell["clock"]: "clk", self.cell["data"]: "d", self.cell["output"]: "out"}
+        nets.update({pin: f"{pin.lower()}_tie" for pin in self.cell.get("side_inputs", {})})
         missing = [port for port in self.ports if port not in nets]
         if missing:
             raise NldmError(f"{self.name}: ports {missing} have no net in the delay testbench")
         return decks.instance_ports(self.ports, nets)
+
+    def side_inputs(self):
+        return {pin: level * self.vdd for pin, level in self.cell.get("side_inputs", {}).items()}
 
     def output_edge(self, captured):
         rises = (captured == 1) != bool(self.cell.get("output_inverted", False))
@@ -378,7 +382,7 @@ class DelayBench:
         text = decks.render(
             "delay.sp.j2", cell=self.name, corner=self.corner, slew_ps=slew_ps, load_ff=load_ff,
             options=self.options, card=self.card, netlist=self.netlist, ports=self.ports_line(),
-            clock_pwl=self.clock_points(timeline["edges"]),
+            side_inputs=self.side_inputs(), clock_pwl=self.clock_points(timeline["edges"]),
             data_pwl=self.data_points(timeline["changes"], 0.0),
             load=load_ff * FF, step=self.step_ps * PS, stop=timeline["stop"] * PS, arcs=arcs, settle=settle)
         names = []
@@ -462,7 +466,8 @@ class DelayBench:
         text = decks.render(
             "capacitance.sp.j2", cell=self.name, corner=self.corner, clock_slew_ps=self.data_slew_ps,
             data_slew_ps=data_slew_ps, options=self.options, card=self.card, netlist=self.netlist,
-            ports=self.ports_line(), clock_pwl=self.clock_points(edges), data_pwl=self.data_points(changes, 0.0),
+            ports=self.ports_line(), side_inputs=self.side_inputs(), clock_pwl=self.clock_points(edges),
+            data_pwl=self.data_points(changes, 0.0),
             load=self.load_ff * FF, step=self.step_ps * PS, stop=stop * PS, events=events,
             quiet_from=(start + phase) * PS)
         return text, self.capacitance_names(events), [], events, phase
@@ -580,8 +585,7 @@ def run_with_retries(simulator, job, points, ledger=None):
 
 
 def make_bench(kit, cell, corner, netlist, header, settings):
-    supply = settings.get("supply", {}).get(corner.name, settings["default"])
-    ladder = settings["ladder"][supply["ladder"]]
+    ladder = settings["ladder"][settings["step_ladder"]]
     netlist = Path(netlist).resolve()
     return DelayBench(
         cell=cell, corner=corner, netlist=netlist, card=kit.card(corner.card),

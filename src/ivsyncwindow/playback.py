@@ -40,6 +40,7 @@ class EdgeModel:
     tp_ps: float
     wc_ps: float
     sides: dict
+    stop_ps: float
 
 
 @dataclass
@@ -108,7 +109,7 @@ def read_json_models(path, corners):
                 except (KeyError, TypeError, IndexError) as error:
                     raise PlaybackError(f"{where} {side}: missing or garbled figure {error}") from error
             models[corner][edge] = EdgeModel(number(raw["tp_ps"], f"{where} tp_ps"), number(raw["wc_ps"], f"{where} wc_ps"),
-                                             sides)
+                                             sides, number(raw.get("stop_ps"), f"{where} stop_ps"))
     return models, conditions
 
 
@@ -232,7 +233,7 @@ def worst(points):
 
 # direct runs
 
-def bench_for(cell, corner, edge, netlist, kit, conditions):
+def bench_for(cell, corner, edge, netlist, kit, conditions, stop_ps):
     try:
         return SeparationBench(
             cell=cell, corner=corner, edge=edge, netlist=Path(netlist).resolve(), card=kit.card(corner.card),
@@ -240,7 +241,7 @@ def bench_for(cell, corner, edge, netlist, kit, conditions):
             clock_slew=number(conditions["clock_slew_ps"], "clock_slew_ps") * PS,
             data_slew=number(conditions["data_slew_ps"], "data_slew_ps") * PS,
             load=number(conditions["load_ff"], "load_ff") * FF, phase=number(conditions["phase_ps"], "phase_ps") * PS,
-            stop_after=number(conditions["stop_after_edge_ps"], "stop_after_edge_ps") * PS,
+            stop_after=number(stop_ps, "stop_ps") * PS,
             step=number(conditions["step_ps"], "step_ps") * PS, options=str(conditions["options"]))
     except KeyError as error:
         raise PlaybackError(f"{cell['name']} {corner.name}: the JSON conditions have no {error}") from error
@@ -290,7 +291,8 @@ def play(kit, cell, corners, build, workers=None):
     by_name = {c.name: c for c in corners}
     futures = []
     for point in points:
-        bench = bench_for(cell, by_name[point.corner], point.edge, netlist, kit, conditions[point.corner])
+        bench = bench_for(cell, by_name[point.corner], point.edge, netlist, kit, conditions[point.corner],
+                          models[point.corner][point.edge].stop_ps)
         model = models[point.corner][point.edge].sides["capture"]
         futures.append(simulator.executor.submit(direct, bench, simulator, point.separation_ps * PS,
                                                  model.latch_to_output_ps))

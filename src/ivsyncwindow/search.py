@@ -107,6 +107,8 @@ class Runner:
         self.sim = simulator
         self.new_output = new_output_level(bench.cell, bench.edge, bench.corner.vdd)
         self.tally = {}
+        self.doublings = 1
+        self.keep_longer = False
 
     def run_group(self, separations, stage, bench=None):
         bench = bench or self.bench
@@ -135,15 +137,20 @@ class Runner:
         futures = [self.submit_group(group, stage) for group in groups]
         results = [future.result() for future in futures]
         for index, points in enumerate(results):
+            stop_after = self.bench.stop_after
+            for _ in range(self.doublings):
+                if not any(p.outcome == UNRESOLVED for p in points):
+                    break
+                stop_after *= 2
+                points = self.run_group(groups[index], stage, replace(self.bench, stop_after=stop_after))
             if any(p.outcome == UNRESOLVED for p in points):
-                longer = replace(self.bench, stop_after=2 * self.bench.stop_after)
-                points = self.run_group(groups[index], stage, longer)
-                if any(p.outcome == UNRESOLVED for p in points):
-                    bad = [f"{p.separation:.6e}" for p in points if p.outcome == UNRESOLVED]
-                    raise SearchError(f"{self.bench.name} {self.bench.corner.name} {self.bench.edge}: "
-                                      f"instances at separations {', '.join(bad)} s settle to neither rail "
-                                      f"at twice the stop time")
-                results[index] = points
+                bad = [f"{p.separation:.6e}" for p in points if p.outcome == UNRESOLVED]
+                raise SearchError(f"{self.bench.name} {self.bench.corner.name} {self.bench.edge}: "
+                                  f"instances at separations {', '.join(bad)} s settle to neither rail "
+                                  f"at {stop_after / self.bench.stop_after:g} times the stop time")
+            if self.keep_longer:
+                self.bench = replace(self.bench, stop_after=stop_after)
+            results[index] = points
         return results
 
 
@@ -177,8 +184,9 @@ def search(runner, target, size=1, parallel=2, batch_floor=None):
 
 def narrow(runner, result, target, size=1, parallel=2, batch_floor=None):
     """Shrink a bracket whose ends reject and capture, keeping every point in result."""
-    cap = stage_cap(result.bracket, target, size, parallel)
-    stage = 0
+    stage = result.stages
+    cap = stage + stage_cap(result.bracket, target, size, parallel)
+    result.floor = None
     while result.bracket > target and stage < cap:
         stage += 1
         deck_size = size if size == 1 or batch_floor is None or result.bracket > batch_floor else 1

@@ -31,6 +31,17 @@ def side_entry(fit):
     }
 
 
+def stop_entry(estimate):
+    """The stop-time estimate of one edge, in ps."""
+    return {
+        "tau_ps": estimate["tau_s"] / PS, "side_taus_ps": {side: tau / PS for side, tau in estimate["taus_s"].items()},
+        "tp_ps": estimate["tp_s"] / PS, "deepest_ps": estimate["deepest_s"] / PS,
+        "tr_deepest_ps": estimate["tr_deepest_s"] / PS, "floor_ps": estimate["floor_s"] / PS,
+        "stop_after_ps": estimate["stop_after_s"] / PS,
+        "provisional_stop_after_ps": estimate["provisional_stop_after_s"] / PS,
+    }
+
+
 def combined(sides):
     """One tau and window per data edge: the larger tau and the sum of both sides' windows."""
     tau = max(side["tau_ps"] for side in sides.values())

@@ -89,13 +89,13 @@ def subckt_ports(netlist, cell):
     raise KeyError(f"{cell} has no .subckt line in {netlist}")
 
 
-def make_bench(cell, corner, edge, netlist, kit, settings):
-    supply = settings["supply"][corner.name] if corner.name in settings.get("supply", {}) else settings["default"]
-    ladder = settings["ladder"][supply["ladder"]]
+def make_bench(cell, corner, edge, netlist, kit, settings, stop_after=None):
+    """A separation bench; without a stop time it runs one phase past the measured edge."""
+    ladder = settings["ladder"][settings["step_ladder"]]
     return SeparationBench(
         cell=cell, corner=corner, edge=edge, netlist=Path(netlist).resolve(), card=kit.card(corner.card),
         ports=subckt_ports(netlist, cell["name"]),
         clock_slew=settings["clock_slew_ps"] * PS, data_slew=settings["data_slew_ps"] * PS,
-        load=settings["load_ff"] * FF, phase=supply["phase_ps"] * PS,
-        stop_after=supply["stop_after_ps"] * PS, step=ladder["step_ps"] * PS,
+        load=settings["load_ff"] * FF, phase=settings["phase_ps"] * PS,
+        stop_after=stop_after if stop_after is not None else settings["phase_ps"] * PS, step=ladder["step_ps"] * PS,
         options=ladder["options"])

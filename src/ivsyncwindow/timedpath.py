@@ -413,13 +413,12 @@ class PathBench:
 
 
 def make_bench(kit, cell, corner, library, netlist, settings):
-    supply = settings.get("supply", {}).get(corner.name, settings["default"])
-    ladder = settings["ladder"][supply["ladder"]]
+    ladder = settings["ladder"][settings["step_ladder"]]
     netlist = Path(netlist).resolve()
     return PathBench(
         cell=cell, corner=corner, library=library, netlist=netlist, card=kit.card(corner.card),
         ports=testbench.subckt_ports(netlist, cell["name"]), clock_slew=settings["clock_slew_ps"] * PS,
-        data_slew=settings["data_slew_ps"] * PS, phase=supply["phase_ps"] * PS, step=ladder["step_ps"] * PS,
+        data_slew=settings["data_slew_ps"] * PS, phase=settings["phase_ps"] * PS, step=ladder["step_ps"] * PS,
         options=ladder["options"])
 
 
