@@ -41,7 +41,18 @@ def select(args):
             if corner_name not in known:
                 raise SystemExit(f"corner {corner_name} is not in config/corners.toml")
             corners[corner_name] = known[corner_name]
-    return kit, {name: cells[name] for name in names}, [corners[n] for n in corner_names]
+    chosen = {name: cells[name] for name in names}
+    for tie in getattr(args, "tie", None) or []:
+        pin, _, level = tie.partition("=")
+        try:
+            level = float(level)
+        except ValueError:
+            raise SystemExit(f"--tie {tie}: the level is not a number") from None
+        for name, cell in chosen.items():
+            if pin not in cell.get("side_inputs", {}):
+                raise SystemExit(f"--tie {tie}: {name} has no side input {pin}")
+            chosen[name] = dict(cell, side_inputs=dict(cell["side_inputs"], **{pin: level}))
+    return kit, chosen, [corners[n] for n in corner_names]
 
 
 def report_failures(failures):
@@ -274,6 +285,10 @@ def cmd_lib(args):
 def cmd_report(args):
     from . import report
 
+    if args.kit_reference:
+        from . import kitref
+        return kitref.command(args.signoff, args.build, args.out, log)
+    args.out = args.out or "reports/ci_sample.md"
     kit, cells, corners = select(args)
     documents = {}
     absent = []
@@ -380,6 +395,8 @@ def main(argv=None):
     common.add_argument("--sample", default=str(kitlib.PROJECT_ROOT / "config" / "ci_sample.toml"))
     common.add_argument("--cells", nargs="+")
     common.add_argument("--corners", nargs="+")
+    common.add_argument("--tie", nargs="+", metavar="PIN=LEVEL",
+                        help="hold a side input at another level, as a share of the supply, than config/cells.toml")
     parser = argparse.ArgumentParser(prog="ivsyncwindow")
     sub = parser.add_subparsers(dest="verb", required=True)
     char_parser = sub.add_parser("char", parents=[common],
@@ -389,7 +406,9 @@ def main(argv=None):
     sub.add_parser("lib", parents=[common], help="write build/lib/<corner>/<cell>.lib")
     report_parser = sub.add_parser("report", parents=[common],
                                    help="write a short Markdown report of the characterised sample")
-    report_parser.add_argument("--out", default="reports/ci_sample.md")
+    report_parser.add_argument("--out", help="default reports/ci_sample.md, or build/reports/kit_reference.md")
+    report_parser.add_argument("--kit-reference", action="store_true",
+                               help="error histograms against the kit's tables from the sign-off runs")
     report_parser.add_argument("--command",
                                default="ivsyncwindow char && ivsyncwindow fit && ivsyncwindow lib && ivsyncwindow playback")
     report_parser.add_argument("--signoff", nargs="*", default=[])
