@@ -3,6 +3,7 @@ import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+from .table import write_text
 
 KIT_NAME = "asap7"
 TEMP_MIN = -40.0
@@ -472,8 +473,9 @@ def compare_devices(reference, prepared, cell):
 def write_prepared(kit, cell, build):
     prepared = prepare_cell(kit, cell)
     path = Path(build) / "netlists" / flavour_of(cell) / f"{cell}.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(prepared.text)
+    # runs of another process may be reading the file, so it is only ever replaced whole
+    if not path.exists() or path.read_text() != prepared.text:
+        write_text(path, prepared.text)
     return path
 
 
