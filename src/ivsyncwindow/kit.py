@@ -3,6 +3,7 @@ import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
 from .table import write_text
 
 KIT_NAME = "asap7"
