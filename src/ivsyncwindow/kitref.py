@@ -1,0 +1,527 @@
+import csv
+import json
+import math
+import re
+import statistics
+import string
+import sys
+import tomllib
+from bisect import bisect_right
+from dataclasses import dataclass
+from datetime import datetime, timezone
+from pathlib import Path
+
+CONFIGS = ("signoff/tt.toml", "signoff/ff.toml", "signoff/ss.toml")
+COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+QUANTITIES = {"cell_rise": "delay", "cell_fall": "delay",
+              "rise_transition": "transition", "fall_transition": "transition"}
+FLAVOURS = ("R", "L", "SL")
+CARDS = ("tt", "ff", "ss")
+BIN_EDGES_PCT = tuple(range(0, 55, 5))
+SIDES = ("capture", "reject")
+
+
+class KitRefError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Entry:
+    config: str
+    corner: str
+    cell: str
+    arc: str
+    timing_type: str
+    table: str
+    index: str
+    own_ps: float
+    kit_ps: float
+
+    @property
+    def flavour(self):
+        return flavour_of(self.cell)
+
+    @property
+    def card(self):
+        return card_of(self.corner)
+
+    @property
+    def quantity(self):
+        return QUANTITIES[self.table]
+
+    @property
+    def error_pct(self):
+        return (self.own_ps - self.kit_ps) * 100 / self.kit_ps
+
+    @property
+    def key(self):
+        return (self.corner, self.cell, self.arc, self.timing_type, self.table, self.index)
+
+    def place(self):
+        return f"{self.cell} {self.arc} {self.table}, {self.corner}, index {self.index}"
+
+
+@dataclass
+class Summary:
+    count: int
+    bins: list
+    median_abs_pct: float
+    worst: Entry
+
+
+@dataclass
+class Run:
+    config: str
+    name: str
+    folder: Path
+    verdict: str = "-"
+    version: str = "-"
+    written: str = "-"
+    inputs: dict = None
+    reference: list = None
+
+
+def flavour_of(cell):
+    match = re.search(r"_(R|L|SL)$", cell)
+    if not match:
+        raise KitRefError(f"cell {cell!r} has no flavour suffix (_R, _L or _SL)")
+    return match.group(1)
+
+
+def card_of(corner):
+    card = corner.split("_")[0]
+    if card not in CARDS:
+        raise KitRefError(f"corner {corner!r} does not start with a card name ({', '.join(CARDS)})")
+    return card
+
+
+def bin_of(error_pct):
+    """Index of the bin that holds abs(error); bins are closed below and the last one is open above."""
+    return min(bisect_right(BIN_EDGES_PCT, abs(error_pct)) - 1, len(BIN_EDGES_PCT) - 1)
+
+
+def bin_labels():
+    labels = [f"{low} to {high}" for low, high in zip(BIN_EDGES_PCT, BIN_EDGES_PCT[1:])]
+    return labels + [f"{BIN_EDGES_PCT[-1]} and above"]
+
+
+def summarise(entries):
+    if not entries:
+        raise KitRefError("no entries to summarise")
+    bins = [0] * len(BIN_EDGES_PCT)
+    for entry in entries:
+        bins[bin_of(entry.error_pct)] += 1
+
+    # ties go to the first key in sorted order, so the row order of the files does not matter
+    worst = min(entries, key=lambda entry: (-abs(entry.error_pct), entry.config, entry.key))
+    return Summary(len(entries), bins, statistics.median(abs(entry.error_pct) for entry in entries), worst)
+
+
+def grouped(entries):
+    """Entries by (flavour, card, quantity), in flavour, card and quantity order."""
+    groups = {}
+    for entry in entries:
+        groups.setdefault((entry.flavour, entry.card, entry.quantity), []).append(entry)
+    order = {"delay": 0, "transition": 1}
+    return dict(sorted(groups.items(), key=lambda item: (FLAVOURS.index(item[0][0]), CARDS.index(item[0][1]),
+                                                         order[item[0][2]])))
+
+
+# sign-off configuration
+
+def read_config(path, root):
+    """Name, corners and listed cells of a sign-off configuration, with its included files added in."""
+    path = Path(path)
+    data = read_toml(path)
+    name = data.get("name", path.stem)
+    if not isinstance(name, str):
+        raise KitRefError(f"{path}: name is not a string")
+    variables = data.get("vars", {})
+    name = string.Template(name).safe_substitute({key: str(value) for key, value in variables.items()})
+    corners, cells = [], []
+    pending = [(path, data)]
+    seen = {path.resolve()}
+    while pending:
+        source, table = pending.pop(0)
+        rows = table.get("corner", [])
+        library = table.get("library", {})
+        if not isinstance(rows, list) or not isinstance(library, dict) or not isinstance(library.get("cells", []), list):
+            raise KitRefError(f"{source}: [[corner]] is not a list of tables or [library] cells is not a list")
+        corners += [(row, source) for row in rows]
+        cells += library.get("cells", [])
+        includes = table.get("include", [])
+        for include in [includes] if isinstance(includes, str) else includes:
+            included = Path(root) / include
+            if included.resolve() not in seen:
+                seen.add(included.resolve())
+                pending.append((included, read_toml(included)))
+    if not corners:
+        raise KitRefError(f"{path}: no [[corner]] in the configuration or its included files")
+    if not cells:
+        raise KitRefError(f"{path}: no [library] cells in the configuration or its included files")
+    for row, source in corners:
+        if not isinstance(row, dict) or not isinstance(row.get("name"), str):
+            raise KitRefError(f"{source}: a [[corner]] has no name")
+        card_of(row["name"])
+    for cell in cells:
+        if not isinstance(cell, str):
+            raise KitRefError(f"{path}: cell {cell!r} is not a name")
+        flavour_of(cell)
+    return name, [row for row, _ in corners], cells
+
+
+def read_toml(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError as error:
+        raise KitRefError(f"{path} is missing") from error
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise KitRefError(f"{path} does not parse: {error}") from error
+
+
+# sign-off run
+
+def read_run(path):
+    """Verdict, identification and reference items of a sign-off report.json."""
+    path = Path(path)
+    if not path.exists():
+        raise KitRefError(f"{path} is missing")
+    try:
+        report = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise KitRefError(f"{path} does not parse: {error}") from error
+    if not isinstance(report, dict):
+        raise KitRefError(f"{path} is not a JSON object")
+    missing = [key for key in ("name", "verdict", "checks") if key not in report]
+    if missing:
+        raise KitRefError(f"{path} has no {', '.join(missing)}")
+    reference = report["checks"].get("reference") if isinstance(report["checks"], dict) else None
+    if not isinstance(reference, dict) or not isinstance(reference.get("items"), list):
+        raise KitRefError(f"{path} has no checks.reference section with items")
+    for item in reference["items"]:
+        if not isinstance(item, dict) or not all(isinstance(item.get(key), str) for key in ("name", "status", "text")):
+            raise KitRefError(f"{path}: a checks.reference item lacks its name, status or text")
+    return report
+
+
+def read_reference(path, corner, config):
+    """The entries of one models/reference.CORNER.csv; a garbled file fails whole, naming the line."""
+    path = Path(path)
+    if not path.exists():
+        raise KitRefError(f"{path} is missing")
+    with path.open(newline="") as stream:
+        reader = csv.reader(stream)
+        header = next(reader, None)
+        if header is None:
+            raise KitRefError(f"{path} is empty")
+        missing = [column for column in COLUMNS if column not in header]
+        if missing:
+            raise KitRefError(f"{path} has no column {', '.join(missing)}")
+        position = {column: header.index(column) for column in COLUMNS}
+        entries = []
+        for line, fields in enumerate(reader, start=2):
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise KitRefError(f"{path} line {line} has {len(fields)} fields, the header {len(header)}")
+            row = {column: fields[position[column]].strip() for column in COLUMNS}
+            values = {}
+            for column in ("own_ps", "kit_ps"):
+                try:
+                    values[column] = float(row[column])
+                except ValueError:
+                    raise KitRefError(f"{path} line {line}: {column} {row[column]!r} is not a number") from None
+                if not math.isfinite(values[column]):
+                    raise KitRefError(f"{path} line {line}: {column} is {row[column]}")
+            if values["kit_ps"] <= 0:
+                raise KitRefError(f"{path} line {line}: kit_ps {row['kit_ps']} gives no percent error")
+            empty = [column for column in COLUMNS if not row[column]]
+            if empty:
+                raise KitRefError(f"{path} line {line}: {', '.join(empty)} is empty")
+            try:
+                flavour_of(row["cell"])
+            except KitRefError as error:
+                raise KitRefError(f"{path} line {line}: {error}") from None
+            entries.append(Entry(config, corner, row["cell"], row["arc"], row["timing_type"], row["table"],
+                                 row["index"], values["own_ps"], values["kit_ps"]))
+    return entries
+
+
+@dataclass
+class Collected:
+    runs: list
+    entries: list
+    problems: list
+    notes: list
+    unread: list
+
+
+def collect(configs, build, root):
+    """Every entry of the configurations named; what can't be read goes into problems, what is left out into notes."""
+    runs, entries, problems, notes, unread = [], [], [], [], []
+    for config in configs:
+        try:
+            name, corners, cells = read_config(Path(root) / config, root)
+        except KitRefError as error:
+            problems.append(f"configuration {config} not found or not read: {error}")
+            unread.append(config)
+            continue
+        folder = Path(build) / "signoff" / name
+        run = Run(config, name, folder)
+        try:
+            report = read_run(folder / "report.json")
+        except KitRefError as error:
+            problems.append(str(error))
+            unread.append(config)
+            continue
+        if report["name"] != name:
+            problems.append(f"{folder / 'report.json'} is of run {report['name']!r}, not {name!r} of {config}")
+            unread.append(config)
+            continue
+        run.verdict = str(report["verdict"])
+        run.version = str(report.get("version", "-"))
+        run.inputs = report.get("inputs") or {}
+        run.written = datetime.fromtimestamp((folder / "report.json").stat().st_mtime, timezone.utc).strftime(
+            "%Y-%m-%d %H:%M:%S")
+        run.reference = report["checks"]["reference"]["items"]
+        runs.append(run)
+
+        listed = {}
+        for cell in cells:
+            listed.setdefault(flavour_of(cell), []).append(cell)
+        for corner in corners:
+            if "unlike_kit" in corner:
+                notes.append(f"{config}: corner {corner['name']} is not compared, the configuration says it is "
+                             f"unlike the kit ({corner['unlike_kit']})")
+                continue
+            items = [item for item in run.reference if item["name"].startswith(f"{corner['name']}/")]
+            if not items:
+                problems.append(f"{folder / 'report.json'}: checks.reference has no item for corner {corner['name']}")
+            path = folder / "models" / f"reference.{corner['name']}.csv"
+            try:
+                found = read_reference(path, corner["name"], config)
+            except KitRefError as error:
+                problems.append(str(error))
+                continue
+            present = {entry.flavour for entry in found}
+            for flavour, names in listed.items():
+                if flavour not in present:
+                    problems.append(f"{path}: no rows for flavour {flavour}, which {config} lists "
+                                    f"({', '.join(names)})")
+            absent = [cell for cell in cells
+                      if flavour_of(cell) in present and not any(entry.cell == cell for entry in found)]
+            if absent:
+                notes.append(f"{path} holds no rows for {', '.join(absent)}")
+            other = sorted({entry.table for entry in found if entry.table not in QUANTITIES})
+            if other:
+                notes.append(f"{path}: tables {', '.join(other)} are not clock-to-output delays or transitions "
+                             "and are left out")
+            entries += [entry for entry in found if entry.table in QUANTITIES]
+
+    first = {}
+    for entry in entries:
+        if entry.key in first:
+            problems.append(f"{entry.place()} is read twice, from {first[entry.key]} and {entry.config}")
+        else:
+            first[entry.key] = entry.config
+    return Collected(runs, entries, problems, notes, unread)
+
+
+# report
+
+def render(collected, configs, plotted):
+    lines = ["# Kit reference", "",
+             "Generated by `ivsyncwindow report --kit-reference` from the sign-off runs listed below. Do not edit: the "
+             "next run overwrites this file.", "",
+             "Every entry is one index point of a clock-to-output table (`cell_rise`, `cell_fall`, `rise_transition`, "
+             "`fall_transition`) in the project's Liberty, as the sign-off's reference check set it beside the kit's "
+             "table of the same cell, corner and index point in `models/reference.<corner>.csv`. The index point is "
+             "given as its positions in index_1 (input transition) and index_2 (output load). The error is (project - kit) / kit × 100, so a positive "
+             "error means the project's value is larger than the kit's. The median is that of the absolute error, and "
+             "the worst is the entry of largest absolute error, with its sign.", ""]
+
+    lines += ["## Runs", "",
+              "The written time is the modification time of `report.json`, because the report carries no time or "
+              "commit of its own.", "",
+              "| configuration | run folder | signoff | verdict | written (UTC) | reference items |",
+              "|---|---|---|---|---|---|"]
+    for run in collected.runs:
+        items = "; ".join(f"{item['name']} {item['status']}: {item['text']}" for item in run.reference or []) or "-"
+        lines.append(f"| {run.config} | {run.folder} | {run.version} | SIGNOFF {run.verdict} | {run.written} "
+                     f"| {items} |")
+    inputs = sorted({(path, digest) for run in collected.runs for path, digest in (run.inputs or {}).items()})
+    if inputs:
+        lines += ["", "Inputs as the runs list them, with the start of their SHA-256:", ""]
+        lines += [f"- `{path}` {str(digest)[:16]}" for path, digest in inputs]
+    lines += ["", "Configurations asked for: " + ", ".join(f"`{config}`" for config in configs) + "."]
+    if collected.unread:
+        lines[-1] += (" Not found or not read: " + ", ".join(f"`{config}`" for config in collected.unread)
+                      + ", with the reason under Problems.")
+
+    groups = grouped(collected.entries)
+    summaries = {key: summarise(entries) for key, entries in groups.items()}
+    lines += ["", "## Summary", "",
+              "| flavour | card | quantity | entries | median abs error (%) | worst error (%) | worst at "
+              "| project (ps) | kit (ps) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for (flavour, card, quantity), summary in summaries.items():
+        worst = summary.worst
+        lines.append(f"| {flavour} | {card} | {quantity} | {summary.count} | {summary.median_abs_pct:.2f} "
+                     f"| {worst.error_pct:+.2f} | {worst.place()} | {worst.own_ps:g} | {worst.kit_ps:g} |")
+
+    lines += ["", "## Histograms", "",
+              f"Counts of entries by absolute error in percent. Each bin holds its lower edge and not its upper one, "
+              f"and the last bin holds {BIN_EDGES_PCT[-1]} % and above.", "",
+              "| flavour | card | quantity | " + " | ".join(bin_labels()) + " |",
+              "|---|---|---|" + "---|" * len(BIN_EDGES_PCT)]
+    for (flavour, card, quantity), summary in summaries.items():
+        lines.append(f"| {flavour} | {card} | {quantity} | " + " | ".join(str(count) for count in summary.bins) + " |")
+
+    if collected.notes:
+        lines += ["", "## Left out", ""] + [f"- {note}" for note in collected.notes]
+    if collected.problems:
+        lines += ["", "## Problems", "",
+                  "The figures above are incomplete, and the command exits with 1 for these:", ""]
+        lines += [f"- {problem}" for problem in collected.problems]
+    lines += ["", "## Plots", "", plotted]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+# plots
+
+def pyplot():
+    try:
+        import matplotlib
+    except ImportError:
+        return None
+    matplotlib.use("Agg")
+    from matplotlib import pyplot as plt
+    return plt
+
+
+def plot_histograms(plt, collected, folder):
+    drawn = []
+    groups = grouped(collected.entries)
+    for flavour in FLAVOURS:
+        for card in CARDS:
+            panels = [(quantity, groups[(flavour, card, quantity)]) for quantity in ("delay", "transition")
+                      if (flavour, card, quantity) in groups]
+            if not panels:
+                continue
+            figure, axes = plt.subplots(1, len(panels), figsize=(5 * len(panels), 3.5), squeeze=False)
+            for axis, (quantity, entries) in zip(axes[0], panels):
+                summary = summarise(entries)
+                axis.bar(range(len(summary.bins)), summary.bins)
+                axis.set_xticks(range(len(summary.bins)), [f"{edge}" for edge in BIN_EDGES_PCT[:-1]] + [
+                    f"{BIN_EDGES_PCT[-1]}+"])
+                axis.set_xlabel("abs error against the kit (%), lower bin edge")
+                axis.set_ylabel("entries")
+                axis.set_title(f"{flavour} {card} {quantity}: median {summary.median_abs_pct:.2f} %, "
+                               f"worst {summary.worst.error_pct:+.2f} %", fontsize=9)
+            figure.tight_layout()
+            path = folder / f"kit_reference_{flavour}_{card}.png"
+            figure.savefig(path, dpi=100)
+            plt.close(figure)
+            drawn.append(path)
+    return drawn
+
+
+def side_series(side, where):
+    """ln distance, Tr and master crossing of one side; the reject side's Tr is its master crossing plus the
+    latch-to-output delay, as the method defines it."""
+    if not isinstance(side, dict) or not isinstance(side.get("samples"), list):
+        raise KitRefError(f"{where} has no samples")
+    offset = side.get("latch_to_output_ps")
+    series = []
+    for sample in side["samples"]:
+        if (not isinstance(sample, list) or len(sample) != 3 or not all(isinstance(value, (int, float))
+                                                                      for value in sample[:2])
+                or sample[0] <= 0 or not (sample[2] is None or isinstance(sample[2], (int, float)))):
+            raise KitRefError(f"{where}: sample {sample!r} is not [distance_ps, master_ps, output_ps or null]")
+        series.append((math.log(sample[0] * 1e-12), sample[1], sample[2]))
+    return series, offset
+
+
+def plot_resolving(plt, cells, build, folder):
+    drawn, notes = [], []
+    for cell in cells:
+        path = Path(build) / "json" / f"{cell}.json"
+        if not path.exists():
+            notes.append(f"no Tr plot for {cell}: {path} is missing")
+            continue
+        try:
+            document = json.loads(path.read_text())
+            corners = document["corners"]
+        except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
+            raise KitRefError(f"{path} has no readable corners: {error}") from error
+        for corner, entry in corners.items():
+            edges = entry.get("edges") if isinstance(entry, dict) else None
+            if not isinstance(edges, dict) or not edges:
+                raise KitRefError(f"{path}: corner {corner} has no edges")
+            figure, axes = plt.subplots(len(edges), len(SIDES), figsize=(10, 3.2 * len(edges)), squeeze=False)
+            for row, (edge, figures) in enumerate(edges.items()):
+                for column, side in enumerate(SIDES):
+                    where = f"{path} {corner} {edge} data {side} side"
+                    series, offset = side_series((figures.get("sides") or {}).get(side), where)
+                    axis = axes[row][column]
+                    distance = [point[0] for point in series]
+                    axis.plot(distance, [point[1] for point in series], "o-", markersize=3, label="master crossing")
+                    if side == "capture":
+                        resolving = [(point[0], point[2]) for point in series if point[2] is not None]
+                    elif isinstance(offset, (int, float)):
+                        resolving = [(point[0], point[1] + offset) for point in series]
+                    else:
+                        raise KitRefError(f"{where} has no latch_to_output_ps")
+                    axis.plot([point[0] for point in resolving], [point[1] for point in resolving], "s-",
+                              markersize=3, label="Tr")
+                    axis.set_xlabel("ln(abs(wi - wc) / 1 s)")
+                    axis.set_ylabel("time after the clock edge (ps)")
+                    axis.set_title(f"{cell} {corner}, {edge} data, {side} side", fontsize=9)
+                    axis.legend(fontsize=8)
+            figure.tight_layout()
+            target = folder / f"resolving_{cell}_{corner}.png"
+            figure.savefig(target, dpi=100)
+            plt.close(figure)
+            drawn.append(target)
+    return drawn, notes
+
+
+def listed_cells(configs, root):
+    cells = []
+    for config in configs:
+        try:
+            cells += [cell for cell in read_config(Path(root) / config, root)[2] if cell not in cells]
+        except KitRefError:
+            continue
+    return cells
+
+
+def command(configs, build, out, log, root="."):
+    configs = list(configs or CONFIGS)
+    out = Path(out) if out else Path(build) / "reports" / "kit_reference.md"
+    collected = collect(configs, build, root)
+
+    plt = pyplot()
+    if plt is None:
+        plotted = "Not drawn, because matplotlib is not installed (optional extra `plots`)."
+        log("plots not drawn, because matplotlib is not installed")
+    else:
+        folder = Path(build) / "reports"
+        folder.mkdir(parents=True, exist_ok=True)
+        try:
+            drawn = plot_histograms(plt, collected, folder)
+            resolving, notes = plot_resolving(plt, listed_cells(configs, root), build, folder)
+        except KitRefError as error:
+            collected.problems.append(str(error))
+            drawn, resolving, notes = [], [], []
+        collected.notes += notes
+        plotted = (f"{len(drawn)} histogram and {len(resolving)} Tr plots drawn into `{folder}/`, which is not "
+                   "committed.")
+        log(f"drew {len(drawn) + len(resolving)} plots into {folder}")
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(render(collected, configs, plotted))
+    log(f"wrote {out}")
+    for problem in collected.problems:
+        print(f"FAILED {problem}", file=sys.stderr)
+    return 1 if collected.problems else 0

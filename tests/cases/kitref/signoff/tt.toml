@@ -1,0 +1,4 @@
+include = "signoff/tt.limits.toml"
+
+[library]
+cells = ["DFFHQNx1_ASAP7_75t_R"]
