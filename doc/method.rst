@@ -58,7 +58,7 @@ A separation deck holds an ideal clock source, the cell with a load capacitor on
    * - clock phase
      - 300 ps
    * - stop time after the measured edge
-     - 450 ps at 0.70 V, 2000 ps at 0.50 V (about Tp plus 15 tau)
+     - estimated at each corner and data edge from its own runs (see Stop time)
    * - maximum step, tolerances
      - 0.5 ps, ``reltol=1e-3 abstol=1e-12 vntol=1e-6``
 
@@ -72,6 +72,19 @@ The search starts from plus and minus 60 ps and widens until the two ends captur
 Instances in one deck share the time steps, and the step itself moves wc: at 0.70 V a 0.1 % change of the maximum step moved wc by 1e-16 s and halving it by 2.2e-15 s. Resolving times near wc are therefore only comparable between runs of the same deck size and step, and every fit point is run one instance a deck about the wc of its own step.
 
 An instance that settles to neither rail is never classified. Its deck runs once more at twice the stop time, and then the search fails.
+
+Stop time
+---------
+
+No setting is keyed by a corner. The stop time of each corner and data edge must cover the deepest separation the search will run, so it is estimated from that edge's own runs in two parts. The search first runs with a stop time of one clock phase after the measured edge. A deck with an instance that has not settled runs again at twice the stop time, up to four times, and the longer stop time is kept for the stages that follow. Once the bracket is below 1e-17 s, tau is estimated on each side from a straight line through the master crossings of the points within 1000 brackets of wc, and the larger of the two is used. The stop time is then
+
+.. math::
+
+   T_{stop} = T_r(d_0) + \tau \ln(d_0 / d_{floor}) + T_p
+
+where d0 is the nearest capture, Tr(d0) its output crossing, d_floor the search's target bracket of 1e-19 s and Tp the clock-to-output delay of the farthest capture. This equals Tp + tau·ln(C/d_floor) with C read at d0, and the last Tp leaves the output and the master time to settle to their rails. The rest of the search, the fit points, the perturbed step and the half-step check all run at this stop time, which the JSON states per edge with its estimate. A straight line through points that reach out to 1e-14 s reads tau a few percent low, which the added Tp covers, and an instance that still does not settle runs again at twice the stop time.
+
+The points of the first part keep their shorter or longer stop time. The crossings before the stop do not depend on it, because the maximum step and the first step are set by the step and not by the run's length: three separations of DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c (wc + 1e-15 s, wc - 1e-15 s and wc + 1e-12 s) gave the same master and output crossings to every printed digit at stop times of 350, 450 and 900 ps.
 
 The search stops at its target bracket, at its monotonic floor, or at the stage cap derived from the shrink factor.
 

@@ -1,0 +1,70 @@
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from ivsyncwindow import char
+from ivsyncwindow.search import CAPTURE, REJECT, Point
+
+PS = 1e-12
+EDGE = 900 * PS
+TP = 60 * PS
+DELAY = 12 * PS
+WINDOW = 1e-12
+FLOOR = 1e-19
+
+
+def bench():
+    return SimpleNamespace(name="DFFHQNx1_ASAP7_75t_R", corner=SimpleNamespace(name="tt_0p70v_25c"), edge="rise",
+                           edge_time=EDGE, clock=SimpleNamespace(ramp=25 * PS))
+
+
+def point(distance, side, tau):
+    # the master crosses tau·ln(C/d) after the edge, the output a fixed delay later
+    master = EDGE + tau * math.log(WINDOW / distance)
+    capture = side == CAPTURE
+    return Point(separation=distance if capture else -distance, outcome=side, final=0.0, latch=0.7,
+                 tout=master + DELAY if capture else None, tlatch_high=master if capture else None,
+                 tlatch_low=None if capture else master, key="", stage=0, deck_size=1, step=0.5 * PS, stop=0.0)
+
+
+def points(capture_tau, reject_tau, distances=(1e-17, 1e-16, 1e-15, 1e-14)):
+    far = Point(separation=60 * PS, outcome=CAPTURE, final=0.0, latch=0.7, tout=EDGE + TP, tlatch_high=EDGE + 40 * PS,
+                tlatch_low=None, key="", stage=0, deck_size=1, step=0.5 * PS, stop=0.0)
+    return [far] + [point(d, CAPTURE, capture_tau) for d in distances] + [point(d, REJECT, reject_tau) for d in distances]
+
+
+def test_stop_carries_the_deepest_capture_down_to_the_floor():
+    tau = 13.6 * PS
+    stop, estimate = char.stop_estimate(bench(), points(tau, tau), 0.0, FLOOR, 1e-14)
+    # Tr(1e-17) = 13.6·ln(1e5) + 12 = 168.57 ps; 13.6·ln(1e-17/1e-19) = 62.63 ps; plus Tp 60 ps
+    assert stop / PS == pytest.approx(13.6 * math.log(1e5) + 12 + 13.6 * math.log(100) + 60, rel=1e-9)
+    assert stop / PS == pytest.approx(291.21, abs=0.01)
+    assert estimate["tau_s"] == pytest.approx(tau)
+
+
+@pytest.mark.parametrize("capture_tau, reject_tau", [(13.0, 14.0), (14.0, 13.0)])
+def test_the_larger_side_tau_sets_the_stop(capture_tau, reject_tau):
+    _, estimate = char.stop_estimate(bench(), points(capture_tau * PS, reject_tau * PS), 0.0, FLOOR, 1e-14)
+    assert estimate["tau_s"] / PS == pytest.approx(14.0)
+
+
+def test_points_beyond_the_reach_are_not_used():
+    rows = points(13.6 * PS, 13.6 * PS)
+    # a reject point just past the reach with a wildly different crossing changes nothing
+    rows.append(point(1.01e-14, REJECT, 40 * PS))
+    _, estimate = char.stop_estimate(bench(), rows, 0.0, FLOOR, 1e-14)
+    assert estimate["taus_s"][REJECT] / PS == pytest.approx(13.6)
+
+
+def test_two_points_within_reach_on_a_side_fail():
+    rows = points(13.6 * PS, 13.6 * PS, distances=(1e-17, 1e-16, 1e-15))
+    rows = [p for p in rows if not (p.outcome == REJECT and abs(p.separation) == 1e-15)]
+    with pytest.raises(char.StopError, match="2 reject-side points"):
+        char.stop_estimate(bench(), rows, 0.0, FLOOR, 1e-14)
+
+
+def test_no_capture_to_read_tp_from_fails():
+    rows = [p for p in points(13.6 * PS, 13.6 * PS) if p.outcome == REJECT]
+    with pytest.raises(Exception, match="captured|no capture"):
+        char.stop_estimate(bench(), rows, 0.0, FLOOR, 1e-14)
