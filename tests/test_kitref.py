@@ -1,4 +1,6 @@
+import os
 import shutil
+import time
 from pathlib import Path
 
 import pytest
@@ -8,6 +10,17 @@ from ivsyncwindow import cli, kitref
 CASES = Path(__file__).resolve().parent / "cases" / "kitref"
 RUNS = CASES / "runs"
 SIX = RUNS / "signoff" / "tt" / "models" / "reference.tt_0p70v_25c.csv"
+
+
+@pytest.fixture
+def cases(tmp_path):
+    """A copy of the cases whose runs are newer than their configurations, as after a sign-off run."""
+    copy = tmp_path / "kitref"
+    shutil.copytree(CASES, copy)
+    later = time.time() + 10
+    for path in (copy / "runs" / "signoff").glob("*/report.json"):
+        os.utime(path, (later, later))
+    return copy
 
 
 def six_rows(path=SIX):
@@ -89,8 +102,8 @@ def test_sign_is_project_over_kit():
 
 # grouping
 
-def test_grouping_by_flavour_card_and_quantity():
-    collected = kitref.collect(["signoff/cards.toml"], RUNS, CASES)
+def test_grouping_by_flavour_card_and_quantity(cases):
+    collected = kitref.collect(["signoff/cards.toml"], cases / "runs", cases)
     assert collected.problems == []
     groups = kitref.grouped(collected.entries)
     assert {key: [round(item.error_pct, 9) for item in rows] for key, rows in groups.items()} == {
@@ -106,21 +119,21 @@ def test_grouping_by_flavour_card_and_quantity():
     assert any("rise_constraint" in note for note in collected.notes)
 
 
-def test_included_corners_and_unlike_kit_corner():
-    collected = kitref.collect(["signoff/tt.toml"], RUNS, CASES)
+def test_included_corners_and_unlike_kit_corner(cases):
+    collected = kitref.collect(["signoff/tt.toml"], cases / "runs", cases)
     assert collected.problems == []
     assert len(collected.entries) == 6
     assert any("tt_0p50v_25c is not compared" in note for note in collected.notes)
 
 
-def test_name_key_picks_the_run_folder():
-    collected = kitref.collect(["signoff/named.toml"], RUNS, CASES)
+def test_name_key_picks_the_run_folder(cases):
+    collected = kitref.collect(["signoff/named.toml"], cases / "runs", cases)
     assert collected.problems == []
-    assert collected.runs[0].folder == RUNS / "signoff" / "tt"
+    assert collected.runs[0].folder == cases / "runs" / "signoff" / "tt"
 
 
-def test_report_states_bins_sign_and_run():
-    collected = kitref.collect(["signoff/tt.toml"], RUNS, CASES)
+def test_report_states_bins_sign_and_run(cases):
+    collected = kitref.collect(["signoff/tt.toml"], cases / "runs", cases)
     text = kitref.render(collected, ["signoff/tt.toml"], "Not drawn.")
     assert "| R | tt | delay | 3 | 5.00 | -6.00 | DFFHQNx1_ASAP7_75t_R CLK-QN cell_rise, tt_0p70v_25c, index 0 1 |" in text
     assert "| R | tt | transition | 0 | 0 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 1 |" in text
@@ -129,8 +142,8 @@ def test_report_states_bins_sign_and_run():
     assert "## Problems" not in text
 
 
-def test_the_same_entry_from_two_runs_fails():
-    collected = kitref.collect(["signoff/tt.toml", "signoff/named.toml"], RUNS, CASES)
+def test_the_same_entry_from_two_runs_fails(cases):
+    collected = kitref.collect(["signoff/tt.toml", "signoff/named.toml"], cases / "runs", cases)
     assert len(collected.problems) == 6
     assert all("is read twice" in problem for problem in collected.problems)
 
@@ -163,19 +176,18 @@ def test_report_without_its_reference_section_fails():
     ("signoff/unlisted.toml", "unlisted/models/reference.tt_0p70v_25c.csv: no rows for flavour SL"),
     ("signoff/nokit.toml", "configuration signoff/nokit.toml not found"),
 ])
-def test_a_run_that_cannot_be_read_is_a_problem(config, says):
-    collected = kitref.collect([config], RUNS, CASES)
+def test_a_run_that_cannot_be_read_is_a_problem(cases, config, says):
+    collected = kitref.collect([config], cases / "runs", cases)
     assert len(collected.problems) == 1
     assert says in collected.problems[0]
     assert collected.unread == ([] if config in ("signoff/unlisted.toml", "signoff/nocsv.toml") else [config])
 
 
-def test_command_writes_the_report_and_exits_non_zero_on_a_problem(tmp_path, monkeypatch, capsys):
-    build = tmp_path / "build"
-    shutil.copytree(RUNS, build)
+def test_command_writes_the_report_and_exits_non_zero_on_a_problem(cases, monkeypatch, capsys):
+    build = cases / "runs"
     monkeypatch.setattr(kitref, "pyplot", lambda: None)
     logged = []
-    code = kitref.command(["signoff/tt.toml", "signoff/unlisted.toml"], build, None, logged.append, root=CASES)
+    code = kitref.command(["signoff/tt.toml", "signoff/unlisted.toml"], build, None, logged.append, root=cases)
     assert code == 1
     text = (build / "reports" / "kit_reference.md").read_text()
     assert "no rows for flavour SL" in text
@@ -184,13 +196,20 @@ def test_command_writes_the_report_and_exits_non_zero_on_a_problem(tmp_path, mon
     assert "FAILED" in capsys.readouterr().err
 
 
-def test_command_passes_on_a_complete_run(tmp_path, monkeypatch):
-    build = tmp_path / "build"
-    shutil.copytree(RUNS, build)
+def test_command_passes_on_a_complete_run(cases, tmp_path, monkeypatch):
     monkeypatch.setattr(kitref, "pyplot", lambda: None)
     out = tmp_path / "kit_reference.md"
-    assert kitref.command(["signoff/cards.toml"], build, out, lambda message: None, root=CASES) == 0
+    assert kitref.command(["signoff/cards.toml"], cases / "runs", out, lambda message: None, root=cases) == 0
     assert "| SL | ff | transition | 1 | 4.00 | -4.00 |" in out.read_text()
+
+
+def test_run_older_than_its_configuration_fails(cases):
+    later = time.time() + 20
+    os.utime(cases / "signoff" / "tt.limits.toml", (later, later))
+    collected = kitref.collect(["signoff/tt.toml"], cases / "runs", cases)
+    assert len(collected.problems) == 1
+    assert "is older than" in collected.problems[0] and "tt.limits.toml" in collected.problems[0]
+    assert collected.entries == []
 
 
 def test_cli_verb_reads_the_default_configurations(tmp_path, monkeypatch):
@@ -212,10 +231,9 @@ def test_side_without_samples_fails():
         kitref.side_series({"samples": [[0.0, 1.0, None]]}, "x.json tt rise data capture side")
 
 
-def test_plots_are_drawn_into_the_build_folder(tmp_path):
+def test_plots_are_drawn_into_the_build_folder(cases):
     pytest.importorskip("matplotlib")
-    build = tmp_path / "build"
-    shutil.copytree(RUNS, build)
-    assert kitref.command(["signoff/tt.toml"], build, None, lambda message: None, root=CASES) == 0
+    build = cases / "runs"
+    assert kitref.command(["signoff/tt.toml"], build, None, lambda message: None, root=cases) == 0
     drawn = sorted(path.name for path in (build / "reports").glob("*.png"))
     assert drawn == ["kit_reference_R_tt.png", "resolving_DFFHQNx1_ASAP7_75t_R_tt_0p70v_25c.png"]

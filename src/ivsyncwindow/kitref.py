@@ -130,7 +130,7 @@ def grouped(entries):
 # sign-off configuration
 
 def read_config(path, root):
-    """Name, corners and listed cells of a sign-off configuration, with its included files added in."""
+    """Name, corners, listed cells and files read of a sign-off configuration, with its included files added in."""
     path = Path(path)
     data = read_toml(path)
     name = data.get("name", path.stem)
@@ -138,11 +138,12 @@ def read_config(path, root):
         raise KitRefError(f"{path}: name is not a string")
     variables = data.get("vars", {})
     name = string.Template(name).safe_substitute({key: str(value) for key, value in variables.items()})
-    corners, cells = [], []
+    corners, cells, sources = [], [], []
     pending = [(path, data)]
     seen = {path.resolve()}
     while pending:
         source, table = pending.pop(0)
+        sources.append(source)
         rows = table.get("corner", [])
         library = table.get("library", {})
         if not isinstance(rows, list) or not isinstance(library, dict) or not isinstance(library.get("cells", []), list):
@@ -167,7 +168,7 @@ def read_config(path, root):
         if not isinstance(cell, str):
             raise KitRefError(f"{path}: cell {cell!r} is not a name")
         flavour_of(cell)
-    return name, [row for row, _ in corners], cells
+    return name, [row for row, _ in corners], cells, sources
 
 
 def read_toml(path):
@@ -261,7 +262,7 @@ def collect(configs, build, root):
     runs, entries, problems, notes, unread = [], [], [], [], []
     for config in configs:
         try:
-            name, corners, cells = read_config(Path(root) / config, root)
+            name, corners, cells, sources = read_config(Path(root) / config, root)
         except KitRefError as error:
             problems.append(f"configuration {config} not found or not read: {error}")
             unread.append(config)
@@ -278,11 +279,16 @@ def collect(configs, build, root):
             problems.append(f"{folder / 'report.json'} is of run {report['name']!r}, not {name!r} of {config}")
             unread.append(config)
             continue
+        written = (folder / "report.json").stat().st_mtime
+        newer = [str(source) for source in sources if source.stat().st_mtime > written]
+        if newer:
+            problems.append(f"{folder / 'report.json'} is older than {', '.join(newer)}; run the sign-off again")
+            unread.append(config)
+            continue
         run.verdict = str(report["verdict"])
         run.version = str(report.get("version", "-"))
         run.inputs = report.get("inputs") or {}
-        run.written = datetime.fromtimestamp((folder / "report.json").stat().st_mtime, timezone.utc).strftime(
-            "%Y-%m-%d %H:%M:%S")
+        run.written = datetime.fromtimestamp(written, timezone.utc).strftime("%Y-%m-%d %H:%M:%S")
         run.reference = report["checks"]["reference"]["items"]
         runs.append(run)
 
