@@ -288,6 +288,10 @@ def cmd_report(args):
     if args.kit_reference:
         from . import kitref
         return kitref.command(args.signoff, args.build, args.out, log)
+    if args.tie_study:
+        from . import ties
+        kit, cells, corners = select(args)
+        return ties.command(args, kitlib.load_cells(), cells, corners, log)
     args.out = args.out or "reports/ci_sample.md"
     kit, cells, corners = select(args)
     documents = {}
@@ -407,6 +411,8 @@ def main(argv=None):
     report_parser = sub.add_parser("report", parents=[common],
                                    help="write a short Markdown report of the characterised sample")
     report_parser.add_argument("--out", help="default reports/ci_sample.md, or build/reports/kit_reference.md")
+    report_parser.add_argument("--tie-study", metavar="BUILD",
+                               help="compare wc, tau, Tp and C with a build characterised with --tie")
     report_parser.add_argument("--kit-reference", action="store_true",
                                help="error histograms against the kit's tables from the sign-off runs")
     report_parser.add_argument("--command",
