@@ -49,7 +49,7 @@ Faults of the first review
    * - Low supply breaks the per-run figures and the release sign-off (5.5 ns decks at 0.40 V, six hours for one configuration).
      - medium
      - One sign-off configuration per card, measured deck times, and a stop time per corner from the supply's tau.
-     - Measured 0.50 V run times in ``reports/ci_sample.md``; ``signoff/tt.toml`` exists, the FF and SS configurations come with their corners (pending rows ``ivs:corners:ff`` and ``ivs:corners:ss``).
+     - Measured 0.50 V run times in ``reports/ci_sample.md``. ``signoff/tt.toml``, ``signoff/ff.toml`` and ``signoff/ss.toml`` judge the committed samples at each card's nominal corner, and CI runs each. The other corners of each card stand in ``signoff/pending`` (``ivs:corners:tt``, ``ivs:corners:ff`` and ``ivs:corners:ss``).
 
 Hazards confirmed by the review
 -------------------------------
@@ -152,8 +152,8 @@ The built method was run again at tt_0p70v_25c and its decks' own measures were 
      - Low-supply step of the plan. Pending row ``ivs:low-supply:search-cost``.
    * - A stop time of Tp + 15 tau is short of the deepest search point. At 0.70 V an instance 1e-19 s from wc crosses at about 256 ps and must still settle.
      - low
-     - The stop time covers Tp + tau·ln(C/floor) plus settling.
-     - Low-supply step of the plan. Pending row ``ivs:low-supply:stop-time``. Until then an instance that has not settled runs once more at twice the stop time and is never classified before it settles.
+     - The stop time covers Tp + tau·ln(C/floor) plus settling, with tau estimated from the corner's own search once its bracket is below 1e-17 s (the method's stop-time section).
+     - ``tests/test_stop.py`` (the stop time of synthetic crossings worked by hand, the larger side tau in both orders, a point past the reach, too few points and no capture). Every edge of the CI run and of the committed samples states its stop time and its estimate in the JSON.
    * - The balanced-latch check joined the two master nets through a 0 V source and nudged them by plus and minus 1 mV. On DFFHQNx1_ASAP7_75t_R at 0.70 V the saddle lies at an offset of -1.06 mV, and a release from equal voltages kicks the difference to about 1 mV within 7 ps, so both nudges can fall to the same rail.
      - medium
      - The DC offset in series with the joining switch is bisected until the two released runs go to opposite rails, and the growth of the difference between the two trajectories is fitted.

@@ -23,7 +23,7 @@ The characterisation took 34 minutes (885 ngspice runs) and playback 67 s (32 ru
 | `signoff` | the project's sign-off, see below |
 | OpenSTA (`sta`) and Yosys | map and time the two-flop synchronizer of `ivsyncwindow path`, and read the written Liberty inside the sign-off |
 
-The Python packages are numpy, scipy, lmfit, scikit-learn, jinja2, liberty-parser and pytest, all from PyPI.
+The Python packages are numpy, scipy, lmfit, scikit-learn, jinja2, liberty-parser and pytest, all from PyPI. matplotlib is optional (`pip install -e '.[plots]'`). With it, `ivsyncwindow report --kit-reference` also draws its histograms and the resolving-time plots into `build/reports/`.
 
 ## Commands
 
@@ -36,8 +36,15 @@ The Python packages are numpy, scipy, lmfit, scikit-learn, jinja2, liberty-parse
 | `ivsyncwindow latch` | `build/json/`, kit netlist and cards | `build/latch/<cell>.json`; fails where the balanced-latch tau and a fitted tau differ by more than 10 % |
 | `ivsyncwindow playback` | `build/json/`, `build/lib/`, kit netlist and cards | `build/playback/<cell>.json`; where Tr at an unseen separation misses by more than 5 % or 2 ps, it removes that cell and corner from `build/lib/`, adds it to `build/lib/left_out.json` and fails |
 | `ivsyncwindow path` | `build/lib/`, `synth/`, `sta/`, kit netlist and cards | `build/path/<cell>.json`; fails where OpenSTA and ngspice differ by more than 10 % |
+| `ivsyncwindow report` | `build/json/`, `build/char/` | `reports/ci_sample.md` or the file given by `--out` |
+| `ivsyncwindow report --kit-reference` | `build/signoff/<card>/` of the three card sign-offs | error histograms of the clock-to-output delays and transitions against the kit's tables, per flavour and card |
+| `ivsyncwindow report --tie-study BUILD --tie PIN=LEVEL` | `build/json/` and `BUILD/json/` | wc, Tp, tau and C at the cell list's side-input level against another level |
 
-`--cells` and `--corners` select from `config/cells.toml` and `config/corners.toml`; the default is `config/ci_sample.toml`. The falling-edge sample is made by
+`--cells` and `--corners` select from `config/cells.toml` and `config/corners.toml`; the default is `config/ci_sample.toml`. The nominal corner of each card (tt_0p70v_25c, ff_0p77v_0c and ss_0p63v_100c) takes its supply and temperature from the card's kit header. The committed samples of the four flip-flops are made by
+
+    ivsyncwindow char --build build/release --cells DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_L DFFLQNx2_ASAP7_75t_SL SDFHx2_ASAP7_75t_R --corners tt_0p70v_25c ff_0p77v_0c ss_0p63v_100c
+
+followed by `fit`, `lib`, `latch` and `playback` with the same options. The falling-edge sample is made by
 
     ivsyncwindow char --build build/falling --cells DFFLQNx2_ASAP7_75t_SL --corners tt_0p70v_25c
 
@@ -45,7 +52,7 @@ and the same options for `fit`, `lib` and `playback`. Playback leaves that cell 
 
 ## Sign-off
 
-The project is signed off by the `signoff` command installed on the machine. CI runs the netlist check, the balanced latch, playback and the timed path on the sample it has just built, each failing CI when missed, and then `signoff run signoff/ivsyncwindow.toml`, which also plants the faults in `tests/faults/` in a copy of the project and requires each to be caught, and `signoff run signoff/tt.toml` judges the committed Liberty samples in `libs/`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet figures and unbuilt parts, which CI prints.
+The project is signed off by the `signoff` command installed on the machine. CI runs the netlist check, the balanced latch, playback and the timed path on the sample it has just built, each failing CI when missed, and then `signoff run signoff/ivsyncwindow.toml`, which also plants the faults in `tests/faults/` in a copy of the project and requires each to be caught. `signoff/tt.toml`, `signoff/ff.toml` and `signoff/ss.toml` judge the committed Liberty samples of the four flip-flops in `libs/<corner>/` at each card's nominal corner, and CI runs each of them. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet figures and unbuilt parts, which CI prints.
 
 ## Layout
 
