@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
-from ivsyncwindow import kit as kitlib, ngspice, testbench  # noqa: E402
+from ivsyncwindow import cells, kit as kitlib, ngspice, testbench  # noqa: E402
 
 
 def child_cpu():
@@ -31,7 +31,7 @@ def main():
     args = parser.parse_args()
 
     kit = kitlib.open_kit()
-    cell = kitlib.load_cells()[args.cell]
+    cell = cells.load()[args.cell]
     corners = kitlib.corners_for(kit, args.cell)
     settings = testbench.load_settings()
     netlist = kitlib.write_prepared(kit, args.cell, args.build)

@@ -18,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from ivsyncwindow import kit as kitlib, ngspice, search, testbench  # noqa: E402
+from ivsyncwindow import cells, kit as kitlib, ngspice, search, testbench  # noqa: E402
 from ivsyncwindow.search import CAPTURE, REJECT, UNRESOLVED, Runner, SearchError  # noqa: E402
 
 SIZES = (1, 2, 4, 8)
@@ -339,7 +339,7 @@ def log_line(text):
 
 def measure(args):
     kit = kitlib.open_kit()
-    cell = kitlib.load_cells()[args.cell]
+    cell = cells.load()[args.cell]
     corners = kitlib.corners_for(kit, args.cell)
     settings = testbench.load_settings()
     netlist = kitlib.write_prepared(kit, args.cell, args.build)

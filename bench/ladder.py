@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
-from ivsyncwindow import char, convergence, kit as kitlib, recovery, search, testbench  # noqa: E402
+from ivsyncwindow import cells, char, convergence, kit as kitlib, recovery, search, testbench  # noqa: E402
 from ivsyncwindow.pool import Simulator  # noqa: E402
 from ivsyncwindow.search import CAPTURE, REJECT, Runner  # noqa: E402
 
@@ -29,10 +29,10 @@ def rung_figures(bench, simulator, base, settings, distances):
     separations = [wc + d for d in distances[CAPTURE]] + [wc - d for d in distances[REJECT]] + [tp_separation]
     points = [p for group in runner.run_groups([[s] for s in separations], 0) for p in group]
     figures["runs"] += len(points)
-    tp = recovery.tp_of(points[-1], bench.edge_time)
-    samples = recovery.resolving_samples(points[:-1], wc, bench.edge_time, char.clock_start(bench), base["latch_sign"])
+    tp = char.tp_of(bench, points[-1])
+    samples = char.samples_of(bench, points[:-1], wc, base["latch_sign"])
     fitted = {side: [s for s in samples[side] if s.distance >= base["nearest"] * (1 - 1e-9)] for side in samples}
-    sides = convergence.side_figures(fitted[CAPTURE], fitted[REJECT], tp, f"{bench.name} rung")
+    sides = convergence.side_figures(fitted[CAPTURE], fitted[REJECT], tp, f"{bench.name} rung", char.output_side(bench))
     for side in (CAPTURE, REJECT):
         figures[side] = {name: value / PS for name, value in sides[side].items()}
         figures[side]["tp_ps"] = figures[side].pop("tp")
@@ -44,7 +44,7 @@ def rung_figures(bench, simulator, base, settings, distances):
 
 
 def ladder(kit, args, corner, settings, simulator):
-    cell = kitlib.load_cells()[args.cell]
+    cell = cells.load()[args.cell]
     netlist = kitlib.write_prepared(kit, args.cell, args.build)
     bench = testbench.make_bench(cell, corner, args.edge, netlist, kit, settings)
     base = char.characterise_edge(bench, simulator, settings)

@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
-from ivsyncwindow import kit as kitlib, testbench  # noqa: E402
+from ivsyncwindow import cells, kit as kitlib, testbench  # noqa: E402
 from ivsyncwindow.pool import Simulator  # noqa: E402
 
 PS = 1e-12
@@ -35,7 +35,7 @@ def main():
     args = parser.parse_args()
 
     kit = kitlib.open_kit()
-    cell = kitlib.load_cells()[args.cell]
+    cell = cells.load()[args.cell]
     corners = kitlib.corners_for(kit, args.cell)
     corner = corners[args.corner]
     settings = testbench.load_settings()

@@ -7,7 +7,8 @@
 
 VDD vdd 0 {{ corner.vdd }}
 VSS vss 0 0
-
+{% for pin, level in side_inputs.items() %}V{{ pin }} {{ pin|lower }}_tie 0 {{ level }}
+{% endfor %}
 * clock: settle, pre-roll edge, capture of 1, capture of 0
 VCLK clk 0 PWL({{ clock_pwl }})
 

@@ -14,5 +14,5 @@ def kit():
 
 @pytest.fixture(scope="session")
 def cells():
-    from ivsyncwindow import kit as kitlib
-    return kitlib.load_cells()
+    from ivsyncwindow import cells as celllib
+    return celllib.load()

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ivsyncwindow import cli, nldm, table
+from ivsyncwindow import cli, delaychar, table
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 CORNER = "tt_0p70v_25c"
@@ -44,7 +44,7 @@ def args(build, *extra):
 
 
 def test_failed_char_keeps_the_earlier_file(tmp_path, monkeypatch, capsys):
-    path = cli.char_path(tmp_path, CELL, CORNER)
+    path = table.char_path(tmp_path, CELL, CORNER)
     path.parent.mkdir(parents=True)
     path.write_text('{"earlier": "good run"}\n')
     before = path.read_bytes()
@@ -55,7 +55,7 @@ def test_failed_char_keeps_the_earlier_file(tmp_path, monkeypatch, capsys):
         return {"edge": bench.edge}
 
     monkeypatch.setattr(cli, "characterise_edge", fails)
-    monkeypatch.setattr(nldm, "characterise", lambda *a, **k: {"tables": {}})
+    monkeypatch.setattr(delaychar, "characterise", lambda *a, **k: {"tables": {}})
     code = cli.main(["char", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER, "--workers", "1"])
     assert code != 0
     assert path.read_bytes() == before
@@ -63,7 +63,7 @@ def test_failed_char_keeps_the_earlier_file(tmp_path, monkeypatch, capsys):
 
 
 def test_truncated_char_file_fails_by_name_and_keeps_the_table(tmp_path, capsys):
-    path = cli.char_path(tmp_path, CELL, CORNER)
+    path = table.char_path(tmp_path, CELL, CORNER)
     path.parent.mkdir(parents=True)
     path.write_text('{"generator": "ivsyncwindow char", "edges": {"rise": {"points": [')
     table_path = tmp_path / "json" / f"{CELL}.json"
@@ -77,7 +77,7 @@ def test_truncated_char_file_fails_by_name_and_keeps_the_table(tmp_path, capsys)
 
 
 def test_char_file_with_a_null_edge_fails_by_name(tmp_path, capsys):
-    path = cli.char_path(tmp_path, CELL, CORNER)
+    path = table.char_path(tmp_path, CELL, CORNER)
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps({"edges": {"rise": None, "fall": None}}))
     assert cli.main(["fit", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER]) != 0

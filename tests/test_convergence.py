@@ -73,7 +73,7 @@ def edge_result(simulator, bench):
             master = TP - OFFSET + simulator.tau * math.log(WINDOW / d)
             output = master + OFFSET if side == CAPTURE else None
             samples[side].append(recovery.Sample(d, master, wc + (d if side == CAPTURE else -d), output))
-    fits, errors = recovery.fit_sides(samples[CAPTURE], samples[REJECT], TP, "synthetic")
+    fits, errors = recovery.fit_sides(samples[CAPTURE], samples[REJECT], TP, "synthetic", CAPTURE)
     assert not errors
     found = Search("cell", "corner", "rise", wc - 1e-19, wc + 1e-19, floor=2e-19)
     tp_point = SimpleNamespace(outcome=CAPTURE, tout=EDGE_TIME + TP, separation=wc + 150 * PS)

@@ -244,19 +244,6 @@ def test_folder_in_place_of_toml_fails_by_name(tmp_path):
 
 
 @pytest.mark.parametrize("case, words", [
-    ("cells_garbled.toml", "does not parse"),
-    ("absent.toml", "is missing"),
-    ("cells_no_name.toml", "cell row 2 has no name"),
-    ("cells_no_master.toml", "cell DFFHQNx1_ASAP7_75t_R has no master"),
-    ("cells_twice.toml", "cell DFFHQNx1_ASAP7_75t_R is listed twice"),
-    ("cells_none.toml", r"no \[\[cell\]\] rows"),
-])
-def test_garbled_cells_fail_by_name(case, words):
-    with fails_naming(CONFIG / case, words):
-        kitlib.load_cells(CONFIG / case)
-
-
-@pytest.mark.parametrize("case, words", [
     ("corners_garbled.toml", "does not parse"),
     ("absent.toml", "is missing"),
     ("corners_no_vdd.toml", "corner tt_0p70v_25c has no vdd"),

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import re
@@ -155,28 +156,20 @@ def test_listed_subnodes_match_the_netlist(kit, cells, tmp_path):
 
 
 def with_subnodes(cell, net, change):
-    cell = dict(cell, master_subnodes={key: list(value) for key, value in cell["master_subnodes"].items()})
-    change(cell["master_subnodes"][net])
-    return cell
+    nodes = {key: list(value) for key, value in cell.master_subnodes.items()}
+    change(nodes[net])
+    return dataclasses.replace(cell, master_subnodes=nodes)
 
 
 @pytest.mark.parametrize("change, message", [
     (lambda nodes: nodes.remove("N_8_9"), "N_8_9 of net N_M6_g is not listed"),
     (lambda nodes: nodes.append("N_7_3"), r"N_7_3 \(listed for N_M6_g\) is not on that net"),
     (lambda nodes: nodes.append("N_8_99"), r"N_8_99 \(listed for N_M6_g\) is not in the netlist"),
-    (lambda nodes: nodes.append("N_8_9"), "master_subnodes.N_M6_g repeats a node"),
-    (lambda nodes: nodes.clear(), "master_subnodes.N_M6_g is not a list of node names"),
 ])
 def test_subnode_list_that_does_not_match_the_netlist_fails_by_name(kit, cells, tmp_path, change, message):
     cell = with_subnodes(cells[CELL], "N_M6_g", change)
     with pytest.raises(kitlib.KitError, match=message):
         latch.storage_netlist(kit, cell, tmp_path)
-
-
-def test_cell_without_subnodes_fails_by_name(cells):
-    cell = {key: value for key, value in cells[CELL].items() if key != "master_subnodes"}
-    with pytest.raises(kitlib.KitError, match=f"cell {CELL} has no master_subnodes"):
-        latch.master_subnodes(cell)
 
 
 # deck

@@ -3,11 +3,10 @@ import dataclasses
 import pytest
 from liberty.parser import parse_liberty
 
-from ivsyncwindow import kit, liberty, nldm
+from ivsyncwindow import cells, kit, liberty, nldm
 
-CELL = {"name": "DFFHQNx1_ASAP7_75t_R", "clock": "CLK", "data": "D", "output": "QN",
-        "metastable_edge": "rise", "output_inverted": True}
-FALLING = dict(CELL, name="DFFLQNx2_ASAP7_75t_SL", metastable_edge="fall")
+CELL = cells.load()["DFFHQNx1_ASAP7_75t_R"]
+FALLING = cells.load()["DFFLQNx2_ASAP7_75t_SL"]
 CORNER = kit.Corner("tt_0p50v_25c", "tt", 0.5, 25.0)
 
 TABLES = {
@@ -23,7 +22,8 @@ TRANSPARENT = {"rise_capacitance": 0.549, "fall_capacitance": 0.547, "capacitanc
 
 
 def caps_with(closed=CLOSED, transparent=TRANSPARENT):
-    data = nldm.state_summary({"master_closed": closed, "master_transparent": transparent}, "D")
+    data = nldm.state_summary({"master_closed": closed, "master_transparent": transparent}, "D",
+                              CELL.capacitance_states)
     return {"CLK": {"rise_capacitance": 0.47, "fall_capacitance": 0.48, "capacitance": 0.475}, "D": data}
 
 
@@ -112,6 +112,13 @@ def test_tables_keep_rise_and_fall_apart(header):
         assert values.tolist() == TABLES[name]
 
 
+def test_rising_edge_cell(header):
+    _, cell, _ = parsed(render(header))
+    storage = cell.get_groups("ff")[0]
+    assert [str(arg) for arg in storage.args] == ["IQ", "IQN"]
+    assert storage["clocked_on"] == "CLK" and storage["next_state"] == "D"
+
+
 def test_falling_edge_cell(header):
     text = render(header, cell=FALLING)
     library, cell, pins = parsed(text)
@@ -175,7 +182,7 @@ def test_missing_state_fails(header):
         render(header, caps=caps)
     caps = caps_with()
     del caps["D"]["states"]
-    with pytest.raises(liberty.LibertyError, match="per master state"):
+    with pytest.raises(liberty.LibertyError, match="per clock state"):
         render(header, caps=caps)
 
 

@@ -3,7 +3,7 @@ from concurrent.futures import Future
 
 import pytest
 
-from ivsyncwindow import kit, nldm, testbench
+from ivsyncwindow import cells, delaybench, delaychar, kit, nldm, testbench
 from ivsyncwindow.ngspice import RunFailed
 
 SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
@@ -79,15 +79,6 @@ def test_worst_probe_in_both_orders():
     assert nldm.worst_probe([]) is None
 
 
-def test_output_table_per_data_edge():
-    cell = {"output_inverted": True}
-    assert nldm.output_table(cell, "rise") == "cell_fall"
-    assert nldm.output_table(cell, "fall") == "cell_rise"
-    assert nldm.output_table({"output_inverted": False}, "rise") == "cell_rise"
-    with pytest.raises(nldm.NldmError):
-        nldm.output_table(cell, "high")
-
-
 def test_delay_at_reads_the_table():
     tables = {"index_1": [5.0, 40.0], "index_2": [1.0, 3.0],
               "cell_rise": [[10.0, 20.0], [30.0, 60.0]]}
@@ -109,11 +100,11 @@ def header():
 
 
 def bench(cell_name="DFFHQNx1_ASAP7_75t_R", netlist=None, ports=("VSS", "VDD", "CLK", "D", "QN")):
-    cell = kit.load_cells()[cell_name]
+    cell = cells.load()[cell_name]
     corner = kit.Corner("tt_0p70v_25c", "tt", 0.7, 25.0)
-    return nldm.DelayBench(cell=cell, corner=corner, netlist=netlist or "cell.sp", card="card.pm", ports=list(ports),
+    return delaybench.DelayBench(cell=cell, corner=corner, netlist=netlist or "cell.sp", card="card.pm", ports=list(ports),
                            header=header(), data_slew_ps=20.0, step_ps=0.5, options="reltol=1e-3", load_ff=2.88,
-                           windows=nldm.Windows(60.0, 16.0, 97.8, 97.8))
+                           windows=delaybench.Windows(60.0, 16.0, 97.8, 97.8))
 
 
 def good_delay_values():
@@ -215,7 +206,7 @@ def test_ranges_hold_both_states():
 def test_a_missing_state_fails():
     states = {"master_closed": {"rise_capacitance": 0.498, "fall_capacitance": 0.44, "capacitance": 0.469}}
     with pytest.raises(nldm.CapacitanceError, match="master transparent"):
-        nldm.state_summary(states, "D")
+        nldm.state_summary(states, "D", ("master_closed", "master_transparent"))
 
 
 def test_missing_or_garbled_measure_fails():
@@ -256,7 +247,7 @@ def second_deck(scale=1.0):
 def test_second_deck_within_two_percent_passes():
     pins = second_deck()
     for scale in (1.0199, 0.9801):
-        record = nldm.check_capacitance(bench(), pins, second_deck(scale=scale), 40.0)
+        record = delaychar.check_capacitance(bench(), pins, second_deck(scale=scale), 40.0)
         assert record["state"] == "master_transparent" and record["pin"] == "D"
         assert record["capacitance"] == pytest.approx(0.549)
         assert record["check_capacitance"] == pytest.approx(0.549 * scale)
@@ -267,7 +258,7 @@ def test_second_deck_past_two_percent_fails():
     pins = second_deck()
     for scale in (1.0201, 0.9799):
         with pytest.raises(nldm.CapacitanceError) as error:
-            nldm.check_capacitance(bench(), pins, second_deck(scale=scale), 40.0)
+            delaychar.check_capacitance(bench(), pins, second_deck(scale=scale), 40.0)
         message = str(error.value)
         for word in ("DFFHQNx1_ASAP7_75t_R", "tt_0p70v_25c", "D with the master transparent", "0.549 fF",
                      f"{0.549 * scale:.4g} fF", "40 ps"):
@@ -277,10 +268,10 @@ def test_second_deck_past_two_percent_fails():
 def test_second_deck_checks_the_written_state():
     pins = measured_pins(closed=TRANSPARENT, transparent=CLOSED)
     moved = measured_pins(closed=TRANSPARENT, transparent={"rise": 0.6, "fall": 0.6})
-    assert nldm.check_capacitance(bench(), pins, moved, 40.0)["state"] == "master_closed"
+    assert delaychar.check_capacitance(bench(), pins, moved, 40.0)["state"] == "master_closed"
     moved = measured_pins(closed={"rise": 0.6, "fall": 0.6}, transparent=CLOSED)
     with pytest.raises(nldm.CapacitanceError, match="master closed"):
-        nldm.check_capacitance(bench(), pins, moved, 40.0)
+        delaychar.check_capacitance(bench(), pins, moved, 40.0)
 
 
 class FakeSimulator:
@@ -315,7 +306,7 @@ def capacitance_run(testbench_, scale):
 def test_capacitance_step_runs_a_second_deck_at_twice_the_data_ramp():
     testbench_ = bench()
     simulator = FakeSimulator([capacitance_run(testbench_, 1.015)] * 2)
-    pins, record = nldm.measure_capacitance(testbench_, simulator)
+    pins, record = delaychar.measure_capacitance(testbench_, simulator)
     assert ["data ramps 20 ps" in deck for deck in simulator.decks] == [True, False]
     assert "data ramps 40 ps" in simulator.decks[1]
     assert pins["D"]["capacitance"] == pytest.approx(0.549)
@@ -326,13 +317,13 @@ def test_capacitance_step_fails_on_a_second_deck_that_disagrees():
     testbench_ = bench()
     simulator = FakeSimulator([capacitance_run(testbench_, 0.975)] * 2)
     with pytest.raises(nldm.CapacitanceError, match="2.50 % apart"):
-        nldm.measure_capacitance(testbench_, simulator)
+        delaychar.measure_capacitance(testbench_, simulator)
 
 
 def test_time_step_abort_runs_again_nudged():
     simulator = FakeSimulator([RunFailed("doAnalyses: TRAN:  Timestep too small; time = 1e-09"), {"x": 1.0}])
-    ledger = nldm.Ledger()
-    results, attempts = nldm.run_with_retries(simulator, lambda point, nudge: (f"deck {nudge}", [], [], []),
+    ledger = delaychar.Ledger()
+    results, attempts = delaychar.run_with_retries(simulator, lambda point, nudge: (f"deck {nudge}", [], [], []),
                                               [(20.0, 2.88)], ledger)
     assert results[(20.0, 2.88)] == {"x": 1.0} and attempts[(20.0, 2.88)] == 1
     assert simulator.decks == ["deck 0", "deck 1"]
@@ -342,14 +333,14 @@ def test_time_step_abort_runs_again_nudged():
 def test_other_failures_are_not_retried():
     simulator = FakeSimulator([RunFailed("measure cell_rise failed")])
     with pytest.raises(nldm.NldmError, match="cell_rise failed"):
-        nldm.run_with_retries(simulator, lambda point, nudge: ("deck", [], [], []), [(20.0, 2.88)])
+        delaychar.run_with_retries(simulator, lambda point, nudge: ("deck", [], [], []), [(20.0, 2.88)])
 
 
 def test_time_step_aborts_are_limited():
     failure = RunFailed("Timestep too small")
-    simulator = FakeSimulator([failure] * (nldm.TIMESTEP_RETRIES + 1))
+    simulator = FakeSimulator([failure] * (delaychar.TIMESTEP_RETRIES + 1))
     with pytest.raises(nldm.NldmError, match="attempts"):
-        nldm.run_with_retries(simulator, lambda point, nudge: ("deck", [], [], []), [(20.0, 2.88)])
+        delaychar.run_with_retries(simulator, lambda point, nudge: ("deck", [], [], []), [(20.0, 2.88)])
 
 
 # rendered decks
@@ -383,9 +374,9 @@ def falling_deck(tmp_path_factory):
     netlist = kit.write_prepared(library, name, tmp_path_factory.mktemp("build"))
     settings = testbench.load_settings()
     corner = kit.Corner("tt_0p70v_25c", "tt", 0.7, 25.0)
-    testbench_ = nldm.make_bench(library, kit.load_cells()[name], corner, netlist,
+    testbench_ = delaybench.make_bench(library, cells.load()[name], corner, netlist,
                                  kit.read_header(library.header_file("SL", "tt")), settings)
-    testbench_.windows = nldm.Windows(60.0, 16.0, 97.8, 97.8)
+    testbench_.windows = delaybench.Windows(60.0, 16.0, 97.8, 97.8)
     text, _, _, timeline = testbench_.delay_deck(20.0, 2.88)
     return text, timeline
 
@@ -465,10 +456,10 @@ def calibration_run(settle_ps, delay_ps=50.0, keep=True):
 
 
 def test_calibration_grows_a_late_window_to_the_measured_settling():
-    late = nldm.CALIBRATION_WINDOW_PS + 300.0
+    late = delaychar.CALIBRATION_WINDOW_PS + 300.0
     simulator = FakeSimulator([calibration_run(300.0, 48.0), calibration_run(late),
                                calibration_run(300.0, 48.0), calibration_run(late)])
-    windows = nldm.calibrate(bench(), simulator, 5.0, [0.72, 46.08])
+    windows = delaychar.calibrate(bench(), simulator, 5.0, [0.72, 46.08])
     assert len(simulator.decks) == 4
     # the second pair ran with a window of 1.25 times the late settling
     window_end = float(re.search(r"after_cell_fall find v\(out\) at=(\S+)", simulator.decks[2]).group(1))
@@ -490,14 +481,14 @@ def always_late(deck):
 
 
 def test_calibration_that_never_settles_fails():
-    runs = [always_late] * (2 * nldm.CALIBRATION_TRIES)
+    runs = [always_late] * (2 * delaychar.CALIBRATION_TRIES)
     with pytest.raises(nldm.NldmError, match="did not settle"):
-        nldm.calibrate(bench(), FakeSimulator(runs), 5.0, [0.72, 46.08])
+        delaychar.calibrate(bench(), FakeSimulator(runs), 5.0, [0.72, 46.08])
 
 
 def test_calibration_without_a_settling_time_doubles_the_window():
     simulator = FakeSimulator([calibration_run(300.0), calibration_run(700.0, keep=False),
                                calibration_run(300.0), calibration_run(700.0)])
-    nldm.calibrate(bench(), simulator, 5.0, [0.72, 46.08])
+    delaychar.calibrate(bench(), simulator, 5.0, [0.72, 46.08])
     stops = [float(re.search(r"^\.tran \S+ (\S+)", deck, re.M).group(1)) for deck in simulator.decks]
     assert stops[2] > 1.9 * stops[0]

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ivsyncwindow import playback
+from ivsyncwindow import cells, playback
 from ivsyncwindow.playback import EdgeModel, PlaybackError, PlaybackPoint, SideModel
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -315,7 +315,7 @@ def test_missing_left_out_list_fails_by_name(build, monkeypatch, capsys):
 # direct runs
 
 class StubBench:
-    cell = {"name": CELL, "output_inverted": True}
+    cell = cells.load()[CELL]
     edge = "rise"
     edge_time = 900e-12
     clock = type("Clock", (), {"ramp": 25e-12})()

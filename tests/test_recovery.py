@@ -30,7 +30,7 @@ def side(distances, output=True, tau=TAU, window=WINDOW, delay=DELAY, delay_slop
 
 def test_known_tau_and_windows_come_back():
     distances = np.logspace(-17.5, -15, 8)
-    fits, errors = recovery.fit_sides(side(distances), side(distances, output=False, window=1.2 * PS), TP, "synthetic")
+    fits, errors = recovery.fit_sides(side(distances), side(distances, output=False, window=1.2 * PS), TP, "synthetic", CAPTURE)
     assert not errors
     assert fits[CAPTURE].tau == pytest.approx(TAU, rel=1e-6)
     assert fits[REJECT].tau == pytest.approx(TAU, rel=1e-6)
@@ -44,7 +44,7 @@ def test_tau_from_the_master_when_the_output_delay_drifts():
     # latch-to-output delay falling 0.5 ps an e-fold toward wc bends the output, not the master
     distances = np.logspace(-16.6, -14, 24)
     capture = side(distances, delay_slope=0.5 * PS)
-    fits, errors = recovery.fit_sides(capture, side(distances, output=False), TP, "synthetic")
+    fits, errors = recovery.fit_sides(capture, side(distances, output=False), TP, "synthetic", CAPTURE)
     assert not errors
     assert fits[CAPTURE].tau == pytest.approx(TAU, rel=1e-6)
     output_slope = -np.polyfit(np.log(distances), [s.output for s in capture], 1)[0]
@@ -54,7 +54,7 @@ def test_tau_from_the_master_when_the_output_delay_drifts():
 def test_window_constant_against_one_point_by_hand():
     distances = np.logspace(-17, -15, 8)
     capture = side(distances, delay_slope=0.5 * PS)
-    fits, _ = recovery.fit_sides(capture, side(distances, output=False), TP, "synthetic")
+    fits, _ = recovery.fit_sides(capture, side(distances, output=False), TP, "synthetic", CAPTURE)
     values = [s.distance * math.exp((s.output - TP) / TAU) for s in capture[:3]]
     assert fits[CAPTURE].window_values == pytest.approx(values, rel=1e-6)
     assert fits[CAPTURE].window == pytest.approx(math.prod(values) ** (1 / 3), rel=1e-6)
@@ -68,26 +68,26 @@ def test_window_constant_against_one_point_by_hand():
 
 def test_a_tau_in_ns_would_not_pass_for_ps():
     distances = np.logspace(-17, -15, 8)
-    fits, _ = recovery.fit_sides(side(distances), side(distances, output=False), TP, "synthetic")
+    fits, _ = recovery.fit_sides(side(distances), side(distances, output=False), TP, "synthetic", CAPTURE)
     assert fits[CAPTURE].tau / PS == pytest.approx(13.0, rel=1e-6)
 
 
 def test_five_points_on_a_side_fail():
     five, eight = np.logspace(-17, -15, 5), np.logspace(-17, -15, 8)
-    fits, errors = recovery.fit_sides(side(eight), side(five, output=False), TP, "synthetic")
+    fits, errors = recovery.fit_sides(side(eight), side(five, output=False), TP, "synthetic", CAPTURE)
     assert REJECT not in fits and CAPTURE in fits
     assert isinstance(errors[0], recovery.TooFewPoints) and "reject side: 5 points" in str(errors[0])
 
 
 def test_six_points_are_enough():
     six = np.logspace(-17, -15, 6)
-    fits, errors = recovery.fit_sides(side(six), side(six, output=False), TP, "synthetic")
+    fits, errors = recovery.fit_sides(side(six), side(six, output=False), TP, "synthetic", CAPTURE)
     assert not errors and fits[REJECT].tau == pytest.approx(TAU, rel=1e-6)
 
 
 def test_output_side_without_output_crossings_fails_both_sides():
     distances = np.logspace(-17, -15, 8)
-    fits, errors = recovery.fit_sides(side(distances, output=False), side(distances, output=False), TP, "synthetic")
+    fits, errors = recovery.fit_sides(side(distances, output=False), side(distances, output=False), TP, "synthetic", CAPTURE)
     assert not fits and "capture side" in str(errors[0])
 
 
@@ -103,14 +103,6 @@ def test_worst_residual_is_the_larger_disturbance_in_either_order(first, second)
     samples[second].resolving += 0.2 * PS
     _, _, _, worst_at = recovery.fit_tau(samples, CAPTURE, "synthetic")
     assert worst_at == samples[first].distance
-
-
-@pytest.mark.parametrize("order", [0, 1])
-def test_worst_of_two_sides_is_picked_in_either_order(order):
-    small, _ = recovery.fit_sides(disturbed(3, 0.2 * PS), side(np.logspace(-17.5, -15, 8), output=False), TP, "s")
-    large, _ = recovery.fit_sides(disturbed(3, 0.8 * PS), side(np.logspace(-17.5, -15, 8), output=False), TP, "s")
-    fits = [small[CAPTURE], large[CAPTURE]] if order == 0 else [large[CAPTURE], small[CAPTURE]]
-    assert recovery.worst_residual(fits) is large[CAPTURE]
 
 
 def test_residual_just_past_one_percent_fails():
@@ -168,7 +160,8 @@ def test_samples_take_each_side_its_own_crossing():
                     tlatch_high=edge - 50 * PS)
     reject = Point(outcome=REJECT, separation=-1e-15, tout=None, tlatch_low=edge - 50 * PS, tlatch_high=edge + 128 * PS)
     early = Point(outcome=REJECT, separation=-2e-15, tout=None, tlatch_low=None, tlatch_high=edge - 60 * PS)
-    sides = recovery.resolving_samples([capture, reject, early], 0.0, edge, edge - 12.5 * PS, -1.0)
+    sides = recovery.resolving_samples([capture, reject, early], 0.0, edge, edge - 12.5 * PS, -1.0, CAPTURE,
+                                       {CAPTURE: "clock", REJECT: "clock"})
     assert [(s.resolving, s.output) for s in sides[CAPTURE]] == [(pytest.approx(130 * PS), pytest.approx(150 * PS))]
     assert [(s.resolving, s.output) for s in sides[REJECT]] == [(pytest.approx(128 * PS), None)]
 

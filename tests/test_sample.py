@@ -1,11 +1,10 @@
 import json
 import math
-import re
 from pathlib import Path
 
 import pytest
 
-from ivsyncwindow import kit as kitlib, nldm, recovery, testbench
+from ivsyncwindow import cells as celllib, kit as kitlib, nldm, recovery, testbench
 from ivsyncwindow.pool import Simulator
 from ivsyncwindow.search import CAPTURE, REJECT, Point, Runner
 
@@ -129,11 +128,11 @@ def test_tp_against_the_delay_table(cell):
     # the two output tables differ by 0.27 ps at 0.70 V, so the bound of 0.1 % must stay below that
     # to catch a swapped edge
     name, document = cell
-    cells = kitlib.load_cells()
+    cells = celllib.load()
     for corner, edge, entry in entries(document):
         conditions = document["corners"][corner]["conditions"]
         tables = document["corners"][corner]["delay"]["tables"]
-        table_name = nldm.output_table(cells[name], edge)
+        table_name = cells[name].delay_table(edge)
         expected = nldm.delay_at(tables, table_name, conditions["clock_slew_ps"], conditions["load_ff"])
         bound = 1e-3 * expected
         assert entry["tp_ps"] == pytest.approx(expected, abs=bound), f"{name} {corner} {edge}: {table_name}"
@@ -145,7 +144,7 @@ def test_tp_against_the_delay_table(cell):
 def test_wc_against_two_runs_a_hundred_floors_either_side(cell):
     name, document = cell
     kit = kitlib.open_kit()
-    cells = kitlib.load_cells()
+    cells = celllib.load()
     settings = testbench.load_settings()
     corners = kitlib.corners_for(kit, name)
     netlist = BUILD / "netlists" / kitlib.flavour_of(name) / f"{name}.sp"

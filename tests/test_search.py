@@ -1,24 +1,24 @@
 import math
 from concurrent.futures import Future
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import pytest
 
-from ivsyncwindow import search as searching
+from ivsyncwindow import cells, search as searching
 from ivsyncwindow.kit import Corner
 from ivsyncwindow.search import CAPTURE, REJECT, UNRESOLVED, SearchError
 from ivsyncwindow.testbench import SeparationBench
 
 VDD = 0.7
 CORNER = Corner("tt_0p70v_25c", "tt", VDD, 25.0)
-FLOP = {"name": "DFFHQNx1_ASAP7_75t_R", "output_inverted": True}
+FLOP = cells.load()["DFFHQNx1_ASAP7_75t_R"]
 PS = 1e-12
 
 
 @dataclass
 class Bench:
     """The parts of a separation bench that the search reads; a deck is its separations and stop time."""
-    cell: dict = field(default_factory=lambda: dict(FLOP))
+    cell: cells.Cell = FLOP
     corner: Corner = CORNER
     edge: str = "rise"
     stop_after: float = 400 * PS
@@ -29,7 +29,7 @@ class Bench:
 
     @property
     def name(self):
-        return self.cell["name"]
+        return self.cell.name
 
     @property
     def stop(self):
@@ -110,12 +110,6 @@ def test_instance_between_rails_is_never_classified(final, latch, outcome):
     assert searching.classify(final, latch, VDD, 0.0) == outcome
 
 
-def test_new_output_level():
-    assert searching.new_output_level(FLOP, "rise", VDD) == 0.0
-    assert searching.new_output_level(FLOP, "fall", VDD) == VDD
-    assert searching.new_output_level({"output_inverted": False}, "rise", VDD) == VDD
-
-
 def test_monotonic_in_both_orders():
     assert searching.monotonic([REJECT, REJECT, CAPTURE, CAPTURE])
     assert not searching.monotonic([REJECT, CAPTURE, REJECT, CAPTURE])
@@ -130,7 +124,7 @@ def test_unresolved_deck_runs_once_more_at_twice_the_stop():
     rule = lambda s, group, stop: "mid" if stop < bench.edge_time + 2 * bench.stop_after else CAPTURE
     run = runner(rule, bench)
     [points] = run.run_groups([[5 * PS]], 1)
-    stops = [stop for _, stop in run.sim.decks]
+    stops = [stop for _, stop in run.simulator.decks]
     assert stops == [bench.stop, bench.edge_time + 2 * bench.stop_after]
     assert [p.outcome for p in points] == [CAPTURE]
     assert points[0].stop == stops[1]
@@ -141,7 +135,7 @@ def test_unresolved_twice_fails_by_name(level):
     run = runner(lambda s, group, stop: level if s == 5 * PS else CAPTURE)
     with pytest.raises(SearchError, match=r"5\.000000e-12 s settle to neither rail"):
         run.run_groups([[4 * PS], [5 * PS]], 1)
-    assert [deck[0] for deck in run.sim.decks] == [(4 * PS,), (5 * PS,), (5 * PS,)]
+    assert [deck[0] for deck in run.simulator.decks] == [(4 * PS,), (5 * PS,), (5 * PS,)]
 
 
 def test_unresolved_point_never_reaches_the_search():
@@ -155,7 +149,7 @@ def test_unresolved_point_never_reaches_the_search():
 
     run = runner(rule)
     result = searching.search(run, target=1e-16)
-    assert any(stop > normal_stop for _, stop in run.sim.decks)
+    assert any(stop > normal_stop for _, stop in run.simulator.decks)
     assert all(p.outcome in (CAPTURE, REJECT) for p in result.points)
     assert result.lo < wc < result.hi
 
@@ -229,7 +223,7 @@ def test_bracket_past_its_limit_fails(wc):
     run = runner(threshold(wc))
     with pytest.raises(SearchError, match="no flip between"):
         searching.find_bracket(run)
-    assert max(abs(s) for deck in run.sim.decks for s in deck[0]) <= 0.8 * run.bench.phase
+    assert max(abs(s) for deck in run.simulator.decks for s in deck[0]) <= 0.8 * run.bench.phase
 
 
 def test_reversed_sense_fails():
@@ -255,7 +249,7 @@ def test_batch_search_converges_on_wc():
     run = runner(threshold(wc))
     result = searching.search(run, 1e-18, size=4, parallel=2)
     assert result.lo < wc < result.hi <= result.lo + 1e-18
-    batch = [deck for deck, _ in run.sim.decks if len(deck) == 4]
+    batch = [deck for deck, _ in run.simulator.decks if len(deck) == 4]
     assert batch and all(deck[0] < deck[2] < deck[1] and deck[0] < deck[3] < deck[1] for deck in batch)
 
 
@@ -266,7 +260,7 @@ def test_search_about_runs_the_given_decks_a_stage(parallel):
     run = runner(threshold(wc))
     result = searching.search_about(run, wc + 3e-17, 1e-16, 1e-19, size=1, parallel=parallel)
     assert result.lo < wc < result.hi and result.bracket <= 1e-19
-    narrowing = run.sim.decks[2:]
+    narrowing = run.simulator.decks[2:]
     assert len(narrowing) == result.stages * parallel
 
 # noise floor

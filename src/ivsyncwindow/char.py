@@ -27,15 +27,34 @@ def clock_start(bench):
     return bench.edge_time - bench.clock.ramp / 2
 
 
+def output_side(bench):
+    return bench.cell.output_side(bench.edge)
+
+
+def references(bench):
+    return {side: bench.cell.reference(bench.edge, side) for side in (CAPTURE, REJECT)}
+
+
 def samples_of(bench, points, wc, sign):
-    return recovery.resolving_samples(points, wc, bench.edge_time, clock_start(bench), sign)
+    return recovery.resolving_samples(points, wc, bench.edge_time, clock_start(bench), sign, output_side(bench),
+                                      references(bench))
+
+
+def tp_of(bench, point):
+    side = output_side(bench)
+    return recovery.tp_of(point, bench.edge_time, side, bench.cell.reference(bench.edge, side))
+
+
+def far_separation(bench, wc):
+    """Separation of the Tp point, half a clock phase from wc on the side that carries the output edge."""
+    return wc + bench.phase / 2 if output_side(bench) == CAPTURE else wc - bench.phase / 2
 
 
 def fit_edge(bench, points, wc, nearest, tp_point, label, short=None):
-    tp = recovery.tp_of(tp_point, bench.edge_time)
+    tp = tp_of(bench, tp_point)
     sign = latch_sign(points, wc)
     samples = samples_of(bench, points, wc, sign)
-    fits, errors = recovery.fit_sides(samples[CAPTURE], samples[REJECT], tp, label, nearest)
+    fits, errors = recovery.fit_sides(samples[CAPTURE], samples[REJECT], tp, label, output_side(bench), nearest)
     messages = []
     for error in errors:
         messages.append(str(error))
@@ -74,6 +93,7 @@ def fit_start(bench, base_points, wc, perturbed_points, perturbed_wc, distances)
     sign = latch_sign(base_points, wc)
     base = samples_of(bench, base_points, wc, sign)
     perturbed = samples_of(bench, perturbed_points, perturbed_wc, sign)
+    moving = output_side(bench)
     starts, table = {}, {}
     for side in (CAPTURE, REJECT):
         # a distance whose crossing is missing at either step counts as a disagreement, not as a gap
@@ -85,7 +105,7 @@ def fit_start(bench, base_points, wc, perturbed_points, perturbed_wc, distances)
                 continue
             compared.append(one)
             master = other.resolving - one.resolving
-            output = other.output - one.output if side == CAPTURE else 0.0
+            output = other.output - one.output if side == moving else 0.0
             rows.append((distance, master, output))
         tau = recovery.slope_estimate(compared)
         worst = [(distance, math.nan if math.isnan(master) or math.isnan(output) else max(abs(master), abs(output)))
@@ -104,16 +124,18 @@ def stop_estimate(bench, points, wc, floor, reach):
     """Time after the measured edge that covers the deepest separation the search will run.
 
     tau comes from the master crossings of the points within reach of wc, and the output's Tr at
-    the deepest capture is carried down to the floor at that tau. One Tp is added for the output
-    and the master to settle to their rails.
+    the deepest point of the side that carries the output edge is carried down to the floor at that
+    tau. One Tp is added for the output and the master to settle to their rails.
     """
     sign = latch_sign(points, wc)
     samples = samples_of(bench, points, wc, sign)
     near = {side: [s for s in samples[side] if s.distance <= reach] for side in (CAPTURE, REJECT)}
-    far = [p for p in points if p.outcome == CAPTURE and p.tout is not None and p.separation > wc]
+    moving = output_side(bench)
+    far = [p for p in points
+           if p.outcome == moving and p.tout is not None and (p.separation > wc) == (moving == CAPTURE)]
     if not far:
-        raise StopError(f"{bench.name} {bench.corner.name} {bench.edge}: no capture to read Tp from")
-    tp = max(far, key=lambda p: p.separation).tout - bench.edge_time
+        raise StopError(f"{bench.name} {bench.corner.name} {bench.edge}: no {moving} point to read Tp from")
+    tp = tp_of(bench, max(far, key=lambda p: abs(p.separation - wc)))
     taus = {}
     for side, side_samples in near.items():
         if len(side_samples) < 3:
@@ -123,7 +145,7 @@ def stop_estimate(bench, points, wc, floor, reach):
     tau = max(taus.values())
     if not tau > 0:
         raise StopError(f"{bench.name} {bench.corner.name} {bench.edge}: estimated tau {tau:.3e} s is not positive")
-    deepest = near[CAPTURE][0]
+    deepest = near[moving][0]
     stop = deepest.output + tau * math.log(deepest.distance / floor) + tp
     return stop, {"tau_s": tau, "taus_s": taus, "tp_s": tp, "deepest_s": deepest.distance,
                   "tr_deepest_s": deepest.output, "floor_s": floor, "stop_after_s": stop}
@@ -172,7 +194,7 @@ def characterise_edge(bench, simulator, settings):
 
     distances = fit_distances(base, search_settings["fit_outer_s"], search_settings["fit_per_decade"])
     probes = fit_distances(base, search_settings["start_outer_s"], search_settings["start_per_decade"])
-    tp_separation = wc + bench.phase / 2
+    tp_separation = far_separation(bench, wc)
     extra = run_sides(runner, wc, distances, found.stages + 1, [tp_separation])
     tp_point = extra[-1]
     fit_points = extra[:-1]
@@ -185,16 +207,16 @@ def characterise_edge(bench, simulator, settings):
     points = found.points + fit_points
 
     # a side whose window holds too few points gets points in every gap of it, for a fixed count of rounds
-    for round_ in range(search_settings["fill_rounds"] + 1):
+    for fill_round in range(search_settings["fill_rounds"] + 1):
         short = {}
         tp, fits, errors, samples, sign = fit_edge(bench, points, wc, nearest, tp_point, label, short)
-        if not short or round_ == search_settings["fill_rounds"]:
+        if not short or fill_round == search_settings["fill_rounds"]:
             break
         added = []
         for side, window in short.items():
             direction = 1.0 if side == CAPTURE else -1.0
             added += [wc + direction * d for d in window_fill(window, nearest)]
-        filled = [p for group in runner.run_groups([[s] for s in added], found.stages + 2 + round_) for p in group]
+        filled = [p for group in runner.run_groups([[s] for s in added], found.stages + 2 + fill_round) for p in group]
         for p in filled:
             if p.outcome != (CAPTURE if p.separation > wc else REJECT):
                 raise search.SearchError(f"{label}: fill point at {p.separation - wc:+.3e} s from wc gave {p.outcome}")

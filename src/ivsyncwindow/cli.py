@@ -3,12 +3,11 @@ import json
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import char, convergence, kit as kitlib, recovery, table, testbench
+from . import cells as celllib, char, convergence, kit as kitlib, recovery, table, testbench
 from .pool import Simulator
-from .search import Point
 
 PS = 1e-12
 EDGES = ("rise", "fall")
@@ -27,7 +26,7 @@ def load_sample(path):
 
 def select(args):
     kit = kitlib.open_kit(args.kit)
-    cells = kitlib.load_cells(kitlib.PROJECT_ROOT / "config" / "cells.toml")
+    cells = celllib.load(kitlib.PROJECT_ROOT / "config" / "cells.toml")
     sample_cells, sample_corners = load_sample(args.sample)
     names = args.cells or sample_cells
     corner_names = args.corners or sample_corners
@@ -50,20 +49,31 @@ def report_failures(failures):
     return 1 if failures else 0
 
 
-def char_path(build, cell, corner):
-    return Path(build) / "char" / cell / f"{corner}.json"
+# characterisation steps
+
+@dataclass(frozen=True)
+class Job:
+    """One cell at one corner, with what every characterisation step needs."""
+    kit: object
+    cell: object
+    corner: object
+    netlist: Path
+    header: object
+    simulator: Simulator
+    settings: dict
 
 
-def serialise_edge(result):
-    found = result["search"]
-    return {
-        "wc_s": result["wc"], "tp_separation_s": result["tp_separation"], "nearest_s": result["nearest"],
-        "floor_s": found.floor, "floor_reason": found.floor_reason, "stages": found.stages,
-        "bracket_s": found.bracket, "lo_s": found.lo, "hi_s": found.hi, "fit_start": result["fit_start"],
-        "points": [asdict(p) for p in result["points"]], "tp_point": asdict(result["tp_point"]),
-        "counts": result["counts"], "wall_s": result["wall_s"],
-        "stop_after_s": result["bench"].stop_after, "stop_estimate": result["stop_estimate"],
-    }
+@dataclass(frozen=True)
+class Step:
+    name: str
+    place: tuple
+    run: object
+
+
+def delay_tables(job):
+    from . import delaychar
+
+    return delaychar.characterise(job.kit, job.cell, job.corner, job.netlist, job.simulator, job.header, job.settings)
 
 
 def characterise_edge(bench, simulator, settings):
@@ -75,59 +85,66 @@ def characterise_edge(bench, simulator, settings):
     log(f"{label}: wc {result['wc'] / PS:.6f} ps, fit from {result['nearest']:.3e} s, Tp {result['tp'] / PS:.2f} ps, tau "
         + ", ".join(f"{side} {fit.tau / PS:.3f} ps" for side, fit in result["fits"].items())
         + f", {result['counts']['runs']} runs in {result['wall_s']:.0f} s; convergence at half step")
+
     report = convergence.check(result["bench"], simulator, result, settings)
     log(f"{label}: half-step spread {report['worst'] * 100:.3f} % ({report['worst_item']}), "
         f"wc shift {report['wc_shift_ps'] * 1e3:.4f} fs")
-    entry = serialise_edge(result)
+    entry = table.serialise_edge(result)
     entry["convergence"] = report
     return entry
 
 
-def cmd_char(args):
-    from . import nldm
+def data_edge(edge):
+    def run(job):
+        bench = testbench.make_bench(job.cell, job.corner, edge, job.netlist, job.kit, job.settings)
+        return characterise_edge(bench, job.simulator, job.settings)
+    return run
 
+
+# each step's entry goes to its place in the characterisation file, and a cell and corner is written
+# only when every step has succeeded
+STEPS = (Step("delay", ("delay",), delay_tables),
+         Step("rise", ("edges", "rise"), data_edge("rise")),
+         Step("fall", ("edges", "fall"), data_edge("fall")))
+
+
+def cmd_char(args):
     kit, cells, corners = select(args)
     settings = testbench.load_settings()
     simulator = Simulator(kit, args.build, workers=args.workers)
     started = time.monotonic()
     netlists = {}
-    for name in cells:
+    for name, cell in cells.items():
         netlists[name] = kitlib.write_prepared(kit, name, args.build)
-        kitlib.check_prepared(kit, name, netlists[name])
-        log(f"{name}: prepared netlist matches the kit file device by device")
+        celllib.check_prepared(kit, cell, netlists[name])
+        log(f"{name}: prepared netlist matches the kit file device by device, feedback devices on {cell.master[1]}")
 
-    jobs = {}
+    futures = {}
     with ThreadPoolExecutor(max_workers=32) as tasks:
         for name, cell in cells.items():
             for corner in corners:
                 header = kitlib.read_header(kit.header_file(kitlib.flavour_of(name), corner.card))
-                jobs[(name, corner.name, "delay")] = tasks.submit(
-                    nldm.characterise, kit, cell, corner, netlists[name], simulator, header, settings)
-                for edge in EDGES:
-                    bench = testbench.make_bench(cell, corner, edge, netlists[name], kit, settings)
-                    jobs[(name, corner.name, edge)] = tasks.submit(characterise_edge, bench, simulator, settings)
+                job = Job(kit, cell, corner, netlists[name], header, simulator, settings)
+                for step in STEPS:
+                    futures[(name, corner.name, step.name)] = tasks.submit(step.run, job)
         failures = []
         results = {}
-        for key, future in jobs.items():
+        for key, future in futures.items():
             try:
                 results[key] = future.result()
             except Exception as error:
                 failures.append(f"{' '.join(key)}: {error}")
 
-    # a cell and corner with any failed part keeps the file of its last good run
-    for name in cells:
+    # a cell and corner with any failed step keeps the file of its last good run
+    for name, cell in cells.items():
         for corner in corners:
-            keys = [(name, corner.name, part) for part in EDGES + ("delay",)]
-            path = char_path(args.build, name, corner.name)
-            if any(key not in results for key in keys):
+            path = table.char_path(args.build, name, corner.name)
+            if any((name, corner.name, step.name) not in results for step in STEPS):
                 log(f"{name} {corner.name}: not written, {path} is left as it was")
                 continue
-            document = {
-                "generator": "ivsyncwindow char", "cell": name, "corner": corner.as_dict(),
-                "conditions": conditions(testbench.make_bench(cells[name], corner, "rise", netlists[name], kit, settings)),
-                "edges": {edge: results[(name, corner.name, edge)] for edge in EDGES},
-                "delay": results[(name, corner.name, "delay")],
-            }
+            bench = testbench.make_bench(cell, corner, "rise", netlists[name], kit, settings)
+            parts = {step.place: results[(name, corner.name, step.name)] for step in STEPS}
+            document = table.char_document(name, corner, table.conditions(bench), parts)
             table.write_text(path, json.dumps(document, indent=1, sort_keys=True, default=str) + "\n")
     counts = simulator.counts
     log(f"characterisation: {counts['runs']} ngspice runs, {counts['cached']} from the cache, "
@@ -135,63 +152,7 @@ def cmd_char(args):
     return report_failures(failures)
 
 
-def conditions(bench):
-    return {
-        "clock_slew_ps": bench.clock_slew / PS, "data_slew_ps": bench.data_slew / PS,
-        "load_ff": bench.load / 1e-15, "data_edge": "tanh B-source, 10 % to 90 % time equal to data_slew_ps",
-        "clock_edge": "straight ramp, 10 % to 90 % time equal to clock_slew_ps",
-        "step_ps": bench.step / PS, "options": bench.options, "phase_ps": bench.phase / PS,
-    }
-
-
-EDGE_KEYS = ("wc_s", "nearest_s", "floor_s", "floor_reason", "stages", "bracket_s", "fit_start", "counts", "convergence",
-             "stop_after_s", "stop_estimate")
-
-
-def read_char(build, cell, corner):
-    """A stored characterisation with its points as records; a missing part fails with the file's name."""
-    path = char_path(build, cell, corner)
-    document = table.read(path, "characterisation")
-    try:
-        for edge in EDGES:
-            raw = document["edges"][edge]
-            if not isinstance(raw, dict):
-                raise ValueError(f"{edge} data has no characterisation")
-            missing = [key for key in EDGE_KEYS if key not in raw]
-            if missing:
-                raise ValueError(f"{edge} data has no {', '.join(missing)}")
-            raw["points"] = [Point(**p) for p in raw["points"]]
-            raw["tp_point"] = Point(**raw["tp_point"])
-        for key in ("corner", "conditions", "delay"):
-            if not isinstance(document.get(key), dict):
-                raise ValueError(f"no {key}")
-    except (KeyError, TypeError, ValueError) as error:
-        raise ValueError(f"characterisation {path} is incomplete: {error}") from error
-    return document
-
-
-def fit_stored(bench, entry):
-    label = f"{bench.name} {bench.corner.name} {bench.edge} data"
-    tp, fits, errors, *_ = char.fit_edge(bench, entry["points"], entry["wc_s"], entry["nearest_s"], entry["tp_point"],
-                                        label)
-    return tp, fits, errors
-
-
-def edge_entry(bench, raw, tp, fits):
-    sides = {side: table.side_entry(fit) for side, fit in fits.items()}
-    tau, window = table.combined(sides)
-    entry = {
-        "tp_ps": tp / PS, "wc_ps": raw["wc_s"] / PS, "tau_ps": tau, "window_ps": window,
-        "sides": sides, "noise_floor_ps": raw["floor_s"] / PS, "floor_reason": raw["floor_reason"],
-        "fit_from_ps": raw["nearest_s"] / PS, "fit_start": raw["fit_start"],
-        "search_stages": raw["stages"], "bracket_ps": raw["bracket_s"] / PS,
-        "stop_ps": raw["stop_after_s"] / PS, "stop_estimate": table.stop_entry(raw["stop_estimate"]),
-        "runs": raw["counts"],
-        "convergence": raw["convergence"], "points": len(raw["points"]),
-    }
-    entry["gate"] = table.gate(entry)
-    return entry
-
+# fit
 
 def cmd_fit(args):
     kit, cells, corners = select(args)
@@ -199,28 +160,26 @@ def cmd_fit(args):
     failures = []
     for name, cell in cells.items():
         netlist = Path(args.build) / "netlists" / kitlib.flavour_of(name) / f"{name}.sp"
-        document = {"generator": table.GENERATOR, "cell": name, "units": {"time": "ps", "capacitance": "fF"},
-                    "corners": {}}
         json_path = Path(args.build) / "json" / f"{name}.json"
-        if json_path.exists():
-            document["corners"] = table.read(json_path).get("corners", {})
+        document = table.fit_document(name, json_path)
         cell_failures = []
         for corner in corners:
             try:
-                stored = read_char(args.build, name, corner.name)
+                stored = table.read_char(args.build, name, corner.name)
             except (FileNotFoundError, ValueError) as error:
                 cell_failures.append(f"{name} {corner.name}: {error}")
                 continue
-            entry = {"corner": stored["corner"], "conditions": stored["conditions"], "edges": {},
-                     "delay": stored["delay"]}
+            entry = table.corner_entry(stored)
             for edge in EDGES:
                 raw = stored["edges"][edge]
                 bench = testbench.make_bench(cell, corner, edge, netlist, kit, settings, raw["stop_after_s"])
-                tp, fits, errors = fit_stored(bench, raw)
+                label = f"{bench.name} {bench.corner.name} {bench.edge} data"
+                tp, fits, errors, *_ = char.fit_edge(bench, raw["points"], raw["wc_s"], raw["nearest_s"],
+                                                     raw["tp_point"], label)
                 if errors or set(fits) != {"capture", "reject"}:
                     cell_failures.extend(f"{name} {corner.name} {edge}: {error}" for error in errors or ["a side has no fit"])
                     continue
-                entry["edges"][edge] = edge_entry(bench, raw, tp, fits)
+                entry["edges"][edge] = table.edge_entry(raw, tp, fits)
             document["corners"][corner.name] = entry
         if cell_failures:
             failures.extend(cell_failures)
@@ -305,11 +264,11 @@ def cmd_netlist(args):
     for name in cells:
         path = Path(args.build) / "netlists" / kitlib.flavour_of(name) / f"{name}.sp"
         try:
-            kitlib.check_prepared(kit, name, path)
+            celllib.check_prepared(kit, cells[name], path)
         except kitlib.KitError as error:
             failures.append(str(error))
             continue
-        log(f"{name}: {path} matches the kit file device by device")
+        log(f"{name}: {path} matches the kit file device by device, feedback devices on {cells[name].master[1]}")
     return report_failures(failures)
 
 

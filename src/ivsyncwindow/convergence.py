@@ -1,6 +1,6 @@
 import numpy as np
 
-from . import recovery, search
+from . import char, recovery, search
 from .search import CAPTURE, REJECT, Runner
 
 POINTS_PER_SIDE = 6
@@ -22,9 +22,9 @@ def relative(a, b):
     return abs(a - b) / abs(b)
 
 
-def side_figures(capture, reject, tp, label):
+def side_figures(capture, reject, tp, label, output_side):
     """Tp, tau and C of both sides from fixed samples, each side on its own crossings."""
-    fits, errors = recovery.fit_sides(capture, reject, tp, label)
+    fits, errors = recovery.fit_sides(capture, reject, tp, label, output_side)
     if errors:
         raise ConvergenceError("; ".join(str(error) for error in errors))
     return {side: {"tp": tp, "tau": fit.tau, "window": fit.window} for side, fit in fits.items()}
@@ -59,26 +59,26 @@ def check(bench, simulator, edge_result, settings):
                                   settings["search"]["deck_size"], settings["search"]["parallel"])
     wc_half = refound.wc
     tp_offset = edge_result["tp_separation"] - wc
-    full_tp = recovery.tp_of(edge_result["tp_point"], bench.edge_time)
+    full_tp = char.tp_of(bench, edge_result["tp_point"])
 
     chosen = {side: spread_over(edge_result["fits"][side].samples) for side in (CAPTURE, REJECT)}
     separations = [wc_half + d.distance for d in chosen[CAPTURE]] + [wc_half - d.distance for d in chosen[REJECT]]
     points = [p for group in half_runner.run_groups([[s] for s in separations + [wc_half + tp_offset]], 0)
               for p in group]
-    expected = [CAPTURE] * len(chosen[CAPTURE]) + [REJECT] * len(chosen[REJECT]) + [CAPTURE]
+    moving = char.output_side(bench)
+    expected = [CAPTURE] * len(chosen[CAPTURE]) + [REJECT] * len(chosen[REJECT]) + [moving]
     if [p.outcome for p in points] != expected:
         raise ConvergenceError(f"{bench.name} {bench.corner.name} {bench.edge}: half-step outcomes "
                                f"{[p.outcome for p in points]} differ from the sides of the half-step wc")
-    half_tp = recovery.tp_of(points[-1], bench.edge_time)
-    half_samples = recovery.resolving_samples(points[:-1], wc_half, bench.edge_time,
-                                              bench.edge_time - bench.clock.ramp / 2, sign)
+    half_tp = char.tp_of(half, points[-1])
+    half_samples = char.samples_of(half, points[:-1], wc_half, sign)
     for side in (CAPTURE, REJECT):
         if len(half_samples[side]) != len(chosen[side]):
             raise ConvergenceError(f"{bench.name} {bench.corner.name} {bench.edge} {side}: "
                                    f"{len(half_samples[side])} of {len(chosen[side])} half-step runs have their crossings")
 
-    full = side_figures(chosen[CAPTURE], chosen[REJECT], full_tp, "convergence, full step")
-    halved = side_figures(half_samples[CAPTURE], half_samples[REJECT], half_tp, "convergence, half step")
+    full = side_figures(chosen[CAPTURE], chosen[REJECT], full_tp, "convergence, full step", moving)
+    halved = side_figures(half_samples[CAPTURE], half_samples[REJECT], half_tp, "convergence, half step", moving)
     report = {"step_ps": bench.step / 1e-12, "half_step_ps": half.step / 1e-12,
               "wc_shift_ps": (wc_half - wc) / 1e-12, "half_step_search_runs": len(refound.points),
               "half_step_floor_ps": refound.floor / 1e-12 if refound.floor else None, "sides": {}}

@@ -131,12 +131,12 @@ def read_header(path):
         thresholds[key] = attribute(key)
 
     load_unit = None
-    for attr in library.attributes:
-        if attr.name == "capacitive_load_unit":
+    for statement in library.attributes:
+        if statement.name == "capacitive_load_unit":
             try:
-                load_unit = (float(attr.value[0]), str(attr.value[1]))
+                load_unit = (float(statement.value[0]), str(statement.value[1]))
             except (TypeError, ValueError, IndexError) as error:
-                raise KitError(f"kit header {path}: capacitive_load_unit = {attr.value!r} is garbled") from error
+                raise KitError(f"kit header {path}: capacitive_load_unit = {statement.value!r} is garbled") from error
     if load_unit is None:
         raise KitError(f"kit header {path}: capacitive_load_unit is missing")
 
@@ -182,10 +182,6 @@ def time_scale(unit):
 
 
 # configuration files
-
-CELL_KEYS = ("name", "kind", "clock", "metastable_edge", "data", "output", "master")
-CORNER_KEYS = ("card", "vdd", "temp")
-
 
 def read_toml(path):
     path = Path(path)
@@ -288,16 +284,6 @@ def corners_for(kit, cell, path=None):
     return {c.name: c for c in load_corners(path, kit, flavour_of(cell))}
 
 
-def load_cells(path=None):
-    path = Path(path or PROJECT_ROOT / "config" / "cells.toml")
-    cells = {}
-    for row in _rows(path, "cell", CELL_KEYS):
-        if row["name"] in cells:
-            raise KitError(f"{path}: cell {row['name']} is listed twice")
-        cells[row["name"]] = row
-    return cells
-
-
 # netlist preparation
 
 @dataclass
@@ -335,7 +321,7 @@ def _strip_annotation(line):
     return line[:cut].rstrip() if cut >= 0 else line
 
 
-def _subckt_blocks(lines):
+def subckt_blocks(lines):
     blocks = {}
     name = None
     body = []
@@ -352,6 +338,38 @@ def _subckt_blocks(lines):
     return blocks
 
 
+def _resistor_groups(block):
+    parent = {}
+
+    def find(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for line in block[1:]:
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "rR":
+            parent[find(words[1])] = find(words[2])
+    return find
+
+
+def net_nodes(blocks, cell, net):
+    """Every node of the parasitic network that carries net, as the cell's instance of that network names them."""
+    holders = [line.split() for line in blocks[cell][1:] if line[:1] in "xX" and net in line.split()[1:-1]]
+    if len(holders) != 1:
+        raise KitError(f"{cell}: storage net {net} is on {len(holders)} parasitic networks in the netlist, not one")
+    words = holders[0]
+    actual = words[1:-1]
+    formal = blocks[words[-1]][0].split()[2:]
+    if len(formal) != len(actual):
+        raise KitError(f"{cell}: {words[0]} has {len(actual)} nodes, its subcircuit {len(formal)}")
+    find = _resistor_groups(blocks[words[-1]])
+    names = dict(zip(actual, formal))
+    return [node for node in actual if find(names[node]) == find(names[net])]
+
+
 _blocks_cache = {}
 
 
@@ -362,7 +380,7 @@ def kit_blocks(path):
     key = (str(path), path.stat().st_mtime)
     if key not in _blocks_cache:
         lines = [_strip_annotation(line) for line in _logical_lines(path.read_text(errors="replace"))]
-        _blocks_cache[key] = _subckt_blocks(lines)
+        _blocks_cache[key] = subckt_blocks(lines)
     return _blocks_cache[key]
 
 
@@ -461,10 +479,10 @@ def compare_devices(reference, prepared, cell):
         elif name not in reference:
             problems.append(f"{name} is not in the kit netlist")
         elif reference[name].key() != prepared[name].key():
-            ref, got = reference[name], prepared[name]
-            problems.append(f"{name} differs: kit {ref.terminals} {ref.model} L={ref.length:g} nfin={ref.nfin:g}"
-                            f" {' '.join(ref.params)}, prepared {got.terminals} {got.model} L={got.length:g}"
-                            f" nfin={got.nfin:g} {' '.join(got.params)}")
+            kit_device, copy = reference[name], prepared[name]
+            problems.append(f"{name} differs: kit {kit_device.terminals} {kit_device.model} L={kit_device.length:g}"
+                            f" nfin={kit_device.nfin:g} {' '.join(kit_device.params)}, prepared {copy.terminals}"
+                            f" {copy.model} L={copy.length:g} nfin={copy.nfin:g} {' '.join(copy.params)}")
     if problems:
         raise NetlistMismatch(f"{cell}: prepared netlist differs from the kit: " + "; ".join(problems))
 

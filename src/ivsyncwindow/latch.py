@@ -50,62 +50,11 @@ class LatchError(Exception):
 
 # storage nets and their parasitic subnodes
 
-def master_subnodes(cell):
-    name = cell["name"]
-    nodes = cell.get("master_subnodes")
-    if not isinstance(nodes, dict):
-        raise kitlib.KitError(f"config/cells.toml: cell {name} has no master_subnodes table")
-    if set(nodes) != set(cell["master"]):
-        raise kitlib.KitError(f"config/cells.toml: cell {name}: master_subnodes names {', '.join(sorted(nodes))},"
-                              f" not the master nets {', '.join(cell['master'])}")
-    for net in cell["master"]:
-        listed = nodes[net]
-        if not isinstance(listed, list) or not listed or not all(isinstance(node, str) for node in listed):
-            raise kitlib.KitError(f"config/cells.toml: cell {name}: master_subnodes.{net} is not a list of node names")
-        if len(set(listed)) != len(listed):
-            raise kitlib.KitError(f"config/cells.toml: cell {name}: master_subnodes.{net} repeats a node")
-        if net in listed:
-            raise kitlib.KitError(f"config/cells.toml: cell {name}: master_subnodes.{net} lists the net itself")
-    return {net: list(nodes[net]) for net in cell["master"]}
-
-
-def _resistor_groups(block):
-    parent = {}
-
-    def find(node):
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
-
-    for line in block[1:]:
-        words = line.split()
-        if len(words) >= 4 and words[0][0] in "rR":
-            parent[find(words[1])] = find(words[2])
-    return find
-
-
-def net_nodes(blocks, cell, net):
-    """Every node of the parasitic network that carries net, as the cell's instance of that network names them."""
-    holders = [line.split() for line in blocks[cell][1:] if line[:1] in "xX" and net in line.split()[1:-1]]
-    if len(holders) != 1:
-        raise kitlib.KitError(f"{cell}: storage net {net} is on {len(holders)} parasitic networks in the netlist, not one")
-    words = holders[0]
-    actual = words[1:-1]
-    formal = blocks[words[-1]][0].split()[2:]
-    if len(formal) != len(actual):
-        raise kitlib.KitError(f"{cell}: {words[0]} has {len(actual)} nodes, its subcircuit {len(formal)}")
-    find = _resistor_groups(blocks[words[-1]])
-    names = dict(zip(actual, formal))
-    return [node for node in actual if find(names[node]) == find(names[net])]
-
-
 def check_subnodes(blocks, cell, subnodes):
     known = {word for line in blocks[cell][1:] for word in line.split()[1:]}
     problems = []
     for net, listed in subnodes.items():
-        nodes = net_nodes(blocks, cell, net)
+        nodes = kitlib.net_nodes(blocks, cell, net)
         for node in listed:
             if node not in known:
                 problems.append(f"{node} (listed for {net}) is not in the netlist")
@@ -118,16 +67,16 @@ def check_subnodes(blocks, cell, subnodes):
 
 def storage_netlist(kit, cell, build):
     """A prepared copy whose .subckt line brings out the master's two storage nets as extra ports."""
-    name = cell["name"]
+    name = cell.name
     prepared = kitlib.prepare_cell(kit, name)
     lines = prepared.text.splitlines()
-    blocks = kitlib._subckt_blocks(lines)
-    check_subnodes(blocks, name, master_subnodes(cell))
+    blocks = kitlib.subckt_blocks(lines)
+    check_subnodes(blocks, name, cell.master_subnodes)
     out = []
     for line in lines:
         words = line.split()
         if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == name:
-            line = " ".join(words + list(cell["master"]))
+            line = " ".join(words + list(cell.master))
         out.append(line)
     text = "\n".join(out) + "\n"
     kitlib.compare_devices(kitlib.kit_devices(kit, name), kitlib.device_table(out), name)
@@ -148,7 +97,7 @@ ONE_LEVEL = {"low": EDGES}
 
 @dataclass
 class LatchBench:
-    cell: dict
+    cell: object
     corner: object
     data: str
     netlist: Path
@@ -159,11 +108,10 @@ class LatchBench:
     step: float
     options: str
     tau: float
-    subnodes: dict
 
     @property
     def name(self):
-        return self.cell["name"]
+        return self.cell.name
 
     @property
     def vdd(self):
@@ -175,11 +123,11 @@ class LatchBench:
 
     @property
     def storage(self):
-        return tuple(self.cell["master"])
+        return tuple(self.cell.master)
 
     @property
     def clock(self):
-        return decks.Clock(self.cell["metastable_edge"], self.vdd, self.clock_slew, SETTLE_TAUS * self.tau)
+        return decks.Clock(self.cell.metastable_edge, self.vdd, self.clock_slew, SETTLE_TAUS * self.tau)
 
     @property
     def release(self):
@@ -192,7 +140,7 @@ class LatchBench:
     @property
     def probe_nets(self):
         return [(net, net) for net in self.storage] + [
-            (net, f"x0.{node}") for net in self.storage for node in self.subnodes[net]]
+            (net, f"x0.{node}") for net in self.storage for node in self.cell.master_subnodes[net]]
 
     @property
     def probes(self):
@@ -207,9 +155,7 @@ class LatchBench:
         return [self.release + k * spacing for k in range(int(math.floor((stop - self.release) / spacing)) + 1)]
 
     def nets(self):
-        nets = {"VSS": "vss", "VDD": "vdd", self.cell["clock"]: "clk", self.cell["data"]: "d", self.cell["output"]: "q"}
-        for pin in self.cell.get("side_inputs", {}):
-            nets[pin] = f"{pin.lower()}_tie"
+        nets = self.cell.nets("clk", "d", "q")
         for net in self.storage:
             nets[net] = net
         return nets
@@ -218,8 +164,8 @@ class LatchBench:
         return decks.render(
             "latch.sp.j2", cell=self.name, corner=self.corner, options=self.options, card=self.card,
             netlist=self.netlist, data_level=self.data_level, offset=offset,
-            side_inputs={pin: level * self.vdd for pin, level in self.cell.get("side_inputs", {}).items()},
-            clock_pwl=self.clock.points(stop, count=1), ports=decks.instance_ports(self.ports, self.nets()),
+            side_inputs=self.cell.side_levels(self.vdd), clock_pwl=self.clock.points(stop, count=1),
+            ports=self.cell.port_line(self.ports, self.nets()),
             load=self.load, release=self.release, opening=OPENING, storage=self.storage,
             switch_on=SWITCH_ON, switch_off=SWITCH_OFF, step=self.step, stop=stop,
             grid=self.grid(stop), probes=self.probes)
@@ -233,11 +179,11 @@ def make_bench(cell, corner, data, netlist, kit, settings, tau):
     # the maximum step keeps to the separation decks' at 0.70 V and grows with tau below it, so that every
     # corner gets about as many steps a tau; at tt_0p50v_25c this cut the check's CPU time seven-fold and
     # moved the latch tau of DFFHQNx1_ASAP7_75t_R by less than 0.01 %
-    base = testbench.make_bench(cell, corner, "rise", netlist, kit, settings)
-    step = max(base.step, tau / STEPS_PER_TAU)
-    return LatchBench(cell=cell, corner=corner, data=data, netlist=base.netlist, card=base.card, ports=base.ports,
-                      clock_slew=base.clock_slew, load=base.load, step=step, options=base.options, tau=tau,
-                      subnodes=master_subnodes(cell))
+    conditions = testbench.conditions(settings)
+    step = max(conditions.step, tau / STEPS_PER_TAU)
+    return LatchBench(cell=cell, corner=corner, data=data, netlist=Path(netlist).resolve(), card=kit.card(corner.card),
+                      ports=testbench.subckt_ports(netlist, cell.name), clock_slew=conditions.clock_slew,
+                      load=conditions.load, step=step, options=conditions.options, tau=tau)
 
 
 # critical offset
@@ -272,14 +218,14 @@ class Bracket:
 class OffsetSearch:
     def __init__(self, bench, simulator):
         self.bench = bench
-        self.sim = simulator
+        self.simulator = simulator
         self.tally = {}
 
     def run(self, offset, distance, stage):
         bench = self.bench
         stop = bench.stop(distance)
         for _ in range(2):
-            values, _ = self.sim.run(bench.deck(offset, stop), bench.files, bench.expected(stop), tally=self.tally)
+            values, _ = self.simulator.run(bench.deck(offset, stop), bench.files, bench.expected(stop), tally=self.tally)
             run = Run(offset, stop, values["final"], [values[f"grid{k}"] for k in range(len(bench.grid(stop)))],
                       [values[f"probe{k}"] for k in range(len(bench.probes))], stage)
             if run.side(bench.vdd):
@@ -288,7 +234,7 @@ class OffsetSearch:
         raise LatchError(f"offset {offset:.9e} V settles to neither rail by {run.stop / PS:.0f} ps")
 
     def stage(self, offsets, distance, stage):
-        futures = [self.sim.executor.submit(self.run, offset, distance, stage) for offset in offsets]
+        futures = [self.simulator.executor.submit(self.run, offset, distance, stage) for offset in offsets]
         return [future.result() for future in futures]
 
     def search(self):
@@ -501,7 +447,7 @@ def check(kit, cells, corners, build, workers, log, per_edge=False):
     for name, cell in cells.items():
         fitted[name] = read_fitted(build, name, [corner.name for corner in corners])
         netlists[name] = storage_netlist(kit, cell, build)
-        log(f"{name}: storage nets {' and '.join(cell['master'])} checked against every subnode and brought out")
+        log(f"{name}: storage nets {' and '.join(cell.master)} checked against every subnode and brought out")
 
     simulator = Simulator(kit, build, workers=workers)
     started = time.monotonic()

@@ -5,7 +5,7 @@ import jinja2
 
 from .interp import check_table
 from .kit import PROJECT_ROOT, time_scale
-from .nldm import STATES, TABLES, state_summary
+from .nldm import TABLES, state_summary
 
 EDGES = ("rise", "fall")
 CONSTANTS = (("tau", "tau_ps"), ("window", "window_ps"), ("wc", "wc_ps"), ("tp", "tp_ps"))
@@ -82,18 +82,18 @@ def positive_capacitance(pin, key, value):
     return capacitance
 
 
-def state_figures(figures, pin):
-    """The summary of a pin measured in both master states, checked against its per-state figures."""
+def state_figures(figures, pin, names):
+    """The summary of a pin measured in each of the clock states named, checked against its per-state figures."""
     measured = figures.get("states")
     if not isinstance(measured, dict):
-        raise LibertyError(f"pin {pin} has no capacitance per master state")
+        raise LibertyError(f"pin {pin} has no capacitance per clock state")
     states = {}
-    for state in STATES:
+    for state in names:
         if not isinstance(measured.get(state), dict):
             raise LibertyError(f"pin {pin}: no capacitance with the {state.replace('_', ' ')}")
         states[state] = {key: positive_capacitance(pin, f"{state} {key}", measured[state].get(key))
                          for key in CAPACITANCES}
-    expected = state_summary(states, f"pin {pin}")
+    expected = state_summary(states, f"pin {pin}", names)
 
     for key in CAPACITANCES:
         stored = positive_capacitance(pin, key, figures.get(key))
@@ -109,12 +109,12 @@ def state_figures(figures, pin):
     return expected
 
 
-def pin_capacitance(caps, pin, per_ff, states=False):
+def pin_capacitance(caps, pin, per_ff, states=()):
     if not isinstance(caps, dict) or not isinstance(caps.get(pin), dict):
         raise LibertyError(f"pin {pin} has no capacitance")
     figures = caps[pin]
     if states:
-        figures = state_figures(figures, pin)
+        figures = state_figures(figures, pin, states)
     values = {key: number(positive_capacitance(pin, key, figures.get(key)) * per_ff) for key in CAPACITANCES}
     if states:
         for key in RANGES:
@@ -141,9 +141,9 @@ def render(cell, corner, header, area, tables, caps, constants):
     missing = [key for key in THRESHOLDS if key not in header.thresholds]
     if missing:
         raise LibertyError(f"kit header has no {', '.join(missing)}")
-    falling = cell["metastable_edge"] == "fall"
+    groups = cell.liberty()
     return environment().get_template("cell.lib.j2").render(
-        library=library_name(cell["name"], corner), cell=cell["name"], area=number(area),
+        library=library_name(cell.name, corner), cell=cell.name, area=number(area),
         units={"time": header.time_unit, "capacitive_load": (number(load_count), load_unit),
                "voltage": header.voltage_unit, "current": header.current_unit,
                "leakage_power": header.leakage_power_unit, "pulling_resistance": header.pulling_resistance_unit},
@@ -154,12 +154,10 @@ def render(cell, corner, header, area, tables, caps, constants):
         template=f"ivs_delay_{len(index_1)}x{len(index_2)}",
         index_1=", ".join(number(value) for value in index_1),
         index_2=", ".join(number(value) for value in index_2),
-        clock=cell["clock"], data=cell["data"], output=cell["output"],
-        clocked_on=("!" if falling else "") + cell["clock"],
-        function="IQN" if cell.get("output_inverted") else "IQ",
-        timing_type="falling_edge" if falling else "rising_edge",
-        clock_pin=pin_capacitance(caps, cell["clock"], per_ff),
-        data_pin=pin_capacitance(caps, cell["data"], per_ff, states=True),
+        clock=cell.clock, data=cell.data, output=cell.output, storage=groups["storage"],
+        function=groups["function"], timing_type=groups["timing_type"],
+        clock_pin=pin_capacitance(caps, cell.clock, per_ff),
+        data_pin=pin_capacitance(caps, cell.data, per_ff, states=cell.capacitance_states),
         tables=rendered)
 
 

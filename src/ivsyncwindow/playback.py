@@ -3,15 +3,14 @@ import time
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import kit as kitlib, table
+from . import cells as celllib, kit as kitlib, recovery, table
 from .pool import Simulator
-from .search import new_output_level
-from .testbench import SeparationBench, subckt_ports
+from .search import CAPTURE, REJECT, UNRESOLVED, classify
+from .testbench import Conditions, separation_bench
 
 PS = 1e-12
-FF = 1e-15
 EDGES = ("rise", "fall")
-SIDES = ("capture", "reject")
+SIDES = (CAPTURE, REJECT)
 RELATIVE_BOUND = 0.05
 ABSOLUTE_BOUND_PS = 2.0
 INSIDE_FRACTIONS = (0.15, 0.5, 0.85)
@@ -197,7 +196,7 @@ def plan(corner, edge, model, constants):
               for side, figures in model.sides.items()}
     points = []
     for side, figures in model.sides.items():
-        direction = 1.0 if side == "capture" else -1.0
+        direction = 1.0 if side == CAPTURE else -1.0
         for distance, where in unseen_distances(figures):
             points.append(PlaybackPoint(
                 corner=corner, edge=edge, side=side, distance_ps=distance,
@@ -235,45 +234,47 @@ def worst(points):
 
 def bench_for(cell, corner, edge, netlist, kit, conditions, stop_ps):
     try:
-        return SeparationBench(
-            cell=cell, corner=corner, edge=edge, netlist=Path(netlist).resolve(), card=kit.card(corner.card),
-            ports=subckt_ports(netlist, cell["name"]),
-            clock_slew=number(conditions["clock_slew_ps"], "clock_slew_ps") * PS,
-            data_slew=number(conditions["data_slew_ps"], "data_slew_ps") * PS,
-            load=number(conditions["load_ff"], "load_ff") * FF, phase=number(conditions["phase_ps"], "phase_ps") * PS,
-            stop_after=number(stop_ps, "stop_ps") * PS,
-            step=number(conditions["step_ps"], "step_ps") * PS, options=str(conditions["options"]))
+        stored = Conditions(
+            clock_slew_ps=number(conditions["clock_slew_ps"], "clock_slew_ps"),
+            data_slew_ps=number(conditions["data_slew_ps"], "data_slew_ps"),
+            load_ff=number(conditions["load_ff"], "load_ff"), phase_ps=number(conditions["phase_ps"], "phase_ps"),
+            step_ps=number(conditions["step_ps"], "step_ps"), options=str(conditions["options"]))
     except KeyError as error:
-        raise PlaybackError(f"{cell['name']} {corner.name}: the JSON conditions have no {error}") from error
+        raise PlaybackError(f"{cell.name} {corner.name}: the JSON conditions have no {error}") from error
+    return separation_bench(cell, corner, edge, netlist, kit, stored, number(stop_ps, "stop_ps") * PS)
 
 
 def direct(bench, simulator, separation_s, latch_to_output_ps):
-    """Outcome and resolving time of one single-instance run, read from its own measures."""
+    """Outcome and resolving time of one single-instance run, read from its own measures.
+
+    The side that carries the output edge reads the output's last crossing, the other side its
+    own master crossing plus the latch-to-output delay.
+    """
     expected, may_fail = bench.expected(1)
     values, _ = simulator.run(bench.deck([separation_s]), bench.files, expected, may_fail)
     vdd = bench.corner.vdd
-    new_output = new_output_level(bench.cell, bench.edge, vdd)
     final, latch = values["final0"], values["latch0"]
+    outcome = classify(final, latch, vdd, bench.cell.new_output_level(bench.edge, vdd))
+    if outcome == UNRESOLVED:
+        return None, "unresolved"
+
     # a last crossing before the measured edge belongs to the pre-roll, not to this resolution
     clock_start = bench.edge_time - bench.clock.ramp / 2
-    if abs(latch) < 0.8 * vdd:
-        return None, "unresolved"
-    if abs(final - new_output) < 0.1 * vdd:
+    origin = recovery.reference_time(bench.cell.reference(bench.edge, outcome), bench.edge_time, separation_s)
+    if outcome == bench.cell.output_side(bench.edge):
         tout = values.get("tout0")
         if tout is None or tout <= clock_start:
-            return None, "capture without an output crossing after the clock edge"
-        return (tout - bench.edge_time) / PS, "capture"
-    if abs(final - (vdd - new_output)) < 0.1 * vdd:
-        crossing = values.get("tlatchp0") if latch > 0 else values.get("tlatchn0")
-        if crossing is None or crossing <= clock_start:
-            return None, "reject without a master crossing after the clock edge"
-        return (crossing - bench.edge_time) / PS + latch_to_output_ps, "reject"
-    return None, "unresolved"
+            return None, f"{outcome} without an output crossing after the clock edge"
+        return (tout - origin) / PS, outcome
+    crossing = values.get("tlatchp0") if latch > 0 else values.get("tlatchn0")
+    if crossing is None or crossing <= clock_start:
+        return None, f"{outcome} without a master crossing after the clock edge"
+    return (crossing - origin) / PS + latch_to_output_ps, outcome
 
 
 def play(kit, cell, corners, build, workers=None):
     """Every playback point of one cell at the given corners, with the direct run of each."""
-    name = cell["name"]
+    name = cell.name
     folder = Path(build) / "playback"
     models, conditions = read_json_models(Path(build) / "json" / f"{name}.json", [c.name for c in corners])
     points = []
@@ -285,7 +286,7 @@ def play(kit, cell, corners, build, workers=None):
 
     # an own copy from the kit file, so a damaged build/netlists/ never reaches the direct runs
     netlist = kitlib.write_prepared(kit, name, folder)
-    kitlib.check_prepared(kit, name, netlist)
+    celllib.check_prepared(kit, cell, netlist)
     simulator = Simulator(kit, folder, workers=workers)
     started = time.monotonic()
     by_name = {c.name: c for c in corners}
@@ -293,7 +294,7 @@ def play(kit, cell, corners, build, workers=None):
     for point in points:
         bench = bench_for(cell, by_name[point.corner], point.edge, netlist, kit, conditions[point.corner],
                           models[point.corner][point.edge].stop_ps)
-        model = models[point.corner][point.edge].sides["capture"]
+        model = models[point.corner][point.edge].sides[cell.output_side(point.edge)]
         futures.append(simulator.executor.submit(direct, bench, simulator, point.separation_ps * PS,
                                                  model.latch_to_output_ps))
     for point, future in zip(points, futures):

@@ -47,7 +47,3 @@ class Simulator:
 
     def submit(self, deck, files, expected, may_fail=()):
         return self.executor.submit(self.run, deck, files, expected, may_fail)
-
-    def map(self, jobs):
-        futures = [self.submit(*job) for job in jobs]
-        return [future.result() for future in futures]

@@ -53,10 +53,20 @@ class SideFit:
     latch_to_output: float = 0.0
 
 
-def tp_of(point, edge_time):
-    if point.outcome != CAPTURE or point.tout is None:
-        raise FitError(f"the Tp point at {point.separation:.3e} s did not capture")
-    return point.tout - edge_time
+def reference_time(reference, edge_time, separation):
+    """Instant Tr is measured from: the measured clock edge or the data edge, each at its programmed 50 % crossing."""
+    if reference == "clock":
+        return edge_time
+    if reference == "data":
+        return edge_time - separation
+    raise FitError(f"Tr reference {reference!r} is neither clock nor data")
+
+
+def tp_of(point, edge_time, side, reference):
+    """Output delay of a point far from wc on the side that carries the output edge."""
+    if point.outcome != side or point.tout is None:
+        raise FitError(f"the Tp point at {point.separation:.3e} s did not {'capture' if side == CAPTURE else 'reject'}")
+    return point.tout - reference_time(reference, edge_time, point.separation)
 
 
 def latch_times(point, latch_new_sign):
@@ -65,8 +75,11 @@ def latch_times(point, latch_new_sign):
     return new, old
 
 
-def resolving_samples(points, wc, edge_time, clock_start, latch_new_sign, output_side=CAPTURE):
-    """Each side's own master-latch crossing, and the output crossing on the side that moves the output."""
+def resolving_samples(points, wc, edge_time, clock_start, latch_new_sign, output_side, references):
+    """Each side's own master-latch crossing, and the output crossing on the side that moves the output.
+
+    Both are measured from the Tr reference that references names for the point's side.
+    """
     sides = {CAPTURE: [], REJECT: []}
     for p in points:
         if p.outcome == CAPTURE and p.separation > wc:
@@ -77,12 +90,13 @@ def resolving_samples(points, wc, edge_time, clock_start, latch_new_sign, output
             continue
         if crossing is None or crossing <= clock_start:
             continue
+        origin = reference_time(references[side], edge_time, p.separation)
         output = None
         if side == output_side:
             if p.tout is None or p.tout <= clock_start:
                 continue
-            output = p.tout - edge_time
-        sides[side].append(Sample(abs(p.separation - wc), crossing - edge_time, p.separation, output))
+            output = p.tout - origin
+        sides[side].append(Sample(abs(p.separation - wc), crossing - origin, p.separation, output))
     return {side: sorted(samples, key=lambda s: s.distance) for side, samples in sides.items()}
 
 
@@ -175,7 +189,7 @@ def window_constant(samples, tau, tp, delay=None, count=WINDOW_POINTS):
     return window, (max(values) - min(values)) / window, values
 
 
-def fit_sides(capture, reject, tp, label, nearest=None, output_side=CAPTURE):
+def fit_sides(capture, reject, tp, label, output_side, nearest=None):
     """tau per side on its own master crossing, C per side from the output with tau held.
 
     With nearest given, each side's window is chosen from its local slopes first; otherwise the
@@ -211,10 +225,6 @@ def fit_sides(capture, reject, tp, label, nearest=None, output_side=CAPTURE):
                                    local_slopes(has_output, value=lambda s: s.output))) if has_output else [],
             window_values=values, latch_to_output=delay)
     return fits, errors
-
-
-def worst_residual(fits):
-    return max(fits, key=lambda fit: fit.worst_residual)
 
 
 def agreeing_start(differences, tau, tolerance=START_AGREEMENT):

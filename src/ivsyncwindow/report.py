@@ -170,8 +170,8 @@ def render(documents, cells, command, signoff_reports, ci_log=None, absent=(), s
     for name, document in documents.items():
         for corner, entry in document["corners"].items():
             for edge, figures in entry["edges"].items():
-                conv = figures["convergence"]["sides"]
-                tp_spread = max(conv[s]["spread"]["tp"] for s in SIDES)
+                spreads = figures["convergence"]["sides"]
+                tp_spread = max(spreads[s]["spread"]["tp"] for s in SIDES)
                 runs = figures["runs"]
                 start = figures["fit_start"]
                 written = "written" if figures["gate"]["write"] else "left out"
@@ -180,8 +180,8 @@ def render(documents, cells, command, signoff_reports, ci_log=None, absent=(), s
                     f"| {figures['fit_from_ps'] * 1e-12:.2e} "
                     f"| {(start['perturbed_wc_s'] - figures['wc_ps'] * 1e-12) * 1e15:.3f} "
                     f"| {figures['stop_ps']:.0f} | {figures['convergence']['wc_shift_ps'] * 1e3:.3f} | {percent(tp_spread)} "
-                    f"| {percent(conv['capture']['spread']['tau'])} / {percent(conv['reject']['spread']['tau'])} "
-                    f"| {percent(conv['capture']['spread']['window'])} / {percent(conv['reject']['spread']['window'])} "
+                    f"| {percent(spreads['capture']['spread']['tau'])} / {percent(spreads['reject']['spread']['tau'])} "
+                    f"| {percent(spreads['capture']['spread']['window'])} / {percent(spreads['reject']['spread']['window'])} "
                     f"| {written} | {runs['runs']} | {runs['cached']} | {runs.get('run_s', 0):.0f} |")
 
     lines += ["", "## Delay tables and pin capacitance", "",
@@ -198,7 +198,7 @@ def render(documents, cells, command, signoff_reports, ci_log=None, absent=(), s
             worst = delay.get("worst_probe") or {}
             grid = f"{len(tables['index_1'])} x {len(tables['index_2'])}"
             for edge, figures in entry["edges"].items():
-                name_of_table = nldm.output_table(cell, edge)
+                name_of_table = cell.delay_table(edge)
                 value = nldm.delay_at(tables, name_of_table, conditions["clock_slew_ps"], conditions["load_ff"])
                 miss = (f"{worst.get('table')} {worst.get('error_pct', float('nan')):.2f} % at "
                         f"{worst.get('slew_ps')} ps, {worst.get('load_ff')} fF") if worst else "none"

@@ -61,11 +61,6 @@ def classify(final, latch, vdd, new_output):
     return UNRESOLVED
 
 
-def new_output_level(cell, edge, vdd):
-    data_new = vdd if edge == "rise" else 0.0
-    return vdd - data_new if cell.get("output_inverted") else data_new
-
-
 def monotonic(outcomes):
     """Outcomes ordered by separation must be rejects followed by captures."""
     seen_capture = False
@@ -104,8 +99,8 @@ class Runner:
 
     def __init__(self, bench, simulator):
         self.bench = bench
-        self.sim = simulator
-        self.new_output = new_output_level(bench.cell, bench.edge, bench.corner.vdd)
+        self.simulator = simulator
+        self.new_output = bench.cell.new_output_level(bench.edge, bench.corner.vdd)
         self.tally = {}
         self.doublings = 1
         self.keep_longer = False
@@ -113,11 +108,11 @@ class Runner:
     def run_group(self, separations, stage, bench=None):
         bench = bench or self.bench
         expected, may_fail = bench.expected(len(separations))
-        values, key = self.sim.run(bench.deck(separations), bench.files, expected, may_fail, tally=self.tally)
+        values, key = self.simulator.run(bench.deck(separations), bench.files, expected, may_fail, tally=self.tally)
         return self.points(separations, values, key, stage, bench)
 
     def submit_group(self, separations, stage, bench=None):
-        return self.sim.executor.submit(self.run_group, separations, stage, bench)
+        return self.simulator.executor.submit(self.run_group, separations, stage, bench)
 
     def points(self, separations, values, key, stage, bench):
         points = []
@@ -195,6 +190,8 @@ def narrow(runner, result, target, size=1, parallel=2, batch_floor=None):
         result.deck_sizes.append(deck_size)
         stage_points = [p for group in results for p in group]
         result.points.extend(stage_points)
+
+        # bracket ends keep their outcomes, and each deck and the whole stage stay monotonic
         known = {result.lo: REJECT, result.hi: CAPTURE}
         consistent = True
         for group_points in results:
@@ -207,6 +204,7 @@ def narrow(runner, result, target, size=1, parallel=2, batch_floor=None):
                         [(p.separation, p.outcome) for p in stage_points if p.separation not in known])
         if not monotonic([o for _, o in merged]):
             consistent = False
+
         if not consistent:
             reason = f"outcomes not monotonic in separation at stage {stage} ({deck_size} instances a deck)"
             if deck_size > 1:
@@ -220,10 +218,12 @@ def narrow(runner, result, target, size=1, parallel=2, batch_floor=None):
             result.floor = result.bracket
             result.floor_reason = reason
             break
+
         for (s1, o1), (s2, o2) in zip(merged, merged[1:]):
             if o1 == REJECT and o2 == CAPTURE:
                 result.lo, result.hi = s1, s2
                 break
+
     result.stages = stage
     if result.floor is None:
         result.floor = result.bracket

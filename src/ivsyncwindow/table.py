@@ -1,13 +1,87 @@
 import json
 import os
 import tempfile
+from dataclasses import asdict
 from pathlib import Path
 
+from .search import Point
+
 PS = 1e-12
+FF = 1e-15
+EDGES = ("rise", "fall")
 
 GENERATOR = "ivsyncwindow fit"
 AGREEMENT = 0.01
 GATED = ("tp", "tau")
+
+
+# characterisation files
+
+def char_path(build, cell, corner):
+    return Path(build) / "char" / cell / f"{corner}.json"
+
+
+def conditions(bench):
+    """Measurement conditions of a separation bench, as the characterisation file states them."""
+    return {
+        "clock_slew_ps": bench.clock_slew / PS, "data_slew_ps": bench.data_slew / PS,
+        "load_ff": bench.load / FF, "data_edge": "tanh B-source, 10 % to 90 % time equal to data_slew_ps",
+        "clock_edge": "straight ramp, 10 % to 90 % time equal to clock_slew_ps",
+        "step_ps": bench.step / PS, "options": bench.options, "phase_ps": bench.phase / PS,
+    }
+
+
+def serialise_edge(result):
+    """One data edge's search, fit points and run counts, every time in seconds."""
+    found = result["search"]
+    return {
+        "wc_s": result["wc"], "tp_separation_s": result["tp_separation"], "nearest_s": result["nearest"],
+        "floor_s": found.floor, "floor_reason": found.floor_reason, "stages": found.stages,
+        "bracket_s": found.bracket, "lo_s": found.lo, "hi_s": found.hi, "fit_start": result["fit_start"],
+        "points": [asdict(p) for p in result["points"]], "tp_point": asdict(result["tp_point"]),
+        "counts": result["counts"], "wall_s": result["wall_s"],
+        "stop_after_s": result["bench"].stop_after, "stop_estimate": result["stop_estimate"],
+    }
+
+
+def char_document(cell, corner, conditions, parts):
+    """The characterisation of one cell and corner; parts maps each step's place in the file to its entry."""
+    document = {"generator": "ivsyncwindow char", "cell": cell, "corner": corner.as_dict(), "conditions": conditions}
+    for place, entry in parts.items():
+        holder = document
+        for key in place[:-1]:
+            holder = holder.setdefault(key, {})
+        holder[place[-1]] = entry
+    return document
+
+
+CHAR_EDGE_KEYS = ("wc_s", "nearest_s", "floor_s", "floor_reason", "stages", "bracket_s", "fit_start", "counts",
+                  "convergence", "stop_after_s", "stop_estimate")
+
+
+def read_char(build, cell, corner):
+    """A stored characterisation with its points as records; a missing part fails with the file's name."""
+    path = char_path(build, cell, corner)
+    document = read(path, "characterisation")
+    try:
+        for edge in EDGES:
+            raw = document["edges"][edge]
+            if not isinstance(raw, dict):
+                raise ValueError(f"{edge} data has no characterisation")
+            missing = [key for key in CHAR_EDGE_KEYS if key not in raw]
+            if missing:
+                raise ValueError(f"{edge} data has no {', '.join(missing)}")
+            raw["points"] = [Point(**p) for p in raw["points"]]
+            raw["tp_point"] = Point(**raw["tp_point"])
+        for key in ("corner", "conditions", "delay"):
+            if not isinstance(document.get(key), dict):
+                raise ValueError(f"no {key}")
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"characterisation {path} is incomplete: {error}") from error
+    return document
+
+
+# fitted table
 
 
 def side_entry(fit):
@@ -42,6 +116,36 @@ def stop_entry(estimate):
     }
 
 
+def fit_document(cell, path):
+    """The fitted table of a cell, keeping the corners that an earlier fit wrote into path."""
+    document = {"generator": GENERATOR, "cell": cell, "units": {"time": "ps", "capacitance": "fF"}, "corners": {}}
+    if Path(path).exists():
+        document["corners"] = read(path).get("corners", {})
+    return document
+
+
+def corner_entry(stored):
+    """A corner of the fitted table, before its edges are fitted."""
+    return {"corner": stored["corner"], "conditions": stored["conditions"], "edges": {}, "delay": stored["delay"]}
+
+
+def edge_entry(raw, tp, fits):
+    """The fitted constants of one data edge in ps, with the search and convergence figures they came from."""
+    sides = {side: side_entry(fit) for side, fit in fits.items()}
+    tau, window = combined(sides)
+    entry = {
+        "tp_ps": tp / PS, "wc_ps": raw["wc_s"] / PS, "tau_ps": tau, "window_ps": window,
+        "sides": sides, "noise_floor_ps": raw["floor_s"] / PS, "floor_reason": raw["floor_reason"],
+        "fit_from_ps": raw["nearest_s"] / PS, "fit_start": raw["fit_start"],
+        "search_stages": raw["stages"], "bracket_ps": raw["bracket_s"] / PS,
+        "stop_ps": raw["stop_after_s"] / PS, "stop_estimate": stop_entry(raw["stop_estimate"]),
+        "runs": raw["counts"],
+        "convergence": raw["convergence"], "points": len(raw["points"]),
+    }
+    entry["gate"] = gate(entry)
+    return entry
+
+
 def combined(sides):
     """One tau and window per data edge: the larger tau and the sum of both sides' windows."""
     tau = max(side["tau_ps"] for side in sides.values())
@@ -49,12 +153,12 @@ def combined(sides):
     return tau, window
 
 
-def gate(edge_entry, bound=AGREEMENT):
+def gate(entry, bound=AGREEMENT):
     """Whether an edge's constants may be written: the half-step spread of Tp and tau within the bound.
 
     A C spread past the bound is returned as a miss to list, and does not stop the edge.
     """
-    convergence = edge_entry.get("convergence")
+    convergence = entry.get("convergence")
     if not isinstance(convergence, dict) or "worst_by_figure" not in convergence:
         raise ValueError("edge entry has no convergence spreads")
     worst = convergence["worst_by_figure"]

@@ -12,10 +12,48 @@ def load_settings(path=None):
     return read_toml(path or PROJECT_ROOT / "config" / "settings.toml")
 
 
+@dataclass(frozen=True)
+class Conditions:
+    """Clock and data slews, load, clock phase and tolerance-ladder step of every bench, in the settings' units."""
+    clock_slew_ps: float
+    data_slew_ps: float
+    load_ff: float
+    phase_ps: float
+    step_ps: float
+    options: str
+
+    @property
+    def clock_slew(self):
+        return self.clock_slew_ps * PS
+
+    @property
+    def data_slew(self):
+        return self.data_slew_ps * PS
+
+    @property
+    def load(self):
+        return self.load_ff * FF
+
+    @property
+    def phase(self):
+        return self.phase_ps * PS
+
+    @property
+    def step(self):
+        return self.step_ps * PS
+
+
+def conditions(settings):
+    ladder = settings["ladder"][settings["step_ladder"]]
+    return Conditions(clock_slew_ps=settings["clock_slew_ps"], data_slew_ps=settings["data_slew_ps"],
+                      load_ff=settings["load_ff"], phase_ps=settings["phase_ps"], step_ps=ladder["step_ps"],
+                      options=ladder["options"])
+
+
 @dataclass
 class SeparationBench:
     """One cell, corner and data edge, with everything a separation deck needs."""
-    cell: dict
+    cell: object
     corner: object
     edge: str
     netlist: Path
@@ -31,11 +69,11 @@ class SeparationBench:
 
     @property
     def name(self):
-        return self.cell["name"]
+        return self.cell.name
 
     @property
     def clock(self):
-        return decks.Clock(self.cell["metastable_edge"], self.corner.vdd, self.clock_slew, self.phase)
+        return decks.Clock(self.cell.metastable_edge, self.corner.vdd, self.clock_slew, self.phase)
 
     @property
     def edge_time(self):
@@ -49,25 +87,18 @@ class SeparationBench:
     def files(self):
         return [self.netlist, self.card]
 
-    def nets(self, index):
-        nets = {"VSS": "vss", "VDD": "vdd", self.cell["clock"]: "clk",
-                self.cell["data"]: f"d{index}", self.cell["output"]: f"q{index}"}
-        for pin in self.cell.get("side_inputs", {}):
-            nets[pin] = f"{pin.lower()}_tie"
-        return nets
-
     def deck(self, separations, step=None):
         instances = []
         for index, separation in enumerate(separations):
+            nets = self.cell.nets("clk", f"d{index}", f"q{index}")
             instances.append({"separation": separation, "data_mid": self.edge_time - separation,
-                              "ports": decks.instance_ports(self.ports, self.nets(index))})
+                              "ports": self.cell.port_line(self.ports, nets)})
         return decks.render(
             "separation.sp.j2", cell=self.name, corner=self.corner, edge=self.edge,
             options=self.options, card=self.card, netlist=self.netlist,
-            side_inputs={pin: level * self.corner.vdd for pin, level in self.cell.get("side_inputs", {}).items()},
-            clock_pwl=self.clock.points(self.stop), instances=instances,
-            tanh_scale=decks.tanh_scale(self.data_slew), load=self.load,
-            step=step or self.step, stop=self.stop, master=self.cell["master"])
+            side_inputs=self.cell.side_levels(self.corner.vdd), clock_pwl=self.clock.points(self.stop),
+            instances=instances, tanh_scale=decks.tanh_scale(self.data_slew), load=self.load,
+            step=step or self.step, stop=self.stop, master=self.cell.master)
 
     @staticmethod
     def expected(count):
@@ -89,13 +120,15 @@ def subckt_ports(netlist, cell):
     raise KeyError(f"{cell} has no .subckt line in {netlist}")
 
 
-def make_bench(cell, corner, edge, netlist, kit, settings, stop_after=None):
+def separation_bench(cell, corner, edge, netlist, kit, conditions, stop_after=None):
     """A separation bench; without a stop time it runs one phase past the measured edge."""
-    ladder = settings["ladder"][settings["step_ladder"]]
     return SeparationBench(
         cell=cell, corner=corner, edge=edge, netlist=Path(netlist).resolve(), card=kit.card(corner.card),
-        ports=subckt_ports(netlist, cell["name"]),
-        clock_slew=settings["clock_slew_ps"] * PS, data_slew=settings["data_slew_ps"] * PS,
-        load=settings["load_ff"] * FF, phase=settings["phase_ps"] * PS,
-        stop_after=stop_after if stop_after is not None else settings["phase_ps"] * PS, step=ladder["step_ps"] * PS,
-        options=ladder["options"])
+        ports=subckt_ports(netlist, cell.name), clock_slew=conditions.clock_slew, data_slew=conditions.data_slew,
+        load=conditions.load, phase=conditions.phase,
+        stop_after=stop_after if stop_after is not None else conditions.phase, step=conditions.step,
+        options=conditions.options)
+
+
+def make_bench(cell, corner, edge, netlist, kit, settings, stop_after=None):
+    return separation_bench(cell, corner, edge, netlist, kit, conditions(settings), stop_after)

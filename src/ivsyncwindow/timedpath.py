@@ -9,7 +9,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import decks, kit as kits, ngspice, table, testbench
+from . import cells as celllib, decks, kit as kits, ngspice, table, testbench
+from .cells import ClockEdge, opposite
 from .kit import PROJECT_ROOT
 from .pool import Simulator
 
@@ -332,7 +333,7 @@ def parse_report(text, pins, clock_slew, where):
 
 @dataclass
 class PathBench:
-    cell: dict
+    cell: object
     corner: object
     library: Library
     netlist: Path
@@ -346,35 +347,30 @@ class PathBench:
 
     @property
     def active(self):
-        return self.cell["metastable_edge"]
-
-    @property
-    def inactive(self):
-        return "fall" if self.active == "rise" else "rise"
+        return self.cell.delay_edge
 
     def level(self, direction):
         return self.corner.vdd if direction == "rise" else 0.0
 
-    def d2_edge(self, captured):
-        rises = (captured == 1) != bool(self.cell.get("output_inverted", False))
-        return "rise" if rises else "fall"
-
-    def nets(self, data, output):
-        return {"VSS": "vss", "VDD": "vdd", self.cell["clock"]: "clk", self.cell["data"]: data,
-                self.cell["output"]: output}
-
     def timeline(self):
-        # pre-roll edge loads 0, then captures of 1 and 0, data moving half a phase before each
+        """The cell's delay sequence with one clock edge a phase and each data change half a phase after an edge."""
         phase = self.phase
-        edges = [(phase * k, self.active if k % 2 else self.inactive) for k in range(1, 6)]
-        changes = [(2.5 * phase, "rise"), (4.5 * phase, "fall")]
-        arcs = [{"value": 1, "start": 3 * phase, "end": 4 * phase},
-                {"value": 0, "start": 5 * phase, "end": 6 * phase}]
-        return edges, changes, arcs, 6 * phase
+        edges, changes, arcs = [], [], []
+        value = 0
+        for event in self.cell.delay_sequence():
+            if isinstance(event, ClockEdge):
+                count = len(edges) + 1
+                edges.append((phase * count, event.direction))
+                if event.measured is not None:
+                    arcs.append({"value": event.measured, "start": phase * count, "end": phase * (count + 1)})
+                continue
+            changes.append((phase * len(edges) + 0.5 * phase, "rise" if event.value > value else "fall"))
+            value = event.value
+        return edges, changes, arcs, phase * (len(edges) + 1)
 
     def deck(self):
         edges, changes, arcs, stop = self.timeline()
-        clock = [(0.0, self.level(self.inactive))]
+        clock = [(0.0, self.level(opposite(edges[0][1])))]
         for start, direction in edges:
             clock += [(start, clock[-1][1]), (start + self.library.ramp(self.clock_slew, direction), self.level(direction))]
         clock.append((stop, clock[-1][1]))
@@ -383,25 +379,25 @@ class PathBench:
             data += [(start, data[-1][1]), (start + self.library.ramp(self.data_slew, direction), self.level(direction))]
         rows = []
         for arc in arcs:
-            edge = self.d2_edge(arc["value"])
+            edge = self.cell.output_direction(arc["value"])
             rows.append(dict(arc, edge=edge, level=self.library.threshold("output", edge) * self.corner.vdd,
                              clock_level=self.library.threshold("input", self.active) * self.corner.vdd))
         text = decks.render(
-            "sync2.sp.j2", cell=self.cell["name"], corner=self.corner, slew_ps=self.clock_slew / PS,
+            "sync2.sp.j2", cell=self.cell.name, corner=self.corner, slew_ps=self.clock_slew / PS,
             options=self.options, card=self.card, netlist=self.netlist,
-            clock_pwl=decks.pwl(clock), data_pwl=decks.pwl(data),
-            first_ports=decks.instance_ports(self.ports, self.nets("d1", "d2")),
-            second_ports=decks.instance_ports(self.ports, self.nets("d2", "q2")),
+            side_inputs=self.cell.side_levels(self.corner.vdd), clock_pwl=decks.pwl(clock), data_pwl=decks.pwl(data),
+            first_ports=self.cell.port_line(self.ports, self.cell.nets("clk", "d1", "d2")),
+            second_ports=self.cell.port_line(self.ports, self.cell.nets("clk", "d2", "q2")),
             clock_edge=self.active, step=self.step, stop=stop, arcs=rows)
         names = [f"{kind}_{row['edge']}" for row in rows for kind in ("arrival", "before", "after")]
         return text, names, rows
 
     def arrivals(self, values, rows):
-        where = f"{self.cell['name']} {self.corner.name} timed-path deck"
+        where = f"{self.cell.name} {self.corner.name} timed-path deck"
         result = {}
         for row in rows:
             edge = row["edge"]
-            start_level = self.level("fall" if edge == "rise" else "rise")
+            start_level = self.level(opposite(edge))
             for name, wanted in ((f"before_{edge}", start_level), (f"after_{edge}", self.level(edge))):
                 if abs(values[name] - wanted) > LEVEL_TOLERANCE * self.corner.vdd:
                     raise PathError(f"{where}: {name} is {values[name]:.4g} V, not {wanted:g} V")
@@ -413,13 +409,12 @@ class PathBench:
 
 
 def make_bench(kit, cell, corner, library, netlist, settings):
-    ladder = settings["ladder"][settings["step_ladder"]]
+    conditions = testbench.conditions(settings)
     netlist = Path(netlist).resolve()
     return PathBench(
         cell=cell, corner=corner, library=library, netlist=netlist, card=kit.card(corner.card),
-        ports=testbench.subckt_ports(netlist, cell["name"]), clock_slew=settings["clock_slew_ps"] * PS,
-        data_slew=settings["data_slew_ps"] * PS, phase=settings["phase_ps"] * PS, step=ladder["step_ps"] * PS,
-        options=ladder["options"])
+        ports=testbench.subckt_ports(netlist, cell.name), clock_slew=conditions.clock_slew,
+        data_slew=conditions.data_slew, phase=conditions.phase, step=conditions.step, options=conditions.options)
 
 
 def simulate(bench, simulator, folder):
@@ -429,7 +424,7 @@ def simulate(bench, simulator, folder):
     try:
         values, key = simulator.run(text, [bench.netlist, bench.card], names)
     except ngspice.RunFailed as error:
-        raise PathError(f"{bench.cell['name']} {bench.corner.name}: ngspice run of {deck} failed: {error}") from error
+        raise PathError(f"{bench.cell.name} {bench.corner.name}: ngspice run of {deck} failed: {error}") from error
     return bench.arrivals(values, rows), {"deck": deck, "key": key}
 
 
@@ -461,18 +456,18 @@ def liberty_path(root, corner, cell):
 
 
 def corner_path(args, kit, cell, corner, settings, simulator, netlist):
-    library_file = liberty_path(args.lib or Path(args.build) / "lib", corner.name, cell["name"])
-    library = read_library(library_file, cell["name"])
-    folder = Path(args.build) / "path" / cell["name"] / corner.name
+    library_file = liberty_path(args.lib or Path(args.build) / "lib", corner.name, cell.name)
+    library = read_library(library_file, cell.name)
+    folder = Path(args.build) / "path" / cell.name / corner.name
     mapping = map_design(library_file, folder)
-    check_stat(mapping["stat"], cell["name"])
-    pins = {key: cell[key] for key in ("clock", "data", "output")}
-    first, second = check_netlist(mapping["netlist"], cell["name"], pins)
+    check_stat(mapping["stat"], cell.name)
+    pins = {"clock": cell.clock, "data": cell.data, "output": cell.output}
+    first, second = check_netlist(mapping["netlist"], cell.name, pins)
 
     bench = make_bench(kit, cell, corner, library, netlist, settings)
     slew = bench.clock_slew / library.time_scale
     period = 2 * bench.phase / library.time_scale
-    path = [f"{first.name}/{cell['clock']}", f"{first.name}/{cell['output']}", f"{second.name}/{cell['data']}"]
+    path = [f"{first.name}/{cell.clock}", f"{first.name}/{cell.output}", f"{second.name}/{cell.data}"]
     endpoint = path[-1]
     timing = run_sta(library_file, mapping["netlist"], endpoint, period, slew, folder)
     sta = parse_report(timing["text"], path, slew, timing["log"])
@@ -513,7 +508,7 @@ def command(args, kit, cells, corners, log=print):
     failures = []
     for name, cell in cells.items():
         netlist = kits.write_prepared(kit, name, Path(args.build) / "path")
-        kits.check_prepared(kit, name, netlist)
+        celllib.check_prepared(kit, cell, netlist)
         rows, records = [], {}
         for corner in corners:
             try:

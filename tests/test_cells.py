@@ -1,0 +1,242 @@
+import dataclasses
+import re
+from pathlib import Path
+
+import pytest
+
+from ivsyncwindow import cells as celllib, delaybench, kit as kitlib, testbench
+from ivsyncwindow.cells import CellError
+from ivsyncwindow.kit import KitError
+
+CONFIG = Path(__file__).parent / "cases" / "config"
+FLOP = "DFFHQNx1_ASAP7_75t_R"
+FALLING = "DFFLQNx2_ASAP7_75t_SL"
+SCAN = "SDFHx2_ASAP7_75t_R"
+FLOPS = ("DFFHQNx1_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_L", "DFFLQNx2_ASAP7_75t_SL", "SDFHx2_ASAP7_75t_R")
+VDD = 0.7
+PS = 1e-12
+
+
+def row(name=FLOP, **change):
+    """The cell list's own row of a cell, with keys changed or, given None, removed."""
+    raw = {entry["name"]: entry for entry in kitlib.read_toml(kitlib.PROJECT_ROOT / "config" / "cells.toml")["cell"]}
+    entry = dict(raw[name], master_subnodes={net: list(nodes) for net, nodes in raw[name]["master_subnodes"].items()})
+    for key, value in change.items():
+        if value is None:
+            entry.pop(key)
+        else:
+            entry[key] = value
+    return entry
+
+
+def make(**change):
+    return celllib.make(row(**change), f"cell {FLOP}")
+
+
+# cell list
+
+def test_cell_list_loads_every_flip_flop(cells):
+    assert sorted(cells) == sorted(FLOPS)
+    assert all(isinstance(cell, celllib.FlipFlop) for cell in cells.values())
+    assert cells[SCAN].side_inputs == {"SE": 0, "SI": 0}
+    assert cells[FALLING].metastable_edge == "fall"
+
+
+@pytest.mark.parametrize("case, words", [
+    ("cells_garbled.toml", "does not parse"),
+    ("absent.toml", "is missing"),
+    ("cells_no_name.toml", "cell row 2 has no name"),
+    ("cells_no_master.toml", "cell DFFHQNx1_ASAP7_75t_R has no master$"),
+    ("cells_twice.toml", "cell DFFHQNx1_ASAP7_75t_R is listed twice"),
+    ("cells_none.toml", r"no \[\[cell\]\] rows"),
+    ("cells_unknown_kind.toml", "cell DFFHQNx1_ASAP7_75t_R: kind 'flip-flop-latch' is not one of flip-flop"),
+    ("cells_unread_field.toml", "cell DFFHQNx1_ASAP7_75t_R: no code reads the field setup_ps"),
+])
+def test_garbled_cells_fail_by_name(case, words):
+    with pytest.raises(KitError, match=re.escape(str(CONFIG / case)) + ".*" + words):
+        celllib.load(CONFIG / case)
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"kind": None}, "kind None is not one of"),
+    ({"notes": "scan cell"}, "no code reads the field notes"),
+    ({"tr_reference": None}, "has no tr_reference"),
+    ({"feedback_devices": None}, "has no feedback_devices"),
+    ({"master_subnodes": None}, "has no master_subnodes"),
+    ({"tr_reference": {"rise": "data", "fall": "clock"}}, "tr_reference.rise = 'data' is not one of clock"),
+    ({"tr_reference": {"rise": "clock"}}, "does not name a reference for rise and fall"),
+    ({"metastable_edge": "high"}, "metastable_edge = 'high' is neither rise nor fall"),
+    ({"output_inverted": "yes"}, "output_inverted = 'yes' is not true or false"),
+    ({"master": ["N_M6_g"]}, "is not two net names"),
+    ({"feedback_devices": []}, "is not a list of device names"),
+    ({"side_inputs": {"SE": 0.5}}, "side input SE = 0.5 is neither 0 nor 1"),
+    ({"side_inputs": {"SE": True}}, "side input SE = True is neither 0 nor 1"),
+    ({"side_inputs": {"D": 0}}, "side input D is not a side input"),
+])
+def test_unusable_field_fails_by_name(change, words):
+    with pytest.raises(CellError, match=f"cell {FLOP}.*{re.escape(words)}"):
+        make(**change)
+
+
+def subnodes(net, change):
+    nodes = row()["master_subnodes"]
+    change(nodes[net])
+    return nodes
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda nodes: nodes.append("N_8_9"), "master_subnodes.N_M6_g repeats a node"),
+    (lambda nodes: nodes.clear(), "master_subnodes.N_M6_g is not a list of node names"),
+    (lambda nodes: nodes.append("N_M6_g"), "master_subnodes.N_M6_g lists the net itself"),
+])
+def test_garbled_subnode_list_fails_by_name(change, words):
+    with pytest.raises(CellError, match=re.escape(words)):
+        make(master_subnodes=subnodes("N_M6_g", change))
+    with pytest.raises(CellError, match="not the master nets"):
+        make(master_subnodes={"N_M6_g": ["N_8_1"]})
+
+
+# behaviour
+
+@pytest.mark.parametrize("name", [FLOP, FALLING])
+def test_new_output_level_of_each_data_edge(cells, name):
+    # QN falls when a rising data edge is captured and rises on a falling one, whichever clock edge captures
+    cell = cells[name]
+    assert cell.new_output_level("rise", VDD) == 0.0
+    assert cell.new_output_level("fall", VDD) == VDD
+    assert cell.output_direction(1) == "fall" and cell.output_direction(0) == "rise"
+    assert cell.delay_table("rise") == "cell_fall" and cell.delay_table("fall") == "cell_rise"
+    plain = dataclasses.replace(cell, output_inverted=False)
+    assert plain.new_output_level("rise", VDD) == VDD
+    assert plain.new_output_level("fall", VDD) == 0.0
+    assert plain.delay_table("rise") == "cell_rise"
+    with pytest.raises(CellError, match="'high' is neither rise nor fall"):
+        cell.delay_table("high")
+
+
+@pytest.mark.parametrize("name", FLOPS)
+def test_output_edge_and_tr_reference(cells, name):
+    cell = cells[name]
+    for edge in ("rise", "fall"):
+        assert cell.output_side(edge) == "capture"
+        assert cell.reference(edge, "capture") == "clock" and cell.reference(edge, "reject") == "clock"
+
+
+@pytest.mark.parametrize("name, active", [(FLOP, "rise"), (FALLING, "fall")])
+def test_delay_sequence_captures_on_the_metastable_edge(cells, name, active):
+    inactive = "fall" if active == "rise" else "rise"
+    sequence = cells[name].delay_sequence()
+    assert [(type(event).__name__, getattr(event, "direction", getattr(event, "value", None)),
+             getattr(event, "measured", None)) for event in sequence] == [
+        ("ClockEdge", active, None),
+        ("ClockEdge", inactive, None), ("DataChange", 1, None), ("ClockEdge", active, 1),
+        ("ClockEdge", inactive, None), ("DataChange", 0, None), ("ClockEdge", active, 0)]
+    assert cells[name].capacitance_sequence() == [(active, "master_closed"), (inactive, "master_transparent"),
+                                                  (active, None)]
+
+
+@pytest.mark.parametrize("name, clocked_on, timing_type", [(FLOP, "CLK", "rising_edge"), (FALLING, "!CLK", "falling_edge")])
+def test_liberty_storage_group(cells, name, clocked_on, timing_type):
+    groups = cells[name].liberty()
+    assert groups["storage"] == celllib.StorageGroup("ff", ("IQ", "IQN"),
+                                                     (("clocked_on", clocked_on), ("next_state", "D")))
+    assert groups["function"] == "IQN" and groups["timing_type"] == timing_type
+
+
+def test_port_without_a_net_fails_by_name(cells):
+    cell = dataclasses.replace(cells[SCAN], side_inputs={"SE": 0})
+    with pytest.raises(CellError, match=f"{SCAN}: ports SI have no net"):
+        cell.port_line(["VSS", "VDD", "CLK", "SE", "D", "SI", "QN"], cell.nets("clk", "d", "q"))
+
+
+# rendered decks
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    kit = kitlib.open_kit()
+    folder = tmp_path_factory.mktemp("build")
+    return {name: kitlib.write_prepared(kit, name, folder) for name in FLOPS}
+
+
+@pytest.fixture(scope="module")
+def corner():
+    return kitlib.Corner("tt_0p70v_25c", "tt", VDD, 25.0)
+
+
+def separation_deck(kit, cells, netlists, corner, name, edge="rise"):
+    bench = testbench.make_bench(cells[name], corner, edge, netlists[name], kit, testbench.load_settings())
+    return bench, bench.deck([6.7 * PS, -6.7 * PS])
+
+
+def delay_bench(kit, cells, netlists, corner, name):
+    header = kitlib.read_header(kit.header_file(kitlib.flavour_of(name), corner.card))
+    bench = delaybench.make_bench(kit, cells[name], corner, netlists[name], header, testbench.load_settings())
+    bench.windows = delaybench.Windows(60.0, 16.0, 97.8, 97.8)
+    return bench
+
+
+def clock_edges(deck):
+    numbers = [float(word) for word in re.search(r"^VCLK clk 0 PWL\((.*)\)$", deck, re.M).group(1).split()]
+    points = list(zip(numbers[0::2], numbers[1::2]))
+    return [(t0, "rise" if v1 > v0 else "fall", t1) for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 != v1]
+
+
+@pytest.mark.parametrize("name, active", [(FLOP, "rise"), (FALLING, "fall")])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_measured_edge_is_on_the_cell_clock_edge(kit, cells, netlists, corner, name, active, edge):
+    bench, deck = separation_deck(kit, cells, netlists, corner, name, edge)
+    edges = clock_edges(deck)
+    assert [direction for _, direction, _ in edges] == [active, "fall" if active == "rise" else "rise", active]
+    start, _, end = edges[-1]
+    assert 0.5 * (start + end) == pytest.approx(bench.edge_time, rel=1e-9)
+
+    # the delay deck's arcs trigger on the same clock edge, each at an edge of that direction
+    text = delay_bench(kit, cells, netlists, corner, name).delay_deck(20.0, 2.88)[0]
+    triggers = re.findall(r"^\.measure tran cell_\w+ trig v\(clk\) val=\S+ (rise|fall)=1 td=(\S+)", text, re.M)
+    assert len(triggers) == 2 and {direction for direction, _ in triggers} == {active}
+    starts = {round(start, 18) for start, direction, _ in clock_edges(text) if direction == active}
+    assert all(round(float(td), 18) in starts for _, td in triggers)
+
+
+def tied(deck, ports):
+    """Nets of every instance line of a deck, by port."""
+    lines = re.findall(rf"^X\w+ (.*) {SCAN}$", deck, re.M)
+    assert lines
+    return [dict(zip(ports, line.split())) for line in lines]
+
+
+def test_scan_cell_side_inputs_are_tied_in_every_deck(kit, cells, netlists, corner):
+    ports = testbench.subckt_ports(netlists[SCAN], SCAN)
+    assert {"SE", "SI"} <= set(ports)
+    _, separation = separation_deck(kit, cells, netlists, corner, SCAN)
+    bench = delay_bench(kit, cells, netlists, corner, SCAN)
+    delay = bench.delay_deck(20.0, 2.88)[0]
+    capacitance = bench.capacitance_deck(195.6)[0]
+    for deck in (separation, delay, capacitance):
+        assert re.search(r"^VSE se_tie 0 0\.0$", deck, re.M)
+        assert re.search(r"^VSI si_tie 0 0\.0$", deck, re.M)
+        for nets in tied(deck, ports):
+            assert nets["SE"] == "se_tie" and nets["SI"] == "si_tie"
+            assert nets["CLK"] == "clk" and nets["VDD"] == "vdd" and nets["VSS"] == "vss"
+
+
+def test_cells_without_side_inputs_get_no_tie(kit, cells, netlists, corner):
+    _, deck = separation_deck(kit, cells, netlists, corner, FLOP)
+    assert "_tie" not in deck
+
+
+# feedback devices against the netlist
+
+@pytest.mark.parametrize("name", FLOPS)
+def test_feedback_devices_sit_on_the_second_master_net(kit, cells, netlists, name):
+    celllib.check_prepared(kit, cells[name], netlists[name])
+
+
+@pytest.mark.parametrize("devices, words", [
+    (["M5", "M6"], "M6 has its gate on N_M6_g, not on the master net N_M5_g"),
+    (["M99"], "M99 is not in the netlist"),
+])
+def test_wrong_feedback_device_fails_by_name(kit, cells, netlists, devices, words):
+    cell = dataclasses.replace(cells[FLOP], feedback_devices=tuple(devices))
+    with pytest.raises(CellError, match=f"{FLOP}: feedback devices against .*{words}"):
+        celllib.check_prepared(kit, cell, netlists[FLOP])
