@@ -62,6 +62,37 @@ def test_failed_char_keeps_the_earlier_file(tmp_path, monkeypatch, capsys):
     assert f"{CELL} {CORNER} fall: ngspice is not installed" in capsys.readouterr().err
 
 
+def test_char_places_each_step_entry_in_the_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(cli, "characterise_edge", lambda bench, simulator, settings: {"edge": bench.edge})
+    monkeypatch.setattr(delaychar, "characterise", lambda *a, **k: {"tables": {}})
+    steps = cli.STEPS + (cli.Step("offset", ("interference", "offset"), lambda job: {"cell": job.cell.name}),)
+    monkeypatch.setattr(cli, "STEPS", steps)
+    code = cli.main(["char", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER, "--workers", "1"])
+    assert code == 0
+    document = json.loads(table.char_path(tmp_path, CELL, CORNER).read_text())
+    assert document["edges"] == {"rise": {"edge": "rise"}, "fall": {"edge": "fall"}}
+    assert document["delay"] == {"tables": {}}
+    assert document["interference"] == {"offset": {"cell": CELL}}
+    assert document["conditions"]["clock_slew_ps"] == pytest.approx(20.0)
+    assert document["corner"]["name"] == CORNER and document["cell"] == CELL
+
+
+def test_char_without_one_step_keeps_the_earlier_file(tmp_path, monkeypatch, capsys):
+    path = table.char_path(tmp_path, CELL, CORNER)
+    path.parent.mkdir(parents=True)
+    path.write_text('{"earlier": "good run"}\n')
+
+    def fails(job):
+        raise RuntimeError("offset deck aborted")
+
+    monkeypatch.setattr(cli, "characterise_edge", lambda bench, simulator, settings: {"edge": bench.edge})
+    monkeypatch.setattr(delaychar, "characterise", lambda *a, **k: {"tables": {}})
+    monkeypatch.setattr(cli, "STEPS", cli.STEPS + (cli.Step("offset", ("offset",), fails),))
+    assert cli.main(["char", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER, "--workers", "1"]) != 0
+    assert path.read_text() == '{"earlier": "good run"}\n'
+    assert f"{CELL} {CORNER} offset: offset deck aborted" in capsys.readouterr().err
+
+
 def test_truncated_char_file_fails_by_name_and_keeps_the_table(tmp_path, capsys):
     path = table.char_path(tmp_path, CELL, CORNER)
     path.parent.mkdir(parents=True)

@@ -166,6 +166,28 @@ def test_samples_take_each_side_its_own_crossing():
     assert [(s.resolving, s.output) for s in sides[REJECT]] == [(pytest.approx(128 * PS), None)]
 
 
+@pytest.mark.parametrize("reference, origin", [("clock", 900 * PS), ("data", 900 * PS - 1e-15)])
+def test_samples_are_measured_from_the_named_reference(reference, origin):
+    from types import SimpleNamespace as Point
+    edge = 900 * PS
+    capture = Point(outcome=CAPTURE, separation=1e-15, tout=edge + 150 * PS, tlatch_low=edge + 130 * PS,
+                    tlatch_high=None)
+    sides = recovery.resolving_samples([capture], 0.0, edge, edge - 12.5 * PS, -1.0, CAPTURE,
+                                       {CAPTURE: reference, REJECT: "clock"})
+    sample = sides[CAPTURE][0]
+    assert sample.resolving == edge + 130 * PS - origin and sample.output == edge + 150 * PS - origin
+    assert recovery.tp_of(capture, edge, CAPTURE, reference) == edge + 150 * PS - origin
+
+
+def test_unknown_reference_and_a_tp_point_on_the_wrong_side_fail():
+    from types import SimpleNamespace as Point
+    point = Point(outcome=CAPTURE, separation=1e-15, tout=1e-9)
+    with pytest.raises(FitError, match="'output' is neither clock nor data"):
+        recovery.tp_of(point, 0.9e-9, CAPTURE, "output")
+    with pytest.raises(FitError, match="did not reject"):
+        recovery.tp_of(point, 0.9e-9, REJECT, "clock")
+
+
 # fit start
 
 @pytest.mark.parametrize("last, expected", [(0.0099, 1e-17), (0.0101, 2e-17)])

@@ -149,7 +149,7 @@ KINDS = {"flip-flop": FlipFlop}
 
 # cell list
 
-def names(value, count=None):
+def name_list(value, count=None):
     return (isinstance(value, list) and bool(value) and all(isinstance(item, str) and item for item in value)
             and (count is None or len(value) == count))
 
@@ -162,7 +162,7 @@ def subnode_lists(master, nodes, where):
                         f" not the master nets {', '.join(master)}")
     for net in master:
         listed = nodes[net]
-        if not names(listed):
+        if not name_list(listed):
             raise CellError(f"{where}: master_subnodes.{net} is not a list of node names")
         if len(set(listed)) != len(listed):
             raise CellError(f"{where}: master_subnodes.{net} repeats a node")
@@ -190,9 +190,9 @@ def make(row, where):
         raise CellError(f"{where}: metastable_edge = {row['metastable_edge']!r} is neither rise nor fall")
     if not isinstance(row["output_inverted"], bool):
         raise CellError(f"{where}: output_inverted = {row['output_inverted']!r} is not true or false")
-    if not names(row["master"], 2) or len(set(row["master"])) != 2:
+    if not name_list(row["master"], 2) or len(set(row["master"])) != 2:
         raise CellError(f"{where}: master = {row['master']!r} is not two net names")
-    if not names(row["feedback_devices"]):
+    if not name_list(row["feedback_devices"]):
         raise CellError(f"{where}: feedback_devices = {row['feedback_devices']!r} is not a list of device names")
     references = row["tr_reference"]
     if not isinstance(references, dict) or set(references) != set(EDGES):
