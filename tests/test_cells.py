@@ -240,3 +240,13 @@ def test_wrong_feedback_device_fails_by_name(kit, cells, netlists, devices, word
     cell = dataclasses.replace(cells[FLOP], feedback_devices=tuple(devices))
     with pytest.raises(CellError, match=f"{FLOP}: feedback devices against .*{words}"):
         celllib.check_prepared(kit, cell, netlists[FLOP])
+
+
+@pytest.mark.parametrize("name, side_inputs, words", [
+    (SCAN, {"SE": 0}, "SI has no pin or side input in the cell list"),
+    (FLOP, {"SE": 0}, "SE is not a port"),
+])
+def test_side_inputs_must_be_the_netlist_ports(kit, cells, netlists, name, side_inputs, words):
+    cell = dataclasses.replace(cells[name], side_inputs=side_inputs)
+    with pytest.raises(CellError, match=f"{name}: ports against .*{words}"):
+        celllib.check_prepared(kit, cell, netlists[name])

@@ -4,6 +4,7 @@ from pathlib import Path
 from . import kit as kitlib
 from .kit import PROJECT_ROOT, KitError
 from .search import CAPTURE
+from .testbench import subckt_ports
 
 EDGES = ("rise", "fall")
 
@@ -48,7 +49,11 @@ class StorageGroup:
 
 @dataclass(frozen=True)
 class Cell:
-    """One row of the cell list; each kind is a subclass that gives the cell's behaviour."""
+    """One row of the cell list.
+
+    Each kind is a subclass that gives new_output_level, output_direction, output_side, delay_edge,
+    delay_table, delay_sequence, capacitance_sequence and liberty, and accepts its own Tr references.
+    """
     name: str
     kind: str
     clock: str
@@ -62,7 +67,7 @@ class Cell:
     tr_references: dict
     side_inputs: dict = field(default_factory=dict)
 
-    # row keys this kind reads, the optional ones with their default, and the Tr references it knows
+    # row keys that the kind reads, the ones that may be left out, and the Tr references it accepts
     FIELDS = ("name", "kind", "clock", "data", "output", "output_inverted", "metastable_edge", "master",
               "master_subnodes", "feedback_devices", "tr_reference")
     OPTIONAL = ("side_inputs",)
@@ -127,7 +132,7 @@ class FlipFlop(Cell):
     def capacitance_sequence(self):
         """Clock edges of the capacitance deck, each with the master state in which D toggles after it.
 
-        The slave is closed in both states, so the output holds throughout.
+        Either the master or the slave is closed in both states, so the output holds throughout.
         """
         active = self.metastable_edge
         return [(active, "master_closed"), (opposite(active), "master_transparent"), (active, None)]
@@ -256,7 +261,18 @@ def check_feedback(cell, netlist):
         raise CellError(f"{cell.name}: feedback devices against {netlist}: " + "; ".join(problems))
 
 
+def check_ports(cell, netlist):
+    """The cell list's pins and side inputs are exactly the ports of the netlist's .subckt line."""
+    ports = subckt_ports(netlist, cell.name)
+    listed = set(cell.nets("clk", "d", "q"))
+    problems = [f"{port} has no pin or side input in the cell list" for port in ports if port not in listed]
+    problems += [f"{pin} is not a port" for pin in cell.nets("clk", "d", "q") if pin not in ports]
+    if problems:
+        raise CellError(f"{cell.name}: ports against {netlist}: " + "; ".join(problems))
+
+
 def check_prepared(kit, cell, netlist):
-    """The prepared copy against the kit file device by device, then the cell list's feedback devices against it."""
+    """The prepared copy against the kit file device by device, then the cell list's ports and feedback devices."""
     kitlib.check_prepared(kit, cell.name, netlist)
+    check_ports(cell, netlist)
     check_feedback(cell, netlist)

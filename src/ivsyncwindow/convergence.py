@@ -52,15 +52,16 @@ def check(bench, simulator, edge_result, settings):
     sign = edge_result["latch_sign"]
     half = bench.with_step(bench.step / 2)
     half_runner = Runner(half, simulator)
+
     # the half-step wc needs the same relative accuracy at the nearest fit distance as the full-step one
     target = edge_result["nearest"] / recovery.FLOOR_MARGIN
-
     refound = search.search_about(half_runner, wc, recovery.FLOOR_MARGIN * found.floor, target,
                                   settings["search"]["deck_size"], settings["search"]["parallel"])
     wc_half = refound.wc
     tp_offset = edge_result["tp_separation"] - wc
     full_tp = char.tp_of(bench, edge_result["tp_point"])
 
+    # the fit's own distances, six a side, and the Tp point about the half-step wc
     chosen = {side: spread_over(edge_result["fits"][side].samples) for side in (CAPTURE, REJECT)}
     separations = [wc_half + d.distance for d in chosen[CAPTURE]] + [wc_half - d.distance for d in chosen[REJECT]]
     points = [p for group in half_runner.run_groups([[s] for s in separations + [wc_half + tp_offset]], 0)
@@ -77,6 +78,7 @@ def check(bench, simulator, edge_result, settings):
             raise ConvergenceError(f"{bench.name} {bench.corner.name} {bench.edge} {side}: "
                                    f"{len(half_samples[side])} of {len(chosen[side])} half-step runs have their crossings")
 
+    # both steps fitted on the same distances
     full = side_figures(chosen[CAPTURE], chosen[REJECT], full_tp, "convergence, full step", moving)
     halved = side_figures(half_samples[CAPTURE], half_samples[REJECT], half_tp, "convergence, half step", moving)
     report = {"step_ps": bench.step / 1e-12, "half_step_ps": half.step / 1e-12,
