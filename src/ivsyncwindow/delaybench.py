@@ -42,7 +42,10 @@ class Windows:
 
 @dataclass
 class DelayBench:
-    """Delay and capacitance decks of one cell and corner; times are in ps, as the tables index them."""
+    """Delay and capacitance decks of one cell and corner.
+
+    Times are in ps here, because the tables are indexed in ps and every deck time is computed from them.
+    """
     cell: object
     corner: object
     netlist: Path

@@ -14,7 +14,7 @@ TIMESTEP_RETRIES = 2
 CHECK_SLEW_FACTOR = 2.0
 CHECK_PERCENT = 2.0
 
-# kept off round picoseconds, as every phase of a delay deck is (see NUDGE_PS)
+# off round picoseconds, because ngspice aborted delay decks whose phases were round (see NUDGE_PS)
 CALIBRATION_WINDOW_PS = 1234.7
 
 
