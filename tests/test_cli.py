@@ -195,3 +195,13 @@ def test_entry_from_an_earlier_fit_fails_by_name(tmp_path, monkeypatch, capsys):
     assert cli.main(["report", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER,
                      "--out", str(tmp_path / "report.md")]) != 0
     assert not (tmp_path / "report.md").exists()
+
+
+def test_tie_holds_a_side_input_at_another_level():
+    parser_args = type("Args", (), {"kit": "asap7", "sample": str(cli.kitlib.PROJECT_ROOT / "config" / "ci_sample.toml"),
+                                    "cells": ["SDFHx2_ASAP7_75t_R"], "corners": [CORNER], "tie": ["SI=1"]})()
+    _, cells, _ = cli.select(parser_args)
+    assert cells["SDFHx2_ASAP7_75t_R"].side_inputs == {"SE": 0, "SI": 1.0}
+    parser_args.cells = [CELL]
+    with pytest.raises(SystemExit, match=f"--tie SI=1: {CELL} has no side input SI"):
+        cli.select(parser_args)
