@@ -102,9 +102,9 @@ def header():
 def bench(cell_name="DFFHQNx1_ASAP7_75t_R", netlist=None, ports=("VSS", "VDD", "CLK", "D", "QN")):
     cell = cells.load()[cell_name]
     corner = kit.Corner("tt_0p70v_25c", "tt", 0.7, 25.0)
-    return delaybench.DelayBench(cell=cell, corner=corner, netlist=netlist or "cell.sp", card="card.pm", ports=list(ports),
-                           header=header(), data_slew_ps=20.0, step_ps=0.5, options="reltol=1e-3", load_ff=2.88,
-                           windows=delaybench.Windows(60.0, 16.0, 97.8, 97.8))
+    return delaybench.DelayBench(cell=cell, corner=corner, netlist=netlist or "cell.sp", card="card.pm",
+                                 ports=list(ports), header=header(), data_slew_ps=20.0, step_ps=0.5,
+                                 options="reltol=1e-3", load_ff=2.88, windows=delaybench.Windows(60.0, 16.0, 97.8, 97.8))
 
 
 def good_delay_values():
@@ -375,7 +375,7 @@ def falling_deck(tmp_path_factory):
     settings = testbench.load_settings()
     corner = kit.Corner("tt_0p70v_25c", "tt", 0.7, 25.0)
     testbench_ = delaybench.make_bench(library, cells.load()[name], corner, netlist,
-                                 kit.read_header(library.header_file("SL", "tt")), settings)
+                                       kit.read_header(library.header_file("SL", "tt")), settings)
     testbench_.windows = delaybench.Windows(60.0, 16.0, 97.8, 97.8)
     text, _, _, timeline = testbench_.delay_deck(20.0, 2.88)
     return text, timeline
