@@ -135,7 +135,8 @@ def test_delay_sequence_captures_on_the_metastable_edge(cells, name, active):
                                                   (active, None)]
 
 
-@pytest.mark.parametrize("name, clocked_on, timing_type", [(FLOP, "CLK", "rising_edge"), (FALLING, "!CLK", "falling_edge")])
+@pytest.mark.parametrize("name, clocked_on, timing_type", [(FLOP, "CLK", "rising_edge"),
+                                                            (FALLING, "!CLK", "falling_edge")])
 def test_liberty_storage_group(cells, name, clocked_on, timing_type):
     groups = cells[name].liberty()
     assert groups["storage"] == celllib.StorageGroup("ff", ("IQ", "IQN"),

@@ -1,5 +1,6 @@
 import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -198,10 +199,11 @@ def test_entry_from_an_earlier_fit_fails_by_name(tmp_path, monkeypatch, capsys):
 
 
 def test_tie_holds_a_side_input_at_another_level():
-    parser_args = type("Args", (), {"kit": "asap7", "sample": str(cli.kitlib.PROJECT_ROOT / "config" / "ci_sample.toml"),
-                                    "cells": ["SDFHx2_ASAP7_75t_R"], "corners": [CORNER], "tie": ["SI=1"]})()
-    _, cells, _ = cli.select(parser_args)
+    sample = cli.kitlib.PROJECT_ROOT / "config" / "ci_sample.toml"
+    arguments = SimpleNamespace(kit="asap7", sample=str(sample), cells=["SDFHx2_ASAP7_75t_R"], corners=[CORNER],
+                                tie=["SI=1"])
+    _, cells, _ = cli.select(arguments)
     assert cells["SDFHx2_ASAP7_75t_R"].side_inputs == {"SE": 0, "SI": 1.0}
-    parser_args.cells = [CELL]
+    arguments.cells = [CELL]
     with pytest.raises(SystemExit, match=f"--tie SI=1: {CELL} has no side input SI"):
-        cli.select(parser_args)
+        cli.select(arguments)
