@@ -1,9 +1,10 @@
 import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from ivsyncwindow import cli, nldm, table
+from ivsyncwindow import cli, delaychar, table
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 CORNER = "tt_0p70v_25c"
@@ -44,7 +45,7 @@ def args(build, *extra):
 
 
 def test_failed_char_keeps_the_earlier_file(tmp_path, monkeypatch, capsys):
-    path = cli.char_path(tmp_path, CELL, CORNER)
+    path = table.char_path(tmp_path, CELL, CORNER)
     path.parent.mkdir(parents=True)
     path.write_text('{"earlier": "good run"}\n')
     before = path.read_bytes()
@@ -55,15 +56,46 @@ def test_failed_char_keeps_the_earlier_file(tmp_path, monkeypatch, capsys):
         return {"edge": bench.edge}
 
     monkeypatch.setattr(cli, "characterise_edge", fails)
-    monkeypatch.setattr(nldm, "characterise", lambda *a, **k: {"tables": {}})
+    monkeypatch.setattr(delaychar, "characterise", lambda *a, **k: {"tables": {}})
     code = cli.main(["char", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER, "--workers", "1"])
     assert code != 0
     assert path.read_bytes() == before
     assert f"{CELL} {CORNER} fall: ngspice is not installed" in capsys.readouterr().err
 
 
+def test_char_places_each_step_entry_in_the_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(cli, "characterise_edge", lambda bench, simulator, settings: {"edge": bench.edge})
+    monkeypatch.setattr(delaychar, "characterise", lambda *a, **k: {"tables": {}})
+    steps = cli.STEPS + (cli.Step("offset", ("interference", "offset"), lambda job: {"cell": job.cell.name}),)
+    monkeypatch.setattr(cli, "STEPS", steps)
+    code = cli.main(["char", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER, "--workers", "1"])
+    assert code == 0
+    document = json.loads(table.char_path(tmp_path, CELL, CORNER).read_text())
+    assert document["edges"] == {"rise": {"edge": "rise"}, "fall": {"edge": "fall"}}
+    assert document["delay"] == {"tables": {}}
+    assert document["interference"] == {"offset": {"cell": CELL}}
+    assert document["conditions"]["clock_slew_ps"] == pytest.approx(20.0)
+    assert document["corner"]["name"] == CORNER and document["cell"] == CELL
+
+
+def test_char_without_one_step_keeps_the_earlier_file(tmp_path, monkeypatch, capsys):
+    path = table.char_path(tmp_path, CELL, CORNER)
+    path.parent.mkdir(parents=True)
+    path.write_text('{"earlier": "good run"}\n')
+
+    def fails(job):
+        raise RuntimeError("offset deck aborted")
+
+    monkeypatch.setattr(cli, "characterise_edge", lambda bench, simulator, settings: {"edge": bench.edge})
+    monkeypatch.setattr(delaychar, "characterise", lambda *a, **k: {"tables": {}})
+    monkeypatch.setattr(cli, "STEPS", cli.STEPS + (cli.Step("offset", ("offset",), fails),))
+    assert cli.main(["char", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER, "--workers", "1"]) != 0
+    assert path.read_text() == '{"earlier": "good run"}\n'
+    assert f"{CELL} {CORNER} offset: offset deck aborted" in capsys.readouterr().err
+
+
 def test_truncated_char_file_fails_by_name_and_keeps_the_table(tmp_path, capsys):
-    path = cli.char_path(tmp_path, CELL, CORNER)
+    path = table.char_path(tmp_path, CELL, CORNER)
     path.parent.mkdir(parents=True)
     path.write_text('{"generator": "ivsyncwindow char", "edges": {"rise": {"points": [')
     table_path = tmp_path / "json" / f"{CELL}.json"
@@ -77,7 +109,7 @@ def test_truncated_char_file_fails_by_name_and_keeps_the_table(tmp_path, capsys)
 
 
 def test_char_file_with_a_null_edge_fails_by_name(tmp_path, capsys):
-    path = cli.char_path(tmp_path, CELL, CORNER)
+    path = table.char_path(tmp_path, CELL, CORNER)
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps({"edges": {"rise": None, "fall": None}}))
     assert cli.main(["fit", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER]) != 0
@@ -164,3 +196,14 @@ def test_entry_from_an_earlier_fit_fails_by_name(tmp_path, monkeypatch, capsys):
     assert cli.main(["report", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER,
                      "--out", str(tmp_path / "report.md")]) != 0
     assert not (tmp_path / "report.md").exists()
+
+
+def test_tie_holds_a_side_input_at_another_level():
+    sample = cli.kitlib.PROJECT_ROOT / "config" / "ci_sample.toml"
+    arguments = SimpleNamespace(kit="asap7", sample=str(sample), cells=["SDFHx2_ASAP7_75t_R"], corners=[CORNER],
+                                tie=["SI=1"])
+    _, cells, _ = cli.select(arguments)
+    assert cells["SDFHx2_ASAP7_75t_R"].side_inputs == {"SE": 0, "SI": 1.0}
+    arguments.cells = [CELL]
+    with pytest.raises(SystemExit, match=f"--tie SI=1: {CELL} has no side input SI"):
+        cli.select(arguments)

@@ -3,7 +3,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from ivsyncwindow import char
+from ivsyncwindow import cells, char
 from ivsyncwindow.search import CAPTURE, REJECT, Point
 
 PS = 1e-12
@@ -15,8 +15,9 @@ FLOOR = 1e-19
 
 
 def bench():
-    return SimpleNamespace(name="DFFHQNx1_ASAP7_75t_R", corner=SimpleNamespace(name="tt_0p70v_25c"), edge="rise",
-                           edge_time=EDGE, clock=SimpleNamespace(ramp=25 * PS))
+    return SimpleNamespace(name="DFFHQNx1_ASAP7_75t_R", cell=cells.load()["DFFHQNx1_ASAP7_75t_R"],
+                           corner=SimpleNamespace(name="tt_0p70v_25c"), edge="rise", edge_time=EDGE,
+                           clock=SimpleNamespace(ramp=25 * PS))
 
 
 def point(distance, side, tau):

@@ -79,7 +79,7 @@ def command(args, listed, cells, corners, log):
     if len(cells) != 1 or len(corners) != 1 or not args.tie:
         raise SystemExit("--tie-study needs one cell, one corner and the --tie of the other build")
     (name, cell), corner = next(iter(cells.items())), corners[0].name
-    original, other = listed[name]["side_inputs"], cell["side_inputs"]
+    original, other = listed[name].side_inputs, cell.side_inputs
     base_path = Path(args.build) / "json" / f"{name}.json"
     other_path = Path(args.tie_study) / "json" / f"{name}.json"
     try:
