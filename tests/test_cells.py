@@ -38,7 +38,7 @@ def make(**change):
 def test_cell_list_loads_every_flip_flop(cells):
     assert sorted(cells) == sorted(FLOPS)
     assert all(isinstance(cell, celllib.FlipFlop) for cell in cells.values())
-    assert cells[SCAN].side_inputs == {"SE": 0, "SI": 0}
+    assert cells[SCAN].side_inputs == {"SE": 0, "SI": 1}
     assert cells[FALLING].metastable_edge == "fall"
 
 
@@ -215,7 +215,7 @@ def test_scan_cell_side_inputs_are_tied_in_every_deck(kit, cells, netlists, corn
     capacitance = bench.capacitance_deck(195.6)[0]
     for deck in (separation, delay, capacitance):
         assert re.search(r"^VSE se_tie 0 0\.0$", deck, re.M)
-        assert re.search(r"^VSI si_tie 0 0\.0$", deck, re.M)
+        assert re.search(r"^VSI si_tie 0 0\.7$", deck, re.M)
         for nets in tied(deck, ports):
             assert nets["SE"] == "se_tie" and nets["SI"] == "si_tie"
             assert nets["CLK"] == "clk" and nets["VDD"] == "vdd" and nets["VSS"] == "vss"
