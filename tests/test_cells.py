@@ -213,9 +213,13 @@ def test_scan_cell_side_inputs_are_tied_in_every_deck(kit, cells, netlists, corn
     bench = delay_bench(kit, cells, netlists, corner, SCAN)
     delay = bench.delay_deck(20.0, 2.88)[0]
     capacitance = bench.capacitance_deck(195.6)[0]
-    for deck in (separation, delay, capacitance):
+    for deck in (separation, delay):
         assert re.search(r"^VSE se_tie 0 0\.0$", deck, re.M)
         assert re.search(r"^VSI si_tie 0 0\.7$", deck, re.M)
+    # the capacitance deck starts both at their ties and toggles each away and back
+    assert re.search(r"^VSE se_tie 0 PWL\(0\.000000e\+00 0 ", capacitance, re.M)
+    assert re.search(r"^VSI si_tie 0 PWL\(0\.000000e\+00 0\.7 ", capacitance, re.M)
+    for deck in (separation, delay, capacitance):
         for nets in tied(deck, ports):
             assert nets["SE"] == "se_tie" and nets["SI"] == "si_tie"
             assert nets["CLK"] == "clk" and nets["VDD"] == "vdd" and nets["VSS"] == "vss"

@@ -203,3 +203,42 @@ def test_garbled_capacitance_fails(header):
     caps["D"]["capacitance"] = 0.469
     with pytest.raises(liberty.LibertyError, match="pin D: capacitance"):
         render(header, caps=caps)
+
+
+SCAN = cells.load()["SDFHx2_ASAP7_75t_R"]
+
+
+def scan_caps(se_closed=1.05, si_closed=0.42):
+    caps = caps_with()
+    for pin, closed in (("SE", se_closed), ("SI", si_closed)):
+        states = {"master_closed": {"rise_capacitance": closed, "fall_capacitance": closed + 0.01,
+                                    "capacitance": closed + 0.005},
+                  "master_transparent": {"rise_capacitance": closed - 0.08, "fall_capacitance": closed - 0.07,
+                                         "capacitance": closed - 0.075}}
+        caps[pin] = nldm.state_summary(states, pin, SCAN.capacitance_states)
+    return caps
+
+
+def test_scan_cell_writes_its_side_inputs_and_the_scan_function(header):
+    _, cell, pins = parsed(render(header, cell=SCAN, caps=scan_caps()))
+    assert set(pins) == {"CLK", "D", "SE", "SI", "QN"}
+    assert float(pins["SE"]["capacitance"]) == pytest.approx(1.055)
+    assert float(pins["SI"]["rise_capacitance"]) == pytest.approx(0.42)
+    assert str(pins["SE"]["direction"]) == "input"
+    flop = cell.get_groups("ff")[0]
+    assert str(flop["next_state"]).strip('"') == "(D & !SE) | (SI & SE)"
+
+
+def test_scan_cell_without_a_side_input_capacitance_fails(header):
+    caps = scan_caps()
+    del caps["SI"]
+    with pytest.raises(liberty.LibertyError, match="pin SI has no capacitance"):
+        render(header, cell=SCAN, caps=caps)
+
+
+def test_next_state_naming_another_pin_fails_when_the_cell_list_loads(tmp_path):
+    text = (cells.PROJECT_ROOT / "config" / "cells.toml").read_text()
+    path = tmp_path / "cells.toml"
+    path.write_text(text.replace('next_state = "(D & !SE) | (SI & SE)"', 'next_state = "(D & !SE) | (SX & SE)"'))
+    with pytest.raises(cells.CellError, match="next_state"):
+        cells.load(path)

@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -66,11 +67,12 @@ class Cell:
     feedback_devices: tuple
     tr_references: dict
     side_inputs: dict = field(default_factory=dict)
+    next_state: str = ""
 
     # row keys that the kind reads, the ones that may be left out, and the Tr references it accepts
     FIELDS = ("name", "kind", "clock", "data", "output", "output_inverted", "metastable_edge", "master",
               "master_subnodes", "feedback_devices", "tr_reference")
-    OPTIONAL = ("side_inputs",)
+    OPTIONAL = ("side_inputs", "next_state")
     REFERENCES = ()
 
     def nets(self, clock, data, output):
@@ -144,7 +146,7 @@ class FlipFlop(Cell):
     def liberty(self):
         falling = self.metastable_edge == "fall"
         storage = StorageGroup("ff", ("IQ", "IQN"), (("clocked_on", ("!" if falling else "") + self.clock),
-                                                    ("next_state", self.data)))
+                                                    ("next_state", self.next_state or self.data)))
         return {"storage": storage, "function": "IQN" if self.output_inverted else "IQ",
                 "timing_type": "falling_edge" if falling else "rising_edge"}
 
@@ -214,13 +216,21 @@ def make(row, where):
             raise CellError(f"{where}: side input {pin} = {level!r} is neither 0 nor 1")
         if pin in (row["clock"], row["data"], row["output"], "VDD", "VSS"):
             raise CellError(f"{where}: side input {pin} is not a side input")
+    if "next_state" in row:
+        next_state = row["next_state"]
+        if not isinstance(next_state, str) or not next_state.strip():
+            raise CellError(f"{where}: next_state = {next_state!r} is not a Liberty function")
+        names = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", next_state))
+        if names - {row["data"], *side_inputs} or row["data"] not in names:
+            raise CellError(f"{where}: next_state = {next_state!r} must name the data pin and no pin"
+                            " but the side inputs")
 
     return kind(
         name=row["name"], kind=row["kind"], clock=row["clock"], data=row["data"], output=row["output"],
         output_inverted=row["output_inverted"], metastable_edge=row["metastable_edge"], master=tuple(row["master"]),
         master_subnodes=subnode_lists(row["master"], row["master_subnodes"], where),
         feedback_devices=tuple(row["feedback_devices"]), tr_references=dict(references),
-        side_inputs=dict(side_inputs))
+        side_inputs=dict(side_inputs), next_state=row.get("next_state", ""))
 
 
 def load(path=None):

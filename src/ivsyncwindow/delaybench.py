@@ -224,9 +224,13 @@ class DelayBench:
         start = phase
         data, clock = self.cell.data, self.cell.clock
 
+        # each side input leaves its tie level and returns to it after the data pin's two changes
+        sides = self.cell.side_levels(self.vdd)
+        side_changes = {pin: [] for pin in sides}
+        per_edge = 3 + 2 * len(sides)
         edges, changes, events = [], [], []
         for index, (direction, state) in enumerate(self.cell.capacitance_sequence()):
-            time = start + 3 * index * phase
+            time = start + per_edge * index * phase
             edges.append((time, direction, clock_ramp[direction]))
             if index:
                 events.append(self.charge_event(clock, "vclk", direction, None, time, phase))
@@ -235,12 +239,22 @@ class DelayBench:
                 changes += [(rise, data_ramp["rise"], self.vdd), (fall, data_ramp["fall"], 0.0)]
                 events += [self.charge_event(data, "vd", "rise", state, rise, phase),
                            self.charge_event(data, "vd", "fall", state, fall, phase)]
+                for offset, (pin, level) in enumerate(sides.items()):
+                    away = time + (3 + 2 * offset) * phase
+                    back = away + phase
+                    leaving = "fall" if level else "rise"
+                    side_changes[pin] += [(away, data_ramp[leaving], self.vdd - level),
+                                          (back, data_ramp[opposite(leaving)], level)]
+                    events += [self.charge_event(pin, f"v{pin.lower()}", leaving, state, away, phase),
+                               self.charge_event(pin, f"v{pin.lower()}", opposite(leaving), state, back, phase)]
         stop = edges[-1][0] + phase + TAIL_PS
+        side_sources = {pin: f"PWL({self.data_points(side_changes[pin], level)})" if side_changes[pin] else level
+                        for pin, level in sides.items()}
 
         text = decks.render(
             "capacitance.sp.j2", cell=self.name, corner=self.corner, clock_slew_ps=self.data_slew_ps,
             data_slew_ps=data_slew_ps, options=self.options, card=self.card, netlist=self.netlist,
-            ports=self.ports_line(), side_inputs=self.cell.side_levels(self.vdd), clock_pwl=self.clock_points(edges),
+            ports=self.ports_line(), side_inputs=side_sources, clock_pwl=self.clock_points(edges),
             data_pwl=self.data_points(changes, 0.0),
             load=self.load_ff * FF, step=self.step_ps * PS, stop=stop * PS, events=events,
             quiet_from=(start + phase) * PS)

@@ -158,6 +158,7 @@ def render(cell, corner, header, area, tables, caps, constants):
         function=groups["function"], timing_type=groups["timing_type"],
         clock_pin=pin_capacitance(caps, cell.clock, per_ff),
         data_pin=pin_capacitance(caps, cell.data, per_ff, states=cell.capacitance_states),
+        side_pins=[(pin, pin_capacitance(caps, pin, per_ff, states=cell.capacitance_states)) for pin in cell.side_inputs],
         tables=rendered)
 
 
