@@ -15,7 +15,7 @@ LIB = ROOT / "libs" / "tt_0p70v_25c" / f"{CELL}.lib"
 
 def side(tau, window, seen=(1e-4, 1e-3, 1e-2)):
     return {"tau_ps": tau, "window_ps": window, "latch_to_output_ps": 12.0, "window_from_ps": 1e-4,
-            "window_to_ps": 1e-2, "samples": [[d, 100.0, None] for d in seen]}
+            "window_to_ps": 1e-2, "law_to_ps": 1e-2, "samples": [[d, 100.0, None] for d in seen]}
 
 
 def edge(tp, wc, capture, reject):
@@ -97,7 +97,7 @@ def test_prediction_by_hand():
 
 
 def test_unseen_distances_avoid_fitted_points():
-    model = SideModel(13.6, 0.6, 12.0, 1e-4, 1e-2, [1e-4 * 10 ** (k / 8) for k in range(17)])
+    model = SideModel(13.6, 0.6, 12.0, 1e-4, 1e-2, 1e-2, [1e-4 * 10 ** (k / 8) for k in range(17)])
     chosen = playback.unseen_distances(model)
     inside = [d for d, where in chosen if where == "inside"]
     outside = [d for d, where in chosen if where == "outside"]
@@ -110,13 +110,21 @@ def test_unseen_distances_avoid_fitted_points():
 
 
 def test_empty_window_fails():
-    with pytest.raises(PlaybackError, match="empty"):
-        playback.unseen_distances(SideModel(13.6, 0.6, 12.0, 1e-3, 1e-3, []))
+    with pytest.raises(PlaybackError, match="no range"):
+        playback.unseen_distances(SideModel(13.6, 0.6, 12.0, 1e-3, 1e-3, 1e-3, []))
+
+
+def test_points_stay_where_the_law_reaches():
+    # the fit window runs to 1e-2 ps but the law only to 1e-3 ps: three points inside that, one just past
+    model = SideModel(13.6, 0.6, 12.0, 1e-4, 1e-2, 1e-3, [])
+    chosen = playback.unseen_distances(model)
+    assert all(1e-4 < d < 1e-3 for d, where in chosen if where == "inside")
+    assert [d for d, where in chosen if where == "outside"] == [pytest.approx(1e-3 * playback.OUTSIDE_FACTOR)]
 
 
 def test_plan_puts_capture_after_wc_and_reject_before():
-    model = EdgeModel(66.9, 6.67, {"capture": SideModel(13.65, 0.6, 12.0, 1e-4, 1e-2, []),
-                                   "reject": SideModel(13.60, 0.8, 12.0, 1e-4, 1e-2, [])}, 450.0)
+    model = EdgeModel(66.9, 6.67, {"capture": SideModel(13.65, 0.6, 12.0, 1e-4, 1e-2, 1e-2, []),
+                                   "reject": SideModel(13.60, 0.8, 12.0, 1e-4, 1e-2, 1e-2, [])}, 450.0)
     constants = {"tau": 13.65, "window": 1.4, "wc": 6.67, "tp": 66.9}
     points = playback.plan("tt_0p70v_25c", "rise", model, constants)
     assert len(points) == 8
@@ -202,8 +210,8 @@ def test_garbled_liberty_fails_by_name(tmp_path, damage):
 
 
 def edge_models():
-    return {edge_name: EdgeModel(66.9, wc, {"capture": SideModel(13.65, 0.6, 12.0, 1e-4, 1e-2, []),
-                                             "reject": SideModel(13.60, 0.8, 12.0, 1e-4, 1e-2, [])}, 450.0)
+    return {edge_name: EdgeModel(66.9, wc, {"capture": SideModel(13.65, 0.6, 12.0, 1e-4, 1e-2, 1e-2, []),
+                                             "reject": SideModel(13.60, 0.8, 12.0, 1e-4, 1e-2, 1e-2, [])}, 450.0)
             for edge_name, wc in (("rise", 6.67), ("fall", -3.09))}
 
 

@@ -215,3 +215,56 @@ def test_fit_start_without_usable_input_fails(differences, tau):
 
 def test_fit_start_treats_a_garbled_difference_as_a_miss():
     assert recovery.agreeing_start([(1e-17, float("nan")), (2e-17, 0.0)], TAU) == 2e-17
+
+
+# reach of the written law
+
+PS_ = 1e-12
+
+
+def law_samples(misses_ps):
+    """Capture samples a decade apart whose output misses Tp + tau·ln(C/d) by the given amounts."""
+    tau, tp, window = 13.6 * PS_, 66.0 * PS_, 6e-13
+    samples = []
+    for index, miss in enumerate(misses_ps):
+        distance = 1e-17 * 10 ** index
+        law = tp + tau * math.log(window / distance)
+        samples.append(Sample(distance, law - 20 * PS_, distance, law + miss * PS_))
+    return samples, tau, tp, window
+
+
+def test_law_reaches_to_the_last_sample_within_half_the_unseen_bound():
+    # resolving times run from 215.5 ps (1e-17 s) down to 121.7 ps (1e-14 s), so half the bound, 2.5 % of
+    # Tr, is 5.4 to 3.0 ps, and the 4 ps miss at 1e-14 s ends the reach
+    samples, tau, tp, window = law_samples([0.0, 0.5, 2.0, 4.0])
+    assert recovery.law_reach(samples, tau, tp, window) == pytest.approx(1e-15)
+
+
+def test_a_miss_just_past_half_the_bound_ends_the_reach():
+    samples, tau, tp, window = law_samples([0.0, 0.0, 0.0, 0.0])
+    resolving = samples[2].output
+    bound = 0.5 * max(0.05 * resolving, 2e-12)
+    samples[2].output = resolving + 1.001 * bound
+    assert recovery.law_reach(samples, tau, tp, window) == pytest.approx(1e-16)
+    samples[2].output = resolving + 0.999 * bound
+    assert recovery.law_reach(samples, tau, tp, window) == pytest.approx(1e-14)
+
+
+def test_reach_is_contiguous_from_the_nearest_sample():
+    # a far sample that happens to meet the law again does not extend the reach past a miss
+    samples, tau, tp, window = law_samples([0.0, 9.0, 0.0, 0.0])
+    assert recovery.law_reach(samples, tau, tp, window) == pytest.approx(1e-17)
+
+
+def test_a_law_that_misses_its_nearest_sample_fails():
+    samples, tau, tp, window = law_samples([9.0, 0.0])
+    with pytest.raises(FitError, match="nearest sample"):
+        recovery.law_reach(samples, tau, tp, window)
+
+
+def test_reject_side_reach_adds_the_latch_to_output_delay():
+    samples, tau, tp, window = law_samples([0.0, 0.0, 0.0])
+    reject = [Sample(s.distance, s.resolving, -s.distance, None) for s in samples]
+    assert recovery.law_reach(reject, tau, tp, window, delay=20 * PS_) == pytest.approx(1e-15)
+    with pytest.raises(FitError):
+        recovery.law_reach(reject, tau, tp, window, delay=10 * PS_)

@@ -31,6 +31,7 @@ class SideModel:
     latch_to_output_ps: float
     window_from_ps: float
     window_to_ps: float
+    law_to_ps: float
     seen_ps: list
 
 
@@ -104,7 +105,8 @@ def read_json_models(path, corners):
                     seen = [number(sample[0], f"{where} {side} sample") for sample in figures["samples"]]
                     sides[side] = SideModel(
                         *(number(figures[key], f"{where} {side} {key}") for key in
-                          ("tau_ps", "window_ps", "latch_to_output_ps", "window_from_ps", "window_to_ps")), seen)
+                          ("tau_ps", "window_ps", "latch_to_output_ps", "window_from_ps", "window_to_ps",
+                           "law_to_ps")), seen)
                 except (KeyError, TypeError, IndexError) as error:
                     raise PlaybackError(f"{where} {side}: missing or garbled figure {error}") from error
             models[corner][edge] = EdgeModel(number(raw["tp_ps"], f"{where} tp_ps"), number(raw["wc_ps"], f"{where} wc_ps"),
@@ -173,12 +175,12 @@ def predicted(tp_ps, tau_ps, window_ps, distance_ps):
 
 
 def unseen_distances(side):
-    """Three distances spread over the fit window in ln and one just past its far end, none at a fitted distance."""
-    low, high = math.log(side.window_from_ps), math.log(side.window_to_ps)
+    """Three distances spread in ln over the fit window as far as the law reaches, and one just past, none fitted."""
+    low, high = math.log(side.window_from_ps), math.log(side.law_to_ps)
     if not high > low:
-        raise PlaybackError(f"fit window {side.window_from_ps:.3e} to {side.window_to_ps:.3e} ps is empty")
+        raise PlaybackError(f"the law reaches from {side.window_from_ps:.3e} to {side.law_to_ps:.3e} ps, no range")
     chosen = [(math.exp(low + fraction * (high - low)), "inside") for fraction in INSIDE_FRACTIONS]
-    chosen.append((side.window_to_ps * OUTSIDE_FACTOR, "outside"))
+    chosen.append((side.law_to_ps * OUTSIDE_FACTOR, "outside"))
     distances = []
     for distance, where in chosen:
         for _ in range(8):

@@ -13,6 +13,9 @@ FLOOR_MARGIN = 100.0
 SLOPE_SPAN = math.log(10.0)
 WINDOW_POINTS = 3
 START_AGREEMENT = 0.01
+UNSEEN_PERCENT = 5.0
+UNSEEN_S = 2e-12
+LAW_SHARE = 0.5
 
 
 class FitError(Exception):
@@ -47,6 +50,7 @@ class SideFit:
     samples: list = field(default_factory=list)
     window_lo: float = 0.0
     window_hi: float = 0.0
+    law_hi: float = 0.0
     local_slopes: list = field(default_factory=list)
     output_slopes: list = field(default_factory=list)
     window_values: list = field(default_factory=list)
@@ -189,6 +193,25 @@ def window_constant(samples, tau, tp, delay=None, count=WINDOW_POINTS):
     return window, (max(values) - min(values)) / window, values
 
 
+def law_reach(samples, tau, tp, window, delay=None, share=LAW_SHARE):
+    """The farthest distance out to which Tp + tau·ln(C/d) meets every sample from the nearest on.
+
+    A sample is met when the law misses its resolving time by no more than share of the bound on
+    unseen points (5 % or 2 ps, whichever is larger). The output's latch-to-output delay still grows
+    away from wc, so the written law is claimed only out to here.
+    """
+    reach = None
+    for sample in samples:
+        resolving = sample.output if sample.output is not None else sample.resolving + (delay or 0.0)
+        law = tp + tau * math.log(window / sample.distance)
+        if abs(resolving - law) > share * max(UNSEEN_PERCENT / 100 * abs(resolving), UNSEEN_S):
+            break
+        reach = sample.distance
+    if reach is None:
+        raise FitError(f"the law misses its nearest sample at {samples[0].distance:.3e} s")
+    return reach
+
+
 def fit_sides(capture, reject, tp, label, output_side, nearest=None):
     """tau per side on its own master crossing, C per side from the output with tau held.
 
@@ -211,6 +234,7 @@ def fit_sides(capture, reject, tp, label, output_side, nearest=None):
         try:
             tau, stderr, worst, worst_at = fit_tau(samples, side, label)
             window, spread, values = window_constant(samples, tau, tp, None if side == output_side else delay)
+            reach = law_reach(samples, tau, tp, window, None if side == output_side else delay)
         except FitError as error:
             errors.append(error)
             continue
@@ -219,7 +243,7 @@ def fit_sides(capture, reject, tp, label, output_side, nearest=None):
         fits[side] = SideFit(
             side=side, tau=tau, tau_stderr=stderr, window=window, window_spread=spread,
             worst_residual=worst, worst_distance=worst_at, samples=samples,
-            window_lo=samples[0].distance, window_hi=samples[-1].distance,
+            window_lo=samples[0].distance, window_hi=samples[-1].distance, law_hi=reach,
             local_slopes=list(zip([s.distance for s in usable], slopes[side] or local_slopes(usable))),
             output_slopes=list(zip([s.distance for s in has_output],
                                    local_slopes(has_output, value=lambda s: s.output))) if has_output else [],

@@ -96,6 +96,7 @@ def side_entry(fit):
         "points": len(fit.samples),
         "window_from_ps": fit.window_lo / PS,
         "window_to_ps": fit.window_hi / PS,
+        "law_to_ps": fit.law_hi / PS,
         "worst_residual_rel": fit.worst_residual,
         "worst_residual_at_ps": fit.worst_distance / PS,
         "local_slopes_ps": [[distance / PS, slope / PS] for distance, slope in fit.local_slopes],
