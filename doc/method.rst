@@ -153,7 +153,9 @@ Each cross-check reads only what ``char``, ``fit`` and ``lib`` wrote, runs ngspi
      - 10 %
      - ``build/path/<cell>.json``
 
-Playback reads each side's tau, C and latch-to-output delay, Tp, wc, the fit window and the measurement conditions from ``build/json/<cell>.json``, and the ``ivs_`` constants from ``build/lib/<corner>/<cell>.lib`` in the library's time unit. The Liberty constants must equal those the JSON gives (the larger side tau, the sum of both sides' C, wc and Tp) to a part in a million. On each side of wc it places three separations spread in ln distance over the fit window and one 1.54 times past its far end, each at least 1 % away from every distance that the fit used. Each separation runs as a single-instance separation deck on a netlist that playback prepares from the kit file into ``build/playback/netlists/`` and checks device by device, so a damaged copy in ``build/netlists/`` does not reach it. On the capture side the direct Tr is the output crossing. On the reject side it is the master crossing plus the written latch-to-output delay, the same reference that C is fitted to. Two predictions are judged at every point: Tp + tau·ln(C/d) with the side's own tau and C from the JSON, and the same with the Liberty's tau, wc and Tp and the Liberty's window split between the sides as the JSON's C values are. A run that resolves to the other side of wc than its prediction is a miss of unbounded size. A cell and corner with a miss on either data edge is removed from ``build/lib/``, added to ``build/lib/left_out.json`` with its worst point, and listed in ``signoff/pending`` as ``ivs:playback:<cell>:<corner>``.
+The law Tp + tau·ln(C/d) holds near wc, where the latch-to-output delay has reached its limit. Farther out that delay grows again, so the output's Tr rises above the law while the master's crossing keeps its slope. On DFFHQNx3_ASAP7_75t_L at tt_0p70v_25c with rising data the law fell 6.4 ps short of a direct run 8.7e-15 s from wc, at the far end of the fit window, where 4.5 ps was allowed. Each side therefore states its reach, the farthest fit sample out to which the law meets every sample from the nearest on within half the unseen-point bound (2.5 % of Tr, and never less than 1 ps). The JSON carries it as ``law_to_ps``. tau is still fitted over the whole window, where the master's slope holds.
+
+Playback reads each side's tau, C, reach and latch-to-output delay, Tp, wc, the fit window and the measurement conditions from ``build/json/<cell>.json``, and the ``ivs_`` constants from ``build/lib/<corner>/<cell>.lib`` in the library's time unit. The Liberty constants must equal those the JSON gives (the larger side tau, the sum of both sides' C, wc and Tp) to a part in a million. On each side of wc it places three separations spread in ln distance over the law's reach and one 1.54 times past it, each at least 1 % away from every distance that the fit used. Each separation runs as a single-instance separation deck on a netlist that playback prepares from the kit file into ``build/playback/netlists/`` and checks device by device, so a damaged copy in ``build/netlists/`` does not reach it. On the capture side the direct Tr is the output crossing. On the reject side it is the master crossing plus the written latch-to-output delay, the same reference that C is fitted to. Two predictions are judged at every point: Tp + tau·ln(C/d) with the side's own tau and C from the JSON, and the same with the Liberty's tau, wc and Tp and the Liberty's window split between the sides as the JSON's C values are. A run that resolves to the other side of wc than its prediction is a miss of unbounded size. A cell and corner with a miss on either data edge is removed from ``build/lib/``, added to ``build/lib/left_out.json`` with its worst point, and listed in ``signoff/pending`` as ``ivs:playback:<cell>:<corner>``.
 
 The law applies the master's tau to the output crossing, and C is taken at the window's nearest points, so the prediction on the capture side drifts where the latch-to-output delay still changes. In the runs of ``reports/ci_sample.md``, on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c with rising data the error grows from 0.38 ps near wc to 3.17 ps at the window's far end and 4.45 ps just past it, against 5.87 ps allowed there. On DFFLQNx2_ASAP7_75t_SL, whose output slope is 13 % below the master's, the falling-data capture side misses by 4.65 ps against 3.91 ps inside the window and by 6.48 ps against 3.53 ps just past it, so that cell is left out of the library at tt_0p70v_25c. On that cell the reject side, which carries no output edge, stays within 0.1 ps. The Liberty's prediction applies the larger of the two sides' tau to both, so on DFFHQNx1_ASAP7_75t_R at tt_0p50v_25c with rising data (tau 119.27 ps capture, 117.67 ps reject) it misses the reject side's direct Tr by up to 14.2 ps, against 58.9 ps allowed, where the JSON's own prediction is within 0.7 ps.
 
