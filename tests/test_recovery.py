@@ -132,6 +132,14 @@ def test_window_stops_where_the_master_slope_leaves_its_deepest_value():
     assert slopes[0] == pytest.approx(TAU, rel=1e-3)
 
 
+def test_a_lone_far_point_does_not_join_the_window():
+    # a search point two decades past the last fit point has no neighbour to read its slope from
+    distances = list(np.logspace(-17, -14, 25)) + [1.5e-12]
+    samples = [Sample(d, 47 * PS + TAU * math.log(1 * PS / d) + (30 * PS if d > 1e-13 else 0.0), 0.0) for d in distances]
+    chosen, _ = recovery.choose_window(samples, 1e-19)
+    assert chosen[-1].distance == pytest.approx(1e-14)
+
+
 def test_window_starts_at_the_nearest_usable_distance():
     samples = side(np.logspace(-19, -15, 13))
     chosen, _ = recovery.choose_window(samples, 1e-17)

@@ -128,10 +128,15 @@ def choose_window(samples, nearest):
     deepest = next((value for value in slopes if not math.isnan(value)), None)
     if deepest is None:
         return usable, slopes
-    chosen = []
+    # past the deepest slope, a sample whose slope cannot be read (too few neighbours within a
+    # decade) ends the window as a slope out of bound would, so a lone far search point never joins it
+    chosen, checked = [], False
     for sample, slope in zip(usable, slopes):
+        if math.isnan(slope) and checked:
+            break
         if not math.isnan(slope) and abs(slope - deepest) > SLOPE_AGREEMENT * deepest:
             break
+        checked = checked or not math.isnan(slope)
         chosen.append(sample)
     return chosen, slopes
 
