@@ -5,7 +5,7 @@ import pytest
 from ivsyncwindow import cells as celllib, report
 
 SIDE = {"tau_ps": 13.0, "tau_stderr_ps": 0.01, "window_ps": 0.9, "window_spread_rel": 0.004, "points": 10,
-        "window_from_ps": 2e-5, "window_to_ps": 2e-4, "worst_residual_rel": 0.0004, "latch_to_output_ps": 20.1,
+        "window_from_ps": 2e-5, "window_to_ps": 2e-4, "law_to_ps": 1e-4, "worst_residual_rel": 0.0004, "latch_to_output_ps": 20.1,
         "local_slopes_ps": [[2e-5, 13.61], [1e-4, 13.6], [2e-4, 13.65]],
         "output_local_slopes_ps": [[2e-5, 13.07], [2e-4, 12.7]]}
 SPREAD = {"spread": {"tp": 0.0001, "tau": 0.002, "window": 0.02}}

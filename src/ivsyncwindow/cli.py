@@ -270,7 +270,7 @@ def cmd_report(args):
                        for config in args.signoff]
     text = report.render(documents, cells, args.command, signoff_reports,
                          Path(args.ci_log) if args.ci_log else None, absent, testbench.load_settings()["search"],
-                         build=args.build)
+                         build=args.build, title=args.title)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     log(f"wrote {args.out}")
@@ -378,6 +378,7 @@ def main(argv=None):
                                default="ivsyncwindow char && ivsyncwindow fit && ivsyncwindow lib && ivsyncwindow playback")
     report_parser.add_argument("--signoff", nargs="*", default=[])
     report_parser.add_argument("--ci-log")
+    report_parser.add_argument("--title", default="CI sample")
     sub.add_parser("netlist", parents=[common], help="compare each prepared netlist in build/netlists with the kit file")
     playback_parser = sub.add_parser("playback", parents=[common],
                                      help="predict Tr at unseen separations from the written JSON and Liberty and run them")
