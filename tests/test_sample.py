@@ -1,4 +1,5 @@
 import json
+import os
 import math
 from pathlib import Path
 
@@ -11,7 +12,8 @@ from ivsyncwindow.search import CAPTURE, REJECT, Point, Runner
 pytestmark = pytest.mark.sample
 
 ROOT = Path(__file__).resolve().parents[1]
-BUILD = ROOT / "build"
+# IVS_BUILD points the sample tests at another build folder, such as that of the release run
+BUILD = Path(os.environ.get("IVS_BUILD", ROOT / "build"))
 EDGES = ("rise", "fall")
 SIDES = (CAPTURE, REJECT)
 
@@ -76,6 +78,18 @@ def test_tau_grows_as_supply_falls(cell):
                 slow = low["edges"][edge]["sides"][side]["tau_ps"]
                 fast = high["edges"][edge]["sides"][side]["tau_ps"]
                 assert slow > fast, f"{name} {edge} {side}: tau {slow} ps at {low_vdd} V is not above {fast} ps at {high_vdd} V"
+
+
+def test_tau_is_larger_at_the_slow_nominal_corner_than_at_the_fast_one(cell):
+    name, document = cell
+    corners = document["corners"]
+    if "ss_0p63v_100c" not in corners or "ff_0p77v_0c" not in corners:
+        pytest.skip(f"{name} is not characterised at both ss_0p63v_100c and ff_0p77v_0c in {BUILD}")
+    for edge in EDGES:
+        for side in SIDES:
+            slow = corners["ss_0p63v_100c"]["edges"][edge]["sides"][side]["tau_ps"]
+            fast = corners["ff_0p77v_0c"]["edges"][edge]["sides"][side]["tau_ps"]
+            assert slow > fast, f"{name} {edge} {side}: tau {slow} ps at ss_0p63v_100c, {fast} ps at ff_0p77v_0c"
 
 
 def raw_crossings(name, corner, edge, side):
