@@ -23,10 +23,13 @@ VOFFSET {{ storage[0] }} joint DC {{ '%.15e'|format(offset) }}
 SJOIN joint {{ storage[1] }} release 0 latchswitch
 .model latchswitch sw vt=0.5 vh=0 ron={{ '%g'|format(switch_on) }} roff={{ '%g'|format(switch_off) }}
 
+* ngspice takes at most 99 par() calls a deck, so the difference is one B-source that every measure reads
+BDIFF storagediff 0 V = v({{ storage[0] }})-v({{ storage[1] }})
+
 .tran {{ '%.4e'|format(step) }} {{ '%.6e'|format(stop + 4 * step) }} uic
 
-.measure tran final find par('v({{ storage[0] }})-v({{ storage[1] }})') at={{ '%.6e'|format(stop) }}
-{% for time in grid %}.measure tran grid{{ loop.index0 }} find par('v({{ storage[0] }})-v({{ storage[1] }})') at={{ '%.15e'|format(time) }}
+.measure tran final find v(storagediff) at={{ '%.6e'|format(stop) }}
+{% for time in grid %}.measure tran grid{{ loop.index0 }} find v(storagediff) at={{ '%.15e'|format(time) }}
 {% endfor %}
 {% for node in probes %}.measure tran probe{{ loop.index0 }} find v({{ node }}) at={{ '%.15e'|format(release) }}
 {% endfor %}

@@ -176,11 +176,12 @@ class LatchBench:
 
 
 def make_bench(cell, corner, data, netlist, kit, settings, tau):
-    # the maximum step keeps to the separation decks' at 0.70 V and grows with tau below it, so that every
-    # corner gets about as many steps a tau; at tt_0p50v_25c this cut the check's CPU time seven-fold and
-    # moved the latch tau of DFFHQNx1_ASAP7_75t_R by less than 0.01 %
+    # the maximum step follows tau, so that every corner gets as many steps a tau; at tt_0p50v_25c a step
+    # grown so cut the check's CPU time seven-fold and moved the latch tau of DFFHQNx1_ASAP7_75t_R by less
+    # than 0.01 %, and at ff_0p77v_0c the separation decks' 0.5 ps left DFFHQNx3_ASAP7_75t_L fewer than
+    # five e-folds of clean growth
     conditions = testbench.conditions(settings)
-    step = max(conditions.step, tau / STEPS_PER_TAU)
+    step = tau / STEPS_PER_TAU
     return LatchBench(cell=cell, corner=corner, data=data, netlist=Path(netlist).resolve(), card=kit.card(corner.card),
                       ports=testbench.subckt_ports(netlist, cell.name), clock_slew=conditions.clock_slew,
                       load=conditions.load, step=step, options=conditions.options, tau=tau)
