@@ -62,7 +62,33 @@ A separation deck holds an ideal clock source, the cell with a load capacitor on
    * - maximum step, tolerances
      - 0.5 ps, ``reltol=1e-3 abstol=1e-12 vntol=1e-6``
 
-The master latch nets of each cell are named in ``config/cells.toml``. For DFFHQNx1_ASAP7_75t_R and DFFLQNx2_ASAP7_75t_SL they are the gates of the master's forward inverter (``N_M6_g``) and of its feedback inverter (``N_M5_g``).
+The master latch nets of each cell are named in ``config/cells.toml``. They are the gates of the master's forward inverter and of its feedback inverter.
+
+.. list-table:: Master latch nets and feedback devices
+   :header-rows: 1
+
+   * - Cell
+     - Master nets
+     - Feedback devices
+     - Side inputs
+   * - DFFHQNx1_ASAP7_75t_R
+     - ``N_M6_g``, ``N_M5_g``
+     - M5, M17
+     - none
+   * - DFFHQNx3_ASAP7_75t_L
+     - ``N_M6_g``, ``N_M5_g``
+     - M5, M19
+     - none
+   * - DFFLQNx2_ASAP7_75t_SL
+     - ``N_M6_g``, ``N_M5_g``
+     - M5, M18
+     - none
+   * - SDFHx2_ASAP7_75t_R
+     - ``N_M9_g``, ``N_M8_g``
+     - M8, M25
+     - SE = 0, SI = 1
+
+Every characterisation checks that each feedback device has its gate on the second master net. The scan flip-flop is characterised in functional mode with SE low. SI is held high. With SE and SI both low, the node between the SE and SI pull-down devices (M2 and M5) is left floating, and ngspice aborted on it with "Timestep too small" in separation and delay decks at tt_0p70v_25c. The same decks ran with SI high. Its Liberty file states the scan function (``next_state : "(D & !SE) | (SI & SE)"``) and SE and SI as inputs. Their capacitance comes from the capacitance deck, where each leaves its tie level and returns to it in both master states, after D's own changes.
 
 Search for wc
 -------------
