@@ -68,11 +68,12 @@ class Cell:
     tr_references: dict
     side_inputs: dict = field(default_factory=dict)
     next_state: str = ""
+    ladder: str = ""
 
     # row keys that the kind reads, the ones that may be left out, and the Tr references it accepts
     FIELDS = ("name", "kind", "clock", "data", "output", "output_inverted", "metastable_edge", "master",
               "master_subnodes", "feedback_devices", "tr_reference")
-    OPTIONAL = ("side_inputs", "next_state")
+    OPTIONAL = ("side_inputs", "next_state", "ladder")
     REFERENCES = ()
 
     def nets(self, clock, data, output):
@@ -225,12 +226,16 @@ def make(row, where):
             raise CellError(f"{where}: next_state = {next_state!r} must name the data pin and no pin"
                             " but the side inputs")
 
+    ladder = row.get("ladder", "")
+    if not isinstance(ladder, str) or "ladder" in row and not ladder:
+        raise CellError(f"{where}: ladder = {ladder!r} is not the name of a ladder rung")
+
     return kind(
         name=row["name"], kind=row["kind"], clock=row["clock"], data=row["data"], output=row["output"],
         output_inverted=row["output_inverted"], metastable_edge=row["metastable_edge"], master=tuple(row["master"]),
         master_subnodes=subnode_lists(row["master"], row["master_subnodes"], where),
         feedback_devices=tuple(row["feedback_devices"]), tr_references=dict(references),
-        side_inputs=dict(side_inputs), next_state=row.get("next_state", ""))
+        side_inputs=dict(side_inputs), next_state=row.get("next_state", ""), ladder=ladder)
 
 
 def load(path=None):

@@ -308,7 +308,7 @@ class DelayBench:
 
 def make_bench(kit, cell, corner, netlist, header, settings):
     netlist = Path(netlist).resolve()
-    measured = conditions(settings)
+    measured = conditions(settings, cell)
     return DelayBench(
         cell=cell, corner=corner, netlist=netlist, card=kit.card(corner.card),
         ports=subckt_ports(netlist, cell.name), header=header,

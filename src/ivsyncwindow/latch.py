@@ -180,7 +180,7 @@ def make_bench(cell, corner, data, netlist, kit, settings, tau):
     # grown so cut the check's CPU time seven-fold and moved the latch tau of DFFHQNx1_ASAP7_75t_R by less
     # than 0.01 %, and at ff_0p77v_0c the separation decks' 0.5 ps left DFFHQNx3_ASAP7_75t_L fewer than
     # five e-folds of clean growth
-    conditions = testbench.conditions(settings)
+    conditions = testbench.conditions(settings, cell)
     step = tau / STEPS_PER_TAU
     return LatchBench(cell=cell, corner=corner, data=data, netlist=Path(netlist).resolve(), card=kit.card(corner.card),
                       ports=testbench.subckt_ports(netlist, cell.name), clock_slew=conditions.clock_slew,

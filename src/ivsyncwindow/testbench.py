@@ -43,8 +43,12 @@ class Conditions:
         return self.step_ps * PS
 
 
-def conditions(settings):
-    ladder = settings["ladder"][settings["step_ladder"]]
+def conditions(settings, cell=None):
+    """Slews, load, phase, and the step and tolerances of the cell's own ladder rung, else the default rung."""
+    name = getattr(cell, "ladder", "") or settings["step_ladder"]
+    if name not in settings["ladder"]:
+        raise KeyError(f"ladder rung {name!r} is not in config/settings.toml")
+    ladder = settings["ladder"][name]
     return Conditions(clock_slew_ps=settings["clock_slew_ps"], data_slew_ps=settings["data_slew_ps"],
                       load_ff=settings["load_ff"], phase_ps=settings["phase_ps"], step_ps=ladder["step_ps"],
                       options=ladder["options"])
@@ -131,4 +135,4 @@ def separation_bench(cell, corner, edge, netlist, kit, conditions, stop_after=No
 
 
 def make_bench(cell, corner, edge, netlist, kit, settings, stop_after=None):
-    return separation_bench(cell, corner, edge, netlist, kit, conditions(settings), stop_after)
+    return separation_bench(cell, corner, edge, netlist, kit, conditions(settings, cell), stop_after)

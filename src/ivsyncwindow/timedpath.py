@@ -409,7 +409,7 @@ class PathBench:
 
 
 def make_bench(kit, cell, corner, library, netlist, settings):
-    conditions = testbench.conditions(settings)
+    conditions = testbench.conditions(settings, cell)
     netlist = Path(netlist).resolve()
     return PathBench(
         cell=cell, corner=corner, library=library, netlist=netlist, card=kit.card(corner.card),
