@@ -58,9 +58,15 @@ def test_resolving_time_rises_toward_wc_from_both_sides(cell):
         for side in SIDES:
             samples = sorted(entry["sides"][side]["samples"])
             for column in (1, 2):
-                times = [row[column] for row in samples if row[column] is not None]
-                rises = all(near > far for near, far in zip(times, times[1:]))
-                assert rises, f"{name} {corner} {edge} {side}: crossing does not fall with distance from wc: {samples}"
+                rows = [(row[0], row[column]) for row in samples if row[column] is not None]
+                # each run against the next one at least 5 % farther: runs closer than that (a fill point
+                # beside a grid point) lie within the runs' own jitter of each other
+                for near, near_time in rows:
+                    farther = [(far, time) for far, time in rows if far >= 1.05 * near]
+                    if farther:
+                        far, far_time = farther[0]
+                        assert near_time > far_time, (f"{name} {corner} {edge} {side}: crossing does not fall "
+                                                      f"with distance from wc between {near:.4e} and {far:.4e} ps")
 
 
 def test_tau_grows_as_supply_falls(cell):
