@@ -82,11 +82,8 @@ def read_json_models(path, corners):
         raise PlaybackError(f"{path}: time unit {units.get('time')!r}, ps expected")
     models, conditions = {}, {}
     for corner in corners:
-        entry = document.get("corners", {}).get(corner)
-        if not isinstance(entry, dict):
-            raise PlaybackError(f"{path}: no entry for {corner}")
         try:
-            table.check_edges(entry, EDGES, f"{path} {corner}")
+            entry = table.corner_entry(document, corner, str(path), EDGES)
         except ValueError as error:
             raise PlaybackError(str(error)) from error
         if not isinstance(entry.get("conditions"), dict):

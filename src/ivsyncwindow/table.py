@@ -184,6 +184,15 @@ def check_edges(entry, edges, where):
             raise ValueError(f"{where} {edge} data: no {', '.join(missing)}; run ivsyncwindow fit again")
 
 
+def corner_entry(document, corner, where, edges=("rise", "fall")):
+    """The fitted entry of one corner, with both edges' figures present."""
+    entry = document.get("corners", {}).get(corner)
+    if not isinstance(entry, dict):
+        raise ValueError(f"{where}: no entry for {corner}")
+    check_edges(entry, edges, f"{where} {corner}")
+    return entry
+
+
 def write(path, document):
     write_text(path, json.dumps(document, indent=1, sort_keys=True) + "\n")
 

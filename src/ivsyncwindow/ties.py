@@ -18,11 +18,8 @@ def allowed(value_ps):
 
 
 def figures(document, corner, where):
-    entry = document.get("corners", {}).get(corner)
-    if not isinstance(entry, dict):
-        raise TieError(f"{where}: no entry for {corner}")
     try:
-        table.check_edges(entry, EDGES, f"{where} {corner}")
+        entry = table.corner_entry(document, corner, where, EDGES)
     except ValueError as error:
         raise TieError(str(error)) from error
     rows = {}
