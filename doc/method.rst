@@ -185,7 +185,7 @@ Playback reads each side's tau, C, reach and latch-to-output delay, Tp, wc, the 
 
 The law applies the master's tau to the output crossing, and C is taken at the window's nearest points, so the prediction on the capture side drifts where the latch-to-output delay still changes. In the runs of ``reports/ci_sample.md``, on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c with rising data the error grows from 0.38 ps near wc to 3.17 ps at the window's far end and 4.45 ps just past it, against 5.87 ps allowed there. On DFFLQNx2_ASAP7_75t_SL, whose output slope is 13 % below the master's, the falling-data capture side misses by 4.65 ps against 3.91 ps inside the window and by 6.48 ps against 3.53 ps just past it, so that cell is left out of the library at tt_0p70v_25c. On that cell the reject side, which carries no output edge, stays within 0.1 ps. The Liberty's prediction applies the larger of the two sides' tau to both, so on DFFHQNx1_ASAP7_75t_R at tt_0p50v_25c with rising data (tau 119.27 ps capture, 117.67 ps reject) it misses the reject side's direct Tr by up to 14.2 ps, against 58.9 ps allowed, where the JSON's own prediction is within 0.7 ps.
 
-The balanced latch uses a copy of the prepared netlist whose ``.subckt`` line brings out the two master nets, joined through a DC offset source and a switch. The clock makes one edge and is held at the master's latching level for 16 tau before the switch opens, because the slave keeps charging slowly through a weakly driven pass device and shifts the balance point (tau moved from 13.613 to 13.642 ps at 0.70 V between holds of 4 and 16 tau). The offset is narrowed to a third per stage, two offsets side by side, until the bracket is 2e-6 of the supply wide. The difference between the two runs at the bracket ends is fitted over its exponential range, the longest stretch whose local growth rates (a line through five points each) lie within 0.5 % of each other, leaving out points within a thousand times ngspice's print resolution. A range shorter than five e-folds fails. ``config/cells.toml`` lists every parasitic subnode of both master nets (``master_subnodes``), and the check fails where a listed node is missing, lies on another net, or a node of the net is not listed. The data level held on D moved tau by 0.015 % at most, so one series per corner (D low) is compared with both data edges, and ``--per-edge`` runs one series per edge.
+The balanced latch uses a copy of the prepared netlist whose ``.subckt`` line brings out the two master nets, joined through a DC offset source and a switch. The clock makes one edge and is held at the master's latching level for 16 tau before the switch opens, because the slave keeps charging slowly through a weakly driven pass device and shifts the balance point (tau moved from 13.613 to 13.642 ps at 0.70 V between holds of 4 and 16 tau). The offset is narrowed to a third per stage, two offsets side by side, until the bracket is 2e-7 of the supply wide, which leaves about nine e-folds of clean growth (8.8 to 9.5 e-folds on DFFHQNx1_ASAP7_75t_R and DFFHQNx3_ASAP7_75t_L at tt_0p70v_25c, tt_0p50v_25c and ff_0p77v_0c; at 2e-6 DFFHQNx3_ASAP7_75t_L had 4.98 and 4.76). The maximum step is tau/32 at every corner, and the storage difference is read from one B-source, because ngspice allows no more than 99 ``par()`` calls a deck. The difference between the two runs at the bracket ends is fitted over its exponential range, the longest stretch whose local growth rates (a line through five points each) lie within 0.5 % of each other, leaving out points within a thousand times ngspice's print resolution. A range shorter than five e-folds fails. ``config/cells.toml`` lists every parasitic subnode of both master nets (``master_subnodes``), and the check fails where a listed node is missing, lies on another net, or a node of the net is not listed. The data level held on D moved tau by 0.015 % at most, so one series per corner (D low) is compared with both data edges, and ``--per-edge`` runs one series per edge.
 
 The timed path is ``synth/sync2.v``, mapped by Yosys (``synth/sync2.tcl``, ``dfflibmap`` and no ``abc``) with the written Liberty of each corner into two DFFHQNx1_ASAP7_75t_R, QN of the first into D of the second. The RTL keeps the second stage and the output inverted, because ``dfflibmap`` maps a flip-flop onto the QN-only cell with an inverter after QN, and ``opt`` then removes the inverters in pairs. OpenSTA (``sta/sync2.tcl``) reads the same Liberty, sets a 20 ps clock transition on an ideal clock and reports the arrival at the second cell's D for both transitions. ``decks/sync2.sp.j2`` runs the two cells from the kit netlist with the same clock ramp. STA is pessimistic by about 2.5 %, because the Liberty carries the larger D capacitance (master transparent) while the second cell's master is closed at the capture edge.
 

@@ -20,7 +20,7 @@ BOUND = 0.10
 START_SPAN = 0.005
 WIDEN = 4.0
 WIDEN_STEPS = 3
-TARGET_WIDTH = 2e-6
+TARGET_WIDTH = 2e-7
 
 # run lengths, in units of the corner's fitted tau
 SETTLE_TAUS = 2.0
