@@ -44,11 +44,7 @@ The Python packages are numpy, scipy, lmfit, scikit-learn, jinja2, liberty-parse
 
     ivsyncwindow char --build build/release --cells DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_L DFFLQNx2_ASAP7_75t_SL SDFHx2_ASAP7_75t_R --corners tt_0p70v_25c ff_0p77v_0c ss_0p63v_100c
 
-followed by `fit`, `lib`, `latch` and `playback` with the same options. The falling-edge sample is made by
-
-    ivsyncwindow char --build build/falling --cells DFFLQNx2_ASAP7_75t_SL --corners tt_0p70v_25c
-
-and the same options for `fit`, `lib` and `playback`. Playback leaves that cell out of the library at tt_0p70v_25c (see `signoff/pending`). It uses a build folder of its own because the CI sign-off reads every Liberty file in `build/lib/<corner>/`.
+followed by `fit`, `lib`, `latch` and `playback` with the same options. A build folder of its own keeps these cells out of the CI sign-off, which reads every Liberty file in `build/lib/<corner>/`. `reports/flipflops.md` is the report of that run, and `signoff/pending` lists each cell, edge and corner it left out, with its measured miss.
 
 ## Sign-off
 
