@@ -66,3 +66,12 @@ def test_report_names_what_moved_past_the_bound():
     text = ties.render("SDFHx2_ASAP7_75t_R", "tt_0p70v_25c", "SE = 0, SI = 0", "SE = 0, SI = 1", "build", "si1",
                        ties.compare(base, moved, "tt_0p70v_25c"))
     assert "Past the bound: rise wc, fall wc." in text
+
+
+def test_fitted_corner_and_the_stored_corner_entry_are_two_helpers():
+    # a second table.corner_entry once shadowed the char file's one and broke ivsyncwindow fit
+    from ivsyncwindow import table
+    assert table.fitted_corner(document(), "tt_0p70v_25c", "base")["edges"]["rise"]["wc_ps"] == 6.0
+    assert table.corner_entry is not table.fitted_corner
+    with pytest.raises(ValueError, match="no entry for ff_0p77v_0c"):
+        table.fitted_corner(document(), "ff_0p77v_0c", "base")

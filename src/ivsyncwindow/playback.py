@@ -83,7 +83,7 @@ def read_json_models(path, corners):
     models, conditions = {}, {}
     for corner in corners:
         try:
-            entry = table.corner_entry(document, corner, str(path), EDGES)
+            entry = table.fitted_corner(document, corner, str(path), EDGES)
         except ValueError as error:
             raise PlaybackError(str(error)) from error
         if not isinstance(entry.get("conditions"), dict):

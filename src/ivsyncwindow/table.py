@@ -184,7 +184,7 @@ def check_edges(entry, edges, where):
             raise ValueError(f"{where} {edge} data: no {', '.join(missing)}; run ivsyncwindow fit again")
 
 
-def corner_entry(document, corner, where, edges=("rise", "fall")):
+def fitted_corner(document, corner, where, edges=("rise", "fall")):
     """The fitted entry of one corner, with both edges' figures present."""
     entry = document.get("corners", {}).get(corner)
     if not isinstance(entry, dict):

@@ -19,7 +19,7 @@ def allowed(value_ps):
 
 def figures(document, corner, where):
     try:
-        entry = table.corner_entry(document, corner, where, EDGES)
+        entry = table.fitted_corner(document, corner, where, EDGES)
     except ValueError as error:
         raise TieError(str(error)) from error
     rows = {}
