@@ -1,0 +1,60 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from ivsyncwindow import cells as celllib, kit as kitlib, recovery, testbench
+from ivsyncwindow.playback import read_liberty_constants
+from ivsyncwindow.pool import Simulator
+from ivsyncwindow.search import CAPTURE, Runner
+
+ROOT = Path(__file__).resolve().parents[1]
+LIBS = ROOT / "libs"
+CELLS = ("DFFHQNx1_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_L", "DFFLQNx2_ASAP7_75t_SL", "SDFHx2_ASAP7_75t_R")
+SLOW, FAST = "ss_0p63v_100c", "ff_0p77v_0c"
+EDGES = ("rise", "fall")
+
+
+def pending_keys():
+    rows = (ROOT / "signoff" / "pending").read_text().splitlines()
+    return {row.split()[0] for row in rows if row.strip() and not row.lstrip().startswith("#")}
+
+
+def committed(cell, corner):
+    """The define()d constants of a committed sample; a sample left out must stand in signoff/pending."""
+    path = LIBS / corner / f"{cell}.lib"
+    if path.exists():
+        return read_liberty_constants(path, cell)
+    row = f"{corner.split('_')[0]}:liberty:{cell}/{corner}/present"
+    if row not in pending_keys():
+        pytest.fail(f"{path} is missing and signoff/pending has no row {row}")
+    pytest.xfail(f"{cell} at {corner} is left out of the samples ({row})")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_tau_is_larger_at_the_slow_corner_than_at_the_fast_one(cell):
+    slow, fast = committed(cell, SLOW), committed(cell, FAST)
+    for edge in EDGES:
+        assert slow[edge]["tau"] > fast[edge]["tau"], f"{cell} {edge}: tau {slow[edge]['tau']} ps at {SLOW}"
+
+
+def test_tau_of_dffhqnx3_against_two_fresh_master_crossings(tmp_path):
+    # second simulation: two runs on the capture side of the written wc, a decade apart, and the
+    # slope of their master crossings against ln distance, which must give the written tau
+    cell_name, corner_name, edge = "DFFHQNx3_ASAP7_75t_L", "tt_0p70v_25c", "rise"
+    constants = committed(cell_name, corner_name)[edge]
+    kit = kitlib.open_kit()
+    cell = celllib.load()[cell_name]
+    corner = kitlib.corners_for(kit, cell_name)[corner_name]
+    netlist = kitlib.write_prepared(kit, cell_name, tmp_path)
+    tau, wc = constants["tau"] * 1e-12, constants["wc"] * 1e-12
+    near, far = 1e-16, 1e-15
+    stop_after = constants["tp"] * 1e-12 * 2 + tau * math.log(constants["window"] * 1e-12 / near)
+    bench = testbench.make_bench(cell, corner, edge, netlist, kit, testbench.load_settings(), stop_after)
+    runner = Runner(bench, Simulator(kit, tmp_path, workers=2))
+    points = [group[0] for group in runner.run_groups([[wc + near], [wc + far]], 0)]
+    assert [p.outcome for p in points] == [CAPTURE, CAPTURE]
+    sign = math.copysign(1.0, points[0].latch)
+    crossings = [recovery.latch_times(p, sign)[0] for p in points]
+    by_hand = (crossings[0] - crossings[1]) / math.log(far / near)
+    assert by_hand == pytest.approx(tau, rel=0.03)
