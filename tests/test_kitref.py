@@ -196,6 +196,18 @@ def test_command_writes_the_report_and_exits_non_zero_on_a_problem(cases, monkey
     assert "FAILED" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("row, code", [("unlisted:liberty:DFFLQNx2_ASAP7_75t_SL/tt_0p70v_25c/present", 0),
+                                       ("unlisted:liberty:DFFLQNx2_ASAP7_75t_SL/ff_0p77v_0c/present", 1)])
+def test_a_flavour_whose_cells_the_pending_list_leaves_out_is_a_note(cases, monkeypatch, row, code):
+    # the row must name the sign-off, the cell and the very corner whose rows are missing
+    monkeypatch.setattr(kitref, "pyplot", lambda: None)
+    (cases / "signoff" / "pending").write_text(f"{row}  left out of the samples\n")
+    build = cases / "runs"
+    assert kitref.command(["signoff/unlisted.toml"], build, None, lambda message: None, root=cases) == code
+    text = (build / "reports" / "kit_reference.md").read_text()
+    assert ("signoff/pending leaves out (DFFLQNx2_ASAP7_75t_SL)" in text) is (code == 0)
+
+
 def test_command_passes_on_a_complete_run(cases, tmp_path, monkeypatch):
     monkeypatch.setattr(kitref, "pyplot", lambda: None)
     out = tmp_path / "kit_reference.md"

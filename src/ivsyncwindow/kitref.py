@@ -257,9 +257,17 @@ class Collected:
     unread: list
 
 
+def pending_keys(path):
+    if not path.exists():
+        return set()
+    rows = path.read_text().splitlines()
+    return {row.split()[0] for row in rows if row.strip() and not row.lstrip().startswith("#")}
+
+
 def collect(configs, build, root):
     """Every entry of the configurations named; what can't be read goes into problems, what is left out into notes."""
     runs, entries, problems, notes, unread = [], [], [], [], []
+    left_out = pending_keys(Path(root) / "signoff" / "pending")
     for config in configs:
         try:
             name, corners, cells, sources = read_config(Path(root) / config, root)
@@ -311,9 +319,16 @@ def collect(configs, build, root):
                 continue
             present = {entry.flavour for entry in found}
             for flavour, names in listed.items():
-                if flavour not in present:
+                if flavour in present:
+                    continue
+                # a cell that the samples leave out stands in signoff/pending under the sign-off's own key
+                kept = [cell for cell in names if f"{name}:liberty:{cell}/{corner['name']}/present" not in left_out]
+                if kept:
                     problems.append(f"{path}: no rows for flavour {flavour}, which {config} lists "
-                                    f"({', '.join(names)})")
+                                    f"({', '.join(kept)})")
+                else:
+                    notes.append(f"{path}: no rows for flavour {flavour}, whose cells {config} lists but "
+                                 f"signoff/pending leaves out ({', '.join(names)})")
             absent = [cell for cell in cells
                       if flavour_of(cell) in present and not any(entry.cell == cell for entry in found)]
             if absent:
