@@ -153,7 +153,7 @@ The built method was run again at tt_0p70v_25c and its decks' own measures were 
    * - A stop time of Tp + 15 tau is short of the deepest search point. At 0.70 V an instance 1e-19 s from wc crosses at about 256 ps and must still settle.
      - low
      - The stop time covers Tp + tau·ln(C/floor) plus settling, with tau estimated from the corner's own search once its bracket is below 1e-17 s (the method's stop-time section).
-     - ``tests/test_stop.py`` (the stop time of synthetic crossings worked by hand, the larger side tau in both orders, a point past the reach, too few points and no capture). Every edge of the CI run and of the committed samples states its stop time and its estimate in the JSON.
+     - ``tests/test_stop.py`` (the stop time of synthetic crossings against its closed form, the larger side tau in both orders, a point past the reach, too few points and no capture). Every edge of the CI run and of the release build states its stop time and its estimate in its JSON.
    * - The balanced-latch check joined the two master nets through a 0 V source and nudged them by plus and minus 1 mV. On DFFHQNx1_ASAP7_75t_R at 0.70 V the saddle lies at an offset of -1.06 mV, and a release from equal voltages kicks the difference to about 1 mV within 7 ps, so both nudges can fall to the same rail.
      - medium
      - The DC offset in series with the joining switch is bisected until the two released runs go to opposite rails, and the growth of the difference between the two trajectories is fitted.
