@@ -108,7 +108,7 @@ No setting is keyed by a corner. The stop time of each corner and data edge must
 
    T_{stop} = T_r(d_0) + \tau \ln(d_0 / d_{floor}) + T_p
 
-where d0 is the nearest capture, Tr(d0) its output crossing, d_floor the search's target bracket of 1e-19 s and Tp the clock-to-output delay of the farthest capture. This equals Tp + tau·ln(C/d_floor) with C read at d0, and the last Tp leaves the output and the master time to settle to their rails. The rest of the search, the fit points, the perturbed step and the half-step check all run at this stop time, which the JSON states per edge with its estimate. A straight line through points that reach out to 1e-14 s reads tau a few percent low, which the added Tp covers, and an instance that still does not settle runs again at twice the stop time.
+where d0 is the nearest capture, Tr(d0) its output crossing, d_floor the search's target bracket of 1e-19 s and Tp the clock-to-output delay of the farthest capture. This equals Tp + tau·ln(C/d_floor) with C read at d0, and the last Tp leaves the output and the master time to settle to their rails. The rest of the search, the fit points, the perturbed step and the half-step check all run at this stop time, which the JSON states per edge with its estimate. On the eighteen edges of the release build (``reports/flipflops.md`` and DFFHQNx1_ASAP7_75t_R at tt_0p50v_25c) the estimate came out between 0.0 and 16.3 % above the fitted tau, so the stop time errs long. An instance that still does not settle runs again at twice the stop time.
 
 The points of the first part keep their shorter or longer stop time. The crossings before the stop do not depend on it, because the maximum step and the first step are set by the step and not by the run's length: three separations of DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c (wc + 1e-15 s, wc - 1e-15 s and wc + 1e-12 s) gave the same master and output crossings to every printed digit at stop times of 350, 450 and 900 ps.
 
