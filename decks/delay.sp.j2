@@ -1,4 +1,4 @@
-* ivsyncwindow delay deck: {{ cell }} {{ corner.name }}, clock slew {{ '%g'|format(slew_ps) }} ps, load {{ '%g'|format(load_ff) }} fF
+* ivsyncwindow delay deck: {{ cell }} {{ corner.name }}, {{ related }} slew {{ '%g'|format(slew_ps) }} ps, load {{ '%g'|format(load_ff) }} fF
 .option klu
 .option {{ options }}
 .temp {{ corner.temp }}
@@ -9,10 +9,10 @@ VDD vdd 0 {{ corner.vdd }}
 VSS vss 0 0
 {% for pin, level in side_inputs.items() %}V{{ pin }} {{ pin|lower }}_tie 0 {{ level }}
 {% endfor %}
-* clock: settle, pre-roll edge, capture of 1, capture of 0
+* clock: settle, then the edges of the arc's sequence
 VCLK clk 0 PWL({{ clock_pwl }})
 
-* data moves only while the clock is inactive
+* data: its own changes
 VD d 0 PWL({{ data_pwl }})
 
 X0 {{ ports }} {{ cell }}
@@ -21,8 +21,8 @@ CLOAD out 0 {{ '%.6e'|format(load) }}
 .tran {{ '%.4e'|format(step) }} {{ '%.6e'|format(stop) }} uic
 
 {% for arc in arcs -%}
-* capture of {{ arc.value }}: output {{ arc.output_edge }}s
-.measure tran {{ arc.delay }} trig v(clk) val={{ '%.6g'|format(arc.clock_level) }} {{ arc.clock_edge }}=1 td={{ '%.6e'|format(arc.start) }} targ v(out) val={{ '%.6g'|format(arc.output_level) }} {{ arc.output_edge }}=1 td={{ '%.6e'|format(arc.start) }}
+* {{ arc.trigger }} {{ arc.trigger_edge }}s to store {{ arc.value }}: output {{ arc.output_edge }}s
+.measure tran {{ arc.delay }} trig v({{ arc.trigger }}) val={{ '%.6g'|format(arc.trigger_level) }} {{ arc.trigger_edge }}=1 td={{ '%.6e'|format(arc.start) }} targ v(out) val={{ '%.6g'|format(arc.output_level) }} {{ arc.output_edge }}=1 td={{ '%.6e'|format(arc.start) }}
 .measure tran {{ arc.transition }} trig v(out) val={{ '%.6g'|format(arc.slew_first) }} {{ arc.output_edge }}=1 td={{ '%.6e'|format(arc.start) }} targ v(out) val={{ '%.6g'|format(arc.slew_second) }} {{ arc.output_edge }}=1 td={{ '%.6e'|format(arc.start) }}
 .measure tran before_{{ arc.delay }} find v(out) at={{ '%.6e'|format(arc.start) }}
 .measure tran after_{{ arc.delay }} find v(out) at={{ '%.6e'|format(arc.window_end) }}

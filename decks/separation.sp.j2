@@ -26,6 +26,7 @@ C{{ loop.index0 }} q{{ loop.index0 }} 0 {{ '%.6e'|format(load) }}
 .measure tran final{{ loop.index0 }} find v(q{{ loop.index0 }}) at={{ '%.6e'|format(stop) }}
 .measure tran latch{{ loop.index0 }} find par('v(x{{ loop.index0 }}.{{ master[0] }})-v(x{{ loop.index0 }}.{{ master[1] }})') at={{ '%.6e'|format(stop) }}
 .measure tran tout{{ loop.index0 }} when v(q{{ loop.index0 }})={{ corner.vdd * 0.5 }} cross=LAST
+.measure tran tfirst{{ loop.index0 }} when v(q{{ loop.index0 }})={{ corner.vdd * 0.5 }} cross=1 td={{ '%.6e'|format(clock_start) }}
 .measure tran tlatchp{{ loop.index0 }} when par('v(x{{ loop.index0 }}.{{ master[0] }})-v(x{{ loop.index0 }}.{{ master[1] }})')={{ corner.vdd * 0.5 }} cross=LAST
 .measure tran tlatchn{{ loop.index0 }} when par('v(x{{ loop.index0 }}.{{ master[0] }})-v(x{{ loop.index0 }}.{{ master[1] }})')={{ -corner.vdd * 0.5 }} cross=LAST
 {% endfor %}

@@ -13,6 +13,9 @@ FLOP = "DFFHQNx1_ASAP7_75t_R"
 FALLING = "DFFLQNx2_ASAP7_75t_SL"
 SCAN = "SDFHx2_ASAP7_75t_R"
 FLOPS = ("DFFHQNx1_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_L", "DFFLQNx2_ASAP7_75t_SL", "SDFHx2_ASAP7_75t_R")
+LATCH = "DHLx1_ASAP7_75t_L"
+GATE = "ICGx1_ASAP7_75t_SL"
+CELLS = FLOPS + (LATCH, GATE)
 VDD = 0.7
 PS = 1e-12
 
@@ -35,9 +38,11 @@ def make(**change):
 
 # cell list
 
-def test_cell_list_loads_every_flip_flop(cells):
-    assert sorted(cells) == sorted(FLOPS)
-    assert all(isinstance(cell, celllib.FlipFlop) for cell in cells.values())
+def test_cell_list_loads_every_cell_with_its_kind(cells):
+    assert sorted(cells) == sorted(CELLS)
+    assert all(isinstance(cells[name], celllib.FlipFlop) for name in FLOPS)
+    assert isinstance(cells[LATCH], celllib.Latch) and isinstance(cells[GATE], celllib.ClockGate)
+    assert cells[GATE].side_inputs == {"SE": 0}
     assert cells[SCAN].side_inputs == {"SE": 0, "SI": 1}
     assert cells[FALLING].metastable_edge == "fall"
 
@@ -63,7 +68,11 @@ def test_garbled_cells_fail_by_name(case, words):
     ({"tr_reference": None}, "has no tr_reference"),
     ({"feedback_devices": None}, "has no feedback_devices"),
     ({"master_subnodes": None}, "has no master_subnodes"),
-    ({"tr_reference": {"rise": "data", "fall": "clock"}}, "tr_reference.rise = 'data' is not one of clock"),
+    ({"tr_reference": {"rise": "data", "fall": "clock"}}, "tr_reference.rise = 'data' is not clock for a flip-flop"),
+    ({"tr_reference": {"rise": {"capture": "data", "reject": "clock"}, "fall": "clock"}},
+     "tr_reference.rise = {'capture': 'data', 'reject': 'clock'} is not clock for a flip-flop"),
+    ({"tr_reference": {"rise": {"capture": "clock"}, "fall": "clock"}},
+     "tr_reference.rise = {'capture': 'clock'} is neither a reference nor a table of capture and reject"),
     ({"tr_reference": {"rise": "clock"}}, "does not name a reference for rise and fall"),
     ({"metastable_edge": "high"}, "metastable_edge = 'high' is neither rise nor fall"),
     ({"output_inverted": "yes"}, "output_inverted = 'yes' is not true or false"),

@@ -66,8 +66,9 @@ def test_failed_char_keeps_the_earlier_file(tmp_path, monkeypatch, capsys):
 def test_char_places_each_step_entry_in_the_file(tmp_path, monkeypatch):
     monkeypatch.setattr(cli, "characterise_edge", lambda bench, simulator, settings: {"edge": bench.edge})
     monkeypatch.setattr(delaychar, "characterise", lambda *a, **k: {"tables": {}})
-    steps = cli.STEPS + (cli.Step("offset", ("interference", "offset"), lambda job: {"cell": job.cell.name}),)
-    monkeypatch.setattr(cli, "STEPS", steps)
+    steps = cli.steps_for
+    monkeypatch.setattr(cli, "steps_for", lambda cell: steps(cell) + (
+        cli.Step("offset", ("interference", "offset"), lambda job: {"cell": job.cell.name}),))
     code = cli.main(["char", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER, "--workers", "1"])
     assert code == 0
     document = json.loads(table.char_path(tmp_path, CELL, CORNER).read_text())
@@ -88,7 +89,8 @@ def test_char_without_one_step_keeps_the_earlier_file(tmp_path, monkeypatch, cap
 
     monkeypatch.setattr(cli, "characterise_edge", lambda bench, simulator, settings: {"edge": bench.edge})
     monkeypatch.setattr(delaychar, "characterise", lambda *a, **k: {"tables": {}})
-    monkeypatch.setattr(cli, "STEPS", cli.STEPS + (cli.Step("offset", ("offset",), fails),))
+    steps = cli.steps_for
+    monkeypatch.setattr(cli, "steps_for", lambda cell: steps(cell) + (cli.Step("offset", ("offset",), fails),))
     assert cli.main(["char", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER, "--workers", "1"]) != 0
     assert path.read_text() == '{"earlier": "good run"}\n'
     assert f"{CELL} {CORNER} offset: offset deck aborted" in capsys.readouterr().err

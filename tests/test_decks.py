@@ -80,10 +80,14 @@ def test_instances_and_measures(kit, cells, corner, tmp_path):
         assert line[ports.index("D")] == f"d{index}"
         assert line[ports.index("QN")] == f"q{index}"
         assert line[ports.index("CLK")] == "clk"
-        for measure in ("final", "latch", "tout", "tlatchp", "tlatchn"):
+        for measure in ("final", "latch", "tout", "tfirst", "tlatchp", "tlatchn"):
             assert re.search(rf"^\.measure tran {measure}{index} ", deck, re.M)
-    expected, _ = bench.expected(len(SEPARATIONS))
-    assert len(expected) == 5 * len(SEPARATIONS)
+        # the first output crossing is read from the start of the measured clock ramp on
+        first = re.search(rf"^\.measure tran tfirst{index} .* cross=1 td=(\S+)$", deck, re.M)
+        assert float(first.group(1)) == pytest.approx(bench.edge_time - bench.clock.ramp / 2, rel=1e-6)
+    expected, may_fail = bench.expected(len(SEPARATIONS))
+    assert len(expected) == 6 * len(SEPARATIONS)
+    assert {f"tfirst{index}" for index in range(len(SEPARATIONS))} <= set(may_fail)
 
 
 @pytest.mark.parametrize("name, count", [("DFFHQNx1_ASAP7_75t_R", 1), ("DFFLQNx2_ASAP7_75t_SL", 4)])

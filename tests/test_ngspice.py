@@ -21,6 +21,7 @@ def test_separation_values():
     assert values["final0"] == 1.323449e-07
     assert values["latch0"] == -0.6998973
     assert values["tout0"] == 9.79273e-10
+    assert values["tfirst0"] == 9.79273e-10
     assert values["tlatchp0"] == 9.03877e-10
     assert values["tlatchn0"] == 9.14106e-10
 
@@ -29,8 +30,9 @@ def test_failed_measure_allowed_when_it_may_fail():
     expected, may_fail = SeparationBench.expected(1)
     values, failed, problems = ngspice.parse_output(log("separation_reject.log"), expected, may_fail)
     assert problems == []
-    assert failed == ["tlatchn0"]
-    assert "tlatchn0" not in values
+    # QN never crosses after the measured edge, so the first crossing from there on fails too
+    assert sorted(failed) == ["tfirst0", "tlatchn0"]
+    assert "tlatchn0" not in values and "tfirst0" not in values
     assert values["final0"] == 0.6999999
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import kit as kitlib
 from .kit import PROJECT_ROOT, KitError
-from .search import CAPTURE
+from .search import CAPTURE, REJECT
 from .testbench import subckt_ports
 
 EDGES = ("rise", "fall")
@@ -30,13 +30,25 @@ class ClockEdge:
     direction: str
     # the output may move after this edge, so the deck waits out the output window instead of the gap
     settles: bool = False
-    # value whose capture this edge's delay arc measures
+    # output value that this edge's delay arc ends at, as the cell's output_direction reads it
     measured: int | None = None
 
 
 @dataclass(frozen=True)
 class DataChange:
     value: int
+    settles: bool = False
+    measured: int | None = None
+
+
+@dataclass(frozen=True)
+class DelayArc:
+    """One timing group of the output: its related pin, Liberty type and sense, and the deck's events."""
+    name: str
+    related: str
+    timing_type: str
+    timing_sense: str
+    sequence: tuple
 
 
 @dataclass(frozen=True)
@@ -52,8 +64,8 @@ class StorageGroup:
 class Cell:
     """One row of the cell list.
 
-    Each kind is a subclass that gives new_output_level, output_direction, output_side, delay_edge,
-    delay_table, delay_sequence, capacitance_sequence and liberty, and accepts its own Tr references.
+    Each kind is a subclass that gives delay_arcs and liberty and accepts its own Tr references. It may
+    change output_side, delay_edge, clock_sequence, tp_arc, delay_table and pin_roles.
     """
     name: str
     kind: str
@@ -70,11 +82,17 @@ class Cell:
     next_state: str = ""
     ladder: str = ""
 
-    # row keys that the kind reads, the ones that may be left out, and the Tr references it accepts
+    # row keys that the kind reads, the ones that may be left out, and the Tr references it accepts as
+    # (capture side, reject side)
     FIELDS = ("name", "kind", "clock", "data", "output", "output_inverted", "metastable_edge", "master",
               "master_subnodes", "feedback_devices", "tr_reference")
     OPTIONAL = ("side_inputs", "next_state", "ladder")
     REFERENCES = ()
+    # names of the storage loop's closed and open states in the capacitance deck
+    CLOSED = "latch_closed"
+    TRANSPARENT = "latch_transparent"
+    # whether the output holds through the capacitance deck
+    HOLDS_OUTPUT = True
 
     def nets(self, clock, data, output):
         """Net of every pin: the supplies, the given clock, data and output nets, and a tie for each side input."""
@@ -94,37 +112,26 @@ class Cell:
 
     def reference(self, edge, side):
         """What Tr is measured from on one side of wc: the measured clock edge ("clock") or the data edge ("data")."""
-        return self.tr_references[edge]
-
-
-class FlipFlop(Cell):
-    """Edge-triggered master-slave flip-flop that captures on its metastable clock edge."""
-
-    REFERENCES = ("clock",)
-
-    @property
-    def delay_edge(self):
-        return self.metastable_edge
+        return self.tr_references[edge][side]
 
     def output_direction(self, value):
-        """Direction in which the output moves when the flip-flop captures value."""
+        """Direction in which the output moves when the stored value becomes value."""
         return "rise" if (value == 1) != self.output_inverted else "fall"
 
     def new_output_level(self, edge, vdd):
-        data_new = vdd if edge == "rise" else 0.0
-        return vdd - data_new if self.output_inverted else data_new
+        """Output level once the data edge's new value is stored."""
+        return vdd if self.output_direction(captured_value(edge)) == "rise" else 0.0
 
     def output_side(self, edge):
         return CAPTURE
 
-    def delay_table(self, edge):
-        """The clock-to-output table that holds Tp of a data edge."""
-        if edge not in EDGES:
-            raise CellError(f"{self.name}: data edge {edge!r} is neither rise nor fall")
-        return f"cell_{self.output_direction(captured_value(edge))}"
+    @property
+    def delay_edge(self):
+        """The clock edge that launches the clock-to-output arc."""
+        return self.metastable_edge
 
-    def delay_sequence(self):
-        """Pre-roll edge, then a capture of 1 and a capture of 0, the data moving while the clock is inactive."""
+    def clock_sequence(self):
+        """Pre-roll edge, then a store of 1 and a store of 0, the data moving while the clock is inactive."""
         active = self.delay_edge
         inactive = opposite(active)
         sequence = [ClockEdge(active, settles=True)]
@@ -132,27 +139,146 @@ class FlipFlop(Cell):
             sequence += [ClockEdge(inactive), DataChange(value), ClockEdge(active, settles=True, measured=value)]
         return sequence
 
-    def capacitance_sequence(self):
-        """Clock edges of the capacitance deck, each with the master state in which D toggles after it.
+    def delay_sequence(self):
+        return self.delay_arcs()[0].sequence
 
-        Either the master or the slave is closed in both states, so the output holds throughout.
-        """
+    def tp_arc(self, edge):
+        """Name of the delay arc whose table holds Tp of a data edge."""
+        return "clock"
+
+    def delay_table(self, edge):
+        """The output table of the Tp arc that holds Tp of a data edge."""
+        if edge not in EDGES:
+            raise CellError(f"{self.name}: data edge {edge!r} is neither rise nor fall")
+        return f"cell_{self.output_direction(captured_value(edge))}"
+
+    def capacitance_sequence(self):
+        """Clock edges of the capacitance deck, each with the storage state in which the data pin toggles after it."""
         active = self.metastable_edge
-        return [(active, "master_closed"), (opposite(active), "master_transparent"), (active, None)]
+        return [(active, self.CLOSED), (opposite(active), self.TRANSPARENT), (active, None)]
 
     @property
     def capacitance_states(self):
         return tuple(state for _, state in self.capacitance_sequence() if state)
+
+    def pin_roles(self):
+        """Extra Liberty attributes of each pin, by pin name."""
+        return {}
+
+
+class FlipFlop(Cell):
+    """Edge-triggered master-slave flip-flop that captures on its metastable clock edge."""
+
+    REFERENCES = (("clock", "clock"),)
+    CLOSED = "master_closed"
+    TRANSPARENT = "master_transparent"
+
+    def delay_arcs(self):
+        falling = self.metastable_edge == "fall"
+        return [DelayArc("clock", self.clock, "falling_edge" if falling else "rising_edge", "non_unate",
+                         tuple(self.clock_sequence()))]
 
     def liberty(self):
         falling = self.metastable_edge == "fall"
         storage = StorageGroup("ff", ("IQ", "IQN"), (("clocked_on", ("!" if falling else "") + self.clock),
                                                     ("next_state", self.next_state or self.data)))
         return {"storage": storage, "function": "IQN" if self.output_inverted else "IQ",
-                "timing_type": "falling_edge" if falling else "rising_edge"}
+                "timing_type": self.delay_arcs()[0].timing_type}
 
 
-KINDS = {"flip-flop": FlipFlop}
+class Latch(Cell):
+    """Transparent latch, metastable at its closing clock edge.
+
+    On the capture side the output follows the data edge while the latch is open, so Tr is read from
+    the data edge and Tp is the transparent data-to-output delay. On the reject side the output never
+    moves and Tr is read from the closing clock edge. The opening edge launches the clock-to-output arc.
+    """
+
+    REFERENCES = (("data", "clock"),)
+    # the output follows the data pin while the latch is open
+    HOLDS_OUTPUT = False
+
+    @property
+    def delay_edge(self):
+        return opposite(self.metastable_edge)
+
+    def data_sequence(self):
+        """The latch opened once and held open while the data pin rises and falls."""
+        return [ClockEdge(self.delay_edge, settles=True),
+                DataChange(1, settles=True, measured=1), DataChange(0, settles=True, measured=0)]
+
+    def delay_arcs(self):
+        opening = "rising_edge" if self.delay_edge == "rise" else "falling_edge"
+        return [DelayArc("clock", self.clock, opening, "non_unate", tuple(self.clock_sequence())),
+                DelayArc("data", self.data, "combinational", "negative_unate" if self.output_inverted else
+                         "positive_unate", tuple(self.data_sequence()))]
+
+    def tp_arc(self, edge):
+        return "data"
+
+    def liberty(self):
+        storage = StorageGroup("latch", ("IQ", "IQN"), (("enable", ("!" if self.delay_edge == "fall" else "")
+                                                         + self.clock), ("data_in", self.data)))
+        return {"storage": storage, "function": "IQN" if self.output_inverted else "IQ",
+                "timing_type": self.delay_arcs()[0].timing_type}
+
+
+class ClockGate(Cell):
+    """Integrated clock gate seen from its enable: a latch open while the clock is low, closing at the rise.
+
+    The output pulses with the clock only while the stored enable is 1, so a rising enable carries
+    the output edge on the capture side and a falling enable on the reject side, where the old
+    enable is kept. Tr is read from the closing clock edge on both sides.
+    """
+
+    REFERENCES = (("clock", "clock"),)
+
+    def output_side(self, edge):
+        return CAPTURE if captured_value(edge) == 1 else REJECT
+
+    def clock_sequence(self):
+        """A closing edge that keeps 0, the enable set while the latch is open, then the pulse's rise and fall."""
+        closing = self.metastable_edge
+        opening = opposite(closing)
+        return [ClockEdge(closing, settles=True), ClockEdge(opening), DataChange(1),
+                ClockEdge(closing, settles=True, measured=1), ClockEdge(opening, settles=True, measured=0)]
+
+    def delay_arcs(self):
+        return [DelayArc("clock", self.clock, "combinational", "positive_unate", tuple(self.clock_sequence()))]
+
+    def delay_table(self, edge):
+        """Tp of both enable edges is the output's rise with the enable stored as 1."""
+        if edge not in EDGES:
+            raise CellError(f"{self.name}: data edge {edge!r} is neither rise nor fall")
+        return f"cell_{self.output_direction(1)}"
+
+    def pin_roles(self):
+        roles = {self.clock: (("clock_gate_clock_pin", "true"),),
+                 self.data: (("clock_gate_enable_pin", "true"),)}
+        for pin in self.side_inputs:
+            roles[pin] = (("clock_gate_test_pin", "true"),)
+        return roles
+
+    def liberty(self):
+        if self.metastable_edge != "rise" or self.output_inverted:
+            raise CellError(f"{self.name}: only a clock gate that closes at the clock rise, with a true output,"
+                            " has a Liberty group here")
+        tests = list(self.side_inputs)
+        inputs = [self.clock, self.data] + tests
+        # the enable latch is open while the clock is low and stores the OR of enable and test inputs
+        rows = []
+        for enable in "LH":
+            for test in ("LH" if tests else [""]):
+                stored = "H" if "H" in enable + test else "L"
+                rows.append(" ".join(["L", enable] + ([test] if test else [])) + f" : - : {stored}")
+        rows.append(" ".join(["H", "-"] + (["-"] if tests else [])) + " : - : N")
+        storage = StorageGroup("statetable", (" ".join(inputs), "IQ"), (("table", ", ".join(rows)),))
+        return {"storage": storage, "function": None, "state_function": f"{self.clock} & IQ",
+                "clock_gating_integrated_cell": "latch_posedge_precontrol", "internal": "IQ",
+                "timing_type": "combinational"}
+
+
+KINDS = {"flip-flop": FlipFlop, "latch": Latch, "clock-gate": ClockGate}
 
 
 # cell list
@@ -179,6 +305,28 @@ def subnode_lists(master, nodes, where):
     return {net: tuple(nodes[net]) for net in master}
 
 
+def tr_references(references, kind, kind_name, where):
+    """Each data edge's reference per side; one name for an edge stands for both of its sides."""
+    if not isinstance(references, dict) or set(references) != set(EDGES):
+        raise CellError(f"{where}: tr_reference = {references!r} does not name a reference for rise and fall")
+    accepted = " or ".join(" and ".join(pair) if pair[0] != pair[1] else pair[0] for pair in kind.REFERENCES)
+    sides = {}
+    for edge in EDGES:
+        value = references[edge]
+        if isinstance(value, str):
+            pair = (value, value)
+        elif isinstance(value, dict) and set(value) == {CAPTURE, REJECT}:
+            pair = (value[CAPTURE], value[REJECT])
+        else:
+            raise CellError(f"{where}: tr_reference.{edge} = {value!r} is neither a reference nor a table of"
+                            " capture and reject")
+        if pair not in kind.REFERENCES:
+            shown = value if isinstance(value, str) else dict(zip((CAPTURE, REJECT), pair))
+            raise CellError(f"{where}: tr_reference.{edge} = {shown!r} is not {accepted} for a {kind_name}")
+        sides[edge] = dict(zip((CAPTURE, REJECT), pair))
+    return sides
+
+
 def make(row, where):
     """A cell of the row's kind; every key of the row must be one that kind reads."""
     kind = KINDS.get(row.get("kind"))
@@ -202,13 +350,7 @@ def make(row, where):
         raise CellError(f"{where}: master = {row['master']!r} is not two net names")
     if not name_list(row["feedback_devices"]):
         raise CellError(f"{where}: feedback_devices = {row['feedback_devices']!r} is not a list of device names")
-    references = row["tr_reference"]
-    if not isinstance(references, dict) or set(references) != set(EDGES):
-        raise CellError(f"{where}: tr_reference = {references!r} does not name a reference for rise and fall")
-    for edge in EDGES:
-        if references[edge] not in kind.REFERENCES:
-            raise CellError(f"{where}: tr_reference.{edge} = {references[edge]!r} is not one of"
-                            f" {', '.join(kind.REFERENCES)} for a {row['kind']}")
+    references = tr_references(row["tr_reference"], kind, row["kind"], where)
     side_inputs = row.get("side_inputs", {})
     if not isinstance(side_inputs, dict):
         raise CellError(f"{where}: side_inputs is not a table")
@@ -234,7 +376,7 @@ def make(row, where):
         name=row["name"], kind=row["kind"], clock=row["clock"], data=row["data"], output=row["output"],
         output_inverted=row["output_inverted"], metastable_edge=row["metastable_edge"], master=tuple(row["master"]),
         master_subnodes=subnode_lists(row["master"], row["master_subnodes"], where),
-        feedback_devices=tuple(row["feedback_devices"]), tr_references=dict(references),
+        feedback_devices=tuple(row["feedback_devices"]), tr_references=references,
         side_inputs=dict(side_inputs), next_state=row.get("next_state", ""), ladder=ladder)
 
 

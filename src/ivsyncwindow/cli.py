@@ -81,10 +81,13 @@ class Step:
     run: object
 
 
-def delay_tables(job):
-    from . import delaychar
+def delay_tables(arc):
+    def run(job):
+        from . import delaychar
 
-    return delaychar.characterise(job.kit, job.cell, job.corner, job.netlist, job.simulator, job.header, job.settings)
+        return delaychar.characterise(job.kit, job.cell, job.corner, job.netlist, job.simulator, job.header,
+                                      job.settings, arc=arc)
+    return run
 
 
 def characterise_edge(bench, simulator, settings):
@@ -112,11 +115,18 @@ def data_edge(edge):
     return run
 
 
-# each step's entry goes to its place in the characterisation file, and a cell and corner is written
-# only when every step has succeeded
-STEPS = (Step("delay", ("delay",), delay_tables),
-         Step("rise", ("edges", "rise"), data_edge("rise")),
-         Step("fall", ("edges", "fall"), data_edge("fall")))
+def steps_for(cell):
+    """The cell's characterisation steps: one per delay arc, then both data edges.
+
+    Each step's entry goes to its place in the characterisation file, and a cell and corner is
+    written only when every step has succeeded. The first arc's entry is "delay", any other arc's
+    "delay_<name>".
+    """
+    arcs = cell.delay_arcs()
+    steps = [Step("delay", ("delay",), delay_tables(arcs[0]))]
+    steps += [Step(f"delay_{arc.name}", (f"delay_{arc.name}",), delay_tables(arc)) for arc in arcs[1:]]
+    return tuple(steps) + (Step("rise", ("edges", "rise"), data_edge("rise")),
+                           Step("fall", ("edges", "fall"), data_edge("fall")))
 
 
 def cmd_char(args):
@@ -136,7 +146,7 @@ def cmd_char(args):
             for corner in corners:
                 header = kitlib.read_header(kit.header_file(kitlib.flavour_of(name), corner.card))
                 job = Job(kit, cell, corner, netlists[name], header, simulator, settings)
-                for step in STEPS:
+                for step in steps_for(cell):
                     futures[(name, corner.name, step.name)] = tasks.submit(step.run, job)
         failures = []
         results = {}
@@ -150,11 +160,12 @@ def cmd_char(args):
     for name, cell in cells.items():
         for corner in corners:
             path = table.char_path(args.build, name, corner.name)
-            if any((name, corner.name, step.name) not in results for step in STEPS):
+            steps = steps_for(cell)
+            if any((name, corner.name, step.name) not in results for step in steps):
                 log(f"{name} {corner.name}: not written, {path} is left as it was")
                 continue
             bench = testbench.make_bench(cell, corner, "rise", netlists[name], kit, settings)
-            parts = {step.place: results[(name, corner.name, step.name)] for step in STEPS}
+            parts = {step.place: results[(name, corner.name, step.name)] for step in steps}
             document = table.char_document(name, corner, table.conditions(bench), parts)
             table.write_text(path, json.dumps(document, indent=1, sort_keys=True, default=str) + "\n")
     counts = simulator.counts
@@ -231,9 +242,10 @@ def cmd_lib(args):
                          for edge in EDGES}
             header = kitlib.read_header(kit.header_file(kitlib.flavour_of(name), corner.card))
             try:
-                liberty.write(path, cell, corner, header, kitlib.cell_area(kit, name), entry["delay"]["tables"],
+                arcs = table.arc_tables(entry, cell, f"{name} {corner.name}")
+                liberty.write(path, cell, corner, header, kitlib.cell_area(kit, name), arcs,
                               entry["delay"]["capacitance"], constants)
-            except liberty.LibertyError as error:
+            except (liberty.LibertyError, ValueError) as error:
                 failures.append(f"{name} {corner.name}: {error}")
                 continue
             log(f"{name}: wrote {path}")

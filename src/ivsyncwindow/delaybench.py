@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import decks
-from .cells import ClockEdge, opposite
+from .cells import ClockEdge, DataChange, opposite
 from .nldm import CapacitanceError, NldmError, state_summary
 from .testbench import conditions, subckt_ports
 
@@ -57,6 +57,17 @@ class DelayBench:
     options: str
     load_ff: float
     windows: Windows | None = None
+    clock_slew_ps: float = 20.0
+    arc: object = None
+
+    @property
+    def timing(self):
+        """The delay arc that the deck measures, by default the cell's first."""
+        return self.arc or self.cell.delay_arcs()[0]
+
+    @property
+    def sequence(self):
+        return self.timing.sequence
 
     @property
     def name(self):
@@ -93,8 +104,7 @@ class DelayBench:
         return self.cell.output_direction(captured)
 
     def measured_values(self):
-        return [event.measured for event in self.cell.delay_sequence()
-                if isinstance(event, ClockEdge) and event.measured is not None]
+        return [event.measured for event in self.sequence if event.measured is not None]
 
     def clock_points(self, edges):
         level = self.level(opposite(edges[0][1]))
@@ -116,30 +126,41 @@ class DelayBench:
     # delay deck
 
     def delay_timeline(self, slew_ps, load_ff, windows, nudge=0):
-        """Clock edges, data changes and measured arcs of the cell's delay sequence, in ps."""
-        clock_ramps = {direction: self.ramp_ps(slew_ps, direction) for direction in ("rise", "fall")}
-        data_ramps = {direction: self.ramp_ps(self.data_slew_ps, direction) for direction in ("rise", "fall")}
+        """Clock edges, data changes and measured arcs of the arc's delay sequence, in ps.
+
+        The table's slew sets the ramps of the arc's related pin; the other pin ramps at its
+        measurement slew.
+        """
+        by_clock = self.timing.related == self.cell.clock
+        clock_slew = slew_ps if by_clock else self.clock_slew_ps
+        data_slew = self.data_slew_ps if by_clock else slew_ps
+        clock_ramps = {direction: self.ramp_ps(clock_slew, direction) for direction in ("rise", "fall")}
+        data_ramps = {direction: self.ramp_ps(data_slew, direction) for direction in ("rise", "fall")}
         window = windows.output(load_ff) + nudge * NUDGE_PS
         gap = windows.gap_ps + nudge * NUDGE_PS
 
         edges, changes, arcs = [], [], []
         time = windows.settle_ps + nudge * NUDGE_PS
         value = 0
-        for event in self.cell.delay_sequence():
+        for event in self.sequence:
+            start = time
             if isinstance(event, ClockEdge):
-                start = time
-                ramp = clock_ramps[event.direction]
-                edges.append((start, event.direction, ramp))
-                time += ramp + (window if event.settles else gap)
-                if event.measured is not None:
-                    arcs.append({"captured": event.measured, "clock_edge": event.direction, "start": start,
-                                 "ramp_end": start + ramp, "window_end": time})
-                continue
-
-            ramp = data_ramps["rise" if event.value > value else "fall"]
-            changes.append((time, ramp, self.vdd * event.value))
-            time += ramp + gap
-            value = event.value
+                direction = event.direction
+                ramp = clock_ramps[direction]
+                edges.append((start, direction, ramp))
+                trigger = "clk"
+            elif isinstance(event, DataChange):
+                direction = "rise" if event.value > value else "fall"
+                ramp = data_ramps[direction]
+                changes.append((start, ramp, self.vdd * event.value))
+                value = event.value
+                trigger = "d"
+            else:
+                raise NldmError(f"{self.name}: unknown delay event {event!r}")
+            time += ramp + (window if event.settles else gap)
+            if event.measured is not None:
+                arcs.append({"captured": event.measured, "trigger": trigger, "trigger_edge": direction,
+                             "start": start, "ramp_end": start + ramp, "window_end": time})
 
         # the last level check must lie inside the run
         return {"edges": edges, "changes": changes, "arcs": arcs, "stop": time + TAIL_PS,
@@ -152,20 +173,21 @@ class DelayBench:
         timeline = self.delay_timeline(slew_ps, load_ff, windows, nudge)
         arcs = []
         for arc in timeline["arcs"]:
-            direction = arc["clock_edge"]
+            direction = arc["trigger_edge"]
             edge = self.output_edge(arc["captured"])
             lower = self.threshold("slew_lower", edge) * self.vdd
             upper = self.threshold("slew_upper", edge) * self.vdd
             arcs.append({
                 "value": arc["captured"], "delay": f"cell_{edge}", "transition": f"{edge}_transition",
-                "start": arc["start"] * PS, "window_end": arc["window_end"] * PS,
-                "clock_edge": direction, "clock_level": self.threshold("input", direction) * self.vdd,
+                "start": arc["start"] * PS, "window_end": arc["window_end"] * PS, "trigger": arc["trigger"],
+                "trigger_edge": direction, "trigger_level": self.threshold("input", direction) * self.vdd,
                 "output_edge": edge, "output_level": self.threshold("output", edge) * self.vdd,
                 "slew_first": lower if edge == "rise" else upper, "slew_second": upper if edge == "rise" else lower,
                 "settle_level": (1 - SETTLE_FRACTION) * self.vdd if edge == "rise" else SETTLE_FRACTION * self.vdd,
             })
         text = decks.render(
             "delay.sp.j2", cell=self.name, corner=self.corner, slew_ps=slew_ps, load_ff=load_ff,
+            related=self.timing.related,
             options=self.options, card=self.card, netlist=self.netlist, ports=self.ports_line(),
             side_inputs=self.cell.side_levels(self.vdd), clock_pwl=self.clock_points(timeline["edges"]),
             data_pwl=self.data_points(timeline["changes"], 0.0),
@@ -273,7 +295,7 @@ class DelayBench:
             raise CapacitanceError(f"{where}: {', '.join(unusable)} missing or not a number")
         held = self.level(self.output_edge(0))
         for name in ("out_lowest", "out_highest"):
-            if abs(values[name] - held) > LEVEL_TOLERANCE * self.vdd:
+            if self.cell.HOLDS_OUTPUT and abs(values[name] - held) > LEVEL_TOLERANCE * self.vdd:
                 raise CapacitanceError(f"{where}: output moved to {values[name]:.4g} V while it should hold {held:g} V")
 
         readings = {}
@@ -306,11 +328,12 @@ class DelayBench:
         return pins
 
 
-def make_bench(kit, cell, corner, netlist, header, settings):
+def make_bench(kit, cell, corner, netlist, header, settings, arc=None):
     netlist = Path(netlist).resolve()
     measured = conditions(settings, cell)
     return DelayBench(
         cell=cell, corner=corner, netlist=netlist, card=kit.card(corner.card),
         ports=subckt_ports(netlist, cell.name), header=header,
         data_slew_ps=float(measured.data_slew_ps), step_ps=float(measured.step_ps),
-        options=measured.options, load_ff=float(measured.load_ff))
+        options=measured.options, load_ff=float(measured.load_ff), clock_slew_ps=float(measured.clock_slew_ps),
+        arc=arc)

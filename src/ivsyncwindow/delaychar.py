@@ -143,26 +143,34 @@ def measure_capacitance(bench, simulator, ledger=None):
     return pins, check_capacitance(bench, pins, measured[points[1]], check_slew)
 
 
-def characterise(kit, cell, corner, netlist, simulator, header, settings, rounds=MAX_ROUNDS, log=print):
-    """Clock-to-output tables over clock slew and load, and CLK and D pin capacitance, for one cell and corner."""
+def characterise(kit, cell, corner, netlist, simulator, header, settings, rounds=MAX_ROUNDS, log=print, arc=None):
+    """One delay arc's tables over its related pin's slew and the load, for one cell and corner.
+
+    The cell's first arc, the clock-to-output one, also measures every input pin's capacitance.
+    """
     celllib.check_prepared(kit, cell, netlist)
-    bench = make_bench(kit, cell, corner, netlist, header, settings)
+    arc = arc or cell.delay_arcs()[0]
+    bench = make_bench(kit, cell, corner, netlist, header, settings, arc)
     ledger = Ledger()
+    label = f"{cell.name} {corner.name} {arc.related} arc"
 
     index_1 = [float(v) for v in header.delay_index_1]
     index_2 = [float(v) for v in header.delay_index_2]
     windows = calibrate(bench, simulator, min(index_1), [min(index_2), max(index_2)], ledger)
     bench = replace(bench, windows=windows)
     if log:
-        log(f"{cell.name} {corner.name}: windows {windows.as_dict()}")
+        log(f"{label}: windows {windows.as_dict()}")
 
     def measure(points):
         if log:
-            log(f"{cell.name} {corner.name}: {len(points)} delay decks")
+            log(f"{label}: {len(points)} delay decks")
         return measure_points(bench, simulator, points, ledger)
 
     refinement = refine(measure, index_1, index_2, rounds)
-    capacitance, capacitance_check = measure_capacitance(bench, simulator, ledger)
+    pins = {}
+    if arc == cell.delay_arcs()[0]:
+        capacitance, capacitance_check = measure_capacitance(bench, simulator, ledger)
+        pins = {"capacitance": capacitance, "capacitance_check": capacitance_check}
 
     final = set(id(probe) for probe in refinement.final_probes)
     worst = worst_probe(refinement.final_probes)
@@ -172,11 +180,13 @@ def characterise(kit, cell, corner, netlist, simulator, header, settings, rounds
         "cell": cell.name,
         "corner": corner.as_dict(),
         "clock_edge": bench.active,
+        "related_pin": arc.related,
+        "timing_type": arc.timing_type,
+        "timing_sense": arc.timing_sense,
         "thresholds": dict(header.thresholds),
         "slew_derate": header.slew_derate,
         "tables": tables,
-        "capacitance": capacitance,
-        "capacitance_check": capacitance_check,
+        **pins,
         "added_index_1": refinement.added_1,
         "added_index_2": refinement.added_2,
         "rounds": refinement.rounds,

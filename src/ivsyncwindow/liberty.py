@@ -122,26 +122,52 @@ def pin_capacitance(caps, pin, per_ff, states=()):
     return values
 
 
-def render(cell, corner, header, area, tables, caps, constants):
+def storage_header(storage):
+    """The storage group's arguments: bare variables for ff and latch, quoted lists for a statetable."""
+    if storage.group == "statetable":
+        return ", ".join(f'"{value}"' for value in storage.variables)
+    return ", ".join(storage.variables)
+
+
+def timing_groups(cell, arcs, per_ps, per_ff):
+    """One timing group per delay arc, each with its own table template; arcs may be the first arc's tables alone."""
+    if isinstance(arcs, dict):
+        arcs = [(cell.delay_arcs()[0], arcs)]
+    groups, templates = [], {}
+    for arc, tables in arcs:
+        index_1 = [value * per_ps for value in tables["index_1"]]
+        index_2 = [value * per_ff for value in tables["index_2"]]
+        rendered = []
+        for name in TABLES:
+            if name not in tables:
+                raise LibertyError(f"{arc.related} arc: table {name} is missing")
+            _, _, values = check_table(index_1, index_2, tables[name])
+            rendered.append({"name": name,
+                             "rows": [", ".join(number(value * per_ps) for value in row) for row in values]})
+        template = f"ivs_delay_{len(index_1)}x{len(index_2)}"
+        grid = (", ".join(number(value) for value in index_1), ", ".join(number(value) for value in index_2))
+        if templates.setdefault(template, grid) != grid:
+            template = f"{template}_{arc.name}"
+            templates[template] = grid
+        groups.append({"related": arc.related, "timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
+                       "template": template, "index_1": grid[0], "index_2": grid[1], "tables": rendered})
+    return groups, [{"name": name, "index_1": grid[0], "index_2": grid[1]} for name, grid in templates.items()]
+
+
+def render(cell, corner, header, area, arcs, caps, constants):
+    """The cell's Liberty file; arcs lists (delay arc, tables) pairs, or is the first arc's tables alone."""
     per_ps = 1e-12 / time_scale(header.time_unit)
     load_count, load_unit = header.capacitive_load_unit
     if load_unit.lower() not in CAPACITANCE_SCALES:
         raise LibertyError(f"capacitive load unit {load_unit!r} is not understood")
     per_ff = 1e-15 / (load_count * CAPACITANCE_SCALES[load_unit.lower()])
-
-    index_1 = [value * per_ps for value in tables["index_1"]]
-    index_2 = [value * per_ff for value in tables["index_2"]]
-    rendered = []
-    for name in TABLES:
-        if name not in tables:
-            raise LibertyError(f"table {name} is missing")
-        _, _, values = check_table(index_1, index_2, tables[name])
-        rendered.append({"name": name, "rows": [", ".join(number(value * per_ps) for value in row) for row in values]})
+    timings, templates = timing_groups(cell, arcs, per_ps, per_ff)
 
     missing = [key for key in THRESHOLDS if key not in header.thresholds]
     if missing:
         raise LibertyError(f"kit header has no {', '.join(missing)}")
     groups = cell.liberty()
+    roles = cell.pin_roles()
     return environment().get_template("cell.lib.j2").render(
         library=library_name(cell.name, corner), cell=cell.name, area=number(area),
         units={"time": header.time_unit, "capacitive_load": (number(load_count), load_unit),
@@ -151,15 +177,14 @@ def render(cell, corner, header, area, tables, caps, constants):
         slew_derate=number(header.slew_derate),
         voltage=number(corner.vdd), temperature=number(corner.temp), conditions=conditions_name(corner),
         constants=constant_attributes(constants, header.time_unit),
-        template=f"ivs_delay_{len(index_1)}x{len(index_2)}",
-        index_1=", ".join(number(value) for value in index_1),
-        index_2=", ".join(number(value) for value in index_2),
+        templates=templates, timings=timings,
         clock=cell.clock, data=cell.data, output=cell.output, storage=groups["storage"],
-        function=groups["function"], timing_type=groups["timing_type"],
+        storage_header=storage_header(groups["storage"]), function=groups.get("function"),
+        state_function=groups.get("state_function"), internal=groups.get("internal"),
+        gating=groups.get("clock_gating_integrated_cell"), roles=roles,
         clock_pin=pin_capacitance(caps, cell.clock, per_ff),
         data_pin=pin_capacitance(caps, cell.data, per_ff, states=cell.capacitance_states),
-        side_pins=[(pin, pin_capacitance(caps, pin, per_ff, states=cell.capacitance_states)) for pin in cell.side_inputs],
-        tables=rendered)
+        side_pins=[(pin, pin_capacitance(caps, pin, per_ff, states=cell.capacitance_states)) for pin in cell.side_inputs])
 
 
 def write(path, cell, corner, header, area, tables, caps, constants):

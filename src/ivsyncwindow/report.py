@@ -2,7 +2,7 @@ import json
 import re
 from pathlib import Path
 
-from . import nldm
+from . import nldm, table
 
 SIDES = ("capture", "reject")
 
@@ -116,6 +116,13 @@ def cross_checks(build, names):
     return lines[:-1] if lines[-1] == "" else lines
 
 
+def crossings(counts):
+    """Runs per side whose output crossed half the supply more than once after the measured edge."""
+    if not isinstance(counts, dict):
+        return "not counted"
+    return f"{counts['capture']} / {counts['reject']}"
+
+
 def render(documents, cells, command, signoff_reports, ci_log=None, absent=(), search=None, build=None,
            title="CI sample"):
     lines = [f"# {title}", "",
@@ -167,8 +174,9 @@ def render(documents, cells, command, signoff_reports, ci_log=None, absent=(), s
               "and corner out of the Liberty file; a C spread above 1 % is listed and written.", "",
               "| cell | corner | data | noise floor (s) | stages | fit from (s) | wc shift at perturbed step (fs) "
               "| stop after edge | wc shift at half step (fs) | Tp spread (%) | tau spread capture / reject (%) "
-              "| C spread capture / reject (%) | Liberty | runs | cached | run time (s) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| C spread capture / reject (%) | Liberty | runs | cached | run time (s) "
+              "| runs with repeated output crossings capture / reject |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, document in documents.items():
         for corner, entry in document["corners"].items():
             for edge, figures in entry["edges"].items():
@@ -184,11 +192,13 @@ def render(documents, cells, command, signoff_reports, ci_log=None, absent=(), s
                     f"| {figures['stop_ps']:.0f} | {figures['convergence']['wc_shift_ps'] * 1e3:.3f} | {percent(tp_spread)} "
                     f"| {percent(spreads['capture']['spread']['tau'])} / {percent(spreads['reject']['spread']['tau'])} "
                     f"| {percent(spreads['capture']['spread']['window'])} / {percent(spreads['reject']['spread']['window'])} "
-                    f"| {written} | {runs['runs']} | {runs['cached']} | {runs.get('run_s', 0):.0f} |")
+                    f"| {written} | {runs['runs']} | {runs['cached']} | {runs.get('run_s', 0):.0f} "
+                    f"| {crossings(figures.get('multiple_crossings'))} |")
 
     lines += ["", "## Delay tables and pin capacitance", "",
-              "Tp is compared with the clock-to-output table of the output edge that capturing the data edge makes, "
-              "at the metastability decks' clock slew and load.", "",
+              "Tp is compared with the table of its own arc (clock to output for the flip-flops and the clock gate, "
+              "data to output for the latch) for the output edge that storing the data edge makes, at the "
+              "metastability decks' slew and load.", "",
               "| cell | corner | data | table | Tp | table at the same slew and load | grid | worst interpolation miss |",
               "|---|---|---|---|---|---|---|---|"]
     for name, document in documents.items():
@@ -199,9 +209,12 @@ def render(documents, cells, command, signoff_reports, ci_log=None, absent=(), s
             conditions = entry["conditions"]
             worst = delay.get("worst_probe") or {}
             grid = f"{len(tables['index_1'])} x {len(tables['index_2'])}"
+            arcs = {arc.name: (arc, arc_tables) for arc, arc_tables in table.arc_tables(entry, cell, f"{name} {corner}")}
             for edge, figures in entry["edges"].items():
+                arc, tp_tables = arcs[cell.tp_arc(edge)]
                 name_of_table = cell.delay_table(edge)
-                value = nldm.delay_at(tables, name_of_table, conditions["clock_slew_ps"], conditions["load_ff"])
+                slew = conditions["clock_slew_ps"] if arc.related == cell.clock else conditions["data_slew_ps"]
+                value = nldm.delay_at(tp_tables, name_of_table, slew, conditions["load_ff"])
                 miss = (f"{worst.get('table')} {worst.get('error_pct', float('nan')):.2f} % at "
                         f"{worst.get('slew_ps')} ps, {worst.get('load_ff')} fF") if worst else "none"
                 lines.append(f"| {name} | {corner} | {edge} | {name_of_table} | {figures['tp_ps']:.3f} | {value:.3f} "

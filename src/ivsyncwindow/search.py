@@ -24,6 +24,15 @@ class Point:
     deck_size: int
     step: float
     stop: float
+    # first output crossing after the measured clock edge starts, where one was measured
+    tout_first: float | None = None
+
+    @property
+    def crossings_after_edge(self):
+        """Output crossings after the measured edge starts: 0, 1, or 2 for two or more."""
+        if self.tout_first is None:
+            return 0
+        return 2 if self.tout is not None and self.tout > self.tout_first else 1
 
 
 @dataclass
@@ -59,6 +68,20 @@ def classify(final, latch, vdd, new_output):
     if abs(final - old_output) < 0.1 * vdd:
         return REJECT
     return UNRESOLVED
+
+
+def crossing_counts(points, wc):
+    """Runs per side whose output crossed half the supply more than once after the measured edge started.
+
+    Tr of such a run is its last crossing. Unresolved runs are never counted, because they are never
+    classified.
+    """
+    counts = {CAPTURE: 0, REJECT: 0}
+    for point in points:
+        side = CAPTURE if point.separation > wc else REJECT
+        if point.outcome in counts and point.crossings_after_edge > 1:
+            counts[side] += 1
+    return counts
 
 
 def monotonic(outcomes):
@@ -124,7 +147,7 @@ class Runner:
                 separation=separation, outcome=classify(final, latch, vdd, self.new_output),
                 final=final, latch=latch, tout=values.get(f"tout{index}"),
                 tlatch_high=values.get(f"tlatchp{index}"), tlatch_low=values.get(f"tlatchn{index}"),
-                key=key, stage=stage, deck_size=len(separations), step=bench.step, stop=bench.stop))
+                tout_first=values.get(f"tfirst{index}"), key=key, stage=stage, deck_size=len(separations), step=bench.step, stop=bench.stop))
         return points
 
     def run_groups(self, groups, stage):

@@ -4,7 +4,7 @@ import tempfile
 from dataclasses import asdict
 from pathlib import Path
 
-from .search import Point
+from .search import Point, crossing_counts
 
 PS = 1e-12
 FF = 1e-15
@@ -126,8 +126,22 @@ def fit_document(cell, path):
 
 
 def corner_entry(stored):
-    """A corner of the fitted table, before its edges are fitted."""
-    return {"corner": stored["corner"], "conditions": stored["conditions"], "edges": {}, "delay": stored["delay"]}
+    """A corner of the fitted table, before its edges are fitted, with every delay arc's tables."""
+    entry = {"corner": stored["corner"], "conditions": stored["conditions"], "edges": {}}
+    entry.update({key: value for key, value in stored.items() if key == "delay" or key.startswith("delay_")})
+    return entry
+
+
+def arc_tables(entry, cell, where):
+    """Each delay arc of the cell with its stored tables, the first arc's under "delay"."""
+    arcs = []
+    for index, arc in enumerate(cell.delay_arcs()):
+        key = "delay" if index == 0 else f"delay_{arc.name}"
+        stored = entry.get(key)
+        if not isinstance(stored, dict) or not isinstance(stored.get("tables"), dict):
+            raise ValueError(f"{where}: no {arc.name} arc tables ({key})")
+        arcs.append((arc, stored["tables"]))
+    return arcs
 
 
 def edge_entry(raw, tp, fits):
@@ -142,6 +156,7 @@ def edge_entry(raw, tp, fits):
         "stop_ps": raw["stop_after_s"] / PS, "stop_estimate": stop_entry(raw["stop_estimate"]),
         "runs": raw["counts"],
         "convergence": raw["convergence"], "points": len(raw["points"]),
+        "multiple_crossings": crossing_counts(raw["points"] + [raw["tp_point"]], raw["wc_s"]),
     }
     entry["gate"] = gate(entry)
     return entry

@@ -84,6 +84,11 @@ class SeparationBench:
         return self.clock.edge_mid(2)
 
     @property
+    def clock_start(self):
+        """Start of the measured clock ramp; output crossings before it belong to the pre-roll."""
+        return self.edge_time - self.clock.ramp / 2
+
+    @property
     def stop(self):
         return self.edge_time + self.stop_after
 
@@ -102,14 +107,14 @@ class SeparationBench:
             options=self.options, card=self.card, netlist=self.netlist,
             side_inputs=self.cell.side_levels(self.corner.vdd), clock_pwl=self.clock.points(self.stop),
             instances=instances, tanh_scale=decks.tanh_scale(self.data_slew), load=self.load,
-            step=step or self.step, stop=self.stop, master=self.cell.master)
+            step=step or self.step, stop=self.stop, master=self.cell.master, clock_start=self.clock_start)
 
     @staticmethod
     def expected(count):
         names, may_fail = [], []
         for index in range(count):
             names += [f"final{index}", f"latch{index}"]
-            may_fail += [f"tout{index}", f"tlatchp{index}", f"tlatchn{index}"]
+            may_fail += [f"tout{index}", f"tfirst{index}", f"tlatchp{index}", f"tlatchn{index}"]
         return names + may_fail, may_fail
 
     def with_step(self, step):
