@@ -32,7 +32,7 @@ def rung_figures(bench, simulator, base, settings, distances):
     tp = char.tp_of(bench, points[-1])
     samples = char.samples_of(bench, points[:-1], wc, base["latch_sign"])
     fitted = {side: [s for s in samples[side] if s.distance >= base["nearest"] * (1 - 1e-9)] for side in samples}
-    sides = convergence.side_figures(fitted[CAPTURE], fitted[REJECT], tp, f"{bench.name} rung", char.output_side(bench))
+    sides = convergence.side_figures(fitted[CAPTURE], fitted[REJECT], tp, f"{bench.name} rung", char.resolving_side(bench))
     for side in (CAPTURE, REJECT):
         figures[side] = {name: value / PS for name, value in sides[side].items()}
         figures[side]["tp_ps"] = figures[side].pop("tp")

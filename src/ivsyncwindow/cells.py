@@ -65,7 +65,7 @@ class Cell:
     """One row of the cell list.
 
     Each kind is a subclass that gives delay_arcs and liberty and accepts its own Tr references. It may
-    change output_side, delay_edge, clock_sequence, tp_arc, delay_table and pin_roles.
+    change output_side, resolving_side, delay_edge, clock_sequence, tp_arc, delay_table and pin_roles.
     """
     name: str
     kind: str
@@ -123,7 +123,12 @@ class Cell:
         return vdd if self.output_direction(captured_value(edge)) == "rise" else 0.0
 
     def output_side(self, edge):
+        """The side whose runs far from wc carry the normal output edge, on which Tp is read."""
         return CAPTURE
+
+    def resolving_side(self, edge):
+        """The side on which the output's last crossing follows the storage loop's resolution."""
+        return self.output_side(edge)
 
     @property
     def delay_edge(self):
@@ -228,13 +233,23 @@ class ClockGate(Cell):
 
     The output pulses with the clock only while the stored enable is 1, so a rising enable carries
     the output edge on the capture side and a falling enable on the reject side, where the old
-    enable is kept. Tr is read from the closing clock edge on both sides.
+    enable is kept. Tp is read there. Tr is read from the closing clock edge on both sides.
     """
 
     REFERENCES = (("clock", "clock"),)
 
     def output_side(self, edge):
         return CAPTURE if captured_value(edge) == 1 else REJECT
+
+    def resolving_side(self, edge):
+        """The side on which the enable latch resolves to 0.
+
+        The latch's metastable level lies above the output gate's threshold, so the output pulse
+        starts on both sides while the latch is still undecided. Where the latch then resolves to 1
+        the pulse stays and its crossing does not follow the resolution; where it resolves to 0 the
+        pulse is a runt whose fall, the output's last crossing, does.
+        """
+        return REJECT if self.output_side(edge) == CAPTURE else CAPTURE
 
     def clock_sequence(self):
         """A closing edge that keeps 0, the enable set while the latch is open, then the pulse's rise and fall."""

@@ -28,7 +28,13 @@ def clock_start(bench):
 
 
 def output_side(bench):
+    """The side that carries the normal output edge, where Tp is read."""
     return bench.cell.output_side(bench.edge)
+
+
+def resolving_side(bench):
+    """The side whose output crossing follows the resolution, where the output's Tr is read."""
+    return bench.cell.resolving_side(bench.edge)
 
 
 def references(bench):
@@ -36,7 +42,7 @@ def references(bench):
 
 
 def samples_of(bench, points, wc, sign):
-    return recovery.resolving_samples(points, wc, bench.edge_time, clock_start(bench), sign, output_side(bench),
+    return recovery.resolving_samples(points, wc, bench.edge_time, clock_start(bench), sign, resolving_side(bench),
                                       references(bench))
 
 
@@ -54,7 +60,7 @@ def fit_edge(bench, points, wc, nearest, tp_point, label, short=None):
     tp = tp_of(bench, tp_point)
     sign = latch_sign(points, wc)
     samples = samples_of(bench, points, wc, sign)
-    fits, errors = recovery.fit_sides(samples[CAPTURE], samples[REJECT], tp, label, output_side(bench), nearest)
+    fits, errors = recovery.fit_sides(samples[CAPTURE], samples[REJECT], tp, label, resolving_side(bench), nearest)
     messages = []
     for error in errors:
         messages.append(str(error))
@@ -93,7 +99,7 @@ def fit_start(bench, base_points, wc, perturbed_points, perturbed_wc, distances)
     sign = latch_sign(base_points, wc)
     base = samples_of(bench, base_points, wc, sign)
     perturbed = samples_of(bench, perturbed_points, perturbed_wc, sign)
-    moving = output_side(bench)
+    moving = resolving_side(bench)
     starts, table = {}, {}
     for side in (CAPTURE, REJECT):
         # a distance whose crossing is missing at either step counts as a disagreement, not as a gap
@@ -124,8 +130,8 @@ def stop_estimate(bench, points, wc, floor, reach):
     """Time after the measured edge that covers the deepest separation the search will run.
 
     tau comes from the master crossings of the points within reach of wc, and the output's Tr at
-    the deepest point of the side that carries the output edge is carried down to the floor at that
-    tau. One Tp is added for the output and the master to settle to their rails.
+    the deepest point of the side whose output follows the resolution is carried down to the floor
+    at that tau. One Tp is added for the output and the master to settle to their rails.
     """
     sign = latch_sign(points, wc)
     samples = samples_of(bench, points, wc, sign)
@@ -145,7 +151,10 @@ def stop_estimate(bench, points, wc, floor, reach):
     tau = max(taus.values())
     if not tau > 0:
         raise StopError(f"{bench.name} {bench.corner.name} {bench.edge}: estimated tau {tau:.3e} s is not positive")
-    deepest = near[moving][0]
+    if not near[resolving_side(bench)]:
+        raise StopError(f"{bench.name} {bench.corner.name} {bench.edge}: no {resolving_side(bench)}-side point with an "
+                        f"output crossing within {reach:.1e} s of wc")
+    deepest = near[resolving_side(bench)][0]
     stop = deepest.output + tau * math.log(deepest.distance / floor) + tp
     return stop, {"tau_s": tau, "taus_s": taus, "tp_s": tp, "deepest_s": deepest.distance,
                   "tr_deepest_s": deepest.output, "floor_s": floor, "stop_after_s": stop}

@@ -22,9 +22,9 @@ def relative(a, b):
     return abs(a - b) / abs(b)
 
 
-def side_figures(capture, reject, tp, label, output_side):
+def side_figures(capture, reject, tp, label, resolving_side):
     """Tp, tau and C of both sides from fixed samples, each side on its own crossings."""
-    fits, errors = recovery.fit_sides(capture, reject, tp, label, output_side)
+    fits, errors = recovery.fit_sides(capture, reject, tp, label, resolving_side)
     if errors:
         raise ConvergenceError("; ".join(str(error) for error in errors))
     return {side: {"tp": tp, "tau": fit.tau, "window": fit.window} for side, fit in fits.items()}
@@ -79,8 +79,9 @@ def check(bench, simulator, edge_result, settings):
                                    f"{len(half_samples[side])} of {len(chosen[side])} half-step runs have their crossings")
 
     # both steps fitted on the same distances
-    full = side_figures(chosen[CAPTURE], chosen[REJECT], full_tp, "convergence, full step", moving)
-    halved = side_figures(half_samples[CAPTURE], half_samples[REJECT], half_tp, "convergence, half step", moving)
+    resolving = char.resolving_side(bench)
+    full = side_figures(chosen[CAPTURE], chosen[REJECT], full_tp, "convergence, full step", resolving)
+    halved = side_figures(half_samples[CAPTURE], half_samples[REJECT], half_tp, "convergence, half step", resolving)
     report = {"step_ps": bench.step / 1e-12, "half_step_ps": half.step / 1e-12,
               "wc_shift_ps": (wc_half - wc) / 1e-12, "half_step_search_runs": len(refound.points),
               "half_step_floor_ps": refound.floor / 1e-12 if refound.floor else None, "sides": {}}

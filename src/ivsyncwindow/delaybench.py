@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import decks
 from .cells import ClockEdge, DataChange, opposite
-from .nldm import CapacitanceError, NldmError, state_summary
+from .nldm import CapacitanceError, ChargeTail, NldmError, state_summary
 from .testbench import conditions, subckt_ports
 
 PS = 1e-12
@@ -311,7 +311,7 @@ class DelayBench:
             if not math.isfinite(capacitance) or capacitance <= 0:
                 raise CapacitanceError(f"{where}: {label} gives {capacitance:g} fF")
             if abs(tail) > TAIL_LIMIT * abs(charge):
-                raise CapacitanceError(f"{where}: {label} still draws"
+                raise ChargeTail(f"{where}: {label} still draws"
                                        f" {100 * abs(tail / charge):.2f} % of its charge in the last"
                                        f" {100 * TAIL_SHARE:g} % of a {phase_ps:.4g} ps phase")
             readings.setdefault((event["pin"], event["state"]), {})[f"{event['direction']}_capacitance"] = capacitance

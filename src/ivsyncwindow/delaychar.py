@@ -4,7 +4,8 @@ from dataclasses import dataclass, field, replace
 from . import cells as celllib
 from .delaybench import WINDOW_MARGIN, Windows, make_bench
 from .ngspice import RunFailed
-from .nldm import MAX_ROUNDS, MISS_PERCENT, MISS_PS, CapacitanceError, NldmError, refine, worst_probe, written_state
+from .nldm import (MAX_ROUNDS, MISS_PERCENT, MISS_PS, CapacitanceError, ChargeTail, NldmError, refine, worst_probe,
+                   written_state)
 
 PS = 1e-12
 
@@ -13,6 +14,7 @@ CALIBRATION_TRIES = 4
 TIMESTEP_RETRIES = 2
 CHECK_SLEW_FACTOR = 2.0
 CHECK_PERCENT = 2.0
+PHASE_DOUBLINGS = 3
 
 # off round picoseconds, because ngspice aborted delay decks whose phases were round (see NUDGE_PS)
 CALIBRATION_WINDOW_PS = 1234.7
@@ -125,22 +127,35 @@ def check_capacitance(bench, pins, check_pins, check_slew_ps):
 
 
 def measure_capacitance(bench, simulator, ledger=None):
-    """Pin capacitance at the data slew, with the written state's D figure run again at another data ramp."""
+    """Pin capacitance at the data slew, with the written state's D figure run again at another data ramp.
+
+    Each toggle's phase starts at twice the deck gap. A pin that still draws charge at the end of
+    its phase, as the clock gate's enable does through its latch's stack while the latch is closed,
+    runs again with every phase doubled, at most PHASE_DOUBLINGS times.
+    """
     phase = 2 * bench.windows.gap_ps
     check_slew = CHECK_SLEW_FACTOR * bench.data_slew_ps
-
-    def job(point, nudge):
-        text, names, may_fail, _, _ = bench.capacitance_deck(phase, nudge, point[1])
-        return text, bench.files, names, may_fail
-
     points = [("capacitance", bench.data_slew_ps), ("capacitance", check_slew)]
-    raw, attempts = run_with_retries(simulator, job, points, ledger)
-    measured = {}
-    for point in points:
-        _, _, _, events, used_phase = bench.capacitance_deck(phase, attempts[point], point[1])
-        measured[point] = bench.capacitance_values(raw[point], events, used_phase)
+    for doubling in range(PHASE_DOUBLINGS + 1):
+        def job(point, nudge):
+            text, names, may_fail, _, _ = bench.capacitance_deck(phase, nudge, point[1])
+            return text, bench.files, names, may_fail
+
+        raw, attempts = run_with_retries(simulator, job, points, ledger)
+        try:
+            measured = {}
+            for point in points:
+                _, _, _, events, used_phase = bench.capacitance_deck(phase, attempts[point], point[1])
+                measured[point] = bench.capacitance_values(raw[point], events, used_phase)
+            break
+        except ChargeTail:
+            if doubling == PHASE_DOUBLINGS:
+                raise
+            phase *= 2
     pins = measured[points[0]]
-    return pins, check_capacitance(bench, pins, measured[points[1]], check_slew)
+    record = check_capacitance(bench, pins, measured[points[1]], check_slew)
+    record["phase_ps"] = phase
+    return pins, record
 
 
 def characterise(kit, cell, corner, netlist, simulator, header, settings, rounds=MAX_ROUNDS, log=print, arc=None):

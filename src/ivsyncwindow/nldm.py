@@ -24,6 +24,10 @@ class CapacitanceError(NldmError):
     pass
 
 
+class ChargeTail(CapacitanceError):
+    """A pin still drew charge at the end of its phase."""
+
+
 def miss_bound(direct_ps):
     return max(MISS_PERCENT / 100 * abs(direct_ps), MISS_PS)
 

@@ -246,8 +246,8 @@ def bench_for(cell, corner, edge, netlist, kit, conditions, stop_ps):
 def direct(bench, simulator, separation_s, latch_to_output_ps):
     """Outcome and resolving time of one single-instance run, read from its own measures.
 
-    The side that carries the output edge reads the output's last crossing, the other side its
-    own master crossing plus the latch-to-output delay.
+    The side whose output follows the resolution reads the output's last crossing, the other side
+    its own master crossing plus the latch-to-output delay.
     """
     expected, may_fail = bench.expected(1)
     values, _ = simulator.run(bench.deck([separation_s]), bench.files, expected, may_fail)
@@ -260,7 +260,7 @@ def direct(bench, simulator, separation_s, latch_to_output_ps):
     # a last crossing before the measured edge belongs to the pre-roll, not to this resolution
     clock_start = bench.edge_time - bench.clock.ramp / 2
     origin = recovery.reference_time(bench.cell.reference(bench.edge, outcome), bench.edge_time, separation_s)
-    if outcome == bench.cell.output_side(bench.edge):
+    if outcome == bench.cell.resolving_side(bench.edge):
         tout = values.get("tout0")
         if tout is None or tout <= clock_start:
             return None, f"{outcome} without an output crossing after the clock edge"
@@ -293,7 +293,7 @@ def play(kit, cell, corners, build, workers=None):
     for point in points:
         bench = bench_for(cell, by_name[point.corner], point.edge, netlist, kit, conditions[point.corner],
                           models[point.corner][point.edge].stop_ps)
-        model = models[point.corner][point.edge].sides[cell.output_side(point.edge)]
+        model = models[point.corner][point.edge].sides[cell.resolving_side(point.edge)]
         futures.append(simulator.executor.submit(direct, bench, simulator, point.separation_ps * PS,
                                                  model.latch_to_output_ps))
     for point, future in zip(points, futures):
