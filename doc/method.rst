@@ -1,7 +1,7 @@
 Method
 ======
 
-ivsyncwindow measures the metastability of a flip-flop on the kit's transistor netlist and fits the recovery law of "Effect of RFI on the Error Probabilities of Synchronizer Circuits" (Li, Zaky and Balmain), section II:
+ivsyncwindow measures the metastability of a flip-flop, a latch or a clock gate on the kit's transistor netlist and fits the recovery law of "Effect of RFI on the Error Probabilities of Synchronizer Circuits" (Li, Zaky and Balmain), section II:
 
 .. math::
 
@@ -29,9 +29,9 @@ Times are seconds inside the code. Files carry the unit in the key (``tau_ps``) 
    * - master crossing
      - The last time the difference of the master latch's two storage nets passes half the supply, toward the value the side ends with: the new value on the capture side, the old value on the reject side.
    * - Tr
-     - Resolving time. On the capture side it runs from the clock edge to the last 50 % crossing of the output. The reject side has no output edge, so its Tr is its master crossing plus one constant, the latch-to-output delay (output crossing less master crossing) at the capture side's nearest fit point.
+     - Resolving time. On the side whose output follows the resolution (the capture side of a flip-flop or latch) it runs from the cell's Tr reference to the last 50 % crossing of the output. The other side has no such output edge, so its Tr is its master crossing plus one constant, the latch-to-output delay (output crossing less master crossing) at the first side's nearest fit point.
    * - Tp
-     - The clock-to-output delay with the data edge half a clock phase ahead of wc on the capture side.
+     - The normal delay with the data edge half a clock phase from wc on the side that carries the output edge (see Cell kinds).
    * - tau
      - The slope of each side's own master crossing against -ln abs(wi - wc), fitted with lmfit over the side's window, with its standard error. No side borrows a figure from the other.
    * - C
@@ -40,6 +40,50 @@ Times are seconds inside the code. Files carry the unit in the key (``tau_ps``) 
      - The Liberty attribute ``ivs_tau_<edge>`` is the larger of the two sides' tau and ``ivs_window_<edge>`` the sum of their C, so C·exp(-Tm/tau) never understates the window of either side.
 
 tau is read on the master latch, not on the output, because the latch-to-output delay still changes near wc. On DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c with rising data it falls by about 0.54 ps for every e-fold of distance toward wc, so the output's local slope drifts from 13.07 to 12.70 ps between 2.4e-17 and 1e-14 s while the master's stays within 13.60 to 13.67 ps. A tau read on the output was 4 % low on that cell and 8 % low on DFFLQNx2_ASAP7_75t_SL, and the window at Tm = 1 ns came out about fourteen times too small. C is taken where the output delay has come closest to its value at wc, at the window's nearest points.
+
+Cell kinds
+----------
+
+Each row of ``config/cells.toml`` names its kind, and the kind decides the side that carries the output edge, the side whose output crossing follows the resolution, the Tr reference of each side, the delay arcs and the Liberty group. The master nets of a latch or a clock gate are the two nets of its own storage loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 18 20 18
+
+   * - Kind and data edge
+     - Metastable edge
+     - Output edge on
+     - Output Tr read on
+     - Tr reference
+     - Tp
+   * - flip-flop, either edge
+     - CLK rise (DFFLQNx2: fall)
+     - capture side
+     - capture side
+     - the measured clock edge
+     - clock to QN, far on the capture side
+   * - latch DHLx1, either edge
+     - CLK fall, which closes it
+     - capture side
+     - capture side
+     - the data edge on the capture side, the closing clock edge on the reject side
+     - D to Q, transparent, far on the capture side
+   * - clock gate ICGx1, ENA rising
+     - CLK rise, which closes the enable latch
+     - capture side
+     - reject side (runt)
+     - the measured clock edge
+     - CLK to GCLK with the enable stored, far on the capture side
+   * - clock gate ICGx1, ENA falling
+     - CLK rise
+     - reject side
+     - capture side (runt)
+     - the measured clock edge
+     - CLK to GCLK with the old enable kept, far on the reject side
+
+On the latch's capture side the output follows the data edge while the latch is still open, so Tr is read from the data edge and Tp is the transparent D-to-Q delay. On the reject side the output never moves and Tr is read from the closing clock edge. The two references differ by the separation, which is wc plus a distance of at most 1e-14 s in the fit window, so the difference is a constant wc that C absorbs. The sides still share one tau, and their agreement is the check. Tp is compared with the written D-to-Q table at the decks' 20 ps slew and 2.88 fF load (``tests/test_libs.py``). In the trial build at tt_0p70v_25c Tp was 0.8 % (rising data) and 1.1 % (falling data) below the table, because the decks' data edge is a tanh and the table's a straight ramp of the same 10 % to 90 % time.
+
+The clock gate's enable latch is open while CLK is low and closes at the rise, and GCLK is CLK and IQ. A stored 1 carries the GCLK pulse, so a rising ENA has its output edge on the capture side and a falling ENA on the reject side, where the old enable keeps the pulse. The latch's metastable level lies below half the supply (0.33 V at tt_0p70v_25c, where the two storage nets stayed within 30 mV of each other from 15 to 70 ps after the clock edge in a run 1e-17 s from wc) but above the NAND's switching level, so GCLK rises to the rail on both sides while the latch is still undecided. Where the latch then resolves to 1 the pulse stays, and GCLK's crossing stops following the resolution: with falling ENA at tt_0p70v_25c it sat at 47.3 ps after the clock edge from 4e-18 to 1e-16 s from wc, against a Tp of 17.4 ps. Where the latch resolves to 0 the pulse is a runt whose fall is the output's last crossing, and that crossing follows the latch (62 to 134 ps between 5.3e-15 and 4e-18 s from wc in the same runs). The output's Tr is therefore read on the runt side, and the pulse side is read on its storage nets with the runt side's latch-to-output delay. Runs whose output crosses half the supply more than once after the measured edge are counted per side in the JSON (``multiple_crossings``) and in the report. Farther than about 1e-14 s the runt no longer reaches half the supply, so the runt side's window ends there. A run whose output ends between the rails is never classified.
 
 Testbench
 ---------
@@ -62,7 +106,7 @@ A separation deck holds an ideal clock source, the cell with a load capacitor on
    * - maximum step, tolerances
      - 0.5 ps, ``reltol=1e-3 abstol=1e-12 vntol=1e-6``
 
-The master latch nets of each cell are named in ``config/cells.toml``. They are the gates of the master's forward inverter and of its feedback inverter.
+The master latch nets of each cell are named in ``config/cells.toml``. They are the gates of the master's forward inverter and of its feedback inverter. For the latch they are the node that its clocked input inverter drives and the feedback inverter's gate, and for the clock gate the enable latch's node that feeds the NAND and the feedback inverter's gate.
 
 .. list-table:: Master latch nets and feedback devices
    :header-rows: 1
@@ -87,6 +131,14 @@ The master latch nets of each cell are named in ``config/cells.toml``. They are 
      - ``N_M9_g``, ``N_M8_g``
      - M8, M25
      - SE = 0, SI = 1
+   * - DHLx1_ASAP7_75t_L
+     - ``N_M6_g``, ``N_M5_g``
+     - M5, M13
+     - none
+   * - ICGx1_ASAP7_75t_SL
+     - ``N_M6_g``, ``N_M5_g``
+     - M5, M18
+     - SE = 0
 
 Every characterisation checks that each feedback device has its gate on the second master net. The scan flip-flop is characterised in functional mode with SE low. SI is held high. With SE and SI both low, the node between the SE and SI pull-down devices (M2 and M5) is left floating, and ngspice aborted on it with "Timestep too small" in separation and delay decks at tt_0p70v_25c. The same decks ran with SI high. Its Liberty file states the scan function (``next_state : "(D & !SE) | (SI & SE)"``) and SE and SI as inputs. Their capacitance comes from the capacitance deck, where each leaves its tie level and returns to it in both master states, after D's own changes.
 
@@ -140,14 +192,40 @@ A Tp or tau spread above 1 % leaves the cell at that corner out of the written L
 Delay tables and capacitance
 ----------------------------
 
-Clock-to-output ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` are measured over the kit's clock slews (5 to 320 ps) and loads (0.72 to 46.08 fF), one deck for each pair, with a pre-roll edge and captures of 1 and 0 while D moves only in the inactive clock phase. The clock ramp's 10 % to 90 % time equals the index slew. Every grid cell is probed at its centre. Where bilinear interpolation misses the direct run by more than 2.5 % or 1 ps (half the arc bound of 5 % or 2 ps), an index value is added in that interval and the table is measured again, for at most three rounds.
+Clock-to-output ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` are measured over the kit's clock slews (5 to 320 ps) and loads (0.72 to 46.08 fF), one deck for each pair, with a pre-roll edge and captures of 1 and 0 while D moves only in the inactive clock phase. The clock ramp's 10 % to 90 % time equals the index slew. Each kind has its own arcs:
 
-CLK and D capacitance is charge over swing: the source current is integrated over each transition of a 20 ps ramp, less leakage, and divided by the supply. D is measured in both clock states, with the master latch closed and with it transparent, because the transparent master loads the driving net more (0.545 fF against 0.469 fF on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c). ``capacitance`` is the larger state's mean of rise and fall, ``rise_capacitance`` and ``fall_capacitance`` the larger of each edge, and ``rise_capacitance_range`` and ``fall_capacitance_range`` hold both states. The written state is measured again in a second deck with twice the data ramp, and a difference above 2 % fails the cell and corner.
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Related pin
+     - ``timing_type``, ``timing_sense``
+     - Deck sequence
+   * - flip-flop
+     - CLK
+     - ``rising_edge`` (DFFLQNx2: ``falling_edge``), ``non_unate``
+     - pre-roll edge, then a capture of 1 and of 0 with D moving while the clock is inactive
+   * - latch
+     - CLK
+     - ``rising_edge``, ``non_unate``
+     - the same with the opening edge, so D moves while the latch is closed
+   * - latch
+     - D
+     - ``combinational``, ``positive_unate``
+     - the latch opened once, then D rises and falls with its ramp at the index slew and the clock ramp at 20 ps
+   * - clock gate
+     - CLK
+     - ``combinational``, ``positive_unate``
+     - a closing edge that stores 0, ENA set while the latch is open, then GCLK's rise at the CLK rise and its fall at the CLK fall
+
+The clock gate's CLK arc has no ``when``, and the sign-off drives it with the enable stored as 1. Every grid cell is probed at its centre. Where bilinear interpolation misses the direct run by more than 2.5 % or 1 ps (half the arc bound of 5 % or 2 ps), an index value is added in that interval and the table is measured again, for at most three rounds.
+
+CLK and D capacitance is charge over swing: the source current is integrated over each transition of a 20 ps ramp, less leakage, and divided by the supply. D is measured in both clock states, with the master latch closed and with it transparent, because the transparent master loads the driving net more (0.545 fF against 0.469 fF on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c). ``capacitance`` is the larger state's mean of rise and fall, ``rise_capacitance`` and ``fall_capacitance`` the larger of each edge, and ``rise_capacitance_range`` and ``fall_capacitance_range`` hold both states. The written state is measured again in a second deck with twice the data ramp, and a difference above 2 % fails the cell and corner. The latch and the clock gate name their states ``latch_closed`` and ``latch_transparent``. The latch's output follows D while it is open, so its capacitance deck does not require the output to hold. Each toggle's phase starts at twice the deck gap (two delays of the cell), and where a pin still draws more than 1 % of its charge in the last quarter of its phase the deck runs again with every phase doubled, at most three times. The clock gate's delays are short (a gap of 18 ps at tt_0p70v_25c), and its ENA fall with the latch closed still drew 6.3 % of its charge in the last quarter of a 36 ps phase, through the stack behind the NOR of ENA and SE.
 
 Outputs
 -------
 
-``build/json/<cell>.json`` holds, per corner and data edge, Tp, wc, tau and C per side with their standard errors, the window, residuals and local slopes, the convergence report, the noise floor, the stop time, the run counts and the measurement conditions, every time in ps. ``build/lib/<corner>/<cell>.lib`` is rendered from ``templates/cell.lib.j2`` with the kit header's units and thresholds, the corner's voltage and temperature, the ``ff`` group, the four clock-to-output tables, pin capacitance and the metastability constants as ``define()``\ d attributes on the data pin. No driver waveform is written, so the sign-off drives a straight ramp, as the decks do.
+``build/json/<cell>.json`` holds, per corner and data edge, Tp, wc, tau and C per side with their standard errors, the window, residuals and local slopes, the convergence report, the noise floor, the stop time, the run counts and the measurement conditions, every time in ps. ``build/lib/<corner>/<cell>.lib`` is rendered from ``templates/cell.lib.j2`` with the kit header's units and thresholds, the corner's voltage and temperature, the storage group, one timing group of four tables for each arc, pin capacitance and the metastability constants as ``define()``\ d attributes on the data pin. The flip-flops carry an ``ff`` group and the latch a ``latch (IQ, IQN)`` group with ``enable : "CLK"`` and ``data_in : "D"``. The clock gate carries ``clock_gating_integrated_cell : latch_posedge_precontrol``, a ``statetable`` over CLK, ENA and SE whose internal node IQ is 1 where ENA or SE is high while CLK is low and holds while CLK is high, GCLK with ``clock_gate_out_pin`` and ``state_function : "CLK & IQ"``, and the pin roles ``clock_gate_clock_pin``, ``clock_gate_enable_pin`` and ``clock_gate_test_pin``. Arcs of different grids get one table template each. No driver waveform is written, so the sign-off drives a straight ramp, as the decks do.
 
 Cross-checks
 ------------

@@ -47,6 +47,35 @@ def test_cell_list_loads_every_cell_with_its_kind(cells):
     assert cells[FALLING].metastable_edge == "fall"
 
 
+@pytest.mark.parametrize("name, kind, edge, data, output, side_inputs", [
+    (LATCH, "latch", "fall", "D", "Q", {}),
+    (GATE, "clock-gate", "rise", "ENA", "GCLK", {"SE": 0}),
+])
+def test_latch_and_clock_gate_rows(cells, name, kind, edge, data, output, side_inputs):
+    cell = cells[name]
+    assert (cell.kind, cell.clock, cell.metastable_edge) == (kind, "CLK", edge)
+    assert (cell.data, cell.output, cell.output_inverted) == (data, output, False)
+    assert cell.side_inputs == side_inputs
+    assert cell.nets("clk", "d", "q") == {"VSS": "vss", "VDD": "vdd", "CLK": "clk", data: "d", output: "q",
+                                          **{pin: f"{pin.lower()}_tie" for pin in side_inputs}}
+
+
+@pytest.mark.parametrize("name, references, words", [
+    (LATCH, {"rise": {"capture": "clock", "reject": "clock"}, "fall": {"capture": "data", "reject": "clock"}},
+     "tr_reference.rise = {'capture': 'clock', 'reject': 'clock'} is not data and clock for a latch"),
+    (LATCH, {"rise": {"capture": "data", "reject": "clock"}, "fall": "clock"},
+     "tr_reference.fall = 'clock' is not data and clock for a latch"),
+    (LATCH, {"rise": {"capture": "data", "reject": "data"}, "fall": {"capture": "data", "reject": "clock"}},
+     "tr_reference.rise = {'capture': 'data', 'reject': 'data'} is not data and clock for a latch"),
+    (GATE, {"rise": "data", "fall": "clock"}, "tr_reference.rise = 'data' is not clock for a clock-gate"),
+    (GATE, {"rise": "clock", "fall": {"capture": "data", "reject": "clock"}},
+     "tr_reference.fall = {'capture': 'data', 'reject': 'clock'} is not clock for a clock-gate"),
+])
+def test_tr_reference_the_kind_does_not_take_fails_by_name(name, references, words):
+    with pytest.raises(CellError, match=f"cell {name}: {re.escape(words)}$"):
+        celllib.make(row(name, tr_reference=references), f"cell {name}")
+
+
 @pytest.mark.parametrize("case, words", [
     ("cells_garbled.toml", "does not parse"),
     ("absent.toml", "is missing"),
@@ -153,6 +182,85 @@ def test_liberty_storage_group(cells, name, clocked_on, timing_type):
     assert groups["function"] == "IQN" and groups["timing_type"] == timing_type
 
 
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_latch_reads_tr_from_the_data_edge_on_its_capture_side(cells, edge):
+    latch = cells[LATCH]
+    assert latch.reference(edge, "capture") == "data"
+    assert latch.reference(edge, "reject") == "clock"
+    assert latch.output_side(edge) == "capture" and latch.resolving_side(edge) == "capture"
+
+
+@pytest.mark.parametrize("edge, output, resolving", [("rise", "capture", "reject"), ("fall", "reject", "capture")])
+def test_clock_gate_reads_tp_and_the_output_crossing_on_opposite_sides(cells, edge, output, resolving):
+    gate = cells[GATE]
+    assert gate.output_side(edge) == output
+    assert gate.resolving_side(edge) == resolving
+    assert gate.reference(edge, "capture") == "clock" and gate.reference(edge, "reject") == "clock"
+
+
+@pytest.mark.parametrize("name", [LATCH, GATE])
+def test_new_output_level_of_the_latch_and_the_clock_gate(cells, name):
+    # Q follows D, and GCLK is high after the measured rise only where a 1 was stored
+    cell = cells[name]
+    assert cell.new_output_level("rise", VDD) == VDD
+    assert cell.new_output_level("fall", VDD) == 0.0
+    assert cell.output_direction(1) == "rise" and cell.output_direction(0) == "fall"
+
+
+def test_tp_table_and_arc_of_the_latch_and_the_clock_gate(cells):
+    latch, gate = cells[LATCH], cells[GATE]
+    assert [latch.delay_table(edge) for edge in ("rise", "fall")] == ["cell_rise", "cell_fall"]
+    assert [latch.tp_arc(edge) for edge in ("rise", "fall")] == ["data", "data"]
+    assert [gate.delay_table(edge) for edge in ("rise", "fall")] == ["cell_rise", "cell_rise"]
+    assert [gate.tp_arc(edge) for edge in ("rise", "fall")] == ["clock", "clock"]
+    assert latch.delay_edge == "rise" and gate.delay_edge == "rise"
+    assert cells[FALLING].delay_edge == "fall"
+    with pytest.raises(CellError, match=f"{GATE}: data edge 'high' is neither rise nor fall"):
+        gate.delay_table("high")
+
+
+# delay arcs
+
+def events(sequence):
+    return [(type(event).__name__, getattr(event, "direction", getattr(event, "value", None)), event.settles,
+             event.measured) for event in sequence]
+
+
+def arc_heads(cell):
+    return [(arc.name, arc.related, arc.timing_type, arc.timing_sense) for arc in cell.delay_arcs()]
+
+
+@pytest.mark.parametrize("name, timing_type", [(FLOP, "rising_edge"), (FALLING, "falling_edge")])
+def test_flip_flop_has_one_clock_arc(cells, name, timing_type):
+    assert arc_heads(cells[name]) == [("clock", "CLK", timing_type, "non_unate")]
+
+
+def test_latch_arcs_open_on_the_clock_and_follow_the_data(cells):
+    latch = cells[LATCH]
+    assert arc_heads(latch) == [("clock", "CLK", "rising_edge", "non_unate"),
+                                ("data", "D", "combinational", "positive_unate")]
+    clock, data = latch.delay_arcs()
+    assert events(clock.sequence) == [
+        ("ClockEdge", "rise", True, None),
+        ("ClockEdge", "fall", False, None), ("DataChange", 1, False, None), ("ClockEdge", "rise", True, 1),
+        ("ClockEdge", "fall", False, None), ("DataChange", 0, False, None), ("ClockEdge", "rise", True, 0)]
+    # the latch is opened once and D moves the output both ways while it stays open
+    assert events(data.sequence) == [
+        ("ClockEdge", "rise", True, None), ("DataChange", 1, True, 1), ("DataChange", 0, True, 0)]
+    assert latch.delay_sequence() == clock.sequence
+    inverted = dataclasses.replace(latch, output_inverted=True)
+    assert inverted.delay_arcs()[1].timing_sense == "negative_unate"
+
+
+def test_clock_gate_arc_times_both_edges_of_the_pulse(cells):
+    gate = cells[GATE]
+    assert arc_heads(gate) == [("clock", "CLK", "combinational", "positive_unate")]
+    # ENA is set while CLK is low, then the rise and fall of CLK carry GCLK up and down
+    assert events(gate.delay_arcs()[0].sequence) == [
+        ("ClockEdge", "rise", True, None), ("ClockEdge", "fall", False, None), ("DataChange", 1, False, None),
+        ("ClockEdge", "rise", True, 1), ("ClockEdge", "fall", True, 0)]
+
+
 def test_port_without_a_net_fails_by_name(cells):
     cell = dataclasses.replace(cells[SCAN], side_inputs={"SE": 0})
     with pytest.raises(CellError, match=f"{SCAN}: ports SI have no net"):
@@ -165,7 +273,7 @@ def test_port_without_a_net_fails_by_name(cells):
 def netlists(tmp_path_factory):
     kit = kitlib.open_kit()
     folder = tmp_path_factory.mktemp("build")
-    return {name: kitlib.write_prepared(kit, name, folder) for name in FLOPS}
+    return {name: kitlib.write_prepared(kit, name, folder) for name in CELLS}
 
 
 @pytest.fixture(scope="module")
@@ -178,17 +286,39 @@ def separation_deck(kit, cells, netlists, corner, name, edge="rise"):
     return bench, bench.deck([6.7 * PS, -6.7 * PS])
 
 
-def delay_bench(kit, cells, netlists, corner, name):
+def delay_bench(kit, cells, netlists, corner, name, arc=None):
     header = kitlib.read_header(kit.header_file(kitlib.flavour_of(name), corner.card))
-    bench = delaybench.make_bench(kit, cells[name], corner, netlists[name], header, testbench.load_settings())
+    bench = delaybench.make_bench(kit, cells[name], corner, netlists[name], header, testbench.load_settings(), arc)
     bench.windows = delaybench.Windows(60.0, 16.0, 97.8, 97.8)
     return bench
 
 
-def clock_edges(deck):
-    numbers = [float(word) for word in re.search(r"^VCLK clk 0 PWL\((.*)\)$", deck, re.M).group(1).split()]
-    points = list(zip(numbers[0::2], numbers[1::2]))
+def source_points(deck, source="VCLK"):
+    numbers = [float(word) for word in re.search(rf"^{source} \w+ 0 PWL\((.*)\)$", deck, re.M).group(1).split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def clock_edges(deck, source="VCLK"):
+    points = source_points(deck, source)
     return [(t0, "rise" if v1 > v0 else "fall", t1) for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 != v1]
+
+
+def level(points, time):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def data_middles(deck):
+    return [float(middle) for middle in re.findall(r"^B_D\d+ d\d+ 0 V = .*tanh\(\(time-(\S+?)\)/", deck, re.M)]
+
+
+def triggers(deck):
+    """Each delay measure with its trigger pin and edge, trigger time, and output edge."""
+    found = re.findall(r"^\.measure tran (cell_\w+) trig v\((\w+)\) val=\S+ (rise|fall)=1 td=(\S+) "
+                       r"targ v\(out\) val=\S+ (rise|fall)=1", deck, re.M)
+    return [(name, pin, direction, float(start), output) for name, pin, direction, start, output in found]
 
 
 @pytest.mark.parametrize("name, active", [(FLOP, "rise"), (FALLING, "fall")])
@@ -208,9 +338,9 @@ def test_measured_edge_is_on_the_cell_clock_edge(kit, cells, netlists, corner, n
     assert all(round(float(td), 18) in starts for _, td in triggers)
 
 
-def tied(deck, ports):
+def tied(deck, ports, name=SCAN):
     """Nets of every instance line of a deck, by port."""
-    lines = re.findall(rf"^X\w+ (.*) {SCAN}$", deck, re.M)
+    lines = re.findall(rf"^X\w+ (.*) {name}$", deck, re.M)
     assert lines
     return [dict(zip(ports, line.split())) for line in lines]
 
@@ -234,6 +364,101 @@ def test_scan_cell_side_inputs_are_tied_in_every_deck(kit, cells, netlists, corn
             assert nets["CLK"] == "clk" and nets["VDD"] == "vdd" and nets["VSS"] == "vss"
 
 
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_latch_is_measured_at_its_closing_clock_fall(kit, cells, netlists, corner, edge):
+    bench, deck = separation_deck(kit, cells, netlists, corner, LATCH, edge)
+    edges = clock_edges(deck)
+    assert [direction for _, direction, _ in edges] == ["fall", "rise", "fall"]
+    start, _, end = edges[-1]
+    assert 0.5 * (start + end) == pytest.approx(bench.edge_time, rel=1e-9)
+
+    # D of the positive separation moves while the latch is still open, of the negative one after it closed
+    clock = source_points(deck)
+    early, late = data_middles(deck)
+    assert edges[1][2] < early < bench.edge_time < late
+    assert level(clock, early) > 0.5 * VDD
+    assert level(clock, late) < 0.5 * VDD
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_clock_gate_is_measured_at_the_clock_rise_with_se_tied_low(kit, cells, netlists, corner, edge):
+    bench, deck = separation_deck(kit, cells, netlists, corner, GATE, edge)
+    edges = clock_edges(deck)
+    assert [direction for _, direction, _ in edges] == ["rise", "fall", "rise"]
+    start, _, end = edges[-1]
+    assert 0.5 * (start + end) == pytest.approx(bench.edge_time, rel=1e-9)
+
+    # ENA of the positive separation moves while the enable latch is open, that is while CLK is low
+    clock = source_points(deck)
+    early, late = data_middles(deck)
+    assert edges[1][2] < early < bench.edge_time < late
+    assert level(clock, early) < 0.5 * VDD
+    assert level(clock, late) > 0.5 * VDD
+
+    assert re.search(r"^VSE se_tie 0 0\.0$", deck, re.M)
+    instances = tied(deck, testbench.subckt_ports(netlists[GATE], GATE), GATE)
+    assert len(instances) == 2
+    for index, nets in enumerate(instances):
+        assert nets["SE"] == "se_tie" and nets["ENA"] == f"d{index}" and nets["GCLK"] == f"q{index}"
+        assert nets["CLK"] == "clk"
+
+
+def test_latch_data_arc_is_timed_from_d_at_the_table_slew(kit, cells, netlists, corner):
+    latch = cells[LATCH]
+    bench = delay_bench(kit, cells, netlists, corner, LATCH, arc=latch.delay_arcs()[1])
+    text = bench.delay_deck(80.0, 2.88)[0]
+    assert "D slew 80 ps" in text.splitlines()[0]
+    measured = triggers(text)
+    assert [(name, pin, direction, output) for name, pin, direction, _, output in measured] == [
+        ("cell_rise", "d", "rise", "rise"), ("cell_fall", "d", "fall", "fall")]
+
+    # D ramps at the table slew and each measure starts with its D ramp; CLK opens once at its own slew
+    data = clock_edges(text, "VD")
+    assert [direction for _, direction, _ in data] == ["rise", "fall"]
+    assert [round(start, 18) for start, _, _ in data] == [round(start, 18) for _, _, _, start, _ in measured]
+    for start, direction, end in data:
+        assert (end - start) / PS == pytest.approx(bench.ramp_ps(80.0, direction))
+    clock = clock_edges(text)
+    assert [direction for _, direction, _ in clock] == ["rise"]
+    assert (clock[0][2] - clock[0][0]) / PS == pytest.approx(bench.ramp_ps(bench.clock_slew_ps, "rise"))
+    assert clock[0][2] < data[0][0]
+
+
+def test_latch_clock_arc_keeps_the_table_slew_on_clk(kit, cells, netlists, corner):
+    bench = delay_bench(kit, cells, netlists, corner, LATCH)
+    text = bench.delay_deck(80.0, 2.88)[0]
+    assert "CLK slew 80 ps" in text.splitlines()[0]
+    assert {(pin, direction) for _, pin, direction, _, _ in triggers(text)} == {("clk", "rise")}
+    for start, direction, end in clock_edges(text):
+        assert (end - start) / PS == pytest.approx(bench.ramp_ps(80.0, direction))
+    for start, direction, end in clock_edges(text, "VD"):
+        assert (end - start) / PS == pytest.approx(bench.ramp_ps(bench.data_slew_ps, direction))
+
+
+def test_clock_gate_arc_is_timed_from_both_clock_edges(kit, cells, netlists, corner):
+    bench = delay_bench(kit, cells, netlists, corner, GATE)
+    text = bench.delay_deck(20.0, 2.88)[0]
+    measured = triggers(text)
+    assert [(name, pin, direction, output) for name, pin, direction, _, output in measured] == [
+        ("cell_rise", "clk", "rise", "rise"), ("cell_fall", "clk", "fall", "fall")]
+    clock = source_points(text)
+    starts = {round(start, 18) for start, _, _ in clock_edges(text)}
+    for _, _, direction, start, _ in measured:
+        assert round(start, 18) in starts
+        assert level(clock, start) == pytest.approx(0.0 if direction == "rise" else VDD)
+
+    # ENA rises once, while CLK is low, before the measured rise
+    enable = clock_edges(text, "VD")
+    assert [direction for _, direction, _ in enable] == ["rise"]
+    start, _, end = enable[0]
+    assert level(clock, start) == 0.0 and level(clock, end) == 0.0
+    assert end < measured[0][3]
+
+    assert re.search(r"^VSE se_tie 0 0\.0$", text, re.M)
+    [nets] = tied(text, testbench.subckt_ports(netlists[GATE], GATE), GATE)
+    assert nets["SE"] == "se_tie" and nets["ENA"] == "d" and nets["GCLK"] == "out"
+
+
 def test_cells_without_side_inputs_get_no_tie(kit, cells, netlists, corner):
     _, deck = separation_deck(kit, cells, netlists, corner, FLOP)
     assert "_tie" not in deck
@@ -241,7 +466,7 @@ def test_cells_without_side_inputs_get_no_tie(kit, cells, netlists, corner):
 
 # feedback devices against the netlist
 
-@pytest.mark.parametrize("name", FLOPS)
+@pytest.mark.parametrize("name", CELLS)
 def test_feedback_devices_sit_on_the_second_master_net(kit, cells, netlists, name):
     celllib.check_prepared(kit, cells[name], netlists[name])
 

@@ -99,3 +99,29 @@ def test_fit_start_stays_outside_a_distance_that_could_not_be_compared():
     assert result["nearest"] == pytest.approx(10 ** (-16.25), rel=1e-6)
     compared = result["fit_start"]["sides"][CAPTURE]["differences"]
     assert any(math.isnan(master) for _, master, _ in compared)
+
+
+# sides of the clock gate
+
+from types import SimpleNamespace
+
+from ivsyncwindow import cells
+from test_stop import EDGE, gate_points
+
+GATE = cells.load()["ICGx1_ASAP7_75t_SL"]
+
+
+@pytest.mark.parametrize("edge, pulse, runt", [("rise", CAPTURE, REJECT), ("fall", REJECT, CAPTURE)])
+def test_clock_gate_tp_point_lies_on_the_pulse_side(edge, pulse, runt):
+    bench = SimpleNamespace(cell=GATE, edge=edge, phase=300 * PS)
+    assert char.output_side(bench) == pulse and char.resolving_side(bench) == runt
+    wc = 6.67 * PS
+    assert char.far_separation(bench, wc) == pytest.approx(wc + (150 * PS if pulse == CAPTURE else -150 * PS))
+
+
+@pytest.mark.parametrize("edge, pulse, runt", [("rise", CAPTURE, REJECT), ("fall", REJECT, CAPTURE)])
+def test_clock_gate_output_crossings_come_from_the_runt_side(edge, pulse, runt):
+    bench = SimpleNamespace(cell=GATE, edge=edge, edge_time=EDGE, clock=SimpleNamespace(ramp=25 * PS))
+    samples = char.samples_of(bench, gate_points(edge, 13.6 * PS), 0.0, 1.0)
+    assert len(samples[runt]) == 4 and all(sample.output is not None for sample in samples[runt])
+    assert samples[pulse] and all(sample.output is None for sample in samples[pulse])

@@ -209,3 +209,51 @@ def test_tie_holds_a_side_input_at_another_level():
     arguments.cells = [CELL]
     with pytest.raises(SystemExit, match=f"--tie SI=1: {CELL} has no side input SI"):
         cli.select(arguments)
+
+
+# delay steps per arc
+
+LATCH = "DHLx1_ASAP7_75t_L"
+GATE = "ICGx1_ASAP7_75t_SL"
+
+
+@pytest.mark.parametrize("name, delays", [(CELL, ["delay"]), (LATCH, ["delay", "delay_data"]), (GATE, ["delay"])])
+def test_one_delay_step_per_arc_then_both_edges(name, delays):
+    steps = cli.steps_for(cli.celllib.load()[name])
+    assert [step.name for step in steps] == delays + ["rise", "fall"]
+    assert [step.place for step in steps] == [(delay,) for delay in delays] + [("edges", "rise"), ("edges", "fall")]
+
+
+def test_latch_char_writes_the_data_arc_beside_the_clock_arc(tmp_path, monkeypatch):
+    arcs = []
+
+    def characterise(*args, arc=None, **kwargs):
+        arcs.append(arc)
+        return {"tables": {}, "related_pin": arc.related}
+
+    monkeypatch.setattr(cli, "characterise_edge", lambda bench, simulator, settings: {"edge": bench.edge})
+    monkeypatch.setattr(delaychar, "characterise", characterise)
+    code = cli.main(["char", "--build", str(tmp_path), "--cells", LATCH, "--corners", CORNER, "--workers", "1"])
+    assert code == 0
+    assert sorted(arc.name for arc in arcs) == ["clock", "data"]
+    document = json.loads(table.char_path(tmp_path, LATCH, CORNER).read_text())
+    assert document["delay"]["related_pin"] == "CLK"
+    assert document["delay_data"]["related_pin"] == "D"
+    assert document["edges"] == {"rise": {"edge": "rise"}, "fall": {"edge": "fall"}}
+
+
+def test_latch_without_its_data_arc_keeps_the_earlier_file(tmp_path, monkeypatch, capsys):
+    path = table.char_path(tmp_path, LATCH, CORNER)
+    path.parent.mkdir(parents=True)
+    path.write_text('{"earlier": "good run"}\n')
+
+    def characterise(*args, arc=None, **kwargs):
+        if arc.name == "data":
+            raise RuntimeError("data arc calibration did not settle")
+        return {"tables": {}}
+
+    monkeypatch.setattr(cli, "characterise_edge", lambda bench, simulator, settings: {"edge": bench.edge})
+    monkeypatch.setattr(delaychar, "characterise", characterise)
+    assert cli.main(["char", "--build", str(tmp_path), "--cells", LATCH, "--corners", CORNER, "--workers", "1"]) != 0
+    assert path.read_text() == '{"earlier": "good run"}\n'
+    assert f"{LATCH} {CORNER} delay_data: data arc calibration did not settle" in capsys.readouterr().err

@@ -3,7 +3,7 @@ import dataclasses
 import pytest
 from liberty.parser import parse_liberty
 
-from ivsyncwindow import cells, kit, liberty, nldm
+from ivsyncwindow import cells, kit, liberty, nldm, table
 
 CELL = cells.load()["DFFHQNx1_ASAP7_75t_R"]
 FALLING = cells.load()["DFFLQNx2_ASAP7_75t_SL"]
@@ -242,3 +242,164 @@ def test_next_state_naming_another_pin_fails_when_the_cell_list_loads(tmp_path):
     path.write_text(text.replace('next_state = "(D & !SE) | (SI & SE)"', 'next_state = "(D & !SE) | (SX & SE)"'))
     with pytest.raises(cells.CellError, match="next_state"):
         cells.load(path)
+
+
+# latch and clock gate
+
+LATCH = cells.load()["DHLx1_ASAP7_75t_L"]
+GATE = cells.load()["ICGx1_ASAP7_75t_SL"]
+DATA_TABLES = {
+    "index_1": [10.0, 80.0, 320.0],
+    "index_2": [0.72, 2.88, 11.52],
+    "cell_rise": [[30.0, 40.0, 70.0], [36.0, 46.0, 76.0], [58.0, 68.0, 98.0]],
+    "cell_fall": [[28.0, 38.0, 66.0], [34.0, 44.0, 72.0], [56.0, 66.0, 94.0]],
+    "rise_transition": [[15.0, 35.0, 105.0], [17.0, 37.0, 107.0], [25.0, 45.0, 115.0]],
+    "fall_transition": [[14.0, 32.0, 90.0], [16.0, 34.0, 92.0], [24.0, 42.0, 100.0]],
+}
+
+
+def kind_caps(cell, pins):
+    """Clock figures, and for each other pin the two storage states of the cell's own capacitance deck."""
+    caps = {"CLK": {"rise_capacitance": 0.47, "fall_capacitance": 0.48, "capacitance": 0.475}}
+    closed, transparent = cell.capacitance_states
+    for pin in pins:
+        caps[pin] = nldm.state_summary({closed: CLOSED, transparent: TRANSPARENT}, pin, cell.capacitance_states)
+    return caps
+
+
+def render_latch(header, data_tables=DATA_TABLES):
+    clock, data = LATCH.delay_arcs()
+    return liberty.render(LATCH, CORNER, header, 0.2187, [(clock, TABLES), (data, data_tables)],
+                          kind_caps(LATCH, ["D"]), CONSTANTS)
+
+
+def render_gate(header, cell=GATE):
+    return liberty.render(cell, CORNER, header, 0.26244, TABLES, kind_caps(cell, list(cell.side_inputs) + ["ENA"]),
+                          CONSTANTS)
+
+
+def test_latch_group_and_output_function(header):
+    _, cell, pins = parsed(render_latch(header))
+    [storage] = cell.get_groups("latch")
+    assert [str(arg) for arg in storage.args] == ["IQ", "IQN"]
+    assert storage["enable"] == "CLK" and storage["data_in"] == "D"
+    assert not cell.get_groups("ff")
+    assert pins["Q"]["function"] == "IQ"
+    assert set(pins) == {"CLK", "D", "Q"}
+
+
+def test_latch_arcs_each_name_their_own_template(header):
+    library, _, pins = parsed(render_latch(header))
+    templates = {str(group.args[0]): group for group in library.get_groups("lu_table_template")}
+    assert len(templates) == 2
+    clock, data = pins["Q"].get_groups("timing")
+    assert (clock["related_pin"], clock["timing_type"], clock["timing_sense"]) == ("CLK", "rising_edge", "non_unate")
+    assert (data["related_pin"], data["timing_type"], data["timing_sense"]) == ("D", "combinational",
+                                                                                "positive_unate")
+    for timing, tables in ((clock, TABLES), (data, DATA_TABLES)):
+        for name in nldm.TABLES:
+            [group] = timing.get_groups(name)
+            template = templates[str(group.args[0])]
+            assert template.get_array("index_1").tolist() == [tables["index_1"]]
+            assert group.get_array("values").tolist() == tables[name]
+    assert len({str(timing.get_groups("cell_rise")[0].args[0]) for timing in (clock, data)}) == 2
+
+
+def test_arcs_of_one_size_but_other_indices_get_two_templates(header):
+    moved = dict(TABLES, index_1=[10.0, 80.0])
+    library, _, pins = parsed(render_latch(header, moved))
+    names = [str(group.args[0]) for group in library.get_groups("lu_table_template")]
+    used = [str(timing.get_groups("cell_fall")[0].args[0]) for timing in pins["Q"].get_groups("timing")]
+    assert len(set(names)) == 2 and used == names
+
+
+def test_arcs_on_one_grid_share_their_template(header):
+    library, _, pins = parsed(render_latch(header, TABLES))
+    [template] = library.get_groups("lu_table_template")
+    used = {str(timing.get_groups("cell_rise")[0].args[0]) for timing in pins["Q"].get_groups("timing")}
+    assert used == {str(template.args[0])}
+
+
+def test_data_arc_without_a_table_fails_by_name(header):
+    tables = {key: value for key, value in DATA_TABLES.items() if key != "fall_transition"}
+    with pytest.raises(liberty.LibertyError, match="D arc: table fall_transition is missing"):
+        render_latch(header, tables)
+
+
+def test_clock_gate_cell(header):
+    _, cell, pins = parsed(render_gate(header))
+    assert cell["clock_gating_integrated_cell"] == "latch_posedge_precontrol"
+    [table] = cell.get_groups("statetable")
+    assert [str(arg).strip('"') for arg in table.args] == ["CLK ENA SE", "IQ"]
+    rows = [row.strip() for row in str(table["table"]).strip('"').split(",")]
+    assert rows == ["L L L : - : L", "L L H : - : H", "L H L : - : H", "L H H : - : H", "H - - : - : N"]
+    assert not cell.get_groups("ff") and not cell.get_groups("latch")
+    assert set(pins) == {"IQ", "CLK", "ENA", "SE", "GCLK"}
+    assert pins["IQ"]["direction"] == "internal"
+
+
+def test_clock_gate_output_is_a_state_function_of_the_clock(header):
+    _, _, pins = parsed(render_gate(header))
+    output = pins["GCLK"]
+    assert output["clock_gate_out_pin"] == "true"
+    assert str(output["state_function"]).strip('"') == "CLK & IQ"
+    assert output["function"] is None
+    [timing] = output.get_groups("timing")
+    assert (timing["related_pin"], timing["timing_type"], timing["timing_sense"]) == ("CLK", "combinational",
+                                                                                      "positive_unate")
+
+
+def test_clock_gate_pin_roles_capacitance_and_constants(header):
+    _, _, pins = parsed(render_gate(header))
+    assert pins["CLK"]["clock_gate_clock_pin"] == "true"
+    assert pins["ENA"]["clock_gate_enable_pin"] == "true"
+    assert pins["SE"]["clock_gate_test_pin"] == "true"
+    assert pins["CLK"]["clock_gate_enable_pin"] is None and pins["ENA"]["clock_gate_test_pin"] is None
+    assert float(pins["SE"]["capacitance"]) == pytest.approx(0.548)
+    assert list(pins["SE"]["rise_capacitance_range"]) == pytest.approx([0.498, 0.549])
+    assert float(pins["ENA"]["ivs_tau_rise"]) == pytest.approx(13.2)
+    assert float(pins["ENA"]["ivs_wc_fall"]) == pytest.approx(-2.75)
+    for pin in ("CLK", "SE", "GCLK"):
+        assert pins[pin]["ivs_tau_rise"] is None
+
+
+def test_clock_gate_without_its_test_pin_capacitance_fails(header):
+    caps = kind_caps(GATE, ["ENA"])
+    with pytest.raises(liberty.LibertyError, match="pin SE has no capacitance"):
+        liberty.render(GATE, CORNER, header, 0.26244, TABLES, caps, CONSTANTS)
+
+
+def test_clock_gate_without_a_test_pin_has_a_two_input_statetable(header):
+    plain = dataclasses.replace(GATE, side_inputs={})
+    _, cell, pins = parsed(render_gate(header, plain))
+    [table] = cell.get_groups("statetable")
+    assert [str(arg).strip('"') for arg in table.args] == ["CLK ENA", "IQ"]
+    rows = [row.strip() for row in str(table["table"]).strip('"').split(",")]
+    assert rows == ["L L : - : L", "L H : - : H", "H - : - : N"]
+    assert set(pins) == {"IQ", "CLK", "ENA", "GCLK"}
+
+
+@pytest.mark.parametrize("change", [{"metastable_edge": "fall"}, {"output_inverted": True}])
+def test_clock_gate_of_another_form_fails_by_name(change):
+    with pytest.raises(cells.CellError, match="ICGx1_ASAP7_75t_SL: only a clock gate that closes at the clock rise"):
+        dataclasses.replace(GATE, **change).liberty()
+
+
+def test_arc_tables_name_the_missing_entry():
+    entry = {"delay": {"tables": TABLES}, "delay_data": {"tables": DATA_TABLES}}
+    arcs = table.arc_tables(entry, LATCH, "DHLx1_ASAP7_75t_L tt_0p70v_25c")
+    assert [(arc.name, tables) for arc, tables in arcs] == [("clock", TABLES), ("data", DATA_TABLES)]
+    for broken in ({"delay": {"tables": TABLES}}, {"delay": {"tables": TABLES}, "delay_data": {}},
+                   {"delay": {"tables": TABLES}, "delay_data": None}):
+        with pytest.raises(ValueError, match=r"DHLx1_ASAP7_75t_L tt_0p70v_25c: no data arc tables \(delay_data\)"):
+            table.arc_tables(broken, LATCH, "DHLx1_ASAP7_75t_L tt_0p70v_25c")
+    with pytest.raises(ValueError, match=r"no clock arc tables \(delay\)"):
+        table.arc_tables({"delay_data": {"tables": DATA_TABLES}}, LATCH, "DHLx1_ASAP7_75t_L tt_0p70v_25c")
+
+
+def test_corner_entry_keeps_every_arc():
+    stored = {"corner": {}, "conditions": {}, "delay": {"tables": TABLES}, "delay_data": {"tables": DATA_TABLES},
+              "edges": {}, "delayed": "not an arc"}
+    entry = table.corner_entry(stored)
+    assert entry["delay_data"] == {"tables": DATA_TABLES} and entry["delay"] == {"tables": TABLES}
+    assert "delayed" not in entry

@@ -240,6 +240,40 @@ def test_output_that_moves_during_the_capacitance_deck_fails():
         testbench_.capacitance_values(values, events, phase)
 
 
+def test_output_of_a_latch_may_move_during_the_capacitance_deck():
+    # Q follows D while the latch is transparent, so no level is checked; a flip-flop must hold
+    latch = bench("DHLx1_ASAP7_75t_L", ports=("VSS", "VDD", "CLK", "D", "Q"))
+    flop = bench()
+    for testbench_ in (latch, flop):
+        _, _, _, events, phase = testbench_.capacitance_deck(195.6)
+        values = dict(capacitance_values(events), out_lowest=0.0, out_highest=0.7)
+        if testbench_.cell.HOLDS_OUTPUT:
+            with pytest.raises(nldm.CapacitanceError, match="output moved"):
+                testbench_.capacitance_values(values, events, phase)
+        else:
+            pins = testbench_.capacitance_values(values, events, phase)
+            assert pins["D"]["states"]["latch_transparent"]["capacitance"] == pytest.approx(0.5)
+    assert not latch.cell.HOLDS_OUTPUT and flop.cell.HOLDS_OUTPUT
+
+
+def test_output_of_a_clock_gate_must_hold_low():
+    testbench_ = bench("ICGx1_ASAP7_75t_SL", ports=("VSS", "VDD", "ENA", "SE", "CLK", "GCLK"))
+    _, _, _, events, phase = testbench_.capacitance_deck(195.6)
+    values = dict(capacitance_values(events), out_lowest=0.0, out_highest=0.0139)
+    pins = testbench_.capacitance_values(values, events, phase)
+    assert set(pins) == {"CLK", "ENA", "SE"}
+    with pytest.raises(nldm.CapacitanceError, match="output moved to 0.0141 V while it should hold 0 V"):
+        testbench_.capacitance_values(dict(values, out_highest=0.0141), events, phase)
+
+
+def test_charge_tail_is_its_own_capacitance_error():
+    testbench_ = bench()
+    _, _, _, events, phase = testbench_.capacitance_deck(195.6)
+    with pytest.raises(nldm.ChargeTail, match="of a 195.6 ps phase"):
+        testbench_.capacitance_values(capacitance_values(events, tail_share=0.0101), events, phase)
+    assert issubclass(nldm.ChargeTail, nldm.CapacitanceError)
+
+
 def second_deck(scale=1.0):
     return measured_pins(closed=CLOSED, transparent={edge: scale * value for edge, value in TRANSPARENT.items()})
 
@@ -318,6 +352,90 @@ def test_capacitance_step_fails_on_a_second_deck_that_disagrees():
     simulator = FakeSimulator([capacitance_run(testbench_, 0.975)] * 2)
     with pytest.raises(nldm.CapacitanceError, match="2.50 % apart"):
         delaychar.measure_capacitance(testbench_, simulator)
+
+
+def deck_phase(deck):
+    """Phase of a capacitance deck in ps, from the charge window of the first D rise."""
+    start, end = re.search(r"^\.measure tran q_d_rise_\w+ integ i\(vd\) from=(\S+) to=(\S+)", deck, re.M).groups()
+    return round((float(end) - float(start)) / 1e-12, 3)
+
+
+def tailing_run(testbench_, tailing, slews=None, **figures):
+    """Capacitance measures in which D still draws charge at the end of every phase in tailing."""
+    def outcome(deck):
+        slew = float(re.search(r"data ramps (\S+) ps", deck).group(1))
+        events = testbench_.capacitance_deck(2 * testbench_.windows.gap_ps, 0, slew)[3]
+        tail = 0.02 if deck_phase(deck) in tailing and (slews is None or slew in slews) else 0.0
+        return capacitance_values(events, tail_share=tail, **figures)
+    return outcome
+
+
+GAP_PHASE = 2 * 97.8
+
+
+def test_charge_tail_runs_both_decks_again_at_twice_the_phase():
+    testbench_ = bench()
+    simulator = FakeSimulator([tailing_run(testbench_, {GAP_PHASE})] * 4)
+    pins, record = delaychar.measure_capacitance(testbench_, simulator)
+    assert [deck_phase(deck) for deck in simulator.decks] == [GAP_PHASE, GAP_PHASE, 2 * GAP_PHASE, 2 * GAP_PHASE]
+    assert ["data ramps 20 ps" in deck for deck in simulator.decks] == [True, False, True, False]
+    assert record["phase_ps"] == pytest.approx(2 * GAP_PHASE)
+    assert pins["D"]["capacitance"] == pytest.approx(0.5)
+
+
+def test_charge_tail_in_the_check_deck_alone_doubles_the_phase():
+    testbench_ = bench()
+    simulator = FakeSimulator([tailing_run(testbench_, {GAP_PHASE}, slews={40.0})] * 4)
+    _, record = delaychar.measure_capacitance(testbench_, simulator)
+    assert len(simulator.decks) == 4 and record["phase_ps"] == pytest.approx(2 * GAP_PHASE)
+
+
+def test_phase_without_a_charge_tail_is_not_doubled():
+    testbench_ = bench()
+    simulator = FakeSimulator([tailing_run(testbench_, set())] * 2)
+    _, record = delaychar.measure_capacitance(testbench_, simulator)
+    assert len(simulator.decks) == 2 and record["phase_ps"] == pytest.approx(GAP_PHASE)
+
+
+def test_charge_tail_clearing_on_the_last_doubling_passes():
+    testbench_ = bench()
+    doublings = delaychar.PHASE_DOUBLINGS
+    tailing = {round(GAP_PHASE * 2 ** k, 3) for k in range(doublings)}
+    simulator = FakeSimulator([tailing_run(testbench_, tailing)] * (2 * doublings + 2))
+    _, record = delaychar.measure_capacitance(testbench_, simulator)
+    assert len(simulator.decks) == 2 * doublings + 2
+    assert record["phase_ps"] == pytest.approx(GAP_PHASE * 2 ** doublings)
+
+
+def test_charge_tail_past_the_last_doubling_fails():
+    testbench_ = bench()
+    doublings = delaychar.PHASE_DOUBLINGS
+    tailing = {round(GAP_PHASE * 2 ** k, 3) for k in range(doublings + 1)}
+    simulator = FakeSimulator([tailing_run(testbench_, tailing)] * (2 * doublings + 2))
+    with pytest.raises(nldm.ChargeTail, match=f"still draws .* of a {GAP_PHASE * 2 ** doublings:.4g} ps phase"):
+        delaychar.measure_capacitance(testbench_, simulator)
+    assert len(simulator.decks) == 2 * doublings + 2
+
+
+def test_capacitance_of_the_wrong_sign_is_not_run_again():
+    testbench_ = bench()
+    simulator = FakeSimulator([tailing_run(testbench_, set(), charge_fc=-0.35)] * 4)
+    with pytest.raises(nldm.CapacitanceError, match="gives -0.5 fF") as error:
+        delaychar.measure_capacitance(testbench_, simulator)
+    assert not isinstance(error.value, nldm.ChargeTail)
+    assert len(simulator.decks) == 2
+
+
+def test_output_that_moves_is_not_run_again():
+    testbench_ = bench()
+
+    def moved(deck):
+        return dict(tailing_run(testbench_, set())(deck), out_lowest=0.3)
+
+    simulator = FakeSimulator([moved] * 4)
+    with pytest.raises(nldm.CapacitanceError, match="output moved"):
+        delaychar.measure_capacitance(testbench_, simulator)
+    assert len(simulator.decks) == 2
 
 
 def test_time_step_abort_runs_again_nudged():

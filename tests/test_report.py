@@ -89,3 +89,76 @@ def test_cross_checks_say_when_the_gate_list_is_missing(tmp_path):
     lines = "\n".join(cross_checks(tmp_path, ["DFFHQNx1_ASAP7_75t_R"]))
     assert "`build/lib/left_out.json` is missing" in lines
     assert "`build/latch/DFFHQNx1_ASAP7_75t_R.json` is missing" in lines
+
+
+# repeated crossings and Tp against its own arc
+
+LATCH = "DHLx1_ASAP7_75t_L"
+GATE = "ICGx1_ASAP7_75t_SL"
+
+
+def test_crossings_read_capture_then_reject():
+    assert report.crossings({"capture": 2, "reject": 0}) == "2 / 0"
+    assert report.crossings({"capture": 0, "reject": 3}) == "0 / 3"
+    assert report.crossings(None) == "not counted"
+
+
+def test_search_table_gives_the_repeated_crossings_of_each_edge():
+    cells = {"DFFHQNx1_ASAP7_75t_R": celllib.load()["DFFHQNx1_ASAP7_75t_R"]}
+    counted = document()
+    entry = counted["corners"]["tt_0p70v_25c"]
+    entry["edges"] = {"rise": dict(entry["edges"]["rise"], multiple_crossings={"capture": 1, "reject": 4}),
+                      "fall": entry["edges"]["fall"]}
+    text = report.render({"DFFHQNx1_ASAP7_75t_R": counted}, cells, "x", [])
+    rows = [line for line in text.splitlines() if "| written |" in line and line.split("|")[3].strip() in ("rise", "fall")]
+    assert [row.rsplit("|", 2)[1].strip() for row in rows] == ["1 / 4", "not counted"]
+
+
+def latch_document():
+    # D->Q tables that grow by 1 ps a ps of slew, on a grid of their own
+    data = {"index_1": [5.0, 80.0, 320.0], "index_2": [0.72, 46.08],
+            "cell_rise": [[30.0, 30.0], [105.0, 105.0], [345.0, 345.0]],
+            "cell_fall": [[40.0, 40.0], [115.0, 115.0], [355.0, 355.0]],
+            "rise_transition": [[10.0, 10.0], [11.0, 11.0], [12.0, 12.0]],
+            "fall_transition": [[10.0, 10.0], [11.0, 11.0], [12.0, 12.0]]}
+    latch = document()
+    entry = latch["corners"]["tt_0p70v_25c"]
+    entry["conditions"]["data_slew_ps"] = 40.0
+    entry["delay_data"] = {"tables": data, "worst_probe": None}
+    return latch
+
+
+def tp_rows(text, name):
+    return [line for line in text.splitlines() if line.startswith(f"| {name} | tt_0p70v_25c |") and "| cell_" in line]
+
+
+def test_latch_tp_is_compared_with_the_data_arc_at_the_data_slew():
+    cells = {LATCH: celllib.load()[LATCH]}
+    text = report.render({LATCH: latch_document()}, cells, "x", [])
+    rows = tp_rows(text, LATCH)
+    assert rows[0].startswith(f"| {LATCH} | tt_0p70v_25c | rise | cell_rise | 66.900 | 65.000 |")
+    assert rows[1].startswith(f"| {LATCH} | tt_0p70v_25c | fall | cell_fall | 66.900 | 75.000 |")
+
+
+@pytest.mark.xfail(strict=True, reason="report.render takes the grid and worst-miss columns from the clock arc's"
+                                       " entry (delay) even on a row whose Tp is compared with the latch's data arc")
+def test_latch_tp_row_gives_the_grid_of_the_data_arc():
+    cells = {LATCH: celllib.load()[LATCH]}
+    rows = tp_rows(report.render({LATCH: latch_document()}, cells, "x", []), LATCH)
+    assert all("| 3 x 2 |" in row for row in rows)
+
+
+def test_clock_gate_tp_of_both_enable_edges_is_the_clock_rise():
+    cells = {GATE: celllib.load()[GATE]}
+    text = report.render({GATE: document()}, cells, "x", [])
+    tables = document()["corners"]["tt_0p70v_25c"]["delay"]["tables"]
+    value = report.nldm.delay_at(tables, "cell_rise", 20.0, 2.88)
+    rows = tp_rows(text, GATE)
+    assert [row.split("|")[3:7] for row in rows] == [[" rise ", " cell_rise ", " 66.900 ", f" {value:.3f} "],
+                                                     [" fall ", " cell_rise ", " 66.900 ", f" {value:.3f} "]]
+
+
+def test_latch_without_its_data_arc_fails_by_name():
+    cells = {LATCH: celllib.load()[LATCH]}
+    with pytest.raises(ValueError, match=rf"{LATCH} tt_0p70v_25c: no data arc tables \(delay_data\)"):
+        report.render({LATCH: document()}, cells, "x", [])

@@ -345,3 +345,66 @@ def test_floor_after_drop_is_the_single_instance_one():
     result = searching.search(runner(flip_once(wc, inner[0])), 1e-15, size=4, parallel=2)
     assert result.deck_sizes[0] == 4 and result.bracket <= 1e-15
     assert result.floor == result.bracket
+
+
+# repeated output crossings
+
+EDGE = 912.5 * PS
+
+
+def crossed(separation, outcome, tout=None, tout_first=None):
+    return searching.Point(separation=separation, outcome=outcome, final=0.0, latch=0.0, tout=tout,
+                           tlatch_high=None, tlatch_low=None, key="", stage=0, deck_size=1, step=0.5 * PS,
+                           stop=0.0, tout_first=tout_first)
+
+
+def test_crossings_after_the_measured_edge():
+    assert crossed(5 * PS, CAPTURE, EDGE + 80 * PS, EDGE + 30 * PS).crossings_after_edge == 2
+    assert crossed(5 * PS, CAPTURE, EDGE + 30 * PS, EDGE + 30 * PS).crossings_after_edge == 1
+    assert crossed(5 * PS, CAPTURE, EDGE + 30 * PS).crossings_after_edge == 0
+    assert crossed(5 * PS, CAPTURE).crossings_after_edge == 0
+
+
+def test_run_with_a_later_last_crossing_counts_on_its_side():
+    wc = 1 * PS
+    twice = dict(tout=EDGE + 80 * PS, tout_first=EDGE + 30 * PS)
+    assert searching.crossing_counts([crossed(5 * PS, CAPTURE, **twice)], wc) == {CAPTURE: 1, REJECT: 0}
+    assert searching.crossing_counts([crossed(-5 * PS, REJECT, **twice)], wc) == {CAPTURE: 0, REJECT: 1}
+    # one crossing after the edge, or the last one a step after the first, is not a repeat
+    once = crossed(5 * PS, CAPTURE, EDGE + 30 * PS, EDGE + 30 * PS)
+    just_later = crossed(5 * PS, CAPTURE, EDGE + 30 * PS + 1e-18, EDGE + 30 * PS)
+    assert searching.crossing_counts([once], wc) == {CAPTURE: 0, REJECT: 0}
+    assert searching.crossing_counts([just_later], wc) == {CAPTURE: 1, REJECT: 0}
+
+
+def test_unresolved_run_never_counts():
+    twice = dict(tout=EDGE + 80 * PS, tout_first=EDGE + 30 * PS)
+    points = [crossed(5 * PS, UNRESOLVED, **twice), crossed(-5 * PS, UNRESOLVED, **twice)]
+    assert searching.crossing_counts(points, 0.0) == {CAPTURE: 0, REJECT: 0}
+
+
+@pytest.mark.parametrize("captures, rejects", [(2, 1), (1, 2)])
+def test_sides_are_counted_apart_in_both_orders(captures, rejects):
+    twice = dict(tout=EDGE + 80 * PS, tout_first=EDGE + 30 * PS)
+    points = ([crossed((k + 1) * PS, CAPTURE, **twice) for k in range(captures)]
+              + [crossed(-(k + 1) * PS, REJECT, **twice) for k in range(rejects)]
+              + [crossed(9 * PS, CAPTURE, EDGE + 30 * PS, EDGE + 30 * PS)])
+    assert searching.crossing_counts(points, 0.0) == {CAPTURE: captures, REJECT: rejects}
+
+
+def test_point_from_a_file_without_the_first_crossing_counts_none():
+    stored = {"separation": 5 * PS, "outcome": CAPTURE, "final": 0.0, "latch": -0.7, "tout": EDGE + 80 * PS,
+              "tlatch_high": EDGE + 40 * PS, "tlatch_low": None, "key": "deck1", "stage": 3, "deck_size": 1,
+              "step": 0.5 * PS, "stop": EDGE + 400 * PS}
+    point = searching.Point(**stored)
+    assert point.tout_first is None
+    assert searching.crossing_counts([point], 0.0) == {CAPTURE: 0, REJECT: 0}
+
+
+def test_runner_reads_the_first_crossing_of_each_instance():
+    run = runner(threshold(0.0))
+    values = {"final0": 0.0, "latch0": -VDD, "tout0": EDGE + 80 * PS, "tfirst0": EDGE + 30 * PS,
+              "final1": VDD, "latch1": VDD}
+    first, second = run.points([5 * PS, -5 * PS], values, "deck1", 1, run.bench)
+    assert first.tout_first == EDGE + 30 * PS and first.crossings_after_edge == 2
+    assert second.tout_first is None and second.crossings_after_edge == 0

@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 from types import SimpleNamespace
 
 import pytest
@@ -69,3 +70,64 @@ def test_no_capture_to_read_tp_from_fails():
     rows = [p for p in points(13.6 * PS, 13.6 * PS) if p.outcome == REJECT]
     with pytest.raises(Exception, match="captured|no capture"):
         char.stop_estimate(bench(), rows, 0.0, FLOOR, 1e-14)
+
+
+# clock gate and latch
+
+GATE = cells.load()["ICGx1_ASAP7_75t_SL"]
+LATCH = cells.load()["DHLx1_ASAP7_75t_L"]
+PULSE = 30 * PS
+
+
+def kind_bench(cell, edge):
+    return SimpleNamespace(name=cell.name, cell=cell, corner=SimpleNamespace(name="tt_0p70v_25c"), edge=edge,
+                           edge_time=EDGE, clock=SimpleNamespace(ramp=25 * PS))
+
+
+def gate_point(distance, side, tau, pulse_side):
+    # GCLK's pulse rises early on the side that keeps it; where the latch resolves to 0 the runt's fall follows
+    master = EDGE + tau * math.log(WINDOW / distance)
+    capture = side == CAPTURE
+    return Point(separation=distance if capture else -distance, outcome=side, final=0.0, latch=0.7,
+                 tout=EDGE + PULSE if side == pulse_side else master + DELAY,
+                 tlatch_high=master if capture else None, tlatch_low=None if capture else master,
+                 key="", stage=0, deck_size=1, step=0.5 * PS, stop=0.0)
+
+
+def gate_points(edge, tau, distances=(1e-17, 1e-16, 1e-15, 1e-14)):
+    pulse_side = GATE.output_side(edge)
+    far = Point(separation=60 * PS if pulse_side == CAPTURE else -60 * PS, outcome=pulse_side, final=0.0, latch=0.7,
+                tout=EDGE + TP, tlatch_high=EDGE + 40 * PS if pulse_side == CAPTURE else None,
+                tlatch_low=None if pulse_side == CAPTURE else EDGE + 40 * PS, key="", stage=0, deck_size=1,
+                step=0.5 * PS, stop=0.0)
+    return [far] + [gate_point(d, side, tau, pulse_side) for side in (CAPTURE, REJECT) for d in distances]
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_clock_gate_stop_takes_tp_from_the_pulse_and_the_deepest_runt(edge):
+    tau = 13.6 * PS
+    stop, estimate = char.stop_estimate(kind_bench(GATE, edge), gate_points(edge, tau), 0.0, FLOOR, 1e-14)
+    assert estimate["tp_s"] == pytest.approx(TP)
+    assert estimate["tr_deepest_s"] == pytest.approx(tau * math.log(1e5) + DELAY)
+    assert stop / PS == pytest.approx(13.6 * math.log(1e5) + 12 + 13.6 * math.log(100) + 60, rel=1e-9)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_clock_gate_without_a_pulse_to_read_tp_from_fails(edge):
+    side = GATE.output_side(edge)
+    rows = [replace(p, tout=None) if p.outcome == side else p for p in gate_points(edge, 13.6 * PS)]
+    with pytest.raises(char.StopError, match=f"no {side} point to read Tp from"):
+        char.stop_estimate(kind_bench(GATE, edge), rows, 0.0, FLOOR, 1e-14)
+
+
+def test_latch_tp_is_read_from_the_data_edge():
+    tau = 13.6 * PS
+    rows = points(tau, tau)
+    # Q follows D while the latch is open, 30 ps after D's edge half a phase before the clock closes
+    rows[0] = Point(separation=60 * PS, outcome=CAPTURE, final=0.0, latch=0.7, tout=EDGE - 60 * PS + 30 * PS,
+                    tlatch_high=EDGE - 20 * PS, tlatch_low=None, key="", stage=0, deck_size=1, step=0.5 * PS,
+                    stop=0.0)
+    stop, estimate = char.stop_estimate(kind_bench(LATCH, "rise"), rows, 0.0, FLOOR, 1e-14)
+    assert estimate["tp_s"] == pytest.approx(30 * PS)
+    # the deepest capture is timed from its own data edge, 1e-17 s ahead of the clock
+    assert estimate["tr_deepest_s"] == pytest.approx(tau * math.log(1e5) + DELAY + 1e-17)

@@ -76,15 +76,27 @@ def window_fill(samples, nearest):
     return fill + [distances[-1] * 10 ** (1 / 16)]
 
 
-def run_sides(runner, wc, distances, stage, extra=()):
+def run_sides(runner, wc, distances, stage, extra=(), strict=True):
+    """Runs at each distance either side of wc, then the extra separations.
+
+    A run that resolves to the other side of wc fails the edge, unless strict is False, when only
+    an unresolved run does and the caller reads the others as a measure of the noise floor.
+    """
     separations = [wc + d for d in distances] + [wc - d for d in distances] + list(extra)
     points = [p for group in runner.run_groups([[s] for s in separations], stage) for p in group]
     for p in points[:2 * len(distances)]:
         expected = CAPTURE if p.separation > wc else REJECT
-        if p.outcome != expected:
+        if p.outcome != expected and (strict or p.outcome not in (CAPTURE, REJECT)):
             raise search.SearchError(f"{runner.bench.name} {runner.bench.corner.name} {runner.bench.edge}: point at "
                                      f"{p.separation - wc:+.3e} s from wc at step {runner.bench.step:.4e} s gave {p.outcome}")
     return points
+
+
+def contradicting(points, wc):
+    """Distance from wc of the farthest run that resolved to the other side of wc, or None."""
+    wrong = [abs(p.separation - wc) for p in points
+             if p.outcome in (CAPTURE, REJECT) and p.outcome != (CAPTURE if p.separation > wc else REJECT)]
+    return max(wrong) if wrong else None
 
 
 def matched(samples, distance):
@@ -204,15 +216,25 @@ def characterise_edge(bench, simulator, settings):
     distances = fit_distances(base, search_settings["fit_outer_s"], search_settings["fit_per_decade"])
     probes = fit_distances(base, search_settings["start_outer_s"], search_settings["start_per_decade"])
     tp_separation = far_separation(bench, wc)
-    extra = run_sides(runner, wc, distances, found.stages + 1, [tp_separation])
+    extra = run_sides(runner, wc, distances, found.stages + 1, [tp_separation], strict=False)
     tp_point = extra[-1]
     fit_points = extra[:-1]
-    perturbed_points = run_sides(perturbed_runner, perturbed_wc, probes, perturbed_found.stages + 1)
+    perturbed_points = run_sides(perturbed_runner, perturbed_wc, probes, perturbed_found.stages + 1, strict=False)
+
+    # fit points that resolve to the other side of wc show that the two-separation stages met a
+    # floor they could not see, so the floor becomes the farthest such distance and the fit starts
+    # a hundred floors out. Their crossings are left out of the fit with the other side's runs.
+    wrong = contradicting(fit_points, wc)
+    if wrong is not None:
+        found.floor = max(found.floor, wrong)
+        found.floor_reason = (f"fit points up to {wrong:.3e} s from wc resolved to the other side, although the "
+                              f"search stayed monotonic down to a bracket of {found.bracket:.3e} s")
     try:
         nearest, start_table = fit_start(bench, found.points + fit_points, wc,
                                          perturbed_found.points + perturbed_points, perturbed_wc, probes)
     except recovery.FitError as error:
         raise recovery.FitError(f"{label}: fit start: {error}") from error
+    nearest = max(nearest, recovery.FLOOR_MARGIN * found.floor)
     points = found.points + fit_points
 
     # a side whose window holds too few points gets points in every gap of it, for a fixed count of rounds
