@@ -76,6 +76,12 @@ def test_tr_reference_the_kind_does_not_take_fails_by_name(name, references, wor
         celllib.make(row(name, tr_reference=references), f"cell {name}")
 
 
+@pytest.mark.parametrize("name, next_state", [(LATCH, "D"), (GATE, "ENA | SE")])
+def test_next_state_on_a_kind_that_does_not_read_it_fails(name, next_state):
+    with pytest.raises(CellError, match=f"cell {name}: no code reads the field next_state"):
+        celllib.make(row(name, next_state=next_state), f"cell {name}")
+
+
 @pytest.mark.parametrize("case, words", [
     ("cells_garbled.toml", "does not parse"),
     ("absent.toml", "is missing"),
@@ -252,6 +258,15 @@ def test_latch_arcs_open_on_the_clock_and_follow_the_data(cells):
     assert inverted.delay_arcs()[1].timing_sense == "negative_unate"
 
 
+def test_latch_open_while_the_clock_is_low_times_its_falls(cells):
+    low = dataclasses.replace(cells[LATCH], metastable_edge="rise")
+    assert low.delay_edge == "fall"
+    assert arc_heads(low)[0] == ("clock", "CLK", "falling_edge", "non_unate")
+    assert events(low.delay_arcs()[1].sequence)[0] == ("ClockEdge", "fall", True, None)
+    assert low.liberty()["storage"] == celllib.StorageGroup("latch", ("IQ", "IQN"),
+                                                            (("enable", "!CLK"), ("data_in", "D")))
+
+
 def test_clock_gate_arc_times_both_edges_of_the_pulse(cells):
     gate = cells[GATE]
     assert arc_heads(gate) == [("clock", "CLK", "combinational", "positive_unate")]
@@ -412,7 +427,7 @@ def test_latch_data_arc_is_timed_from_d_at_the_table_slew(kit, cells, netlists, 
     assert [(name, pin, direction, output) for name, pin, direction, _, output in measured] == [
         ("cell_rise", "d", "rise", "rise"), ("cell_fall", "d", "fall", "fall")]
 
-    # D ramps at the table slew and each measure starts with its D ramp; CLK opens once at its own slew
+    # D ramps at the table slew and each measure starts with its D ramp, while CLK opens once at its own slew
     data = clock_edges(text, "VD")
     assert [direction for _, direction, _ in data] == ["rise", "fall"]
     assert [round(start, 18) for start, _, _ in data] == [round(start, 18) for _, _, _, start, _ in measured]

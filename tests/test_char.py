@@ -125,3 +125,47 @@ def test_clock_gate_output_crossings_come_from_the_runt_side(edge, pulse, runt):
     samples = char.samples_of(bench, gate_points(edge, 13.6 * PS), 0.0, 1.0)
     assert len(samples[runt]) == 4 and all(sample.output is not None for sample in samples[runt])
     assert samples[pulse] and all(sample.output is None for sample in samples[pulse])
+
+
+# runs that resolve to the other side of wc
+
+def run_at(separation, outcome):
+    return SimpleNamespace(separation=separation, outcome=outcome)
+
+
+@pytest.mark.parametrize("points, expected", [
+    ([run_at(1e-16, CAPTURE), run_at(-1e-16, REJECT)], None),
+    ([run_at(1.3e-17, REJECT), run_at(2.4e-17, CAPTURE), run_at(1.8e-17, REJECT)], 1.8e-17),
+    ([run_at(1.8e-17, REJECT), run_at(-3e-17, CAPTURE)], 3e-17),
+    ([run_at(-3e-17, CAPTURE), run_at(1.8e-17, REJECT)], 3e-17),
+    ([run_at(5e-17, "unresolved")], None),
+])
+def test_contradicting_gives_the_farthest_run_on_the_wrong_side(points, expected):
+    assert char.contradicting(points, 0.0) == expected
+
+
+class Outcomes:
+    """A runner whose runs resolve as a table of separations says."""
+
+    def __init__(self, outcomes):
+        self.outcomes = outcomes
+        self.bench = SimpleNamespace(name="cell", corner=SimpleNamespace(name="corner"), edge="rise", step=5e-13)
+
+    def run_groups(self, groups, stage):
+        return [[run_at(group[0], self.outcomes(group[0]))] for group in groups]
+
+
+def test_run_sides_keeps_a_wrong_side_run_only_when_not_strict():
+    runner = Outcomes(lambda separation: REJECT if separation < 2e-17 else CAPTURE)
+    distances = [1e-17, 1e-16]
+    points = char.run_sides(runner, 0.0, distances, 1, strict=False)
+    assert [p.outcome for p in points] == [REJECT, CAPTURE, REJECT, REJECT]
+    with pytest.raises(char.search.SearchError, match=r"point at \+1\.000e-17 s from wc .* gave reject"):
+        char.run_sides(runner, 0.0, distances, 1)
+
+
+def test_run_sides_fails_on_an_unresolved_run_even_when_not_strict():
+    runner = Outcomes(lambda separation: "unresolved" if separation == 1e-16 else
+                      (CAPTURE if separation > 0 else REJECT))
+    with pytest.raises(char.search.SearchError, match="gave unresolved"):
+        char.run_sides(runner, 0.0, [1e-17, 1e-16], 1, strict=False)

@@ -403,3 +403,9 @@ def test_corner_entry_keeps_every_arc():
     entry = table.corner_entry(stored)
     assert entry["delay_data"] == {"tables": DATA_TABLES} and entry["delay"] == {"tables": TABLES}
     assert "delayed" not in entry
+
+
+def test_tables_without_an_index_fail_by_name(header):
+    tables = {key: value for key, value in TABLES.items() if key != "index_2"}
+    with pytest.raises(liberty.LibertyError, match="CLK arc: index_2 missing"):
+        liberty.render(CELL, CORNER, header, 0.2916, tables, CAPS, CONSTANTS)

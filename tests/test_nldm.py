@@ -241,19 +241,18 @@ def test_output_that_moves_during_the_capacitance_deck_fails():
 
 
 def test_output_of_a_latch_may_move_during_the_capacitance_deck():
-    # Q follows D while the latch is transparent, so no level is checked; a flip-flop must hold
+    # Q follows D while the latch is transparent, so its level is not checked
     latch = bench("DHLx1_ASAP7_75t_L", ports=("VSS", "VDD", "CLK", "D", "Q"))
+    _, _, _, events, phase = latch.capacitance_deck(195.6)
+    values = dict(capacitance_values(events), out_lowest=0.0, out_highest=0.7)
+    pins = latch.capacitance_values(values, events, phase)
+    assert pins["D"]["states"]["latch_transparent"]["capacitance"] == pytest.approx(0.5)
+
     flop = bench()
-    for testbench_ in (latch, flop):
-        _, _, _, events, phase = testbench_.capacitance_deck(195.6)
-        values = dict(capacitance_values(events), out_lowest=0.0, out_highest=0.7)
-        if testbench_.cell.HOLDS_OUTPUT:
-            with pytest.raises(nldm.CapacitanceError, match="output moved"):
-                testbench_.capacitance_values(values, events, phase)
-        else:
-            pins = testbench_.capacitance_values(values, events, phase)
-            assert pins["D"]["states"]["latch_transparent"]["capacitance"] == pytest.approx(0.5)
-    assert not latch.cell.HOLDS_OUTPUT and flop.cell.HOLDS_OUTPUT
+    _, _, _, events, phase = flop.capacitance_deck(195.6)
+    values = dict(capacitance_values(events), out_lowest=0.0, out_highest=0.7)
+    with pytest.raises(nldm.CapacitanceError, match="output moved"):
+        flop.capacitance_values(values, events, phase)
 
 
 def test_output_of_a_clock_gate_must_hold_low():
@@ -438,6 +437,32 @@ def test_output_that_moves_is_not_run_again():
     assert len(simulator.decks) == 2
 
 
+@pytest.mark.parametrize("arc, measured", [(0, True), (1, False)])
+def test_only_the_first_arc_measures_pin_capacitance(tmp_path, monkeypatch, arc, measured):
+    library = kit.open_kit()
+    latch = cells.load()["DHLx1_ASAP7_75t_L"]
+    netlist = tmp_path / "latch.sp"
+    netlist.write_text(f".subckt {latch.name} VSS VDD CLK D Q\n.ends\n")
+    corner = kit.Corner("tt_0p70v_25c", "tt", 0.7, 25.0)
+    benches = []
+
+    def capacitance(testbench_, simulator, ledger=None):
+        benches.append(testbench_)
+        return {"CLK": {"capacitance": 0.47}}, {"phase_ps": 195.6}
+
+    flat = nldm.Refinement([5.0, 320.0], [0.72, 46.08], {}, [], [], [], [], 0)
+    monkeypatch.setattr(delaychar.celllib, "check_prepared", lambda *args: None)
+    monkeypatch.setattr(delaychar, "calibrate", lambda *args: delaybench.Windows(60.0, 16.0, 97.8, 97.8))
+    monkeypatch.setattr(delaychar, "refine", lambda *args: flat)
+    monkeypatch.setattr(delaychar, "measure_capacitance", capacitance)
+    record = delaychar.characterise(library, latch, corner, netlist, None, header(), testbench.load_settings(),
+                                    log=None, arc=latch.delay_arcs()[arc])
+    assert ("capacitance" in record) is measured and ("capacitance_check" in record) is measured
+    assert [testbench_.arc.name for testbench_ in benches] == (["clock"] if measured else [])
+    assert record["related_pin"] == ("CLK" if arc == 0 else "D")
+    assert record["timing_type"] == ("rising_edge" if arc == 0 else "combinational")
+
+
 def test_time_step_abort_runs_again_nudged():
     simulator = FakeSimulator([RunFailed("doAnalyses: TRAN:  Timestep too small; time = 1e-09"), {"x": 1.0}])
     ledger = delaychar.Ledger()
@@ -559,6 +584,20 @@ def test_capacitance_deck_moves_data_in_both_clock_states(name, closed_level):
     assert float(quiet.group(1)) <= data[0][0] and float(quiet.group(2)) >= max(end for _, end in windows.values())
     assert [direction for _, _, direction in ramps(clock)] == (["rise", "fall", "rise"] if closed_level
                                                                else ["fall", "rise", "fall"])
+
+
+@pytest.mark.parametrize("name, ports, closed_level", [
+    ("DHLx1_ASAP7_75t_L", ("VSS", "VDD", "CLK", "D", "Q"), 0.0),
+    ("ICGx1_ASAP7_75t_SL", ("VSS", "VDD", "ENA", "SE", "CLK", "GCLK"), 0.7),
+])
+def test_latch_kinds_move_their_inputs_with_the_latch_closed_and_open(name, ports, closed_level):
+    text, _, _, events, _ = bench(name, ports=ports).capacitance_deck(195.6)
+    clock = pwl(text, "VCLK")
+    for event in events:
+        if event["state"]:
+            held = closed_level if event["state"] == "latch_closed" else 0.7 - closed_level
+            assert level(clock, event["start"]) == held and level(clock, event["end"]) == held
+    assert {event["state"] for event in events} == {"latch_closed", "latch_transparent", None}
 
 
 def calibration_run(settle_ps, delay_ps=50.0, keep=True):

@@ -110,7 +110,8 @@ def test_search_table_gives_the_repeated_crossings_of_each_edge():
     entry["edges"] = {"rise": dict(entry["edges"]["rise"], multiple_crossings={"capture": 1, "reject": 4}),
                       "fall": entry["edges"]["fall"]}
     text = report.render({"DFFHQNx1_ASAP7_75t_R": counted}, cells, "x", [])
-    rows = [line for line in text.splitlines() if "| written |" in line and line.split("|")[3].strip() in ("rise", "fall")]
+    rows = [line for line in text.splitlines()
+            if "| written |" in line and line.split("|")[3].strip() in ("rise", "fall")]
     assert [row.rsplit("|", 2)[1].strip() for row in rows] == ["1 / 4", "not counted"]
 
 
@@ -136,12 +137,11 @@ def test_latch_tp_is_compared_with_the_data_arc_at_the_data_slew():
     cells = {LATCH: celllib.load()[LATCH]}
     text = report.render({LATCH: latch_document()}, cells, "x", [])
     rows = tp_rows(text, LATCH)
+    assert len(rows) == 2
     assert rows[0].startswith(f"| {LATCH} | tt_0p70v_25c | rise | cell_rise | 66.900 | 65.000 |")
     assert rows[1].startswith(f"| {LATCH} | tt_0p70v_25c | fall | cell_fall | 66.900 | 75.000 |")
 
 
-@pytest.mark.xfail(strict=True, reason="report.render takes the grid and worst-miss columns from the clock arc's"
-                                       " entry (delay) even on a row whose Tp is compared with the latch's data arc")
 def test_latch_tp_row_gives_the_grid_of_the_data_arc():
     cells = {LATCH: celllib.load()[LATCH]}
     rows = tp_rows(report.render({LATCH: latch_document()}, cells, "x", []), LATCH)

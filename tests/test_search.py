@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import pytest
 
-from ivsyncwindow import cells, search as searching
+from ivsyncwindow import cells, recovery, search as searching, table
 from ivsyncwindow.kit import Corner
 from ivsyncwindow.search import CAPTURE, REJECT, UNRESOLVED, SearchError
 from ivsyncwindow.testbench import SeparationBench
@@ -370,7 +370,7 @@ def test_run_with_a_later_last_crossing_counts_on_its_side():
     twice = dict(tout=EDGE + 80 * PS, tout_first=EDGE + 30 * PS)
     assert searching.crossing_counts([crossed(5 * PS, CAPTURE, **twice)], wc) == {CAPTURE: 1, REJECT: 0}
     assert searching.crossing_counts([crossed(-5 * PS, REJECT, **twice)], wc) == {CAPTURE: 0, REJECT: 1}
-    # one crossing after the edge, or the last one a step after the first, is not a repeat
+    # a last crossing at the first is one crossing, and any later one is a repeat
     once = crossed(5 * PS, CAPTURE, EDGE + 30 * PS, EDGE + 30 * PS)
     just_later = crossed(5 * PS, CAPTURE, EDGE + 30 * PS + 1e-18, EDGE + 30 * PS)
     assert searching.crossing_counts([once], wc) == {CAPTURE: 0, REJECT: 0}
@@ -408,3 +408,20 @@ def test_runner_reads_the_first_crossing_of_each_instance():
     first, second = run.points([5 * PS, -5 * PS], values, "deck1", 1, run.bench)
     assert first.tout_first == EDGE + 30 * PS and first.crossings_after_edge == 2
     assert second.tout_first is None and second.crossings_after_edge == 0
+
+
+def test_fitted_edge_counts_the_tp_run_with_the_fit_runs():
+    fit = recovery.SideFit(side=CAPTURE, tau=13 * PS, tau_stderr=0.01 * PS, window=1 * PS, window_spread=0.004,
+                           worst_residual=0.0004, worst_distance=1e-16)
+    twice = dict(tout=EDGE + 80 * PS, tout_first=EDGE + 30 * PS)
+    estimate = {"tau_s": 13 * PS, "taus_s": {CAPTURE: 13 * PS, REJECT: 13 * PS}, "tp_s": 60 * PS, "deepest_s": 1e-17,
+                "tr_deepest_s": 300 * PS, "floor_s": 1e-19, "stop_after_s": 400 * PS,
+                "provisional_stop_after_s": 300 * PS}
+    spread = {"side": CAPTURE, "spread": 0.001}
+    raw = {"wc_s": 0.0, "floor_s": 1e-19, "floor_reason": "", "nearest_s": 1e-17, "fit_start": {}, "stages": 20,
+           "bracket_s": 1e-19, "stop_after_s": 400 * PS, "stop_estimate": estimate, "counts": {"runs": 3},
+           "convergence": {"worst_by_figure": {"tp": spread, "tau": spread, "window": spread}},
+           "points": [crossed(-5 * PS, REJECT, **twice), crossed(-6 * PS, REJECT, EDGE, EDGE)],
+           "tp_point": crossed(-150 * PS, REJECT, **twice)}
+    entry = table.edge_entry(raw, 60 * PS, {CAPTURE: fit, REJECT: fit})
+    assert entry["multiple_crossings"] == {CAPTURE: 0, REJECT: 2}

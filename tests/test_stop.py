@@ -85,7 +85,7 @@ def kind_bench(cell, edge):
 
 
 def gate_point(distance, side, tau, pulse_side):
-    # GCLK's pulse rises early on the side that keeps it; where the latch resolves to 0 the runt's fall follows
+    # GCLK's pulse rises early on the side that keeps it, and the runt's fall on the other side follows the latch
     master = EDGE + tau * math.log(WINDOW / distance)
     capture = side == CAPTURE
     return Point(separation=distance if capture else -distance, outcome=side, final=0.0, latch=0.7,

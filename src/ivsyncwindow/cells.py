@@ -200,6 +200,7 @@ class Latch(Cell):
     """
 
     REFERENCES = (("data", "clock"),)
+    OPTIONAL = ("side_inputs", "ladder")
     # the output follows the data pin while the latch is open
     HOLDS_OUTPUT = False
 
@@ -237,6 +238,7 @@ class ClockGate(Cell):
     """
 
     REFERENCES = (("clock", "clock"),)
+    OPTIONAL = ("side_inputs", "ladder")
 
     def output_side(self, edge):
         return CAPTURE if captured_value(edge) == 1 else REJECT

@@ -163,9 +163,6 @@ def stop_estimate(bench, points, wc, floor, reach):
     tau = max(taus.values())
     if not tau > 0:
         raise StopError(f"{bench.name} {bench.corner.name} {bench.edge}: estimated tau {tau:.3e} s is not positive")
-    if not near[resolving_side(bench)]:
-        raise StopError(f"{bench.name} {bench.corner.name} {bench.edge}: no {resolving_side(bench)}-side point with an "
-                        f"output crossing within {reach:.1e} s of wc")
     deepest = near[resolving_side(bench)][0]
     stop = deepest.output + tau * math.log(deepest.distance / floor) + tp
     return stop, {"tau_s": tau, "taus_s": taus, "tp_s": tp, "deepest_s": deepest.distance,

@@ -135,6 +135,9 @@ def timing_groups(cell, arcs, per_ps, per_ff):
         arcs = [(cell.delay_arcs()[0], arcs)]
     groups, templates = [], {}
     for arc, tables in arcs:
+        missing = [key for key in ("index_1", "index_2") if key not in tables]
+        if missing:
+            raise LibertyError(f"{arc.related} arc: {' and '.join(missing)} missing")
         index_1 = [value * per_ps for value in tables["index_1"]]
         index_2 = [value * per_ff for value in tables["index_2"]]
         rendered = []

@@ -204,14 +204,13 @@ def render(documents, cells, command, signoff_reports, ci_log=None, absent=(), s
     for name, document in documents.items():
         cell = cells[name]
         for corner, entry in document["corners"].items():
-            delay = entry["delay"]
-            tables = delay["tables"]
             conditions = entry["conditions"]
-            worst = delay.get("worst_probe") or {}
-            grid = f"{len(tables['index_1'])} x {len(tables['index_2'])}"
             arcs = {arc.name: (arc, arc_tables) for arc, arc_tables in table.arc_tables(entry, cell, f"{name} {corner}")}
             for edge, figures in entry["edges"].items():
                 arc, tp_tables = arcs[cell.tp_arc(edge)]
+                delay = entry["delay" if arc.name == cell.delay_arcs()[0].name else f"delay_{arc.name}"]
+                worst = delay.get("worst_probe") or {}
+                grid = f"{len(tp_tables['index_1'])} x {len(tp_tables['index_2'])}"
                 name_of_table = cell.delay_table(edge)
                 slew = conditions["clock_slew_ps"] if arc.related == cell.clock else conditions["data_slew_ps"]
                 value = nldm.delay_at(tp_tables, name_of_table, slew, conditions["load_ff"])

@@ -1,6 +1,6 @@
 # ivsyncwindow
 
-ivsyncwindow characterises the metastability of ASAP7 flip-flops with ngspice, down to supplies well under the kit's nominal, and writes models that timing tools read. For each cell, data edge and corner it finds the critical separation wc by bisection on the kit's transistor netlist, fits tau on each side of wc from the master latch's own crossing and the window C of the recovery law |wi - wc| = C·exp(-Tm/tau) from the output, checks the fit at half the time step, and measures the clock-to-output delay tables and pin capacitances (D in both clock states). A cell and corner whose Tp or tau moves by more than 1 % at half the step is left out of the Liberty file and listed in `signoff/pending`. The results go to a JSON table and to one Liberty file per cell and corner, with the constants as `define()`d attributes on the data pin.
+ivsyncwindow characterises the metastability of ASAP7 flip-flops, a latch and a clock gate with ngspice, down to supplies well under the kit's nominal, and writes models that timing tools read. For each cell, data edge and corner it finds the critical separation wc by bisection on the kit's transistor netlist, fits tau on each side of wc from the master latch's own crossing and the window C of the recovery law |wi - wc| = C·exp(-Tm/tau) from the output, checks the fit at half the time step, and measures the delay tables of each arc (clock to output, and D to Q for the latch) and pin capacitances (the data pin in both clock states). A cell and corner whose Tp or tau moves by more than 1 % at half the step is left out of the Liberty file and listed in `signoff/pending`. The results go to a JSON table and to one Liberty file per cell and corner, with the constants as `define()`d attributes on the data pin.
 
 The method follows "Effect of RFI on the Error Probabilities of Synchronizer Circuits" (Li, Zaky and Balmain), sections II and III. Every number comes from the project's own ngspice runs.
 
@@ -44,11 +44,15 @@ The Python packages are numpy, scipy, lmfit, scikit-learn, jinja2, liberty-parse
 
     ivsyncwindow char --build build/release --cells DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_L DFFLQNx2_ASAP7_75t_SL SDFHx2_ASAP7_75t_R --corners tt_0p70v_25c ff_0p77v_0c ss_0p63v_100c
 
-followed by `fit`, `lib`, `latch` and `playback` with the same options. A build folder of its own keeps these cells out of the CI sign-off, which reads every Liberty file in `build/lib/<corner>/`. `reports/flipflops.md` is the report of that run, and `signoff/pending` lists each cell, edge and corner it left out, with its measured miss.
+followed by `fit`, `lib`, `latch` and `playback` with the same options. The latch and the clock gate are made the same way:
+
+    ivsyncwindow char --build build/release --cells DHLx1_ASAP7_75t_L ICGx1_ASAP7_75t_SL --corners tt_0p70v_25c ff_0p77v_0c ss_0p63v_100c
+
+and `reports/latch_clockgate.md` is the report of that run. The method's Cell kinds section in `doc/method.rst` states where each kind reads Tp and Tr. A build folder of its own keeps these cells out of the CI sign-off, which reads every Liberty file in `build/lib/<corner>/`. `reports/flipflops.md` is the report of that run, and `signoff/pending` lists each cell, edge and corner it left out, with its measured miss.
 
 ## Sign-off
 
-The project is signed off by the `signoff` command installed on the machine. CI runs the netlist check, the balanced latch, playback and the timed path on the sample it has just built, each failing CI when missed, and then `signoff run signoff/ivsyncwindow.toml`, which also plants the faults in `tests/faults/` in a copy of the project and requires each to be caught. `signoff/tt.toml`, `signoff/ff.toml` and `signoff/ss.toml` judge the committed Liberty samples of the four flip-flops in `libs/<corner>/` at each card's nominal corner, and CI runs each of them. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet figures and unbuilt parts, which CI prints.
+The project is signed off by the `signoff` command installed on the machine. CI runs the netlist check, the balanced latch, playback and the timed path on the sample it has just built, each failing CI when missed, and then `signoff run signoff/ivsyncwindow.toml`, which also plants the faults in `tests/faults/` in a copy of the project and requires each to be caught. `signoff/tt.toml`, `signoff/ff.toml` and `signoff/ss.toml` judge the committed Liberty samples of the four flip-flops, the latch and the clock gate in `libs/<corner>/` at each card's nominal corner, and CI runs each of them. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet figures and unbuilt parts, which CI prints.
 
 ## Layout
 
