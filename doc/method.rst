@@ -180,7 +180,7 @@ On DFFLQNx2_ASAP7_75t_SL at tt_0p70v_25c the master's local slope stays within 1
 Tolerance ladder
 ----------------
 
-``bench/ladder.py`` runs each rung of ``config/settings.toml`` at one cell, corner and edge with its own wc search, and the same distances about that wc, and fits tau on the master crossing as the characterisation does. On DFFHQNx1_ASAP7_75t_R with rising data (``reports/ladder.md``) the half step, the perturbed step and ``reltol=1e-4`` changed tau by at most 0.03 % at tt_0p70v_25c. At tt_0p50v_25c they changed it by at most 0.3 % on the capture side and 0.9 % on the reject side, where the perturbed step also moved the reject-side crossings by 3 to 8 ps between 4e-15 and 1e-14 s, outside the fit window, for a reason not found. The rung with ``reltol=1e-5``, ``abstol=1e-13`` and ``vntol=1e-7`` aborted with "Timestep too small" at 0.70 V and gave crossing times off any line (8 to 9 % residual) at 0.50 V, so the base rung (0.5 ps, ``reltol=1e-3``) is used. A cell may name its own rung in ``config/cells.toml``. SDFHx2_ASAP7_75t_R names the damped rung (the base rung with ``xmu=0.3``), because with the base rung, with ``abstol=1e-13``, with gear integration and with ``rshunt`` its decks aborted with "Timestep too small" on the SE input network (``x0.n_m2_g``), and every aborted deck that was tried ran with the trapezoidal rule damped to ``xmu=0.3``. The damped rung has not been run through ``bench/ladder.py``.
+``bench/ladder.py`` runs each rung of ``config/settings.toml`` at one cell, corner and edge with its own wc search, and the same distances about that wc, and fits tau on the master crossing as the characterisation does. On DFFHQNx1_ASAP7_75t_R with rising data (``reports/ladder.md``) the half step, the perturbed step and ``reltol=1e-4`` changed tau by at most 0.03 % at tt_0p70v_25c. At tt_0p50v_25c they changed it by at most 0.3 % on the capture side and 0.9 % on the reject side, where the perturbed step also moved the reject-side crossings by 3 to 8 ps between 4e-15 and 1e-14 s, outside the fit window, for a reason not found. The rung with ``reltol=1e-5``, ``abstol=1e-13`` and ``vntol=1e-7`` aborted with "Timestep too small" at 0.70 V and gave crossing times off any line (8 to 9 % residual) at 0.50 V, so the base rung (0.5 ps, ``reltol=1e-3``) is used. A cell may name its own rung in ``config/cells.toml``. SDFHx2_ASAP7_75t_R names the damped rung (the base rung with ``xmu=0.3``), because with the base rung, with ``abstol=1e-13``, with gear integration and with ``rshunt`` its decks aborted with "Timestep too small" on the SE input network (``x0.n_m2_g``), and every aborted deck that was tried ran with the trapezoidal rule damped to ``xmu=0.3``. The damped rung has not been run through ``bench/ladder.py``. ICGx1_ASAP7_75t_SL names the tight rung (``reltol=1e-4``), because with the base rung its rising-ENA crossings at tt_0p70v_25c were not monotonic in distance between 1e-16 and 1e-15 s from wc (the runt fell 94.99 ps after the clock edge at 1.8e-16 s and 87.71 ps at 1e-16 s), and the fit start failed at 4.8 % of tau. GCLK swings while the enable latch is undecided, and the latch's storage node is the NAND's input. With the tight rung the same distances gave crossings that fell monotonically, and the half step of the base rung (0.25 ps) aborted with "Timestep too small" at the start of the measured clock ramp.
 
 Convergence
 -----------
