@@ -25,6 +25,6 @@ CLOAD out 0 {{ '%.6e'|format(load) }}
 .measure tran before_{{ event.name }} find i({{ event.source }}) at={{ '%.6e'|format(event.start) }}
 .measure tran after_{{ event.name }} find i({{ event.source }}) at={{ '%.6e'|format(event.end) }}
 {% endfor -%}
-.measure tran out_lowest min v(out) from={{ '%.6e'|format(quiet_from) }} to={{ '%.6e'|format(stop) }}
-.measure tran out_highest max v(out) from={{ '%.6e'|format(quiet_from) }} to={{ '%.6e'|format(stop) }}
+.measure tran out_lowest min v(out) from={{ '%.6e'|format(quiet_from) }} to={{ '%.6e'|format(quiet_to) }}
+.measure tran out_highest max v(out) from={{ '%.6e'|format(quiet_from) }} to={{ '%.6e'|format(quiet_to) }}
 .end

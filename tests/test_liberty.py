@@ -258,9 +258,16 @@ DATA_TABLES = {
 }
 
 
+ENABLED = {"rise_capacitance": 2.246, "fall_capacitance": 2.258, "capacitance": 2.252}
+DISABLED = {"rise_capacitance": 1.699, "fall_capacitance": 1.682, "capacitance": 1.691}
+
+
 def kind_caps(cell, pins):
-    """Clock figures, and for each other pin the two storage states of the cell's own capacitance deck."""
+    """Clock figures (in each stored state where the kind has them), and for each other pin the two
+    storage states of the cell's own capacitance deck."""
     caps = {"CLK": {"rise_capacitance": 0.47, "fall_capacitance": 0.48, "capacitance": 0.475}}
+    if cell.CLOCK_STATES:
+        caps["CLK"] = nldm.state_summary(dict(zip(cell.CLOCK_STATES, (DISABLED, ENABLED))), "CLK", cell.CLOCK_STATES)
     closed, transparent = cell.capacitance_states
     for pin in pins:
         caps[pin] = nldm.state_summary({closed: CLOSED, transparent: TRANSPARENT}, pin, cell.capacitance_states)
@@ -361,6 +368,21 @@ def test_clock_gate_pin_roles_capacitance_and_constants(header):
     assert float(pins["ENA"]["ivs_wc_fall"]) == pytest.approx(-2.75)
     for pin in ("CLK", "SE", "GCLK"):
         assert pins[pin]["ivs_tau_rise"] is None
+
+
+def test_clock_gate_clock_pin_takes_the_larger_stored_state(header):
+    _, _, pins = parsed(render_gate(header))
+    assert float(pins["CLK"]["capacitance"]) == pytest.approx(2.252)
+    assert float(pins["CLK"]["rise_capacitance"]) == pytest.approx(2.246)
+    assert list(pins["CLK"]["rise_capacitance_range"]) == pytest.approx([1.699, 2.246])
+    assert list(pins["CLK"]["fall_capacitance_range"]) == pytest.approx([1.682, 2.258])
+
+
+def test_clock_gate_clock_pin_in_one_stored_state_fails(header):
+    caps = kind_caps(GATE, ["SE", "ENA"])
+    caps["CLK"] = dict(DISABLED)
+    with pytest.raises(liberty.LibertyError, match="pin CLK has no capacitance per clock state"):
+        liberty.render(GATE, CORNER, header, 0.26244, TABLES, caps, CONSTANTS)
 
 
 def test_clock_gate_without_its_test_pin_capacitance_fails(header):

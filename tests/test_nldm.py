@@ -593,11 +593,32 @@ def test_capacitance_deck_moves_data_in_both_clock_states(name, closed_level):
 def test_latch_kinds_move_their_inputs_with_the_latch_closed_and_open(name, ports, closed_level):
     text, _, _, events, _ = bench(name, ports=ports).capacitance_deck(195.6)
     clock = pwl(text, "VCLK")
-    for event in events:
-        if event["state"]:
-            held = closed_level if event["state"] == "latch_closed" else 0.7 - closed_level
-            assert level(clock, event["start"]) == held and level(clock, event["end"]) == held
-    assert {event["state"] for event in events} == {"latch_closed", "latch_transparent", None}
+    inputs = [event for event in events if event["pin"] != "CLK"]
+    for event in inputs:
+        held = closed_level if event["state"] == "latch_closed" else 0.7 - closed_level
+        assert level(clock, event["start"]) == held and level(clock, event["end"]) == held
+    assert {event["state"] for event in inputs} == {"latch_closed", "latch_transparent"}
+
+
+def test_clock_gate_reads_its_clock_with_each_stored_enable():
+    text, names, _, events, _ = bench("ICGx1_ASAP7_75t_SL", ports=("VSS", "VDD", "ENA", "SE", "CLK", "GCLK")
+                                      ).capacitance_deck(195.6)
+    clock_events = [event for event in events if event["pin"] == "CLK"]
+    data = pwl(text, "VD")
+    stored = {"enable_stored_0": 0.0, "enable_stored_1": 0.7}
+    assert {event["state"] for event in clock_events} == set(stored)
+    for event in clock_events:
+        assert level(data, event["start"]) == stored[event["state"]], event["name"]
+    assert sorted(event["direction"] for event in clock_events if event["state"] == "enable_stored_1") == ["fall", "rise"]
+
+    # the output hold is judged only before the first clock edge with 1 stored
+    quiet_to = float(re.search(r"out_lowest min v\(out\) from=\S+ to=(\S+)", text).group(1))
+    assert quiet_to < min(event["start"] for event in clock_events if event["state"] == "enable_stored_1")
+
+
+def test_flip_flop_reads_its_clock_in_one_state():
+    events = bench("DFFHQNx1_ASAP7_75t_R").capacitance_deck(195.6)[3]
+    assert {event["state"] for event in events if event["pin"] == "CLK"} == {None}
 
 
 def calibration_run(settle_ps, delay_ps=50.0, keep=True):

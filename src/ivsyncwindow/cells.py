@@ -93,6 +93,8 @@ class Cell:
     TRANSPARENT = "latch_transparent"
     # whether the output holds through the capacitance deck
     HOLDS_OUTPUT = True
+    # stored states in which the clock pin's charge is read; none means one reading
+    CLOCK_STATES = ()
 
     def nets(self, clock, data, output):
         """Net of every pin: the supplies, the given clock, data and output nets, and a tie for each side input."""
@@ -165,6 +167,10 @@ class Cell:
     @property
     def capacitance_states(self):
         return tuple(state for _, state in self.capacitance_sequence() if state)
+
+    def clock_capacitance_edges(self):
+        """Clock edges after the capacitance sequence: direction, clock state read there, data level set after it."""
+        return []
 
     def pin_roles(self):
         """Extra Liberty attributes of each pin, by pin name."""
@@ -239,9 +245,20 @@ class ClockGate(Cell):
 
     REFERENCES = (("clock", "clock"),)
     OPTIONAL = ("side_inputs", "ladder")
+    CLOCK_STATES = ("enable_stored_0", "enable_stored_1")
 
     def output_side(self, edge):
         return CAPTURE if captured_value(edge) == 1 else REJECT
+
+    def clock_capacitance_edges(self):
+        """With the enable stored as 1 the clock also drives the output gate as the pulse swings.
+
+        The capacitance sequence ends closed with 0 stored. The latch opens, the enable is set, and
+        the clock's next rise and fall are read with 1 stored.
+        """
+        closing = self.metastable_edge
+        opening = opposite(closing)
+        return [(opening, None, 1), (closing, self.CLOCK_STATES[1], None), (opening, self.CLOCK_STATES[1], None)]
 
     def resolving_side(self, edge):
         """The side on which the enable latch resolves to 0.

@@ -251,11 +251,12 @@ class DelayBench:
         side_changes = {pin: [] for pin in sides}
         per_edge = 3 + 2 * len(sides)
         edges, changes, events = [], [], []
+        clock_state = self.cell.CLOCK_STATES[0] if self.cell.CLOCK_STATES else None
         for index, (direction, state) in enumerate(self.cell.capacitance_sequence()):
             time = start + per_edge * index * phase
             edges.append((time, direction, clock_ramp[direction]))
             if index:
-                events.append(self.charge_event(clock, "vclk", direction, None, time, phase))
+                events.append(self.charge_event(clock, "vclk", direction, clock_state, time, phase))
             if state:
                 rise, fall = time + phase, time + 2 * phase
                 changes += [(rise, data_ramp["rise"], self.vdd), (fall, data_ramp["fall"], 0.0)]
@@ -269,6 +270,16 @@ class DelayBench:
                                           (back, data_ramp[opposite(leaving)], level)]
                     events += [self.charge_event(pin, f"v{pin.lower()}", leaving, state, away, phase),
                                self.charge_event(pin, f"v{pin.lower()}", opposite(leaving), state, back, phase)]
+        # the output may move from the first clock edge of another stored state on
+        quiet_to = edges[-1][0] + phase + TAIL_PS
+        time = edges[-1][0] + per_edge * phase
+        for direction, state, level in self.cell.clock_capacitance_edges():
+            edges.append((time, direction, clock_ramp[direction]))
+            if state:
+                events.append(self.charge_event(clock, "vclk", direction, state, time, phase))
+            if level is not None:
+                changes.append((time + phase, data_ramp["rise" if level else "fall"], self.vdd * level))
+            time += 2 * phase
         stop = edges[-1][0] + phase + TAIL_PS
         side_sources = {pin: f"PWL({self.data_points(side_changes[pin], level)})" if side_changes[pin] else level
                         for pin, level in sides.items()}
@@ -279,7 +290,7 @@ class DelayBench:
             ports=self.ports_line(), side_inputs=side_sources, clock_pwl=self.clock_points(edges),
             data_pwl=self.data_points(changes, 0.0),
             load=self.load_ff * FF, step=self.step_ps * PS, stop=stop * PS, events=events,
-            quiet_from=(start + phase) * PS)
+            quiet_from=(start + phase) * PS, quiet_to=quiet_to * PS)
         return text, self.capacitance_names(events), [], events, phase
 
     @staticmethod
@@ -324,7 +335,8 @@ class DelayBench:
             else:
                 states.setdefault(pin, {})[state] = figures
         for pin, measured in states.items():
-            pins[pin] = state_summary(measured, f"{where}: {pin}", self.cell.capacitance_states)
+            names = self.cell.CLOCK_STATES if pin == self.cell.clock else self.cell.capacitance_states
+            pins[pin] = state_summary(measured, f"{where}: {pin}", names)
         return pins
 
 

@@ -185,7 +185,7 @@ def render(cell, corner, header, area, arcs, caps, constants):
         storage_header=storage_header(groups["storage"]), function=groups.get("function"),
         state_function=groups.get("state_function"), internal=groups.get("internal"),
         gating=groups.get("clock_gating_integrated_cell"), roles=roles,
-        clock_pin=pin_capacitance(caps, cell.clock, per_ff),
+        clock_pin=pin_capacitance(caps, cell.clock, per_ff, states=cell.CLOCK_STATES),
         data_pin=pin_capacitance(caps, cell.data, per_ff, states=cell.capacitance_states),
         side_pins=[(pin, pin_capacitance(caps, pin, per_ff, states=cell.capacitance_states)) for pin in cell.side_inputs])
 
