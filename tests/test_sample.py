@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ivsyncwindow import cells as celllib, kit as kitlib, nldm, recovery, testbench
+from ivsyncwindow import cells as celllib, kit as kitlib, nldm, recovery, table, testbench
 from ivsyncwindow.pool import Simulator
 from ivsyncwindow.search import CAPTURE, REJECT, Point, Runner
 
@@ -109,55 +109,74 @@ def raw_crossings(name, corner, edge, side):
         if point.outcome != side or (point.separation > wc) != (side == CAPTURE):
             continue
         new, old = recovery.latch_times(point, sign)
-        rows[round(abs(point.separation - wc) / 1e-12, 12)] = (new if side == CAPTURE else old, point.tout)
+        rows[round(abs(point.separation - wc) / 1e-12, 12)] = (new if side == CAPTURE else old, point.tout,
+                                                               point.separation)
     return rows, raw
+
+
+def origin(cell, edge, side, separation):
+    """Where Tr of a run starts, less the measured clock edge: the data edge lies a separation earlier."""
+    return -separation if cell.reference(edge, side) == "data" else 0.0
 
 
 def test_tau_against_the_slope_of_two_raw_master_crossings(cell):
     # hand check from the decks' own measures at the window's two ends, not from the fit's samples
     name, document = cell
+    kind = celllib.load()[name]
     for corner, edge, entry in entries(document):
         for side in SIDES:
             fit = entry["sides"][side]
             rows, _ = raw_crossings(name, corner, edge, side)
             near, far = round(fit["window_from_ps"], 12), round(fit["window_to_ps"], 12)
-            by_hand = (rows[near][0] - rows[far][0]) / 1e-12 / math.log(far / near)
+            tr = {d: rows[d][0] - origin(kind, edge, side, rows[d][2]) for d in (near, far)}
+            by_hand = (tr[near] - tr[far]) / 1e-12 / math.log(far / near)
             assert by_hand == pytest.approx(fit["tau_ps"], rel=0.01), f"{name} {corner} {edge} {side}"
 
 
 def test_window_against_the_nearest_raw_point(cell):
-    # hand check: C = abs(wi - wc)·exp(Tm/tau), Tm measured from the Tp run's own output crossing
+    # hand check: C = abs(wi - wc)·exp(Tm/tau), Tm measured from the Tp run's own output crossing,
+    # each time from its side's Tr reference
     name, document = cell
+    kind = celllib.load()[name]
     for corner, edge, entry in entries(document):
-        capture_rows, raw = raw_crossings(name, corner, edge, CAPTURE)
-        tp_out = raw["tp_point"]["tout"]
-        capture_near = round(entry["sides"][CAPTURE]["window_from_ps"], 12)
-        master, output = capture_rows[capture_near]
+        resolving = kind.resolving_side(edge)
+        resolving_rows, raw = raw_crossings(name, corner, edge, resolving)
+        tp_point = raw["tp_point"]
+        tp_out = tp_point["tout"] - origin(kind, edge, kind.output_side(edge), tp_point["separation"])
+        master, output, _ = resolving_rows[round(entry["sides"][resolving]["window_from_ps"], 12)]
         delay = output - master
         for side in SIDES:
             fit = entry["sides"][side]
-            rows = capture_rows if side == CAPTURE else raw_crossings(name, corner, edge, side)[0]
+            rows = resolving_rows if side == resolving else raw_crossings(name, corner, edge, side)[0]
             near = round(fit["window_from_ps"], 12)
-            crossing = rows[near][1] if side == CAPTURE else rows[near][0] + delay
+            master, output, separation = rows[near]
+            crossing = (output if side == resolving else master + delay) - origin(kind, edge, side, separation)
             by_hand = near * math.exp((crossing - tp_out) / 1e-12 / fit["tau_ps"])
             assert by_hand == pytest.approx(fit["window_values_ps"][0], rel=1e-6), f"{name} {corner} {edge} {side}"
             assert fit["window_ps"] == pytest.approx(by_hand, rel=fit["window_spread_rel"] + 1e-9)
 
 
 def test_tp_against_the_delay_table(cell):
-    # the two output tables differ by 0.27 ps at 0.70 V, so the bound of 0.1 % must stay below that
-    # to catch a swapped edge
+    # the two clock-to-output tables of DFFHQNx1 differ by 0.27 ps at 0.70 V, so the bound of 0.1 %
+    # must stay below that to catch a swapped edge. The latch's Tp is read on its D-to-Q arc, whose
+    # table is driven by a straight ramp where the decks' data edge is a tanh of the same 10 % to 90 %
+    # time, so Tp lies about 1 % below the table there; its two tables differ by about 9 %.
     name, document = cell
     cells = celllib.load()
+    kind = cells[name]
     for corner, edge, entry in entries(document):
         conditions = document["corners"][corner]["conditions"]
-        tables = document["corners"][corner]["delay"]["tables"]
-        table_name = cells[name].delay_table(edge)
-        expected = nldm.delay_at(tables, table_name, conditions["clock_slew_ps"], conditions["load_ff"])
-        bound = 1e-3 * expected
+        arcs = {arc.name: (arc, tables) for arc, tables in
+                table.arc_tables(document["corners"][corner], kind, f"{name} {corner}")}
+        arc, tables = arcs[kind.tp_arc(edge)]
+        by_clock = arc.related == kind.clock
+        slew = conditions["clock_slew_ps"] if by_clock else conditions["data_slew_ps"]
+        table_name = kind.delay_table(edge)
+        expected = nldm.delay_at(tables, table_name, slew, conditions["load_ff"])
+        bound = (1e-3 if by_clock else 3e-2) * expected
         assert entry["tp_ps"] == pytest.approx(expected, abs=bound), f"{name} {corner} {edge}: {table_name}"
         other = "cell_rise" if table_name == "cell_fall" else "cell_fall"
-        swapped = nldm.delay_at(tables, other, conditions["clock_slew_ps"], conditions["load_ff"])
+        swapped = nldm.delay_at(tables, other, slew, conditions["load_ff"])
         assert abs(swapped - entry["tp_ps"]) > bound, f"{name} {corner} {edge}: the two tables cannot tell the edges apart"
 
 
