@@ -169,7 +169,9 @@ The search stops at its target bracket, at its monotonic floor, or at the stage 
 Fit window
 ----------
 
-The search narrows to 1e-19 s or to its monotonic floor. A second, short search then runs at a maximum step shortened by a part in a thousand, starting a hundred floors either side of wc. Fit points are run at eight distances a decade from a hundred floors out to 1e-14 s on each side, and at four distances a decade out to 3.2e-16 s at the shortened step, each placed about its own step's wc. A step is never compared at a fixed wi, because a 0.1 % change of the step moves wc by about 1e-16 s.
+The search narrows to 1e-19 s or to its monotonic floor. A second, short search then runs at a maximum step shortened by a part in a thousand, starting a hundred floors either side of wc. Fit points are run at eight distances a decade from a hundred floors out to 1e-14 s on each side, and at four distances a decade out to 3.2e-16 s at the shortened step (or a decade past the first of them, where a high floor puts that farther), each placed about its own step's wc. A step is never compared at a fixed wi, because a 0.1 % change of the step moves wc by about 1e-16 s.
+
+Where fit points resolve to the other side of wc, the two-separation stages of the search met a floor they could not see. The floor then becomes the farthest such distance and the fit starts at least a hundred floors out. DHLx1_ASAP7_75t_L at ss_0p63v_100c with rising data gave a capture at 1e-17 s, rejects at 1.33e-17 and 1.78e-17 s and captures from 2.37e-17 s on, after a search that had stayed monotonic down to a bracket below 1e-19 s, so its fit starts at 1.78e-15 s.
 
 The fit starts at the nearest of those distances from which every master crossing (and on the capture side every output crossing) at the shortened step agrees with the base step within 1 % of tau. The same rule serves every cell and corner, and ``config/`` holds no fit start. A cell and edge where even the farthest distance disagrees fails by name.
 

@@ -211,7 +211,8 @@ def characterise_edge(bench, simulator, settings):
     base = recovery.FLOOR_MARGIN * max(found.floor, perturbed_found.floor)
 
     distances = fit_distances(base, search_settings["fit_outer_s"], search_settings["fit_per_decade"])
-    probes = fit_distances(base, search_settings["start_outer_s"], search_settings["start_per_decade"])
+    # a floor high enough to put the base past the probes' outer end still gets a decade of probes
+    probes = fit_distances(base, max(search_settings["start_outer_s"], 10 * base), search_settings["start_per_decade"])
     tp_separation = far_separation(bench, wc)
     extra = run_sides(runner, wc, distances, found.stages + 1, [tp_separation], strict=False)
     tp_point = extra[-1]
