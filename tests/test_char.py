@@ -169,3 +169,21 @@ def test_run_sides_fails_on_an_unresolved_run_even_when_not_strict():
                       (CAPTURE if separation > 0 else REJECT))
     with pytest.raises(char.search.SearchError, match="gave unresolved"):
         char.run_sides(runner, 0.0, [1e-17, 1e-16], 1, strict=False)
+
+
+# perturbed-step probes
+
+SEARCH = {"start_outer_s": 3.2e-16, "start_per_decade": 4}
+
+
+def test_probes_reach_the_stated_outer_end_from_a_low_floor():
+    probes = char.probe_distances(1e-17, SEARCH)
+    assert probes[0] == pytest.approx(1e-17) and probes[-1] == pytest.approx(10 ** -15.5)
+    assert len(probes) == 7
+
+
+@pytest.mark.parametrize("base", [3.2e-16, 8.2e-16])
+def test_probes_reach_a_decade_past_a_base_at_or_beyond_the_outer_end(base):
+    probes = char.probe_distances(base, SEARCH)
+    assert probes[0] >= base * (1 - 1e-9) and probes[-1] <= 10 * base * (1 + 1e-9)
+    assert len(probes) >= 4

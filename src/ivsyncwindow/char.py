@@ -69,6 +69,12 @@ def fit_edge(bench, points, wc, nearest, tp_point, label, short=None):
     return tp, fits, messages, samples, sign
 
 
+def probe_distances(base, search_settings):
+    """Distances of the perturbed-step comparison, from the base out to start_outer_s or a decade past the base."""
+    outer = max(search_settings["start_outer_s"], 10 * base)
+    return fit_distances(base, outer, search_settings["start_per_decade"])
+
+
 def window_fill(samples, nearest):
     """Distances that halve, in ln, every gap of a window that holds too few points."""
     distances = sorted(s.distance for s in samples) or [nearest]
@@ -211,8 +217,7 @@ def characterise_edge(bench, simulator, settings):
     base = recovery.FLOOR_MARGIN * max(found.floor, perturbed_found.floor)
 
     distances = fit_distances(base, search_settings["fit_outer_s"], search_settings["fit_per_decade"])
-    # a floor high enough to put the base past the probes' outer end still gets a decade of probes
-    probes = fit_distances(base, max(search_settings["start_outer_s"], 10 * base), search_settings["start_per_decade"])
+    probes = probe_distances(base, search_settings)
     tp_separation = far_separation(bench, wc)
     extra = run_sides(runner, wc, distances, found.stages + 1, [tp_separation], strict=False)
     tp_point = extra[-1]
