@@ -187,3 +187,20 @@ def test_probes_reach_a_decade_past_a_base_at_or_beyond_the_outer_end(base):
     probes = char.probe_distances(base, SEARCH)
     assert probes[0] >= base * (1 - 1e-9) and probes[-1] <= 10 * base * (1 + 1e-9)
     assert len(probes) >= 4
+
+
+# crossing differences between the two steps
+
+@pytest.mark.parametrize("one_output, other_output, with_output, expected", [
+    (10e-12, 11e-12, True, 1e-12),
+    (10e-12, 11e-12, False, 0.0),
+    (None, None, True, 0.0),
+    (None, 11e-12, True, math.nan),
+    (10e-12, None, True, math.nan),
+])
+def test_crossing_differences(one_output, other_output, with_output, expected):
+    one = Sample(1e-16, 5e-12, 1e-16, one_output)
+    other = Sample(1e-16, 5.5e-12, 1e-16, other_output)
+    master, output = char.crossing_differences(one, other, with_output)
+    assert master == pytest.approx(0.5e-12)
+    assert output == pytest.approx(expected, nan_ok=True)

@@ -351,7 +351,9 @@ class StubSimulator:
     # rising data into QN: a capture ends low, a reject high with the master at its old sign
     ({"final0": 0.0, "latch0": -0.7, "tout0": 1000e-12}, (100.0, "capture")),
     ({"final0": 0.7, "latch0": 0.7, "tlatchp0": 980e-12}, (80.0 + 12.0, "reject")),
-    ({"final0": 0.0, "latch0": -0.7, "tout0": 880e-12}, (None, "capture without an output crossing after the clock edge")),
+    # an output that did not cross after the clock edge is read on the master, as the fit reads it
+    ({"final0": 0.0, "latch0": -0.7, "tout0": 880e-12}, (None, "capture without a master crossing after the clock edge")),
+    ({"final0": 0.0, "latch0": -0.7, "tout0": 880e-12, "tlatchn0": 985e-12}, (85.0 + 12.0, "capture")),
     ({"final0": 0.7, "latch0": 0.7, "tlatchp0": 600e-12}, (None, "reject without a master crossing after the clock edge")),
     ({"final0": 0.7, "latch0": 0.7}, (None, "reject without a master crossing after the clock edge")),
     ({"final0": 0.35, "latch0": 0.7}, (None, "unresolved")),

@@ -276,3 +276,33 @@ def test_reject_side_reach_adds_the_latch_to_output_delay():
     assert recovery.law_reach(reject, tau, tp, window, delay=20 * PS_) == pytest.approx(1e-15)
     with pytest.raises(FitError):
         recovery.law_reach(reject, tau, tp, window, delay=10 * PS_)
+
+
+# output side whose runt stops reaching half the supply
+
+def test_output_side_keeps_a_run_without_an_output_crossing_on_its_master():
+    from types import SimpleNamespace as Point
+    edge = 900 * PS
+    runt = Point(outcome=REJECT, separation=-1e-16, tout=edge + 95 * PS, tlatch_low=edge + 87 * PS, tlatch_high=None)
+    clean = Point(outcome=REJECT, separation=-2e-14, tout=edge - 400 * PS, tlatch_low=edge + 50 * PS, tlatch_high=None)
+    sides = recovery.resolving_samples([runt, clean], 0.0, edge, edge - 12.5 * PS, 1.0, REJECT,
+                                       {CAPTURE: "clock", REJECT: "clock"})
+    assert [(s.resolving, s.output) for s in sides[REJECT]] == [(pytest.approx(87 * PS), pytest.approx(95 * PS)),
+                                                              (pytest.approx(50 * PS), None)]
+
+
+def test_output_side_reads_the_master_and_delay_where_its_output_did_not_cross():
+    distances = np.logspace(-17, -15, 8)
+    capture = side(distances)
+    for sample in capture[5:]:
+        sample.output = None
+    fits, errors = recovery.fit_sides(capture, side(distances, output=False), TP, "synthetic", CAPTURE)
+    assert not errors
+    assert fits[CAPTURE].law_hi == pytest.approx(distances[-1])
+    assert fits[CAPTURE].window == pytest.approx(WINDOW, rel=1e-6)
+
+
+def test_output_side_reach_ends_at_a_sample_without_output_and_without_a_delay():
+    samples, tau, tp, window = law_samples([0.0, 0.0, 0.0])
+    samples[1].output = None
+    assert recovery.law_reach(samples, tau, tp, window) == pytest.approx(1e-17)

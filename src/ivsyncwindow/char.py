@@ -112,6 +112,20 @@ def matched(samples, distance):
     return None
 
 
+def crossing_differences(one, other, with_output):
+    """Master and output crossing of other less those of one.
+
+    An output that crosses at one step and not at the other (a runt that reaches half the supply
+    at one step only) differs by an unknown amount.
+    """
+    master = other.resolving - one.resolving
+    if not with_output or one.output is None and other.output is None:
+        return master, 0.0
+    if one.output is None or other.output is None:
+        return master, math.nan
+    return master, other.output - one.output
+
+
 def fit_start(bench, base_points, wc, perturbed_points, perturbed_wc, distances):
     """The nearest distance from which both steps give the same crossing times about their own wc."""
     sign = latch_sign(base_points, wc)
@@ -128,9 +142,7 @@ def fit_start(bench, base_points, wc, perturbed_points, perturbed_wc, distances)
                 rows.append((distance, math.nan, math.nan))
                 continue
             compared.append(one)
-            master = other.resolving - one.resolving
-            output = other.output - one.output if side == moving else 0.0
-            rows.append((distance, master, output))
+            rows.append((distance, *crossing_differences(one, other, side == moving)))
         tau = recovery.slope_estimate(compared)
         worst = [(distance, math.nan if math.isnan(master) or math.isnan(output) else max(abs(master), abs(output)))
                  for distance, master, output in rows]
@@ -169,7 +181,10 @@ def stop_estimate(bench, points, wc, floor, reach):
     tau = max(taus.values())
     if not tau > 0:
         raise StopError(f"{bench.name} {bench.corner.name} {bench.edge}: estimated tau {tau:.3e} s is not positive")
-    deepest = near[resolving_side(bench)][0]
+    deepest = next((sample for sample in near[resolving_side(bench)] if sample.output is not None), None)
+    if deepest is None:
+        raise StopError(f"{bench.name} {bench.corner.name} {bench.edge}: no {resolving_side(bench)}-side point within "
+                        f"{reach:.1e} s of wc has an output crossing")
     stop = deepest.output + tau * math.log(deepest.distance / floor) + tp
     return stop, {"tau_s": tau, "taus_s": taus, "tp_s": tp, "deepest_s": deepest.distance,
                   "tr_deepest_s": deepest.output, "floor_s": floor, "stop_after_s": stop}

@@ -260,11 +260,11 @@ def direct(bench, simulator, separation_s, latch_to_output_ps):
     # a last crossing before the measured edge belongs to the pre-roll, not to this resolution
     clock_start = bench.edge_time - bench.clock.ramp / 2
     origin = recovery.reference_time(bench.cell.reference(bench.edge, outcome), bench.edge_time, separation_s)
+    # a runt that no longer reaches half the supply is read on the master, as the fit reads it
     if outcome == bench.cell.resolving_side(bench.edge):
         tout = values.get("tout0")
-        if tout is None or tout <= clock_start:
-            return None, f"{outcome} without an output crossing after the clock edge"
-        return (tout - origin) / PS, outcome
+        if tout is not None and tout > clock_start:
+            return (tout - origin) / PS, outcome
     crossing = values.get("tlatchp0") if latch > 0 else values.get("tlatchn0")
     if crossing is None or crossing <= clock_start:
         return None, f"{outcome} without a master crossing after the clock edge"

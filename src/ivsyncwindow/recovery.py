@@ -80,9 +80,11 @@ def latch_times(point, latch_new_sign):
 
 
 def resolving_samples(points, wc, edge_time, clock_start, latch_new_sign, output_side, references):
-    """Each side's own master-latch crossing, and the output crossing on the side that moves the output.
+    """Each side's own master-latch crossing, and the output crossing on the side whose output follows it.
 
-    Both are measured from the Tr reference that references names for the point's side.
+    Both are measured from the Tr reference that references names for the point's side. A run on
+    that side whose output does not cross after the clock edge (a runt that no longer reaches half
+    the supply) keeps its master crossing with no output crossing.
     """
     sides = {CAPTURE: [], REJECT: []}
     for p in points:
@@ -96,9 +98,7 @@ def resolving_samples(points, wc, edge_time, clock_start, latch_new_sign, output
             continue
         origin = reference_time(references[side], edge_time, p.separation)
         output = None
-        if side == output_side:
-            if p.tout is None or p.tout <= clock_start:
-                continue
+        if side == output_side and p.tout is not None and p.tout > clock_start:
             output = p.tout - origin
         sides[side].append(Sample(abs(p.separation - wc), crossing - origin, p.separation, output))
     return {side: sorted(samples, key=lambda s: s.distance) for side, samples in sides.items()}
@@ -207,7 +207,9 @@ def law_reach(samples, tau, tp, window, delay=None, share=LAW_SHARE):
     """
     reach = None
     for sample in samples:
-        resolving = sample.output if sample.output is not None else sample.resolving + (delay or 0.0)
+        if sample.output is None and delay is None:
+            break
+        resolving = sample.output if sample.output is not None else sample.resolving + delay
         law = tp + tau * math.log(window / sample.distance)
         if abs(resolving - law) > share * max(UNSEEN_PERCENT / 100 * abs(resolving), UNSEEN_S):
             break
@@ -236,10 +238,12 @@ def fit_sides(capture, reject, tp, label, output_side, nearest=None):
     except FitError as error:
         return fits, [FitError(f"{label} {output_side} side: {error}")]
     for side, samples in chosen.items():
+        # the output side reads its own output crossings, and its master plus the delay only where a
+        # run's output did not cross
         try:
             tau, stderr, worst, worst_at = fit_tau(samples, side, label)
-            window, spread, values = window_constant(samples, tau, tp, None if side == output_side else delay)
-            reach = law_reach(samples, tau, tp, window, None if side == output_side else delay)
+            window, spread, values = window_constant(samples, tau, tp, delay)
+            reach = law_reach(samples, tau, tp, window, delay)
         except FitError as error:
             errors.append(error)
             continue
