@@ -218,9 +218,9 @@ def render(documents, cells, command, signoff_reports, ci_log=None, absent=(), s
                         f"{worst.get('slew_ps')} ps, {worst.get('load_ff')} fF") if worst else "none"
                 lines.append(f"| {name} | {corner} | {edge} | {name_of_table} | {figures['tp_ps']:.3f} | {value:.3f} "
                              f"| {grid} | {miss} |")
-    lines += ["", "D is measured with the master latch closed and transparent; the larger state mean is written as "
-              "`capacitance` and both states go into the rise and fall ranges. The check deck repeats the written "
-              "state with twice the data ramp.", "",
+    lines += ["", "The data pin is measured with the storage latch (a flip-flop's master) closed and transparent; the "
+              "larger state mean is written as `capacitance` and both states go into the rise and fall ranges. The "
+              "check deck repeats the written state with twice the data ramp.", "",
               "| cell | corner | pin | state | rise (fF) | fall (fF) | capacitance (fF) |", "|---|---|---|---|---|---|---|"]
     for name, document in documents.items():
         for corner, entry in document["corners"].items():
