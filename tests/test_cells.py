@@ -7,6 +7,7 @@ import pytest
 from ivsyncwindow import cells as celllib, delaybench, kit as kitlib, testbench
 from ivsyncwindow.cells import CellError
 from ivsyncwindow.kit import KitError
+from test_nldm import level
 
 CONFIG = Path(__file__).parent / "cases" / "config"
 FLOP = "DFFHQNx1_ASAP7_75t_R"
@@ -318,12 +319,6 @@ def clock_edges(deck, source="VCLK"):
     return [(t0, "rise" if v1 > v0 else "fall", t1) for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 != v1]
 
 
-def level(points, time):
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if t0 <= time <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-    return points[-1][1]
-
 
 def data_middles(deck):
     return [float(middle) for middle in re.findall(r"^B_D\d+ d\d+ 0 V = .*tanh\(\(time-(\S+?)\)/", deck, re.M)]
@@ -380,36 +375,26 @@ def test_scan_cell_side_inputs_are_tied_in_every_deck(kit, cells, netlists, corn
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_latch_is_measured_at_its_closing_clock_fall(kit, cells, netlists, corner, edge):
-    bench, deck = separation_deck(kit, cells, netlists, corner, LATCH, edge)
+@pytest.mark.parametrize("name, directions, open_high", [(LATCH, ["fall", "rise", "fall"], True),
+                                                         (GATE, ["rise", "fall", "rise"], False)])
+def test_latch_kinds_are_measured_at_the_closing_edge(kit, cells, netlists, corner, edge, name, directions, open_high):
+    bench, deck = separation_deck(kit, cells, netlists, corner, name, edge)
     edges = clock_edges(deck)
-    assert [direction for _, direction, _ in edges] == ["fall", "rise", "fall"]
+    assert [direction for _, direction, _ in edges] == directions
     start, _, end = edges[-1]
     assert 0.5 * (start + end) == pytest.approx(bench.edge_time, rel=1e-9)
 
-    # D of the positive separation moves while the latch is still open, of the negative one after it closed
+    # data of the positive separation moves while the latch is still open, of the negative one after it closed
     clock = source_points(deck)
     early, late = data_middles(deck)
     assert edges[1][2] < early < bench.edge_time < late
-    assert level(clock, early) > 0.5 * VDD
-    assert level(clock, late) < 0.5 * VDD
+    assert (level(clock, early) > 0.5 * VDD) == open_high
+    assert (level(clock, late) > 0.5 * VDD) != open_high
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_clock_gate_is_measured_at_the_clock_rise_with_se_tied_low(kit, cells, netlists, corner, edge):
-    bench, deck = separation_deck(kit, cells, netlists, corner, GATE, edge)
-    edges = clock_edges(deck)
-    assert [direction for _, direction, _ in edges] == ["rise", "fall", "rise"]
-    start, _, end = edges[-1]
-    assert 0.5 * (start + end) == pytest.approx(bench.edge_time, rel=1e-9)
-
-    # ENA of the positive separation moves while the enable latch is open, that is while CLK is low
-    clock = source_points(deck)
-    early, late = data_middles(deck)
-    assert edges[1][2] < early < bench.edge_time < late
-    assert level(clock, early) < 0.5 * VDD
-    assert level(clock, late) > 0.5 * VDD
-
+def test_clock_gate_instances_tie_se_low(kit, cells, netlists, corner, edge):
+    _, deck = separation_deck(kit, cells, netlists, corner, GATE, edge)
     assert re.search(r"^VSE se_tie 0 0\.0$", deck, re.M)
     instances = tied(deck, testbench.subckt_ports(netlists[GATE], GATE), GATE)
     assert len(instances) == 2
