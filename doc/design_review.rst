@@ -21,7 +21,7 @@ Faults of the first review
    * - Tr and Tp rules did not fit the latch (DHLx1, Tp never settles when Tr is read from the closing edge) or the clock gate's falling enable (no GCLK edge on the capture side).
      - high
      - Each cell and data edge names its Tr reference per side in ``config/cells.toml`` (``tr_reference``). The latch reads Tr from the data edge on its capture side and from the closing clock edge on its reject side, with Tp the transparent D-to-Q delay. The clock gate reads Tp on the side that carries the GCLK pulse, and the output's Tr on the side where its enable latch resolves to 0, where the pulse is a runt (see the method's Cell kinds section, which gives the runs that showed GCLK rising while the latch was undecided).
-     - ``tests/test_cells.py`` (references, output and resolving sides, rendered decks of both cells), ``tests/test_glitch.py`` (two captured runs of the clock gate), ``tests/test_libs.py`` (Tp of the latch against its D-to-Q table, tau of both cells against two fresh storage-loop crossings), and the release build of both cells at the three nominal corners in ``reports/latch_clockgate.md``.
+     - ``tests/test_cells.py`` (references, output and resolving sides, rendered decks of both cells), ``tests/test_glitch.py`` (two captured runs of the clock gate), ``tests/test_libs.py`` (Tp of the latch against its D-to-Q table, tau of both cells against two fresh storage-loop crossings), the latch's release build at the three nominal corners in ``reports/latch.md``, and the clock gate's falling-enable runs named in the method's Cell kinds section. The clock gate's rising enable failed the fit start at every nominal corner and stands in ``signoff/pending`` (``ivs:cells:ICGx1_ASAP7_75t_SL``).
    * - The clock-offset delay was read from the pin's own 50 % crossing, which moves with the offset, so p was lost in noise and the beta-sign fault could not be caught.
      - high
      - Td and the offset separations are taken from the undisturbed programmed edge, and the sign check compares Tp(+Vp) - Tp(0) with the written p·Vp.
