@@ -186,7 +186,7 @@ def test_liberty_storage_group(cells, name, clocked_on, timing_type):
     groups = cells[name].liberty()
     assert groups["storage"] == celllib.StorageGroup("ff", ("IQ", "IQN"),
                                                      (("clocked_on", clocked_on), ("next_state", "D")))
-    assert groups["function"] == "IQN" and groups["timing_type"] == timing_type
+    assert groups["function"] == "IQN" and cells[name].delay_arcs()[0].timing_type == timing_type
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])

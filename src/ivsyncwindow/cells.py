@@ -193,8 +193,7 @@ class FlipFlop(Cell):
         falling = self.metastable_edge == "fall"
         storage = StorageGroup("ff", ("IQ", "IQN"), (("clocked_on", ("!" if falling else "") + self.clock),
                                                     ("next_state", self.next_state or self.data)))
-        return {"storage": storage, "function": "IQN" if self.output_inverted else "IQ",
-                "timing_type": self.delay_arcs()[0].timing_type}
+        return {"storage": storage, "function": "IQN" if self.output_inverted else "IQ"}
 
 
 class Latch(Cell):
@@ -231,8 +230,7 @@ class Latch(Cell):
     def liberty(self):
         storage = StorageGroup("latch", ("IQ", "IQN"), (("enable", ("!" if self.delay_edge == "fall" else "")
                                                          + self.clock), ("data_in", self.data)))
-        return {"storage": storage, "function": "IQN" if self.output_inverted else "IQ",
-                "timing_type": self.delay_arcs()[0].timing_type}
+        return {"storage": storage, "function": "IQN" if self.output_inverted else "IQ"}
 
 
 class ClockGate(Cell):
@@ -308,8 +306,7 @@ class ClockGate(Cell):
         rows.append(" ".join(["H", "-"] + (["-"] if tests else [])) + " : - : N")
         storage = StorageGroup("statetable", (" ".join(inputs), "IQ"), (("table", ", ".join(rows)),))
         return {"storage": storage, "function": None, "state_function": f"{self.clock} & IQ",
-                "clock_gating_integrated_cell": "latch_posedge_precontrol", "internal": "IQ",
-                "timing_type": "combinational"}
+                "clock_gating_integrated_cell": "latch_posedge_precontrol", "internal": "IQ"}
 
 
 KINDS = {"flip-flop": FlipFlop, "latch": Latch, "clock-gate": ClockGate}
