@@ -222,7 +222,7 @@ Clock-to-output ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_tra
      - ``combinational``, ``positive_unate``
      - a closing edge that stores 0, ENA set while the latch is open, then GCLK's rise at the CLK rise and its fall at the CLK fall
 
-The clock gate's CLK arc has no ``when``, and the sign-off drives it with the enable stored as 1. Every grid cell is probed at its centre. Where bilinear interpolation misses the direct run by more than 2.5 % or 1 ps (half the arc bound of 5 % or 2 ps), an index value is added in that interval and the table is measured again, for at most three rounds.
+The clock gate's CLK arc has no ``when``. Every grid cell is probed at its centre. Where bilinear interpolation misses the direct run by more than 2.5 % or 1 ps (half the arc bound of 5 % or 2 ps), an index value is added in that interval and the table is measured again, for at most three rounds.
 
 CLK and D capacitance is charge over swing: the source current is integrated over each transition of a 20 ps ramp, less leakage, and divided by the supply. D is measured in both clock states, with the master latch closed and with it transparent, because the transparent master loads the driving net more (0.545 fF against 0.469 fF on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c). ``capacitance`` is the larger state's mean of rise and fall, ``rise_capacitance`` and ``fall_capacitance`` the larger of each edge, and ``rise_capacitance_range`` and ``fall_capacitance_range`` hold both states. The written state is measured again in a second deck with twice the data ramp, and a difference above 2 % fails the cell and corner. The latch and the clock gate name their states ``latch_closed`` and ``latch_transparent``. The latch's output follows D while it is open, so its capacitance deck does not require the output to hold. Each toggle's phase starts at twice the deck gap (two delays of the cell), and where a pin still draws more than 1 % of its charge in the last quarter of its phase the deck runs again with every phase doubled, at most three times. The clock gate's delays are short (a gap of 18 ps at tt_0p70v_25c), and its ENA fall with the latch closed still drew 6.3 % of its charge in the last quarter of a 36 ps phase, through the stack behind the NOR of ENA and SE. The clock gate's CLK is read with the enable stored as 0 and, on a further rise and fall after ENA is set while the latch is open, with 1 stored, because the clock then also drives the NAND whose output swings. At tt_0p70v_25c it drew 1.69 fF with 0 stored and 2.25 fF with 1 stored. ``capacitance`` is the larger, and both states go into the ranges, as for the data pin.
 
