@@ -89,7 +89,7 @@ def test_latch_tp_against_its_data_to_output_table(corner):
     # second route: the transparent D-to-Q table of the committed sample at the separation decks'
     # slew and load. The decks' data edge is a tanh and the table's a straight ramp of the same
     # 10 % to 90 % time, which put Tp 0.8 % (rise) and 1.1 % (fall) below the table at
-    # tt_0p70v_25c in the trial build; the rise and fall tables differ by about 9 % there.
+    # tt_0p70v_25c in the release build of reports/latch.md; the rise and fall tables differ by about 9 % there.
     cell = "DHLx1_ASAP7_75t_L"
     constants = committed(cell, corner)
     settings = testbench.load_settings()
