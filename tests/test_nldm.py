@@ -103,7 +103,7 @@ def bench(cell_name="DFFHQNx1_ASAP7_75t_R", netlist=None, ports=("VSS", "VDD", "
     cell = cells.load()[cell_name]
     corner = kit.Corner("tt_0p70v_25c", "tt", 0.7, 25.0)
     return delaybench.DelayBench(cell=cell, corner=corner, netlist=netlist or "cell.sp", card="card.pm",
-                                 ports=list(ports), header=header(), data_slew_ps=20.0, step_ps=0.5,
+                                 ports=list(ports), header=header(), data_slew_ps=20.0, clock_slew_ps=20.0, step_ps=0.5,
                                  options="reltol=1e-3", load_ff=2.88, windows=delaybench.Windows(60.0, 16.0, 97.8, 97.8))
 
 

@@ -425,3 +425,9 @@ def test_fitted_edge_counts_the_tp_run_with_the_fit_runs():
            "tp_point": crossed(-150 * PS, REJECT, **twice)}
     entry = table.edge_entry(raw, 60 * PS, {CAPTURE: fit, REJECT: fit})
     assert entry["multiple_crossings"] == {CAPTURE: 0, REJECT: 2}
+
+
+def test_run_on_the_wrong_side_of_wc_never_counts():
+    twice = dict(tout=EDGE + 80 * PS, tout_first=EDGE + 30 * PS)
+    points = [crossed(5 * PS, REJECT, **twice), crossed(-5 * PS, CAPTURE, **twice)]
+    assert searching.crossing_counts(points, 0.0) == {CAPTURE: 0, REJECT: 0}

@@ -23,10 +23,6 @@ def latch_sign(points, wc):
     return signs.pop()
 
 
-def clock_start(bench):
-    return bench.edge_time - bench.clock.ramp / 2
-
-
 def output_side(bench):
     """The side that carries the normal output edge, where Tp is read."""
     return bench.cell.output_side(bench.edge)
@@ -42,7 +38,7 @@ def references(bench):
 
 
 def samples_of(bench, points, wc, sign):
-    return recovery.resolving_samples(points, wc, bench.edge_time, clock_start(bench), sign, resolving_side(bench),
+    return recovery.resolving_samples(points, wc, bench.edge_time, bench.clock_start, sign, resolving_side(bench),
                                       references(bench))
 
 

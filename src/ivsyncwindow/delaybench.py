@@ -53,11 +53,11 @@ class DelayBench:
     ports: list
     header: object
     data_slew_ps: float
+    clock_slew_ps: float
     step_ps: float
     options: str
     load_ff: float
     windows: Windows | None = None
-    clock_slew_ps: float = 20.0
     arc: object = None
 
     @property
@@ -240,7 +240,7 @@ class DelayBench:
         charge is read on every edge but the first.
         """
         data_slew_ps = data_slew_ps or self.data_slew_ps
-        clock_ramp = {direction: self.ramp_ps(self.data_slew_ps, direction) for direction in ("rise", "fall")}
+        clock_ramp = {direction: self.ramp_ps(self.clock_slew_ps, direction) for direction in ("rise", "fall")}
         data_ramp = {direction: self.ramp_ps(data_slew_ps, direction) for direction in ("rise", "fall")}
         phase = phase_ps + nudge * NUDGE_PS
         start = phase
@@ -285,7 +285,7 @@ class DelayBench:
                         for pin, level in sides.items()}
 
         text = decks.render(
-            "capacitance.sp.j2", cell=self.name, corner=self.corner, clock_slew_ps=self.data_slew_ps,
+            "capacitance.sp.j2", cell=self.name, corner=self.corner, clock_slew_ps=self.clock_slew_ps,
             data_slew_ps=data_slew_ps, options=self.options, card=self.card, netlist=self.netlist,
             ports=self.ports_line(), side_inputs=side_sources, clock_pwl=self.clock_points(edges),
             data_pwl=self.data_points(changes, 0.0),
@@ -322,9 +322,8 @@ class DelayBench:
             if not math.isfinite(capacitance) or capacitance <= 0:
                 raise CapacitanceError(f"{where}: {label} gives {capacitance:g} fF")
             if abs(tail) > TAIL_LIMIT * abs(charge):
-                raise ChargeTail(f"{where}: {label} still draws"
-                                       f" {100 * abs(tail / charge):.2f} % of its charge in the last"
-                                       f" {100 * TAIL_SHARE:g} % of a {phase_ps:.4g} ps phase")
+                raise ChargeTail(f"{where}: {label} still draws {100 * abs(tail / charge):.2f} % of its charge in"
+                                 f" the last {100 * TAIL_SHARE:g} % of a {phase_ps:.4g} ps phase")
             readings.setdefault((event["pin"], event["state"]), {})[f"{event['direction']}_capacitance"] = capacitance
 
         pins, states = {}, {}

@@ -258,7 +258,7 @@ def direct(bench, simulator, separation_s, latch_to_output_ps):
         return None, "unresolved"
 
     # a last crossing before the measured edge belongs to the pre-roll, not to this resolution
-    clock_start = bench.edge_time - bench.clock.ramp / 2
+    clock_start = bench.clock_start
     origin = recovery.reference_time(bench.cell.reference(bench.edge, outcome), bench.edge_time, separation_s)
     # a runt that no longer reaches half the supply is read on the master, as the fit reads it
     if outcome == bench.cell.resolving_side(bench.edge):

@@ -74,12 +74,12 @@ def crossing_counts(points, wc):
     """Runs per side whose output crossed half the supply more than once after the measured edge started.
 
     Tr of such a run is its last crossing. Unresolved runs are never counted, because they are never
-    classified.
+    classified, and neither is a run that resolved to the other side of wc, which no side's fit reads.
     """
     counts = {CAPTURE: 0, REJECT: 0}
     for point in points:
         side = CAPTURE if point.separation > wc else REJECT
-        if point.outcome in counts and point.crossings_after_edge > 1:
+        if point.outcome == side and point.crossings_after_edge > 1:
             counts[side] += 1
     return counts
 
@@ -147,7 +147,8 @@ class Runner:
                 separation=separation, outcome=classify(final, latch, vdd, self.new_output),
                 final=final, latch=latch, tout=values.get(f"tout{index}"),
                 tlatch_high=values.get(f"tlatchp{index}"), tlatch_low=values.get(f"tlatchn{index}"),
-                tout_first=values.get(f"tfirst{index}"), key=key, stage=stage, deck_size=len(separations), step=bench.step, stop=bench.stop))
+                tout_first=values.get(f"tfirst{index}"), key=key, stage=stage, deck_size=len(separations),
+                step=bench.step, stop=bench.stop))
         return points
 
     def run_groups(self, groups, stage):
