@@ -121,7 +121,8 @@ def test_clock_gate_tp_point_lies_on_the_pulse_side(edge, pulse, runt):
 
 @pytest.mark.parametrize("edge, pulse, runt", [("rise", CAPTURE, REJECT), ("fall", REJECT, CAPTURE)])
 def test_clock_gate_output_crossings_come_from_the_runt_side(edge, pulse, runt):
-    bench = SimpleNamespace(cell=GATE, edge=edge, edge_time=EDGE, clock=SimpleNamespace(ramp=25 * PS))
+    bench = SimpleNamespace(cell=GATE, edge=edge, edge_time=EDGE, clock=SimpleNamespace(ramp=25 * PS),
+                            clock_start=EDGE - 12.5 * PS)
     samples = char.samples_of(bench, gate_points(edge, 13.6 * PS), 0.0, 1.0)
     assert len(samples[runt]) == 4 and all(sample.output is not None for sample in samples[runt])
     assert samples[pulse] and all(sample.output is None for sample in samples[pulse])

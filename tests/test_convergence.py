@@ -28,6 +28,10 @@ class Bench(SearchBench):
     def with_step(self, step):
         return replace(self, step=step)
 
+    @property
+    def clock_start(self):
+        return self.edge_time - self.clock.ramp / 2
+
 
 class Synthetic:
     """A flip-flop whose wc moves with the step; at half step tau, C, Tp or the latch-to-output delay can change."""

@@ -327,6 +327,7 @@ class StubBench:
     edge = "rise"
     edge_time = 900e-12
     clock = type("Clock", (), {"ramp": 25e-12})()
+    clock_start = edge_time - 12.5e-12
     corner = type("Corner", (), {"vdd": 0.7})()
     files = []
 

@@ -18,7 +18,7 @@ FLOOR = 1e-19
 def bench():
     return SimpleNamespace(name="DFFHQNx1_ASAP7_75t_R", cell=cells.load()["DFFHQNx1_ASAP7_75t_R"],
                            corner=SimpleNamespace(name="tt_0p70v_25c"), edge="rise", edge_time=EDGE,
-                           clock=SimpleNamespace(ramp=25 * PS))
+                           clock=SimpleNamespace(ramp=25 * PS), clock_start=EDGE - 12.5 * PS)
 
 
 def point(distance, side, tau):
@@ -81,7 +81,7 @@ PULSE = 30 * PS
 
 def kind_bench(cell, edge):
     return SimpleNamespace(name=cell.name, cell=cell, corner=SimpleNamespace(name="tt_0p70v_25c"), edge=edge,
-                           edge_time=EDGE, clock=SimpleNamespace(ramp=25 * PS))
+                           edge_time=EDGE, clock=SimpleNamespace(ramp=25 * PS), clock_start=EDGE - 12.5 * PS)
 
 
 def gate_point(distance, side, tau, pulse_side):
