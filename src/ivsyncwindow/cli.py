@@ -119,14 +119,12 @@ def steps_for(cell):
     """The cell's characterisation steps: one per delay arc, then both data edges.
 
     Each step's entry goes to its place in the characterisation file, and a cell and corner is
-    written only when every step has succeeded. The first arc's entry is "delay", any other arc's
-    "delay_<name>".
+    written only when every step has succeeded. Each arc's entry stands at its table.arc_key.
     """
-    arcs = cell.delay_arcs()
-    steps = [Step("delay", ("delay",), delay_tables(arcs[0]))]
-    steps += [Step(f"delay_{arc.name}", (f"delay_{arc.name}",), delay_tables(arc)) for arc in arcs[1:]]
-    return tuple(steps) + (Step("rise", ("edges", "rise"), data_edge("rise")),
-                           Step("fall", ("edges", "fall"), data_edge("fall")))
+    steps = tuple(Step(table.arc_key(cell, arc), (table.arc_key(cell, arc),), delay_tables(arc))
+                  for arc in cell.delay_arcs())
+    return steps + (Step("rise", ("edges", "rise"), data_edge("rise")),
+                    Step("fall", ("edges", "fall"), data_edge("fall")))
 
 
 def cmd_char(args):

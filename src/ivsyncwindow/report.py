@@ -208,7 +208,7 @@ def render(documents, cells, command, signoff_reports, ci_log=None, absent=(), s
             arcs = {arc.name: (arc, arc_tables) for arc, arc_tables in table.arc_tables(entry, cell, f"{name} {corner}")}
             for edge, figures in entry["edges"].items():
                 arc, tp_tables = arcs[cell.tp_arc(edge)]
-                delay = entry["delay" if arc.name == cell.delay_arcs()[0].name else f"delay_{arc.name}"]
+                delay = entry[table.arc_key(cell, arc)]
                 worst = delay.get("worst_probe") or {}
                 grid = f"{len(tp_tables['index_1'])} x {len(tp_tables['index_2'])}"
                 name_of_table = cell.delay_table(edge)

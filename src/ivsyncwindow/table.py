@@ -132,11 +132,16 @@ def corner_entry(stored):
     return entry
 
 
+def arc_key(cell, arc):
+    """Where an arc's tables stand in a corner entry: "delay" for the cell's first arc, else "delay_<name>"."""
+    return "delay" if arc == cell.delay_arcs()[0] else f"delay_{arc.name}"
+
+
 def arc_tables(entry, cell, where):
     """Each delay arc of the cell with its stored tables, the first arc's under "delay"."""
     arcs = []
-    for index, arc in enumerate(cell.delay_arcs()):
-        key = "delay" if index == 0 else f"delay_{arc.name}"
+    for arc in cell.delay_arcs():
+        key = arc_key(cell, arc)
         stored = entry.get(key)
         if not isinstance(stored, dict) or not isinstance(stored.get("tables"), dict):
             raise ValueError(f"{where}: no {arc.name} arc tables ({key})")
