@@ -16,7 +16,7 @@ VD d 0 PWL({{ data_pwl }})
 X0 {{ ports }} {{ cell }}
 CLOAD out 0 {{ '%.6e'|format(load) }}
 
-.tran {{ '%.4e'|format(step) }} {{ '%.6e'|format(stop) }} uic
+.tran {{ '%.4e'|format(step) }} {{ '%.15e'|format(end) }} uic
 
 {% for event in events -%}
 * {{ event.source }} {{ event.direction }}s{{ ', ' ~ event.state|replace('_', ' ') if event.state else '' }}

@@ -18,7 +18,7 @@ VD d 0 PWL({{ data_pwl }})
 X0 {{ ports }} {{ cell }}
 CLOAD out 0 {{ '%.6e'|format(load) }}
 
-.tran {{ '%.4e'|format(step) }} {{ '%.6e'|format(stop) }} uic
+.tran {{ '%.4e'|format(step) }} {{ '%.15e'|format(end) }} uic
 
 {% for arc in arcs -%}
 * {{ arc.trigger }} {{ arc.trigger_edge }}s to store {{ arc.value }}: output {{ arc.output_edge }}s

@@ -26,7 +26,7 @@ SJOIN joint {{ storage[1] }} release 0 latchswitch
 * ngspice takes at most 99 par() calls a deck, so the difference is one B-source that every measure reads
 BDIFF storagediff 0 V = v({{ storage[0] }})-v({{ storage[1] }})
 
-.tran {{ '%.4e'|format(step) }} {{ '%.6e'|format(stop + 4 * step) }} uic
+.tran {{ '%.4e'|format(step) }} {{ '%.15e'|format(end) }} uic
 
 .measure tran final find v(storagediff) at={{ '%.6e'|format(stop) }}
 {% for time in grid %}.measure tran grid{{ loop.index0 }} find v(storagediff) at={{ '%.15e'|format(time) }}

@@ -19,8 +19,8 @@ X{{ loop.index0 }} {{ inst.ports }} {{ cell }}
 C{{ loop.index0 }} q{{ loop.index0 }} 0 {{ '%.6e'|format(load) }}
 {% endfor %}
 
-* the run goes a few steps past the measure time so that a find at the stop time stays in range
-.tran {{ '%.4e'|format(step) }} {{ '%.6e'|format(stop + 4 * step) }} uic
+* the run ends whole steps and a third past the last breakpoint, so a find at the stop time stays in range
+.tran {{ '%.4e'|format(step) }} {{ '%.15e'|format(end) }} uic
 
 {% for inst in instances %}
 .measure tran final{{ loop.index0 }} find v(q{{ loop.index0 }}) at={{ '%.6e'|format(stop) }}

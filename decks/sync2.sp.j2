@@ -18,8 +18,8 @@ VD d1 0 PWL({{ data_pwl }})
 X1 {{ first_ports }} {{ cell }}
 X2 {{ second_ports }} {{ cell }}
 
-* the run goes a few steps past the last measure time so that a find there stays in range
-.tran {{ '%.4e'|format(step) }} {{ '%.6e'|format(stop + 4 * step) }} uic
+* the run ends whole steps and a third past the last breakpoint, so a find at the last measure time stays in range
+.tran {{ '%.4e'|format(step) }} {{ '%.15e'|format(end) }} uic
 
 {% for arc in arcs -%}
 * capture of {{ arc.value }}: d2 {{ arc.edge }}s

@@ -120,3 +120,57 @@ def test_clock_helpers():
     assert clock.edges() == pytest.approx([300 * PS, 600 * PS, 900 * PS])
     assert clock.edge_mid(2) == pytest.approx(912.5 * PS)
     assert decks.tanh_scale(20 * PS) == pytest.approx(20 * PS / (2 * math.atanh(0.8)))
+
+
+# the run's end against its last breakpoint
+
+def tran_line(deck):
+    match = re.search(r"^\.tran (\S+) (\S+)", deck, re.M)
+    return float(match.group(1)), float(match.group(2))
+
+
+def last_breakpoint(deck):
+    times = []
+    for body in re.findall(r"PWL\(([^)]*)\)", deck):
+        numbers = [float(word) for word in body.split()]
+        times.append(numbers[-2])
+    return max(times)
+
+
+def steps_past(deck):
+    step, end = tran_line(deck)
+    return (end - last_breakpoint(deck)) / step
+
+
+def assert_a_third_past_whole_steps(deck):
+    past = steps_past(deck)
+    assert past >= decks.END_STEPS
+    assert past - math.floor(past) == pytest.approx(1 / 3, abs=0.01)
+
+
+@pytest.mark.parametrize("divisor", [1, 2, 4])
+def test_separation_deck_ends_a_third_of_a_step_past_whole_steps(kit, cells, corner, tmp_path, divisor):
+    bench = make_bench(kit, cells, corner, tmp_path, "DFFHQNx1_ASAP7_75t_R", "rise")
+    deck = bench.deck(SEPARATIONS, step=bench.step / divisor)
+    assert tran_line(deck)[0] == pytest.approx(bench.step / divisor)
+    assert_a_third_past_whole_steps(deck)
+    # the measures at the stop time lie inside the run
+    assert tran_line(deck)[1] > bench.stop + decks.END_STEPS * bench.step / divisor
+
+
+@pytest.mark.parametrize("divisor", [1, 2, 4])
+def test_delay_and_capacitance_decks_end_a_third_of_a_step_past_whole_steps(divisor):
+    from test_nldm import bench as delay_bench
+    testbench_ = delay_bench()
+    testbench_.step_ps /= divisor
+    text = testbench_.delay_deck(20.0, 2.88)[0]
+    assert_a_third_past_whole_steps(text)
+    window_ends = [float(value) for value in re.findall(r"^\.measure tran after_\S+ find v\(out\) at=(\S+)", text, re.M)]
+    assert tran_line(text)[1] > max(window_ends) + decks.END_STEPS * testbench_.step_ps * PS
+    assert_a_third_past_whole_steps(testbench_.capacitance_deck(30.0)[0])
+
+
+@pytest.mark.parametrize("last, covers, whole", [(1e-9, None, 4), (1e-9, 1e-9, 4), (1e-9, 1e-9 + 0.9 * 0.5 * PS, 5),
+                                                 (1e-9, 1e-9 + 1.1 * 0.5 * PS, 6), (1e-9, 0.5e-9, 4)])
+def test_run_end_counts_whole_steps_past_the_later_time(last, covers, whole):
+    assert decks.run_end(last, 0.5 * PS, covers) == pytest.approx(last + (whole + 1 / 3) * 0.5 * PS, rel=1e-15)

@@ -30,6 +30,27 @@ def tanh_scale(slew):
     return slew / (2 * ATANH_08)
 
 
+# ngspice adds up the time of its steps in floating point. A run that ended a whole number of maximum
+# steps past its last breakpoint landed about 5e-23 s short of its stop and tried a last step of
+# that size, and one scan flip-flop deck aborted there ("Timestep too small"). Every deck ends a whole
+# number of maximum steps plus a third past its last breakpoint: a third of a step stays a fraction
+# at every halving of the step.
+END_STEPS = 4
+END_FRACTION = 1 / 3
+
+
+def run_end(last_breakpoint, step, covers=None):
+    """The .tran stop of a deck whose sources end at last_breakpoint, past the time covers if given.
+
+    The run goes END_STEPS whole steps past the later of the two (rounded up to whole steps from the
+    breakpoint) and a third of a step more, so a find at either time stays inside the run.
+    """
+    whole = END_STEPS
+    if covers is not None and covers > last_breakpoint:
+        whole += math.ceil((covers - last_breakpoint) / step)
+    return last_breakpoint + (whole + END_FRACTION) * step
+
+
 def pwl(points):
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 

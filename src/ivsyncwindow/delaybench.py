@@ -24,6 +24,14 @@ TAIL_PS = 2.0
 NUDGE_PS = 0.0371
 
 
+def ramp_end(edges, *changes):
+    """Last breakpoint, in ps, of the clock edges (start, direction, ramp) and data changes (start, ramp, level)."""
+    ends = [start + ramp for start, _, ramp in edges]
+    for series in changes:
+        ends += [start + ramp for start, ramp, _ in series]
+    return max(ends)
+
+
 @dataclass
 class Windows:
     """Phase lengths in ps: output settling after the active ramp (linear in load), data gap, settle."""
@@ -191,7 +199,9 @@ class DelayBench:
             options=self.options, card=self.card, netlist=self.netlist, ports=self.ports_line(),
             side_inputs=self.cell.side_levels(self.vdd), clock_pwl=self.clock_points(timeline["edges"]),
             data_pwl=self.data_points(timeline["changes"], 0.0),
-            load=load_ff * FF, step=self.step_ps * PS, stop=timeline["stop"] * PS, arcs=arcs, settle=settle)
+            load=load_ff * FF, step=self.step_ps * PS, arcs=arcs, settle=settle,
+            end=decks.run_end(ramp_end(timeline["edges"], timeline["changes"]) * PS, self.step_ps * PS,
+                              covers=timeline["stop"] * PS))
         names = []
         for arc in arcs:
             names += [arc["delay"], arc["transition"], f"before_{arc['delay']}", f"after_{arc['delay']}"]
@@ -289,7 +299,9 @@ class DelayBench:
             data_slew_ps=data_slew_ps, options=self.options, card=self.card, netlist=self.netlist,
             ports=self.ports_line(), side_inputs=side_sources, clock_pwl=self.clock_points(edges),
             data_pwl=self.data_points(changes, 0.0),
-            load=self.load_ff * FF, step=self.step_ps * PS, stop=stop * PS, events=events,
+            load=self.load_ff * FF, step=self.step_ps * PS, events=events,
+            end=decks.run_end(ramp_end(edges, changes, *side_changes.values()) * PS, self.step_ps * PS,
+                              covers=stop * PS),
             quiet_from=(start + phase) * PS, quiet_to=quiet_to * PS)
         return text, self.capacitance_names(events), [], events, phase
 

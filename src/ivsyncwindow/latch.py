@@ -168,6 +168,7 @@ class LatchBench:
             ports=self.cell.port_line(self.ports, self.nets()),
             load=self.load, release=self.release, opening=OPENING, storage=self.storage,
             switch_on=SWITCH_ON, switch_off=SWITCH_OFF, step=self.step, stop=stop,
+            end=decks.run_end(stop, self.step),
             grid=self.grid(stop), probes=self.probes)
 
     def expected(self, stop):

@@ -107,7 +107,8 @@ class SeparationBench:
             options=self.options, card=self.card, netlist=self.netlist,
             side_inputs=self.cell.side_levels(self.corner.vdd), clock_pwl=self.clock.points(self.stop),
             instances=instances, tanh_scale=decks.tanh_scale(self.data_slew), load=self.load,
-            step=step or self.step, stop=self.stop, master=self.cell.master, clock_start=self.clock_start)
+            step=step or self.step, stop=self.stop, end=decks.run_end(self.stop, step or self.step),
+            master=self.cell.master, clock_start=self.clock_start)
 
     @staticmethod
     def expected(count):

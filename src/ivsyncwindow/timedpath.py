@@ -388,7 +388,7 @@ class PathBench:
             side_inputs=self.cell.side_levels(self.corner.vdd), clock_pwl=decks.pwl(clock), data_pwl=decks.pwl(data),
             first_ports=self.cell.port_line(self.ports, self.cell.nets("clk", "d1", "d2")),
             second_ports=self.cell.port_line(self.ports, self.cell.nets("clk", "d2", "q2")),
-            clock_edge=self.active, step=self.step, stop=stop, arcs=rows)
+            clock_edge=self.active, step=self.step, stop=stop, end=decks.run_end(stop, self.step), arcs=rows)
         names = [f"{kind}_{row['edge']}" for row in rows for kind in ("arrival", "before", "after")]
         return text, names, rows
 
