@@ -36,9 +36,11 @@ class Bench(SearchBench):
 class Synthetic:
     """A flip-flop whose wc moves with the step; at half step tau, C, Tp or the latch-to-output delay can change."""
 
-    def __init__(self, wc0, tau, tau_ratio=1.0, window_ratio=1.0, tp_ratio=1.0, delay_shift=0.0):
+    def __init__(self, wc0, tau, tau_ratio=1.0, window_ratio=1.0, tp_ratio=1.0, delay_shift=0.0, quarter=None):
         self.wc0, self.tau = wc0, tau
         self.tau_ratio, self.window_ratio, self.tp_ratio, self.delay_shift = tau_ratio, window_ratio, tp_ratio, delay_shift
+        # the quarter step's own tau and Tp ratios; without them it behaves as the half step
+        self.quarter = quarter
         self.executor = InlineExecutor()
         self.decks = []
 
@@ -52,6 +54,9 @@ class Synthetic:
         tau = self.tau * (self.tau_ratio if half else 1.0)
         window = WINDOW * (self.window_ratio if half else 1.0)
         tp = TP * (self.tp_ratio if half else 1.0)
+        if self.quarter is not None and step < 0.25 * PS:
+            tau = self.tau * self.quarter.get("tau", 1.0)
+            tp = TP * self.quarter.get("tp", 1.0)
         delay = OFFSET + (self.delay_shift if half else 0.0)
         values = {}
         for index, separation in enumerate(separations):
@@ -167,3 +172,52 @@ def test_too_few_fit_points_fail():
     samples = [recovery.Sample(d, 1.0, 0.0) for d in (1e-17, 2e-17, 3e-17, 4e-17, 5e-17)]
     with pytest.raises(convergence.ConvergenceError, match="5 fit points"):
         convergence.spread_over(samples)
+
+
+# the quarter step decides where the half step misses
+
+def steps_run(simulator):
+    return sorted({round(step / PS, 6) for _, step in simulator.decks})
+
+
+def test_half_step_within_the_bound_runs_no_quarter_step():
+    report, simulator = checked(tau_ratio=1.008)
+    assert "quarter" not in report and steps_run(simulator) == [0.25]
+    gate = table.gate({"convergence": report})
+    assert gate["write"] and gate["half_step_misses"] == {}
+
+
+@pytest.mark.parametrize("half", [1.03, 0.97])
+def test_quarter_step_that_agrees_with_the_full_step_writes_the_edge_and_lists_the_half_step(half):
+    report, simulator = checked(tau_ratio=half, quarter={"tau": 1.0})
+    assert steps_run(simulator) == [0.125, 0.25]
+    assert report["quarter"]["divisor"] == 4 and report["quarter"]["half_step_ps"] == pytest.approx(0.125)
+    gate = table.gate({"convergence": report})
+    assert gate["write"] and gate["misses"] == {}
+    assert gate["half_step_misses"]["tau"]["spread"] == pytest.approx(abs(half - 1), abs=0.0015)
+
+
+@pytest.mark.parametrize("half, quarter", [(1.03, 1.02), (1.03, 0.98), (0.97, 1.02), (0.97, 0.98)])
+def test_all_three_steps_apart_leave_the_edge_out(half, quarter):
+    report, _ = checked(tau_ratio=half, quarter={"tau": quarter})
+    gate = table.gate({"convergence": report})
+    assert not gate["write"]
+    assert gate["misses"]["tau"]["step"] == "quarter"
+    assert gate["misses"]["tau"]["spread"] == pytest.approx(abs(quarter - 1), abs=0.0015)
+
+
+@pytest.mark.parametrize("quarter, passed", [(1.0098, True), (1.0102, False), (0.9902, True), (0.9898, False)])
+def test_full_step_against_the_quarter_step_either_side_of_one_percent(quarter, passed):
+    # Tp carries the ratio exactly, so the hair either side of the bound is seen as it is set
+    report, _ = checked(tp_ratio=1.02, quarter={"tp": quarter})
+    assert report["quarter"]["worst_by_figure"]["tp"]["spread"] == pytest.approx(abs(quarter - 1), rel=1e-6)
+    gate = table.gate({"convergence": report})
+    assert gate["write"] is passed
+    assert "tp" in gate["half_step_misses"]
+
+
+def test_garbled_quarter_step_report_fails():
+    report, _ = checked(tau_ratio=1.03, quarter={"tau": 1.0})
+    report["quarter"] = {"sides": {}}
+    with pytest.raises(ValueError, match="quarter-step report"):
+        table.gate({"convergence": report})

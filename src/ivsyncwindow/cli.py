@@ -232,10 +232,17 @@ def cmd_lib(args):
                 # a model that misses must not stay in the library from an earlier run
                 left_out[f"{name} {corner.name}"] = misses
                 path.unlink(missing_ok=True)
-                log(f"{name} {corner.name}: left out of the library, half-step spread above 1 %: "
-                    + "; ".join(f"{edge} {figure} {item['side']} {item['spread'] * 100:.2f} %"
+                log(f"{name} {corner.name}: left out of the library, spread above 1 %: "
+                    + "; ".join(f"{edge} {figure} {item['side']} {item['spread'] * 100:.2f} % at"
+                                f" {item.get('step', 'half')} step"
                                 for edge, figures in misses.items() for figure, item in figures.items()))
                 continue
+            for edge in EDGES:
+                listed = entry["edges"][edge]["gate"].get("half_step_misses") or {}
+                if listed:
+                    log(f"{name} {corner.name} {edge}: written, the quarter step agrees with the full step; half-step"
+                        " spread above 1 % to list: " + "; ".join(f"{figure} {item['side']} {item['spread'] * 100:.2f} %"
+                                                               for figure, item in listed.items()))
             constants = {edge: {key: entry["edges"][edge][key] for key in ("tau_ps", "window_ps", "wc_ps", "tp_ps")}
                          for edge in EDGES}
             header = kitlib.read_header(kit.header_file(kitlib.flavour_of(name), corner.card))

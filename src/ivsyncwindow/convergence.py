@@ -2,6 +2,7 @@ import numpy as np
 
 from . import char, recovery, search
 from .search import CAPTURE, REJECT, Runner
+from .table import AGREEMENT, GATED
 
 POINTS_PER_SIDE = 6
 NAMES = ("tp", "tau", "window")
@@ -42,15 +43,28 @@ def verdict(sides):
 
 
 def check(bench, simulator, edge_result, settings):
-    """Tp, tau and C at the same distances from wc, at the full and at half the maximum step.
+    """The half-step report, and where its Tp or tau misses, the quarter-step report under "quarter"."""
+    report = step_report(bench, simulator, edge_result, settings, 2)
+    if gated_misses(report):
+        report["quarter"] = step_report(bench, simulator, edge_result, settings, 4)
+    return report
+
+
+def gated_misses(report, bound=AGREEMENT):
+    worst = report["worst_by_figure"]
+    return {name: worst[name] for name in GATED if worst[name]["spread"] > bound}
+
+
+def step_report(bench, simulator, edge_result, settings, divisor):
+    """Tp, tau and C at the same distances from wc, at the full and at a finer maximum step.
 
     Each step has its own wc (at 0.70 V a 0.1 % change of the step moved it by 1e-16 s), so the
-    half-step separations are placed about the half-step wc, one instance a deck.
+    finer step's separations are placed about its own wc, one instance a deck.
     """
     found = edge_result["search"]
     wc = edge_result["wc"]
     sign = edge_result["latch_sign"]
-    half = bench.with_step(bench.step / 2)
+    half = bench.with_step(bench.step / divisor)
     half_runner = Runner(half, simulator)
 
     # the half-step wc needs the same relative accuracy at the nearest fit distance as the full-step one
@@ -82,7 +96,7 @@ def check(bench, simulator, edge_result, settings):
     resolving = char.resolving_side(bench)
     full = side_figures(chosen[CAPTURE], chosen[REJECT], full_tp, "convergence, full step", resolving)
     halved = side_figures(half_samples[CAPTURE], half_samples[REJECT], half_tp, "convergence, half step", resolving)
-    report = {"step_ps": bench.step / 1e-12, "half_step_ps": half.step / 1e-12,
+    report = {"step_ps": bench.step / 1e-12, "half_step_ps": half.step / 1e-12, "divisor": divisor,
               "wc_shift_ps": (wc_half - wc) / 1e-12, "half_step_search_runs": len(refound.points),
               "half_step_floor_ps": refound.floor / 1e-12 if refound.floor else None, "sides": {}}
     for side in (CAPTURE, REJECT):

@@ -116,6 +116,14 @@ def cross_checks(build, names):
     return lines[:-1] if lines[-1] == "" else lines
 
 
+def quarter_spreads(convergence):
+    quarter = convergence.get("quarter")
+    if quarter is None:
+        return "not run"
+    worst = quarter["worst_by_figure"]
+    return f"{percent(worst['tp']['spread'])} / {percent(worst['tau']['spread'])}"
+
+
 def crossings(counts):
     """Runs per side whose output crossed half the supply more than once after the measured edge."""
     if not isinstance(counts, dict):
@@ -170,13 +178,15 @@ def render(documents, cells, command, signoff_reports, ci_log=None, absent=(), s
     lines += ["The noise floor is the final bracket where outcomes stayed monotonic. The fit starts at the nearest "
               "distance from which every crossing at a step shortened by a part in a thousand, placed about that "
               "step's own wc, agrees within 1 % of tau. The half-step spread is the relative change of Tp, tau and C "
-              "fitted from six points a side at half the maximum step. A Tp or tau spread above 1 % leaves the cell "
-              "and corner out of the Liberty file; a C spread above 1 % is listed and written.", "",
+              "fitted from six points a side at half the maximum step. Where the Tp or tau spread is above 1 %, the "
+              "same points run at a quarter of the step; the edge is written only if the full step agrees with the "
+              "quarter step within 1 %, and the half step's spread is then listed. Otherwise the cell "
+              "and corner are left out of the Liberty file. A C spread above 1 % is listed and written.", "",
               "| cell | corner | data | noise floor (s) | stages | fit from (s) | wc shift at perturbed step (fs) "
               "| stop after edge | wc shift at half step (fs) | Tp spread (%) | tau spread capture / reject (%) "
-              "| C spread capture / reject (%) | Liberty | runs | cached | run time (s) "
+              "| C spread capture / reject (%) | quarter-step Tp / tau spread (%) | Liberty | runs | cached | run time (s) "
               "| runs with repeated output crossings capture / reject |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, document in documents.items():
         for corner, entry in document["corners"].items():
             for edge, figures in entry["edges"].items():
@@ -192,7 +202,7 @@ def render(documents, cells, command, signoff_reports, ci_log=None, absent=(), s
                     f"| {figures['stop_ps']:.0f} | {figures['convergence']['wc_shift_ps'] * 1e3:.3f} | {percent(tp_spread)} "
                     f"| {percent(spreads['capture']['spread']['tau'])} / {percent(spreads['reject']['spread']['tau'])} "
                     f"| {percent(spreads['capture']['spread']['window'])} / {percent(spreads['reject']['spread']['window'])} "
-                    f"| {written} | {runs['runs']} | {runs['cached']} | {runs.get('run_s', 0):.0f} "
+                    f"| {quarter_spreads(figures['convergence'])} | {written} | {runs['runs']} | {runs['cached']} | {runs.get('run_s', 0):.0f} "
                     f"| {crossings(figures.get('multiple_crossings'))} |")
 
     lines += ["", "## Delay tables and pin capacitance", "",

@@ -177,7 +177,9 @@ def combined(sides):
 def gate(entry, bound=AGREEMENT):
     """Whether an edge's constants may be written: the half-step spread of Tp and tau within the bound.
 
-    A C spread past the bound is returned as a miss to list, and does not stop the edge.
+    Where the half step misses, the quarter step decides: the edge is written when the full step
+    agrees with it within the bound, and the half step's misses are returned to list. A C spread past
+    the bound is returned as a miss to list, and does not stop the edge.
     """
     convergence = entry.get("convergence")
     if not isinstance(convergence, dict) or "worst_by_figure" not in convergence:
@@ -185,7 +187,16 @@ def gate(entry, bound=AGREEMENT):
     worst = convergence["worst_by_figure"]
     misses = {name: worst[name] for name in GATED if worst[name]["spread"] > bound}
     window = worst["window"] if worst["window"]["spread"] > bound else None
-    return {"write": not misses, "misses": misses, "window_miss": window}
+    half_misses = {}
+    if misses:
+        quarter = convergence.get("quarter")
+        if quarter is not None:
+            if not isinstance(quarter, dict) or "worst_by_figure" not in quarter:
+                raise ValueError("edge entry has a quarter-step report without its spreads")
+            half_misses = misses
+            misses = {name: dict(quarter["worst_by_figure"][name], step="quarter") for name in GATED
+                      if quarter["worst_by_figure"][name]["spread"] > bound}
+    return {"write": not misses, "misses": misses, "window_miss": window, "half_step_misses": half_misses}
 
 
 EDGE_KEYS = ("tp_ps", "wc_ps", "tau_ps", "window_ps", "sides", "fit_start", "convergence", "gate")
