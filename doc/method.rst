@@ -90,7 +90,7 @@ With falling ENA the clock gate was characterised at tt_0p70v_25c and ff_0p77v_0
 Testbench
 ---------
 
-A separation deck holds an ideal clock source, the cell with a load capacitor on its output, and a data source. The clock is a straight ramp with the corner's slew. It makes a pre-roll edge that loads the old data value, releases, and then makes the measured edge, because the flip-flops' operating point does not converge with this model and every run starts with ``uic``. The data edge is a tanh B-source with the same 10 % to 90 % time, so it puts no breakpoint into the time-step control. A deck ends a few steps after its measure time, because a find at the exact stop time was seen to fall out of range.
+A separation deck holds an ideal clock source, the cell with a load capacitor on its output, and a data source. The clock is a straight ramp with the corner's slew. It makes a pre-roll edge that loads the old data value, releases, and then makes the measured edge, because the flip-flops' operating point does not converge with this model and every run starts with ``uic``. The data edge is a tanh B-source with the same 10 % to 90 % time, so it puts no breakpoint into the time-step control. Every deck ends four whole maximum steps and a third past its last breakpoint (or past its last measure time, rounded up to whole steps from the breakpoint, where that is later), so a find at the stop time stays in range. ngspice adds up its step times in floating point, and a run that ended a whole number of steps past its last breakpoint landed about 5e-23 s short of the stop and tried a last step of that size. A scan flip-flop deck aborted with "Timestep too small" exactly there (last accepted point 1.5144999999999505e-09 s against a stop of 1.5145e-09 s). A third of a step stays a fraction at every halving of the step, which a whole number of half steps would not.
 
 .. list-table:: Measurement conditions (``config/settings.toml``)
    :header-rows: 1
@@ -191,7 +191,7 @@ Convergence
 
 A short fresh search at half the maximum step starts a hundred floors either side of wc, widens by decades until its ends straddle the flip, narrows to a hundredth of the nearest fit distance, and measures the shift of wc. Six fit points a side, spread over the window, and the Tp separation are then run at half step about the half-step wc, one instance a deck. Tp, tau and C are fitted from them exactly as from the full-step points, the reject side taking its latch-to-output delay from the half-step capture side.
 
-A Tp or tau spread above 1 % leaves the cell at that corner out of the written Liberty file, removes a file that an earlier run wrote there, and is listed in ``signoff/pending`` as ``ivs:convergence:<cell>:<corner>`` with the spread. C is extrapolated to Tm = 0, so its relative change is about Tm/tau (about ten at the window) times that of tau. A C spread above 1 % is therefore listed as ``ivs:window-spread:<cell>:<corner>`` but the edge is still written, because the written window is judged at unseen separations by playback.
+Where the Tp or tau spread is above 1 %, the same distances and the Tp separation run again at a quarter of the maximum step, about the quarter step's own wc. The edge is written if the full step agrees with the quarter step within 1 % in Tp and tau, because the half step is then the outlier, and the half step's spread stays in ``signoff/pending`` by name as a listed figure. A step effect seen at one step alone is not enough to leave an edge out, as the case of DFFHQNx3_ASAP7_75t_L below shows. A Tp or tau spread above 1 % at the quarter step too leaves the cell at that corner out of the written Liberty file, removes a file that an earlier run wrote there, and is listed in ``signoff/pending`` as ``ivs:convergence:<cell>:<corner>`` with the spread. C is extrapolated to Tm = 0, so its relative change is about Tm/tau (about ten at the window) times that of tau. A C spread above 1 % is therefore listed as ``ivs:window-spread:<cell>:<corner>`` but the edge is still written, because the written window is judged at unseen separations by playback.
 
 Delay tables and capacitance
 ----------------------------
@@ -274,7 +274,7 @@ The timed path is ``synth/sync2.v``, mapped by Yosys (``synth/sync2.tcl``, ``dff
 Planted faults
 --------------
 
-``signoff/ivsyncwindow.toml`` plants three faults in a copy of the project after CI has built the sample. None of them runs the characterisation again.
+``signoff/ivsyncwindow.toml`` plants four faults in a copy of the project after CI has built the sample. None of them runs the characterisation again.
 
 .. list-table::
    :header-rows: 1
@@ -292,8 +292,11 @@ Planted faults
    * - gate length of the master's feedback devices (``feedback_devices`` in ``config/cells.toml``) doubled
      - ``tests/faults/feedback_length.py`` editing the prepared copy in ``build/netlists/``
      - ``ivsyncwindow netlist``
+   * - the same lengths doubled in the kit itself, which the netlist check then matches
+     - ``tests/faults/feedback_length_kit.py`` writing a copy of the kit to ``build/fault_kit/`` with the edited ``asap7sc7p5t_28_R.sp`` and links to every other file, run with ``PDK_ROOT`` set to it
+     - ``ivsyncwindow latch`` at tt_0p70v_25c, whose balanced-latch tau (18.989 ps) is 39 to 40 % above the written 13.536 to 13.653 ps, past its 10 % bound
 
-The fault commands run the copy's sources with ``PYTHONPATH=src``, because the installed package is an editable install of the original checkout.
+The fault commands run the copy's sources with ``PYTHONPATH=src``, because the installed package is an editable install of the original checkout. The kit-copy fault shows what the measurements alone see: on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c the doubled feedback length moves the balanced-latch tau by +39 %, while Tp moved by +0.23 % (rising data) and -0.11 % (falling data) in a probe with the same edit, so the kit-table comparison would not see it. The figures are those of a run of the fault's build and command on the CI sample of commit f7ec10d.
 
 Parts not built yet
 -------------------
