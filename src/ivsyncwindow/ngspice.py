@@ -1,3 +1,4 @@
+import hashlib
 import os
 import re
 import subprocess
@@ -10,11 +11,16 @@ FAILED_MEASURE = re.compile(r"^\s*\.meas\w*\s+\w+\s+(\S+)\s.*failed!\s*$", re.I)
 FATAL = re.compile(r"timestep too small|singular matrix|simulation interrupted|fatal|aborted|"
                    r"no such vector|unknown subckt|could not find|can't find|unable to find|"
                    r"error on line|circuit not parsed|error opening osdi|couldn't be loaded", re.I)
+STEP_TOO_SMALL = re.compile(r"timestep too small", re.I)
 MEASURE_ERROR = re.compile(r"^Error: measure\s+(\S+)", re.I)
 
 
 class RunFailed(Exception):
     pass
+
+
+class StepTooSmall(RunFailed):
+    """ngspice gave up with "Timestep too small"."""
 
 
 @dataclass
@@ -102,6 +108,12 @@ def run(deck_text, expected, osdi, runs_root, may_fail=(), timeout=3600):
     if proc.returncode != 0:
         problems.insert(0, f"ngspice exit code {proc.returncode}")
     if problems:
+        # the worker folder is reused by the next run, so a failed deck and its log are kept aside
+        kept = Path(runs_root) / "failed" / hashlib.sha256(deck_text.encode()).hexdigest()[:16]
+        kept.mkdir(parents=True, exist_ok=True)
+        (kept / "deck.sp").write_text(deck_text)
+        (kept / "deck.log").write_text(log)
         tail = "\n".join(log.strip().splitlines()[-15:])
-        raise RunFailed("; ".join(problems) + "\n" + tail)
+        kind = StepTooSmall if any(STEP_TOO_SMALL.search(problem) for problem in problems) else RunFailed
+        raise kind("; ".join(problems) + f" (deck and log kept in {kept})\n" + tail)
     return Result(values, failed, log)
