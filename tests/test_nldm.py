@@ -442,7 +442,7 @@ def test_only_the_first_arc_measures_pin_capacitance(tmp_path, monkeypatch, arc,
     library = kit.open_kit()
     latch = cells.load()["DHLx1_ASAP7_75t_L"]
     netlist = tmp_path / "latch.sp"
-    netlist.write_text(f".subckt {latch.name} VSS VDD CLK D Q\n.ends\n")
+    netlist.write_text(f".subckt {latch.name} VSS VDD CLK D Q\nc1 D VSS 0.05f\n.ends\n")
     corner = kit.Corner("tt_0p70v_25c", "tt", 0.7, 25.0)
     benches = []
 

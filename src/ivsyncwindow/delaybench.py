@@ -5,7 +5,7 @@ from pathlib import Path
 from . import decks
 from .cells import ClockEdge, DataChange, opposite
 from .nldm import CapacitanceError, ChargeTail, NldmError, state_summary
-from .testbench import conditions, subckt_ports
+from .testbench import check_shunt, conditions, subckt_ports
 
 PS = 1e-12
 FF = 1e-15
@@ -354,6 +354,7 @@ class DelayBench:
 def make_bench(kit, cell, corner, netlist, header, settings, arc=None):
     netlist = Path(netlist).resolve()
     measured = conditions(settings, cell)
+    check_shunt(measured.options, netlist, cell.name)
     return DelayBench(
         cell=cell, corner=corner, netlist=netlist, card=kit.card(corner.card),
         ports=subckt_ports(netlist, cell.name), header=header,

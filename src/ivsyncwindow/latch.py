@@ -182,6 +182,7 @@ def make_bench(cell, corner, data, netlist, kit, settings, tau):
     # than 0.01 %, and at ff_0p77v_0c the separation decks' 0.5 ps left DFFHQNx3_ASAP7_75t_L fewer than
     # five e-folds of clean growth
     conditions = testbench.conditions(settings, cell)
+    testbench.check_shunt(conditions.options, netlist, cell.name)
     step = tau / STEPS_PER_TAU
     return LatchBench(cell=cell, corner=corner, data=data, netlist=Path(netlist).resolve(), card=kit.card(corner.card),
                       ports=testbench.subckt_ports(netlist, cell.name), clock_slew=conditions.clock_slew,

@@ -1,8 +1,10 @@
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+import re
+
 from . import decks
-from .kit import PROJECT_ROOT, read_toml
+from .kit import PROJECT_ROOT, KitError, read_toml
 
 PS = 1e-12
 FF = 1e-15
@@ -122,6 +124,51 @@ class SeparationBench:
         return replace(self, step=step)
 
 
+# a node shunt larger than a thousandth of the cell's smallest extracted capacitor would change the cell
+SHUNT_SHARE = 1e-3
+SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+VALUE = re.compile(r"^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([afpnum]?)f?$", re.I)
+
+
+def spice_number(word, where):
+    match = VALUE.match(word)
+    if not match:
+        raise KitError(f"{where}: {word!r} is not a number")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
+
+
+def shunt_of(options):
+    """The cshunt value of an options string in F, or None where it has none."""
+    found = re.findall(r"\bcshunt\s*=\s*(\S+)", options, re.I)
+    if len(found) > 1:
+        raise KitError(f"options {options!r} set cshunt more than once")
+    return spice_number(found[0], f"options {options!r}") if found else None
+
+
+def smallest_capacitor(netlist):
+    """The smallest capacitor of a prepared netlist, in F."""
+    values = []
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "cC":
+            if len(words) < 4:
+                raise KitError(f"{netlist}: capacitor line {line!r} has no value")
+            values.append(spice_number(words[3], f"{netlist}: {words[0]}"))
+    if not values:
+        raise KitError(f"{netlist} holds no capacitor")
+    return min(values)
+
+
+def check_shunt(options, netlist, cell):
+    shunt = shunt_of(options)
+    if shunt is None:
+        return
+    smallest = smallest_capacitor(netlist)
+    if shunt < 0 or shunt > SHUNT_SHARE * smallest:
+        raise KitError(f"{cell}: cshunt {shunt:g} F is outside 0 to a thousandth of its smallest extracted "
+                       f"capacitor ({smallest:g} F in {netlist})")
+
+
 def subckt_ports(netlist, cell):
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
@@ -132,6 +179,7 @@ def subckt_ports(netlist, cell):
 
 def separation_bench(cell, corner, edge, netlist, kit, conditions, stop_after=None):
     """A separation bench; without a stop time it runs one phase past the measured edge."""
+    check_shunt(conditions.options, netlist, cell.name)
     return SeparationBench(
         cell=cell, corner=corner, edge=edge, netlist=Path(netlist).resolve(), card=kit.card(corner.card),
         ports=subckt_ports(netlist, cell.name), clock_slew=conditions.clock_slew, data_slew=conditions.data_slew,
