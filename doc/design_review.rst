@@ -158,3 +158,57 @@ The built method was run again at tt_0p70v_25c and its decks' own measures were 
      - medium
      - The DC offset in series with the joining switch is bisected until the two released runs go to opposite rails, and the growth of the difference between the two trajectories is fitted.
      - ``ivsyncwindow latch`` on every CI run (critical offset -1.3555 to -1.3544 mV at tt_0p70v_25c, exponential range 6.5 e-folds) and ``tests/test_latch.py`` (growth rate of a synthetic exponential, a range too short, a factor of two either way).
+
+Review of the cost levers, the interference rule and the mapping check
+----------------------------------------------------------------------
+
+The built work was probed before this review: a separate secant prototype on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c, a probe of the scan flip-flop's aborts, a probe with bad inputs and a synchronizer mapped with the written library. The changed parts of the plan then had one reader who worked cases through them. The cases that the scan flip-flop's probe added come last.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - A secant step read at one fixed time after the clock edge cannot have both reach and accuracy. At 100 ps the master differential of DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c is linear about 8e-15 s either side of wc but its root lies 1.2e-16 s off, and at 200 ps the range is 5e-18 s.
+     - medium
+     - Not built yet. Every run measures the differential at many times, each step uses the latest time at which both runs are still linear, and the final root and the floor are read late.
+     - Cost step of the plan. Pending row ``ivs:low-supply:search-cost``.
+   * - The stop time, read time and step followed a tau carried over from another corner (13.6 ps from 0.70 V against 120 ps at 0.50 V).
+     - high
+     - Not built yet. tau is measured at each new corner from the growth of the first unresolved instance, and the stop and read times follow it. The step is a measured entry of the ladder per supply.
+     - Cost step of the plan. Pending row ``ivs:low-supply:corner-tau``.
+   * - Six points a side out to a fixed 1e-14 s leave no spare. With falling data at 0.70 V the output's local slope is 9 % short at 6e-15 s, the outer point is trimmed and the side fails.
+     - high
+     - Not built yet. Each side's outer end comes from the local slopes of the search's own runs, and a trimmed or lost point is replaced.
+     - Cost step of the plan. Pending row ``ivs:low-supply:fit-points``.
+   * - The latch's p read from the shift of Tr at a fixed distance from each offset's own wc is zero on the capture side, and its Tp has no clock edge, so a flipped beta would pass playback.
+     - high
+     - Not built yet. Td is the shift of the sampling instant: Tp's shift for the flip-flops and the shift of wc itself for the latch and the clock gate, with playback repeating the same measurement.
+     - Interference step of the plan. Pending rows ``ivs:interference:latch-p`` and ``ivs:fault:beta-sign``.
+   * - The mapping check maps a flip-flop synchronizer, so with the clock gate's library (no ``ff`` group) ``dfflibmap`` maps nothing.
+     - high
+     - Not built yet. One small design per kind: the synchronizer for the flip-flops, a latch design for DHLx1_ASAP7_75t_L and an enable register bank with the clock gate.
+     - Timed-path and input step of the plan. Pending row ``ivs:mapping:per-kind``.
+   * - A deck stop 4.5 maximum steps past the last breakpoint is nine whole steps at the half step, the case that aborted.
+     - low
+     - Every deck ends a whole number of maximum steps and a third past its last breakpoint (``decks.run_end``).
+     - ``tests/test_decks.py`` (rendered separation decks at the full, half and quarter step, delay and capacitance decks at each of them, and the whole-step count either side of a covered measure time).
+   * - A closed-form test of I0 at beta·Vp = 50 never overflows, and i0e(x)·exp(x) overflows where I0 does, past about 713.
+     - low
+     - Not built yet. The ratio is kept as a logarithm and tested past 713.
+     - Interference step of the plan. Pending row ``ivs:interference:closed-form``.
+   * - The scan flip-flop's multiplexer stack (``noxref_15``, ``noxref_17``, ``noxref_21``) and the gate end of its SE network (``x0.n_m2_g``) carry no capacitance, and ngspice aborted there with "Timestep too small" in rising-data and delay decks. A retry with the separation moved by 1e-19 s, 1e-20 s or -1e-19 s still aborted at the same time on a tt_0p70v_25c deck.
+     - high
+     - Every rung puts 1e-23 F from each node to ground (``cshunt``), under a thousandth of the smallest extracted capacitor of any listed cell, and a larger shunt is refused. The same deck then ran with every measure, and so did a ss_0p63v_100c deck that had aborted at its last breakpoint.
+     - ``tests/test_shunt.py`` (the captured abort and the same deck with the shunt, the thousandth either side of its limit, garbled values); the scan flip-flop's runs at the three nominal corners in ``reports/flipflops.md``.
+   * - DFFHQNx3_ASAP7_75t_L at ss_0p63v_100c was left out on a half-step miss, although the full, perturbed and quarter steps agreed, so the half step was the outlier.
+     - medium
+     - Where the half step misses, the quarter step runs, and the edge is written if the full step agrees with it within 1 %. The half step's spread then stays listed by name.
+     - ``tests/test_convergence.py`` (full and quarter agree with the half step off, all three apart, the quarter-step bound by a hair either side, in both orders); the cell's release run at ss_0p63v_100c in ``reports/flipflops.md``.
+   * - Doubling the feedback devices' gate length was caught only by the netlist comparison, while Tp moved by +0.23 % and -0.11 %, which the comparison with the kit's tables cannot see.
+     - medium
+     - A second planted fault edits a copy of the kit, so the netlist check passes, and the balanced latch must catch the longer devices against the written tau (+39 %, past its 10 % bound).
+     - ``signoff/ivsyncwindow.toml`` (fault ``feedback_length_latch``) and ``bench/feedback_tp.py`` for Tp.
