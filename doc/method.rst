@@ -144,6 +144,23 @@ The master latch nets of each cell are named in ``config/cells.toml``. They are 
 
 Every characterisation checks that each feedback device has its gate on the second master net. The scan flip-flop is characterised in functional mode with SE low. SI is held high. With SE and SI both low, the node between the SE and SI pull-down devices (M2 and M5) is left floating, and ngspice aborted on it with "Timestep too small" in separation and delay decks at tt_0p70v_25c. The same decks ran with SI high. Its Liberty file states the scan function (``next_state : "(D & !SE) | (SI & SE)"``) and SE and SI as inputs. Their capacitance comes from the capacitance deck, where each leaves its tie level and returns to it in both master states, after D's own changes.
 
+The scan flip-flop is not in the committed samples. The three nodes of its multiplexer's NMOS stack (``noxref_15``, ``noxref_17`` and ``noxref_21``) are the only nodes of the cell without an extracted network, and the gate end of its SE network (``x0.n_m2_g``) has no capacitance of its own. With SE low, CLK low and D low, ``noxref_17`` is held only by sub-threshold current through a pass device, and ngspice aborted there with "Timestep too small". Three mends were tried, in this order, on the base rung at the three nominal corners:
+
+.. list-table:: Mends tried on SDFHx2_ASAP7_75t_R
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Mend
+     - Result
+   * - every deck ending a third of a step past whole steps (commit 55a3cb8)
+     - Falling data ran at ss_0p63v_100c (half-step spread 0.83 %). A rising-data deck at tt_0p70v_25c aborted at 774.5 ps on ``x0.n_m2_g``, inside the CLK-low, D-low window, and one at ss_0p63v_100c aborted exactly at its clock's last breakpoint (the hold point at the stop time, 1512.5 ps). Falling data at tt_0p70v_25c, and both edges at ff_0p77v_0c, failed the fit start: at the perturbed step the crossings differed by 3.95 %, 3.62 % and 1.35 % of tau at the farthest distance compared.
+   * - a retry with the separation moved by less than the cell's noise floor
+     - Both aborted decks, kept by ``ngspice.run``, were run again by hand with ``ngspice -b``. The tt_0p70v_25c deck still aborted at the same time with the separation moved by 1e-19 s, 1e-20 s and -1e-19 s, so no retry rule was built. The ss_0p63v_100c deck ran with each of them, and with the hold point left out.
+   * - ``cshunt=1e-23`` on every rung, under a thousandth of the smallest extracted capacitor of any listed cell (1.31e-20 F) (commit 2752f37)
+     - Both kept decks ran (``tests/cases/ngspice/scan_abort_cshunt.log``), the tt_0p70v_25c one even with 1e-24 F. In the full run falling data ran at ff_0p77v_0c and ss_0p63v_100c, but another rising-data deck at tt_0p70v_25c aborted at 787.0 ps on ``x0.n_m0_g``, falling data at tt_0p70v_25c and rising data at ff_0p77v_0c failed the fit start (3.23 % and 13.60 % of tau), and rising data at ss_0p63v_100c kept a single comparable sample. On DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c the shunt moved wc by 0.08 fs and 0.001 fs and Tp by less than 0.001 %, under their half-step shifts, but tau by +0.030, -0.009, -0.142 and +0.085 % (rising data capture and reject, falling data capture and reject), above the half-step spreads of that run on three of the four sides (0.082, 0.052, 0.006 and 0.024 %). It was withdrawn.
+
+None of the mends ran every deck, so the cell stays listed in ``signoff/pending`` with these runs. A shunt larger than a thousandth of the cell's smallest extracted capacitor is refused wherever a rung sets one. The ending mend is kept for every cell. It left DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c exactly as the CI run of commit f7ec10d had it (wc, Tp, and tau and C of each side equal to the last digit in the JSON).
+
 Search for wc
 -------------
 
@@ -184,7 +201,7 @@ On DFFLQNx2_ASAP7_75t_SL at tt_0p70v_25c the master's local slope stays within 1
 Tolerance ladder
 ----------------
 
-``bench/ladder.py`` runs each rung of ``config/settings.toml`` at one cell, corner and edge with its own wc search, and the same distances about that wc, and fits tau on the master crossing as the characterisation does. On DFFHQNx1_ASAP7_75t_R with rising data (``reports/ladder.md``) the half step, the perturbed step and ``reltol=1e-4`` changed tau by at most 0.03 % at tt_0p70v_25c. At tt_0p50v_25c they changed it by at most 0.3 % on the capture side and 0.9 % on the reject side, where the perturbed step also moved the reject-side crossings by 3 to 8 ps between 4e-15 and 1e-14 s, outside the fit window, for a reason not found. The rung with ``reltol=1e-5``, ``abstol=1e-13`` and ``vntol=1e-7`` aborted with "Timestep too small" at 0.70 V and gave crossing times off any line (8 to 9 % residual) at 0.50 V, so the base rung (0.5 ps, ``reltol=1e-3``) is used. A cell may name its own rung in ``config/cells.toml``. SDFHx2_ASAP7_75t_R names the damped rung (the base rung with ``xmu=0.3``), because with the base rung, with ``abstol=1e-13``, with gear integration and with ``rshunt`` its decks aborted with "Timestep too small" on the SE input network (``x0.n_m2_g``), and every aborted deck that was tried ran with the trapezoidal rule damped to ``xmu=0.3``. The damped rung has not been run through ``bench/ladder.py``. ICGx1_ASAP7_75t_SL names the tight rung (``reltol=1e-4``), because with the base rung its rising-ENA crossings at tt_0p70v_25c were not monotonic in distance between 1e-16 and 1e-15 s from wc (the runt fell 94.99 ps after the clock edge at 1.8e-16 s and 87.71 ps at 1e-16 s), and the fit start failed at 4.8 % of tau. GCLK swings while the enable latch is undecided, and the latch's storage node is the NAND's input. With the tight rung the same distances gave crossings that fell monotonically, and the half step of the base rung (0.25 ps) aborted with "Timestep too small" at the start of the measured clock ramp.
+``bench/ladder.py`` runs each rung of ``config/settings.toml`` at one cell, corner and edge with its own wc search, and the same distances about that wc, and fits tau on the master crossing as the characterisation does. On DFFHQNx1_ASAP7_75t_R with rising data (``reports/ladder.md``) the half step, the perturbed step and ``reltol=1e-4`` changed tau by at most 0.03 % at tt_0p70v_25c. At tt_0p50v_25c they changed it by at most 0.3 % on the capture side and 0.9 % on the reject side, where the perturbed step also moved the reject-side crossings by 3 to 8 ps between 4e-15 and 1e-14 s, outside the fit window, for a reason not found. The rung with ``reltol=1e-5``, ``abstol=1e-13`` and ``vntol=1e-7`` aborted with "Timestep too small" at 0.70 V and gave crossing times off any line (8 to 9 % residual) at 0.50 V, so the base rung (0.5 ps, ``reltol=1e-3``) is used. A cell may name its own rung in ``config/cells.toml``. ICGx1_ASAP7_75t_SL names the tight rung (``reltol=1e-4``), because with the base rung its rising-ENA crossings at tt_0p70v_25c were not monotonic in distance between 1e-16 and 1e-15 s from wc (the runt fell 94.99 ps after the clock edge at 1.8e-16 s and 87.71 ps at 1e-16 s), and the fit start failed at 4.8 % of tau. GCLK swings while the enable latch is undecided, and the latch's storage node is the NAND's input. With the tight rung the same distances gave crossings that fell monotonically, and the half step of the base rung (0.25 ps) aborted with "Timestep too small" at the start of the measured clock ramp.
 
 Convergence
 -----------
