@@ -200,10 +200,10 @@ The built work was probed before this review: a separate secant prototype on DFF
      - low
      - Not built yet. The ratio is kept as a logarithm and tested past 713.
      - Interference step of the plan. Pending row ``ivs:interference:closed-form``.
-   * - The scan flip-flop's multiplexer stack (``noxref_15``, ``noxref_17``, ``noxref_21``) and the gate end of its SE network (``x0.n_m2_g``) carry no capacitance, and ngspice aborted there with "Timestep too small" in rising-data and delay decks. A retry with the separation moved by 1e-19 s, 1e-20 s or -1e-19 s still aborted at the same time on a tt_0p70v_25c deck.
+   * - The scan flip-flop's multiplexer stack (``noxref_15``, ``noxref_17``, ``noxref_21``) and the gate end of its SE network (``x0.n_m2_g``) carry no capacitance, and ngspice aborted there with "Timestep too small" in rising-data and delay decks.
      - high
-     - Every rung puts 1e-23 F from each node to ground (``cshunt``), under a thousandth of the smallest extracted capacitor of any listed cell, and a larger shunt is refused. The same deck then ran with every measure, and so did a ss_0p63v_100c deck that had aborted at its last breakpoint.
-     - ``tests/test_shunt.py`` (the captured abort and the same deck with the shunt, the thousandth either side of its limit, garbled values); the scan flip-flop's runs at the three nominal corners in ``reports/flipflops.md``.
+     - No fix kept. The ending mend, a rerun with the separation moved below the noise floor, and ``cshunt=1e-23`` on every rung were tried in that order, and none ran every deck of the cell at the three nominal corners. The shunt also moved DFFHQNx1_ASAP7_75t_R's tau by more than its half-step spreads, so it was withdrawn. A shunt above a thousandth of a cell's smallest extracted capacitor is refused. The cell stays listed with these runs.
+     - The method's scan flip-flop table (runs of commits 55a3cb8 and 2752f37); ``tests/test_shunt.py`` (the captured abort kept with its deck, the same deck with the shunt, the thousandth either side of its limit, garbled values). Pending row ``ivs:cells:SDFHx2_ASAP7_75t_R``.
    * - DFFHQNx3_ASAP7_75t_L at ss_0p63v_100c was left out on a half-step miss, although the full, perturbed and quarter steps agreed, so the half step was the outlier.
      - medium
      - Where the half step misses, the quarter step runs, and the edge is written if the full step agrees with it within 1 %. The half step's spread then stays listed by name.
