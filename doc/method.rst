@@ -155,7 +155,7 @@ The scan flip-flop is not in the committed samples. The three nodes of its multi
    * - every deck ending a third of a step past whole steps (commit 55a3cb8)
      - Falling data ran at ss_0p63v_100c (half-step spread 0.83 %). A rising-data deck at tt_0p70v_25c aborted at 774.5 ps on ``x0.n_m2_g``, inside the CLK-low, D-low window, and one at ss_0p63v_100c aborted exactly at its clock's last breakpoint (the hold point at the stop time, 1512.5 ps). Falling data at tt_0p70v_25c, and both edges at ff_0p77v_0c, failed the fit start: at the perturbed step the crossings differed by 3.95 %, 3.62 % and 1.35 % of tau at the farthest distance compared.
    * - a retry with the separation moved by less than the cell's noise floor
-     - Both aborted decks, kept by ``ngspice.run``, were run again by hand with ``ngspice -b``. The tt_0p70v_25c deck still aborted at the same time with the separation moved by 1e-19 s, 1e-20 s and -1e-19 s, so no retry rule was built. The ss_0p63v_100c deck ran with each of them, and with the hold point left out.
+     - Both aborted decks, kept by ``ngspice.run``, were run again on their own with ``ngspice -b``. The tt_0p70v_25c deck still aborted at the same time with the separation moved by 1e-19 s, 1e-20 s and -1e-19 s, so no retry rule was built. The ss_0p63v_100c deck ran with each of them, and with the hold point left out.
    * - ``cshunt=1e-23`` on every rung, under a thousandth of the smallest extracted capacitor of any listed cell (1.31e-20 F) (commit 2752f37)
      - Both kept decks ran (``tests/cases/ngspice/scan_abort_cshunt.log``), the tt_0p70v_25c one even with 1e-24 F. In the full run falling data ran at ff_0p77v_0c and ss_0p63v_100c, but another rising-data deck at tt_0p70v_25c aborted at 787.0 ps on ``x0.n_m0_g``, falling data at tt_0p70v_25c and rising data at ff_0p77v_0c failed the fit start (3.23 % and 13.60 % of tau), and rising data at ss_0p63v_100c kept a single comparable sample. On DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c the shunt moved wc by 0.08 fs and 0.001 fs and Tp by less than 0.001 %, under their half-step shifts, but tau by +0.030, -0.009, -0.142 and +0.085 % (rising data capture and reject, falling data capture and reject), above the half-step spreads of that run on three of the four sides (0.082, 0.052, 0.006 and 0.024 %). It was withdrawn.
 

@@ -250,6 +250,15 @@ def test_window_spread_misses_are_listed(cell):
         assert (key in keys) == bool(misses), f"{key}: spread above 1 % on {misses or 'no edge'}"
 
 
+def test_half_step_misses_that_the_quarter_step_overrules_are_listed(cell):
+    name, document = cell
+    keys = pending_keys()
+    for corner, entry in document["corners"].items():
+        misses = [edge for edge in EDGES if entry["edges"][edge]["gate"].get("half_step_misses")]
+        key = f"ivs:half-step:{name}:{corner}"
+        assert (key in keys) == bool(misses), f"{key}: half-step spread above 1 % on {misses or 'no edge'}"
+
+
 @pytest.mark.xfail(strict=False, reason="listed misses ivs:window-spread:* in signoff/pending: C moves about ten "
                                          "times as much as tau at half step and exceeds 1 % on some sides")
 def test_convergence_of_the_window_at_half_step(cell):
