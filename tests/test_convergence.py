@@ -57,6 +57,7 @@ class Synthetic:
         if self.quarter is not None and step < 0.25 * PS:
             tau = self.tau * self.quarter.get("tau", 1.0)
             tp = TP * self.quarter.get("tp", 1.0)
+            window = WINDOW * self.quarter.get("window", 1.0)
         delay = OFFSET + (self.delay_shift if half else 0.0)
         values = {}
         for index, separation in enumerate(separations):
@@ -221,3 +222,11 @@ def test_garbled_quarter_step_report_fails():
     report["quarter"] = {"sides": {}}
     with pytest.raises(ValueError, match="quarter-step report"):
         table.gate({"convergence": report})
+
+
+@pytest.mark.parametrize("half_window, quarter_window, listed", [(1.05, 1.0, False), (1.0, 1.03, True)])
+def test_window_spread_is_the_quarter_steps_where_it_decides(half_window, quarter_window, listed):
+    report, _ = checked(tau_ratio=1.03, window_ratio=half_window, quarter={"tau": 1.0, "window": quarter_window})
+    gate = table.gate({"convergence": report})
+    assert gate["write"]
+    assert (gate["window_miss"] is not None) is listed

@@ -2,10 +2,11 @@ import numpy as np
 
 from . import char, recovery, search
 from .search import CAPTURE, REJECT, Runner
-from .table import AGREEMENT, GATED
+from .table import gated_misses
 
 POINTS_PER_SIDE = 6
 NAMES = ("tp", "tau", "window")
+STEP_NAMES = {2: "half", 4: "quarter"}
 
 
 class ConvergenceError(Exception):
@@ -45,14 +46,9 @@ def verdict(sides):
 def check(bench, simulator, edge_result, settings):
     """The half-step report, and where its Tp or tau misses, the quarter-step report under "quarter"."""
     report = step_report(bench, simulator, edge_result, settings, 2)
-    if gated_misses(report):
+    if gated_misses(report["worst_by_figure"]):
         report["quarter"] = step_report(bench, simulator, edge_result, settings, 4)
     return report
-
-
-def gated_misses(report, bound=AGREEMENT):
-    worst = report["worst_by_figure"]
-    return {name: worst[name] for name in GATED if worst[name]["spread"] > bound}
 
 
 def step_report(bench, simulator, edge_result, settings, divisor):
@@ -64,6 +60,7 @@ def step_report(bench, simulator, edge_result, settings, divisor):
     found = edge_result["search"]
     wc = edge_result["wc"]
     sign = edge_result["latch_sign"]
+    name = STEP_NAMES[divisor]
     half = bench.with_step(bench.step / divisor)
     half_runner = Runner(half, simulator)
 
@@ -83,19 +80,19 @@ def step_report(bench, simulator, edge_result, settings, divisor):
     moving = char.output_side(bench)
     expected = [CAPTURE] * len(chosen[CAPTURE]) + [REJECT] * len(chosen[REJECT]) + [moving]
     if [p.outcome for p in points] != expected:
-        raise ConvergenceError(f"{bench.name} {bench.corner.name} {bench.edge}: half-step outcomes "
-                               f"{[p.outcome for p in points]} differ from the sides of the half-step wc")
+        raise ConvergenceError(f"{bench.name} {bench.corner.name} {bench.edge}: {name}-step outcomes "
+                               f"{[p.outcome for p in points]} differ from the sides of the {name}-step wc")
     half_tp = char.tp_of(half, points[-1])
     half_samples = char.samples_of(half, points[:-1], wc_half, sign)
     for side in (CAPTURE, REJECT):
         if len(half_samples[side]) != len(chosen[side]):
             raise ConvergenceError(f"{bench.name} {bench.corner.name} {bench.edge} {side}: "
-                                   f"{len(half_samples[side])} of {len(chosen[side])} half-step runs have their crossings")
+                                   f"{len(half_samples[side])} of {len(chosen[side])} {name}-step runs have their crossings")
 
     # both steps fitted on the same distances
     resolving = char.resolving_side(bench)
     full = side_figures(chosen[CAPTURE], chosen[REJECT], full_tp, "convergence, full step", resolving)
-    halved = side_figures(half_samples[CAPTURE], half_samples[REJECT], half_tp, "convergence, half step", resolving)
+    halved = side_figures(half_samples[CAPTURE], half_samples[REJECT], half_tp, f"convergence, {name} step", resolving)
     report = {"step_ps": bench.step / 1e-12, "half_step_ps": half.step / 1e-12, "divisor": divisor,
               "wc_shift_ps": (wc_half - wc) / 1e-12, "half_step_search_runs": len(refound.points),
               "half_step_floor_ps": refound.floor / 1e-12 if refound.floor else None, "sides": {}}

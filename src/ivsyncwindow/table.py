@@ -174,28 +174,33 @@ def combined(sides):
     return tau, window
 
 
+def gated_misses(worst, bound=AGREEMENT):
+    """The figures that gate the library (Tp and tau) whose worst spread is past the bound."""
+    return {name: worst[name] for name in GATED if worst[name]["spread"] > bound}
+
+
 def gate(entry, bound=AGREEMENT):
     """Whether an edge's constants may be written: the half-step spread of Tp and tau within the bound.
 
     Where the half step misses, the quarter step decides: the edge is written when the full step
-    agrees with it within the bound, and the half step's misses are returned to list. A C spread past
-    the bound is returned as a miss to list, and does not stop the edge.
+    agrees with it within the bound, the half step's misses are returned to list, and the C spread is
+    the quarter step's. A C spread past the bound is returned as a miss to list, and does not stop the
+    edge.
     """
     convergence = entry.get("convergence")
     if not isinstance(convergence, dict) or "worst_by_figure" not in convergence:
         raise ValueError("edge entry has no convergence spreads")
     worst = convergence["worst_by_figure"]
-    misses = {name: worst[name] for name in GATED if worst[name]["spread"] > bound}
-    window = worst["window"] if worst["window"]["spread"] > bound else None
+    misses = gated_misses(worst, bound)
     half_misses = {}
-    if misses:
-        quarter = convergence.get("quarter")
-        if quarter is not None:
-            if not isinstance(quarter, dict) or "worst_by_figure" not in quarter:
-                raise ValueError("edge entry has a quarter-step report without its spreads")
-            half_misses = misses
-            misses = {name: dict(quarter["worst_by_figure"][name], step="quarter") for name in GATED
-                      if quarter["worst_by_figure"][name]["spread"] > bound}
+    if misses and convergence.get("quarter") is not None:
+        quarter = convergence["quarter"]
+        if not isinstance(quarter, dict) or "worst_by_figure" not in quarter:
+            raise ValueError("edge entry has a quarter-step report without its spreads")
+        half_misses = misses
+        worst = quarter["worst_by_figure"]
+        misses = {name: dict(item, step="quarter") for name, item in gated_misses(worst, bound).items()}
+    window = worst["window"] if worst["window"]["spread"] > bound else None
     return {"write": not misses, "misses": misses, "window_miss": window, "half_step_misses": half_misses}
 
 
