@@ -36,8 +36,11 @@ class Bench(SearchBench):
 class Synthetic:
     """A flip-flop whose wc moves with the step; at half step tau, C, Tp or the latch-to-output delay can change."""
 
-    def __init__(self, wc0, tau, tau_ratio=1.0, window_ratio=1.0, tp_ratio=1.0, delay_shift=0.0, quarter=None):
+    def __init__(self, wc0, tau, tau_ratio=1.0, window_ratio=1.0, tp_ratio=1.0, delay_shift=0.0, quarter=None,
+                 branches=None):
         self.wc0, self.tau = wc0, tau
+        # per step in ps: capture-side runs from a distance on behave as if that much farther from wc
+        self.branches = branches or {}
         self.tau_ratio, self.window_ratio, self.tp_ratio, self.delay_shift = tau_ratio, window_ratio, tp_ratio, delay_shift
         # the quarter step's own tau and Tp ratios; without them it behaves as the half step
         self.quarter = quarter
@@ -60,8 +63,11 @@ class Synthetic:
             window = WINDOW * self.quarter.get("window", 1.0)
         delay = OFFSET + (self.delay_shift if half else 0.0)
         values = {}
+        branch = self.branches.get(round(step / PS, 6))
         for index, separation in enumerate(separations):
             distance = separation - self.wc(step)
+            if branch is not None and distance >= branch[0]:
+                distance += branch[1]
             master = EDGE_TIME + TP - OFFSET + max(tau * math.log(window / max(abs(distance), 1e-30)), 0.0)
             if distance > 0:
                 values.update({f"final{index}": 0.0, f"latch{index}": -VDD,
@@ -230,3 +236,33 @@ def test_window_spread_is_the_quarter_steps_where_it_decides(half_window, quarte
     gate = table.gate({"convergence": report})
     assert gate["write"]
     assert (gate["window_miss"] is not None) is listed
+
+
+BRANCH = (4e-16, 4.2e-16)
+
+
+def test_half_step_branch_that_fails_its_own_fit_is_overruled_by_the_quarter_step():
+    report, simulator = checked(branches={0.25: BRANCH})
+    assert steps_run(simulator) == [0.125, 0.25]
+    assert report["divisor"] == 4 and "residual" in report["half_step_failure"]
+    gate = table.gate({"convergence": report})
+    assert gate["write"] and gate["misses"] == {}
+    assert "residual" in gate["half_step_misses"]["fit"]["message"]
+
+
+def test_branch_at_both_finer_steps_fails_the_edge():
+    with pytest.raises(convergence.ConvergenceError, match="quarter step too"):
+        checked(branches={0.25: BRANCH, 0.125: BRANCH})
+
+
+def test_quarter_step_that_misses_after_a_failed_half_step_leaves_the_edge_out():
+    report, _ = checked(branches={0.25: BRANCH}, quarter={"tau": 1.02})
+    gate = table.gate({"convergence": report})
+    assert not gate["write"] and gate["misses"]["tau"]["step"] == "quarter"
+
+
+def test_half_step_failure_without_the_quarter_steps_figures_fails():
+    report, _ = checked(tau_ratio=1.0)
+    report["half_step_failure"] = "residual"
+    with pytest.raises(ValueError, match="half-step failure"):
+        table.gate({"convergence": report})

@@ -241,8 +241,9 @@ def cmd_lib(args):
                 listed = entry["edges"][edge]["gate"].get("half_step_misses") or {}
                 if listed:
                     log(f"{name} {corner.name} {edge}: written, the quarter step agrees with the full step; half-step"
-                        " spread above 1 % to list: " + "; ".join(f"{figure} {item['side']} {item['spread'] * 100:.2f} %"
-                                                               for figure, item in listed.items()))
+                        " miss to list: " + "; ".join(item.get("message") or
+                                                      f"{figure} {item['side']} {item['spread'] * 100:.2f} %"
+                                                      for figure, item in listed.items()))
             constants = {edge: {key: entry["edges"][edge][key] for key in ("tau_ps", "window_ps", "wc_ps", "tp_ps")}
                          for edge in EDGES}
             header = kitlib.read_header(kit.header_file(kitlib.flavour_of(name), corner.card))

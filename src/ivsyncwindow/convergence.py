@@ -13,6 +13,10 @@ class ConvergenceError(Exception):
     pass
 
 
+class FinerStepError(ConvergenceError):
+    """The finer step's own runs or fit failed, where the full step's fit of the same distances held."""
+
+
 def spread_over(samples, count=POINTS_PER_SIDE):
     if len(samples) < count:
         raise ConvergenceError(f"{len(samples)} fit points on a side, {count} needed for the half-step deck")
@@ -24,11 +28,11 @@ def relative(a, b):
     return abs(a - b) / abs(b)
 
 
-def side_figures(capture, reject, tp, label, resolving_side):
+def side_figures(capture, reject, tp, label, resolving_side, failure=ConvergenceError):
     """Tp, tau and C of both sides from fixed samples, each side on its own crossings."""
     fits, errors = recovery.fit_sides(capture, reject, tp, label, resolving_side)
     if errors:
-        raise ConvergenceError("; ".join(str(error) for error in errors))
+        raise failure("; ".join(str(error) for error in errors))
     return {side: {"tp": tp, "tau": fit.tau, "window": fit.window} for side, fit in fits.items()}
 
 
@@ -44,8 +48,20 @@ def verdict(sides):
 
 
 def check(bench, simulator, edge_result, settings):
-    """The half-step report, and where its Tp or tau misses, the quarter-step report under "quarter"."""
-    report = step_report(bench, simulator, edge_result, settings, 2)
+    """The half-step report, and where its Tp or tau misses, the quarter-step report under "quarter".
+
+    Where the half step's own fit fails, the quarter-step report stands in its place and names the
+    failure under "half_step_failure".
+    """
+    try:
+        report = step_report(bench, simulator, edge_result, settings, 2)
+    except FinerStepError as error:
+        try:
+            report = step_report(bench, simulator, edge_result, settings, 4)
+        except FinerStepError as quarter_error:
+            raise ConvergenceError(f"{error}; at the quarter step too: {quarter_error}") from quarter_error
+        report["half_step_failure"] = str(error)
+        return report
     if gated_misses(report["worst_by_figure"]):
         report["quarter"] = step_report(bench, simulator, edge_result, settings, 4)
     return report
@@ -80,19 +96,20 @@ def step_report(bench, simulator, edge_result, settings, divisor):
     moving = char.output_side(bench)
     expected = [CAPTURE] * len(chosen[CAPTURE]) + [REJECT] * len(chosen[REJECT]) + [moving]
     if [p.outcome for p in points] != expected:
-        raise ConvergenceError(f"{bench.name} {bench.corner.name} {bench.edge}: {name}-step outcomes "
-                               f"{[p.outcome for p in points]} differ from the sides of the {name}-step wc")
+        raise FinerStepError(f"{bench.name} {bench.corner.name} {bench.edge}: {name}-step outcomes "
+                             f"{[p.outcome for p in points]} differ from the sides of the {name}-step wc")
     half_tp = char.tp_of(half, points[-1])
     half_samples = char.samples_of(half, points[:-1], wc_half, sign)
     for side in (CAPTURE, REJECT):
         if len(half_samples[side]) != len(chosen[side]):
-            raise ConvergenceError(f"{bench.name} {bench.corner.name} {bench.edge} {side}: "
-                                   f"{len(half_samples[side])} of {len(chosen[side])} {name}-step runs have their crossings")
+            raise FinerStepError(f"{bench.name} {bench.corner.name} {bench.edge} {side}: "
+                                 f"{len(half_samples[side])} of {len(chosen[side])} {name}-step runs have their crossings")
 
     # both steps fitted on the same distances
     resolving = char.resolving_side(bench)
     full = side_figures(chosen[CAPTURE], chosen[REJECT], full_tp, "convergence, full step", resolving)
-    halved = side_figures(half_samples[CAPTURE], half_samples[REJECT], half_tp, f"convergence, {name} step", resolving)
+    halved = side_figures(half_samples[CAPTURE], half_samples[REJECT], half_tp, f"convergence, {name} step",
+                          resolving, FinerStepError)
     report = {"step_ps": bench.step / 1e-12, "half_step_ps": half.step / 1e-12, "divisor": divisor,
               "wc_shift_ps": (wc_half - wc) / 1e-12, "half_step_search_runs": len(refound.points),
               "half_step_floor_ps": refound.floor / 1e-12 if refound.floor else None, "sides": {}}

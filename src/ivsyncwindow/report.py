@@ -117,6 +117,9 @@ def cross_checks(build, names):
 
 
 def quarter_spreads(convergence):
+    if convergence.get("half_step_failure") is not None:
+        worst = convergence["worst_by_figure"]
+        return f"{percent(worst['tp']['spread'])} / {percent(worst['tau']['spread'])} (half step failed, spreads are the quarter step's)"
     quarter = convergence.get("quarter")
     if quarter is None:
         return "not run"

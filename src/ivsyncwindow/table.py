@@ -182,9 +182,9 @@ def gated_misses(worst, bound=AGREEMENT):
 def gate(entry, bound=AGREEMENT):
     """Whether an edge's constants may be written: the half-step spread of Tp and tau within the bound.
 
-    Where the half step misses, the quarter step decides: the edge is written when the full step
-    agrees with it within the bound, the half step's misses are returned to list, and the C spread is
-    the quarter step's. A C spread past the bound is returned as a miss to list, and does not stop the
+    Where the half step misses or its own fit fails, the quarter step decides: the edge is written when
+    the full step agrees with it within the bound, the half step's misses are returned to list, and the
+    C spread is the quarter step's. A C spread past the bound is returned as a miss to list, and does not stop the
     edge.
     """
     convergence = entry.get("convergence")
@@ -193,7 +193,13 @@ def gate(entry, bound=AGREEMENT):
     worst = convergence["worst_by_figure"]
     misses = gated_misses(worst, bound)
     half_misses = {}
-    if misses and convergence.get("quarter") is not None:
+    if convergence.get("half_step_failure") is not None:
+        # the half step's own fit failed, and the report's figures are the quarter step's
+        if convergence.get("divisor") != 4:
+            raise ValueError("edge entry names a half-step failure without the quarter step's figures")
+        half_misses = {"fit": {"message": str(convergence["half_step_failure"])}}
+        misses = {name: dict(item, step="quarter") for name, item in misses.items()}
+    elif misses and convergence.get("quarter") is not None:
         quarter = convergence["quarter"]
         if not isinstance(quarter, dict) or "worst_by_figure" not in quarter:
             raise ValueError("edge entry has a quarter-step report without its spreads")
