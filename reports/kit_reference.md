@@ -10,9 +10,9 @@ The written time is the modification time of `report.json`, because the report c
 
 | configuration | run folder | signoff | verdict | written (UTC) | reference items |
 |---|---|---|---|---|---|
-| signoff/tt.toml | build/signoff/tt | 1.6c | SIGNOFF OPEN | 2026-12-20 23:54:26 | tt_0p70v_25c/plain pass: 2.7157 % (at most 25), the median of 924 entries; DFFHQNx1_ASAP7_75t_R is furthest, at 3.97% |
-| signoff/ff.toml | build/signoff/ff | 1.6c | SIGNOFF OPEN | 2026-12-20 23:54:32 | ff_0p77v_0c/plain pass: 1.6147 % (at most 25), the median of 924 entries; DFFHQNx1_ASAP7_75t_R is furthest, at 2.3% |
-| signoff/ss.toml | build/signoff/ss | 1.6c | SIGNOFF OPEN | 2026-12-20 23:54:37 | ss_0p63v_100c/plain pass: 4.1771 % (at most 25), the median of 756 entries; DFFHQNx1_ASAP7_75t_R is furthest, at 6.27% |
+| signoff/tt.toml | build/signoff/tt | 1.6c | SIGNOFF OPEN | 2026-12-21 03:23:57 | tt_0p70v_25c/plain pass: 2.7157 % (at most 25), the median of 924 entries; DFFHQNx1_ASAP7_75t_R is furthest, at 3.97% |
+| signoff/ff.toml | build/signoff/ff | 1.6c | SIGNOFF OPEN | 2026-12-21 03:23:58 | ff_0p77v_0c/plain pass: 1.6147 % (at most 25), the median of 924 entries; DFFHQNx1_ASAP7_75t_R is furthest, at 2.3% |
+| signoff/ss.toml | build/signoff/ss | 1.6c | SIGNOFF OPEN | 2026-12-21 03:23:58 | ss_0p63v_100c/plain pass: 4.3207 % (at most 25), the median of 924 entries; DFFHQNx1_ASAP7_75t_R is furthest, at 6.27% |
 
 Inputs as the runs list them, with the start of their SHA-256:
 
@@ -21,6 +21,7 @@ Inputs as the runs list them, with the start of their SHA-256:
 - `libs/ff_0p77v_0c/DFFLQNx2_ASAP7_75t_SL.lib` f1d2a25cea6e938c
 - `libs/ff_0p77v_0c/DHLx1_ASAP7_75t_L.lib` b8476772cbf881a7
 - `libs/ss_0p63v_100c/DFFHQNx1_ASAP7_75t_R.lib` 052fcddedb73d136
+- `libs/ss_0p63v_100c/DFFHQNx3_ASAP7_75t_L.lib` 0aac9822ea910efc
 - `libs/ss_0p63v_100c/DFFLQNx2_ASAP7_75t_SL.lib` 94098500a911af7d
 - `libs/ss_0p63v_100c/DHLx1_ASAP7_75t_L.lib` 4c2c72b6c397ba33
 - `libs/tt_0p70v_25c/DFFHQNx1_ASAP7_75t_R.lib` 945ccb24c32bc718
@@ -44,8 +45,8 @@ Configurations asked for: `signoff/tt.toml`, `signoff/ff.toml`, `signoff/ss.toml
 | L | tt | transition | 280 | 1.76 | +3.56 | DFFHQNx3_ASAP7_75t_L CLK-QN fall_transition, tt_0p70v_25c, index 3 3 | 34.5587 | 33.3713 |
 | L | ff | delay | 280 | 3.01 | +20.45 | DHLx1_ASAP7_75t_L D-Q cell_rise, ff_0p77v_0c, index 6 0 | 22.6234 | 18.7828 |
 | L | ff | transition | 280 | 0.99 | -5.64 | DHLx1_ASAP7_75t_L D-Q fall_transition, ff_0p77v_0c, index 6 0 | 13.4458 | 14.2488 |
-| L | ss | delay | 196 | 5.04 | +18.19 | DHLx1_ASAP7_75t_L D-Q cell_rise, ss_0p63v_100c, index 6 0 | 50.6907 | 42.8907 |
-| L | ss | transition | 196 | 2.95 | +5.10 | DHLx1_ASAP7_75t_L D-Q fall_transition, ss_0p63v_100c, index 0 6 | 395.229 | 376.047 |
+| L | ss | delay | 280 | 5.42 | +18.19 | DHLx1_ASAP7_75t_L D-Q cell_rise, ss_0p63v_100c, index 6 0 | 50.6907 | 42.8907 |
+| L | ss | transition | 280 | 3.22 | +5.10 | DHLx1_ASAP7_75t_L D-Q fall_transition, ss_0p63v_100c, index 0 6 | 395.229 | 376.047 |
 | SL | tt | delay | 84 | 1.82 | +4.20 | DFFLQNx2_ASAP7_75t_SL CLK-QN cell_fall, tt_0p70v_25c, index 0 3 | 48.9271 | 46.9556 |
 | SL | tt | transition | 84 | 1.19 | -3.55 | DFFLQNx2_ASAP7_75t_SL CLK-QN rise_transition, tt_0p70v_25c, index 6 1 | 18.7715 | 19.4632 |
 | SL | ff | delay | 84 | 0.89 | +2.86 | DFFLQNx2_ASAP7_75t_SL CLK-QN cell_fall, ff_0p77v_0c, index 0 4 | 44.5731 | 43.3343 |
@@ -69,8 +70,8 @@ Counts of entries by absolute error in percent. Each bin holds its lower edge an
 | L | tt | transition | 280 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | L | ff | delay | 206 | 58 | 12 | 3 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
 | L | ff | transition | 279 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| L | ss | delay | 96 | 83 | 15 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| L | ss | transition | 172 | 24 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| L | ss | delay | 121 | 135 | 22 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| L | ss | transition | 246 | 34 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | SL | tt | delay | 84 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | SL | tt | transition | 84 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | SL | ff | delay | 84 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -82,7 +83,7 @@ Counts of entries by absolute error in percent. Each bin holds its lower edge an
 
 - build/signoff/tt/models/reference.tt_0p70v_25c.csv holds no rows for SDFHx2_ASAP7_75t_R, ICGx1_ASAP7_75t_SL
 - build/signoff/ff/models/reference.ff_0p77v_0c.csv holds no rows for SDFHx2_ASAP7_75t_R, ICGx1_ASAP7_75t_SL
-- build/signoff/ss/models/reference.ss_0p63v_100c.csv holds no rows for DFFHQNx3_ASAP7_75t_L, SDFHx2_ASAP7_75t_R, ICGx1_ASAP7_75t_SL
+- build/signoff/ss/models/reference.ss_0p63v_100c.csv holds no rows for SDFHx2_ASAP7_75t_R, ICGx1_ASAP7_75t_SL
 
 ## Plots
 
