@@ -48,7 +48,7 @@ followed by `fit`, `lib`, `latch` and `playback` with the same options. The latc
 
     ivsyncwindow char --build build/release --cells DHLx1_ASAP7_75t_L ICGx1_ASAP7_75t_SL --corners tt_0p70v_25c ff_0p77v_0c ss_0p63v_100c
 
-and `reports/latch.md` is the report of the latch's run. The clock gate has no committed sample yet, because its rising-enable crossings failed the fit start at every nominal corner (its row in `signoff/pending` gives the measured misses). The method's Cell kinds section in `doc/method.rst` states where each kind reads Tp and Tr. A build folder of its own keeps these cells out of the CI sign-off, which reads every Liberty file in `build/lib/<corner>/`. `reports/flipflops.md` is the report of that run, and `signoff/pending` lists each cell, edge and corner it left out, with its measured miss.
+and `reports/latch.md` is the report of the latch's run. The clock gate has no committed sample yet, because its rising-enable crossings failed the fit start at every nominal corner (its row in `signoff/pending` gives the measured misses). Neither has the scan flip-flop, whose decks abort on nodes without capacitance or give crossings too noisy to fit (the method's scan flip-flop table gives the mends tried). The method's Cell kinds section in `doc/method.rst` states where each kind reads Tp and Tr. A build folder of its own keeps these cells out of the CI sign-off, which reads every Liberty file in `build/lib/<corner>/`. `reports/flipflops.md` is the report of that run, and `signoff/pending` lists each cell, edge and corner it left out, with its measured miss.
 
 ## Sign-off
 
