@@ -210,7 +210,7 @@ A short fresh search at half the maximum step starts a hundred floors either sid
 
 Where the Tp or tau spread is above 1 %, the same distances and the Tp separation run again at a quarter of the maximum step, about the quarter step's own wc. The edge is written if the full step agrees with the quarter step within 1 % in Tp and tau, because the half step is then the outlier, and the half step's spread stays in ``signoff/pending`` as ``ivs:half-step:<cell>:<corner>``, a listed figure. A step effect seen at one step alone is not enough to leave an edge out, as the case of DFFHQNx3_ASAP7_75t_L below shows. A Tp or tau spread above 1 % at the quarter step too leaves the cell at that corner out of the written Liberty file, removes a file that an earlier run wrote there, and is listed in ``signoff/pending`` as ``ivs:convergence:<cell>:<corner>`` with the spread. C is extrapolated to Tm = 0, so its relative change is about Tm/tau (about ten at the window) times that of tau. A C spread above 1 % is therefore listed as ``ivs:window-spread:<cell>:<corner>`` but the edge is still written, because the written window is judged at unseen separations by playback.
 
-DFFHQNx3_ASAP7_75t_L at ss_0p63v_100c with falling data is the case behind the quarter step. Its half-step run 6.85e-16 s from wc on the capture side crossed on the master 6.7 ps before the full-step run (155.84 against 162.58 ps), a fit residual of 2.10 %. At maximum steps of 0.5, 0.4995 and 0.125 ps, and at 0.5 and 0.25 ps with ``reltol=1e-4``, the output crossing at that distance from each run's own wc was 172.25 or 172.26 ps. Only the base rung at 0.25 ps gave 166.34 ps. A scan of 25 distances from 3e-16 to 3e-15 s at 0.5 and 0.25 ps agreed within 0.02 ps up to 6.46e-16 s. From about 7e-16 s out the 0.25 ps runs followed the full step's law shifted by a nearly constant 4.2e-16 s, as if their wc lay that much farther toward the reject side. Two of these half-step runs, 1e-18 s apart, had equal time grids with no rejected point, but their master differences parted by 1.2e-5 V at a single time point 9.6 ps after the clock edge and their Newton iteration totals differed (12108 against 12087), so the branch most likely comes from Newton convergence rather than from the step. Every run on that branch still captures, so neither the monotonic-outcome test nor the half-step search, which looks within about 1e-16 s of wc, can see it. These runs were made at commit 55a3cb8 with scripts kept outside the repository. ``bench/step_branch.py`` repeats the distance scan at each step about its own wc. Run at commit 2752f37, with the trial shunt of 1e-23 F on every node (121 runs), it found the same branch from 7.83e-16 s out at 0.25 ps (6.07 ps, 43 % of tau, apart from the full step), while 0.5 and 0.125 ps agreed within 0.02 ps at all 13 distances from 3e-16 to 3e-15 s. An earlier single-instance probe had read Tr 9.7 ps above the project's figure at the same distance. That gap is the latch-to-output delay, because the probe read the output crossing and the convergence message names the master crossing. Note that ``.measure ... when`` prints six significant digits, so every crossing is read to 0.01 ps. In the release run of ``reports/flipflops.md`` the half step's own fit failed there again (relative residual 2.10 % at 6.848e-16 s), the quarter step ran (43 runs, its wc 1.1e-15 s from the full step's) and agreed with the full step (Tp 0.001 %, tau 0.081 %, C 0.66 %), so the edge is written and the half step's failure stands in ``signoff/pending``. A half step whose own fit fails hands the decision to the quarter step in the same way as one whose spread misses, and a failure at both leaves the edge out.
+DFFHQNx3_ASAP7_75t_L at ss_0p63v_100c with falling data is the case behind the quarter step. Its half-step run 6.85e-16 s from wc on the capture side crossed on the master 6.7 ps before the full-step run (155.84 against 162.58 ps), a fit residual of 2.10 %. At maximum steps of 0.5, 0.4995 and 0.125 ps, and at 0.5 and 0.25 ps with ``reltol=1e-4``, the output crossing at that distance from each run's own wc was 172.25 or 172.26 ps. Only the base rung at 0.25 ps gave 166.34 ps. A scan of 25 distances from 3e-16 to 3e-15 s at 0.5 and 0.25 ps agreed within 0.02 ps up to 6.46e-16 s. From about 7e-16 s out the 0.25 ps runs followed the full step's law shifted by a nearly constant 4.2e-16 s, as if their wc lay that much farther toward the reject side. Two of these half-step runs, 1e-18 s apart, had equal time grids with no rejected point, but their master differences parted by 1.2e-5 V at a single time point 9.6 ps after the clock edge and their Newton iteration totals differed (12108 against 12087), so the branch most likely comes from Newton convergence rather than from the step. Every run on that branch still captures, so neither the monotonic-outcome test nor the half-step search, which looks within about 1e-16 s of wc, can see it. These runs were made at commit 55a3cb8 with scripts kept outside the repository. ``bench/step_branch.py`` repeats the distance scan at each step about its own wc. Run at commit 21164b2 on 13 distances from 3e-16 to 3e-15 s, it found the same branch from 7.83e-16 s out at 0.25 ps (master crossing 6.04 ps, 43 % of tau, before the full step's), while 0.125 ps agreed with 0.5 ps within 0.01 ps at every distance. The 0.25 ps runs nearer than that agreed within 0.07 ps. Run at commit 2752f37, with the trial shunt of 1e-23 F on every node, it gave the same branch (6.07 ps at 7.83e-16 s). An earlier single-instance probe had read Tr 9.7 ps above the project's figure at the same distance. That gap is the latch-to-output delay, because the probe read the output crossing and the convergence message names the master crossing. Note that ``.measure ... when`` prints six significant digits, so every crossing is read to 0.01 ps. In the release run of ``reports/flipflops.md`` the half step's own fit failed there again (relative residual 2.10 % at 6.848e-16 s), the quarter step ran (43 runs, its wc 1.1e-15 s from the full step's) and agreed with the full step (Tp 0.001 %, tau 0.081 %, C 0.66 %), so the edge is written and the half step's failure stands in ``signoff/pending``. A half step whose own fit fails hands the decision to the quarter step in the same way as one whose spread misses, and a failure at both leaves the edge out.
 
 Delay tables and capacitance
 ----------------------------
