@@ -52,7 +52,7 @@ def main():
 
     kit = kitlib.open_kit()
     clean = tp_pair(kit, args.corner, scratch / "clean", wc_ps)
-    os.environ["PDK_ROOT"] = str((scratch / "build" / "fault_kit").resolve())
+    os.environ["PDK_ROOT"] = str((scratch / "build" / "kit_copy").resolve())
     longer = tp_pair(kitlib.open_kit(), args.corner, scratch / "longer", wc_ps)
 
     print(f"{CELL} {args.corner}, Tp point half a clock phase from the written wc")

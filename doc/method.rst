@@ -312,7 +312,7 @@ Planted faults
      - ``tests/faults/feedback_length.py`` editing the prepared copy in ``build/netlists/``
      - ``ivsyncwindow netlist``
    * - the same lengths doubled in the kit itself, which the netlist check then matches
-     - ``tests/faults/feedback_length_kit.py`` writing a copy of the kit to ``build/fault_kit/`` with the edited ``asap7sc7p5t_28_R.sp`` and links to every other file, run with ``PDK_ROOT`` set to it
+     - ``tests/faults/feedback_length_kit.py`` writing the edited ``asap7sc7p5t_28_R.sp`` into the linked kit copy ``build/kit_copy/`` (``tests/faults/kit_copy.py``, which mirrors the kit where no fault wrote it), which the command runs with ``PDK_ROOT`` set to it
      - ``ivsyncwindow latch`` at tt_0p70v_25c, whose balanced-latch tau (18.989 ps) is 39 to 40 % above the written 13.536 to 13.653 ps, past its 10 % bound
 
 The fault commands run the copy's sources with ``PYTHONPATH=src``, because the installed package is an editable install of the original checkout. The kit-copy fault shows what the measurements alone see: on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c the doubled feedback length moves the balanced-latch tau by +39 %, while Tp at the Tp point moves by +0.23 % (rising data) and -0.11 % (falling data) (``bench/feedback_tp.py``, 66.949 against 67.104 ps and 66.681 against 66.610 ps), so the kit-table comparison would not see it. Both runs read the written wc of the CI sample built at commit f7ec10d.
