@@ -98,7 +98,7 @@ These cases were found by reading the plan and the specification. None of the pa
      - ``python3 bench/offset_probe.py`` (DFFHQNx1_ASAP7_75t_R, tt_0p70v_25c, Vp = 70 mV) gave p = -47.1, -142.3 and -571.4 ps/V at clock slews of 20, 80 and 320 ps, so the case holds. Fourth step of the plan. Pending row ``ivs:interference:slew``.
    * - The latch's Tp is the transparent D-to-Q delay, which an offset on the closing clock edge hardly moves, so p, beta and the E[dw_d] excess come out near zero.
      - high
-     - Not built yet. For latches, fit p from the shift of the resolving time at a fixed small distance from each offset's own wc, measured from the undisturbed closing edge, and use the same measurement in playback.
+     - Not built yet. For latches, fit p from the shift of the resolving time at a fixed small distance from each offset's own wc, measured from the undisturbed closing edge, and use the same measurement in playback. The review of the cost levers replaced this rule, because that shift is zero on the capture side: Td is the shift of wc itself.
      - Fourth step of the plan. Pending row ``ivs:interference:latch-p``.
    * - Ts is not defined against OpenSTA's figures: slack already excludes the clock-to-output delay (at 0.70 V, subtracting Tp again moves MTBF by 1.8 decades), and the library has no setup arc when MTBF is built.
      - high

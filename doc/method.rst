@@ -325,4 +325,4 @@ These rules are fixed for parts that later steps build.
 * MTBF. The master latch's tau holds until the opposite clock edge. After it the slave latch resolves the held value with its own tau, measured with the clock at its other level, and Ts is split at that edge from the SDC waveform. One direct search whose opposite edge falls during resolution confirms the split.
 * MTBF. Ts - Tp is the setup slack of the synchronizer path that OpenSTA reports, with Tp the clock-to-output delay in that path, so setup arcs are written before the MTBF report.
 * Interference. p is proportional to the clock slew when Td is read from the undisturbed edge, so p is measured over the clock slew grid and used at the crossing's clock slew, and playback checks p at a second slew.
-* Interference. For a latch, p is fitted from the shift of the resolving time at a fixed small distance from each offset's own wc, measured from the undisturbed closing edge.
+* Interference. For the latch and the clock gate, Td is the shift of wc itself, found by a search at each offset seeded from wc at zero offset, because the latch's Tp has no clock edge in its path and Tr at a fixed distance from each offset's own wc does not move on the capture side.
