@@ -157,7 +157,7 @@ The scan flip-flop is not in the committed samples. The three nodes of its multi
    * - a retry with the separation moved by less than the cell's noise floor
      - Both aborted decks, kept by ``ngspice.run``, were run again on their own with ``ngspice -b``. The tt_0p70v_25c deck still aborted at the same time with the separation moved by 1e-19 s, 1e-20 s and -1e-19 s, so no retry rule was built. The ss_0p63v_100c deck ran with each of them, and with the hold point left out.
    * - ``cshunt=1e-23`` on every rung, under a thousandth of the smallest extracted capacitor of any listed cell (1.31e-20 F) (commit 2752f37)
-     - Both kept decks ran (``tests/cases/ngspice/scan_abort_cshunt.log``), the tt_0p70v_25c one even with 1e-24 F. In the full run falling data ran at ff_0p77v_0c and ss_0p63v_100c, but another rising-data deck at tt_0p70v_25c aborted at 787.0 ps on ``x0.n_m0_g``, falling data at tt_0p70v_25c and rising data at ff_0p77v_0c failed the fit start (3.23 % and 13.60 % of tau), and rising data at ss_0p63v_100c kept a single comparable sample. On DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c the shunt moved wc by 0.08 fs and 0.001 fs and Tp by less than 0.001 %, under their half-step shifts, but tau by +0.030, -0.009, -0.142 and +0.085 % (rising data capture and reject, falling data capture and reject), above the half-step spreads of that run on three of the four sides (0.082, 0.052, 0.006 and 0.024 %). It was withdrawn.
+     - Both kept decks ran (``tests/cases/ngspice/scan_abort_cshunt.log``), the tt_0p70v_25c one even with 1e-24 F. In the full run falling data ran at ff_0p77v_0c and ss_0p63v_100c, but another rising-data deck at tt_0p70v_25c aborted at 787.0 ps on ``x0.n_m0_g``, falling data at tt_0p70v_25c and rising data at ff_0p77v_0c failed the fit start (3.23 % and 13.60 % of tau), and rising data at ss_0p63v_100c kept a single comparable sample. On DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c the shunt moved wc by 0.08 fs and 0.001 fs and Tp by less than 0.001 %, under their half-step shifts, but tau by +0.030, -0.009, -0.142 and +0.085 % (rising data capture and reject, falling data capture and reject), above the half-step spreads on two of the four sides against that run's own (0.082, 0.052, 0.006 and 0.024 %) and on three against those of the run without the shunt (0.041, 0.003, 0.103 and 0.029 %). It was withdrawn.
 
 None of the mends ran every deck, so the cell stays listed in ``signoff/pending`` with these runs. A shunt larger than a thousandth of the cell's smallest extracted capacitor is refused wherever a rung sets one. The ending mend is kept for every cell. It left DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c exactly as the CI run of commit f7ec10d had it (wc, Tp, and tau and C of each side equal to the last digit in the JSON).
 
