@@ -202,7 +202,7 @@ The built work was probed before this review: a separate secant prototype on DFF
      - Interference step of the plan. Pending row ``ivs:interference:closed-form``.
    * - The scan flip-flop's multiplexer stack (``noxref_15``, ``noxref_17``, ``noxref_21``) and the gate end of its SE network (``x0.n_m2_g``) carry no capacitance, and ngspice aborted there with "Timestep too small" in rising-data and delay decks.
      - high
-     - No fix kept. The ending mend, a rerun with the separation moved below the noise floor, and ``cshunt=1e-23`` on every rung were tried in that order, and none ran every deck of the cell at the three nominal corners. The shunt also moved DFFHQNx1_ASAP7_75t_R's tau by more than its half-step spreads, so it was withdrawn. A shunt above a thousandth of a cell's smallest extracted capacitor is refused. The cell stays listed with these runs.
+     - No fix kept. The ending mend, a rerun with the separation moved below the noise floor, and ``cshunt=1e-23`` on every rung were tried in that order, and none ran every deck of the cell at the three nominal corners. The shunt also moved DFFHQNx1_ASAP7_75t_R's tau by more than its half-step spreads on two or three of the four sides, depending on which run's spreads are taken, so it was withdrawn. A shunt above a thousandth of a cell's smallest extracted capacitor is refused. The cell stays listed with these runs.
      - The method's scan flip-flop table (runs of commits 55a3cb8 and 2752f37); ``tests/test_shunt.py`` (the captured abort kept with its deck, the same deck with the shunt, the thousandth either side of its limit, garbled values). Pending row ``ivs:cells:SDFHx2_ASAP7_75t_R``.
    * - DFFHQNx3_ASAP7_75t_L at ss_0p63v_100c was left out on a half-step miss, although the full, perturbed and quarter steps agreed, so the half step was the outlier.
      - medium
