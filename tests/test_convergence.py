@@ -266,3 +266,18 @@ def test_half_step_failure_without_the_quarter_steps_figures_fails():
     report["half_step_failure"] = "residual"
     with pytest.raises(ValueError, match="half-step failure"):
         table.gate({"convergence": report})
+
+
+def test_step_check_never_finds_the_laws_reach(monkeypatch):
+    def refuse(*args, **kwargs):
+        raise recovery.FitError("the law misses its nearest sample")
+
+    bench = Bench()
+    simulator = Synthetic(6.67 * PS, 13 * PS)
+    result = edge_result(simulator, bench)
+    settings = {"search": {"deck_size": 1, "parallel": 2}}
+    monkeypatch.setattr(recovery, "law_reach", refuse)
+    report = convergence.check(bench, simulator, result, settings)
+    assert table.gate({"convergence": report})["write"]
+    _, errors = recovery.fit_sides(result["fits"][CAPTURE].samples, result["fits"][REJECT].samples, TP, "x", CAPTURE)
+    assert errors and "nearest sample" in str(errors[0])

@@ -364,3 +364,11 @@ def test_direct_run_outcome_and_resolving_time(values, expected):
     time, outcome = playback.direct(StubBench(), StubSimulator(values), 6.67e-12, 12.0)
     assert outcome == expected[1]
     assert time == (None if expected[0] is None else pytest.approx(expected[0]))
+
+
+@pytest.mark.parametrize("value_ps", [0.0, 13.6, 40.0, 40.1, 250.0, -70.0])
+def test_one_unseen_point_bound_for_playback_the_law_and_the_tie_study(value_ps):
+    from ivsyncwindow import table, ties
+
+    assert playback.allowed(value_ps) == ties.allowed(value_ps) == table.unseen_allowed_ps(value_ps)
+    assert table.unseen_allowed_ps(value_ps) == max(0.05 * abs(value_ps), 2.0)

@@ -30,7 +30,8 @@ def relative(a, b):
 
 def side_figures(capture, reject, tp, label, resolving_side, failure=ConvergenceError):
     """Tp, tau and C of both sides from fixed samples, each side on its own crossings."""
-    fits, errors = recovery.fit_sides(capture, reject, tp, label, resolving_side)
+    # the law's reach belongs to the written law, so a step check never fails on it
+    fits, errors = recovery.fit_sides(capture, reject, tp, label, resolving_side, reach=False)
     if errors:
         raise failure("; ".join(str(error) for error in errors))
     return {side: {"tp": tp, "tau": fit.tau, "window": fit.window} for side, fit in fits.items()}

@@ -11,8 +11,6 @@ from .testbench import Conditions, separation_bench
 PS = 1e-12
 EDGES = ("rise", "fall")
 SIDES = (CAPTURE, REJECT)
-RELATIVE_BOUND = 0.05
-ABSOLUTE_BOUND_PS = 2.0
 INSIDE_FRACTIONS = (0.15, 0.5, 0.85)
 OUTSIDE_FACTOR = 10 ** (3 / 16)
 NUDGE = 10 ** (1 / 32)
@@ -207,7 +205,7 @@ def plan(corner, edge, model, constants):
 
 
 def allowed(direct_ps):
-    return max(RELATIVE_BOUND * abs(direct_ps), ABSOLUTE_BOUND_PS)
+    return table.unseen_allowed_ps(direct_ps)
 
 
 def judge(point, direct_ps, outcome):
@@ -327,7 +325,7 @@ def render(points):
 
 def document(cell, points, cost):
     return {"generator": "ivsyncwindow playback", "cell": cell,
-            "bound": {"relative": RELATIVE_BOUND, "absolute_ps": ABSOLUTE_BOUND_PS},
+            "bound": {"relative": table.UNSEEN_RELATIVE, "absolute_ps": table.UNSEEN_ABSOLUTE_PS},
             "points": [dict(asdict(p), excess=p.excess if math.isfinite(p.excess) else None) for p in points],
             "worst": {f"{corner} {edge}": {"distance_ps": p.distance_ps, "side": p.side, "error_ps": p.error_ps,
                                            "allowed_ps": p.allowed_ps, "outcome": p.outcome}

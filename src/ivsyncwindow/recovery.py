@@ -4,17 +4,17 @@ from dataclasses import dataclass, field
 import lmfit
 import numpy as np
 
+from . import table
 from .search import CAPTURE, REJECT
 
 MIN_POINTS = 6
 MAX_RESIDUAL = 0.01
+PS = 1e-12
 SLOPE_AGREEMENT = 0.01
 FLOOR_MARGIN = 100.0
 SLOPE_SPAN = math.log(10.0)
 WINDOW_POINTS = 3
 START_AGREEMENT = 0.01
-UNSEEN_PERCENT = 5.0
-UNSEEN_S = 2e-12
 LAW_SHARE = 0.5
 
 
@@ -211,7 +211,7 @@ def law_reach(samples, tau, tp, window, delay=None, share=LAW_SHARE):
             break
         resolving = sample.output if sample.output is not None else sample.resolving + delay
         law = tp + tau * math.log(window / sample.distance)
-        if abs(resolving - law) > share * max(UNSEEN_PERCENT / 100 * abs(resolving), UNSEEN_S):
+        if abs(resolving - law) > share * table.unseen_allowed_ps(resolving / PS) * PS:
             break
         reach = sample.distance
     if reach is None:
@@ -219,11 +219,11 @@ def law_reach(samples, tau, tp, window, delay=None, share=LAW_SHARE):
     return reach
 
 
-def fit_sides(capture, reject, tp, label, output_side, nearest=None):
+def fit_sides(capture, reject, tp, label, output_side, nearest=None, reach=True):
     """tau per side on its own master crossing, C per side from the output with tau held.
 
     With nearest given, each side's window is chosen from its local slopes first; otherwise the
-    samples are taken as they are.
+    samples are taken as they are. The law's reach is found only for a law that is written (reach).
     """
     by_side = {CAPTURE: capture, REJECT: reject}
     chosen, slopes = {}, {}
@@ -243,7 +243,7 @@ def fit_sides(capture, reject, tp, label, output_side, nearest=None):
         try:
             tau, stderr, worst, worst_at = fit_tau(samples, side, label)
             window, spread, values = window_constant(samples, tau, tp, delay)
-            reach = law_reach(samples, tau, tp, window, delay)
+            law_hi = law_reach(samples, tau, tp, window, delay) if reach else None
         except FitError as error:
             errors.append(error)
             continue
@@ -252,7 +252,7 @@ def fit_sides(capture, reject, tp, label, output_side, nearest=None):
         fits[side] = SideFit(
             side=side, tau=tau, tau_stderr=stderr, window=window, window_spread=spread,
             worst_residual=worst, worst_distance=worst_at, samples=samples,
-            window_lo=samples[0].distance, window_hi=samples[-1].distance, law_hi=reach,
+            window_lo=samples[0].distance, window_hi=samples[-1].distance, law_hi=law_hi,
             local_slopes=list(zip([s.distance for s in usable], slopes[side] or local_slopes(usable))),
             output_slopes=list(zip([s.distance for s in has_output],
                                    local_slopes(has_output, value=lambda s: s.output))) if has_output else [],

@@ -14,6 +14,15 @@ GENERATOR = "ivsyncwindow fit"
 AGREEMENT = 0.01
 GATED = ("tp", "tau")
 
+# the bound on a prediction at separations the fit never saw, which playback, the law's reach and the
+# tie study all judge by
+UNSEEN_RELATIVE = 0.05
+UNSEEN_ABSOLUTE_PS = 2.0
+
+
+def unseen_allowed_ps(value_ps):
+    return max(UNSEEN_RELATIVE * abs(value_ps), UNSEEN_ABSOLUTE_PS)
+
 
 # characterisation files
 

@@ -5,8 +5,6 @@ from . import table
 
 EDGES = ("rise", "fall")
 SIDES = ("capture", "reject")
-BOUND_PCT = 5.0
-BOUND_PS = 2.0
 
 
 class TieError(Exception):
@@ -14,7 +12,7 @@ class TieError(Exception):
 
 
 def allowed(value_ps):
-    return max(BOUND_PCT / 100 * abs(value_ps), BOUND_PS)
+    return table.unseen_allowed_ps(value_ps)
 
 
 def figures(document, corner, where):
