@@ -234,3 +234,24 @@ def test_moved_build_is_served_from_its_cache(kit, cells, moved_build, monkeypat
     assert fake.calls == 1
     assert (moved_key, again) == (key, values)
     assert second.counts["cached"] == 1
+
+
+@pytest.mark.parametrize("umask, mode", [(0o022, 0o644), (0o027, 0o640)])
+def test_written_files_and_cache_entries_take_the_umask_mode(tmp_path, umask, mode):
+    import os
+    import stat
+
+    from ivsyncwindow import table
+    from ivsyncwindow.cache import Cache
+
+    before = os.umask(umask)
+    try:
+        table.write_text(tmp_path / "fitted.json", "{}\n")
+        cache = Cache(tmp_path / "cache")
+        cache.put("ab" * 32, {"final0": 0.7})
+        entry = next(path for path in (tmp_path / "cache").rglob("*") if path.is_file())
+    finally:
+        os.umask(before)
+    assert stat.S_IMODE((tmp_path / "fitted.json").stat().st_mode) == mode
+    assert stat.S_IMODE(entry.stat().st_mode) == mode
+    assert not [path for path in tmp_path.rglob(".*") if path.is_file()]

@@ -2,9 +2,10 @@ import hashlib
 import json
 import os
 import re
-import tempfile
 import warnings
 from pathlib import Path
+
+from . import table
 
 
 def file_hash(path):
@@ -60,10 +61,5 @@ class Cache:
             return None
 
     def put(self, key, values, failed=()):
-        path = self.path(key)
-        path.parent.mkdir(parents=True, exist_ok=True)
         entry = {"status": "ok", "values": values, "failed_measures": sorted(failed)}
-        handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".tmp-")
-        with os.fdopen(handle, "w") as stream:
-            json.dump(entry, stream, sort_keys=True)
-        os.replace(temporary, path)
+        table.write_text(self.path(key), json.dumps(entry, sort_keys=True))

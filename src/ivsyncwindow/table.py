@@ -1,6 +1,6 @@
 import json
 import os
-import tempfile
+import secrets
 from dataclasses import asdict
 from pathlib import Path
 
@@ -252,7 +252,9 @@ def write_text(path, text):
     """Replaces a file whole or not at all."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    # opened with 0o666 rather than through mkstemp (0o600), so the file gets the mode the umask gives
+    temporary = path.parent / f".{path.name}.{os.getpid()}.{secrets.token_hex(6)}"
+    handle = os.open(temporary, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)
     try:
         with os.fdopen(handle, "w") as stream:
             stream.write(text)
