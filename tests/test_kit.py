@@ -250,6 +250,10 @@ def test_folder_in_place_of_toml_fails_by_name(tmp_path):
     ("corners_vdd_text.toml", "corner tt_0p70v_25c: vdd = '0.70' is not a number"),
     ("corners_unknown_card.toml", "corner xx_0p70v_25c: card 'xx'"),
     ("corners_too_hot.toml", "corner tt_0p70v_125c: temperature 125.1 C"),
+    ("corners_wrong_supply.toml", "corner tt_0p60v_25c: its card, supply and temperature make tt_0p50v_25c"),
+    ("corners_wrong_card.toml", "corner ff_0p50v_25c: its card, supply and temperature make tt_0p50v_25c"),
+    ("corners_wrong_temp.toml", "corner tt_0p50v_0c: its card, supply and temperature make tt_0p50v_25c"),
+    ("corners_twice.toml", "corner tt_0p50v_25c is listed twice"),
 ])
 def test_garbled_corners_fail_by_name(kit, case, words):
     with fails_naming(CONFIG / case, words):
@@ -263,3 +267,9 @@ def test_garbled_corners_fail_by_name(kit, case, words):
 def test_garbled_settings_fail_by_name(case, words):
     with fails_naming(CONFIG / case, words):
         testbench.load_settings(CONFIG / case)
+
+
+def test_corners_named_for_their_card_supply_and_temperature_load(kit):
+    corners = kitlib.load_corners(CONFIG / "corners_named_right.toml", kit)
+    assert [(c.name, c.card, c.vdd, c.temp) for c in corners] == [("tt_0p45v_m40c", "tt", 0.45, -40.0),
+                                                                   ("ff_0p45v_125c", "ff", 0.45, 125.0)]

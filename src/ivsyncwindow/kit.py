@@ -270,13 +270,18 @@ def load_corners(path, kit, flavour="R"):
         for key in ("vdd", "temp"):
             if isinstance(values[key], bool) or not isinstance(values[key], (int, float)):
                 raise CornerError(f"{path}: corner {label}: {key} = {values[key]!r} is not a number")
-        if nominal and "name" in row and row["name"] != corner_name(row["card"].lower(), values["vdd"], values["temp"]):
-            raise CornerError(f"{path}: corner {label}: the {row['card']} header's nominal corner is "
-                              f"{corner_name(row['card'].lower(), values['vdd'], values['temp'])}")
+        # a name must say its card, supply and temperature, so that no run stands under another corner's name
+        expected = corner_name(row["card"].lower(), values["vdd"], values["temp"])
+        if "name" in row and row["name"] != expected:
+            what = f"the {row['card']} header's nominal corner" if nominal else "its card, supply and temperature make"
+            raise CornerError(f"{path}: corner {label}: {what} {expected}")
         try:
-            corners.append(make_corner(row["card"], values["vdd"], values["temp"], header.nom_voltage, row.get("name")))
+            corner = make_corner(row["card"], values["vdd"], values["temp"], header.nom_voltage, row.get("name"))
         except CornerError as error:
             raise CornerError(f"{path}: {error}") from error
+        if any(other.name == corner.name for other in corners):
+            raise CornerError(f"{path}: corner {corner.name} is listed twice")
+        corners.append(corner)
     return corners
 
 

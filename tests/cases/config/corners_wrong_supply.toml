@@ -1,0 +1,5 @@
+[[corner]]
+name = "tt_0p60v_25c"
+card = "tt"
+vdd = 0.50
+temp = 25
