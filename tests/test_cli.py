@@ -211,6 +211,28 @@ def test_tie_holds_a_side_input_at_another_level():
         cli.select(arguments)
 
 
+@pytest.mark.parametrize("tie, words", [("SI=0.5", "must be 0 or 1"), ("SI=2", "must be 0 or 1"),
+                                        ("SI=nan", "must be 0 or 1"), ("SI=-0.01", "must be 0 or 1"),
+                                        ("SI=high", "not a number")])
+def test_tie_level_outside_the_cell_lists_levels_is_refused(tie, words):
+    sample = cli.kitlib.PROJECT_ROOT / "config" / "ci_sample.toml"
+    arguments = SimpleNamespace(kit="asap7", sample=str(sample), cells=["SDFHx2_ASAP7_75t_R"], corners=[CORNER],
+                                tie=[tie])
+    with pytest.raises(SystemExit, match=f"--tie {tie}: .*{words}"):
+        cli.select(arguments)
+
+
+def test_char_file_records_the_side_input_levels():
+    sample = cli.kitlib.PROJECT_ROOT / "config" / "ci_sample.toml"
+    arguments = SimpleNamespace(kit="asap7", sample=str(sample), cells=["SDFHx2_ASAP7_75t_R"], corners=[CORNER],
+                                tie=["SI=0"])
+    kit, cells, corners = cli.select(arguments)
+    cell = cells["SDFHx2_ASAP7_75t_R"]
+    bench = SimpleNamespace(clock_slew=20e-12, data_slew=20e-12, load=2.88e-15, step=0.5e-12, options="reltol=1e-3",
+                            phase=300e-12, cell=cell)
+    assert cli.table.conditions(bench)["side_inputs"] == {"SE": 0, "SI": 0.0}
+
+
 # delay steps per arc
 
 LATCH = "DHLx1_ASAP7_75t_L"

@@ -47,6 +47,8 @@ def select(args):
             level = float(level)
         except ValueError:
             raise SystemExit(f"--tie {tie}: the level is not a number") from None
+        if level not in (0.0, 1.0):
+            raise SystemExit(f"--tie {tie}: the level must be 0 or 1, as in config/cells.toml")
         for name, cell in chosen.items():
             if pin not in cell.side_inputs:
                 raise SystemExit(f"--tie {tie}: {name} has no side input {pin}")

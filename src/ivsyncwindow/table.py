@@ -37,6 +37,7 @@ def conditions(bench):
         "load_ff": bench.load / FF, "data_edge": "tanh B-source, 10 % to 90 % time equal to data_slew_ps",
         "clock_edge": "straight ramp, 10 % to 90 % time equal to clock_slew_ps",
         "step_ps": bench.step / PS, "options": bench.options, "phase_ps": bench.phase / PS,
+        "side_inputs": dict(bench.cell.side_inputs),
     }
 
 
