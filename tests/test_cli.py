@@ -279,3 +279,15 @@ def test_latch_without_its_data_arc_keeps_the_earlier_file(tmp_path, monkeypatch
     assert cli.main(["char", "--build", str(tmp_path), "--cells", LATCH, "--corners", CORNER, "--workers", "1"]) != 0
     assert path.read_text() == '{"earlier": "good run"}\n'
     assert f"{LATCH} {CORNER} delay_data: data arc calibration did not settle" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("content", ["{}\n", '{"corners": null}\n', "[]\n"])
+@pytest.mark.parametrize("verb", ["lib", "report"])
+def test_lib_and_report_on_a_fitted_table_without_corners_fail_by_name(tmp_path, capsys, content, verb):
+    path = tmp_path / "json" / f"{CELL}.json"
+    path.parent.mkdir()
+    path.write_text(content)
+    extra = ["--out", str(tmp_path / "report.md")] if verb == "report" else []
+    assert cli.main([verb, "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER] + extra) == 2
+    assert f"fitted table {path} has no table of corners" in capsys.readouterr().err
+    assert not (tmp_path / "report.md").exists() and not (tmp_path / "lib").exists()

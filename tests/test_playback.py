@@ -315,9 +315,30 @@ def test_missing_left_out_list_fails_by_name(build, monkeypatch, capsys):
     from ivsyncwindow import cli
 
     (build / "lib" / "left_out.json").unlink()
+    (build / "json").mkdir(exist_ok=True)
+    (build / "json" / f"{CELL}.json").write_text('{"corners": {}}\n')
     monkeypatch.setattr(playback, "play", lambda *args, **kwargs: pytest.fail("played without the list"))
     assert cli.main(["playback", "--build", str(build), "--cells", CELL, "--corners", "tt_0p70v_25c"]) == 2
     assert "left_out.json" in capsys.readouterr().err
+
+
+def test_playback_on_an_empty_build_names_the_fitted_table(tmp_path, monkeypatch, capsys):
+    from ivsyncwindow import cli
+
+    monkeypatch.setattr(playback, "play", lambda *args, **kwargs: pytest.fail("played on an empty build"))
+    assert cli.main(["playback", "--build", str(tmp_path), "--cells", CELL, "--corners", "tt_0p70v_25c"]) == 2
+    message = capsys.readouterr().err
+    assert f"fitted table {tmp_path / 'json' / (CELL + '.json')} is missing" in message and "left_out" not in message
+
+
+@pytest.mark.parametrize("content", ["[]\n", '["DFFHQNx1_ASAP7_75t_R tt_0p70v_25c"]\n'])
+def test_left_out_list_that_is_not_a_table_fails_by_name(build, monkeypatch, capsys, content):
+    from ivsyncwindow import cli
+
+    (build / "lib" / "left_out.json").write_text(content)
+    monkeypatch.setattr(playback, "play", lambda *args, **kwargs: pytest.fail("played without the list"))
+    assert cli.main(["playback", "--build", str(build), "--cells", CELL, "--corners", "tt_0p70v_25c"]) == 2
+    assert "left_out.json is not a table" in capsys.readouterr().err
 
 
 # direct runs
@@ -372,3 +393,11 @@ def test_one_unseen_point_bound_for_playback_the_law_and_the_tie_study(value_ps)
 
     assert playback.allowed(value_ps) == ties.allowed(value_ps) == table.unseen_allowed_ps(value_ps)
     assert table.unseen_allowed_ps(value_ps) == max(0.05 * abs(value_ps), 2.0)
+
+
+@pytest.mark.parametrize("content", ["{}\n", '{"corners": null}\n', "[]\n"])
+def test_fitted_table_without_corners_fails_by_name(tmp_path, content):
+    path = tmp_path / "fitted.json"
+    path.write_text(content)
+    with pytest.raises(ValueError, match=f"fitted table {path} has no table of corners"):
+        playback.read_json_models(path, ["tt_0p70v_25c"])

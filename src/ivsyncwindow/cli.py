@@ -219,7 +219,7 @@ def cmd_lib(args):
     failures = []
     left_out = {}
     for name, cell in cells.items():
-        document = table.read(Path(args.build) / "json" / f"{name}.json")
+        document = table.read_fitted(Path(args.build) / "json" / f"{name}.json")
         for corner in corners:
             path = Path(args.build) / "lib" / corner.name / f"{name}.lib"
             entry = document["corners"].get(corner.name)
@@ -276,7 +276,7 @@ def cmd_report(args):
     documents = {}
     absent = []
     for name in cells:
-        document = table.read(Path(args.build) / "json" / f"{name}.json")
+        document = table.read_fitted(Path(args.build) / "json" / f"{name}.json")
         present = {c.name: document["corners"][c.name] for c in corners if c.name in document["corners"]}
         for corner_name, entry in present.items():
             table.check_edges(entry, EDGES, f"{name} {corner_name}")
@@ -316,7 +316,15 @@ def cmd_playback(args):
 
     kit, cells, corners = select(args)
     left_out_path = Path(args.build) / "lib" / "left_out.json"
+    if not left_out_path.exists():
+        # a build that lib never ran on: name the first missing step's file
+        for name in cells:
+            path = Path(args.build) / "json" / f"{name}.json"
+            if not path.exists():
+                raise FileNotFoundError(f"fitted table {path} is missing; run ivsyncwindow fit and lib first")
     left_out = table.read(left_out_path, "list of cells left out of the library")
+    if not isinstance(left_out, dict):
+        raise ValueError(f"list of cells left out of the library {left_out_path} is not a table; run ivsyncwindow lib again")
     failures = []
     for name, cell in cells.items():
         played = [c for c in corners if f"{name} {c.name}" not in left_out]

@@ -394,9 +394,7 @@ def fitted_taus(path, document, corner):
 
 
 def load_fitted(path, corners):
-    document = table.read(path, "fitted table")
-    if not isinstance(document, dict) or not isinstance(document.get("corners"), dict):
-        raise ValueError(f"fitted table {path} has no corners")
+    document = table.read_fitted(path)
     return {corner: fitted_taus(path, document, corner) for corner in corners}
 
 

@@ -74,7 +74,7 @@ def number(value, where):
 
 def read_json_models(path, corners):
     """Per corner and edge, the fitted constants of each side as the JSON table holds them."""
-    document = table.read(path)
+    document = table.read_fitted(path)
     units = document.get("units", {})
     if units.get("time") != "ps":
         raise PlaybackError(f"{path}: time unit {units.get('time')!r}, ps expected")

@@ -265,6 +265,14 @@ def write_text(path, text):
         raise
 
 
+def read_fitted(path):
+    """A fitted table that holds a table of corners; anything else fails with the file's name."""
+    document = read(path, "fitted table")
+    if not isinstance(document, dict) or not isinstance(document.get("corners"), dict):
+        raise ValueError(f"fitted table {path} has no table of corners; run ivsyncwindow fit again")
+    return document
+
+
 def read(path, what="JSON table"):
     path = Path(path)
     if not path.exists():

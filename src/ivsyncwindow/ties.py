@@ -78,8 +78,8 @@ def command(args, listed, cells, corners, log):
     base_path = Path(args.build) / "json" / f"{name}.json"
     other_path = Path(args.tie_study) / "json" / f"{name}.json"
     try:
-        base = figures(table.read(base_path), corner, str(base_path))
-        moved = figures(table.read(other_path), corner, str(other_path))
+        base = figures(table.read_fitted(base_path), corner, str(base_path))
+        moved = figures(table.read_fitted(other_path), corner, str(other_path))
     except (TieError, FileNotFoundError, ValueError) as error:
         print(f"ivsyncwindow: {error}")
         return 1
