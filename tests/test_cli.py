@@ -291,3 +291,17 @@ def test_lib_and_report_on_a_fitted_table_without_corners_fail_by_name(tmp_path,
     assert cli.main([verb, "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER] + extra) == 2
     assert f"fitted table {path} has no table of corners" in capsys.readouterr().err
     assert not (tmp_path / "report.md").exists() and not (tmp_path / "lib").exists()
+
+
+@pytest.mark.parametrize("verb", ["char", "playback", "latch"])
+@pytest.mark.parametrize("value, words", [("-1", "-1 is not a positive"), ("0", "0 is not a positive"),
+                                          ("two", "'two' is not a whole number")])
+def test_workers_below_one_or_not_a_number_name_the_option(capsys, verb, value, words):
+    with pytest.raises(SystemExit):
+        cli.main([verb, "--workers", value])
+    message = capsys.readouterr().err
+    assert "--workers" in message and words in message
+
+
+def test_one_worker_is_accepted():
+    assert cli.worker_count("1") == 1

@@ -379,6 +379,17 @@ def cmd_latch(args):
     return latch.check(kit, cells, corners, args.build, args.workers, log, per_edge=args.per_edge)
 
 
+def worker_count(text):
+    """--workers: a whole number of ngspice processes, at least one."""
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{count} is not a positive number of ngspice processes")
+    return count
+
+
 def main(argv=None):
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--build", default="build")
@@ -392,7 +403,7 @@ def main(argv=None):
     sub = parser.add_subparsers(dest="verb", required=True)
     char_parser = sub.add_parser("char", parents=[common],
                                  help="run the wc searches, fits, convergence, delay tables and capacitance")
-    char_parser.add_argument("--workers", type=int, default=None)
+    char_parser.add_argument("--workers", type=worker_count, default=None)
     sub.add_parser("fit", parents=[common], help="fit the recovery law from stored runs and write build/json")
     sub.add_parser("lib", parents=[common], help="write build/lib/<corner>/<cell>.lib")
     report_parser = sub.add_parser("report", parents=[common],
@@ -410,13 +421,13 @@ def main(argv=None):
     sub.add_parser("netlist", parents=[common], help="compare each prepared netlist in build/netlists with the kit file")
     playback_parser = sub.add_parser("playback", parents=[common],
                                      help="predict Tr at unseen separations from the written JSON and Liberty and run them")
-    playback_parser.add_argument("--workers", type=int, default=None)
+    playback_parser.add_argument("--workers", type=worker_count, default=None)
     path_parser = sub.add_parser("path", parents=[common],
                                  help="map sync2 with Yosys and time it with OpenSTA and ngspice at each corner")
     path_parser.add_argument("--lib", help="folder of <corner>/<cell>.lib to read instead of <build>/lib")
     latch_parser = sub.add_parser("latch", parents=[common],
                                   help="measure tau on the balanced master latch and compare it with the fitted tau")
-    latch_parser.add_argument("--workers", type=int, default=None)
+    latch_parser.add_argument("--workers", type=worker_count, default=None)
     latch_parser.add_argument("--per-edge", action="store_true",
                               help="hold D at each data edge's final level in turn instead of low for both")
     args = parser.parse_args(argv)
