@@ -481,6 +481,13 @@ def test_wrong_feedback_device_fails_by_name(kit, cells, netlists, devices, word
         celllib.check_prepared(kit, cell, netlists[FLOP])
 
 
+@pytest.mark.parametrize("master", [("N_M99_g", "N_M5_g"), ("N_M6_g", "N_M99_g")])
+def test_master_net_missing_from_the_netlist_fails_by_name_in_either_place(kit, cells, netlists, master):
+    cell = dataclasses.replace(cells[FLOP], master=master)
+    with pytest.raises(CellError, match=f"{FLOP}: master net N_M99_g against .*on 0 parasitic networks"):
+        celllib.check_prepared(kit, cell, netlists[FLOP])
+
+
 @pytest.mark.parametrize("name, side_inputs, words", [
     (SCAN, {"SE": 0}, "SI has no pin or side input in the cell list"),
     (FLOP, {"SE": 0}, "SE is not a port"),

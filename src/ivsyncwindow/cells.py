@@ -437,6 +437,12 @@ def check_feedback(cell, netlist):
     if cell.name not in blocks:
         raise CellError(f"{netlist}: no .subckt {cell.name}")
     devices = kitlib.device_table(blocks[cell.name])
+    # both storage nets must be in the netlist; a missing first one would only show later as a singular matrix
+    for name in cell.master:
+        try:
+            kitlib.net_nodes(blocks, cell.name, name)
+        except kitlib.KitError as error:
+            raise CellError(f"{cell.name}: master net {name} against {netlist}: {error}") from error
     net = cell.master[1]
     nodes = set(kitlib.net_nodes(blocks, cell.name, net))
     problems = []
