@@ -156,6 +156,8 @@ def test_the_same_entry_from_two_runs_fails(cases):
     ("reference_short_line.csv", "line 3 has 6 fields"),
     ("reference_zero_kit.csv", "line 2: kit_ps 0 gives no percent error"),
     ("reference_absent.csv", "is missing"),
+    ("reference_binary.csv", "cannot be read as text"),
+    ("reference_nul.csv", "holds NUL bytes"),
 ])
 def test_garbled_or_missing_csv_fails_naming_the_file(name, says):
     with pytest.raises(kitref.KitRefError) as failure:

@@ -1,4 +1,5 @@
 import csv
+import io
 import json
 import math
 import re
@@ -210,7 +211,13 @@ def read_reference(path, corner, config):
     path = Path(path)
     if not path.exists():
         raise KitRefError(f"{path} is missing")
-    with path.open(newline="") as stream:
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitRefError(f"{path} cannot be read as text: {error}") from error
+    if "\0" in text:
+        raise KitRefError(f"{path} holds NUL bytes, so it is no CSV text")
+    with io.StringIO(text, newline="") as stream:
         reader = csv.reader(stream)
         header = next(reader, None)
         if header is None:
