@@ -116,7 +116,8 @@ def test_both_edges_are_compared():
 
 @pytest.mark.parametrize("case, message", [
     ("fitted_garbled.json", "does not parse"),
-    ("fitted_no_reject.json", r"corners\.tt_0p70v_25c\.edges\.rise has no 'reject'"),
+    ("fitted_no_reject.json", r"corners\.tt_0p70v_25c\.edges\.rise has no tau_ps for the edge and both sides"),
+    ("fitted_null_edge.json", r"corners\.tt_0p70v_25c\.edges\.fall is missing or not a table \(at fall\)"),
     ("fitted_tau_text.json", r"sides\.reject\.tau_ps = '10\.0' is not a positive number"),
 ])
 def test_unusable_fitted_table_fails_by_name(case, message):

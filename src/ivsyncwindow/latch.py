@@ -380,12 +380,17 @@ def fitted_taus(path, document, corner):
     entries = {}
     for edge in EDGES:
         where = f"corners.{corner}.edges.{edge}"
-        try:
-            entry = document["corners"][corner]["edges"][edge]
-            values = {"tau_ps": entry["tau_ps"],
-                      "sides": {side: entry["sides"][side]["tau_ps"] for side in SIDES}}
-        except (KeyError, TypeError) as error:
-            raise ValueError(f"fitted table {path}: {where} has no {error}") from error
+        holder, entry = document, None
+        for key in ("corners", corner, "edges", edge):
+            holder = holder.get(key) if isinstance(holder, dict) else None
+            if not isinstance(holder, dict):
+                raise ValueError(f"fitted table {path}: {where} is missing or not a table (at {key})")
+        entry = holder
+        sides = entry.get("sides")
+        if "tau_ps" not in entry or not isinstance(sides, dict) or not all(
+                isinstance(sides.get(side), dict) and "tau_ps" in sides[side] for side in SIDES):
+            raise ValueError(f"fitted table {path}: {where} has no tau_ps for the edge and both sides")
+        values = {"tau_ps": entry["tau_ps"], "sides": {side: sides[side]["tau_ps"] for side in SIDES}}
         for label, value in [("tau_ps", values["tau_ps"])] + [(f"sides.{s}.tau_ps", v) for s, v in values["sides"].items()]:
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
                 raise ValueError(f"fitted table {path}: {where}.{label} = {value!r} is not a positive number")
