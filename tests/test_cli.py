@@ -305,3 +305,47 @@ def test_workers_below_one_or_not_a_number_name_the_option(capsys, verb, value, 
 
 def test_one_worker_is_accepted():
     assert cli.worker_count("1") == 1
+
+
+# two fits of different corners at once
+
+def test_fits_of_two_corners_in_turn_keep_both_and_every_earlier_corner(tmp_path):
+    path = tmp_path / "json" / f"{CELL}.json"
+    cli.table.write(path, {"generator": "ivsyncwindow fit", "cell": CELL, "units": {"time": "ps"},
+                           "corners": {"ss_0p63v_100c": {"edges": "earlier"}}})
+    # both processes have fitted their corner before either writes, the order that lost a corner
+    first, second = {"tt_0p70v_25c": {"edges": "first"}}, {"ff_0p77v_0c": {"edges": "second"}}
+    cli.table.merge_fitted(CELL, path, first)
+    cli.table.merge_fitted(CELL, path, second)
+    corners = cli.table.read_fitted(path)["corners"]
+    assert corners == {"ss_0p63v_100c": {"edges": "earlier"}, "tt_0p70v_25c": {"edges": "first"},
+                       "ff_0p77v_0c": {"edges": "second"}}
+
+
+def test_a_writer_waits_for_the_lock_held_by_another(tmp_path):
+    import fcntl
+    import threading
+
+    path = tmp_path / "json" / f"{CELL}.json"
+    path.parent.mkdir()
+    lock = path.parent / f".{path.name}.lock"
+    with open(lock, "a") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        writer = threading.Thread(target=cli.table.merge_fitted, args=(CELL, path, {"tt_0p70v_25c": {}}))
+        writer.start()
+        writer.join(0.5)
+        assert writer.is_alive() and not path.exists()
+        # the other writer lands its corner while this one waits
+        cli.table.write(path, {"corners": {"ff_0p77v_0c": {}}})
+        fcntl.flock(held, fcntl.LOCK_UN)
+    writer.join()
+    assert set(cli.table.read_fitted(path)["corners"]) == {"ff_0p77v_0c", "tt_0p70v_25c"}
+
+
+def test_fit_into_a_table_that_is_not_a_table_fails_and_leaves_it(tmp_path):
+    path = tmp_path / "json" / f"{CELL}.json"
+    path.parent.mkdir()
+    path.write_text("[]\n")
+    with pytest.raises(ValueError, match="has no table of corners"):
+        cli.table.merge_fitted(CELL, path, {"tt_0p70v_25c": {}})
+    assert path.read_text() == "[]\n"

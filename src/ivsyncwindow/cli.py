@@ -183,7 +183,7 @@ def cmd_fit(args):
     for name, cell in cells.items():
         netlist = Path(args.build) / "netlists" / kitlib.flavour_of(name) / f"{name}.sp"
         json_path = Path(args.build) / "json" / f"{name}.json"
-        document = table.fit_document(name, json_path)
+        fitted = {}
         cell_failures = []
         for corner in corners:
             try:
@@ -202,12 +202,12 @@ def cmd_fit(args):
                     cell_failures.extend(f"{name} {corner.name} {edge}: {error}" for error in errors or ["a side has no fit"])
                     continue
                 entry["edges"][edge] = table.edge_entry(raw, tp, fits)
-            document["corners"][corner.name] = entry
+            fitted[corner.name] = entry
         if cell_failures:
             failures.extend(cell_failures)
             log(f"{name}: not written, {json_path} is left as it was")
             continue
-        table.write(json_path, document)
+        table.merge_fitted(name, json_path, fitted)
         log(f"{name}: wrote {json_path}")
     return report_failures(failures)
 

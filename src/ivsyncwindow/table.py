@@ -1,3 +1,5 @@
+import contextlib
+import fcntl
 import json
 import os
 import secrets
@@ -131,7 +133,33 @@ def fit_document(cell, path):
     """The fitted table of a cell, keeping the corners that an earlier fit wrote into path."""
     document = {"generator": GENERATOR, "cell": cell, "units": {"time": "ps", "capacitance": "fF"}, "corners": {}}
     if Path(path).exists():
-        document["corners"] = read(path).get("corners", {})
+        document["corners"] = read_fitted(path)["corners"]
+    return document
+
+
+@contextlib.contextmanager
+def locked(path):
+    """Holds an exclusive lock beside path, so that writers in other processes take turns."""
+    lock = Path(path).parent / f".{Path(path).name}.lock"
+    lock.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock, "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
+
+def merge_fitted(cell, path, corners):
+    """Writes the corners just fitted into the fitted table, keeping every other corner in it at the time.
+
+    The table is read again under the lock, so two fits of different corners running at once both
+    land in the file.
+    """
+    with locked(path):
+        document = fit_document(cell, path)
+        document["corners"].update(corners)
+        write(path, document)
     return document
 
 
