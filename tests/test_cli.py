@@ -4,7 +4,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from ivsyncwindow import cli, delaychar, table
+from ivsyncwindow import cli, delaychar, ngspice, table
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 CORNER = "tt_0p70v_25c"
@@ -349,3 +349,35 @@ def test_fit_into_a_table_that_is_not_a_table_fails_and_leaves_it(tmp_path):
     with pytest.raises(ValueError, match="has no table of corners"):
         cli.table.merge_fitted(CELL, path, {"tt_0p70v_25c": {}})
     assert path.read_text() == "[]\n"
+
+
+# Ctrl-C during char
+
+def test_interrupted_char_stops_new_runs_and_writes_no_file(tmp_path, monkeypatch, capsys):
+    import threading
+
+    seen = {}
+    running = threading.Event()
+
+    def interrupt(job):
+        running.wait()
+        raise KeyboardInterrupt
+
+    def later_run(job):
+        running.set()
+        job.simulator.stopped.wait()
+        try:
+            job.simulator.run("* deck\n.end\n", [], ["final"])
+        except ngspice.RunFailed as error:
+            seen["message"] = str(error)
+            raise
+        seen["message"] = "ran"
+
+    steps = (cli.Step("rise", ("edges", "rise"), interrupt), cli.Step("fall", ("edges", "fall"), later_run))
+    monkeypatch.setattr(cli, "steps_for", lambda cell: steps)
+    monkeypatch.setattr(cli.celllib, "check_prepared", lambda *args: None)
+    code = cli.main(["char", "--build", str(tmp_path), "--cells", CELL, "--corners", CORNER, "--workers", "1"])
+    assert code == 130
+    assert "interrupted" in seen["message"]
+    assert "characterisation interrupted after 0 ngspice runs" in capsys.readouterr().out
+    assert not (tmp_path / "char").exists()

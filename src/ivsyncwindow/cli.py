@@ -150,11 +150,20 @@ def cmd_char(args):
                     futures[(name, corner.name, step.name)] = tasks.submit(step.run, job)
         failures = []
         results = {}
-        for key, future in futures.items():
-            try:
-                results[key] = future.result()
-            except Exception as error:
-                failures.append(f"{' '.join(key)}: {error}")
+        try:
+            for key, future in futures.items():
+                try:
+                    results[key] = future.result()
+                except Exception as error:
+                    failures.append(f"{' '.join(key)}: {error}")
+        except KeyboardInterrupt:
+            # no new run starts, queued steps are dropped, and the runs already in the cache stay there
+            simulator.stop()
+            tasks.shutdown(wait=True, cancel_futures=True)
+            counts = simulator.counts
+            log(f"characterisation interrupted after {counts['runs']} ngspice runs ({counts['cached']} from the "
+                f"cache); no characterisation file was written or changed")
+            return 130
 
     # a cell and corner with any failed step keeps the file of its last good run
     for name, cell in cells.items():

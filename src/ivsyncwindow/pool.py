@@ -20,6 +20,11 @@ class Simulator:
         self.executor = executor or ThreadPoolExecutor(max_workers=self.workers)
         self.lock = threading.Lock()
         self.counts = {"runs": 0, "cached": 0, "failed": 0, "run_s": 0.0}
+        self.stopped = threading.Event()
+
+    def stop(self):
+        """Every later run fails at once; a run already in ngspice finishes and is cached."""
+        self.stopped.set()
 
     def count(self, key, amount=1, tally=None):
         with self.lock:
@@ -33,6 +38,8 @@ class Simulator:
         if entry is not None:
             self.count("cached", tally=tally)
             return entry["values"], key
+        if self.stopped.is_set():
+            raise ngspice.RunFailed("the characterisation was interrupted before this run")
         wall = time.monotonic()
         try:
             result = ngspice.run(deck, expected, self.kit.osdi, self.runs_root, may_fail)
