@@ -212,3 +212,11 @@ The built work was probed before this review: a separate secant prototype on DFF
      - medium
      - A second planted fault edits a copy of the kit, so the netlist check passes, and the balanced latch must catch the longer devices against the written tau (+39 %, past its 10 % bound).
      - ``signoff/ivsyncwindow.toml`` (fault ``feedback_length_latch``) and ``bench/feedback_tp.py`` for Tp.
+   * - One bound, three homes: the unseen-point bound was written in playback, the law's reach and the tie study, and the law's reach ran inside the half-step fit, where its failure would fail the step check for the wrong reason.
+     - low
+     - One constant and one function in ``table.py`` that the three import. The step checks fit without the law's reach, which is found only for the written law.
+     - ``tests/test_playback.py`` (the three agree at six values, either side of 40 ps) and ``tests/test_convergence.py`` (a step check passes where the law's reach would fail).
+   * - Bad inputs tried as a new user would: two ``fit`` processes for different corners lost one corner; a corner named for another supply, temperature or card ran under the wrong name, and a duplicate row overrode the first; ``--tie SI=0.5``, ``SI=2`` and ``SI=nan`` were taken and no char file recorded the tie; ``lib``, ``report`` and ``playback`` crashed on a fitted table of ``{}``, ``{"corners": null}`` or ``[]``; Ctrl-C on ``char`` ran on until every step ended and then printed a traceback; a binary kit reference CSV gave a decode error without the file; a first master net missing from the netlist passed the up-front check; ``playback`` on an empty build named the left-out list; ``latch`` on a null edge printed a ``NoneType`` message; ``--workers -1`` did not name the option; written files and cache entries were mode 0600.
+     - medium
+     - ``fit`` merges its corners into the fitted table under a lock and reads it again at write time. A corner's name must be the one its card, supply and temperature make, and names are unique. ``--tie`` levels must be 0 or 1 and the char file records the side-input levels. Every reader of a fitted table or left-out list requires a table and names the file. Ctrl-C stops new runs, drops queued steps and keeps the cache (5 s to exit with two workers on the CI sample, 12 runs cached, no char file). The other messages name the file, option or entry. Files are written with the mode the umask gives.
+     - ``tests/test_cli.py`` (two fits in turn and a writer held at the lock, the tie levels, the tables without corners, ``--workers``, an interrupted char), ``tests/test_kit.py`` (corner names and duplicates), ``tests/test_playback.py``, ``tests/test_latch.py``, ``tests/test_kitref.py``, ``tests/test_cells.py`` and ``tests/test_cache.py`` (file modes under two umasks).
