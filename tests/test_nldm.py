@@ -4,7 +4,7 @@ from concurrent.futures import Future
 import pytest
 
 from ivsyncwindow import cells, delaybench, delaychar, kit, nldm, testbench
-from ivsyncwindow.ngspice import RunFailed
+from ivsyncwindow.ngspice import RunFailed, StepTooSmall
 
 SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
 LOADS = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
@@ -464,7 +464,7 @@ def test_only_the_first_arc_measures_pin_capacitance(tmp_path, monkeypatch, arc,
 
 
 def test_time_step_abort_runs_again_nudged():
-    simulator = FakeSimulator([RunFailed("doAnalyses: TRAN:  Timestep too small; time = 1e-09"), {"x": 1.0}])
+    simulator = FakeSimulator([StepTooSmall("doAnalyses: TRAN:  Timestep too small; time = 1e-09"), {"x": 1.0}])
     ledger = delaychar.Ledger()
     results, attempts = delaychar.run_with_retries(simulator, lambda point, nudge: (f"deck {nudge}", [], [], []),
                                               [(20.0, 2.88)], ledger)
@@ -480,7 +480,7 @@ def test_other_failures_are_not_retried():
 
 
 def test_time_step_aborts_are_limited():
-    failure = RunFailed("Timestep too small")
+    failure = StepTooSmall("Timestep too small")
     simulator = FakeSimulator([failure] * (delaychar.TIMESTEP_RETRIES + 1))
     with pytest.raises(nldm.NldmError, match="attempts"):
         delaychar.run_with_retries(simulator, lambda point, nudge: ("deck", [], [], []), [(20.0, 2.88)])

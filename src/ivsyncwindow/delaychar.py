@@ -3,7 +3,7 @@ from dataclasses import dataclass, field, replace
 
 from . import cells as celllib
 from .delaybench import WINDOW_MARGIN, Windows, make_bench
-from .ngspice import RunFailed
+from .ngspice import RunFailed, StepTooSmall
 from .nldm import (MAX_ROUNDS, MISS_PERCENT, MISS_PS, CapacitanceError, ChargeTail, NldmError, refine, worst_probe,
                    written_state)
 
@@ -39,7 +39,7 @@ def run_with_retries(simulator, job, points, ledger=None):
                 values, _ = futures[point].result()
                 break
             except RunFailed as error:
-                if "timestep too small" not in str(error).lower() or attempts[point] >= TIMESTEP_RETRIES:
+                if not isinstance(error, StepTooSmall) or attempts[point] >= TIMESTEP_RETRIES:
                     raise NldmError(f"run at {point} failed after {attempts[point] + 1} attempts: {error}") from error
                 attempts[point] += 1
                 ledger.retries.append({"point": list(point), "attempt": attempts[point],

@@ -222,8 +222,8 @@ def gate(entry, bound=AGREEMENT):
 
     Where the half step misses or its own fit fails, the quarter step decides: the edge is written when
     the full step agrees with it within the bound, the half step's misses are returned to list, and the
-    C spread is the quarter step's. A C spread past the bound is returned as a miss to list, and does not stop the
-    edge.
+    C spread is the quarter step's. A C spread past the bound is returned as a miss to list, and does
+    not stop the edge.
     """
     convergence = entry.get("convergence")
     if not isinstance(convergence, dict) or "worst_by_figure" not in convergence:
