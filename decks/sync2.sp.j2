@@ -1,4 +1,4 @@
-* ivsyncwindow timed-path deck: {{ cell }} QN into {{ cell }} D at {{ corner.name }}, clock slew {{ '%g'|format(slew_ps) }} ps
+* ivsyncwindow timed-path deck: {{ cell }} {{ output }} into {{ cell }} {{ data }} at {{ corner.name }}, clock slew {{ '%g'|format(slew_ps) }} ps
 .option klu
 .option {{ options }}
 .temp {{ corner.temp }}

@@ -38,6 +38,8 @@ Times are seconds inside the code. Files carry the unit in the key (``tau_ps``) 
      - abs(wi - wc)·exp(Tm / tau) with tau held, evaluated at the three nearest points of the side's window and given as their geometric mean. Their range over C is reported as the spread.
    * - tau, window of an edge
      - The Liberty attribute ``ivs_tau_<edge>`` is the larger of the two sides' tau and ``ivs_window_<edge>`` the sum of their C, so C·exp(-Tm/tau) never understates the window of either side.
+   * - tau, window and reach of a side
+     - The Liberty attributes ``ivs_tau_<side>_<edge>``, ``ivs_window_<side>_<edge>`` and ``ivs_reach_<side>_<edge>``, with the side ``capture`` or ``reject``, carry each side's own tau, C and law's reach (see Cross-checks). Like the edge's constants they are written on the data pin in the library's time unit with ten significant digits.
 
 tau is read on the master latch, not on the output, because the latch-to-output delay still changes near wc. On DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c with rising data it falls by about 0.54 ps for every e-fold of distance toward wc, so the output's local slope drifts from 13.07 to 12.70 ps between 2.4e-17 and 1e-14 s while the master's stays within 13.60 to 13.67 ps. A tau read on the output was 4 % low on that cell and 8 % low on DFFLQNx2_ASAP7_75t_SL, and the window at Tm = 1 ns came out about fourteen times too small. C is taken where the output delay has come closest to its value at wc, at the window's nearest points.
 
@@ -280,11 +282,17 @@ Each cross-check reads only what ``char``, ``fit`` and ``lib`` wrote, runs ngspi
      - 10 %
      - ``build/path/<cell>.json``
 
-The law Tp + tau·ln(C/d) holds near wc, where the latch-to-output delay has reached its limit. Farther out that delay grows again, so the output's Tr rises above the law while the master's crossing keeps its slope. On DFFHQNx3_ASAP7_75t_L at tt_0p70v_25c with rising data the law fell 6.4 ps short of a direct run 8.7e-15 s from wc, at the far end of the fit window, where 4.5 ps was allowed. Each side therefore states its reach, the farthest fit sample out to which the law meets every sample from the nearest on within half the unseen-point bound (2.5 % of Tr, and never less than 1 ps). The JSON carries it as ``law_to_ps``. tau is still fitted over the whole window, where the master's slope holds.
+The law Tp + tau·ln(C/d) holds near wc, where the latch-to-output delay has reached its limit. Farther out that delay grows again, so the output's Tr rises above the law while the master's crossing keeps its slope. On DFFHQNx3_ASAP7_75t_L at tt_0p70v_25c with rising data the law fell 6.4 ps short of a direct run 8.7e-15 s from wc, at the far end of the fit window, where 4.5 ps was allowed. Each side therefore states its reach, the farthest fit sample out to which the law meets every sample from the nearest on within half the unseen-point bound (2.5 % of Tr, and never less than 1 ps). The JSON carries it as ``law_to_ps`` and the Liberty file as ``ivs_reach_<side>_<edge>``. tau is still fitted over the whole window, where the master's slope holds.
 
-Playback reads each side's tau, C, reach and latch-to-output delay, Tp, wc, the fit window and the measurement conditions from ``build/json/<cell>.json``, and the ``ivs_`` constants from ``build/lib/<corner>/<cell>.lib`` in the library's time unit. The Liberty constants must equal those the JSON gives (the larger side tau, the sum of both sides' C, wc and Tp) to a part in a million. On each side of wc it places three separations spread in ln distance over the law's reach and one 1.54 times past it, each at least 1 % away from every distance that the fit used. Each separation runs as a single-instance separation deck on a netlist that playback prepares from the kit file into ``build/playback/netlists/`` and checks device by device, so a damaged copy in ``build/netlists/`` does not reach it. On the capture side the direct Tr is the output crossing. On the reject side it is the master crossing plus the written latch-to-output delay, the same reference that C is fitted to. Two predictions are judged at every point: Tp + tau·ln(C/d) with the side's own tau and C from the JSON, and the same with the Liberty's tau, wc and Tp and the Liberty's window split between the sides as the JSON's C values are. A run that resolves to the other side of wc than its prediction is a miss of unbounded size. A cell and corner with a miss on either data edge is removed from ``build/lib/``, added to ``build/lib/left_out.json`` with its worst point, and listed in ``signoff/pending`` as ``ivs:playback:<cell>:<corner>``.
+Playback reads each side's tau, C, reach and latch-to-output delay, Tp, wc, the fit window and the measurement conditions from ``build/json/<cell>.json``, and the ``ivs_`` constants of each edge and side from ``build/lib/<corner>/<cell>.lib`` in the library's time unit. The Liberty constants must equal those the JSON gives (per edge the larger side tau, the sum of both sides' C, wc and Tp, per side its own tau, C and reach) to a part in a million. On each side of wc it places three separations spread in ln distance from the fit start out to the reach that the Liberty gives for that side, and one 1.54 times past it, each at least 1 % away from every distance that the fit used. Each separation runs as a single-instance separation deck on a netlist that playback prepares from the kit file into ``build/playback/netlists/`` and checks device by device, so a damaged copy in ``build/netlists/`` does not reach it. On the capture side the direct Tr is the output crossing. On the reject side it is the master crossing plus the written latch-to-output delay, the same reference that C is fitted to. Three predictions of Tp + tau·ln(C/d) are judged at every point, and the largest of their errors is the point's error:
 
-The law applies the master's tau to the output crossing, and C is taken at the window's nearest points, so the prediction on the capture side drifts where the latch-to-output delay still changes. In the runs of ``reports/ci_sample.md``, on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c with rising data the error grows from 0.38 ps near wc to 3.17 ps at the window's far end and 4.45 ps just past it, against 5.87 ps allowed there. On DFFLQNx2_ASAP7_75t_SL, whose output slope is 13 % below the master's, the falling-data capture side misses by 4.65 ps against 3.91 ps inside the window and by 6.48 ps against 3.53 ps just past it, so that cell is left out of the library at tt_0p70v_25c. On that cell the reject side, which carries no output edge, stays within 0.1 ps. The Liberty's prediction applies the larger of the two sides' tau to both, so on DFFHQNx1_ASAP7_75t_R at tt_0p50v_25c with rising data (tau 119.27 ps capture, 117.67 ps reject) it misses the reject side's direct Tr by up to 14.2 ps, against 58.9 ps allowed, where the JSON's own prediction is within 0.7 ps.
+* the side's own tau and C with Tp, all from the JSON,
+* the side's own tau and C with Tp, all from the Liberty,
+* the edge's tau and Tp from the Liberty, with the Liberty's window split between the sides as its per-side C values are.
+
+A run that resolves to the other side of wc than its prediction is a miss of unbounded size. A cell and corner with a miss on either data edge is removed from ``build/lib/``, added to ``build/lib/left_out.json`` with its worst point, and listed in ``signoff/pending`` as ``ivs:playback:<cell>:<corner>``.
+
+The law applies the master's tau to the output crossing, and C is taken at the window's nearest points, so the prediction on the capture side drifts where the latch-to-output delay still changes. In the runs of ``reports/ci_sample.md``, on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c with rising data the error grows from 0.38 ps near wc to 3.17 ps at the window's far end and 4.45 ps just past it, against 5.87 ps allowed there. On DFFLQNx2_ASAP7_75t_SL, whose output slope is 13 % below the master's, the falling-data capture side misses by 4.65 ps against 3.91 ps inside the window and by 6.48 ps against 3.53 ps just past it, so that cell is left out of the library at tt_0p70v_25c. On that cell the reject side, which carries no output edge, stays within 0.1 ps. The Liberty's edge prediction applies the larger of the two sides' tau to both, so on DFFHQNx1_ASAP7_75t_R at tt_0p50v_25c with rising data (tau 119.27 ps capture, 117.67 ps reject) it misses the reject side's direct Tr by up to 14.2 ps, against 58.9 ps allowed, where the JSON's own prediction is within 0.7 ps.
 
 The balanced latch uses a copy of the prepared netlist whose ``.subckt`` line brings out the two master nets, joined through a DC offset source and a switch. The clock makes one edge and is held at the master's latching level for 16 tau before the switch opens, because the slave keeps charging slowly through a weakly driven pass device and shifts the balance point (tau moved from 13.613 to 13.642 ps at 0.70 V between holds of 4 and 16 tau). The offset is narrowed to a third per stage, two offsets side by side, until the bracket is 2e-7 of the supply wide, which leaves about nine e-folds of clean growth (8.8 to 9.5 e-folds on DFFHQNx1_ASAP7_75t_R and DFFHQNx3_ASAP7_75t_L at tt_0p70v_25c, tt_0p50v_25c and ff_0p77v_0c; at 2e-6 DFFHQNx3_ASAP7_75t_L had 4.98 and 4.76). The maximum step is tau/32 at every corner, and the storage difference is read from one B-source, because ngspice allows no more than 99 ``par()`` calls a deck. The difference between the two runs at the bracket ends is fitted over its exponential range, the longest stretch whose local growth rates (a line through five points each) lie within 0.5 % of each other, leaving out points within a thousand times ngspice's print resolution. A range shorter than five e-folds fails. ``config/cells.toml`` lists every parasitic subnode of both master nets (``master_subnodes``), and the check fails where a listed node is missing, lies on another net, or a node of the net is not listed. The data level held on D moved tau by 0.015 % at most, so one series per corner (D low) is compared with both data edges, and ``--per-edge`` runs one series per edge.
 

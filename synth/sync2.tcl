@@ -1,7 +1,11 @@
 yosys -import
 
 read_liberty -lib $::env(SYNC2_LIBERTY)
-read_verilog $::env(SYNC2_RTL)
+if {$::env(SYNC2_FALLING)} {
+  read_verilog -DCLOCK_FALLING $::env(SYNC2_RTL)
+} else {
+  read_verilog $::env(SYNC2_RTL)
+}
 
 synth -top sync2 -noabc
 dfflibmap -liberty $::env(SYNC2_LIBERTY)

@@ -10,7 +10,11 @@ module sync2 (
   reg stage1;
   reg stage2_n;
 
+`ifdef CLOCK_FALLING
+  always @(negedge clk) begin
+`else
   always @(posedge clk) begin
+`endif
     stage1   <= din;
     stage2_n <= ~stage1;
   end

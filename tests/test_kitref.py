@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import time
@@ -10,17 +11,20 @@ from ivsyncwindow import cli, kitref
 CASES = Path(__file__).resolve().parent / "cases" / "kitref"
 RUNS = CASES / "runs"
 SIX = RUNS / "signoff" / "tt" / "models" / "reference.tt_0p70v_25c.csv"
+HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps"
+TT_LIB = Path("libs") / "tt_0p70v_25c" / "DFFHQNx1_ASAP7_75t_R.lib"
 
 
 @pytest.fixture
 def cases(tmp_path):
-    """A copy of the cases whose runs are newer than their configurations, as after a sign-off run."""
     copy = tmp_path / "kitref"
     shutil.copytree(CASES, copy)
-    later = time.time() + 10
-    for path in (copy / "runs" / "signoff").glob("*/report.json"):
-        os.utime(path, (later, later))
     return copy
+
+
+def write_tt_rows(cases, *rows):
+    path = cases / "runs" / "signoff" / "tt" / "models" / "reference.tt_0p70v_25c.csv"
+    path.write_text("\n".join([HEADER, *rows]) + "\n")
 
 
 def six_rows(path=SIX):
@@ -135,7 +139,8 @@ def test_name_key_picks_the_run_folder(cases):
 def test_report_states_bins_sign_and_run(cases):
     collected = kitref.collect(["signoff/tt.toml"], cases / "runs", cases)
     text = kitref.render(collected, ["signoff/tt.toml"], "Not drawn.")
-    assert "| R | tt | delay | 3 | 5.00 | -6.00 | DFFHQNx1_ASAP7_75t_R CLK-QN cell_rise, tt_0p70v_25c, index 0 1 |" in text
+    assert ("| R | tt | delay | 3 | 5.00 | -6.00 | DFFHQNx1_ASAP7_75t_R CLK-QN cell_rise, tt_0p70v_25c, "
+            "slew 10 ps, load 23.04 fF |") in text
     assert "| R | tt | transition | 0 | 0 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 1 |" in text
     assert "(project - kit) / kit" in text
     assert "| signoff/tt.toml |" in text and "SIGNOFF OPEN" in text
@@ -217,12 +222,80 @@ def test_command_passes_on_a_complete_run(cases, tmp_path, monkeypatch):
     assert "| SL | ff | transition | 1 | 4.00 | -4.00 |" in out.read_text()
 
 
-def test_run_older_than_its_configuration_fails(cases):
-    later = time.time() + 20
-    os.utime(cases / "signoff" / "tt.limits.toml", (later, later))
+# staleness by content
+
+@pytest.mark.parametrize("change, says", [
+    ("edit", f"{TT_LIB.as_posix()} has changed"),
+    ("add", "libs/tt_0p70v_25c/DFFHQNx3_ASAP7_75t_L.lib was not read by the run"),
+    ("remove", f"{TT_LIB.as_posix()} is missing now"),
+])
+def test_run_whose_liberty_differs_from_the_committed_one_is_stale(cases, change, says):
+    lib = cases / TT_LIB
+    if change == "edit":
+        lib.write_text(lib.read_text().replace("51.2", "51.3"))
+    elif change == "add":
+        shutil.copy(lib, lib.with_name("DFFHQNx3_ASAP7_75t_L.lib"))
+    else:
+        lib.unlink()
     collected = kitref.collect(["signoff/tt.toml"], cases / "runs", cases)
     assert len(collected.problems) == 1
-    assert "is older than" in collected.problems[0] and "tt.limits.toml" in collected.problems[0]
+    assert "tt/report.json is stale" in collected.problems[0] and says in collected.problems[0]
+    assert collected.entries == [] and collected.runs == [] and collected.unread == ["signoff/tt.toml"]
+
+
+def test_same_liberty_with_a_newer_file_time_is_current(cases):
+    earlier, later = time.time() - 3600, time.time() + 3600
+    os.utime(cases / "runs" / "signoff" / "tt" / "report.json", (earlier, earlier))
+    for path in [cases / TT_LIB, cases / "signoff" / "tt.toml", cases / "signoff" / "tt.limits.toml"]:
+        os.utime(path, (later, later))
+    collected = kitref.collect(["signoff/tt.toml"], cases / "runs", cases)
+    assert collected.problems == []
+    assert len(collected.entries) == 6
+
+
+@pytest.mark.parametrize("inputs, says", [
+    (None, "records no inputs (the SHA-256 of each file the run read), so whether the run is stale cannot be decided"),
+    ({}, "records no inputs"),
+    (["libs/tt_0p70v_25c/DFFHQNx1_ASAP7_75t_R.lib"], "inputs is not a table of paths and SHA-256 digests"),
+    ({"libs/tt_0p70v_25c/DFFHQNx1_ASAP7_75t_R.lib": "55fa5026"}, "is '55fa5026', not 64 hex digits"),
+])
+def test_missing_or_garbled_input_record_fails_naming_the_report(cases, inputs, says):
+    path = cases / "runs" / "signoff" / "tt" / "report.json"
+    report = json.loads(path.read_text())
+    if inputs is None:
+        del report["inputs"]
+    else:
+        report["inputs"] = inputs
+    path.write_text(json.dumps(report))
+    collected = kitref.collect(["signoff/tt.toml"], cases / "runs", cases)
+    assert len(collected.problems) == 1
+    assert str(path) in collected.problems[0] and says in collected.problems[0]
+    assert collected.entries == [] and collected.unread == ["signoff/tt.toml"]
+
+
+# worst entry by slew and load
+
+@pytest.mark.parametrize("worse", ["0 1", "1 0"])
+@pytest.mark.parametrize("flipped", [False, True])
+def test_worst_is_named_by_slew_and_load(cases, worse, flipped):
+    # the 2 x 2 table runs 10 and 80 ps by 1.44 and 23.04 fF, so every corner names a different point
+    errors = {worse: "107", ("1 0" if worse == "0 1" else "0 1"): "96"}
+    rows = [f"DFFHQNx1_ASAP7_75t_R,CLK-QN,rising_edge,cell_rise,{index},{own},100" for index, own in errors.items()]
+    write_tt_rows(cases, *(rows[::-1] if flipped else rows))
+    collected = kitref.collect(["signoff/tt.toml"], cases / "runs", cases)
+    assert collected.problems == []
+    worst = kitref.summarise(collected.entries).worst
+    point = "slew 10 ps, load 23.04 fF" if worse == "0 1" else "slew 80 ps, load 1.44 fF"
+    assert (worst.error_pct, worst.place()) == (
+        pytest.approx(7.0), f"DFFHQNx1_ASAP7_75t_R CLK-QN cell_rise, tt_0p70v_25c, {point}")
+
+
+def test_index_outside_the_liberty_table_fails_naming_the_file(cases):
+    write_tt_rows(cases, "DFFHQNx1_ASAP7_75t_R,CLK-QN,rising_edge,cell_rise,2 0,107,100")
+    collected = kitref.collect(["signoff/tt.toml"], cases / "runs", cases)
+    assert len(collected.problems) == 1
+    assert "reference.tt_0p70v_25c.csv" in collected.problems[0]
+    assert "index 2 0 lies outside the 2 x 2 table" in collected.problems[0]
     assert collected.entries == []
 
 

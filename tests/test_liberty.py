@@ -28,8 +28,18 @@ def caps_with(closed=CLOSED, transparent=TRANSPARENT):
 
 
 CAPS = caps_with()
-CONSTANTS = {"rise": {"tau_ps": 13.2, "window_ps": 21.5, "wc_ps": 7.34, "tp_ps": 55.1},
-             "fall": {"tau_ps": 12.1, "window_ps": 18.4, "wc_ps": -2.75, "tp_ps": 57.9}}
+CONSTANTS = {"rise": {"tau_ps": 13.2, "window_ps": 21.5, "wc_ps": 7.34, "tp_ps": 55.1,
+                      "sides": {"capture": {"tau_ps": 13.2, "window_ps": 9.1, "law_to_ps": 4.2e-3},
+                                "reject": {"tau_ps": 12.9, "window_ps": 12.4, "law_to_ps": 6.5e-3}}},
+             "fall": {"tau_ps": 12.1, "window_ps": 18.4, "wc_ps": -2.75, "tp_ps": 57.9,
+                      "sides": {"capture": {"tau_ps": 11.8, "window_ps": 10.3, "law_to_ps": 5.1e-3},
+                                "reject": {"tau_ps": 12.1, "window_ps": 8.1, "law_to_ps": 2.7e-3}}}}
+SIDE_VALUES = {("tau", "capture", "rise"): 13.2, ("window", "capture", "rise"): 9.1,
+               ("reach", "capture", "rise"): 4.2e-3, ("tau", "reject", "rise"): 12.9,
+               ("window", "reject", "rise"): 12.4, ("reach", "reject", "rise"): 6.5e-3,
+               ("tau", "capture", "fall"): 11.8, ("window", "capture", "fall"): 10.3,
+               ("reach", "capture", "fall"): 5.1e-3, ("tau", "reject", "fall"): 12.1,
+               ("window", "reject", "fall"): 8.1, ("reach", "reject", "fall"): 2.7e-3}
 
 
 @pytest.fixture(scope="module")
@@ -77,6 +87,67 @@ def test_constants_follow_the_time_unit(header):
     _, _, pins = parsed(render(nanoseconds))
     assert float(pins["D"]["ivs_tau_rise"]) == pytest.approx(0.0132)
     assert float(pins["D"]["ivs_tp_fall"]) == pytest.approx(0.0579)
+    assert float(pins["D"]["ivs_tau_reject_rise"]) == pytest.approx(0.0129)
+    assert float(pins["D"]["ivs_window_capture_fall"]) == pytest.approx(0.0103)
+    assert float(pins["D"]["ivs_reach_reject_fall"]) == pytest.approx(2.7e-6)
+
+
+def test_side_constants_are_defined_and_on_the_data_pin(header):
+    text = render(header)
+    _, _, pins = parsed(text)
+    for (name, side, edge), value in SIDE_VALUES.items():
+        attribute = f"ivs_{name}_{side}_{edge}"
+        assert f"define ({attribute}, pin, float);" in text
+        assert float(pins["D"][attribute]) == pytest.approx(value)
+        assert pins["CLK"][attribute] is None and pins["QN"][attribute] is None
+
+
+def test_side_constants_keep_ten_digits(header):
+    sides = {"capture": dict(CONSTANTS["rise"]["sides"]["capture"], tau_ps=13.65333679123,
+                             law_to_ps=8.660254037844e-3),
+             "reject": CONSTANTS["rise"]["sides"]["reject"]}
+    text = render(header, constants={"rise": dict(CONSTANTS["rise"], sides=sides), "fall": CONSTANTS["fall"]})
+    assert "ivs_tau_capture_rise : 13.65333679;" in text
+    assert "ivs_reach_capture_rise : 0.008660254038;" in text
+
+
+def without(edge, side, key=None):
+    """CONSTANTS with one side's figure, the whole side or (side None) every side of one edge taken out."""
+    constants = {name: dict(figures, sides={other: dict(values) for other, values in figures["sides"].items()})
+                 for name, figures in CONSTANTS.items()}
+    if side is None:
+        del constants[edge]["sides"]
+    elif key is None:
+        del constants[edge]["sides"][side]
+    else:
+        del constants[edge]["sides"][side][key]
+    return constants
+
+
+@pytest.mark.parametrize("edge,side,key,name", [
+    ("fall", "reject", "law_to_ps", "ivs_reach_reject_fall"),
+    ("rise", "capture", "window_ps", "ivs_window_capture_rise"),
+    ("rise", "reject", "tau_ps", "ivs_tau_reject_rise"),
+    ("fall", "capture", None, "ivs_tau_capture_fall"),
+    ("rise", None, None, "ivs_tau_capture_rise"),
+])
+def test_missing_side_constant_fails_by_name(header, edge, side, key, name):
+    with pytest.raises(liberty.MissingConstant, match=name):
+        render(header, constants=without(edge, side, key))
+
+
+@pytest.mark.parametrize("side,key,value,name", [
+    ("capture", "window_ps", "wide", "ivs_window_capture_rise"),
+    ("reject", "tau_ps", None, "ivs_tau_reject_rise"),
+    ("reject", "law_to_ps", -6.5e-3, "ivs_reach_reject_rise"),
+    ("capture", "law_to_ps", 0.0, "ivs_reach_capture_rise"),
+    ("capture", "tau_ps", float("nan"), "ivs_tau_capture_rise"),
+])
+def test_garbled_side_constant_fails_by_name(header, side, key, value, name):
+    constants = without("rise", side, key)
+    constants["rise"]["sides"][side][key] = value
+    with pytest.raises(liberty.LibertyError, match=name):
+        render(header, constants=constants)
 
 
 def test_header_thresholds_and_units_come_from_the_kit_header(header):
@@ -366,8 +437,9 @@ def test_clock_gate_pin_roles_capacitance_and_constants(header):
     assert list(pins["SE"]["rise_capacitance_range"]) == pytest.approx([0.498, 0.549])
     assert float(pins["ENA"]["ivs_tau_rise"]) == pytest.approx(13.2)
     assert float(pins["ENA"]["ivs_wc_fall"]) == pytest.approx(-2.75)
+    assert float(pins["ENA"]["ivs_reach_reject_fall"]) == pytest.approx(2.7e-3)
     for pin in ("CLK", "SE", "GCLK"):
-        assert pins[pin]["ivs_tau_rise"] is None
+        assert pins[pin]["ivs_tau_rise"] is None and pins[pin]["ivs_tau_capture_rise"] is None
 
 
 def test_clock_gate_clock_pin_takes_the_larger_stored_state(header):

@@ -1,21 +1,21 @@
 import copy
+import dataclasses
 import json
 import math
-from pathlib import Path
 
 import pytest
 
-from ivsyncwindow import cells, playback
+from ivsyncwindow import cells, kit as kitlib, liberty, playback
 from ivsyncwindow.playback import EdgeModel, PlaybackError, PlaybackPoint, SideModel
+from test_liberty import CAPS, TABLES
 
-ROOT = Path(__file__).resolve().parents[1]
 CELL = "DFFHQNx1_ASAP7_75t_R"
-LIB = ROOT / "libs" / "tt_0p70v_25c" / f"{CELL}.lib"
+CORNER = "tt_0p70v_25c"
 
 
-def side(tau, window, seen=(1e-4, 1e-3, 1e-2)):
+def side(tau, window, seen=(1e-4, 1e-3, 1e-2), reach=1e-2):
     return {"tau_ps": tau, "window_ps": window, "latch_to_output_ps": 12.0, "window_from_ps": 1e-4,
-            "window_to_ps": 1e-2, "law_to_ps": 1e-2, "samples": [[d, 100.0, None] for d in seen]}
+            "window_to_ps": 1e-2, "law_to_ps": reach, "samples": [[d, 100.0, None] for d in seen]}
 
 
 def edge(tp, wc, capture, reject):
@@ -29,8 +29,8 @@ def table_document():
             "corners": {"tt_0p70v_25c": {
                 "conditions": {"clock_slew_ps": 20, "data_slew_ps": 20, "load_ff": 2.88, "phase_ps": 300,
                                "step_ps": 0.5, "options": "reltol=1e-3"},
-                "edges": {"rise": edge(66.9, 6.67, side(13.65, 0.61), side(13.60, 0.79)),
-                          "fall": edge(66.7, -3.09, side(13.54, 0.56), side(13.55, 0.43))}}}}
+                "edges": {"rise": edge(66.9, 6.67, side(13.65, 0.61, reach=8e-3), side(13.60, 0.79)),
+                          "fall": edge(66.7, -3.09, side(13.54, 0.56), side(13.55, 0.43, reach=6e-3))}}}}
 
 
 def write_table(tmp_path, document):
@@ -39,8 +39,22 @@ def write_table(tmp_path, document):
     return path
 
 
+def written_liberty(tmp_path, document, time_unit="1ps", name="written.lib"):
+    """The Liberty file that lib writes from the table's corner, on the Liberty tests' delay tables and capacitances."""
+    edges = document["corners"][CORNER]["edges"]
+    constants = {edge_name: {key: figures[key] for key in ("tau_ps", "window_ps", "wc_ps", "tp_ps", "sides")}
+                 for edge_name, figures in edges.items()}
+    header = kitlib.read_header(kitlib.open_kit().header_file("R", "tt"))
+    header = dataclasses.replace(header, time_unit=time_unit)
+    corner = kitlib.Corner(CORNER, "tt", 0.7, 25.0)
+    path = tmp_path / name
+    path.write_text(liberty.render(cells.load()[CELL], corner, header, 0.2916, TABLES, CAPS, constants))
+    return path
+
+
 def point(error, direct=100.0, side_name="capture", outcome=None):
-    p = PlaybackPoint("tt_0p70v_25c", "rise", side_name, 1e-3, 6.67, "inside", direct + error, direct + error)
+    p = PlaybackPoint("tt_0p70v_25c", "rise", side_name, 1e-3, 6.67, "inside", direct + error, direct + error,
+                      direct + error)
     return playback.judge(p, direct, outcome or side_name)
 
 
@@ -59,9 +73,11 @@ def test_just_inside_and_just_past_the_bound():
     assert point(2.01, direct=20.0).excess > 1
 
 
-def test_liberty_prediction_counts_too():
-    p = PlaybackPoint("tt_0p70v_25c", "rise", "capture", 1e-3, 6.67, "inside", 100.0, 106.0)
-    assert playback.judge(p, 100.0, "capture").excess > 1
+@pytest.mark.parametrize("edge_tr,side_tr", [(106.0, 100.0), (100.0, 106.0), (94.0, 100.0), (100.0, 94.0)])
+def test_each_liberty_prediction_counts_too(edge_tr, side_tr):
+    p = PlaybackPoint("tt_0p70v_25c", "rise", "capture", 1e-3, 6.67, "inside", 100.0, edge_tr, side_tr)
+    judged = playback.judge(p, 100.0, "capture")
+    assert judged.error_ps == pytest.approx(6.0) and judged.excess > 1
 
 
 def test_worst_pick_in_both_orders():
@@ -98,7 +114,7 @@ def test_prediction_by_hand():
 
 def test_unseen_distances_avoid_fitted_points():
     model = SideModel(13.6, 0.6, 12.0, 1e-4, 1e-2, 1e-2, [1e-4 * 10 ** (k / 8) for k in range(17)])
-    chosen = playback.unseen_distances(model)
+    chosen = playback.unseen_distances(model, 1e-2)
     inside = [d for d, where in chosen if where == "inside"]
     outside = [d for d, where in chosen if where == "outside"]
     assert len(inside) == 3 and len(outside) == 1
@@ -111,27 +127,63 @@ def test_unseen_distances_avoid_fitted_points():
 
 def test_empty_window_fails():
     with pytest.raises(PlaybackError, match="no range"):
-        playback.unseen_distances(SideModel(13.6, 0.6, 12.0, 1e-3, 1e-3, 1e-3, []))
+        playback.unseen_distances(SideModel(13.6, 0.6, 12.0, 1e-3, 1e-3, 1e-3, []), 1e-3)
+    with pytest.raises(PlaybackError, match="no range"):
+        playback.unseen_distances(SideModel(13.6, 0.6, 12.0, 1e-3, 1e-2, 1e-2, []), 0.9e-3)
 
 
 def test_points_stay_where_the_law_reaches():
     # the fit window runs to 1e-2 ps but the law only to 1e-3 ps: three points inside that, one just past
     model = SideModel(13.6, 0.6, 12.0, 1e-4, 1e-2, 1e-3, [])
-    chosen = playback.unseen_distances(model)
+    chosen = playback.unseen_distances(model, 1e-3)
     assert all(1e-4 < d < 1e-3 for d, where in chosen if where == "inside")
     assert [d for d, where in chosen if where == "outside"] == [pytest.approx(1e-3 * playback.OUTSIDE_FACTOR)]
 
 
+def edge_model(capture_tau=13.65, reject_tau=13.60):
+    return EdgeModel(66.9, 6.67, {"capture": SideModel(capture_tau, 0.6, 12.0, 1e-4, 1e-2, 1e-2, []),
+                                  "reject": SideModel(reject_tau, 0.8, 12.0, 1e-4, 1e-2, 1e-2, [])}, 450.0)
+
+
+def written_constants(model, reaches=(1e-2, 1e-2)):
+    sides = {name: {"tau": figures.tau_ps, "window": figures.window_ps, "reach": reach}
+             for (name, figures), reach in zip(model.sides.items(), reaches)}
+    return {"tau": max(figures.tau_ps for figures in model.sides.values()),
+            "window": sum(figures.window_ps for figures in model.sides.values()),
+            "wc": model.wc_ps, "tp": model.tp_ps, "sides": sides}
+
+
 def test_plan_puts_capture_after_wc_and_reject_before():
-    model = EdgeModel(66.9, 6.67, {"capture": SideModel(13.65, 0.6, 12.0, 1e-4, 1e-2, 1e-2, []),
-                                   "reject": SideModel(13.60, 0.8, 12.0, 1e-4, 1e-2, 1e-2, [])}, 450.0)
-    constants = {"tau": 13.65, "window": 1.4, "wc": 6.67, "tp": 66.9}
-    points = playback.plan("tt_0p70v_25c", "rise", model, constants)
+    model = edge_model()
+    points = playback.plan("tt_0p70v_25c", "rise", model, written_constants(model))
     assert len(points) == 8
     for p in points:
         assert (p.separation_ps > 6.67) == (p.side == "capture")
         assert p.predicted_json_ps == pytest.approx(
             playback.predicted(66.9, model.sides[p.side].tau_ps, model.sides[p.side].window_ps, p.distance_ps))
+
+
+@pytest.mark.parametrize("capture_tau,reject_tau", [(13.65, 13.60), (13.60, 13.65)])
+def test_liberty_predicts_each_side_with_its_own_tau_and_the_edge_tau(capture_tau, reject_tau):
+    # Tp + tau ln(C/d) at d = 1e-3 ps: C is 0.6 ps capture and 0.8 ps reject, the edge tau the larger
+    model = edge_model(capture_tau, reject_tau)
+    constants = written_constants(model)
+    for p in playback.plan("tt_0p70v_25c", "rise", model, constants):
+        figures = model.sides[p.side]
+        assert p.predicted_side_ps == pytest.approx(66.9 + figures.tau_ps * math.log(figures.window_ps / p.distance_ps))
+        assert p.predicted_liberty_ps == pytest.approx(66.9 + 13.65 * math.log(figures.window_ps / p.distance_ps))
+        assert (p.predicted_side_ps < p.predicted_liberty_ps) == (figures.tau_ps < 13.65)
+
+
+def test_liberty_reach_bounds_each_side():
+    # the JSON's reach is 1e-2 ps on both sides, the Liberty's 2e-3 (capture) and 5e-3 ps (reject)
+    model = edge_model()
+    points = playback.plan("tt_0p70v_25c", "rise", model, written_constants(model, reaches=(2e-3, 5e-3)))
+    for side_name, reach in (("capture", 2e-3), ("reject", 5e-3)):
+        inside = [p.distance_ps for p in points if p.side == side_name and p.where == "inside"]
+        outside = [p.distance_ps for p in points if p.side == side_name and p.where == "outside"]
+        assert len(inside) == 3 and all(1e-4 < distance < reach for distance in inside)
+        assert outside == [pytest.approx(reach * playback.OUTSIDE_FACTOR)]
 
 
 # written files
@@ -173,18 +225,34 @@ def test_damaged_table_fails_by_name(tmp_path, damage):
         playback.read_json_models(write_table(tmp_path, document), ["tt_0p70v_25c"])
 
 
-def test_reads_the_liberty_constants():
-    constants = playback.read_liberty_constants(LIB, CELL)
-    assert constants["rise"]["tau"] > 5 and constants["fall"]["tau"] > 5
-    assert constants["rise"]["wc"] != constants["fall"]["wc"]
+def test_reads_the_liberty_constants(tmp_path):
+    document = table_document()
+    constants = playback.read_liberty_constants(written_liberty(tmp_path, document), CELL)
+    edges = document["corners"][CORNER]["edges"]
+    for edge_name in ("rise", "fall"):
+        assert constants[edge_name]["wc"] == pytest.approx(edges[edge_name]["wc_ps"])
+        for side_name in ("capture", "reject"):
+            figures = edges[edge_name]["sides"][side_name]
+            assert constants[edge_name]["sides"][side_name] == pytest.approx(
+                {"tau": figures["tau_ps"], "window": figures["window_ps"], "reach": figures["law_to_ps"]})
+    assert constants["rise"]["sides"]["capture"]["reach"] == pytest.approx(8e-3)
+    assert constants["fall"]["sides"]["reject"]["reach"] == pytest.approx(6e-3)
 
 
 def test_liberty_in_nanoseconds_is_scaled(tmp_path):
-    text = LIB.read_text().replace('time_unit : "1ps";', 'time_unit : "1ns";', 1)
-    path = tmp_path / "ns.lib"
-    path.write_text(text)
-    assert playback.read_liberty_constants(path, CELL)["rise"]["tau"] == pytest.approx(
-        1000 * playback.read_liberty_constants(LIB, CELL)["rise"]["tau"])
+    document = table_document()
+    picoseconds = playback.read_liberty_constants(written_liberty(tmp_path, document), CELL)
+    nanoseconds = playback.read_liberty_constants(written_liberty(tmp_path, document, "1ns", "ns.lib"), CELL)
+    for edge_name, figures in picoseconds.items():
+        sides = figures.pop("sides")
+        assert nanoseconds[edge_name].pop("sides") == {name: pytest.approx(values) for name, values in sides.items()}
+        assert nanoseconds[edge_name] == pytest.approx(figures)
+    text = (tmp_path / "ns.lib").read_text()
+    assert "ivs_tau_rise : 0.01365;" in text and "ivs_reach_capture_rise : 8e-06;" in text
+    path = tmp_path / "relabelled.lib"
+    path.write_text(text.replace('time_unit : "1ns";', 'time_unit : "1ps";', 1))
+    assert playback.read_liberty_constants(path, CELL)["rise"]["sides"]["reject"]["window"] == pytest.approx(
+        0.79e-3)
 
 
 def test_missing_liberty_fails_by_name(tmp_path):
@@ -192,32 +260,44 @@ def test_missing_liberty_fails_by_name(tmp_path):
         playback.read_liberty_constants(tmp_path / "none.lib", CELL)
 
 
-@pytest.mark.parametrize("damage", ["truncated", "attribute", "value", "cell"])
-def test_garbled_liberty_fails_by_name(tmp_path, damage):
-    text = LIB.read_text()
+@pytest.mark.parametrize("damage,name", [
+    ("truncated", None), ("attribute", "ivs_wc_fall"), ("value", "ivs_tau_rise"), ("cell", None),
+    ("side attribute", "ivs_reach_reject_fall"), ("side value", "ivs_window_capture_rise"),
+    ("side infinite", "ivs_tau_reject_rise"),
+])
+def test_garbled_liberty_fails_by_name(tmp_path, damage, name):
+    text = written_liberty(tmp_path, table_document()).read_text()
     if damage == "truncated":
         text = text[: len(text) // 2]
     elif damage == "attribute":
         text = "\n".join(line for line in text.splitlines() if "ivs_wc_fall :" not in line)
     elif damage == "value":
         text = text.replace("ivs_tau_rise : ", "ivs_tau_rise : x", 1)
+    elif damage == "side attribute":
+        text = "\n".join(line for line in text.splitlines() if "ivs_reach_reject_fall :" not in line)
+    elif damage == "side value":
+        text = text.replace("ivs_window_capture_rise : ", "ivs_window_capture_rise : x", 1)
+    elif damage == "side infinite":
+        text = text.replace("ivs_tau_reject_rise : 13.6;", "ivs_tau_reject_rise : inf;", 1)
     else:
         text = text.replace(f"cell ({CELL})", "cell (OTHER)", 1)
+    assert text != written_liberty(tmp_path, table_document()).read_text()
     path = tmp_path / "damaged.lib"
     path.write_text(text)
-    with pytest.raises(PlaybackError, match="damaged.lib"):
+    with pytest.raises(PlaybackError, match="damaged.lib") as caught:
         playback.read_liberty_constants(path, CELL)
+    assert name is None or name in str(caught.value)
 
 
-def edge_models():
-    return {edge_name: EdgeModel(66.9, wc, {"capture": SideModel(13.65, 0.6, 12.0, 1e-4, 1e-2, 1e-2, []),
-                                             "reject": SideModel(13.60, 0.8, 12.0, 1e-4, 1e-2, 1e-2, [])}, 450.0)
+def edge_models(capture_tau=13.65, reject_tau=13.60):
+    return {edge_name: EdgeModel(66.9, wc, {"capture": SideModel(capture_tau, 0.6, 12.0, 1e-4, 1e-2, 8e-3, []),
+                                             "reject": SideModel(reject_tau, 0.8, 12.0, 1e-4, 1e-2, 6e-3, [])},
+                                 450.0)
             for edge_name, wc in (("rise", 6.67), ("fall", -3.09))}
 
 
 def constants_of(models):
-    return {edge_name: {"tau": 13.65, "window": 1.4, "wc": model.wc_ps, "tp": 66.9}
-            for edge_name, model in models.items()}
+    return {edge_name: written_constants(model, reaches=(8e-3, 6e-3)) for edge_name, model in models.items()}
 
 
 def test_liberty_agrees_with_the_table():
@@ -234,6 +314,39 @@ def test_liberty_disagreeing_with_the_table_fails(name, factor):
         playback.check_liberty(models, constants, "here")
 
 
+@pytest.mark.parametrize("name,side_name,factor", [
+    ("tau", "capture", 1.00001), ("window", "reject", 0.99999), ("reach", "capture", 1.00001),
+    ("reach", "reject", 10.0), ("tau", "reject", 0.5),
+])
+def test_liberty_side_disagreeing_with_the_table_fails(name, side_name, factor):
+    # a part in a hundred thousand is past the part in a million allowed
+    models = edge_models()
+    constants = constants_of(models)
+    constants["rise"]["sides"][side_name][name] *= factor
+    with pytest.raises(PlaybackError, match=f"ivs_{name}_{side_name}_rise"):
+        playback.check_liberty(models, constants, "here")
+
+
+def test_liberty_side_within_a_part_in_ten_million_agrees():
+    models = edge_models()
+    constants = constants_of(models)
+    for figures in constants["fall"]["sides"].values():
+        for name in figures:
+            figures[name] *= 1 + 1e-7
+    playback.check_liberty(models, constants, "here")
+
+
+@pytest.mark.parametrize("capture_tau,reject_tau", [(13.65, 13.60), (13.60, 13.65)])
+def test_edge_tau_is_the_larger_side_in_both_orders(capture_tau, reject_tau):
+    models = edge_models(capture_tau, reject_tau)
+    constants = constants_of(models)
+    playback.check_liberty(models, constants, "here")
+    for figures in constants.values():
+        figures["tau"] = 13.60
+    with pytest.raises(PlaybackError, match="ivs_tau_rise"):
+        playback.check_liberty(models, constants, "here")
+
+
 def test_swapped_edges_disagree_with_the_table():
     models = edge_models()
     constants = constants_of(models)
@@ -242,12 +355,36 @@ def test_swapped_edges_disagree_with_the_table():
         playback.check_liberty(models, swapped, "here")
 
 
+def test_swapped_sides_disagree_with_the_table():
+    models = edge_models()
+    constants = constants_of(models)
+    sides = constants["fall"]["sides"]
+    sides["capture"], sides["reject"] = sides["reject"], sides["capture"]
+    with pytest.raises(PlaybackError, match="ivs_window_capture_fall.*ivs_reach_capture_fall"):
+        playback.check_liberty(models, constants, "here")
+
+
+def test_written_liberty_agrees_with_its_table_and_not_with_another(tmp_path):
+    document = table_document()
+    path = write_table(tmp_path, document)
+    models, _ = playback.read_json_models(path, [CORNER])
+    playback.check_liberty(models[CORNER], playback.read_liberty_constants(written_liberty(tmp_path, document), CELL),
+                           "here")
+
+    other = copy.deepcopy(document)
+    other["corners"][CORNER]["edges"]["fall"]["sides"]["reject"]["law_to_ps"] = 7e-3
+    constants = playback.read_liberty_constants(written_liberty(tmp_path, other, name="other.lib"), CELL)
+    with pytest.raises(PlaybackError, match="ivs_reach_reject_fall is 0.007 ps, the JSON gives 0.006 ps"):
+        playback.check_liberty(models[CORNER], constants, "here")
+
+
 # the library gate
 
 def played_points(corner, rise_error, fall_error):
     points = []
     for edge_name, error in (("rise", rise_error), ("fall", fall_error)):
-        p = PlaybackPoint(corner, edge_name, "capture", 1e-3, 6.67, "inside", 100.0 + error, 100.0 + error)
+        p = PlaybackPoint(corner, edge_name, "capture", 1e-3, 6.67, "inside", 100.0 + error, 100.0 + error,
+                          100.0 + error)
         points.append(playback.judge(p, 100.0, "capture"))
     return points
 

@@ -15,8 +15,9 @@ PINS = {"clock": "CLK", "data": "D", "output": "QN"}
 PATH = ["_1_/CLK", "_1_/QN", "_2_/D"]
 
 
-def row(error, transition="rise", corner="tt_0p70v_25c"):
-    return {"corner": corner, "transition": transition, "sta_ps": 100 + error, "ngspice_ps": 100.0, "error_pct": error}
+def row(error, transition="rise", corner="tt_0p70v_25c", path_type="max"):
+    return {"corner": corner, "path_type": path_type, "transition": transition, "sta_ps": 100 + error,
+            "ngspice_ps": 100.0, "error_pct": error}
 
 
 # error and gate
@@ -51,10 +52,42 @@ def test_worst_is_the_largest_magnitude_in_either_order(first, second):
 
 # OpenSTA report
 
-def test_captured_report_gives_both_arrivals():
+def test_captured_report_gives_both_arrivals_of_both_path_types():
     text = (CASES / "sta_report.log").read_text()
     arrivals = timedpath.parse_report(text, PATH, 20.0, "sta_report.log")
-    assert arrivals == {"rise": 52.1525, "fall": 51.3587}
+    assert arrivals == {"max": {"rise": 52.1525, "fall": 51.3587}, "min": {"rise": 51.8206, "fall": 50.545}}
+
+
+def test_captured_report_of_a_falling_edge_flop_is_timed_from_its_edge(cells):
+    text = (CASES / "sta_report_falling.log").read_text()
+    launch = timedpath.launch_for(cells["DFFLQNx2_ASAP7_75t_SL"], 600.0)
+    assert launch == timedpath.Launch("falling edge-triggered flip-flop", "v", 300.0)
+    arrivals = timedpath.parse_report(text, PATH, 20.0, "sta_report_falling.log", launch)
+    assert arrivals["max"]["rise"] == pytest.approx(38.976)
+    assert arrivals["min"]["fall"] == pytest.approx(39.2685)
+
+
+def test_falling_edge_report_read_as_a_rising_flop_fails(cells):
+    text = (CASES / "sta_report_falling.log").read_text()
+    with pytest.raises(PathError, match="startpoint _1_, a rising edge-triggered flip-flop"):
+        timedpath.parse_report(text, PATH, 20.0, "sta_report_falling.log")
+    launch = timedpath.Launch("falling edge-triggered flip-flop", "v", 0.0)
+    with pytest.raises(PathError, match="not v at the ideal edge 0"):
+        timedpath.parse_report(text, PATH, 20.0, "sta_report_falling.log", launch)
+
+
+def test_captured_report_of_a_latch_path(cells):
+    text = (CASES / "sta_report_latch.log").read_text()
+    launch = timedpath.launch_for(cells["DHLx1_ASAP7_75t_L"], 600.0)
+    assert launch.description == "positive level-sensitive latch" and launch.time == 0.0
+    arrivals = timedpath.parse_report(text, ["_4_/CLK", "_4_/Q", "_5_/D"], 20.0, "sta_report_latch.log", launch)
+    assert arrivals["max"] == {"rise": 31.8898, "fall": 29.7039}
+    assert arrivals["min"] == {"rise": 31.6865, "fall": 29.2309}
+
+
+def test_clock_gate_has_no_timed_path_yet(cells):
+    with pytest.raises(PathError, match="no timed path is built for the clock-gate kind"):
+        timedpath.launch_for(cells["ICGx1_ASAP7_75t_SL"], 600.0)
 
 
 def test_garbled_report_fails_naming_it():
@@ -64,8 +97,8 @@ def test_garbled_report_fails_naming_it():
 
 
 def test_report_without_its_fall_section_fails():
-    text = (CASES / "sta_report.log").read_text().split("sync2 arrival fall")[0]
-    with pytest.raises(PathError, match="no fall section"):
+    text = (CASES / "sta_report.log").read_text().split("sync2 arrival min fall")[0]
+    with pytest.raises(PathError, match="no min fall section"):
         timedpath.parse_report(text, PATH, 20.0, "cut")
 
 
@@ -74,7 +107,8 @@ def test_report_without_its_fall_section_fails():
                                     ("^ _1_/QN", "v _1_/QN"),
                                     ("^ _1_/CLK", "v _1_/CLK"),
                                     ("^ _2_/D (", "^ _3_/D ("),
-                                    ("Startpoint: _1_", "Startpoint: _9_")])
+                                    ("Startpoint: _1_", "Startpoint: _9_"),
+                                    ("Path Type: max", "Path Type: min")])
 def test_report_of_another_clock_edge_or_path_fails(change):
     text = (CASES / "sta_report.log").read_text().replace(*change, 1)
     with pytest.raises(PathError):
@@ -93,6 +127,22 @@ def test_mapped_netlist_is_qn_into_d():
     first, second = timedpath.check_netlist(CASES / "sync2_mapped.v", CELL, PINS)
     assert (first.name, second.name) == ("_1_", "_2_")
     assert second.pins["D"] == first.pins["QN"]
+
+
+def test_latch_design_chain_is_found_among_kit_gates():
+    pins = {"clock": "CLK", "data": "D", "output": "Q"}
+    first, second = timedpath.check_netlist(CASES / "latch_pair_mapped.v", "DHLx1_ASAP7_75t_L", pins, pure=False)
+    assert (first.name, second.name) == ("_4_", "_5_")
+    with pytest.raises(PathError, match="cells left unmapped or unknown"):
+        timedpath.check_netlist(CASES / "latch_pair_mapped.v", "DHLx1_ASAP7_75t_L", pins)
+
+
+def test_latch_design_with_a_gate_between_the_latches_fails(tmp_path):
+    text = (CASES / "latch_pair_mapped.v").read_text().replace(".D(first),", ".D(_0_),")
+    (tmp_path / "broken.v").write_text(text)
+    pins = {"clock": "CLK", "data": "D", "output": "Q"}
+    with pytest.raises(PathError, match="0 cells take the other's Q on D"):
+        timedpath.check_netlist(tmp_path / "broken.v", "DHLx1_ASAP7_75t_L", pins, pure=False)
 
 
 def test_netlist_with_an_unmapped_cell_fails():
@@ -159,13 +209,13 @@ def test_path_verb_fails_without_yosys(tmp_path, monkeypatch, capsys):
 
 def test_path_verb_fails_a_miss_by_name(tmp_path, monkeypatch, capsys):
     def measured(args, kit, cell, corner, settings, simulator, netlist):
-        rows = [row(2.0, "rise", corner.name), row(10.5, "fall", corner.name)]
+        rows = [row(2.0, "rise", corner.name), row(10.5, "fall", corner.name, "min")]
         return rows, {"rows": rows}
 
     monkeypatch.setattr(timedpath, "corner_path", measured)
     code = cli.main(["path", "--build", str(tmp_path), "--cells", CELL, "--corners", "tt_0p50v_25c"])
     assert code == 1
-    assert f"FAILED {CELL} tt_0p50v_25c fall at D2" in capsys.readouterr().err
+    assert f"FAILED {CELL} tt_0p50v_25c min fall at D2" in capsys.readouterr().err
     written = json.loads((tmp_path / "path" / f"{CELL}.json").read_text())
     assert [miss["transition"] for miss in written["misses"]] == ["fall"]
     assert written["worst"]["error_pct"] == 10.5
@@ -216,14 +266,18 @@ def test_sta_arrival_matches_the_written_table_by_hand(tmp_path):
     mapping = timedpath.map_design(SAMPLE, tmp_path)
     first, second = timedpath.check_netlist(mapping["netlist"], CELL, PINS)
     path = [f"{first.name}/CLK", f"{first.name}/QN", f"{second.name}/D"]
-    timing = timedpath.run_sta(SAMPLE, mapping["netlist"], path[-1], 600.0, 20.0, tmp_path)
+    timing = timedpath.run_sta(SAMPLE, mapping["netlist"], "sync2", path[0], path[-1], 600.0, 20.0, tmp_path)
     arrivals = timedpath.parse_report(timing["text"], path, 20.0, timing["log"])
 
+    # max paths take each edge's capacitance, min paths the lower end of its range
     library = parse_liberty(SAMPLE.read_text())
     cell = library.get_groups("cell")[0]
     data = next(p for p in cell.get_groups("pin") if str(p.args[0]) == "D")
-    expected = {edge: first_row_by_hand(library, f"cell_{edge}", float(data.get(f"{edge}_capacitance")))
-                for edge in ("rise", "fall")}
-    assert abs(expected["rise"] - expected["fall"]) > 0.5
-    for edge in ("rise", "fall"):
-        assert arrivals[edge] == pytest.approx(expected[edge], abs=0.01)
+    loads = {"max": {edge: float(data.get(f"{edge}_capacitance")) for edge in ("rise", "fall")},
+             "min": {edge: min(float(value) for value in data.get(f"{edge}_capacitance_range")) for edge in ("rise", "fall")}}
+    assert loads["min"]["fall"] < loads["max"]["fall"] - 0.05
+    for path_type in ("max", "min"):
+        expected = {edge: first_row_by_hand(library, f"cell_{edge}", loads[path_type][edge]) for edge in ("rise", "fall")}
+        assert abs(expected["rise"] - expected["fall"]) > 0.5
+        for edge in ("rise", "fall"):
+            assert arrivals[path_type][edge] == pytest.approx(expected[edge], abs=0.01)

@@ -255,7 +255,8 @@ def cmd_lib(args):
                         " miss to list: " + "; ".join(item.get("message") or
                                                       f"{figure} {item['side']} {item['spread'] * 100:.2f} %"
                                                       for figure, item in listed.items()))
-            constants = {edge: {key: entry["edges"][edge][key] for key in ("tau_ps", "window_ps", "wc_ps", "tp_ps")}
+            constants = {edge: {key: entry["edges"][edge][key]
+                                for key in ("tau_ps", "window_ps", "wc_ps", "tp_ps", "sides")}
                          for edge in EDGES}
             header = kitlib.read_header(kit.header_file(kitlib.flavour_of(name), corner.card))
             try:

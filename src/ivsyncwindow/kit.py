@@ -45,6 +45,19 @@ class Kit:
     def header_file(self, flavour, card):
         return self.platform / "lib" / "NLDM" / f"asap7sc7p5t_SEQ_{FLAVOURS[flavour]}_{card.upper()}_nldm_220123.lib"
 
+    def logic_files(self, flavour, card):
+        """The kit's simple-gate and inverter-buffer Liberty files of one flavour and card, gzipped."""
+        folder = self.platform / "lib" / "NLDM"
+        threshold, corner = FLAVOURS[flavour], card.upper()
+        return [folder / f"asap7sc7p5t_SIMPLE_{threshold}_{corner}_nldm_211120.lib.gz",
+                folder / f"asap7sc7p5t_INVBUF_{threshold}_{corner}_nldm_220122.lib.gz"]
+
+    def verilog_models(self):
+        """The kit's behavioural models of the sequential, simple-gate and inverter-buffer cells (RVT names only)."""
+        folder = self.platform / "verilog" / "stdcell"
+        return [folder / name for name in ("asap7sc7p5t_SEQ_RVT_TT_220101.v", "asap7sc7p5t_SIMPLE_RVT_TT_201020.v",
+                                           "asap7sc7p5t_INVBUF_RVT_TT_201020.v")]
+
     def lef_file(self, flavour):
         return self.platform / "lef" / f"asap7sc7p5t_28_{flavour}_1x_220121a.lef"
 

@@ -1,14 +1,17 @@
 import csv
+import glob
+import hashlib
 import io
 import json
 import math
+import os
 import re
 import statistics
 import string
 import sys
 import tomllib
 from bisect import bisect_right
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -20,6 +23,8 @@ FLAVOURS = ("R", "L", "SL")
 CARDS = ("tt", "ff", "ss")
 BIN_EDGES_PCT = tuple(range(0, 55, 5))
 SIDES = ("capture", "reject")
+AXES = {"input_net_transition": "slew", "total_output_net_capacitance": "load"}
+SHA256 = re.compile(r"[0-9a-fA-F]{64}")
 
 
 class KitRefError(Exception):
@@ -37,6 +42,7 @@ class Entry:
     index: str
     own_ps: float
     kit_ps: float
+    point: str = None
 
     @property
     def flavour(self):
@@ -59,7 +65,8 @@ class Entry:
         return (self.corner, self.cell, self.arc, self.timing_type, self.table, self.index)
 
     def place(self):
-        return f"{self.cell} {self.arc} {self.table}, {self.corner}, index {self.index}"
+        point = self.point or f"index {self.index}"
+        return f"{self.cell} {self.arc} {self.table}, {self.corner}, {point}"
 
 
 @dataclass
@@ -80,6 +87,7 @@ class Run:
     written: str = "-"
     inputs: dict = None
     reference: list = None
+    unhashed: list = None
 
 
 def flavour_of(cell):
@@ -131,13 +139,16 @@ def grouped(entries):
 # sign-off configuration
 
 def read_config(path, root):
-    """Name, corners, listed cells and files read of a sign-off configuration, with its included files added in."""
+    """Name, corners, listed cells, files read and variables of a sign-off configuration, with its included files
+    added in."""
     path = Path(path)
     data = read_toml(path)
     name = data.get("name", path.stem)
     if not isinstance(name, str):
         raise KitRefError(f"{path}: name is not a string")
     variables = data.get("vars", {})
+    if not isinstance(variables, dict):
+        raise KitRefError(f"{path}: [vars] is not a table")
     name = string.Template(name).safe_substitute({key: str(value) for key, value in variables.items()})
     corners, cells, sources = [], [], []
     pending = [(path, data)]
@@ -165,11 +176,15 @@ def read_config(path, root):
         if not isinstance(row, dict) or not isinstance(row.get("name"), str):
             raise KitRefError(f"{source}: a [[corner]] has no name")
         card_of(row["name"])
+        patterns = row.get("lib", [])
+        patterns = [patterns] if isinstance(patterns, str) else patterns
+        if not isinstance(patterns, list) or not all(isinstance(pattern, str) for pattern in patterns):
+            raise KitRefError(f"{source}: lib of corner {row['name']} is not a path or a list of paths")
     for cell in cells:
         if not isinstance(cell, str):
             raise KitRefError(f"{path}: cell {cell!r} is not a name")
         flavour_of(cell)
-    return name, [row for row, _ in corners], cells, sources
+    return name, [row for row, _ in corners], cells, sources, variables
 
 
 def read_toml(path):
@@ -204,6 +219,159 @@ def read_run(path):
         if not isinstance(item, dict) or not all(isinstance(item.get(key), str) for key in ("name", "status", "text")):
             raise KitRefError(f"{path}: a checks.reference item lacks its name, status or text")
     return report
+
+
+def corner_libs(corner, variables, root):
+    """The files that a corner's lib patterns match now, resolved."""
+    patterns = corner.get("lib", [])
+    values = {**os.environ, **{key: str(value) for key, value in variables.items()}}
+    found = set()
+    for pattern in [patterns] if isinstance(patterns, str) else patterns:
+        expanded = Path(root) / string.Template(pattern).safe_substitute(values)
+        found |= {Path(match).resolve() for match in glob.glob(str(expanded)) if Path(match).is_file()}
+    return found
+
+
+def shown(path, root):
+    try:
+        return Path(path).relative_to(Path(root).resolve()).as_posix()
+    except ValueError:
+        return str(path)
+
+
+def read_inputs(report, path):
+    """Path and SHA-256 of every file that a run lists as read, from its report.json."""
+    inputs = report.get("inputs")
+    if inputs is None or inputs == {}:
+        raise KitRefError(f"{path} records no inputs (the SHA-256 of each file the run read), so whether the run is "
+                          "stale cannot be decided and its figures are left out")
+    if not isinstance(inputs, dict):
+        raise KitRefError(f"{path}: inputs is not a table of paths and SHA-256 digests")
+    for name, digest in inputs.items():
+        if not isinstance(digest, str) or not SHA256.fullmatch(digest):
+            raise KitRefError(f"{path}: the SHA-256 of input {name} is {digest!r}, not 64 hex digits")
+    return {name: digest.lower() for name, digest in inputs.items()}
+
+
+def changed_inputs(inputs, libs, root):
+    """How the files a run read differ from the project's now; empty for a current run."""
+    changes, read = [], set()
+    for name, digest in sorted(inputs.items()):
+        file = Path(root) / name
+        read.add(file.resolve())
+        try:
+            now = hashlib.sha256(file.read_bytes()).hexdigest()
+        except FileNotFoundError:
+            changes.append(f"{name} is missing now")
+            continue
+        except OSError as error:
+            raise KitRefError(f"{file}, which the run read, cannot be read now: {error}") from error
+        if now != digest:
+            changes.append(f"{name} has changed (SHA-256 {now[:16]} now, {digest[:16]} as judged)")
+    changes += [f"{shown(file, root)} was not read by the run" for file in sorted(libs - read)]
+    return changes
+
+
+# liberty grids
+
+def bare(value):
+    return str(value).strip('"')
+
+
+def liberty_units(library, path):
+    """Names and scales of the time and capacitance units of a parsed library."""
+    time = re.fullmatch(r"\s*1\s*(fs|ps|ns)\s*", bare(library.get("time_unit", "")))
+    if not time:
+        raise KitRefError(f"Liberty {path}: time_unit {library.get('time_unit')} is not 1fs, 1ps or 1ns")
+    load = library.get("capacitive_load_unit")
+    if (not isinstance(load, list) or len(load) != 2 or not isinstance(load[0], (int, float)) or load[0] <= 0
+            or bare(load[1]).lower() not in ("ff", "pf")):
+        raise KitRefError(f"Liberty {path}: capacitive_load_unit {load} is not a number of ff or pf")
+    return {"slew": (time.group(1), 1), "load": (bare(load[1]).lower()[0] + "F", load[0])}
+
+
+def index_values(value, where):
+    text = ",".join(str(part) for part in value) if isinstance(value, list) else str(value)
+    try:
+        return [float(part) for part in text.replace('"', "").split(",")]
+    except ValueError:
+        raise KitRefError(f"{where}: index {text} is not a list of numbers") from None
+
+
+def table_axes(table, templates, units, where):
+    """The slew or load and the index values, with unit, of each of a table's two axes."""
+    template = templates.get(bare(table.args[0])) if table.args else None
+    axes = []
+    for number in (1, 2):
+        variable = str(template.get(f"variable_{number}")) if template is not None else None
+        if variable not in AXES:
+            raise KitRefError(f"{where}: variable_{number} of its template is {variable}, not "
+                              f"{' or '.join(AXES)}")
+        value = table.get(f"index_{number}") or template.get(f"index_{number}")
+        if not value:
+            raise KitRefError(f"{where} and its template have no index_{number}")
+        unit, scale = units[AXES[variable]]
+        axes.append((AXES[variable], tuple(f"{point * scale:g} {unit}" for point in index_values(value, where))))
+    if {axis for axis, _ in axes} != set(AXES.values()):
+        raise KitRefError(f"{where}: both axes are {axes[0][0]}")
+    return tuple(axes)
+
+
+def read_grids(path):
+    """Axes of every delay and transition table of a Liberty file, by cell, arc, timing type and table."""
+    from liberty.parser import parse_liberty
+
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except Exception as error:
+        first = str(error).splitlines()[0] if str(error) else repr(error)
+        raise KitRefError(f"Liberty {path} does not parse: {first}") from error
+    units = liberty_units(library, path)
+    templates = {bare(group.args[0]): group for group in library.get_groups("lu_table_template") if group.args}
+    grids = {}
+    for cell in library.get_groups("cell"):
+        name = bare(cell.args[0]) if cell.args else ""
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                kind = bare(timing.get("timing_type", "combinational"))
+                arcs = [f"{source}-{bare(output)}" for source in bare(timing.get("related_pin", "")).split()
+                        for output in pin.args]
+                tables = [(table, group) for table in QUANTITIES for group in timing.get_groups(table)]
+                for (table, group), arc in [(pair, arc) for pair in tables for arc in arcs]:
+                    where = f"Liberty {path}: {name} {arc} {table} ({kind})"
+                    axes = table_axes(group, templates, units, where)
+                    if grids.setdefault((name, arc, kind, table), axes) != axes:
+                        raise KitRefError(f"{where} comes in two timing groups of different grids")
+    return grids
+
+
+def placed(entries, libs, grids, source):
+    """The entries with their index point named by slew and load, from the corner's Liberty files."""
+    named = []
+    for entry in entries:
+        key = (entry.cell, entry.arc, entry.timing_type, entry.table)
+        holders = []
+        for lib in sorted(libs):
+            if lib not in grids:
+                grids[lib] = read_grids(lib)
+            if key in grids[lib]:
+                holders.append(lib)
+        if not holders:
+            raise KitRefError(f"{source}: no Liberty file of corner {entry.corner} has the table of {entry.place()} "
+                              f"({entry.timing_type})")
+        if len(holders) > 1:
+            raise KitRefError(f"{source}: {len(holders)} Liberty files of corner {entry.corner} have the table of "
+                              f"{entry.place()}: {', '.join(str(lib) for lib in holders)}")
+        axes = grids[holders[0]][key]
+        positions = entry.index.split()
+        if len(positions) != 2 or not all(position.isdigit() for position in positions):
+            raise KitRefError(f"{source}: {entry.place()} is not two index positions")
+        if any(int(position) >= len(values) for position, (_, values) in zip(positions, axes)):
+            raise KitRefError(f"{source}: {entry.place()} lies outside the {len(axes[0][1])} x {len(axes[1][1])} "
+                              f"table in {holders[0]}")
+        point = {axis: values[int(position)] for position, (axis, values) in zip(positions, axes)}
+        named.append(replace(entry, point=f"slew {point['slew']}, load {point['load']}"))
+    return named
 
 
 def read_reference(path, corner, config):
@@ -275,9 +443,10 @@ def collect(configs, build, root):
     """Every entry of the configurations named; what can't be read goes into problems, what is left out into notes."""
     runs, entries, problems, notes, unread = [], [], [], [], []
     left_out = pending_keys(Path(root) / "signoff" / "pending")
+    grids = {}
     for config in configs:
         try:
-            name, corners, cells, sources = read_config(Path(root) / config, root)
+            name, corners, cells, sources, variables = read_config(Path(root) / config, root)
         except KitRefError as error:
             problems.append(f"configuration {config} not found or not read: {error}")
             unread.append(config)
@@ -294,12 +463,25 @@ def collect(configs, build, root):
             problems.append(f"{folder / 'report.json'} is of run {report['name']!r}, not {name!r} of {config}")
             unread.append(config)
             continue
-        written = (folder / "report.json").stat().st_mtime
-        newer = [str(source) for source in sources if source.stat().st_mtime > written]
-        if newer:
-            problems.append(f"{folder / 'report.json'} is older than {', '.join(newer)}; run the sign-off again")
+
+        # stale by content, because file times change with every clone, copy or touch
+        libs = {corner["name"]: corner_libs(corner, variables, root) for corner in corners}
+        try:
+            inputs = read_inputs(report, folder / "report.json")
+            changes = changed_inputs(inputs, set().union(*libs.values()), root)
+        except KitRefError as error:
+            problems.append(str(error))
             unread.append(config)
             continue
+        if changes:
+            problems.append(f"{folder / 'report.json'} is stale and its figures are left out: {'; '.join(changes)}. "
+                            "Run the sign-off again")
+            unread.append(config)
+            continue
+        read = {(Path(root) / name).resolve() for name in inputs}
+        run.unhashed = [shown(source.resolve(), root) for source in sources if source.resolve() not in read]
+
+        written = (folder / "report.json").stat().st_mtime
         run.verdict = str(report["verdict"])
         run.version = str(report.get("version", "-"))
         run.inputs = report.get("inputs") or {}
@@ -344,7 +526,11 @@ def collect(configs, build, root):
             if other:
                 notes.append(f"{path}: tables {', '.join(other)} are not clock-to-output delays or transitions "
                              "and are left out")
-            entries += [entry for entry in found if entry.table in QUANTITIES]
+            try:
+                entries += placed([entry for entry in found if entry.table in QUANTITIES], libs[corner["name"]],
+                                  grids, path)
+            except KitRefError as error:
+                problems.append(str(error))
 
     first = {}
     for entry in entries:
@@ -364,12 +550,16 @@ def render(collected, configs, plotted):
              "Every entry is one index point of a delay or transition table (`cell_rise`, `cell_fall`, "
              "`rise_transition`, `fall_transition`) of an output arc in the project's Liberty (clock to output, and "
              "for the latch also D to Q), as the sign-off's reference check set it beside the kit's "
-             "table of the same cell, corner and index point in `models/reference.<corner>.csv`. The index point is "
-             "given as its positions in index_1 (input transition) and index_2 (output load). The error is (project - kit) / kit × 100, so a positive "
+             "table of the same cell, corner and index point in `models/reference.<corner>.csv`. The worst entry is "
+             "named by the input slew and output load of its index point, which are the index values of the "
+             "project's table in the library's units. The error is (project - kit) / kit × 100, so a positive "
              "error means the project's value is larger than the kit's. The median is that of the absolute error, and "
              "the worst is the entry of largest absolute error, with its sign.", ""]
 
     lines += ["## Runs", "",
+              "A run is taken as current when every file listed under `inputs` in its `report.json` still has the "
+              "SHA-256 recorded there, and every Liberty file that its corners match now is listed. A stale run, "
+              "or one that records no inputs, is left out and stands under Problems. "
               "The written time is the modification time of `report.json`, because the report carries no time or "
               "commit of its own.", "",
               "| configuration | run folder | signoff | verdict | written (UTC) | reference items |",
@@ -382,6 +572,10 @@ def render(collected, configs, plotted):
     if inputs:
         lines += ["", "Inputs as the runs list them, with the start of their SHA-256:", ""]
         lines += [f"- `{path}` {str(digest)[:16]}" for path, digest in inputs]
+    unhashed = sorted({source for run in collected.runs for source in run.unhashed or []})
+    if unhashed:
+        lines += ["", "The runs record no SHA-256 of these configuration files, so an edit to them since the run is "
+                  "not noticed: " + ", ".join(f"`{source}`" for source in unhashed) + "."]
     lines += ["", "Configurations asked for: " + ", ".join(f"`{config}`" for config in configs) + "."]
     if collected.unread:
         lines[-1] += (" Not found or not read: " + ", ".join(f"`{config}`" for config in collected.unread)

@@ -6,10 +6,13 @@ import jinja2
 from .interp import check_table
 from .kit import PROJECT_ROOT, time_scale
 from .nldm import TABLES, state_summary
+from .search import CAPTURE, REJECT
 
 EDGES = ("rise", "fall")
+SIDES = (CAPTURE, REJECT)
 CONSTANTS = (("tau", "tau_ps"), ("window", "window_ps"), ("wc", "wc_ps"), ("tp", "tp_ps"))
-POSITIVE = {"tau_ps", "window_ps", "tp_ps"}
+SIDE_CONSTANTS = (("tau", "tau_ps"), ("window", "window_ps"), ("reach", "law_to_ps"))
+POSITIVE = {"tau_ps", "window_ps", "tp_ps", "law_to_ps"}
 CAPACITANCES = ("rise_capacitance", "fall_capacitance", "capacitance")
 RANGES = ("rise_capacitance_range", "fall_capacitance_range")
 CAPACITANCE_SCALES = {"ff": 1e-15, "pf": 1e-12}
@@ -50,25 +53,39 @@ def conditions_name(corner):
     return corner.name.upper()
 
 
+def time_attribute(name, figures, key, where, per_ps):
+    """One constant, given in ps, in the library's time unit."""
+    if key not in figures:
+        raise MissingConstant(f"{name}: {where} {key} is missing")
+    try:
+        value = float(figures[key])
+    except (TypeError, ValueError) as error:
+        raise LibertyError(f"{name}: {where} {key} = {figures[key]!r} is not a number") from error
+    if not math.isfinite(value) or key in POSITIVE and value <= 0:
+        raise LibertyError(f"{name}: {where} {key} = {value!r} is not a usable value")
+    # wc must keep the search's resolution (1e-19 s is 1e-7 ps), so constants get ten digits
+    return f"{value * per_ps:.10g}"
+
+
 def constant_attributes(constants, time_unit):
-    """The metastability constants as D-pin attributes, in the library's time unit."""
+    """The metastability constants as D-pin attributes in the library's time unit, per edge and then per side."""
     per_ps = 1e-12 / time_scale(time_unit)
     attributes = {}
     for edge in EDGES:
         if not isinstance(constants, dict) or not isinstance(constants.get(edge), dict):
             raise MissingConstant(f"constants for {edge} data are missing")
+        figures = constants[edge]
         for short, key in CONSTANTS:
             name = f"ivs_{short}_{edge}"
-            if key not in constants[edge]:
-                raise MissingConstant(f"{name}: {edge} {key} is missing")
-            try:
-                value = float(constants[edge][key])
-            except (TypeError, ValueError) as error:
-                raise LibertyError(f"{name}: {edge} {key} = {constants[edge][key]!r} is not a number") from error
-            if not math.isfinite(value) or key in POSITIVE and value <= 0:
-                raise LibertyError(f"{name}: {edge} {key} = {value!r} is not a usable value")
-            # wc must keep the search's resolution (1e-19 s is 1e-7 ps), so constants get ten digits
-            attributes[name] = f"{value * per_ps:.10g}"
+            attributes[name] = time_attribute(name, figures, key, edge, per_ps)
+
+        sides = figures.get("sides")
+        for side in SIDES:
+            names = [(f"ivs_{short}_{side}_{edge}", key) for short, key in SIDE_CONSTANTS]
+            if not isinstance(sides, dict) or not isinstance(sides.get(side), dict):
+                raise MissingConstant(f"{names[0][0]}: {edge} {side} side is missing")
+            for name, key in names:
+                attributes[name] = time_attribute(name, sides[side], key, f"{edge} {side}", per_ps)
     return attributes
 
 

@@ -11,6 +11,8 @@ from .testbench import Conditions, separation_bench
 PS = 1e-12
 EDGES = ("rise", "fall")
 SIDES = (CAPTURE, REJECT)
+EDGE_CONSTANTS = ("tau", "window", "wc", "tp")
+SIDE_CONSTANTS = ("tau", "window", "reach")
 INSIDE_FRACTIONS = (0.15, 0.5, 0.85)
 OUTSIDE_FACTOR = 10 ** (3 / 16)
 NUDGE = 10 ** (1 / 32)
@@ -51,6 +53,7 @@ class PlaybackPoint:
     where: str
     predicted_json_ps: float
     predicted_liberty_ps: float
+    predicted_side_ps: float
     direct_ps: float | None = None
     outcome: str = ""
     error_ps: float | None = None
@@ -110,7 +113,7 @@ def read_json_models(path, corners):
 
 
 def read_liberty_constants(path, cell):
-    """The define()d constants on the data pin, in ps."""
+    """The define()d constants on the data pin in ps, per edge and, under "sides", per side of each edge."""
     from liberty.parser import parse_liberty
 
     path = Path(path)
@@ -132,33 +135,48 @@ def read_liberty_constants(path, cell):
     if len(holders) != 1:
         raise PlaybackError(f"Liberty {path}: {len(holders)} pins hold the ivs_ constants, one expected")
     written = {str(attribute.name): attribute.value for attribute in holders[0].attributes}
+
+    def constant(attribute):
+        if attribute not in written:
+            raise PlaybackError(f"Liberty {path}: {attribute} is missing")
+        try:
+            value = float(written[attribute])
+        except (TypeError, ValueError) as error:
+            raise PlaybackError(f"Liberty {path}: {attribute} = {written[attribute]!r} is not a number") from error
+        return number(value, f"Liberty {path} {attribute}") * scale
+
     constants = {}
     for edge in EDGES:
-        constants[edge] = {}
-        for name in ("tau", "window", "wc", "tp"):
-            attribute = f"ivs_{name}_{edge}"
-            if attribute not in written:
-                raise PlaybackError(f"Liberty {path}: {attribute} is missing")
-            try:
-                value = float(written[attribute])
-            except (TypeError, ValueError) as error:
-                raise PlaybackError(f"Liberty {path}: {attribute} = {written[attribute]!r} is not a number") from error
-            constants[edge][name] = number(value, f"Liberty {path} {attribute}") * scale
+        constants[edge] = {name: constant(f"ivs_{name}_{edge}") for name in EDGE_CONSTANTS}
+        constants[edge]["sides"] = {side: {name: constant(f"ivs_{name}_{side}_{edge}") for name in SIDE_CONSTANTS}
+                                    for side in SIDES}
     return constants
 
 
 def check_liberty(models, constants, where):
-    """The Liberty constants are the JSON's: the larger side tau, both windows summed, wc and Tp."""
+    """The Liberty constants are the JSON's.
+
+    Per edge they are the larger side tau, both windows summed, wc and Tp, and per side that side's
+    own tau, C and the law's reach.
+    """
     problems = []
+
+    def compare(attribute, written, value):
+        if abs(written - value) > LIBERTY_AGREEMENT * max(abs(value), 1e-6):
+            problems.append(f"{attribute} is {written:.10g} ps, the JSON gives {value:.10g} ps")
+
     for edge in EDGES:
         model = models[edge]
         expected = {"tau": max(side.tau_ps for side in model.sides.values()),
                     "window": sum(side.window_ps for side in model.sides.values()),
                     "wc": model.wc_ps, "tp": model.tp_ps}
         for name, value in expected.items():
-            written = constants[edge][name]
-            if abs(written - value) > LIBERTY_AGREEMENT * max(abs(value), 1e-6):
-                problems.append(f"ivs_{name}_{edge} is {written:.10g} ps, the JSON gives {value:.10g} ps")
+            compare(f"ivs_{name}_{edge}", constants[edge][name], value)
+        for side in SIDES:
+            figures = model.sides[side]
+            expected = {"tau": figures.tau_ps, "window": figures.window_ps, "reach": figures.law_to_ps}
+            for name, value in expected.items():
+                compare(f"ivs_{name}_{side}_{edge}", constants[edge]["sides"][side][name], value)
     if problems:
         raise PlaybackError(f"{where}: Liberty and JSON disagree: " + "; ".join(problems))
 
@@ -169,13 +187,13 @@ def predicted(tp_ps, tau_ps, window_ps, distance_ps):
     return tp_ps + tau_ps * math.log(window_ps / distance_ps)
 
 
-def unseen_distances(side):
-    """Three distances spread in ln over the fit window as far as the law reaches, and one just past, none fitted."""
-    low, high = math.log(side.window_from_ps), math.log(side.law_to_ps)
-    if not high > low:
-        raise PlaybackError(f"the law reaches from {side.window_from_ps:.3e} to {side.law_to_ps:.3e} ps, no range")
+def unseen_distances(side, reach_ps):
+    """Three distances spread in ln from the fit start out to the law's reach, and one just past, none fitted."""
+    if not reach_ps > side.window_from_ps:
+        raise PlaybackError(f"the law reaches from {side.window_from_ps:.3e} to {reach_ps:.3e} ps, no range")
+    low, high = math.log(side.window_from_ps), math.log(reach_ps)
     chosen = [(math.exp(low + fraction * (high - low)), "inside") for fraction in INSIDE_FRACTIONS]
-    chosen.append((side.law_to_ps * OUTSIDE_FACTOR, "outside"))
+    chosen.append((reach_ps * OUTSIDE_FACTOR, "outside"))
     distances = []
     for distance, where in chosen:
         for _ in range(8):
@@ -189,18 +207,25 @@ def unseen_distances(side):
 
 
 def plan(corner, edge, model, constants):
-    shares = {side: figures.window_ps / sum(s.window_ps for s in model.sides.values())
-              for side, figures in model.sides.items()}
+    """Each side's unseen points out to the Liberty's reach, with the JSON's prediction and the Liberty's two.
+
+    The Liberty predicts each side with that side's own tau and C, and again with the edge's tau and
+    window, the window split between the sides as the Liberty's own per-side C split it.
+    """
+    sides = constants["sides"]
+    total = sum(sides[side]["window"] for side in SIDES)
     points = []
-    for side, figures in model.sides.items():
+    for side in SIDES:
+        figures, written = model.sides[side], sides[side]
         direction = 1.0 if side == CAPTURE else -1.0
-        for distance, where in unseen_distances(figures):
+        for distance, where in unseen_distances(figures, written["reach"]):
             points.append(PlaybackPoint(
                 corner=corner, edge=edge, side=side, distance_ps=distance,
                 separation_ps=model.wc_ps + direction * distance, where=where,
                 predicted_json_ps=predicted(model.tp_ps, figures.tau_ps, figures.window_ps, distance),
-                predicted_liberty_ps=predicted(constants["tp"], constants["tau"], constants["window"] * shares[side],
-                                               distance)))
+                predicted_liberty_ps=predicted(constants["tp"], constants["tau"],
+                                               constants["window"] * written["window"] / total, distance),
+                predicted_side_ps=predicted(constants["tp"], written["tau"], written["window"], distance)))
     return points
 
 
@@ -216,7 +241,8 @@ def judge(point, direct_ps, outcome):
         return point
     point.direct_ps = direct_ps
     point.allowed_ps = allowed(direct_ps)
-    point.error_ps = max(abs(point.predicted_json_ps - direct_ps), abs(point.predicted_liberty_ps - direct_ps))
+    point.error_ps = max(abs(prediction - direct_ps) for prediction in
+                         (point.predicted_json_ps, point.predicted_liberty_ps, point.predicted_side_ps))
     return point
 
 
@@ -311,15 +337,16 @@ def summary(points):
 
 
 def render(points):
-    lines = ["| corner | data | side | distance (ps) | where | direct Tr (ps) | JSON Tr (ps) | Liberty Tr (ps) | "
-             "error (ps) | allowed (ps) | verdict |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| corner | data | side | distance (ps) | where | direct Tr (ps) | JSON Tr (ps) | Liberty edge Tr (ps) | "
+             "Liberty side Tr (ps) | error (ps) | allowed (ps) | verdict |", "|---" * 12 + "|"]
     for p in points:
         direct_text = f"{p.direct_ps:.3f}" if p.direct_ps is not None else p.outcome
         error_text = f"{p.error_ps:.3f}" if p.error_ps is not None else "-"
         allowed_text = f"{p.allowed_ps:.3f}" if p.allowed_ps is not None else "-"
         verdict = "pass" if p.excess <= 1 else "MISS"
         lines.append(f"| {p.corner} | {p.edge} | {p.side} | {p.distance_ps:.4e} | {p.where} | {direct_text} | "
-                     f"{p.predicted_json_ps:.3f} | {p.predicted_liberty_ps:.3f} | {error_text} | {allowed_text} | {verdict} |")
+                     f"{p.predicted_json_ps:.3f} | {p.predicted_liberty_ps:.3f} | {p.predicted_side_ps:.3f} | "
+                     f"{error_text} | {allowed_text} | {verdict} |")
     return "\n".join(lines)
 
 

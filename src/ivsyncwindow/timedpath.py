@@ -9,14 +9,15 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells as celllib, decks, kit as kits, ngspice, table, testbench
-from .cells import ClockEdge, opposite
+from . import cells as celllib, decks, kit as kits, mapping, ngspice, table, testbench
+from .cells import ClockEdge, ClockGate, FlipFlop, Latch, opposite
 from .kit import PROJECT_ROOT
 from .pool import Simulator
 
 PS = 1e-12
 BOUND_PERCENT = 10.0
 TRANSITIONS = ("rise", "fall")
+PATH_TYPES = ("max", "min")
 DESIGN = "sync2"
 RTL = PROJECT_ROOT / "synth" / "sync2.v"
 YOSYS_SCRIPT = PROJECT_ROOT / "synth" / "sync2.tcl"
@@ -108,6 +109,7 @@ def version(name, flag):
 
 
 def run_tool(command, environment, log, what):
+    command = [command[0] if os.path.isabs(command[0]) else tool(command[0]), *command[1:]]
     env = dict(os.environ, **environment)
     try:
         proc = subprocess.run(command, capture_output=True, text=True, timeout=TOOL_TIMEOUT, env=env)
@@ -126,7 +128,7 @@ def run_tool(command, environment, log, what):
 PROBLEM = re.compile(r"^\s*(?:abc: )?(warning|error)\b.*$", re.I | re.M)
 
 
-def map_design(liberty, folder):
+def map_design(liberty, folder, falling=False):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{DESIGN}.v"
@@ -135,7 +137,8 @@ def map_design(liberty, folder):
         stale.unlink(missing_ok=True)
     command = [tool("yosys"), "-c", str(YOSYS_SCRIPT)]
     environment = {"SYNC2_LIBERTY": str(Path(liberty).absolute()), "SYNC2_RTL": str(RTL),
-                   "SYNC2_NETLIST": str(netlist.absolute()), "SYNC2_STAT": str(stat.absolute())}
+                   "SYNC2_NETLIST": str(netlist.absolute()), "SYNC2_STAT": str(stat.absolute()),
+                   "SYNC2_FALLING": str(int(falling))}
     log = folder / "yosys.log"
     text = run_tool(command, environment, log, "yosys")
     problems = [match.group(0).strip() for match in PROBLEM.finditer(text)]
@@ -209,20 +212,22 @@ def read_netlist(text, where):
     return ports, instances, aliases
 
 
-def check_netlist(path, cell, pins):
-    """The mapped synchronizer: exactly two cells, the first's output into the second's data pin.
+def check_netlist(path, cell, pins, pure=True):
+    """Two cells on clk, the first's output straight into the second's data pin, the second's output on dout.
 
-    Returns the first and the second instance.
+    A pure netlist holds nothing else and its first cell takes port din. Returns the first and the second.
     """
     path = Path(path)
     if not path.is_file():
         raise PathError(f"mapped netlist {path} is missing")
     ports, instances, aliases = read_netlist(path.read_text(), path)
-    unmapped = [f"{instance.kind} {instance.name}" for instance in instances if instance.kind != cell]
-    if unmapped:
-        raise PathError(f"netlist {path}: cells left unmapped or unknown: {', '.join(unmapped)}")
-    if len(instances) != 2:
-        raise PathError(f"netlist {path}: {len(instances)} {cell} cells, not two")
+    if pure:
+        unmapped = [f"{instance.kind} {instance.name}" for instance in instances if instance.kind != cell]
+        if unmapped:
+            raise PathError(f"netlist {path}: cells left unmapped or unknown: {', '.join(unmapped)}")
+    chosen = [instance for instance in instances if instance.kind == cell]
+    if len(chosen) != 2:
+        raise PathError(f"netlist {path}: {len(chosen)} {cell} cells, not two")
 
     def net(name):
         seen = set()
@@ -232,19 +237,27 @@ def check_netlist(path, cell, pins):
         return name
 
     clock, data, output = pins["clock"], pins["data"], pins["output"]
-    for instance in instances:
+    for instance in chosen:
         if set(instance.pins) != {clock, data, output} or None in instance.pins.values():
             raise PathError(f"netlist {path}: {instance.name} connects {sorted(instance.pins)}, not {clock}, {data}, {output}")
-        if net(instance.pins[clock]) != "clk":
+        if net(instance.pins[clock]) != net("clk"):
             raise PathError(f"netlist {path}: {instance.name} {clock} is not on port clk")
-    firsts = [i for i in instances if net(i.pins[data]) == "din"]
-    if len(firsts) != 1:
-        raise PathError(f"netlist {path}: {len(firsts)} cells take port din on {data}, not one")
-    first = firsts[0]
-    second = next(i for i in instances if i is not first)
-    if net(second.pins[data]) != net(first.pins[output]):
-        raise PathError(f"netlist {path}: {first.name} {output} does not drive {second.name} {data}")
-    if net(second.pins[output]) != "dout" or ports.get("dout") != "output":
+    if pure:
+        firsts = [i for i in chosen if net(i.pins[data]) == net("din")]
+        if len(firsts) != 1:
+            raise PathError(f"netlist {path}: {len(firsts)} cells take port din on {data}, not one")
+        first = firsts[0]
+        second = next(i for i in chosen if i is not first)
+        if net(second.pins[data]) != net(first.pins[output]):
+            raise PathError(f"netlist {path}: {first.name} {output} does not drive {second.name} {data}")
+    else:
+        seconds = [i for i in chosen if any(net(i.pins[data]) == net(other.pins[output])
+                                            for other in chosen if other is not i)]
+        if len(seconds) != 1:
+            raise PathError(f"netlist {path}: {len(seconds)} cells take the other's {output} on {data}, not one")
+        second = seconds[0]
+        first = next(i for i in chosen if i is not second)
+    if net(second.pins[output]) != net("dout") or ports.get("dout") != "output":
         raise PathError(f"netlist {path}: {second.name} {output} does not drive output port dout")
     for name in (first.name, second.name):
         if not re.fullmatch(IDENTIFIER, name):
@@ -258,10 +271,12 @@ MARKS = {"rise": "^", "fall": "v"}
 NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
 
-def run_sta(liberty, netlist, endpoint, period, clock_slew, folder):
+def run_sta(liberty, netlist, top, start, endpoint, period, clock_slew, folder, kit_liberty=()):
     command = [tool("sta"), "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)]
     environment = {"SYNC2_LIBERTY": str(Path(liberty).absolute()), "SYNC2_NETLIST": str(Path(netlist).absolute()),
-                   "SYNC2_ENDPOINT": endpoint, "SYNC2_PERIOD": f"{period:.6g}", "SYNC2_CLOCK_SLEW": f"{clock_slew:.6g}"}
+                   "SYNC2_TOP": top, "SYNC2_FROM": start, "SYNC2_ENDPOINT": endpoint,
+                   "SYNC2_KIT_LIBERTY": " ".join(str(Path(path).absolute()) for path in kit_liberty),
+                   "SYNC2_PERIOD": f"{period:.6g}", "SYNC2_CLOCK_SLEW": f"{clock_slew:.6g}"}
     log = Path(folder) / "sta.log"
     text = run_tool(command, environment, log, "sta")
     return {"command": command, "environment": environment, "log": log, "text": text}
@@ -269,28 +284,51 @@ def run_sta(liberty, netlist, endpoint, period, clock_slew, folder):
 
 def report_sections(text, where):
     sections = {}
-    parts = re.split(r"^sync2 arrival (\w+)\s*$", text, flags=re.M)
+    parts = re.split(r"^sync2 arrival (\w+) (\w+)\s*$", text, flags=re.M)
     lead = parts[0]
     problems = [match.group(0).strip() for match in PROBLEM.finditer(lead)]
-    for index in range(1, len(parts), 2):
-        transition, body = parts[index], parts[index + 1]
-        if transition in sections:
-            raise PathError(f"STA report {where}: {transition} is reported twice")
-        sections[transition] = body
+    for index in range(1, len(parts), 3):
+        key, body = (parts[index], parts[index + 1]), parts[index + 2]
+        if key in sections:
+            raise PathError(f"STA report {where}: {' '.join(key)} is reported twice")
+        sections[key] = body
         problems += [match.group(0).strip() for match in PROBLEM.finditer(body)]
     if problems:
         raise PathError(f"STA report {where}: " + "; ".join(problems))
     return sections
 
 
-def parse_arrival(section, transition, pins, clock_slew, where):
-    """Arrival at the last of pins, in library units, from one report_checks -format full section.
+@dataclass(frozen=True)
+class Launch:
+    """How the first cell of a path is launched: OpenSTA's name for it, and its clock edge's mark and time."""
+    description: str
+    mark: str
+    time: float
+
+
+def launch_for(cell, period):
+    """The clock edge that launches the cell's clock-to-output arc, in a clock that rises at 0 and falls at half the period."""
+    rising = cell.delay_edge == "rise"
+    if isinstance(cell, FlipFlop):
+        description = f"{'rising' if rising else 'falling'} edge-triggered flip-flop"
+    elif isinstance(cell, Latch):
+        description = f"{'positive' if rising else 'negative'} level-sensitive latch"
+    else:
+        raise PathError(f"{cell.name}: no timed path is built for the {cell.kind} kind")
+    return Launch(description, MARKS["rise" if rising else "fall"], 0.0 if rising else period / 2)
+
+
+RISING_FLOP = Launch("rising edge-triggered flip-flop", "^", 0.0)
+
+
+def parse_arrival(section, transition, pins, clock_slew, where, path_type="max", launch=RISING_FLOP):
+    """Arrival at the last of pins after the launching clock edge, in library units, from one report_checks section.
 
     pins is the path expected from the launching clock pin to the endpoint.
     """
     clock_pin, endpoint = pins[0], pins[-1]
     start = clock_pin.split("/")[0]
-    label = f"STA report {where}, {transition} at {endpoint}"
+    label = f"STA report {where}, {path_type} {transition} at {endpoint}"
 
     def line(pattern, what):
         found = re.findall(pattern, section, re.M)
@@ -298,15 +336,15 @@ def parse_arrival(section, transition, pins, clock_slew, where):
             raise PathError(f"{label}: {what} {'is missing' if not found else 'appears more than once'}")
         return found[0]
 
-    line(rf"^Startpoint: {re.escape(start)} \(rising edge-triggered flip-flop clocked by clk\)\s*$",
-         f"startpoint {start} clocked by clk")
-    line(r"^Path Type: max\s*$", "max path type")
+    line(rf"^Startpoint: {re.escape(start)} \({launch.description} clocked by clk\)\s*$",
+         f"startpoint {start}, a {launch.description} clocked by clk,")
+    line(rf"^Path Type: {path_type}\s*$", f"{path_type} path type")
     steps = re.findall(rf"^\s+(?:{NUMBER}\s+)?({NUMBER})\s+({NUMBER})\s+({NUMBER}) ([\^v]) (\S+) \(", section, re.M)
     if [step[4] for step in steps] != list(pins):
         raise PathError(f"{label}: path {' '.join(step[4] for step in steps) or 'is missing'}, not {' '.join(pins)}")
     slew, delay, at, mark, _ = steps[0]
-    if mark != "^" or abs(float(at)) > 1e-9 or abs(float(delay)) > 1e-9:
-        raise PathError(f"{label}: clock {mark} arrives at {at}, not rising at the ideal edge 0")
+    if mark != launch.mark or abs(float(at) - launch.time) > 1e-9 or abs(float(delay)) > 1e-9:
+        raise PathError(f"{label}: clock {mark} arrives at {at}, not {launch.mark} at the ideal edge {launch.time:g}")
     if abs(float(slew) - clock_slew) > 1e-3 * clock_slew:
         raise PathError(f"{label}: clock slew {slew}, not {clock_slew:g}")
     marks = [step[3] for step in steps[1:]]
@@ -315,18 +353,23 @@ def parse_arrival(section, transition, pins, clock_slew, where):
     arrival = float(line(rf"^\s+({NUMBER})\s+data arrival time\s*$", "data arrival time"))
     if abs(arrival - float(steps[-1][2])) > 1e-9:
         raise PathError(f"{label}: data arrival time {arrival} differs from {steps[-1][2]} at the endpoint")
+    arrival -= launch.time
     if not math.isfinite(arrival) or arrival <= 0:
-        raise PathError(f"{label}: arrival {arrival} is not positive")
+        raise PathError(f"{label}: arrival {arrival} after the clock edge is not positive")
     return arrival
 
 
-def parse_report(text, pins, clock_slew, where):
+def parse_report(text, pins, clock_slew, where, launch=RISING_FLOP):
+    """Arrivals by path type and transition."""
     sections = report_sections(text, where)
-    missing = [transition for transition in TRANSITIONS if transition not in sections]
+    wanted = [(path_type, transition) for path_type in PATH_TYPES for transition in TRANSITIONS]
+    missing = [" ".join(key) for key in wanted if key not in sections]
     if missing:
         raise PathError(f"STA report {where}: no {' or '.join(missing)} section")
-    return {transition: parse_arrival(sections[transition], transition, pins, clock_slew, where)
-            for transition in TRANSITIONS}
+    return {path_type: {transition: parse_arrival(sections[(path_type, transition)], transition, pins, clock_slew,
+                                                  where, path_type, launch)
+                        for transition in TRANSITIONS}
+            for path_type in PATH_TYPES}
 
 
 # transistor level
@@ -383,7 +426,7 @@ class PathBench:
             rows.append(dict(arc, edge=edge, level=self.library.threshold("output", edge) * self.corner.vdd,
                              clock_level=self.library.threshold("input", self.active) * self.corner.vdd))
         text = decks.render(
-            "sync2.sp.j2", cell=self.cell.name, corner=self.corner, slew_ps=self.clock_slew / PS,
+            "sync2.sp.j2", cell=self.cell.name, output=self.cell.output, data=self.cell.data, corner=self.corner, slew_ps=self.clock_slew / PS,
             options=self.options, card=self.card, netlist=self.netlist,
             side_inputs=self.cell.side_levels(self.corner.vdd), clock_pwl=decks.pwl(clock), data_pwl=decks.pwl(data),
             first_ports=self.cell.port_line(self.ports, self.cell.nets("clk", "d1", "d2")),
@@ -455,34 +498,69 @@ def liberty_path(root, corner, cell):
     return Path(root) / corner / f"{cell}.lib"
 
 
+def design_mapping(kit, cell, corner, library_file, folder):
+    """The kind's own small design mapped on the written library and the kit's gates, and its equivalence run."""
+    design = mapping.design_for(cell)
+    flavour = kits.flavour_of(cell.name)
+    folder = Path(folder) / design.top
+    folder.mkdir(parents=True, exist_ok=True)
+    logic = mapping.logic_libraries(kit, flavour, corner.card, folder)
+    flops = kit.header_file(flavour, corner.card) if design.kit_flops else library_file
+    mapped = mapping.map_design(design, library_file, logic, flops, folder, run_tool)
+    problems = mapping.unexpected([match.group(0).strip() for match in PROBLEM.finditer(mapped["text"])], design)
+    if problems:
+        raise PathError(f"yosys reported, log {mapped['log']}: " + "; ".join(problems))
+    counts = mapping.read_stat(mapped["stat"], design.top)
+    libraries = [library_file, *logic] + ([flops] if design.kit_flops else [])
+    mapping.check_cells(counts, design, cell.name, mapping.library_cells(libraries), str(mapped["netlist"]))
+    models = mapping.flavour_models(kit, flavour, folder)
+    result = mapping.equivalence(design, mapped["netlist"], models, folder, run_tool)
+    return design, mapped, logic, {
+        "design": str(design.rtl), "top": design.top, "netlist": str(mapped["netlist"]), "cells": counts,
+        "kit_liberty": [str(path) for path in kit.logic_files(flavour, corner.card)],
+        "flop_liberty": str(flops), "yosys_log": str(mapped["log"]),
+        "equivalence": dict(result, cycles=mapping.CYCLES, seed=mapping.SEED, reset_cycles=mapping.RESET_CYCLES,
+                            models=[str(path) for path in kit.verilog_models()]),
+    }
+
+
 def corner_path(args, kit, cell, corner, settings, simulator, netlist):
     library_file = liberty_path(args.lib or Path(args.build) / "lib", corner.name, cell.name)
     library = read_library(library_file, cell.name)
     folder = Path(args.build) / "path" / cell.name / corner.name
-    mapping = map_design(library_file, folder)
-    check_stat(mapping["stat"], cell.name)
-    pins = {"clock": cell.clock, "data": cell.data, "output": cell.output}
-    first, second = check_netlist(mapping["netlist"], cell.name, pins)
+    design, mapped, logic, design_record = design_mapping(kit, cell, corner, library_file, folder)
 
     bench = make_bench(kit, cell, corner, library, netlist, settings)
     slew = bench.clock_slew / library.time_scale
     period = 2 * bench.phase / library.time_scale
+    launch = launch_for(cell, period)
+    pins = {"clock": cell.clock, "data": cell.data, "output": cell.output}
+    if isinstance(cell, FlipFlop):
+        # the pure chain, so that no kit gate sits between the two cells
+        sync2 = map_design(library_file, folder, falling=cell.delay_edge == "fall")
+        check_stat(sync2["stat"], cell.name)
+        timed_netlist, top, kit_liberty = sync2["netlist"], DESIGN, ()
+        first, second = check_netlist(timed_netlist, cell.name, pins)
+    else:
+        timed_netlist, top, kit_liberty = mapped["netlist"], design.top, logic
+        first, second = check_netlist(timed_netlist, cell.name, pins, pure=False)
     path = [f"{first.name}/{cell.clock}", f"{first.name}/{cell.output}", f"{second.name}/{cell.data}"]
-    endpoint = path[-1]
-    timing = run_sta(library_file, mapping["netlist"], endpoint, period, slew, folder)
-    sta = parse_report(timing["text"], path, slew, timing["log"])
+    timing = run_sta(library_file, timed_netlist, top, path[0], path[-1], period, slew, folder, kit_liberty)
+    sta = parse_report(timing["text"], path, slew, timing["log"], launch)
 
     spice, run = simulate(bench, simulator, folder)
     rows = []
-    for transition in TRANSITIONS:
-        sta_ps = sta[transition] * library.time_scale / PS
-        spice_ps = spice[transition] / PS
-        rows.append({"corner": corner.name, "transition": transition, "sta_ps": sta_ps, "ngspice_ps": spice_ps,
-                     "error_pct": error_percent(sta_ps, spice_ps)})
+    for path_type in PATH_TYPES:
+        for transition in TRANSITIONS:
+            sta_ps = sta[path_type][transition] * library.time_scale / PS
+            spice_ps = spice[transition] / PS
+            rows.append({"corner": corner.name, "path_type": path_type, "transition": transition, "sta_ps": sta_ps,
+                         "ngspice_ps": spice_ps, "error_pct": error_percent(sta_ps, spice_ps)})
     record = {
-        "liberty": str(library_file), "netlist": str(mapping["netlist"]), "instances": [first.name, second.name],
-        "endpoint": endpoint, "clock_slew_library_units": slew, "period_library_units": period,
-        "yosys": {"command": mapping["command"], "environment": mapping["environment"], "log": str(mapping["log"])},
+        "liberty": str(library_file), "mapping": design_record, "timed_design": top,
+        "netlist": str(timed_netlist), "instances": [first.name, second.name], "startpoint": path[0],
+        "endpoint": path[-1], "clock_slew_library_units": slew, "period_library_units": period,
+        "clock_edge_library_units": launch.time,
         "sta": {"command": timing["command"], "environment": timing["environment"], "log": str(timing["log"])},
         "ngspice": {"command": "ngspice -b deck.sp", "deck": str(run["deck"]), "cache_key": run["key"]},
         "rows": rows,
@@ -491,15 +569,16 @@ def corner_path(args, kit, cell, corner, settings, simulator, netlist):
 
 
 def print_table(rows):
-    print(f"{'corner':<14} {'D2':<5} {'STA ps':>9} {'ngspice ps':>11} {'error %':>8}")
+    print(f"{'corner':<14} {'path':<5} {'D2':<5} {'STA ps':>9} {'ngspice ps':>11} {'error %':>8}")
     for row in rows:
-        print(f"{row['corner']:<14} {row['transition']:<5} {row['sta_ps']:>9.3f} {row['ngspice_ps']:>11.3f}"
-              f" {row['error_pct']:>8.2f}")
+        print(f"{row['corner']:<14} {row['path_type']:<5} {row['transition']:<5} {row['sta_ps']:>9.3f}"
+              f" {row['ngspice_ps']:>11.3f} {row['error_pct']:>8.2f}")
 
 
 def command(args, kit, cells, corners, log=print):
     try:
-        tools = {"yosys": version("yosys", "-V"), "sta": version("sta", "-version"), "ngspice": ngspice.version()}
+        tools = {"yosys": version("yosys", "-V"), "sta": version("sta", "-version"), "iverilog": version("iverilog", "-V"),
+                 "ngspice": ngspice.version()}
     except ngspice.RunFailed as error:
         raise PathError(str(error)) from error
     settings = testbench.load_settings()
@@ -513,14 +592,14 @@ def command(args, kit, cells, corners, log=print):
         for corner in corners:
             try:
                 corner_rows, records[corner.name] = corner_path(args, kit, cell, corner, settings, simulator, netlist)
-            except (PathError, kits.KitError) as error:
+            except (PathError, mapping.MappingError, kits.KitError) as error:
                 failures.append(f"{name} {corner.name}: {error}")
                 continue
             rows += corner_rows
         if rows:
             print_table(rows)
         for row in misses(rows):
-            failures.append(f"{name} {row['corner']} {row['transition']} at D2: STA {row['sta_ps']:.3f} ps against"
+            failures.append(f"{name} {row['corner']} {row['path_type']} {row['transition']} at D2: STA {row['sta_ps']:.3f} ps against"
                             f" ngspice {row['ngspice_ps']:.3f} ps, {row['error_pct']:+.2f} % past {BOUND_PERCENT:g} %")
         path = Path(args.build) / "path" / f"{name}.json"
         if len(records) != len(corners):
@@ -528,7 +607,7 @@ def command(args, kit, cells, corners, log=print):
             continue
         chosen = worst(rows)
         document = {
-            "generator": "ivsyncwindow path", "cell": name, "design": DESIGN, "rtl": str(RTL),
+            "generator": "ivsyncwindow path", "cell": name,
             "bound_percent": BOUND_PERCENT, "tools": tools,
             "conditions": {"clock_slew_ps": settings["clock_slew_ps"], "data_slew_ps": settings["data_slew_ps"],
                            "clock": "ideal, straight ramp", "delay": "clock 50 % to D2 50 % (library thresholds)"},

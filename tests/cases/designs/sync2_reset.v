@@ -1,0 +1,19 @@
+module sync2_reset (
+  input      clk,
+  input      rst,
+  input      din,
+  output reg dout
+);
+
+  reg meta;
+
+  always @(posedge clk)
+    if (rst) begin
+      meta <= 1'b0;
+      dout <= 1'b0;
+    end else begin
+      meta <= din;
+      dout <= meta;
+    end
+
+endmodule

@@ -1,0 +1,29 @@
+library (stand_in_DFFLQNx2_ASAP7_75t_SL_ff_0p77v_0c) {
+  delay_model : table_lookup;
+  time_unit : "1ps";
+  capacitive_load_unit (1, ff);
+  lu_table_template (ivs_delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("10, 80");
+    index_2 ("1.44, 23.04");
+  }
+
+  cell (DFFLQNx2_ASAP7_75t_SL) {
+    pin (QN) {
+      direction : output;
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        fall_transition (ivs_delay) {
+          index_1 ("10, 80");
+          index_2 ("1.44, 23.04");
+          values ( \
+            "7.2, 41.9", \
+            "11.6, 46.3" \
+          );
+        }
+      }
+    }
+  }
+}
