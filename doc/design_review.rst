@@ -190,8 +190,8 @@ The built work was probed before this review: a separate secant prototype on DFF
      - Interference step of the plan. Pending rows ``ivs:interference:latch-p`` and ``ivs:fault:beta-sign``.
    * - The mapping check maps a flip-flop synchronizer, so with the clock gate's library (no ``ff`` group) ``dfflibmap`` maps nothing.
      - high
-     - Not built yet. One small design per kind: the synchronizer for the flip-flops, a latch design for DHLx1_ASAP7_75t_L and an enable register bank with the clock gate.
-     - Timed-path and input step of the plan. Pending row ``ivs:mapping:per-kind``.
+     - One small design per kind in ``tests/cases/designs/``: a reset synchronizer for the flip-flops (one per clock edge), two transparent-high latches for DHLx1_ASAP7_75t_L and a register bank behind the clock gate, whose flip-flops come from the kit's library. Each is mapped through ``dfflibmap`` and ``abc -script`` and simulated against its RTL. The clock gate has no written Liberty, so its bank runs only with the kit's library standing in.
+     - ``ivsyncwindow path --written --lib libs`` in CI on every committed sample; ``tests/test_mapping.py`` (the bank with the stand-in library, cells outside the libraries, counts one either side, garbled statistics, the verdict just past each limit). Pending row ``ivs:mapping:per-kind`` for the clock gate.
    * - A deck stop 4.5 maximum steps past the last breakpoint is nine whole steps at the half step, the case that aborted.
      - low
      - Every deck ends a whole number of maximum steps and a third past its last breakpoint (``decks.run_end``).
@@ -216,6 +216,26 @@ The built work was probed before this review: a separate secant prototype on DFF
      - low
      - One constant and one function in ``table.py`` that the three import. The step checks fit without the law's reach, which is found only for the written law.
      - ``tests/test_playback.py`` (the three agree at six values, either side of 40 ps) and ``tests/test_convergence.py`` (a step check passes where the law's reach would fail).
+   * - The timed path ran on the CI sample only, and its OpenSTA parser took only a rising-edge flip-flop as start point, so it would have failed on DFFLQNx2_ASAP7_75t_SL and on the latch.
+     - medium
+     - The start point, the clock pin's edge and its time come from the cell's kind and launching edge (a falling flip-flop at half the period, a latch as level-sensitive). The flip-flops keep the two-cell chain of ``synth/sync2.v``, now with a falling-edge form, so no kit gate sits in their path. The latch is timed on its own design.
+     - ``ivsyncwindow path --written --lib libs`` in CI; ``tests/test_timedpath.py`` (captured reports of a rising flip-flop, a falling flip-flop and a latch, the falling report read as rising or at the wrong edge time, a latch chain with a gate between the latches).
+   * - STA read the timed path 2.5 to 2.7 % high, because the Liberty carries the data pin's capacitance of the master-transparent state while the second cell's master is closed when its data pin moves.
+     - low
+     - The written capacitance stays the larger state's, which setup-critical data sees. The path is also reported as a min path, which OpenSTA loads with the lower end of the capacitance range, the closed state's, and both must be within 10 %.
+     - ``tests/test_timedpath.py`` (max and min arrivals against the written tables by hand, with each path type's capacitance); the method's timed-path section gives the figures.
+   * - The mapping check avoided ``abc`` by writing the synchronizer inverted. A synchronizer with a synchronous reset needs logic, and ``abc -liberty`` with the kit's SIMPLE library ends with "ABC failed with status B" because that library has no inverter.
+     - medium
+     - ``abc -script`` with ``read_lib`` on the kit's SIMPLE and INVBUF libraries together. An early mapping through the script with SIMPLE alone gave two NAND2 cells with undriven nets, which only an equivalence run shows, so every mapped design is simulated against its RTL.
+     - ``tests/test_mapping.py`` (the mapped reset synchronizer equals its RTL; the same netlist with the reset input of one NOR2 and the data input of the other swapped must fail).
+   * - The Liberty file held per data edge the larger side's tau and the summed C, which cannot predict either side's Tr, and the law's reach was in the JSON only.
+     - medium
+     - Each side's tau, C and reach are written as ``ivs_tau_<side>_<edge>``, ``ivs_window_<side>_<edge>`` and ``ivs_reach_<side>_<edge>``. Playback reads them from the Liberty, checks them against the JSON, predicts each side with them and bounds its unseen points by the Liberty's reach.
+     - ``tests/test_liberty.py`` and ``tests/test_playback.py`` (values and units written, a missing or garbled attribute named, a per-side value that differs from the JSON, the larger side picked in both orders); playback in CI on the CI sample.
+   * - The kit-reference report decided staleness from file times and named its worst entry by index positions.
+     - low
+     - A sign-off run is current when every Liberty file its report lists has the SHA-256 recorded there and every Liberty file its corners match is listed. The worst entry is named by slew and load from the table's own index.
+     - ``tests/test_kitref.py`` (a changed, added or removed Liberty file, equal content with newer file times, missing or garbled records, the worst entry on a table whose corners all differ in both orders, an index past the table).
    * - Bad inputs tried as a new user would: two ``fit`` processes for different corners lost one corner; a corner named for another supply, temperature or card ran under the wrong name, and a duplicate row overrode the first; ``--tie SI=0.5``, ``SI=2`` and ``SI=nan`` were taken and no char file recorded the tie; ``lib``, ``report`` and ``playback`` crashed on a fitted table of ``{}``, ``{"corners": null}`` or ``[]``; Ctrl-C on ``char`` ran on until every step ended and then printed a traceback; a binary kit reference CSV gave a decode error without the file; a first master net missing from the netlist passed the up-front check; ``playback`` on an empty build named the left-out list; ``latch`` on a null edge printed a ``NoneType`` message; ``--workers -1`` did not name the option; written files and cache entries were mode 0600.
      - medium
      - ``fit`` merges its corners into the fitted table under a lock and reads it again at write time. A corner's name must be the one its card, supply and temperature make, and names are unique. ``--tie`` levels must be 0 or 1 and the char file records the side-input levels. Every reader of a fitted table or left-out list requires a table and names the file. Ctrl-C stops new runs, drops queued steps and keeps the cache (5 s to exit with two workers on the CI sample, 12 runs cached, no char file). The other messages name the file, option or entry. Files are written with the mode the umask gives.

@@ -278,8 +278,8 @@ Each cross-check reads only what ``char``, ``fit`` and ``lib`` wrote, runs ngspi
      - worst point within 5 % or 2 ps, whichever is larger
      - ``build/playback/<cell>.json``
    * - ``ivsyncwindow path``
-     - OpenSTA's clock-to-D arrival in a two-flop synchronizer with ngspice of the two cells
-     - 10 %
+     - each kind's small design mapped onto library cells and simulated against its RTL, and OpenSTA's max and min clock-to-D arrivals on a two-cell path with ngspice of the two cells
+     - equal outputs; 10 %
      - ``build/path/<cell>.json``
 
 The law Tp + tau·ln(C/d) holds near wc, where the latch-to-output delay has reached its limit. Farther out that delay grows again, so the output's Tr rises above the law while the master's crossing keeps its slope. On DFFHQNx3_ASAP7_75t_L at tt_0p70v_25c with rising data the law fell 6.4 ps short of a direct run 8.7e-15 s from wc, at the far end of the fit window, where 4.5 ps was allowed. Each side therefore states its reach, the farthest fit sample out to which the law meets every sample from the nearest on within half the unseen-point bound (2.5 % of Tr, and never less than 1 ps). The JSON carries it as ``law_to_ps`` and the Liberty file as ``ivs_reach_<side>_<edge>``. tau is still fitted over the whole window, where the master's slope holds.
@@ -296,7 +296,29 @@ The law applies the master's tau to the output crossing, and C is taken at the w
 
 The balanced latch uses a copy of the prepared netlist whose ``.subckt`` line brings out the two master nets, joined through a DC offset source and a switch. The clock makes one edge and is held at the master's latching level for 16 tau before the switch opens, because the slave keeps charging slowly through a weakly driven pass device and shifts the balance point (tau moved from 13.613 to 13.642 ps at 0.70 V between holds of 4 and 16 tau). The offset is narrowed to a third per stage, two offsets side by side, until the bracket is 2e-7 of the supply wide, which leaves about nine e-folds of clean growth (8.8 to 9.5 e-folds on DFFHQNx1_ASAP7_75t_R and DFFHQNx3_ASAP7_75t_L at tt_0p70v_25c, tt_0p50v_25c and ff_0p77v_0c; at 2e-6 DFFHQNx3_ASAP7_75t_L had 4.98 and 4.76). The maximum step is tau/32 at every corner, and the storage difference is read from one B-source, because ngspice allows no more than 99 ``par()`` calls a deck. The difference between the two runs at the bracket ends is fitted over its exponential range, the longest stretch whose local growth rates (a line through five points each) lie within 0.5 % of each other, leaving out points within a thousand times ngspice's print resolution. A range shorter than five e-folds fails. ``config/cells.toml`` lists every parasitic subnode of both master nets (``master_subnodes``), and the check fails where a listed node is missing, lies on another net, or a node of the net is not listed. The data level held on D moved tau by 0.015 % at most, so one series per corner (D low) is compared with both data edges, and ``--per-edge`` runs one series per edge.
 
-The timed path is ``synth/sync2.v``, mapped by Yosys (``synth/sync2.tcl``, ``dfflibmap`` and no ``abc``) with the written Liberty of each corner into two DFFHQNx1_ASAP7_75t_R, QN of the first into D of the second. The RTL keeps the second stage and the output inverted, because ``dfflibmap`` maps a flip-flop onto the QN-only cell with an inverter after QN, and ``opt`` then removes the inverters in pairs. OpenSTA (``sta/sync2.tcl``) reads the same Liberty, sets a 20 ps clock transition on an ideal clock and reports the arrival at the second cell's D for both transitions. ``decks/sync2.sp.j2`` runs the two cells from the kit netlist with the same clock ramp. STA is pessimistic by about 2.5 %, because the Liberty carries the larger D capacitance (master transparent) while the second cell's master is closed at the capture edge.
+Each kind has a small design in ``tests/cases/designs/``, written as a user would write it, which ``synth/map.tcl`` maps with the written Liberty of each corner. ``dfflibmap`` maps its storage and ``abc -script`` its logic onto the kit's SIMPLE and INVBUF libraries of the same flavour and card (the README gives the script and why ``abc -liberty`` is not used).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Design
+     - Mapped at tt_0p70v_25c
+   * - flip-flop
+     - ``sync2_reset`` (``sync2_reset_falling`` for DFFLQNx2_ASAP7_75t_SL), two flip-flops with a synchronous active-high reset and a true output
+     - two of the cell, two ``NOR2xp33`` and two ``INVx1``
+   * - latch
+     - ``latch_pair``, two latches open while the clock is high, cleared through the first latch's data
+     - two DHLx1_ASAP7_75t_L, one ``NOR2xp33`` and one ``INVx1``
+   * - clock gate
+     - ``gated_bank``, a four-bit register bank clocked through ICGx1_ASAP7_75t_SL, opened by enable or reset
+     - not run on a written library, because the clock gate has none yet
+
+The mapped netlist must hold only cells of the libraries read and the cell under test as often as the design holds it, and pass ``check -assert``. It is then simulated against its RTL by Icarus Verilog with the kit's Verilog models (``synth/equivalence.v.j2``): 64 clock cycles, reset held for the first two, inputs drawn with a fixed seed and changed only while the clock is inactive, and both outputs compared twice a cycle from the third cycle on (122 comparisons). A mismatch, an unknown RTL output after reset, or an output that moves fewer than four times fails the cell and corner. The kit's models carry RVT names only, so the L and SL models are copies renamed in the run folder.
+
+The timed path runs from the first cell's clock pin through its output into the second cell's data pin. For the flip-flops it is ``synth/sync2.v`` mapped by ``synth/sync2.tcl`` (``dfflibmap`` and no ``abc``) into the two cells alone, QN of the first into D of the second, so no kit gate sits in the path. The RTL keeps the second stage and the output inverted, because ``dfflibmap`` maps a flip-flop onto the QN-only cell with an inverter after QN, and ``opt`` then removes the inverters in pairs. For the latch it is the two latches of ``latch_pair``. OpenSTA (``sta/sync2.tcl``) reads the written Liberty (and the kit's gate libraries where the design holds gates), sets a 20 ps transition on an ideal clock that rises at 0 and falls at half the period, and reports the arrival at the second cell's data pin for both transitions from the launching edge (the fall at half the period for DFFLQNx2_ASAP7_75t_SL), as a max and a min path. ``decks/sync2.sp.j2`` runs the two cells from the kit netlist with the same clock ramp. Each of the four arrivals must be within 10 % of ngspice.
+
+The max path loads the second cell's data pin with ``rise_capacitance`` or ``fall_capacitance`` and the min path with the lower end of ``rise_capacitance_range`` or ``fall_capacitance_range``, as OpenSTA reads ranges. The written capacitance stays the larger state's, because data that arrives late in the cycle, the setup-critical case, sees that state. In the timed path the data pin moves just after the capture edge, where a flip-flop's master is closed, so its state is the lower end of the range and the min path is the one matched in state. STA's max path reads 2.2 to 2.9 % high on the flip-flops of the R flavour and the min path 0.6 to 2.3 % high.
 
 Planted faults
 --------------

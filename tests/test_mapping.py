@@ -159,3 +159,19 @@ def test_garbled_kit_library_fails_by_name(tmp_path):
     path.write_bytes(b"\x1f\x8b\x08\x00garbled")
     with pytest.raises(MappingError, match="cut.lib.gz does not unpack"):
         mapping.unpack(path, tmp_path)
+
+
+@needs_iverilog
+def test_clock_gate_bank_maps_and_matches_its_rtl(tmp_path, cells):
+    # no clock gate is written yet, so the kit's sequential library stands in for its Liberty here
+    kit = kits.open_kit()
+    design = mapping.design_for(cells["ICGx1_ASAP7_75t_SL"])
+    stand_in = kit.header_file("SL", "tt")
+    logic = mapping.logic_libraries(kit, "SL", "tt", tmp_path)
+    mapped = mapping.map_design(design, stand_in, logic, stand_in, tmp_path, timedpath.run_tool)
+    counts = mapping.read_stat(mapped["stat"], design.top)
+    mapping.check_cells(counts, design, "ICGx1_ASAP7_75t_SL", mapping.library_cells([stand_in, *logic]), "bank")
+    assert sum(count for name, count in counts.items() if name.startswith("DFF")) == 4
+    result = mapping.equivalence(design, mapped["netlist"], mapping.flavour_models(kit, "SL", tmp_path), tmp_path,
+                                 timedpath.run_tool)
+    assert result["mismatched"] == 0

@@ -281,3 +281,34 @@ def test_sta_arrival_matches_the_written_table_by_hand(tmp_path):
         assert abs(expected["rise"] - expected["fall"]) > 0.5
         for edge in ("rise", "fall"):
             assert arrivals[path_type][edge] == pytest.approx(expected[edge], abs=0.01)
+
+
+# committed samples
+
+def test_written_libraries_group_cells_by_their_corners(tmp_path):
+    for corner, cell in [("tt_0p70v_25c", "A"), ("ff_0p77v_0c", "A"), ("tt_0p70v_25c", "B"), ("ff_0p77v_0c", "B"),
+                         ("tt_0p50v_25c", "A")]:
+        (tmp_path / corner).mkdir(exist_ok=True)
+        (tmp_path / corner / f"{cell}.lib").write_text("")
+    (tmp_path / "tt_0p70v_25c" / "left_out.json").write_text("{}")
+    groups = cli.written_libraries(tmp_path)
+    assert sorted((sorted(names), sorted(corners)) for names, corners in groups) == [
+        (["A"], ["ff_0p77v_0c", "tt_0p50v_25c", "tt_0p70v_25c"]), (["B"], ["ff_0p77v_0c", "tt_0p70v_25c"])]
+
+
+def test_written_libraries_of_a_missing_or_empty_folder_fail(tmp_path):
+    with pytest.raises(FileNotFoundError, match="nothing is missing"):
+        cli.written_libraries(tmp_path / "nothing")
+    with pytest.raises(FileNotFoundError, match="holds no"):
+        cli.written_libraries(tmp_path)
+
+
+def test_written_refuses_a_cell_list(tmp_path):
+    with pytest.raises(SystemExit, match="--written takes its cells"):
+        cli.main(["path", "--written", "--lib", str(PROJECT_ROOT / "libs"), "--build", str(tmp_path), "--cells", CELL])
+
+
+def test_every_committed_sample_is_a_known_cell_and_corner():
+    groups = cli.written_libraries(PROJECT_ROOT / "libs")
+    names = {name for group, _ in groups for name in group}
+    assert "DHLx1_ASAP7_75t_L" in names and "DFFLQNx2_ASAP7_75t_SL" in names

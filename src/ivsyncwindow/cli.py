@@ -375,11 +375,37 @@ def cmd_playback(args):
     return report_failures(failures)
 
 
+def written_libraries(folder):
+    """Cells and their corners from the <corner>/<cell>.lib files of a library folder, grouped by corner set."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise FileNotFoundError(f"library folder {folder} is missing")
+    found = {}
+    for path in sorted(folder.glob("*/*.lib")):
+        found.setdefault(path.stem, []).append(path.parent.name)
+    if not found:
+        raise FileNotFoundError(f"library folder {folder} holds no <corner>/<cell>.lib file")
+    groups = {}
+    for name, corner_names in found.items():
+        groups.setdefault(tuple(corner_names), []).append(name)
+    return [(names, list(corner_names)) for corner_names, names in groups.items()]
+
+
 def cmd_path(args):
     from . import timedpath
 
-    kit, cells, corners = select(args)
-    return timedpath.command(args, kit, cells, corners, log)
+    if not args.written:
+        kit, cells, corners = select(args)
+        return timedpath.command(args, kit, cells, corners, log)
+    if args.cells or args.corners:
+        raise SystemExit("--written takes its cells and corners from the library folder, so --cells and --corners"
+                         " can't be given with it")
+    worst = 0
+    for names, corner_names in written_libraries(args.lib or Path(args.build) / "lib"):
+        args.cells, args.corners = names, corner_names
+        kit, cells, corners = select(args)
+        worst = max(worst, timedpath.command(args, kit, cells, corners, log))
+    return worst
 
 
 def cmd_latch(args):
@@ -433,8 +459,11 @@ def main(argv=None):
                                      help="predict Tr at unseen separations from the written JSON and Liberty and run them")
     playback_parser.add_argument("--workers", type=worker_count, default=None)
     path_parser = sub.add_parser("path", parents=[common],
-                                 help="map sync2 with Yosys and time it with OpenSTA and ngspice at each corner")
+                                 help="map each kind's small design with Yosys, simulate it against its RTL, and time"
+                                      " a two-cell path with OpenSTA and ngspice at each corner")
     path_parser.add_argument("--lib", help="folder of <corner>/<cell>.lib to read instead of <build>/lib")
+    path_parser.add_argument("--written", action="store_true",
+                             help="every cell at every corner that the library folder holds")
     latch_parser = sub.add_parser("latch", parents=[common],
                                   help="measure tau on the balanced master latch and compare it with the fitted tau")
     latch_parser.add_argument("--workers", type=worker_count, default=None)

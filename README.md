@@ -19,9 +19,10 @@ The characterisation took 34 minutes (885 ngspice runs) and playback 67 s (32 ru
 |---|---|
 | ngspice 45 with OSDI | every simulation, one thread a run |
 | the ASAP7 kit in `$PDK_ROOT/asap7` | cell netlists (`.sp`), model cards, `bsimcmg.osdi` |
-| the ASAP7 platform in `$FLOW_HOME/platforms/asap7` | Liberty header (units, thresholds, nominal corner) and LEF (area) |
+| the ASAP7 platform in `$FLOW_HOME/platforms/asap7` | Liberty header (units, thresholds, nominal corner), LEF (area), the gate and inverter libraries that `ivsyncwindow path` maps logic onto, and the cells' Verilog models |
 | `signoff` | the project's sign-off, see below |
-| OpenSTA (`sta`) and Yosys | map and time the two-flop synchronizer of `ivsyncwindow path`, and read the written Liberty inside the sign-off |
+| OpenSTA (`sta`) and Yosys | map each kind's small design and time a two-cell path in `ivsyncwindow path`, and read the written Liberty inside the sign-off |
+| Icarus Verilog (`iverilog`, `vvp`) | simulate each mapped design against its RTL in `ivsyncwindow path` |
 
 The Python packages are numpy, scipy, lmfit, scikit-learn, jinja2, liberty-parser and pytest, all from PyPI. matplotlib is optional (`pip install -e '.[plots]'`). With it, `ivsyncwindow report --kit-reference` also draws its histograms and the resolving-time plots into `build/reports/`.
 
@@ -35,7 +36,7 @@ The Python packages are numpy, scipy, lmfit, scikit-learn, jinja2, liberty-parse
 | `ivsyncwindow netlist` | `build/netlists/`, kit netlist | nothing; fails on any device that differs from the kit |
 | `ivsyncwindow latch` | `build/json/`, kit netlist and cards | `build/latch/<cell>.json`; fails where the balanced-latch tau and a fitted tau differ by more than 10 % |
 | `ivsyncwindow playback` | `build/json/`, `build/lib/`, kit netlist and cards | `build/playback/<cell>.json`; where Tr at an unseen separation misses by more than 5 % or 2 ps, it removes that cell and corner from `build/lib/`, adds it to `build/lib/left_out.json` and fails |
-| `ivsyncwindow path` | `build/lib/`, `synth/`, `sta/`, kit netlist and cards | `build/path/<cell>.json`; fails where OpenSTA and ngspice differ by more than 10 % |
+| `ivsyncwindow path` | `build/lib/` (or `--lib`), `synth/`, `sta/`, `tests/cases/designs/`, kit netlist, cards, gate libraries and Verilog models | `build/path/<cell>.json`; fails where a kind's design does not map onto library cells alone or differs from its RTL in simulation, or where OpenSTA and ngspice differ by more than 10 %. `--written` takes every cell and corner that the library folder holds |
 | `ivsyncwindow report` | `build/json/`, `build/char/` | `reports/ci_sample.md` or the file given by `--out` |
 | `ivsyncwindow report --kit-reference` | `build/signoff/<card>/` of the three card sign-offs | error histograms of the clock-to-output delays and transitions against the kit's tables, per flavour and card |
 | `ivsyncwindow report --tie-study BUILD --tie PIN=LEVEL` | `build/json/` and `BUILD/json/` | wc, Tp, tau and C at the cell list's side-input level against another level |
@@ -50,9 +51,13 @@ followed by `fit`, `lib`, `latch` and `playback` with the same options. The latc
 
 and `reports/latch.md` is the report of the latch's run. The clock gate has no committed sample yet, because its rising-enable crossings failed the fit start at every nominal corner (its row in `signoff/pending` gives the measured misses). Neither has the scan flip-flop, whose decks abort on nodes without capacitance or give crossings too noisy to fit (the method's scan flip-flop table gives the mends tried). The method's Cell kinds section in `doc/method.rst` states where each kind reads Tp and Tr. A build folder of its own keeps these cells out of the CI sign-off, which reads every Liberty file in `build/lib/<corner>/`. `reports/flipflops.md` is the report of that run, and `signoff/pending` lists each cell, edge and corner it left out, with its measured miss.
 
+## Mapping
+
+`ivsyncwindow path` maps each kind's small design in `tests/cases/designs/` (see its README) as a user of the library would. `dfflibmap` maps the storage onto the written Liberty, except in the clock gate's register bank, whose flip-flops come from the kit's sequential library of the same flavour and card. `abc -script` maps the remaining logic with a script written into the run folder that reads the kit's SIMPLE and INVBUF libraries of the same flavour and card (`read_lib -w -s`, which skips the two-output adder cells) and runs `strash; dch; map; topo`. The script form is used because `abc -liberty` with the kit's SIMPLE library alone ends with "ABC failed with status B" in Yosys 0.69 (the library has no inverter), and because the script names the kit's libraries and mapping commands itself. The mapped netlist must hold library cells only, pass `check -assert`, and match its RTL in an Icarus Verilog simulation of 64 clock cycles with a fixed stimulus, compared twice a cycle from the third cycle on, with the kit's Verilog models renamed to the cell's flavour.
+
 ## Sign-off
 
-The project is signed off by the `signoff` command installed on the machine. CI runs the netlist check, the balanced latch, playback and the timed path on the sample it has just built, each failing CI when missed, and then `signoff run signoff/ivsyncwindow.toml`, which also plants the faults in `tests/faults/` in a copy of the project and requires each to be caught. `signoff/tt.toml`, `signoff/ff.toml` and `signoff/ss.toml` judge the committed Liberty samples of the four flip-flops, the latch and the clock gate in `libs/<corner>/` at each card's nominal corner, and CI runs each of them. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet figures and unbuilt parts, which CI prints.
+The project is signed off by the `signoff` command installed on the machine. CI runs the netlist check, the balanced latch, playback and the timed path on the sample it has just built, and the timed path and mapping on every committed sample in `libs/` (`ivsyncwindow path --written --lib libs`), each failing CI when missed, and then `signoff run signoff/ivsyncwindow.toml`, which also plants the faults in `tests/faults/` in a copy of the project and requires each to be caught. `signoff/tt.toml`, `signoff/ff.toml` and `signoff/ss.toml` judge the committed Liberty samples of the four flip-flops, the latch and the clock gate in `libs/<corner>/` at each card's nominal corner, and CI runs each of them. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet figures and unbuilt parts, which CI prints.
 
 ## Layout
 
@@ -63,7 +68,7 @@ The project is signed off by the `signoff` command installed on the machine. CI 
 | `templates/` | Liberty template |
 | `config/` | cell list, corners, CI sample, measurement settings and tolerance ladder |
 | `bench/` | the tolerance ladder and deck-size benches |
-| `synth/`, `sta/` | the two-flop synchronizer, its Yosys script and its OpenSTA script |
+| `synth/`, `sta/` | the two-flop chain and its Yosys script, the mapping script of the kinds' designs, the equivalence testbench template, and the OpenSTA script |
 | `signoff/` | sign-off configurations, locked limits, pending list |
 | `libs/`, `reports/` | committed Liberty samples and the CI sample report, each naming its generator |
 | `doc/` | method and design review |
