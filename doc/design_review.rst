@@ -226,7 +226,7 @@ The built work was probed before this review: a separate secant prototype on DFF
      - ``tests/test_timedpath.py`` (max and min arrivals against the written tables by hand, with each path type's capacitance); the method's timed-path section gives the figures.
    * - The mapping check avoided ``abc`` by writing the synchronizer inverted. A synchronizer with a synchronous reset needs logic, and ``abc -liberty`` with the kit's SIMPLE library ends with "ABC failed with status B" because that library has no inverter.
      - medium
-     - ``abc -script`` with ``read_lib`` on the kit's SIMPLE and INVBUF libraries together. An early mapping through the script with SIMPLE alone gave two NAND2 cells with undriven nets, which only an equivalence run shows, so every mapped design is simulated against its RTL.
+     - ``abc -script`` with ``read_lib`` on the kit's SIMPLE and INVBUF libraries together. A trial through the script with SIMPLE alone gave two NAND2 cells and left two nets undriven, which ``check -assert`` caught. Every mapped design is also simulated against its RTL, so a mapping of the wrong function fails even where every net is driven.
      - ``tests/test_mapping.py`` (the mapped reset synchronizer equals its RTL; the same netlist with the reset input of one NOR2 and the data input of the other swapped must fail).
    * - The Liberty file held per data edge the larger side's tau and the summed C, which cannot predict either side's Tr, and the law's reach was in the JSON only.
      - medium
