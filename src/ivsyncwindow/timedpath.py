@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells as celllib, decks, kit as kits, mapping, ngspice, table, testbench
-from .cells import ClockEdge, ClockGate, FlipFlop, Latch, opposite
+from .cells import ClockEdge, FlipFlop, Latch, opposite
 from .kit import PROJECT_ROOT
 from .pool import Simulator
 
@@ -148,14 +148,10 @@ def map_design(liberty, folder, falling=False):
 
 
 def check_stat(path, cell):
-    path = Path(path)
     try:
-        document = json.loads(path.read_text())
-        counts = document["modules"][f"\\{DESIGN}"]["num_cells_by_type"]
-    except FileNotFoundError as error:
-        raise PathError(f"yosys statistics {path} are missing") from error
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise PathError(f"yosys statistics {path} are garbled: {error!r}") from error
+        counts = mapping.read_stat(path, DESIGN)
+    except mapping.MappingError as error:
+        raise PathError(str(error)) from error
     if counts != {cell: 2}:
         raise PathError(f"yosys statistics {path}: cells {counts}, not two {cell}")
     return counts
