@@ -162,3 +162,18 @@ def test_latch_without_its_data_arc_fails_by_name():
     cells = {LATCH: celllib.load()[LATCH]}
     with pytest.raises(ValueError, match=rf"{LATCH} tt_0p70v_25c: no data arc tables \(delay_data\)"):
         report.render({LATCH: document()}, cells, "x", [])
+
+
+def test_timed_path_rows_give_the_path_type_and_the_equivalence_run(tmp_path):
+    from ivsyncwindow.report import cross_checks
+
+    name = "DFFLQNx2_ASAP7_75t_SL"
+    (tmp_path / "path").mkdir()
+    rows = [{"path_type": "max", "transition": "rise", "sta_ps": 38.976, "ngspice_ps": 38.823, "error_pct": 0.394},
+            {"path_type": "min", "transition": "fall", "sta_ps": 39.2685, "ngspice_ps": 39.495, "error_pct": -0.573}]
+    mapping = {"top": "sync2_reset_falling", "equivalence": {"compared": 122, "mismatched": 0}}
+    (tmp_path / "path" / f"{name}.json").write_text(json.dumps({"corners": {"tt_0p70v_25c": {"rows": rows,
+                                                                                             "mapping": mapping}}}))
+    lines = "\n".join(cross_checks(tmp_path, [name]))
+    assert f"| {name} | tt_0p70v_25c | max | rise | 38.976 | 38.823 | +0.39 | sync2_reset_falling | 122 of 122 |" in lines
+    assert f"| {name} | tt_0p70v_25c | min | fall | 39.269 | 39.495 | -0.57 | sync2_reset_falling | 122 of 122 |" in lines

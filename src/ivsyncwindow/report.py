@@ -87,9 +87,13 @@ def cross_checks(build, names):
             missing.append(f"build/path/{name}.json")
         else:
             for corner, figures in timed["corners"].items():
+                equal = (figures.get("mapping") or {}).get("equivalence")
+                design = (figures.get("mapping") or {}).get("top", "-")
+                checked = "-" if not equal else f"{equal['compared'] - equal['mismatched']} of {equal['compared']}"
                 for row in figures["rows"]:
-                    path_rows.append(f"| {name} | {corner} | {row['transition']} | {row['sta_ps']:.3f} "
-                                     f"| {row['ngspice_ps']:.3f} | {row['error_pct']:+.2f} |")
+                    path_rows.append(f"| {name} | {corner} | {row.get('path_type', 'max')} | {row['transition']} "
+                                     f"| {row['sta_ps']:.3f} | {row['ngspice_ps']:.3f} | {row['error_pct']:+.2f} "
+                                     f"| {design} | {checked} |")
     if missing:
         lines += ["Not run for this report: " + ", ".join(f"`{item}` is missing" for item in missing) + ".", ""]
     left_out = read_check(build / "lib" / "left_out.json")
@@ -110,9 +114,10 @@ def cross_checks(build, names):
                   "| cell | corner | data | points | worst side | distance | error | allowed |",
                   "|---|---|---|---|---|---|---|---|"] + playback_rows + [""]
     if path_rows:
-        lines += ["Timed path, clock to D of the second flip-flop (the bound is 10 %).", "",
-                  "| cell | corner | transition at D | OpenSTA | ngspice | error (%) |",
-                  "|---|---|---|---|---|---|"] + path_rows + [""]
+        lines += ["Timed path, clock to the second cell's data pin (the bound is 10 %), and the kind's own design"
+                  " mapped on the same Liberty with the comparisons that matched its RTL in simulation.", "",
+                  "| cell | corner | path | transition at D | OpenSTA | ngspice | error (%) | design | outputs equal |",
+                  "|---|---|---|---|---|---|---|---|---|"] + path_rows + [""]
     return lines[:-1] if lines[-1] == "" else lines
 
 
