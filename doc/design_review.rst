@@ -236,6 +236,10 @@ The built work was probed before this review: a separate secant prototype on DFF
      - low
      - A sign-off run is current when every Liberty file its report lists has the SHA-256 recorded there and every Liberty file its corners match is listed. The worst entry is named by slew and load from the table's own index.
      - ``tests/test_kitref.py`` (a changed, added or removed Liberty file, equal content with newer file times, missing or garbled records, the worst entry on a table whose corners all differ in both orders, an index past the table).
+   * - Found while the release reports were made: the playback, balanced-latch and timed-path records of a cell were written whole by each run, so a run of one corner (DFFHQNx1_ASAP7_75t_R at tt_0p50v_25c) replaced the three nominal corners that an earlier run had written.
+     - medium
+     - The three records are merged by corner under the fitted table's lock, and the worst point and the misses are taken over every corner that the record then holds. A record that does not parse is left as it is and the run fails naming it.
+     - ``tests/test_cli.py`` (runs of two corners in both orders, a corner run again, garbled records, the worst of a kept corner).
    * - Bad inputs tried as a new user would: two ``fit`` processes for different corners lost one corner; a corner named for another supply, temperature or card ran under the wrong name, and a duplicate row overrode the first; ``--tie SI=0.5``, ``SI=2`` and ``SI=nan`` were taken and no char file recorded the tie; ``lib``, ``report`` and ``playback`` crashed on a fitted table of ``{}``, ``{"corners": null}`` or ``[]``; Ctrl-C on ``char`` ran on until every step ended and then printed a traceback; a binary kit reference CSV gave a decode error without the file; a first master net missing from the netlist passed the up-front check; ``playback`` on an empty build named the left-out list; ``latch`` on a null edge printed a ``NoneType`` message; ``--workers -1`` did not name the option; written files and cache entries were mode 0600.
      - medium
      - ``fit`` merges its corners into the fitted table under a lock and reads it again at write time. A corner's name must be the one its card, supply and temperature make, and names are unique. ``--tie`` levels must be 0 or 1 and the char file records the side-input levels. Every reader of a fitted table or left-out list requires a table and names the file. Ctrl-C stops new runs, drops queued steps and keeps the cache (5 s to exit with two workers on the CI sample, 12 runs cached, no char file). The other messages name the file, option or entry. Files are written with the mode the umask gives.

@@ -381,3 +381,65 @@ def test_interrupted_char_stops_new_runs_and_writes_no_file(tmp_path, monkeypatc
     assert "interrupted" in seen["message"]
     assert "characterisation interrupted after 0 ngspice runs" in capsys.readouterr().out
     assert not (tmp_path / "char").exists()
+
+
+# checks merged by corner
+
+def test_check_records_of_other_corners_are_kept(tmp_path):
+    path = tmp_path / "playback" / "cell.json"
+    first = {"points": [{"corner": "tt_0p70v_25c", "tr": 1.0}], "corners": {"tt_0p70v_25c": {"a": 1}}}
+    second = {"points": [{"corner": "ff_0p77v_0c", "tr": 2.0}], "corners": {"ff_0p77v_0c": {"a": 2}}}
+    table.merge_corners(path, first, {"tt_0p70v_25c"}, "record")
+    merged = table.merge_corners(path, second, {"ff_0p77v_0c"}, "record")
+    assert [point["corner"] for point in merged["points"]] == ["tt_0p70v_25c", "ff_0p77v_0c"]
+    assert set(json.loads(path.read_text())["corners"]) == {"tt_0p70v_25c", "ff_0p77v_0c"}
+
+
+def test_check_record_of_a_corner_run_again_replaces_it(tmp_path):
+    path = tmp_path / "cell.json"
+    table.merge_corners(path, {"points": [{"corner": "tt_0p70v_25c", "tr": 1.0}]}, {"tt_0p70v_25c"}, "record")
+    merged = table.merge_corners(path, {"points": [{"corner": "tt_0p70v_25c", "tr": 3.0}]}, {"tt_0p70v_25c"},
+                                 "record")
+    assert merged["points"] == [{"corner": "tt_0p70v_25c", "tr": 3.0}]
+
+
+@pytest.mark.parametrize("text, words", [("{", "does not parse"), ("[]", "is not a table"),
+                                         ('{"points": 3}', "garbled points"), ('{"points": [1]}', "not a table")])
+def test_garbled_check_record_fails_by_name_and_is_kept(tmp_path, text, words):
+    path = tmp_path / "cell.json"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=words):
+        table.merge_corners(path, {"points": [{"corner": "tt_0p70v_25c"}]}, {"tt_0p70v_25c"}, "playback record")
+    assert path.read_text() == text
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_playback_worst_of_a_kept_corner_stays(tmp_path, order):
+    from ivsyncwindow import playback
+
+    path = tmp_path / "cell.json"
+    runs = [({"points": [{"corner": "tt_0p70v_25c"}], "worst": {"tt_0p70v_25c rise": {"error_ps": 1.0}}},
+             {"tt_0p70v_25c"}),
+            ({"points": [{"corner": "ff_0p77v_0c"}], "worst": {"ff_0p77v_0c rise": {"error_ps": 2.0}}},
+             {"ff_0p77v_0c"})]
+    if order:
+        runs.reverse()
+    for document, corners in runs:
+        merged = table.merge_corners(path, document, corners, "record", finish=playback.keep_worst)
+    assert set(merged["worst"]) == {"tt_0p70v_25c rise", "ff_0p77v_0c rise"}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_timed_path_worst_covers_the_kept_corners(tmp_path, order):
+    from ivsyncwindow import timedpath
+
+    path = tmp_path / "cell.json"
+    runs = [{"corners": {"tt_0p70v_25c": {"rows": [{"error_pct": 2.0}]}}},
+            {"corners": {"ff_0p77v_0c": {"rows": [{"error_pct": -11.0}]}}}]
+    if order:
+        runs.reverse()
+    for document in runs:
+        merged = table.merge_corners(path, document, set(document["corners"]), "record",
+                                     finish=timedpath.summarise)
+    assert merged["worst"] == {"error_pct": -11.0}
+    assert merged["misses"] == [{"error_pct": -11.0}]

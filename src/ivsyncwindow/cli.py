@@ -349,7 +349,8 @@ def cmd_playback(args):
             failures.append(f"{name}: {error}")
             continue
         print(playback.render(points), flush=True)
-        table.write(Path(args.build) / "playback" / f"{name}.json", playback.document(name, points, cost))
+        table.merge_corners(Path(args.build) / "playback" / f"{name}.json", playback.document(name, points, cost),
+                            {corner.name for corner in corners}, "playback record", finish=playback.keep_worst)
         misses = {}
         for (corner_name, edge), point in playback.summary(points).items():
             if point.error_ps is None:

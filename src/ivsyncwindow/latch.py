@@ -513,7 +513,7 @@ def check(kit, cells, corners, build, workers, log, per_edge=False):
         if any((name, corner.name, data) not in results for corner in corners for data in levels):
             log(f"{name}: not written, {path} is left as it was")
             continue
-        table.write(path, document)
+        table.merge_corners(path, document, {corner.name for corner in corners}, "balanced-latch record")
         log(f"{name}: wrote {path}")
 
     print(render_table(rows), flush=True)

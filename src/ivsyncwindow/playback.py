@@ -350,6 +350,14 @@ def render(points):
     return "\n".join(lines)
 
 
+def keep_worst(old, document):
+    """The worst points of corners kept from an earlier run stand beside those just run."""
+    run_now = {key.split()[0] for key in document["worst"]}
+    kept = {key: value for key, value in (old.get("worst") or {}).items() if key.split()[0] not in run_now}
+    document["worst"] = dict(kept, **document["worst"])
+    return document
+
+
 def document(cell, points, cost):
     return {"generator": "ivsyncwindow playback", "cell": cell,
             "bound": {"relative": table.UNSEEN_RELATIVE, "absolute_ps": table.UNSEEN_ABSOLUTE_PS},

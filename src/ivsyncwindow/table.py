@@ -163,6 +163,40 @@ def merge_fitted(cell, path, corners):
     return document
 
 
+def merge_corners(path, document, corners, what, finish=None):
+    """Writes a check's document, keeping what the file at path holds for every corner that was not run now.
+
+    The document carries "corners" (a table by corner name) or "points" (each with its corner), or both.
+    The file is read again under the lock, so runs of different corners, in turn or at once, all land in it.
+    """
+    path = Path(path)
+    with locked(path):
+        if path.exists():
+            old = read(path, what)
+            if not isinstance(old, dict):
+                raise ValueError(f"{what} {path} is not a table; move it away or run the check on every corner again")
+            for key in ("corners", "points"):
+                if key in document and not isinstance(old.get(key, {} if key == "corners" else []),
+                                                      dict if key == "corners" else list):
+                    raise ValueError(f"{what} {path} has a garbled {key} entry; move it away or run the check"
+                                     " on every corner again")
+            if "corners" in document:
+                kept = {name: entry for name, entry in (old.get("corners") or {}).items() if name not in corners}
+                document["corners"] = dict(kept, **document["corners"])
+            if "points" in document:
+                kept = [point for point in old.get("points") or []
+                        if not isinstance(point, dict) or point.get("corner") not in corners]
+                if any(not isinstance(point, dict) for point in kept):
+                    raise ValueError(f"{what} {path} holds a point that is not a table")
+                document["points"] = kept + document["points"]
+            if finish is not None:
+                document = finish(old, document)
+        elif finish is not None:
+            document = finish({}, document)
+        write(path, document)
+    return document
+
+
 def corner_entry(stored):
     """A corner of the fitted table, before its edges are fitted, with every delay arc's tables."""
     entry = {"corner": stored["corner"], "conditions": stored["conditions"], "edges": {}}

@@ -487,6 +487,14 @@ def misses(rows, bound=BOUND_PERCENT):
     return [row for row in rows if not abs(row["error_pct"]) <= bound]
 
 
+def summarise(old, document):
+    """The worst row and the misses over every corner that the record holds, kept ones included."""
+    rows = [row for entry in document["corners"].values() for row in entry.get("rows") or []]
+    document["worst"] = worst(rows)
+    document["misses"] = misses(rows)
+    return document
+
+
 # command
 
 def liberty_path(root, corner, cell):
@@ -606,10 +614,11 @@ def command(args, kit, cells, corners, log=print):
             "bound_percent": BOUND_PERCENT, "tools": tools,
             "conditions": {"clock_slew_ps": settings["clock_slew_ps"], "data_slew_ps": settings["data_slew_ps"],
                            "clock": "ideal, straight ramp", "delay": "clock 50 % to D2 50 % (library thresholds)"},
-            "corners": records, "worst": chosen, "misses": misses(rows),
+            "corners": records,
         }
-        table.write(path, document)
-        log(f"{name}: worst {chosen['corner']} {chosen['transition']} {chosen['error_pct']:+.2f} %, wrote {path}")
+        table.merge_corners(path, document, set(records), "timed-path record", finish=summarise)
+        log(f"{name}: worst {chosen['corner']} {chosen['path_type']} {chosen['transition']}"
+            f" {chosen['error_pct']:+.2f} %, wrote {path}")
     counts = simulator.counts
     log(f"timed path: {counts['runs']} ngspice runs ({counts['run_s']:.1f} s), {counts['cached']} from the cache,"
         f" {counts['failed']} failed, {time.monotonic() - started:.0f} s in all")

@@ -41,7 +41,7 @@ The Python packages are numpy, scipy, lmfit, scikit-learn, jinja2, liberty-parse
 | `ivsyncwindow report --kit-reference` | `build/signoff/<card>/` of the three card sign-offs | error histograms of the clock-to-output delays and transitions against the kit's tables, per flavour and card |
 | `ivsyncwindow report --tie-study BUILD --tie PIN=LEVEL` | `build/json/` and `BUILD/json/` | wc, Tp, tau and C at the cell list's side-input level against another level |
 
-`--cells` and `--corners` select from `config/cells.toml` and `config/corners.toml`; the default is `config/ci_sample.toml`. The nominal corner of each card (tt_0p70v_25c, ff_0p77v_0c and ss_0p63v_100c) takes its supply and temperature from the card's kit header. The committed samples of the four flip-flops are made by
+`latch`, `playback` and `path` merge their record by corner, so a run of some corners keeps what an earlier run wrote for the others. `--cells` and `--corners` select from `config/cells.toml` and `config/corners.toml`; the default is `config/ci_sample.toml`. The nominal corner of each card (tt_0p70v_25c, ff_0p77v_0c and ss_0p63v_100c) takes its supply and temperature from the card's kit header. The committed samples of the four flip-flops are made by
 
     ivsyncwindow char --build build/release --cells DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_L DFFLQNx2_ASAP7_75t_SL SDFHx2_ASAP7_75t_R --corners tt_0p70v_25c ff_0p77v_0c ss_0p63v_100c
 
