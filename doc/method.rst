@@ -318,7 +318,31 @@ The mapped netlist must hold only cells of the libraries read and the cell under
 
 The timed path runs from the first cell's clock pin through its output into the second cell's data pin. For the flip-flops it is ``synth/sync2.v`` mapped by ``synth/sync2.tcl`` (``dfflibmap`` and no ``abc``) into the two cells alone, QN of the first into D of the second, so no kit gate sits in the path. The RTL keeps the second stage and the output inverted, because ``dfflibmap`` maps a flip-flop onto the QN-only cell with an inverter after QN, and ``opt`` then removes the inverters in pairs. For the latch it is the two latches of ``latch_pair``. OpenSTA (``sta/sync2.tcl``) reads the written Liberty (and the kit's gate libraries where the design holds gates), sets a 20 ps transition on an ideal clock that rises at 0 and falls at half the period, and reports the arrival at the second cell's data pin for both transitions from the launching edge (the fall at half the period for DFFLQNx2_ASAP7_75t_SL), as a max and a min path. ``decks/sync2.sp.j2`` runs the two cells from the kit netlist with the same clock ramp. Each of the four arrivals must be within 10 % of ngspice.
 
-The max path loads the second cell's data pin with ``rise_capacitance`` or ``fall_capacitance`` and the min path with the lower end of ``rise_capacitance_range`` or ``fall_capacitance_range``, as OpenSTA reads ranges. The written capacitance stays the larger state's, because data that arrives late in the cycle, the setup-critical case, sees that state. In the timed path the data pin moves just after the capture edge, where a flip-flop's master is closed, so its state is the lower end of the range and the min path is the one matched in state. STA's max path reads 2.2 to 2.9 % high on the flip-flops of the R flavour and the min path 0.6 to 2.3 % high.
+The max path loads the second cell's data pin with ``rise_capacitance`` or ``fall_capacitance`` and the min path with the lower end of ``rise_capacitance_range`` or ``fall_capacitance_range``, as OpenSTA reads ranges. The written capacitance stays the larger state's, because data that arrives late in the cycle, the setup-critical case, sees that state. In a flip-flop's timed path the data pin moves just after the capture edge, while the master is closed, which is the lower end of the range (on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c 0.499 and 0.439 fF closed against 0.546 and 0.545 fF transparent, rise and fall), so there the min path is the one matched in state. In the latch's path the second latch is open when its data pin moves, so the max path is matched in state (0.567 fF transparent against 0.520 and 0.456 fF closed on DHLx1_ASAP7_75t_L), yet it reads further from ngspice than the min path. The cause was not measured.
+
+.. list-table:: Timed path against ngspice, release run of ``reports/flipflops.md`` and ``reports/latch.md`` (tt_0p50v_25c from ``ivsyncwindow path --written --lib libs``)
+   :header-rows: 1
+
+   * - Cell
+     - Corners
+     - Max path error (%)
+     - Min path error (%)
+   * - DFFHQNx1_ASAP7_75t_R
+     - four
+     - +2.12 to +2.94
+     - +0.55 to +2.25
+   * - DFFHQNx3_ASAP7_75t_L
+     - three
+     - +0.22 to +0.70
+     - -0.43 to +0.42
+   * - DFFLQNx2_ASAP7_75t_SL
+     - three
+     - +0.02 to +0.56
+     - -0.69 to +0.16
+   * - DHLx1_ASAP7_75t_L
+     - three
+     - +1.88 to +2.72
+     - +0.62 to +1.91
 
 Planted faults
 --------------
