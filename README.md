@@ -11,7 +11,7 @@ On a fresh machine, from the repository root, the first command installs the pac
     python3 -m pip install -e '.[test]' && ivsyncwindow char && ivsyncwindow fit && ivsyncwindow lib && ivsyncwindow playback
     python3 -m pytest -q
 
-The characterisation took 34 minutes (885 ngspice runs) and playback 67 s (32 runs) on two cores in the CI run of `reports/ci_sample.md`, and it uses every core it may run on (`--workers N` sets the number of ngspice processes). Tests marked `sample` read the characterised sample and its playback in `build/`, so the first command must have run.
+The characterisation took 18.5 minutes (888 ngspice runs) and playback 50 s (32 runs) on two cores in the CI run of `reports/ci_sample.md`, and it uses every core it may run on (`--workers N` sets the number of ngspice processes). Tests marked `sample` read the characterised sample and its playback in `build/`, so the first command must have run.
 
 ## Tools
 
