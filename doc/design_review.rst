@@ -223,7 +223,7 @@ The built work was probed before this review: a separate secant prototype on DFF
    * - STA read the timed path 2.5 to 2.7 % high, because the Liberty carries the data pin's capacitance of the master-transparent state while the second cell's master is closed when its data pin moves.
      - low
      - The written capacitance stays the larger state's, which setup-critical data sees. The path is also reported as a min path, which OpenSTA loads with the lower end of the capacitance range, the closed state's, and both must be within 10 %.
-     - ``tests/test_timedpath.py`` (max and min arrivals against the written tables by hand, with each path type's capacitance); the method's timed-path section gives the figures.
+     - ``tests/test_timedpath.py`` (max and min arrivals against a straight-line reading of the written tables that the test computes, with each path type's capacitance); the method's timed-path section gives the figures.
    * - The mapping check avoided ``abc`` by writing the synchronizer inverted. A synchronizer with a synchronous reset needs logic, and ``abc -liberty`` with the kit's SIMPLE library ends with "ABC failed with status B" because that library has no inverter.
      - medium
      - ``abc -script`` with ``read_lib`` on the kit's SIMPLE and INVBUF libraries together. A trial through the script with SIMPLE alone gave two NAND2 cells and left two nets undriven, which ``check -assert`` caught. Every mapped design is also simulated against its RTL, so a mapping of the wrong function fails even where every net is driven.
