@@ -1,0 +1,484 @@
+import math
+from dataclasses import dataclass, field
+from itertools import combinations
+
+from . import decks
+from .latch import print_resolution
+from .search import CAPTURE, REJECT, Point, Runner, SearchError
+from .testbench import SeparationBench
+
+PS = 1e-12
+READS_PER_TAU = 4
+STEP_SHARE = 0.3
+LINE_SHARE = 0.15
+GROWTH_FROM_TAUS = 2
+TAU_FROM_TAUS = 5
+LATE_TAUS = 16
+GUIDE_RUNS = 3
+LINE_RUNS = 5
+FLOOR_MULTIPLE = 1.0
+RUN_LIMIT = 40
+START = 60e-12
+SEED_START = 1e-14
+SEED_WIDENING = 10
+# the deck places the data edge to about 1e-23 s, so a narrower bracket holds no new separation
+NARROWEST = 1e-22
+
+
+class SecantError(SearchError):
+    pass
+
+
+@dataclass
+class SecantBench(SeparationBench):
+    """A one-instance separation bench that also reads the master differential every tau / 4 after the edge."""
+    tau: float = 0.0
+
+    @property
+    def reads(self):
+        """Read times after the measured clock edge, from the edge to the stop time."""
+        if not self.tau > 0:
+            raise SecantError(f"{self.name}: tau {self.tau!r} s is not positive")
+        spacing = self.tau / READS_PER_TAU
+        count = int(math.floor(self.stop_after / spacing * (1 + 1e-12))) + 1
+        return [k * spacing for k in range(count)]
+
+    def deck(self, separations, step=None):
+        if len(separations) != 1:
+            raise SecantError(f"a secant deck holds one instance, not {len(separations)}")
+        separation = separations[0]
+        step = step or self.step
+        data_mid = self.edge_time - separation
+        data_ps = math.floor(data_mid / PS)
+        nets = self.cell.nets("clk", "d0", "q0")
+        return decks.render(
+            "secant.sp.j2", cell=self.name, corner=self.corner, edge=self.edge, options=self.options,
+            card=self.card, netlist=self.netlist, side_inputs=self.cell.side_levels(self.corner.vdd),
+            clock_pwl=self.clock.points(self.stop), separation=separation, data_ps=data_ps,
+            data_rest=data_mid - float(f"{data_ps}e-12"),
+            ports=self.cell.port_line(self.ports, nets), tanh_scale=decks.tanh_scale(self.data_slew),
+            load=self.load, step=step, stop=self.stop, end=decks.run_end(self.stop, step),
+            master=self.cell.master, clock_start=self.clock_start,
+            reads=[self.edge_time + time for time in self.reads])
+
+    def expected(self, count):
+        names, may_fail = SeparationBench.expected(count)
+        return names + [f"diff_{k}" for k in range(len(self.reads))], may_fail
+
+
+def secant_bench(bench, tau, stop_after=None):
+    """The secant bench of a separation bench, with the stop time given or kept."""
+    fields = {name: getattr(bench, name) for name in SeparationBench.__dataclass_fields__}
+    if stop_after is not None:
+        fields["stop_after"] = stop_after
+    return SecantBench(**fields, tau=tau)
+
+
+def differentials(values, count):
+    """The master differential at each read of one run; a missing or unreadable read fails by name."""
+    series = []
+    for k in range(count):
+        name = f"diff_{k}"
+        if name not in values:
+            raise SecantError(f"measure {name} is missing")
+        value = values[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SecantError(f"measure {name} is {value!r}, not a number")
+        series.append(float(value))
+    return series
+
+
+@dataclass
+class Run:
+    point: Point
+    series: list
+    phase: str = ""
+
+    @property
+    def separation(self):
+        return self.point.separation
+
+    @property
+    def outcome(self):
+        return self.point.outcome
+
+
+class SecantRunner(Runner):
+    """Runs secant decks one instance a deck; an unsettled instance runs once more at twice the stop time."""
+
+    def run_group(self, separations, stage, bench=None):
+        bench = bench or self.bench
+        expected, may_fail = bench.expected(len(separations))
+        values, key = self.simulator.run(bench.deck(separations), bench.files, expected, may_fail, tally=self.tally)
+        points = self.points(separations, values, key, stage, bench)
+        return [Run(point, differentials(values, len(bench.reads))) for point in points]
+
+
+# reading the differential
+
+def exit_index(series, limit):
+    """The last read at which a differential lies inside the linear range, or None."""
+    for index in range(len(series) - 1, -1, -1):
+        if abs(series[index]) <= limit:
+            return index
+    return None
+
+
+def read_index(first, second, limit):
+    """The latest read at which both differentials lie inside the linear range, or None."""
+    for index in range(min(len(first), len(second)) - 1, -1, -1):
+        if abs(first[index]) <= limit and abs(second[index]) <= limit:
+            return index
+    return None
+
+
+def line_root(first, second, index):
+    """Separation at which the straight line through two runs' differentials at one read is zero."""
+    near, far = first.series[index], second.series[index]
+    if near == far:
+        raise SecantError(f"runs at {first.separation:.6e} and {second.separation:.6e} s read equal differentials "
+                          f"({near:.6e} V) at read {index}, so their line has no root")
+    return first.separation - near * (second.separation - first.separation) / (far - near)
+
+
+def pair_step(runs, limit, times=None, tau=None):
+    """Line root through the two runs that stay inside the linear range longest, at the latest read they share.
+
+    Of the pairs that share that read, the one whose differentials there are smallest is taken.
+    Given the read times and tau, the line's slope is carried forward by exp(t / tau) to the
+    last read at which the nearer run is still inside the range, and the root is taken from
+    that run alone there, where the differential's own offset counts for less. Returns the
+    root, the read and the pair, or None where no two runs share a read inside the range.
+    """
+    best = None
+    for first, second in combinations(runs, 2):
+        index = read_index(first.series, second.series, limit)
+        if index is None:
+            continue
+        rank = (index, -(abs(first.series[index]) + abs(second.series[index])))
+        if best is None or rank > best[0]:
+            best = (rank, first, second)
+    if best is None:
+        return None
+    (index, _), first, second = best
+    root = line_root(first, second, index)
+    if times is None or index < GROWTH_FROM_TAUS * READS_PER_TAU:
+        return root, index, (first, second)
+    near = min((first, second), key=lambda run: (-exit_index(run.series, limit), abs(run.series[index])))
+    last = exit_index(near.series, limit)
+    if last <= index:
+        return root, index, (first, second)
+    slope = (second.series[index] - first.series[index]) / (second.separation - first.separation)
+    grown = slope * math.exp((times[last] - times[index]) / tau)
+    return near.separation - near.series[last] / grown, last, (first, second)
+
+
+def illinois_step(low, high, weights, limit, sign):
+    """Regula falsi on the bracket ends at the latest read both share inside the linear range.
+
+    Each end's value is scaled by its weight, which halves every time the other end moves
+    again while it stays (the Illinois rule). None where the ends share no such read or
+    their values there do not lie on the sides their outcomes give.
+    """
+    index = read_index(low.series, high.series, limit)
+    if index is None:
+        return None
+    below = sign * low.series[index] * weights[0]
+    above = sign * high.series[index] * weights[1]
+    if not below < 0 < above:
+        return None
+    return low.separation + (high.separation - low.separation) * below / (below - above), index
+
+
+@dataclass
+class Line:
+    """Least-squares line of the differential against separation at one read, with wc corrected for the offset."""
+    index: int
+    time: float
+    root: float
+    slope: float
+    floor: float
+    separations: list
+    residuals: list
+    wc: float = 0.0
+    offset: float = 0.0
+    earlier: int | None = None
+
+
+def fit_line(separations, values, index, time=0.0):
+    count = len(separations)
+    if count < 3:
+        raise SecantError(f"a line with a residual needs three runs, not {count}")
+    mean_s = sum(separations) / count
+    mean_v = sum(values) / count
+    spread = sum((s - mean_s) ** 2 for s in separations)
+    if spread == 0:
+        raise SecantError(f"the {count} runs of the line at read {index} share one separation")
+    slope = sum((s - mean_s) * (v - mean_v) for s, v in zip(separations, values)) / spread
+    if slope == 0:
+        raise SecantError(f"the line of {count} runs at read {index} is flat, so it has no root")
+    residuals = [(v - mean_v - slope * (s - mean_s)) / slope for s, v in zip(separations, values)]
+    # no floor below what the printed differentials resolve
+    printed = max(print_resolution(v) for v in values) / abs(slope)
+    floor = max(math.sqrt(sum(r * r for r in residuals) / (count - 2)), printed)
+    root = mean_s - mean_v / slope
+    return Line(index, time, root, slope, floor, list(separations), residuals, wc=root)
+
+
+def late_line(runs, limit, index, sign, times=None, count=LINE_RUNS):
+    """The line at the late read through every run inside the linear range there, or None.
+
+    The same runs are read again one tau earlier, and the two roots give the offset that the
+    differential holds at wc: with v = slope * (s - wc) + offset at both reads, wc is where the
+    roots would meet at an infinite slope. None where fewer than count runs are inside the
+    range, or where a slope has the wrong sense for the capture side, which happens only when
+    the runs lie within the noise of one another.
+    """
+    inside = [run for run in runs if len(run.series) > index and abs(run.series[index]) <= limit]
+    if len(inside) < count:
+        return None
+    separations = [run.separation for run in inside]
+    line = fit_line(separations, [run.series[index] for run in inside], index, times[index] if times else 0.0)
+    earlier = index - READS_PER_TAU
+    before = fit_line(separations, [run.series[earlier] for run in inside], earlier)
+    if sign * line.slope <= 0 or sign * before.slope <= 0 or line.slope == before.slope:
+        return None
+    line.wc = (line.root * line.slope - before.root * before.slope) / (line.slope - before.slope)
+    line.offset = line.slope * (line.wc - line.root)
+    line.earlier = earlier
+    return line
+
+
+def settled(line, separations, low, high, multiple=FLOOR_MULTIPLE):
+    """The floor, and whether a run lies within multiple floors of the line's wc, where another run cannot tell more.
+
+    The floor is the line's residual, or the distance by which wc lies outside the bracket
+    where that is larger, because outcomes that contradict the line are noise of that size.
+    """
+    floor = max(line.floor, low - line.wc, line.wc - high)
+    return floor, min(abs(s - line.wc) for s in separations) <= multiple * floor
+
+
+def growth_tau(first, second, times, earliest, last):
+    """tau from the growth of the difference of two runs' differentials between two reads."""
+    points = [(times[k], math.log(abs(first.series[k] - second.series[k]))) for k in range(earliest, last + 1)
+              if first.series[k] != second.series[k]]
+    if len(points) < 3:
+        return None
+    mean_t = sum(t for t, _ in points) / len(points)
+    mean_l = sum(value for _, value in points) / len(points)
+    rate = (sum((t - mean_t) * (value - mean_l) for t, value in points) /
+            sum((t - mean_t) ** 2 for t, _ in points))
+    return 1 / rate if rate > 0 else None
+
+
+# the search
+
+@dataclass
+class Secant:
+    """One search: wc and the floor from the late line, every run with the step that placed it, and the run counts."""
+    cell: str
+    corner: str
+    edge: str
+    tau: float
+    step_limit: float
+    line_limit: float
+    prior: float | None = None
+    runs: list = field(default_factory=list)
+    lo: float | None = None
+    hi: float | None = None
+    sign: float = 0.0
+    line: Line | None = None
+    floor: float | None = None
+    growth_tau: float | None = None
+    simulator_runs: dict = field(default_factory=dict)
+    reason: str = "floor"
+
+    @property
+    def wc(self):
+        return self.line.wc if self.line else None
+
+    @property
+    def read_time(self):
+        return self.line.time if self.line else None
+
+    @property
+    def separations(self):
+        return [run.separation for run in self.runs]
+
+    @property
+    def outcomes(self):
+        return [run.outcome for run in self.runs]
+
+    @property
+    def series(self):
+        return [run.series for run in self.runs]
+
+    @property
+    def phases(self):
+        counts = {}
+        for run in self.runs:
+            counts[run.phase] = counts.get(run.phase, 0) + 1
+        return counts
+
+
+def label(bench):
+    return f"{bench.name} {bench.corner.name} {bench.edge}"
+
+
+def run_one(runner, separation, phase, found):
+    run = runner.run_groups([[separation]], len(found.runs))[0][0]
+    run.phase = phase
+    found.runs.append(run)
+    return run
+
+
+def find_ends(runner, found, prior):
+    """Bracket ends that reject and capture, from plus and minus START, or about a prior wc.
+
+    The end on the wrong side moves out (by 2 from zero, or by SEED_WIDENING from the prior),
+    and the run it leaves becomes the other end, so every run is a new separation.
+    """
+    bench = runner.bench
+    centre, reach, grow = (0.0, START, 2.0) if prior is None else (prior, SEED_START, SEED_WIDENING)
+    lo, hi = [runs[0] for runs in runner.run_groups([[centre - reach], [centre + reach]], 0)]
+    for run in (lo, hi):
+        run.phase = "bracket"
+        found.runs.append(run)
+    while not (lo.outcome == REJECT and hi.outcome == CAPTURE):
+        if lo.outcome == CAPTURE and hi.outcome == REJECT:
+            raise SecantError(f"{label(bench)}: capture at {lo.separation:.3e} s and reject at {hi.separation:.3e} s; "
+                              f"the data sense is reversed")
+        reach *= grow
+        if reach > 0.8 * bench.phase:
+            raise SecantError(f"{label(bench)}: no flip within {0.8 * bench.phase:.3e} s of {centre:.6e} s")
+        if lo.outcome == CAPTURE:
+            hi, lo = lo, run_one(runner, centre - reach, "bracket", found)
+        else:
+            lo, hi = hi, run_one(runner, centre + reach, "bracket", found)
+    return lo, hi
+
+
+def orientation(low, high, where):
+    """+1 where captures end with a positive differential, -1 where negative."""
+    sign = math.copysign(1.0, high.point.latch)
+    if math.copysign(1.0, low.point.latch) == sign:
+        raise SecantError(f"{where}: the reject at {low.separation:.6e} s and the capture at {high.separation:.6e} s "
+                          f"end with the master differential of one sign")
+    return sign
+
+
+def next_step(found, low, high, guide, weights, times):
+    def inside(separation):
+        return low.separation < separation < high.separation
+
+    if guide is not None and inside(guide.wc):
+        return guide.wc, "late"
+    pair = pair_step(found.runs, found.step_limit, times, found.tau)
+    if pair is not None:
+        root = pair[0]
+        if inside(root):
+            return root, "secant"
+        # a root beyond an end puts that end within about the overshoot of wc, so the overshoot is
+        # taken back into the bracket; otherwise the far end of a one-sided approach never moves
+        reflected = 2 * high.separation - root if root >= high.separation else 2 * low.separation - root
+        if inside(reflected):
+            return reflected, "reflected"
+    illinois = illinois_step(low, high, weights, found.step_limit, found.sign)
+    if illinois is not None and inside(illinois[0]):
+        return illinois[0], "illinois"
+    return 0.5 * (low.separation + high.separation), "bisection"
+
+
+def search(runner, prior=None, run_limit=RUN_LIMIT):
+    """wc from the master differential, ended at a noise floor measured on the runs themselves.
+
+    Every run is one instance a deck, classified by its outcome at the stop time as in the
+    bisection, and an instance that settles to neither rail runs once more at twice the stop
+    time and then fails. Its outcome alone moves a bracket end, and every step lies strictly
+    inside the bracket.
+
+    The master differential is read every tau / 4 after the measured clock edge. Two ranges
+    of it are taken as linear in the separation. Steps use STEP_SHARE of the supply (0.21 V
+    at 0.70 V) and the late line LINE_SHARE (0.105 V). On DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c
+    the differential's even-order term moved the root of two runs placed either side of wc by
+    3 to 4 % of their distance at 0.1 V and by 6 to 8 % at 0.2 to 0.3 V, and its slope
+    divided by exp(t / tau) stayed within 4 % from 2 tau to 11 tau after the edge.
+
+    Each step is the first of these that lies inside the bracket:
+
+    * the wc of the late line (below) once three runs are on it,
+    * the root of the line through the two runs that stay inside the step range longest, at
+      the latest read they share, with the slope carried by exp(t / tau) to the last read at
+      which the nearer of them is still inside the range and the root taken from that run
+      there (shared reads from 2 tau on),
+    * that root reflected about the bracket end it overshoots,
+    * regula falsi on the bracket ends with the Illinois halving,
+    * the bracket's midpoint.
+
+    The late line is the least-squares line through every run inside the line range at
+    LATE_TAUS (16 tau) after the edge. At wc the differential still holds an offset of a few
+    millivolts, so the same runs are read one tau earlier as well, and wc is where the two roots
+    meet for a constant offset. Over 51 runs 2e-21 s apart about wc on the cell above, the root
+    read at 15 tau lay 4.6e-20 s and the one read at 16 tau 1.6e-20 s on the reject side of the
+    corrected wc on both data edges, and the corrected wc of the two reads agreed within
+    4.2e-21 s. The same runs scattered about the line by 8.0e-20 s rms with rising data (single
+    runs up to 2.8e-19 s) and by 1.3e-20 s rms with falling data.
+
+    The floor is the root-mean-square residual of the late line, referred to the separation
+    (n - 2 degrees of freedom), or the distance by which its wc lies outside the bracket where
+    that is larger. The search ends once LINE_RUNS (five) runs are on the line and one of them
+    lies within FLOOR_MULTIPLE (one) floor of its wc, because a further run there would land
+    within the scatter of the runs already made. A bracket that narrows below NARROWEST
+    (1e-22 s) first also ends the search, with at least that floor.
+    """
+    bench = runner.bench
+    where = label(bench)
+    late = LATE_TAUS * READS_PER_TAU
+    times = bench.reads
+    if len(times) <= late:
+        raise SecantError(f"{where}: the stop time {bench.stop_after:.4e} s after the edge ends before the late read "
+                          f"at {LATE_TAUS} tau ({LATE_TAUS * bench.tau:.4e} s)")
+    found = Secant(bench.name, bench.corner.name, bench.edge, bench.tau, STEP_SHARE * bench.corner.vdd,
+                   LINE_SHARE * bench.corner.vdd, prior)
+    before = dict(runner.tally)
+
+    low, high = find_ends(runner, found, prior)
+    found.sign = orientation(low, high, where)
+    kept = [0, 0]
+    while True:
+        line = late_line(found.runs, found.line_limit, late, found.sign, times, LINE_RUNS)
+        if line is not None:
+            floor, done = settled(line, found.separations, low.separation, high.separation)
+            if done:
+                break
+        if len(found.runs) >= run_limit:
+            raise SecantError(f"{where}: {len(found.runs)} runs and still no run within {FLOOR_MULTIPLE:g} floor of "
+                              f"the late wc; bracket {low.separation:.9e} to {high.separation:.9e} s")
+        guide = line or late_line(found.runs, found.line_limit, late, found.sign, times, GUIDE_RUNS)
+        if high.separation - low.separation < NARROWEST:
+            if guide is None:
+                raise SecantError(f"{where}: bracket {low.separation:.9e} to {high.separation:.9e} s is narrower "
+                                  f"than {NARROWEST:.0e} s before {GUIDE_RUNS} runs reached the late read")
+            line = guide
+            floor = max(settled(line, found.separations, low.separation, high.separation)[0], NARROWEST)
+            found.reason = "bracket"
+            break
+        weights = [0.5 ** max(0, kept[0] - 1), 0.5 ** max(0, kept[1] - 1)]
+        separation, phase = next_step(found, low, high, guide, weights, times)
+        run = run_one(runner, separation, phase, found)
+        if run.outcome == CAPTURE:
+            high = run
+            kept = [kept[0] + 1, 0]
+        else:
+            low = run
+            kept = [0, kept[1] + 1]
+
+    found.line, found.floor = line, floor
+    found.lo, found.hi = low.separation, high.separation
+    on_line = [run for run in found.runs if run.separation in line.separations]
+    first, second = min(on_line, key=lambda r: r.separation), max(on_line, key=lambda r: r.separation)
+    found.growth_tau = growth_tau(first, second, times, TAU_FROM_TAUS * READS_PER_TAU,
+                                  read_index(first.series, second.series, found.line_limit))
+    found.simulator_runs = {key: runner.tally.get(key, 0) - before.get(key, 0) for key in ("runs", "cached", "run_s")}
+    return found
