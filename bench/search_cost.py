@@ -10,6 +10,8 @@ one's wc, as the half-step check will be.
 """
 import argparse
 import json
+import math
+import random
 import resource
 import sys
 import time
@@ -20,12 +22,21 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
 from ivsyncwindow import cells, char, kit as kitlib, search, secant, testbench  # noqa: E402
+from ivsyncwindow.ngspice import RunFailed  # noqa: E402
 from ivsyncwindow.pool import Simulator  # noqa: E402
+from ivsyncwindow.search import SearchError  # noqa: E402
 
 PS = 1e-12
 # the secant deck stops 28 tau after the edge; on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c the latest
 # master crossing of any secant run came 23.5 tau after it, and no run had to be run again
 STOP_TAUS = 28
+
+# scans about the search's wc
+GRID_RUNS = 51
+GRID_SPACING = 2e-21
+RANDOM_RUNS = 16
+RANDOM_REACH = 2e-19
+SEED = 1
 
 
 def child_cpu():
@@ -94,6 +105,45 @@ def record_of(found, cpu, wall):
     }
 
 
+def scan_line(runs, found, times):
+    """The late line through the scan's runs, with the roots read at 16 and 15 tau."""
+    late = secant.LATE_TAUS * secant.READS_PER_TAU
+    line = secant.late_line(runs, found.line_limit, late, found.sign, times)
+    if line is None:
+        raise SearchError(f"fewer than {secant.LINE_RUNS} runs inside {found.line_limit:.3f} V at "
+                          f"{secant.LATE_TAUS} tau, or a slope of the wrong sense")
+    inside = [run for run in runs if len(run.series) > late and abs(run.series[late]) <= found.line_limit]
+    before = secant.fit_line(line.separations, [run.series[line.earlier] for run in inside], line.earlier)
+    residuals = line.residuals
+    return {
+        "runs": len(runs), "on_line": len(residuals), "wc_s": line.wc, "search_wc_s": found.wc,
+        "rms_s": math.sqrt(sum(r * r for r in residuals) / (len(residuals) - 2)),
+        "largest_s": max(abs(r) for r in residuals),
+        "root_16_tau_s": line.root - line.wc, "root_15_tau_s": before.root - line.wc,
+        "offset_v": line.offset, "slope_v_per_s": line.slope,
+        "separations_s": line.separations, "residuals_s": residuals,
+    }
+
+
+def run_scan(bench, simulator, tau, found, seed):
+    """A grid and a random draw of separations about the search's wc, one instance a deck."""
+    runner = secant.SecantRunner(secant.secant_bench(bench, tau, STOP_TAUS * tau), simulator)
+    times = runner.bench.reads
+    centre = (GRID_RUNS - 1) / 2
+    grid = [found.wc + (k - centre) * GRID_SPACING for k in range(GRID_RUNS)]
+    draw = random.Random(seed)
+    scattered = [draw.uniform(found.wc - RANDOM_REACH, found.wc + RANDOM_REACH) for _ in range(RANDOM_RUNS)]
+    record = {}
+    for name, separations in (("grid", grid), ("random", scattered)):
+        try:
+            runs = [group[0] for group in runner.run_groups([[s] for s in separations], 0)]
+            record[name] = scan_line(runs, found, times)
+        except (SearchError, RunFailed) as error:
+            raise SystemExit(f"{secant.label(bench)}: {name} scan about wc {found.wc:.9e} s failed: {error}")
+    record["simulator"] = dict(runner.tally)
+    return record
+
+
 def main():
     sample = kitlib.read_toml(ROOT / "config" / "ci_sample.toml")
     parser = argparse.ArgumentParser()
@@ -103,6 +153,10 @@ def main():
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--build", default=str(ROOT / "build" / "bench-secant"))
     parser.add_argument("--no-bisection", action="store_true", help="run the secant search alone")
+    parser.add_argument("--scan", action="store_true",
+                        help=f"after each secant search, run {GRID_RUNS} separations {GRID_SPACING:g} s apart and "
+                             f"{RANDOM_RUNS} at random within {RANDOM_REACH:g} s of its wc")
+    parser.add_argument("--seed", type=int, default=SEED, help="seed of the random scan")
     args = parser.parse_args()
 
     kit = kitlib.open_kit()
@@ -113,6 +167,9 @@ def main():
     simulator = Simulator(kit, args.build, workers=args.workers)
     written = written_constants(args.cell, args.corner)
     record = {"cell": args.cell, "corner": args.corner, "stop_taus": STOP_TAUS, "edges": {}}
+    if args.scan:
+        record["scan"] = {"grid_runs": GRID_RUNS, "grid_spacing_s": GRID_SPACING, "random_runs": RANDOM_RUNS,
+                          "random_reach_s": RANDOM_REACH, "seed": args.seed}
     rows = []
 
     for edge in args.edges:
@@ -121,14 +178,22 @@ def main():
         tau = written[edge]["tau"]
         entry = record["edges"][edge] = {"written_wc_s": reference, "tau_s": tau}
 
-        found, cpu, wall = run_secant(bench, simulator, tau)
+        try:
+            found, cpu, wall = run_secant(bench, simulator, tau)
+        except (SearchError, RunFailed) as error:
+            raise SystemExit(f"{edge} secant search failed: {error}")
         entry["secant"] = record_of(found, cpu, wall)
+        if args.scan:
+            entry["scan"] = run_scan(bench, simulator, tau, found, args.seed)
         phases = ", ".join(f"{name} {count}" for name, count in found.phases.items())
         rows.append((edge, "secant", len(found.runs), found.simulator_runs["runs"], found.simulator_runs["cached"], cpu,
                      found.wc, found.wc - reference, found.floor, phases))
 
         half = bench.with_step(bench.step / 2)
-        seeded, cpu, wall = run_secant(half, simulator, tau, prior=found.wc)
+        try:
+            seeded, cpu, wall = run_secant(half, simulator, tau, prior=found.wc)
+        except (SearchError, RunFailed) as error:
+            raise SystemExit(f"{edge} secant search at half step failed: {error}")
         entry["secant_half_step"] = record_of(seeded, cpu, wall)
         phases = ", ".join(f"{name} {count}" for name, count in seeded.phases.items())
         rows.append((edge, "secant, half step, seeded", len(seeded.runs), seeded.simulator_runs["runs"],
@@ -162,6 +227,21 @@ def main():
                   f"{found['read_time_s'] / PS:.1f} ps, root there {line['root_s'] - found['wc_s']:+.2e} s from wc "
                   f"(offset {line['offset_v'] * 1e3:.2f} mV), tau from the growth of its outer pair "
                   f"{found['growth_tau_s'] / PS:.3f} ps against {entry['tau_s'] / PS:.3f} ps written")
+    if args.scan:
+        print()
+        print(f"scans about the secant wc: {GRID_RUNS} runs {GRID_SPACING:g} s apart, {RANDOM_RUNS} at random "
+              f"within {RANDOM_REACH:g} s (seed {args.seed}); late line at {secant.LATE_TAUS} tau, residuals "
+              f"referred to the separation, root - wc positive toward capture")
+        print("| data | scan | on line | rms (s) | largest (s) | root 15 tau - wc (s) | root 16 tau - wc (s) "
+              "| wc - search wc (s) | offset (mV) | slope (V/s) | rms (mV) |")
+        print("|---|---|---|---|---|---|---|---|---|---|---|")
+        for edge, entry in record["edges"].items():
+            for name in ("grid", "random"):
+                scan = entry["scan"][name]
+                print(f"| {edge} | {name} | {scan['on_line']} of {scan['runs']} | {scan['rms_s']:.2e} "
+                      f"| {scan['largest_s']:.2e} | {scan['root_15_tau_s']:+.2e} | {scan['root_16_tau_s']:+.2e} "
+                      f"| {scan['wc_s'] - scan['search_wc_s']:+.2e} | {scan['offset_v'] * 1e3:.2f} "
+                      f"| {scan['slope_v_per_s']:.3e} | {scan['rms_s'] * abs(scan['slope_v_per_s']) * 1e3:.2f} |")
     print(f"record: {output}")
 
 

@@ -172,9 +172,9 @@ Instances in one deck share the time steps, and the step itself moves wc: at 0.7
 
 An instance that settles to neither rail is never classified. Its deck runs once more at twice the stop time, and then the search fails.
 
-The bisection's final bracket (3.44e-20 s on most edges of the release build) is not a measured noise floor. A stage of two separations sees noise only where outcomes stop being monotonic, and the floor reason "not reached" says that they never did. The noise was measured with the secant deck (``decks/secant.sp.j2``, ``bench/search_cost.py``) on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c. Of 51 runs 2e-21 s apart about wc, the master differential 16 tau after the edge scattered about its straight line by 8.0e-20 s rms with rising data (single runs up to 2.8e-19 s) and 1.3e-20 s rms with falling data, referred to the separation. Sixteen runs placed at random within 2e-19 s of wc gave 4.1e-20 and 1.0e-20 s. The 1e-19 s target is therefore one to ten times the noise, not far above it.
+The bisection's final bracket (3.44e-20 s on most edges of the release build) is not a measured noise floor. A stage of two separations sees noise only where outcomes stop being monotonic, and the floor reason "not reached" says that they never did. The noise was measured with the secant deck (``decks/secant.sp.j2``) by ``python3 bench/search_cost.py --scan`` on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c. Sixteen runs placed at random (seed 1) within 2e-19 s of wc scattered about the straight line of the master differential 16 tau after the edge by 5.5e-20 s rms with rising data (largest 1.6e-19 s) and 1.3e-20 s rms with falling data, referred to the separation. Fifty-one runs 2e-21 s apart gave 1.2e-20 s with falling data. With rising data they gave 1.1e-19 s (one run 5.3e-19 s off), but their fitted slope over so short a span is a quarter of the random runs' slope, which inflates that figure. The 1e-19 s target is therefore one to ten times the noise, not far above it.
 
-ngspice 45 keeps 11 significant digits of a number inside a B-source expression. The separation deck writes the data edge's midpoint (near 0.9 ns) as one number in its tanh source, so separations fall on a grid of about 1e-20 s, and two separations closer than that run the same deck. This was shown on a three-line test deck and on the secant deck, whose edge time is written as whole picoseconds plus a remainder and is placed to about 1e-23 s. The separation deck keeps its form until the search is replaced, because its cached results would otherwise all change.
+ngspice 45 keeps 11 significant digits of a number inside a B-source expression. The separation deck writes the data edge's midpoint (near 0.9 ns) as one number in its tanh source, so separations fall on a grid of about 1e-20 s, and two separations closer than that run the same deck. ``bench/bsource_digits.py`` shows it: two midpoints 3e-21 s apart near 0.9 ns, each written as one number, gave the same crossing to 15 printed digits, while the same midpoints written as whole picoseconds plus a remainder, as the secant deck writes them, gave crossings 2.999e-21 s apart. The separation deck keeps its form until the search is replaced, because its cached results would otherwise all change.
 
 Stop time
 ---------

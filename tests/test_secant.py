@@ -455,3 +455,70 @@ def test_flat_line_fails_by_name():
         secant.fit_line([1e-19, 2e-19, 3e-19], [0.01, 0.01, 0.01], LATE)
     with pytest.raises(SecantError, match="needs three runs"):
         secant.fit_line([1e-19, 2e-19], [0.01, 0.02], LATE)
+
+
+# outer end and fit distances
+
+def law_samples(distances, tau=13.6e-12, bend_from=None, bend=0.0):
+    """Master crossings on a law of slope tau, bending by bend of tau per e-fold past bend_from."""
+    from ivsyncwindow.recovery import Sample
+
+    samples = []
+    for distance in distances:
+        crossing = 100e-12 - tau * math.log(distance / 1e-18)
+        if bend_from is not None and distance > bend_from:
+            crossing += bend * tau * math.log(distance / bend_from)
+        samples.append(Sample(distance, crossing, distance, None))
+    return samples
+
+
+def test_outer_end_is_the_last_run_on_the_deepest_slope():
+    samples = law_samples([1e-18, 1e-17, 1e-16, 1e-15, 1e-14], bend_from=1e-16, bend=0.05)
+    assert secant.outer_end(samples) == pytest.approx(1e-16)
+
+
+def test_outer_end_just_inside_and_just_past_one_percent():
+    inside = law_samples([1e-18, 1e-17, 1e-16, 1e-15], bend_from=1e-16, bend=0.0099)
+    past = law_samples([1e-18, 1e-17, 1e-16, 1e-15], bend_from=1e-16, bend=0.0101)
+    assert secant.outer_end(inside) == pytest.approx(1e-15)
+    assert secant.outer_end(past) == pytest.approx(1e-16)
+
+
+def test_outer_end_with_too_few_runs_is_the_limit():
+    assert secant.outer_end(law_samples([1e-17, 1e-15])) == secant.OUTER_LIMIT
+    assert secant.outer_end(law_samples([1e-17, 1e-15, 1e-12])) == secant.OUTER_LIMIT
+
+
+def test_spread_distances_are_even_in_ln_and_keep_both_ends():
+    distances = secant.spread_distances(1e-18, 1e-13)
+    assert len(distances) == secant.FIT_SIDE_POINTS
+    assert distances[0] == pytest.approx(1e-18) and distances[-1] == pytest.approx(1e-13)
+    ratios = [b / a for a, b in zip(distances, distances[1:])]
+    assert max(ratios) == pytest.approx(min(ratios))
+
+
+@pytest.mark.parametrize("start, end", [(1e-15, 1e-15), (1e-14, 1e-15), (0.0, 1e-15)])
+def test_empty_fit_range_fails(start, end):
+    with pytest.raises(secant.SecantError, match="is empty"):
+        secant.spread_distances(start, end)
+
+
+def test_outer_end_leaves_out_runs_nearer_than_the_fit_start():
+    noisy = law_samples([5e-20, 1e-19]) + law_samples([1e-18, 1e-17, 1e-16, 1e-15], bend_from=1e-16, bend=0.05)
+    noisy[0].resolving += 3e-12
+    assert secant.outer_end(noisy, start=1e-18) == pytest.approx(1e-16)
+
+
+def test_six_of_keeps_both_ends_and_spreads_in_ln():
+    distances = [1e-18 * 10 ** (k / 4) for k in range(17)]
+    chosen = secant.six_of(distances)
+    assert len(chosen) == 6 and chosen[0] == distances[0] and chosen[-1] == distances[-1]
+    assert secant.six_of(distances[:4]) == distances[:4]
+
+
+def test_gap_fill_splits_the_widest_gaps_first():
+    added = secant.gap_fill([1e-18, 1e-17, 1e-14], 2)
+    assert added[0] == pytest.approx(math.sqrt(1e-17 * 1e-14))
+    assert added[1] == pytest.approx(math.sqrt(1e-17 * math.sqrt(1e-17 * 1e-14)))
+    with pytest.raises(secant.SecantError, match="no gap"):
+        secant.gap_fill([1e-18], 1)

@@ -419,11 +419,11 @@ def search(runner, prior=None, run_limit=RUN_LIMIT):
     The late line is the least-squares line through every run inside the line range at
     LATE_TAUS (16 tau) after the edge. At wc the differential still holds an offset of a few
     millivolts, so the same runs are read one tau earlier as well, and wc is where the two roots
-    meet for a constant offset. Over 51 runs 2e-21 s apart about wc on the cell above, the root
-    read at 15 tau lay 4.6e-20 s and the one read at 16 tau 1.6e-20 s on the reject side of the
-    corrected wc on both data edges, and the corrected wc of the two reads agreed within
-    4.2e-21 s. The same runs scattered about the line by 8.0e-20 s rms with rising data (single
-    runs up to 2.8e-19 s) and by 1.3e-20 s rms with falling data.
+    meet for a constant offset. Over 51 runs 2e-21 s apart about wc on the cell above
+    (``bench/search_cost.py --scan``), the root read at 15 tau lay 7.7e-20 s (rising data) and
+    3.6e-20 s (falling data) and the one read at 16 tau 2.8e-20 and 1.3e-20 s on the reject side
+    of the corrected wc. Sixteen runs at random within 2e-19 s of wc scattered about the line by
+    5.5e-20 s rms with rising data and by 1.3e-20 s rms with falling data.
 
     The floor is the root-mean-square residual of the late line, referred to the separation
     (n - 2 degrees of freedom), or the distance by which its wc lies outside the bracket where
@@ -482,3 +482,135 @@ def search(runner, prior=None, run_limit=RUN_LIMIT):
                                   read_index(first.series, second.series, found.line_limit))
     found.simulator_runs = {key: runner.tally.get(key, 0) - before.get(key, 0) for key in ("runs", "cached", "run_s")}
     return found
+
+
+# a converged point
+
+FIT_SIDE_POINTS = 6
+FIT_START_FLOORS = 1000
+OUTER_LIMIT = 1e-14
+REPLACE_ROUNDS = 2
+
+
+def outer_end(samples, start=0.0, limit=OUTER_LIMIT, agreement=0.01):
+    """Farthest distance of a side's kept runs whose master slope is still within agreement of the deepest one.
+
+    The slope between each pair of neighbouring runs from start to limit is the change of master
+    crossing per e-fold of distance. Runs nearer than start lie in the noise and are left out.
+    Where the runs give fewer than two such slopes, the limit is the end.
+    """
+    usable = sorted((s for s in samples if start <= s.distance <= limit), key=lambda s: s.distance)
+    slopes = []
+    for near, far in zip(usable, usable[1:]):
+        span = math.log(far.distance / near.distance)
+        if span > 0:
+            slopes.append((far.distance, (near.resolving - far.resolving) / span))
+    if len(slopes) < 2:
+        return limit
+    deepest = slopes[0][1]
+    end = slopes[0][0]
+    for distance, slope in slopes[1:]:
+        if abs(slope - deepest) > agreement * abs(deepest):
+            break
+        end = distance
+    return end
+
+
+def spread_distances(start, end, count=FIT_SIDE_POINTS):
+    """count distances spread evenly in ln from start to end, both included."""
+    if not end > start > 0:
+        raise SecantError(f"fit range {start:.3e} to {end:.3e} s is empty")
+    return [start * (end / start) ** (k / (count - 1)) for k in range(count)]
+
+
+def gap_fill(distances, count):
+    """count new distances, each at the middle in ln of the widest gap left between the ones given."""
+    chosen = sorted(distances)
+    added = []
+    for _ in range(count):
+        if len(chosen) < 2:
+            raise SecantError(f"{len(chosen)} distances leave no gap to fill")
+        near, far = max(zip(chosen, chosen[1:]), key=lambda pair: pair[1] / pair[0])
+        middle = math.sqrt(near * far)
+        added.append(middle)
+        chosen = sorted(chosen + [middle])
+    return added
+
+
+def six_of(distances, count=FIT_SIDE_POINTS):
+    """count of the distances, the nearest and farthest among them, spread as evenly in ln as they allow."""
+    ordered = sorted(distances)
+    if len(ordered) <= count:
+        return ordered
+    logs = [math.log(d) for d in ordered]
+    targets = [logs[0] + (logs[-1] - logs[0]) * k / (count - 1) for k in range(count)]
+    chosen = []
+    for target in targets:
+        index = min((i for i in range(len(ordered)) if ordered[i] not in chosen), key=lambda i: abs(logs[i] - target))
+        chosen.append(ordered[index])
+    return sorted(chosen)
+
+
+def run_distances(runner, wc, distances, phase, found):
+    """One run at each distance either side of wc, each checked to resolve to its own side."""
+    separations = [(CAPTURE, wc + d) for d in distances[CAPTURE]] + [(REJECT, wc - d) for d in distances[REJECT]]
+    groups = runner.run_groups([[s] for _, s in separations], len(found.runs))
+    runs = []
+    for (side, separation), group in zip(separations, groups):
+        run = group[0]
+        run.phase = phase
+        if run.outcome != side:
+            raise SecantError(f"{label(runner.bench)}: run {separation - wc:+.3e} s from wc gave {run.outcome}")
+        runs.append(run)
+    return runs
+
+
+def converged_point(bench, simulator, tau, stop_after, divisor=1, prior=None, distances=None,
+                    start_floors=FIT_START_FLOORS):
+    """wc, Tp, tau and C on both sides of one data edge at the maximum step over divisor.
+
+    Six distances a side are spread in ln from FIT_START_FLOORS floors out to each side's outer end,
+    read off the search's own runs. A side whose window the fit trims below six points gets the
+    six spread again out to its last kept point, for at most REPLACE_ROUNDS rounds. Given distances
+    (those of another step), they are run as they are, about this step's own wc.
+    """
+    from . import char, recovery
+
+    stepped = bench.with_step(bench.step / divisor) if divisor != 1 else bench
+    runner = SecantRunner(secant_bench(stepped, tau, stop_after), simulator)
+    runner.doublings = 1
+    before = dict(runner.tally)
+    found = search(runner, prior=prior)
+    wc = found.wc
+    where = f"{label(bench)} at step {stepped.step:.4e} s"
+
+    tp_run = runner.run_groups([[char.far_separation(stepped, wc)]], len(found.runs))[0][0]
+    tp_run.phase = "tp"
+    tp = char.tp_of(runner.bench, tp_run.point)
+    points = [run.point for run in found.runs]
+    sign = char.latch_sign(points, wc)
+    start = start_floors * found.floor
+    if distances is None:
+        kept = char.samples_of(runner.bench, points, wc, sign)
+        distances = {side: spread_distances(start, outer_end(kept[side], start)) for side in (CAPTURE, REJECT)}
+    fit_runs = run_distances(runner, wc, distances, "fit", found)
+
+    resolving = char.resolving_side(runner.bench)
+    for round_ in range(REPLACE_ROUNDS + 1):
+        samples = char.samples_of(runner.bench, [run.point for run in fit_runs], wc, sign)
+        fits, errors = recovery.fit_sides(samples[CAPTURE], samples[REJECT], tp, where, resolving,
+                                          nearest=min(min(d) for d in distances.values()))
+        short = {error.side: error.samples for error in errors
+                 if isinstance(error, recovery.TooFewPoints) and len(error.samples) >= 2}
+        if not short or round_ == REPLACE_ROUNDS:
+            break
+        added = {CAPTURE: [], REJECT: []}
+        for side, window in short.items():
+            added[side] = gap_fill([s.distance for s in window], FIT_SIDE_POINTS - len(window))
+            distances[side] = sorted(set(distances[side]) | set(added[side]))
+        fit_runs += run_distances(runner, wc, added, "replacement", found)
+
+    counts = {key: runner.tally.get(key, 0) - before.get(key, 0) for key in ("runs", "cached", "run_s")}
+    return {"wc": wc, "floor": found.floor, "tp": tp, "fits": fits, "errors": [str(error) for error in errors],
+            "distances": distances, "search": found, "counts": counts, "step": stepped.step,
+            "phases": dict(found.phases, tp=1, fit=sum(len(d) for d in distances.values()))}
