@@ -174,16 +174,16 @@ The built work was probed before this review: a separate secant prototype on DFF
      - Test or run that covers it
    * - A secant step read at one fixed time after the clock edge cannot have both reach and accuracy. At 100 ps the master differential of DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c is linear about 8e-15 s either side of wc but its root lies 1.2e-16 s off, and at 200 ps the range is 5e-18 s.
      - medium
-     - Not built yet. Every run measures the differential at many times, each step uses the latest time at which both runs are still linear, and the final root and the floor are read late.
-     - Cost step of the plan. Pending row ``ivs:low-supply:search-cost``.
+     - ``secant.search`` reads the differential every tau/4 and steps on the pair that stays inside 0.3 of the supply longest, at the latest read they share. It ends on a least-squares line at 16 tau, corrected for the offset that the differential holds at wc by a second read one tau earlier, with its residual as the floor. The characterisation does not use it yet.
+     - ``tests/test_secant.py`` (linear-plus-offset differentials, a saturated pair, equal values, a garbled measure, the read choice in both orders, the floor either side of its multiple); ``bench/search_cost.py`` (17 runs a search on each data edge of DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c against 42, wc within 2.5e-21 s of the bisection's). Pending row ``ivs:low-supply:search-cost``.
    * - The stop time, read time and step followed a tau carried over from another corner (13.6 ps from 0.70 V against 120 ps at 0.50 V).
      - high
      - Not built yet. tau is measured at each new corner from the growth of the first unresolved instance, and the stop and read times follow it. The step is a measured entry of the ladder per supply.
      - Cost step of the plan. Pending row ``ivs:low-supply:corner-tau``.
    * - Six points a side out to a fixed 1e-14 s leave no spare. With falling data at 0.70 V the output's local slope is 9 % short at 6e-15 s, the outer point is trimmed and the side fails.
      - high
-     - Not built yet. Each side's outer end comes from the local slopes of the search's own runs, and a trimmed or lost point is replaced.
-     - Cost step of the plan. Pending row ``ivs:low-supply:fit-points``.
+     - ``secant.converged_point`` spreads six points a side in ln from a thousand floors out to the outer end that the search's own runs give (1e-14 s where they give too few slopes), and fills the widest gaps of a window that the fit trims below six, for at most two rounds. The characterisation does not use it yet.
+     - ``tests/test_secant.py`` (the outer end just inside and just past 1 %, runs nearer than the fit start left out, the gap fill, an empty range); ``bench/point_cost.py`` and ``reports/search_cost.md`` (every side of both data edges reached its fit with six or seven points, 56 and 58 runs a converged point). Pending row ``ivs:low-supply:fit-points``.
    * - The latch's p read from the shift of Tr at a fixed distance from each offset's own wc is zero on the capture side, and its Tp has no clock edge, so a flipped beta would pass playback.
      - high
      - Not built yet. Td is the shift of the sampling instant: Tp's shift for the flip-flops and the shift of wc itself for the latch and the clock gate, with playback repeating the same measurement.
