@@ -312,3 +312,14 @@ def test_every_committed_sample_is_a_known_cell_and_corner():
     groups = cli.written_libraries(PROJECT_ROOT / "libs")
     names = {name for group, _ in groups for name in group}
     assert "DHLx1_ASAP7_75t_L" in names and "DFFLQNx2_ASAP7_75t_SL" in names
+
+
+@pytest.mark.parametrize("longest, phase", [(120e-12, 300e-12), (119.9e-12, 300e-12), (120.1e-12, 400e-12),
+                                            (319e-12, 800e-12)])
+def test_path_phase_grows_in_whole_steps_past_forty_percent(longest, phase):
+    assert timedpath.path_phase(300e-12, longest) == pytest.approx(phase)
+
+
+def test_path_phase_of_an_unusable_arrival_fails():
+    with pytest.raises(PathError, match="not positive"):
+        timedpath.path_phase(300e-12, float("nan"))

@@ -5,7 +5,7 @@ import shutil
 import subprocess
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import cells as celllib, decks, kit as kits, mapping, ngspice, table, testbench
@@ -527,6 +527,19 @@ def design_mapping(kit, cell, corner, library_file, folder):
     }
 
 
+PHASE_SHARE = 0.4
+PHASE_GRID = 100 * PS
+
+
+def path_phase(phase, longest):
+    """The clock phase, grown in whole 100 ps until the longest STA arrival takes at most 40 % of it."""
+    if not longest > 0:
+        raise PathError(f"longest STA arrival {longest!r} s is not positive")
+    if longest <= PHASE_SHARE * phase:
+        return phase
+    return math.ceil(longest / PHASE_SHARE / PHASE_GRID) * PHASE_GRID
+
+
 def corner_path(args, kit, cell, corner, settings, simulator, netlist):
     library_file = liberty_path(args.lib or Path(args.build) / "lib", corner.name, cell.name)
     library = read_library(library_file, cell.name)
@@ -550,6 +563,16 @@ def corner_path(args, kit, cell, corner, settings, simulator, netlist):
     path = [f"{first.name}/{cell.clock}", f"{first.name}/{cell.output}", f"{second.name}/{cell.data}"]
     timing = run_sta(library_file, timed_netlist, top, path[0], path[-1], period, slew, folder, kit_liberty)
     sta = parse_report(timing["text"], path, slew, timing["log"], launch)
+
+    # at low supply the path can outlast the usual clock phase, so the phase grows to hold it
+    longest = max(value for arrivals in sta.values() for value in arrivals.values()) * library.time_scale
+    phase = path_phase(bench.phase, longest)
+    if phase > bench.phase:
+        bench = replace(bench, phase=phase)
+        period = 2 * bench.phase / library.time_scale
+        launch = launch_for(cell, period)
+        timing = run_sta(library_file, timed_netlist, top, path[0], path[-1], period, slew, folder, kit_liberty)
+        sta = parse_report(timing["text"], path, slew, timing["log"], launch)
 
     spice, run = simulate(bench, simulator, folder)
     rows = []
