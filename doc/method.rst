@@ -174,6 +174,8 @@ An instance that settles to neither rail is never classified. Its deck runs once
 
 The bisection's final bracket (3.44e-20 s on most edges of the release build) is not a measured noise floor. A stage of two separations sees noise only where outcomes stop being monotonic, and the floor reason "not reached" says that they never did. The noise was measured with the secant deck (``decks/secant.sp.j2``) by ``python3 bench/search_cost.py --scan`` on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c. Sixteen runs placed at random (seed 1) within 2e-19 s of wc scattered about the straight line of the master differential 16 tau after the edge by 5.5e-20 s rms with rising data (largest 1.6e-19 s) and 1.3e-20 s rms with falling data, referred to the separation. Fifty-one runs 2e-21 s apart gave 1.2e-20 s with falling data. With rising data they gave 1.1e-19 s (one run 5.3e-19 s off), but their fitted slope over so short a span is a quarter of the random runs' slope, which inflates that figure. The 1e-19 s target is therefore one to ten times the noise, not far above it.
 
+A secant search on the master differential (``secant.search``) is built to replace the bisection, and ``ivsyncwindow char`` does not use it yet. It runs one instance a deck on ``decks/secant.sp.j2``, which also reads the differential every tau/4 after the edge. Each step is the root of the two runs that stay inside 0.3 of the supply longest, at the latest read they share, and the search ends on a least-squares line through the runs inside 0.15 of the supply 16 tau after the edge. The differential still holds a few millivolts at wc, so the same runs are read one tau earlier and wc is where the two roots meet for a constant offset. The floor is that line's residual referred to the separation, and the search ends once five runs lie on the line and one lies within a floor of its wc. ``secant.converged_point`` then places six points a side in ln from a thousand floors out to 1e-14 s (or to where the search's own runs show the master's slope leaving 1 %), fills the widest gaps of a window that the fit trims below six, and repeats the point at half the step, seeded from the full step's wc and run on its window. ``reports/search_cost.md`` gives 56 and 58 runs a converged point on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c against 178 and 166 today. The line's floor (8.3e-21 and 9.9e-21 s) lies below the noise that the random runs show with rising data, and tau moved from the bisection's by up to 0.24 % with the fit start at a thousand floors and 0.29 % at three thousand, so the method is not switched over yet.
+
 ngspice 45 keeps 11 significant digits of a number inside a B-source expression. The separation deck writes the data edge's midpoint (near 0.9 ns) as one number in its tanh source, so separations fall on a grid of about 1e-20 s, and two separations closer than that run the same deck. ``bench/bsource_digits.py`` shows it: two midpoints 3e-21 s apart near 0.9 ns, each written as one number, gave the same crossing to 15 printed digits, while the same midpoints written as whole picoseconds plus a remainder, as the secant deck writes them, gave crossings 2.999e-21 s apart. The separation deck keeps its form until the search is replaced, because its cached results would otherwise all change.
 
 Stop time
