@@ -42,7 +42,18 @@ def test_tau_is_larger_at_the_slow_corner_than_at_the_fast_one(cell):
         assert slow[edge]["tau"] > fast[edge]["tau"], f"{cell} {edge}: tau {slow[edge]['tau']} ps at {SLOW}"
 
 
+COLUMN = ("tt_0p70v_25c", "tt_0p60v_25c", "tt_0p50v_25c", "tt_0p45v_25c", "tt_0p40v_25c")
+
+
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("side", ("capture", "reject"))
+def test_tau_rises_down_the_supply_column(edge, side):
+    taus = [committed("DFFHQNx1_ASAP7_75t_R", corner)[edge]["sides"][side]["tau"] for corner in COLUMN]
+    assert all(lower > higher for higher, lower in zip(taus, taus[1:])), dict(zip(COLUMN, taus))
+
+
 @pytest.mark.parametrize("cell_name, corner_name, edge", [
+    ("DFFHQNx1_ASAP7_75t_R", "tt_0p40v_25c", "fall"),
     ("DFFHQNx3_ASAP7_75t_L", "tt_0p70v_25c", "rise"),
     ("DHLx1_ASAP7_75t_L", "tt_0p70v_25c", "rise"),
     ("ICGx1_ASAP7_75t_SL", "tt_0p70v_25c", "fall"),
