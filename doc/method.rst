@@ -350,6 +350,47 @@ The max path loads the second cell's data pin with ``rise_capacitance`` or ``fal
      - +1.88 to +2.72
      - +0.62 to +1.91
 
+Low supply
+----------
+
+The same method runs below the nominal supply, with the stop time estimated from each edge's own runs and an unsettled instance doubling its stop time up to seven times (38 ns). tau, the larger side's, of each data edge in ps (rising / falling data) at TT and 25 C, as the committed samples write it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - 0.70 V
+     - 0.60 V
+     - 0.50 V
+     - 0.45 V
+     - 0.40 V
+   * - DFFHQNx1_ASAP7_75t_R
+     - 13.65 / 13.55
+     - 30.82 / 30.40
+     - 119.27 / 117.91
+     - 279.53 / 277.08
+     - 707.87 / 696.43
+   * - DFFHQNx3_ASAP7_75t_L
+     - 8.85 / 8.85
+     - -
+     - 26.18 / 25.35
+     - -
+     - 87.91 / 86.77
+   * - DFFLQNx2_ASAP7_75t_SL
+     - 7.59 / 7.66
+     - -
+     - 11.63 / 11.59
+     - -
+     - 21.29 / 21.07
+   * - DHLx1_ASAP7_75t_L
+     - 7.04 / 7.04
+     - -
+     - 20.92 / 20.98
+     - -
+     - 71.54 / 71.66
+
+The threshold flavour decides how fast tau grows as the supply falls: from 0.70 to 0.40 V it grows 52 times on the RVT flip-flop, 10 times on the LVT one and 2.8 times on the SLVT one, so that at 0.40 V the SLVT cell resolves 33 times faster than the RVT one. Tp grows far less (66.9 to 326.4 ps on DFFHQNx1_ASAP7_75t_R with rising data), so below about 0.50 V tau exceeds Tp on the RVT cell. Every low-supply sample passed playback, the balanced latch (within 3.5 % at 0.40 V) and the timed path, and ``signoff/tt_0p50v.toml``, ``signoff/tt_0p40v.toml`` and ``signoff/tt_column.toml`` re-simulate their delay tables. The kit has no tables below 0.70 V, so no table is compared with the kit's there. At 0.40 V the timed path's clock-to-D arrival (249 ps on DFFHQNx1_ASAP7_75t_R) no longer fits 40 % of the usual 300 ps phase, so the path's phase grows in whole 100 ps steps until it does.
+
 Planted faults
 --------------
 
