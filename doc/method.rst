@@ -389,7 +389,7 @@ The same method runs below the nominal supply, with the stop time estimated from
      - -
      - 71.54 / 71.66
 
-The threshold flavour decides how fast tau grows as the supply falls: from 0.70 to 0.40 V it grows 52 times on the RVT flip-flop, 10 times on the LVT one and 2.8 times on the SLVT one, so that at 0.40 V the SLVT cell resolves 33 times faster than the RVT one. Tp grows far less (66.9 to 326.4 ps on DFFHQNx1_ASAP7_75t_R with rising data), so below about 0.50 V tau exceeds Tp on the RVT cell. Every low-supply sample passed playback, the balanced latch (within 3.5 % at 0.40 V) and the timed path, and ``signoff/tt_0p50v.toml``, ``signoff/tt_0p40v.toml`` and ``signoff/tt_column.toml`` re-simulate their delay tables. The kit has no tables below 0.70 V, so no table is compared with the kit's there. At 0.40 V the timed path's clock-to-D arrival (249 ps on DFFHQNx1_ASAP7_75t_R) no longer fits 40 % of the usual 300 ps phase, so the path's phase grows in whole 100 ps steps until it does.
+The threshold flavour decides how fast tau grows as the supply falls: from 0.70 to 0.40 V it grows 52 times on the RVT flip-flop, 10 times on the LVT one and 2.8 times on the SLVT one, so that at 0.40 V the SLVT cell resolves 33 times faster than the RVT one. Tp grows far less (66.9 to 326.4 ps on DFFHQNx1_ASAP7_75t_R with rising data), so at 0.45 V and below tau exceeds Tp on the RVT cell. Every low-supply sample passed playback, the balanced latch (within 3.5 % at 0.40 V) and the timed path, and ``signoff/tt_0p50v.toml``, ``signoff/tt_0p40v.toml`` and ``signoff/tt_column.toml`` re-simulate their delay tables. The kit has no tables below 0.70 V, so no table is compared with the kit's there. At 0.40 V the timed path's clock-to-D arrival (249 ps on DFFHQNx1_ASAP7_75t_R) no longer fits 40 % of the usual 300 ps phase, so the path's phase grows in whole 100 ps steps until it does.
 
 Planted faults
 --------------
