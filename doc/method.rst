@@ -391,6 +391,8 @@ The same method runs below the nominal supply, with the stop time estimated from
 
 The threshold flavour decides how fast tau grows as the supply falls: from 0.70 to 0.40 V it grows 52 times on the RVT flip-flop, 10 times on the LVT one and 2.8 times on the SLVT one, so that at 0.40 V the SLVT cell resolves 33 times faster than the RVT one. Tp grows far less (66.9 to 326.4 ps on DFFHQNx1_ASAP7_75t_R with rising data), so at 0.45 V and below tau exceeds Tp on the RVT cell. Every low-supply sample passed playback, the balanced latch (within 3.5 % at 0.40 V) and the timed path, and ``signoff/tt_0p50v.toml``, ``signoff/tt_0p40v.toml`` and ``signoff/tt_column.toml`` re-simulate their delay tables. The kit has no tables below 0.70 V, so no table is compared with the kit's there. At 0.40 V the timed path's clock-to-D arrival (249 ps on DFFHQNx1_ASAP7_75t_R) no longer fits 40 % of the usual 300 ps phase, so the path's phase grows in whole 100 ps steps until it does.
 
+At the nominal supply the four cells are characterised at -40 and 125 C as well (``reports/tt_temps.md``). The RVT flip-flop resolves more slowly when cold (tau 16.32 ps at -40 C, 13.65 ps at 25 C and 12.41 ps at 125 C with rising data), while the LVT and SLVT flip-flops resolve more slowly when hot (DFFLQNx2_ASAP7_75t_SL: 6.34, 7.59 and 10.08 ps, the larger side's tau as the Liberty file writes it), so the corner with the largest tau depends on the flavour. The latch at 125 C failed its stop-time estimate with falling data (two capture-side points within 8.4e-15 s of wc, three needed) and stands in ``signoff/pending``. The sign-off's own bench finds no operating point for DFFHQNx1_ASAP7_75t_R at -40 C, so its logic and arcs checks there stand open with a reason that starts with "tool:".
+
 Planted faults
 --------------
 
