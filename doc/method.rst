@@ -393,6 +393,8 @@ The threshold flavour decides how fast tau grows as the supply falls: from 0.70 
 
 At the nominal supply the four cells are characterised at -40 and 125 C as well (``reports/tt_temps.md``). The RVT flip-flop resolves more slowly when cold (tau 16.32 ps at -40 C, 13.65 ps at 25 C and 12.41 ps at 125 C with rising data), while the LVT and SLVT flip-flops resolve more slowly when hot (DFFLQNx2_ASAP7_75t_SL: 6.34, 7.59 and 10.08 ps, the larger side's tau as the Liberty file writes it), so the corner with the largest tau depends on the flavour. The latch at 125 C failed its stop-time estimate with falling data (two capture-side points within 8.4e-15 s of wc, three needed) and stands in ``signoff/pending``. The sign-off's own bench finds no operating point for DFFHQNx1_ASAP7_75t_R at -40 C, so its logic and arcs checks there stand open with a reason that starts with "tool:".
 
+At 0.50 V the three cards order tau differently by flavour, because each card's corner also sets the temperature (``reports/ff_ss_0p50v.md``). On DFFHQNx1_ASAP7_75t_R the ff card at 0 C is the slowest to resolve (tau 137.89 ps with rising data, against 119.27 ps on tt at 25 C and 64.47 ps on ss at 100 C), on DFFLQNx2_ASAP7_75t_SL the ss card at 100 C (15.28 against 11.63 and 9.51 ps), and the LVT cells lie within 10 % across the three. The corner with the largest tau, which sets a synchronizer's MTBF, is therefore not the slow card at low supply for an RVT cell.
+
 Planted faults
 --------------
 
