@@ -11,7 +11,9 @@ from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
+import bisection  # noqa: E402  the bisection method these runs were made with
 from ivsyncwindow import cells, char, convergence, kit as kitlib, recovery, search, testbench  # noqa: E402
 from ivsyncwindow.pool import Simulator  # noqa: E402
 from ivsyncwindow.search import CAPTURE, REJECT, Runner  # noqa: E402
@@ -47,7 +49,7 @@ def ladder(kit, args, corner, settings, simulator):
     cell = cells.load()[args.cell]
     netlist = kitlib.write_prepared(kit, args.cell, args.build)
     bench = testbench.make_bench(cell, corner, args.edge, netlist, kit, settings)
-    base = char.characterise_edge(bench, simulator, settings)
+    base = bisection.characterise_edge(bench, simulator, settings)
 
     # every search and fit point of the base run from a tenth of the fit window's start outwards
     nearest = base["nearest"] / 10
@@ -88,8 +90,8 @@ def ladder(kit, args, corner, settings, simulator):
               "| side | distance (s) | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
     table = {name: figures["tr"] for name, _, figures, _, _ in rows if figures is not None}
     for key in sorted(table[reference]):
-        cells = [f"{table[reference][key]:.3f}"] + [f"{table[name][key] - table[reference][key]:+.3f}" for name in names[1:]]
-        lines.append(f"| {key[0]} | {key[1]:.3e} | " + " | ".join(cells) + " |")
+        row = [f"{table[reference][key]:.3f}"] + [f"{table[name][key] - table[reference][key]:+.3f}" for name in names[1:]]
+        lines.append(f"| {key[0]} | {key[1]:.3e} | " + " | ".join(row) + " |")
     return lines
 
 

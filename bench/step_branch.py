@@ -15,7 +15,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
+import bisection  # noqa: E402  the bisection method these runs were made with
 from ivsyncwindow import cells, char, kit as kitlib, recovery, search, testbench  # noqa: E402
 from ivsyncwindow.pool import Simulator  # noqa: E402
 from ivsyncwindow.search import CAPTURE, Runner  # noqa: E402
@@ -27,8 +29,8 @@ def full_step_search(bench, simulator, settings):
     """wc at the rung's own step, and the bench at the stop time estimated from its search."""
     search_settings = settings["search"]
     target = search_settings["target_s"]
-    scout, found = char.provisional_search(bench, simulator, settings)
-    stop_after, _ = char.stop_estimate(scout.bench, found.points, found.wc, target,
+    scout, found = bisection.provisional_search(bench, simulator, settings)
+    stop_after, _ = bisection.stop_estimate(scout.bench, found.points, found.wc, target,
                                        search_settings["stop_estimate_reach"] * found.bracket)
     bench = replace(bench, stop_after=stop_after)
     if not found.floor_reason.startswith("outcomes not monotonic"):
@@ -99,7 +101,7 @@ def main():
                   for p in group]
         read = char.samples_of(stepped, points, wcs[step], sign)[side]
         outcomes[step] = [p.outcome for p in points]
-        samples[step] = [char.matched(read, distance) for distance in distances]
+        samples[step] = [bisection.matched(read, distance) for distance in distances]
 
     # tau from the full step's master crossings
     full = next(samples[step] for step in steps if math.isclose(step, bench.step))

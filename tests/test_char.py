@@ -1,11 +1,19 @@
+import sys
+from pathlib import Path
+
 import pytest
 
 from ivsyncwindow import char
 from ivsyncwindow.recovery import Sample
 
+# the bisection method is kept in bench/ for the benchmarks that compare it with the secant search
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import bisection  # noqa: E402
+
+
 
 def test_fit_distances_run_from_the_nearest_distance_on_a_fixed_grid():
-    distances = char.fit_distances(2e-17, 1e-14, 8)
+    distances = bisection.fit_distances(2e-17, 1e-14, 8)
     assert distances[0] == pytest.approx(10 ** (-16.625))
     assert distances[-1] == pytest.approx(1e-14)
     ratios = {round(b / a, 9) for a, b in zip(distances, distances[1:])}
@@ -14,13 +22,13 @@ def test_fit_distances_run_from_the_nearest_distance_on_a_fixed_grid():
 
 def test_window_fill_halves_every_gap_in_ln_and_adds_one_beyond():
     samples = [Sample(d, 0.0, 0.0) for d in (1e-17, 4e-17, 1.6e-16)]
-    fill = char.window_fill(samples, 1e-17)
+    fill = bisection.window_fill(samples, 1e-17)
     assert fill[:2] == pytest.approx([2e-17, 8e-17])
     assert fill[2] == pytest.approx(1.6e-16 * 10 ** (1 / 16))
 
 
 def test_window_fill_of_an_empty_window_starts_at_the_nearest_distance():
-    assert char.window_fill([], 3e-17) == pytest.approx([3e-17 * 10 ** (1 / 16)])
+    assert bisection.window_fill([], 3e-17) == pytest.approx([3e-17 * 10 ** (1 / 16)])
 
 
 # fit start from a perturbed step
@@ -61,9 +69,9 @@ class Jittery(Synthetic):
 @pytest.mark.parametrize("share, start", [(0.0102, 10 ** (-16.5)), (0.0098, None)])
 def test_fit_start_is_where_the_perturbed_step_agrees(side, share, start):
     simulator = Jittery(3e-17, share, side)
-    result = char.characterise_edge(Bench(), simulator, SETTINGS)
+    result = bisection.characterise_edge(Bench(), simulator, SETTINGS)
     base = result["fit_start"]["base_s"]
-    expected = start or char.fit_distances(base, 1e-15, 4)[0]
+    expected = start or bisection.fit_distances(base, 1e-15, 4)[0]
     assert result["nearest"] == pytest.approx(expected, rel=1e-6)
     assert min(s.distance for s in result["fits"][CAPTURE].samples) >= result["nearest"] * (1 - 1e-9)
     assert result["fits"][CAPTURE].tau == pytest.approx(13 * PS, rel=1e-3)
@@ -73,7 +81,7 @@ def test_fit_start_is_where_the_perturbed_step_agrees(side, share, start):
 def test_fit_start_fails_by_name_when_even_the_farthest_probe_disagrees():
     simulator = Jittery(1, 0.02)
     with pytest.raises(Exception, match="fit start.*farthest"):
-        char.characterise_edge(Bench(), simulator, SETTINGS)
+        bisection.characterise_edge(Bench(), simulator, SETTINGS)
 
 
 class Missing(Jittery):
@@ -95,7 +103,7 @@ class Missing(Jittery):
 
 
 def test_fit_start_stays_outside_a_distance_that_could_not_be_compared():
-    result = char.characterise_edge(Bench(), Missing(10 ** (-16.5)), SETTINGS)
+    result = bisection.characterise_edge(Bench(), Missing(10 ** (-16.5)), SETTINGS)
     assert result["nearest"] == pytest.approx(10 ** (-16.25), rel=1e-6)
     compared = result["fit_start"]["sides"][CAPTURE]["differences"]
     assert any(math.isnan(master) for _, master, _ in compared)
@@ -106,7 +114,8 @@ def test_fit_start_stays_outside_a_distance_that_could_not_be_compared():
 from types import SimpleNamespace
 
 from ivsyncwindow import cells
-from test_stop import EDGE, gate_points
+
+from test_bisection_stop import EDGE, gate_points
 
 GATE = cells.load()["ICGx1_ASAP7_75t_SL"]
 
@@ -142,7 +151,7 @@ def run_at(separation, outcome):
     ([run_at(5e-17, "unresolved")], None),
 ])
 def test_contradicting_gives_the_farthest_run_on_the_wrong_side(points, expected):
-    assert char.contradicting(points, 0.0) == expected
+    assert bisection.contradicting(points, 0.0) == expected
 
 
 class Outcomes:
@@ -159,17 +168,17 @@ class Outcomes:
 def test_run_sides_keeps_a_wrong_side_run_only_when_not_strict():
     runner = Outcomes(lambda separation: REJECT if separation < 2e-17 else CAPTURE)
     distances = [1e-17, 1e-16]
-    points = char.run_sides(runner, 0.0, distances, 1, strict=False)
+    points = bisection.run_sides(runner, 0.0, distances, 1, strict=False)
     assert [p.outcome for p in points] == [REJECT, CAPTURE, REJECT, REJECT]
-    with pytest.raises(char.search.SearchError, match=r"point at \+1\.000e-17 s from wc .* gave reject"):
-        char.run_sides(runner, 0.0, distances, 1)
+    with pytest.raises(bisection.search.SearchError, match=r"point at \+1\.000e-17 s from wc .* gave reject"):
+        bisection.run_sides(runner, 0.0, distances, 1)
 
 
 def test_run_sides_fails_on_an_unresolved_run_even_when_not_strict():
     runner = Outcomes(lambda separation: "unresolved" if separation == 1e-16 else
                       (CAPTURE if separation > 0 else REJECT))
-    with pytest.raises(char.search.SearchError, match="gave unresolved"):
-        char.run_sides(runner, 0.0, [1e-17, 1e-16], 1, strict=False)
+    with pytest.raises(bisection.search.SearchError, match="gave unresolved"):
+        bisection.run_sides(runner, 0.0, [1e-17, 1e-16], 1, strict=False)
 
 
 # perturbed-step probes
@@ -178,14 +187,14 @@ SEARCH = {"start_outer_s": 3.2e-16, "start_per_decade": 4}
 
 
 def test_probes_reach_the_stated_outer_end_from_a_low_floor():
-    probes = char.probe_distances(1e-17, SEARCH)
+    probes = bisection.probe_distances(1e-17, SEARCH)
     assert probes[0] == pytest.approx(1e-17) and probes[-1] == pytest.approx(10 ** -15.5)
     assert len(probes) == 7
 
 
 @pytest.mark.parametrize("base", [3.2e-16, 8.2e-16])
 def test_probes_reach_a_decade_past_a_base_at_or_beyond_the_outer_end(base):
-    probes = char.probe_distances(base, SEARCH)
+    probes = bisection.probe_distances(base, SEARCH)
     assert probes[0] >= base * (1 - 1e-9) and probes[-1] <= 10 * base * (1 + 1e-9)
     assert len(probes) >= 4
 
@@ -202,6 +211,6 @@ def test_probes_reach_a_decade_past_a_base_at_or_beyond_the_outer_end(base):
 def test_crossing_differences(one_output, other_output, with_output, expected):
     one = Sample(1e-16, 5e-12, 1e-16, one_output)
     other = Sample(1e-16, 5.5e-12, 1e-16, other_output)
-    master, output = char.crossing_differences(one, other, with_output)
+    master, output = bisection.crossing_differences(one, other, with_output)
     assert master == pytest.approx(0.5e-12)
     assert output == pytest.approx(expected, nan_ok=True)

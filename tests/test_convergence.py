@@ -5,8 +5,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from ivsyncwindow import convergence, recovery, table
-from ivsyncwindow.search import CAPTURE, REJECT, Search
+from ivsyncwindow import convergence, recovery, search, table
+from ivsyncwindow.search import CAPTURE, REJECT, Runner, Search
 from test_search import Bench as SearchBench, InlineExecutor
 
 PS = 1e-12
@@ -79,6 +79,19 @@ class Synthetic:
         return values, f"deck{len(self.decks)}"
 
 
+class BisectionLocate:
+    """A finer step's wc by the classification bisection, so that these tests judge the report and its gate alone."""
+
+    def __init__(self, bench, simulator, edge_result, divisor):
+        self.runner = Runner(bench.with_step(bench.step / divisor), simulator)
+        found = search.search_about(self.runner, edge_result["wc"], recovery.FLOOR_MARGIN * edge_result["search"].floor,
+                                    edge_result["nearest"] / recovery.FLOOR_MARGIN, 1, 2)
+        self.wc, self.search_runs, self.floor = found.wc, len(found.points), found.floor
+
+    def run(self, separations):
+        return [p for group in self.runner.run_groups([[s] for s in separations], 0) for p in group]
+
+
 def edge_result(simulator, bench):
     wc = simulator.wc(bench.step)
     distances = np.logspace(math.log10(2e-17), -15, 12)
@@ -101,7 +114,7 @@ def checked(**change):
     bench = Bench()
     simulator = Synthetic(6.67 * PS, 13 * PS, **change)
     return convergence.check(bench, simulator, edge_result(simulator, bench),
-                             {"search": {"deck_size": 1, "parallel": 2}}), simulator
+                             {"search": {"deck_size": 1, "parallel": 2}}, BisectionLocate), simulator
 
 
 def test_half_step_runs_hold_the_fit_distances_and_the_tp_point():
@@ -277,7 +290,7 @@ def test_step_check_never_finds_the_laws_reach(monkeypatch):
     result = edge_result(simulator, bench)
     settings = {"search": {"deck_size": 1, "parallel": 2}}
     monkeypatch.setattr(recovery, "law_reach", refuse)
-    report = convergence.check(bench, simulator, result, settings)
+    report = convergence.check(bench, simulator, result, settings, BisectionLocate)
     assert table.gate({"convergence": report})["write"]
     _, errors = recovery.fit_sides(result["fits"][CAPTURE].samples, result["fits"][REJECT].samples, TP, "x", CAPTURE)
     assert errors and "nearest sample" in str(errors[0])

@@ -17,7 +17,7 @@ def document():
               "rise_transition": [[10.0, 400.0], [40.0, 420.0]], "fall_transition": [[11.0, 401.0], [41.0, 421.0]]}
     edge = {"tp_ps": 66.9, "wc_ps": 6.67, "tau_ps": 13.0, "window_ps": 1.8, "sides": {"capture": SIDE, "reject": SIDE},
             "noise_floor_ps": 1e-7, "search_stages": 19, "fit_from_ps": 2e-5,
-            "fit_start": {"perturbed_wc_s": 6.6701e-12}, "gate": {"write": True}, "stop_ps": 450, "runs": {"runs": 85, "cached": 0, "run_s": 100},
+            "fit_start": {"floors": 1000, "start_s": 2e-17}, "corner_tau": {"tau_ps": 13.61}, "gate": {"write": True}, "stop_ps": 450, "runs": {"runs": 85, "cached": 0, "run_s": 100},
             "convergence": {"wc_shift_ps": -0.002, "sides": {"capture": SPREAD, "reject": SPREAD}}}
     return {"corners": {"tt_0p70v_25c": {"conditions": {"clock_slew_ps": 20.0, "load_ff": 2.88},
                                          "edges": {"rise": edge, "fall": edge},

@@ -414,14 +414,14 @@ def test_fitted_edge_counts_the_tp_run_with_the_fit_runs():
     fit = recovery.SideFit(side=CAPTURE, tau=13 * PS, tau_stderr=0.01 * PS, window=1 * PS, window_spread=0.004,
                            worst_residual=0.0004, worst_distance=1e-16)
     twice = dict(tout=EDGE + 80 * PS, tout_first=EDGE + 30 * PS)
-    estimate = {"tau_s": 13 * PS, "taus_s": {CAPTURE: 13 * PS, REJECT: 13 * PS}, "tp_s": 60 * PS, "deepest_s": 1e-17,
-                "tr_deepest_s": 300 * PS, "floor_s": 1e-19, "stop_after_s": 400 * PS,
-                "provisional_stop_after_s": 300 * PS}
+    corner_tau = {"tau_s": 13 * PS, "measured": True, "from_s": 40 * PS, "to_s": 90 * PS, "runs_before": 12,
+                  "provisional_stop_after_s": 300 * PS, "stop_after_s": 364 * PS, "late_read_s": 210 * PS,
+                  "offset_v": 2e-3, "growth_tau_s": 13.1 * PS}
     spread = {"side": CAPTURE, "spread": 0.001}
     raw = {"wc_s": 0.0, "floor_s": 1e-19, "floor_reason": "", "nearest_s": 1e-17, "fit_start": {}, "stages": 20,
-           "bracket_s": 1e-19, "stop_after_s": 400 * PS, "stop_estimate": estimate, "counts": {"runs": 3},
+           "bracket_s": 1e-19, "stop_after_s": 400 * PS, "corner_tau": corner_tau, "counts": {"runs": 3},
            "convergence": {"worst_by_figure": {"tp": spread, "tau": spread, "window": spread}},
-           "points": [crossed(-5 * PS, REJECT, **twice), crossed(-6 * PS, REJECT, EDGE, EDGE)],
+           "points": [crossed(-5 * PS, REJECT, **twice)], "search_points": [crossed(-6 * PS, REJECT, EDGE, EDGE)],
            "tp_point": crossed(-150 * PS, REJECT, **twice)}
     entry = table.edge_entry(raw, 60 * PS, {CAPTURE: fit, REJECT: fit})
     assert entry["multiple_crossings"] == {CAPTURE: 0, REJECT: 2}

@@ -17,7 +17,9 @@ PS = 1e-12
 TAU = 13.6 * PS
 LIMIT = secant.STEP_SHARE * VDD
 LINE_LIMIT = secant.LINE_SHARE * VDD
-LATE = secant.LATE_TAUS * secant.READS_PER_TAU
+READS = secant.read_times(28 * TAU)
+LATE = secant.index_at(READS, secant.LATE_TAUS * TAU)
+EARLIER = secant.nearest_index(READS, READS[LATE] - TAU)
 
 
 @dataclass
@@ -115,10 +117,10 @@ class Simulator:
         return values, f"deck{len(self.decks)}"
 
 
-def search(differential, prior=None, run_limit=secant.RUN_LIMIT):
+def search(differential, prior=None, run_limit=secant.RUN_LIMIT, tau=TAU, spread=True):
     bench = Bench()
     runner = secant.SecantRunner(bench, Simulator(differential, bench))
-    return secant.search(runner, prior, run_limit), bench
+    return secant.search(runner, prior, tau, run_limit, spread), runner.bench
 
 
 def made(separation, series, outcome=CAPTURE):
@@ -132,11 +134,11 @@ def made(separation, series, outcome=CAPTURE):
 def test_offset_is_corrected_and_the_root_stays_in_its_bracket():
     wc = 6.671 * PS
     differential = Differential(wc)
-    found, bench = search(differential)
+    found, bench = search(differential, spread=False)
 
     # read at 100 ps the offset puts the root 6e-17 s off and read at the late read 1e-20 s off
     assert differential.root_at(100 * PS) - wc > 5e-17
-    assert differential.root_at(bench.reads[LATE]) - wc > 1e-20
+    assert differential.root_at(bench.reads[LATE]) - wc > 5e-21
     assert found.read_time == bench.reads[LATE]
     assert abs(found.line.root - differential.root_at(found.read_time)) < 1e-22
     assert abs(found.wc - wc) < 1e-22
@@ -157,6 +159,7 @@ def test_offset_is_corrected_and_the_root_stays_in_its_bracket():
             lo = run.separation if lo is None else max(lo, run.separation)
     assert (found.lo, found.hi) == (lo, hi)
     assert set(found.phases) <= {"bracket", "bisection", "illinois", "secant", "reflected", "late"}
+    assert found.line.earlier == EARLIER
     assert sum(found.phases.values()) == len(found.runs) == len(found.separations) == len(found.series)
     assert found.simulator_runs["runs"] == len(found.runs)
     assert found.growth_tau == pytest.approx(TAU, rel=1e-3)
@@ -164,7 +167,7 @@ def test_offset_is_corrected_and_the_root_stays_in_its_bracket():
 
 def test_seeded_search_starts_about_the_prior():
     wc = -3.09 * PS
-    found, _ = search(Differential(wc), prior=wc + 2e-15)
+    found, _ = search(Differential(wc), prior=wc + 2e-15, spread=False)
     assert found.separations[:2] == [wc + 2e-15 - secant.SEED_START, wc + 2e-15 + secant.SEED_START]
     assert found.phases["bracket"] == 2
     assert "bisection" not in found.phases
@@ -185,9 +188,10 @@ def test_noise_sets_the_floor(seed):
     # the even-order term of the cell's differential, 0.36 / V
     found, _ = search(Differential(wc, noise=6.5e-20, seed=seed, curvature=0.36))
     assert found.reason == "floor"
-    assert len(found.line.separations) >= secant.LINE_RUNS
-    assert 1e-20 < found.floor < 3e-19
+    assert found.phases["floor"] == len(secant.FLOOR_SPREAD)
+    assert len(found.line.separations) >= secant.GUIDE_RUNS + len(secant.FLOOR_SPREAD)
     assert min(abs(s - found.wc) for s in found.separations) <= secant.FLOOR_MULTIPLE * found.floor
+    assert 2e-20 < found.floor < 2e-19
     assert abs(found.wc - wc) < 3 * found.floor
 
 
@@ -196,7 +200,7 @@ def test_search_that_never_settles_fails_by_count():
         search(Differential(6.671 * PS), run_limit=5)
 
 
-def test_unsettled_run_is_run_again_at_twice_the_stop():
+def test_unsettled_run_is_run_again_at_twice_the_stop_before_tau_is_known():
     bench = Bench()
     simulator = Simulator(Differential(0.0), bench)
     original = simulator.run
@@ -212,7 +216,7 @@ def test_unsettled_run_is_run_again_at_twice_the_stop():
     runner = secant.SecantRunner(bench, simulator)
     [[run]] = runner.run_groups([[0.0]], 0)
     assert [stop for _, stop in simulator.decks] == [bench.stop, bench.edge_time + 2 * bench.stop_after]
-    assert len(run.series) == 2 * (len(bench.reads) - 1) + 1
+    assert len(run.series) == len(bench.reads) + secant.READS_PER_OCTAVE
     assert run.outcome == REJECT
 
 
@@ -300,14 +304,18 @@ def test_slope_is_carried_to_the_nearer_run():
     assert abs(grown) < 0.2 * abs(plain)
 
 
-@pytest.mark.parametrize("shared, grown", [(secant.GROWTH_FROM_TAUS * secant.READS_PER_TAU - 1, False),
-                                           (secant.GROWTH_FROM_TAUS * secant.READS_PER_TAU, True)])
+GROWTH_READ = secant.index_at(READS, secant.GROWTH_FROM_TAUS * TAU)
+
+
+@pytest.mark.parametrize("shared, grown", [(GROWTH_READ - 1, False), (GROWTH_READ, True)])
 def test_slope_is_carried_only_from_reads_after_the_transient(shared, grown):
-    reads = Bench().reads
-    far = made(1e-15, [0.01 * (k + 1) if k <= shared else 0.5 for k in range(20)])
-    near = made(1e-16, [0.001 * (k + 1) if k <= 15 else 0.5 for k in range(20)])
-    _, index, _ = secant.pair_step([far, near], LIMIT, reads, TAU)
-    assert index == (15 if grown else shared)
+    last = GROWTH_READ + 10
+    far = made(1e-15, [0.001 * (k + 1) if k <= shared else 0.5 for k in range(last + 5)])
+    near = made(1e-16, [0.0001 * (k + 1) if k <= last else 0.5 for k in range(last + 5)])
+    _, index, _ = secant.pair_step([far, near], LIMIT, READS, TAU)
+    assert index == (last if grown else shared)
+    # without tau the root stays at the read both share
+    assert secant.pair_step([far, near], LIMIT, READS, None)[1] == shared
 
 
 def test_equal_values_fail_by_name():
@@ -367,27 +375,40 @@ def test_pair_is_the_one_that_stays_longest(swap):
     assert sorted(run.separation for run in pair) == [-1e-16, 1e-16]
 
 
-def test_read_grid_covers_the_stop_time():
-    bench = Bench()
-    assert bench.reads[1] == pytest.approx(TAU / 4)
-    assert bench.reads[-1] == pytest.approx(28 * TAU)
-    assert len(bench.reads) == 28 * 4 + 1
-    assert bench.expected(1)[0][-1] == "diff_112"
-    with pytest.raises(SecantError, match="tau 0.0 s is not positive"):
-        Bench(tau=0.0).reads
+def test_read_grid_is_geometric_and_covers_the_stop_time():
+    reads = Bench().reads
+    assert reads[0] == secant.READ_FIRST
+    assert reads[secant.READS_PER_OCTAVE] == pytest.approx(2 * secant.READ_FIRST)
+    assert reads[-1] <= 28 * TAU < reads[-1] * 2 ** (1 / secant.READS_PER_OCTAVE)
+    assert Bench().expected(1)[0][-1] == f"diff_{len(reads) - 1}"
+    # a read lies within 0.28 tau of any time from 16 tau on, whatever tau is
+    for tau in (5 * PS, 13.6 * PS, 700 * PS):
+        times = secant.read_times(40 * tau)
+        late = secant.index_at(times, 16 * tau)
+        assert times[late] - times[late - 1] < 0.28 * tau
+    with pytest.raises(SecantError, match="ends before the first read"):
+        secant.read_times(0.5 * secant.READ_FIRST)
+
+
+def test_read_index_picks_the_first_read_at_or_after_a_time_and_none_past_the_last():
+    times = [1.0, 2.0, 4.0]
+    assert secant.index_at(times, 2.0) == 1
+    assert secant.index_at(times, 2.1) == 2
+    assert secant.index_at(times, 4.1) is None
+    assert secant.nearest_index(times, 2.9) == 1 and secant.nearest_index(times, 3.1) == 2
 
 
 def test_stop_before_the_late_read_fails():
     bench = Bench(stop_after=(secant.LATE_TAUS - 0.5) * TAU)
     with pytest.raises(SecantError, match="ends before the late read"):
-        secant.search(secant.SecantRunner(bench, Simulator(Differential(0.0), bench)))
+        secant.search(secant.SecantRunner(bench, Simulator(Differential(0.0), bench)), tau=TAU)
 
 
 # floor rule
 
 def grown_runs(separations, moves, gain=-6.9e16, offset=0.0, wc=0.0):
     """Runs whose differential grows as exp(t / tau), each moved by its own amount of noise."""
-    return [made(s, [gain * math.exp((k - LATE) / secant.READS_PER_TAU) * (s + move - wc) + offset
+    return [made(s, [gain * math.exp((READS[k] - READS[LATE]) / TAU) * (s + move - wc) + offset
                      for k in range(LATE + 1)]) for s, move in zip(separations, moves)]
 
 
@@ -396,7 +417,7 @@ def noisy_line(amplitude, spacing=1e-19):
     separations = [-3 * spacing, -spacing, spacing, 3 * spacing, 5 * spacing]
     pattern = [1, -1, -1, 1, 0]
     runs = grown_runs(separations, [amplitude * p for p in pattern], offset=2e-3)
-    return secant.late_line(runs, LINE_LIMIT, LATE, -1.0), separations
+    return secant.late_line(runs, LINE_LIMIT, LATE, -1.0, READS, earlier=EARLIER), separations
 
 
 def test_floor_is_the_residual_referred_to_the_separation():
@@ -438,8 +459,9 @@ def test_line_is_read_at_the_late_read_alone():
     separations = [-3e-19, -1e-19, 1e-19, 3e-19, 5e-19]
     runs = grown_runs(separations, [0.0] * 5, offset=2e-3)
     late = made(-9e-19, [0.5] * (LATE + 1) + [0.01])
-    line = secant.late_line(runs + [late], LINE_LIMIT, LATE, -1.0)
-    assert (line.index, line.earlier) == (LATE, LATE - secant.READS_PER_TAU)
+    line = secant.late_line(runs + [late], LINE_LIMIT, LATE, -1.0, READS, earlier=EARLIER)
+    assert (line.index, line.earlier) == (LATE, EARLIER)
+    assert line.time == READS[LATE]
     assert line.separations == separations
     assert line.wc == pytest.approx(0.0, abs=1e-30)
 
@@ -522,3 +544,109 @@ def test_gap_fill_splits_the_widest_gaps_first():
     assert added[1] == pytest.approx(math.sqrt(1e-17 * math.sqrt(1e-17 * 1e-14)))
     with pytest.raises(secant.SecantError, match="no gap"):
         secant.gap_fill([1e-18], 1)
+
+
+# the corner's tau
+
+def growing(separation, tau=TAU, gain=1e10, offset=2e-3, transient=0.0):
+    """A run whose differential grows as exp(t / tau) from its separation, with a faster start of transient."""
+    series = []
+    for t in READS:
+        value = offset + gain * math.exp(t / tau + transient * math.exp(-t / (3 * PS))) * separation
+        series.append(max(-VDD, min(VDD, value)))
+    return made(separation, series, CAPTURE if separation > 0 else REJECT)
+
+
+def test_corner_tau_comes_from_the_growth_of_two_runs_difference():
+    # the offset both runs hold drops out of their difference, and the early transient is left out
+    runs = [growing(1e-15, transient=0.5), growing(-1e-15, transient=0.5)]
+    tau, pair, (start, last) = secant.corner_tau(runs, LIMIT, READS)
+    assert tau == pytest.approx(TAU, rel=1e-3)
+    assert READS[start] >= secant.CORNER_FROM_TAUS * tau
+    assert READS[last] - READS[start] >= secant.CORNER_SPAN_TAUS * tau
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_corner_tau_takes_the_pair_that_stays_inside_longest(order):
+    near = [growing(1e-16), growing(-1e-16)]
+    far = [growing(3e-14, tau=1.2 * TAU), growing(2e-14, tau=1.2 * TAU)]
+    runs = near + far if order else far + near
+    tau, pair, _ = secant.corner_tau(runs, LIMIT, READS)
+    assert sorted(run.separation for run in pair) == [-1e-16, 1e-16]
+    assert tau == pytest.approx(TAU, rel=1e-3)
+
+
+def test_corner_tau_waits_for_a_pair_that_stays_inside_long_enough():
+    # inside the step range until about 5 tau: the later half starts before 2 tau or spans less than 3 tau
+    runs = [growing(2e-13), growing(-2e-13)]
+    assert secant.corner_tau(runs, LIMIT, READS) is None
+    assert secant.corner_tau([growing(1e-16)], LIMIT, READS) is None
+
+
+class Stub:
+    def __init__(self, stop_after):
+        self.bench = Bench(stop_after=stop_after)
+        self.tau, self.doublings, self.keep_longer = None, 7, True
+
+
+def test_tau_is_refined_by_a_longer_pair_and_the_stop_only_grows():
+    found = steps([growing(3e-15), growing(-3e-15)])
+    found.tau, found.tau_from = None, None
+    runner = Stub(300 * PS)
+    secant.measure_tau(runner, found, READS)
+    assert found.tau == pytest.approx(TAU, rel=1e-3)
+    assert runner.bench.stop_after == pytest.approx(secant.STOP_TAUS * found.tau)
+    assert (runner.doublings, runner.keep_longer, runner.tau) == (1, False, found.tau)
+    first, stop = found.tau, runner.bench.stop_after
+
+    # a pair inside the range for longer refines tau; with a smaller tau the stop stays
+    found.runs += [growing(1e-17, tau=0.9 * TAU), growing(-1e-17, tau=0.9 * TAU)]
+    secant.measure_tau(runner, found, READS)
+    assert found.tau == pytest.approx(0.9 * TAU, rel=1e-3)
+    assert runner.bench.stop_after == stop
+    assert found.tau_from["first_tau_s"] == first
+
+    # a pair that leaves the range sooner changes nothing, whatever its tau
+    found.runs += [growing(5e-15, tau=1.2 * TAU), growing(-5e-15, tau=1.2 * TAU)]
+    secant.measure_tau(runner, found, READS)
+    assert found.tau == pytest.approx(0.9 * TAU, rel=1e-3)
+
+    # a longer pair with a larger tau lengthens the stop
+    found.runs += [growing(1e-18, tau=1.05 * TAU), growing(-1e-18, tau=1.05 * TAU)]
+    secant.measure_tau(runner, found, READS)
+    assert found.tau == pytest.approx(1.05 * TAU, rel=1e-3)
+    assert runner.bench.stop_after == pytest.approx(secant.STOP_TAUS * found.tau)
+
+
+def test_unsettled_run_after_tau_gets_the_time_its_own_growth_needs():
+    runner = secant.SecantRunner(Bench(), None)
+    runner.tau = TAU
+    stuck = made(0.0, [1e-3] * len(READS), "unresolved")
+    needed = READS[-1] + TAU * (math.log(VDD / 1e-3) + secant.SETTLE_TAUS)
+    assert runner.longer_stop([stuck], 28 * TAU) == pytest.approx(needed)
+    # a run that would settle sooner than the stop still runs a little longer
+    early = made(0.0, [0.5 * VDD] * 10, "unresolved")
+    assert runner.longer_stop([early], 28 * TAU) == pytest.approx(28 * TAU * (1 + 1 / secant.READS_PER_OCTAVE))
+    runner.tau = None
+    assert runner.longer_stop([stuck], 28 * TAU) == 56 * TAU
+
+
+def test_late_reach_carries_the_widest_pairs_slope_to_the_late_read():
+    differential = Differential(0.0, offset=0.0)
+    runs = [made(s, differential.series(s, READS)[0], CAPTURE if s > 0 else REJECT) for s in (-1e-15, 1e-15, 1e-19)]
+    found = steps(runs)
+    reach = secant.late_reach(found, READS, LATE)
+    assert reach == pytest.approx(LINE_LIMIT / (differential.gain_at(READS[LATE])), rel=0.02)
+    # no pair shares a read inside the range after 2 tau
+    assert secant.late_reach(steps([made(-1e-12, [VDD] * 300, REJECT), made(1e-12, [-VDD] * 300)]), READS, LATE) is None
+
+
+def test_narrow_bracket_without_a_late_line_ends_at_its_midpoint():
+    wc = 1.5 * PS
+    bench = Bench()
+    runner = secant.SecantRunner(bench, Simulator(Differential(wc), bench))
+    coarse = secant.search(runner, prior=wc + 3e-16, tau=TAU, spread=False, narrowest=1.5e-14)
+    assert coarse.reason == "bracket"
+    assert coarse.line is None
+    assert coarse.wc == pytest.approx(0.5 * (coarse.lo + coarse.hi))
+    assert coarse.floor == coarse.hi - coarse.lo < 1.5e-14

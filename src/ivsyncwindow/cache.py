@@ -60,6 +60,9 @@ class Cache:
             warnings.warn(f"cache entry {path.name} does not parse ({error}); moved to {aside.name}, the deck runs again")
             return None
 
-    def put(self, key, values, failed=()):
+    def put(self, key, values, failed=(), run_s=None):
+        """Stores a run's measures; run_s, the run's time in ngspice, lets a benchmark cost runs read from the cache."""
         entry = {"status": "ok", "values": values, "failed_measures": sorted(failed)}
+        if run_s is not None:
+            entry["run_s"] = run_s
         table.write_text(self.path(key), json.dumps(entry, sort_keys=True))

@@ -94,11 +94,14 @@ def delay_tables(arc):
 
 def characterise_edge(bench, simulator, settings):
     label = f"{bench.name} {bench.corner.name} {bench.edge} data"
-    log(f"{label}: wc search, fit start and fit points")
+    log(f"{label}: secant search, corner tau and six fit points a side")
     result = char.characterise_edge(bench, simulator, settings)
     if result["errors"]:
         raise recovery.FitError("; ".join(result["errors"]))
-    log(f"{label}: wc {result['wc'] / PS:.6f} ps, fit from {result['nearest']:.3e} s, Tp {result['tp'] / PS:.2f} ps, tau "
+    found = result["search"]
+    log(f"{label}: corner tau {found.tau / PS:.3f} ps, stop {found.stop_after / PS:.0f} ps after the edge, "
+        f"wc {result['wc'] / PS:.9f} ps, floor {found.floor:.2e} s, fit from {result['nearest']:.3e} s, "
+        f"Tp {result['tp'] / PS:.2f} ps, tau "
         + ", ".join(f"{side} {fit.tau / PS:.3f} ps" for side, fit in result["fits"].items())
         + f", {result['counts']['runs']} runs in {result['wall_s']:.0f} s; convergence at half step")
 

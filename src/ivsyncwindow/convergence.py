@@ -1,7 +1,7 @@
 import numpy as np
 
-from . import char, recovery, search
-from .search import CAPTURE, REJECT, Runner
+from . import char, recovery
+from .search import CAPTURE, REJECT, SearchError
 from .table import gated_misses
 
 POINTS_PER_SIDE = 6
@@ -48,43 +48,40 @@ def verdict(sides):
     return {"worst": worst[name]["spread"], "worst_item": f"{worst[name]['side']} {name}", "worst_by_figure": worst}
 
 
-def check(bench, simulator, edge_result, settings):
+def check(bench, simulator, edge_result, settings, locate=char.FinerStep):
     """The half-step report, and where its Tp or tau misses, the quarter-step report under "quarter".
 
-    Where the half step's own fit fails, the quarter-step report stands in its place and names the
-    failure under "half_step_failure".
+    Where the half step's own search or fit fails, the quarter-step report stands in its place and
+    names the failure under "half_step_failure". locate finds a finer step's wc (char.FinerStep).
     """
     try:
-        report = step_report(bench, simulator, edge_result, settings, 2)
+        report = step_report(bench, simulator, edge_result, settings, 2, locate)
     except FinerStepError as error:
         try:
-            report = step_report(bench, simulator, edge_result, settings, 4)
+            report = step_report(bench, simulator, edge_result, settings, 4, locate)
         except FinerStepError as quarter_error:
             raise ConvergenceError(f"{error}; at the quarter step too: {quarter_error}") from quarter_error
         report["half_step_failure"] = str(error)
         return report
     if gated_misses(report["worst_by_figure"]):
-        report["quarter"] = step_report(bench, simulator, edge_result, settings, 4)
+        report["quarter"] = step_report(bench, simulator, edge_result, settings, 4, locate)
     return report
 
 
-def step_report(bench, simulator, edge_result, settings, divisor):
+def step_report(bench, simulator, edge_result, settings, divisor, locate=char.FinerStep):
     """Tp, tau and C at the same distances from wc, at the full and at a finer maximum step.
 
     Each step has its own wc (at 0.70 V a 0.1 % change of the step moved it by 1e-16 s), so the
     finer step's separations are placed about its own wc, one instance a deck.
     """
-    found = edge_result["search"]
     wc = edge_result["wc"]
     sign = edge_result["latch_sign"]
     name = STEP_NAMES[divisor]
     half = bench.with_step(bench.step / divisor)
-    half_runner = Runner(half, simulator)
-
-    # the half-step wc needs the same relative accuracy at the nearest fit distance as the full-step one
-    target = edge_result["nearest"] / recovery.FLOOR_MARGIN
-    refound = search.search_about(half_runner, wc, recovery.FLOOR_MARGIN * found.floor, target,
-                                  settings["search"]["deck_size"], settings["search"]["parallel"])
+    try:
+        refound = locate(bench, simulator, edge_result, divisor)
+    except SearchError as error:
+        raise FinerStepError(f"{bench.name} {bench.corner.name} {bench.edge}: {name}-step search: {error}") from error
     wc_half = refound.wc
     tp_offset = edge_result["tp_separation"] - wc
     full_tp = char.tp_of(bench, edge_result["tp_point"])
@@ -92,8 +89,7 @@ def step_report(bench, simulator, edge_result, settings, divisor):
     # the fit's own distances, six a side, and the Tp point about the half-step wc
     chosen = {side: spread_over(edge_result["fits"][side].samples) for side in (CAPTURE, REJECT)}
     separations = [wc_half + d.distance for d in chosen[CAPTURE]] + [wc_half - d.distance for d in chosen[REJECT]]
-    points = [p for group in half_runner.run_groups([[s] for s in separations + [wc_half + tp_offset]], 0)
-              for p in group]
+    points = refound.run(separations + [wc_half + tp_offset])
     moving = char.output_side(bench)
     expected = [CAPTURE] * len(chosen[CAPTURE]) + [REJECT] * len(chosen[REJECT]) + [moving]
     if [p.outcome for p in points] != expected:
@@ -112,8 +108,9 @@ def step_report(bench, simulator, edge_result, settings, divisor):
     halved = side_figures(half_samples[CAPTURE], half_samples[REJECT], half_tp, f"convergence, {name} step",
                           resolving, FinerStepError)
     report = {"step_ps": bench.step / 1e-12, "half_step_ps": half.step / 1e-12, "divisor": divisor,
-              "wc_shift_ps": (wc_half - wc) / 1e-12, "half_step_search_runs": len(refound.points),
-              "half_step_floor_ps": refound.floor / 1e-12 if refound.floor else None, "sides": {}}
+              "wc_shift_ps": (wc_half - wc) / 1e-12, "half_step_search_runs": refound.search_runs,
+              "half_step_floor_ps": refound.floor / 1e-12 if refound.floor else None,
+              "half_step_counts": dict(getattr(refound, "counts", None) or {}), "sides": {}}
     for side in (CAPTURE, REJECT):
         report["sides"][side] = {
             "distances_ps": [s.distance / 1e-12 for s in chosen[side]],

@@ -47,9 +47,10 @@ class Simulator:
             self.count("failed", tally=tally)
             raise
         finally:
-            self.count("run_s", time.monotonic() - wall, tally=tally)
+            seconds = time.monotonic() - wall
+            self.count("run_s", seconds, tally=tally)
         self.count("runs", tally=tally)
-        self.cache.put(key, result.values, result.failed)
+        self.cache.put(key, result.values, result.failed, run_s=seconds)
         return result.values, key
 
     def submit(self, deck, files, expected, may_fail=()):

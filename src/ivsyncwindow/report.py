@@ -181,16 +181,17 @@ def render(documents, cells, command, signoff_reports, ci_log=None, absent=(), s
 
     lines += ["", "## Search, convergence and run counts", ""]
     if search:
-        lines += [f"Each separation deck holds K = {search['deck_size']} instance and P = {search['parallel']} decks "
-                  "run side by side, as the quick deck-cost measurement in the method document chose them.", ""]
-    lines += ["The noise floor is the final bracket where outcomes stayed monotonic. The fit starts at the nearest "
-              "distance from which every crossing at a step shortened by a part in a thousand, placed about that "
-              "step's own wc, agrees within 1 % of tau. The half-step spread is the relative change of Tp, tau and C "
-              "fitted from six points a side at half the maximum step. Where the Tp or tau spread is above 1 %, the "
+        lines += ["Each secant deck holds one instance, and the two data edges of a corner run side by side.", ""]
+    lines += ["The search is a secant iteration on the master latch's differential (doc/method.rst, The secant "
+              "search). Its noise floor is the residual of the late line, referred to the separation, and the corner's "
+              "tau is measured by the search from the growth of its first runs to stay unresolved. The fit starts a "
+              "stated number of floors from wc, with six points a side out to each side's outer end, and the half-step "
+              "spread is the relative change of Tp, tau and C fitted at the same six distances a side about the "
+              "half step's own wc, at half the maximum step. Where the Tp or tau spread is above 1 %, the "
               "same points run at a quarter of the step; the edge is written only if the full step agrees with the "
               "quarter step within 1 %, and the half step's spread is then listed. Otherwise the cell "
               "and corner are left out of the Liberty file. A C spread above 1 % is listed and written.", "",
-              "| cell | corner | data | noise floor (s) | stages | fit from (s) | wc shift at perturbed step (fs) "
+              "| cell | corner | data | noise floor (s) | search runs | fit from (s) | corner tau (ps) "
               "| stop after edge | wc shift at half step (fs) | Tp spread (%) | tau spread capture / reject (%) "
               "| C spread capture / reject (%) | quarter-step Tp / tau spread (%) | Liberty | runs | cached | run time (s) "
               "| runs with repeated output crossings capture / reject |",
@@ -201,12 +202,11 @@ def render(documents, cells, command, signoff_reports, ci_log=None, absent=(), s
                 spreads = figures["convergence"]["sides"]
                 tp_spread = max(spreads[s]["spread"]["tp"] for s in SIDES)
                 runs = figures["runs"]
-                start = figures["fit_start"]
                 written = "written" if figures["gate"]["write"] else "left out"
                 lines.append(
                     f"| {name} | {corner} | {edge} | {figures['noise_floor_ps'] * 1e-12:.2e} | {figures['search_stages']} "
                     f"| {figures['fit_from_ps'] * 1e-12:.2e} "
-                    f"| {(start['perturbed_wc_s'] - figures['wc_ps'] * 1e-12) * 1e15:.3f} "
+                    f"| {figures['corner_tau']['tau_ps']:.3f} "
                     f"| {figures['stop_ps']:.0f} | {figures['convergence']['wc_shift_ps'] * 1e3:.3f} | {percent(tp_spread)} "
                     f"| {percent(spreads['capture']['spread']['tau'])} / {percent(spreads['reject']['spread']['tau'])} "
                     f"| {percent(spreads['capture']['spread']['window'])} / {percent(spreads['reject']['spread']['window'])} "

@@ -151,8 +151,12 @@ class Runner:
                 step=bench.step, stop=bench.stop))
         return points
 
+    def longer_stop(self, points, stop_after):
+        """The stop time at which a deck with an unresolved instance runs again."""
+        return 2 * stop_after
+
     def run_groups(self, groups, stage):
-        """Run decks side by side; a deck with an unresolved instance runs once more at twice the stop time."""
+        """Run decks side by side; a deck with an unresolved instance runs again at a longer stop time."""
         futures = [self.submit_group(group, stage) for group in groups]
         results = [future.result() for future in futures]
         for index, points in enumerate(results):
@@ -160,7 +164,7 @@ class Runner:
             for _ in range(self.doublings):
                 if not any(p.outcome == UNRESOLVED for p in points):
                     break
-                stop_after *= 2
+                stop_after = self.longer_stop(points, stop_after)
                 points = self.run_group(groups[index], stage, replace(self.bench, stop_after=stop_after))
             if any(p.outcome == UNRESOLVED for p in points):
                 bad = [f"{p.separation:.6e}" for p in points if p.outcome == UNRESOLVED]

@@ -1,14 +1,18 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from itertools import combinations
 
 from . import decks
 from .latch import print_resolution
-from .search import CAPTURE, REJECT, Point, Runner, SearchError
+from .search import CAPTURE, REJECT, UNRESOLVED, Point, Runner, SearchError
 from .testbench import SeparationBench
 
 PS = 1e-12
-READS_PER_TAU = 4
+# the differential is read on one grid for every corner: from READ_FIRST after the measured edge,
+# READS_PER_OCTAVE reads a doubling of the time, so a read lies within 0.28 tau of any time from
+# 16 tau on, whatever tau is, and runs made before tau is known share their reads with later ones
+READ_FIRST = 5e-12
+READS_PER_OCTAVE = 40
 STEP_SHARE = 0.3
 LINE_SHARE = 0.15
 GROWTH_FROM_TAUS = 2
@@ -23,25 +27,54 @@ SEED_START = 1e-14
 SEED_WIDENING = 10
 # the deck places the data edge to about 1e-23 s, so a narrower bracket holds no new separation
 NARROWEST = 1e-22
+# the corner's tau: the growth of two runs' difference over the later half of the time both stay
+# inside the step range, taken once that half starts CORNER_FROM_TAUS tau after the edge and spans
+# CORNER_SPAN_TAUS tau, with at least CORNER_READS reads
+CORNER_FROM_TAUS = 2
+CORNER_SPAN_TAUS = 3
+CORNER_READS = 8
+# the floor runs, as shares of the late line's linear range either side of its wc
+FLOOR_SPREAD = (-0.5, -0.25, 0.25, 0.5)
+# the stop time once tau is measured, and the time an unsettled run is given past its own growth
+STOP_TAUS = 28
+SETTLE_TAUS = 6
 
 
 class SecantError(SearchError):
     pass
 
 
+def read_time(index):
+    return READ_FIRST * 2 ** (index / READS_PER_OCTAVE)
+
+
+def read_times(stop_after):
+    """Read times after the measured clock edge, from READ_FIRST up to the stop time."""
+    if not stop_after >= READ_FIRST:
+        raise SecantError(f"stop time {stop_after!r} s after the edge ends before the first read at {READ_FIRST:.0e} s")
+    count = int(math.floor(READS_PER_OCTAVE * math.log2(stop_after / READ_FIRST) * (1 + 1e-12))) + 1
+    return [read_time(k) for k in range(count)]
+
+
+def index_at(times, time):
+    """The first read at or after time, or None past the last read."""
+    for index, value in enumerate(times):
+        if value >= time * (1 - 1e-12):
+            return index
+    return None
+
+
+def nearest_index(times, time):
+    return min(range(len(times)), key=lambda k: abs(times[k] - time))
+
+
 @dataclass
 class SecantBench(SeparationBench):
-    """A one-instance separation bench that also reads the master differential every tau / 4 after the edge."""
-    tau: float = 0.0
+    """A one-instance separation bench that also reads the master differential on the grid of read_times."""
 
     @property
     def reads(self):
-        """Read times after the measured clock edge, from the edge to the stop time."""
-        if not self.tau > 0:
-            raise SecantError(f"{self.name}: tau {self.tau!r} s is not positive")
-        spacing = self.tau / READS_PER_TAU
-        count = int(math.floor(self.stop_after / spacing * (1 + 1e-12))) + 1
-        return [k * spacing for k in range(count)]
+        return read_times(self.stop_after)
 
     def deck(self, separations, step=None):
         if len(separations) != 1:
@@ -66,12 +99,12 @@ class SecantBench(SeparationBench):
         return names + [f"diff_{k}" for k in range(len(self.reads))], may_fail
 
 
-def secant_bench(bench, tau, stop_after=None):
+def secant_bench(bench, stop_after=None):
     """The secant bench of a separation bench, with the stop time given or kept."""
     fields = {name: getattr(bench, name) for name in SeparationBench.__dataclass_fields__}
     if stop_after is not None:
         fields["stop_after"] = stop_after
-    return SecantBench(**fields, tau=tau)
+    return SecantBench(**fields)
 
 
 def differentials(values, count):
@@ -104,7 +137,15 @@ class Run:
 
 
 class SecantRunner(Runner):
-    """Runs secant decks one instance a deck; an unsettled instance runs once more at twice the stop time."""
+    """Runs secant decks one instance a deck.
+
+    Until the corner's tau is known an unsettled instance runs again at twice the stop time, as
+    often as doublings allows; once it is known (tau set), an unsettled instance runs once more
+    with the time its own differential needs to grow from its last read to the supply at that
+    tau, and SETTLE_TAUS tau more for the output, then fails.
+    """
+
+    tau = None
 
     def run_group(self, separations, stage, bench=None):
         bench = bench or self.bench
@@ -112,6 +153,18 @@ class SecantRunner(Runner):
         values, key = self.simulator.run(bench.deck(separations), bench.files, expected, may_fail, tally=self.tally)
         points = self.points(separations, values, key, stage, bench)
         return [Run(point, differentials(values, len(bench.reads))) for point in points]
+
+    def longer_stop(self, runs, stop_after):
+        if self.tau is None:
+            return 2 * stop_after
+        needed = stop_after
+        for run in runs:
+            if run.outcome != UNRESOLVED or not run.series:
+                continue
+            last = run.series[-1]
+            growth = math.log(self.bench.corner.vdd / abs(last)) if last else math.log(1e12)
+            needed = max(needed, read_time(len(run.series) - 1) + self.tau * (max(growth, 0.0) + SETTLE_TAUS))
+        return max(needed, stop_after * (1 + 1 / READS_PER_OCTAVE))
 
 
 # reading the differential
@@ -162,7 +215,7 @@ def pair_step(runs, limit, times=None, tau=None):
         return None
     (index, _), first, second = best
     root = line_root(first, second, index)
-    if times is None or index < GROWTH_FROM_TAUS * READS_PER_TAU:
+    if times is None or tau is None or times[index] < GROWTH_FROM_TAUS * tau:
         return root, index, (first, second)
     near = min((first, second), key=lambda run: (-exit_index(run.series, limit), abs(run.series[index])))
     last = exit_index(near.series, limit)
@@ -225,10 +278,11 @@ def fit_line(separations, values, index, time=0.0):
     return Line(index, time, root, slope, floor, list(separations), residuals, wc=root)
 
 
-def late_line(runs, limit, index, sign, times=None, count=LINE_RUNS):
+def late_line(runs, limit, index, sign, times=None, count=LINE_RUNS, earlier=None):
     """The line at the late read through every run inside the linear range there, or None.
 
-    The same runs are read again one tau earlier, and the two roots give the offset that the
+    The same runs are read again at the read earlier (about one tau before; four reads before where
+    it is not given), and the two roots give the offset that the
     differential holds at wc: with v = slope * (s - wc) + offset at both reads, wc is where the
     roots would meet at an infinite slope. None where fewer than count runs are inside the
     range, or where a slope has the wrong sense for the capture side, which happens only when
@@ -239,7 +293,7 @@ def late_line(runs, limit, index, sign, times=None, count=LINE_RUNS):
         return None
     separations = [run.separation for run in inside]
     line = fit_line(separations, [run.series[index] for run in inside], index, times[index] if times else 0.0)
-    earlier = index - READS_PER_TAU
+    earlier = index - 4 if earlier is None else earlier
     before = fit_line(separations, [run.series[earlier] for run in inside], earlier)
     if sign * line.slope <= 0 or sign * before.slope <= 0 or line.slope == before.slope:
         return None
@@ -272,15 +326,44 @@ def growth_tau(first, second, times, earliest, last):
     return 1 / rate if rate > 0 else None
 
 
+def corner_tau(runs, limit, times):
+    """tau of the corner from the two runs that stay inside the step range longest, or None.
+
+    Read together, two runs' differentials differ by the gain times their separation, so the
+    offset that both hold drops out and the difference grows as exp(t / tau) while both are
+    inside the range. Its growth is fitted over the later half of that time, and it counts once
+    the half starts CORNER_FROM_TAUS tau after the edge, spans CORNER_SPAN_TAUS tau and holds
+    CORNER_READS reads; of the pairs that qualify, the one that stays inside longest is taken.
+    Returns tau, the two runs and the reads fitted.
+    """
+    best = None
+    for first, second in combinations(runs, 2):
+        last = read_index(first.series, second.series, limit)
+        if last is None or first.separation == second.separation:
+            continue
+        start = index_at(times, times[last] / 2)
+        if start is None or last - start + 1 < CORNER_READS:
+            continue
+        tau = growth_tau(first, second, times, start, last)
+        if tau is None or times[start] < CORNER_FROM_TAUS * tau or times[last] - times[start] < CORNER_SPAN_TAUS * tau:
+            continue
+        if best is None or last > best[3]:
+            best = (tau, first, second, last, start)
+    if best is None:
+        return None
+    tau, first, second, last, start = best
+    return tau, (first, second), (start, last)
+
+
 # the search
 
 @dataclass
 class Secant:
-    """One search: wc and the floor from the late line, every run with the step that placed it, and the run counts."""
+    """One search: wc and the floor from the late line, the corner's tau, every run with the step that placed it."""
     cell: str
     corner: str
     edge: str
-    tau: float
+    tau: float | None
     step_limit: float
     line_limit: float
     prior: float | None = None
@@ -291,12 +374,16 @@ class Secant:
     line: Line | None = None
     floor: float | None = None
     growth_tau: float | None = None
+    tau_from: dict | None = None
+    stop_after: float | None = None
     simulator_runs: dict = field(default_factory=dict)
     reason: str = "floor"
 
     @property
     def wc(self):
-        return self.line.wc if self.line else None
+        if self.line is not None:
+            return self.line.wc
+        return None if self.lo is None else 0.5 * (self.lo + self.hi)
 
     @property
     def read_time(self):
@@ -390,78 +477,184 @@ def next_step(found, low, high, guide, weights, times):
     return 0.5 * (low.separation + high.separation), "bisection"
 
 
-def search(runner, prior=None, run_limit=RUN_LIMIT):
+def grid(bench, runs):
+    """Read times that cover the bench's stop time and the longest run made so far."""
+    count = max([len(read_times(bench.stop_after))] + [len(run.series) for run in runs])
+    return [read_time(k) for k in range(count)]
+
+
+def measure_tau(runner, found, times):
+    """Sets or refines the corner's tau from the runs so far, and the stop time that follows it.
+
+    The first pair that qualifies (corner_tau) sets tau and the stop time; a later pair that stays
+    inside the step range longer refines tau, and the stop time then only grows.
+    """
+    measured = corner_tau(found.runs, found.step_limit, times)
+    if measured is None:
+        return
+    tau, (first, second), (start, last) = measured
+    if found.tau_from is not None and times[last] <= found.tau_from["to_s"]:
+        return
+    first_time = found.tau_from is None
+    found.tau = tau
+    found.tau_from = {"separations_s": [first.separation, second.separation], "from_s": times[start],
+                      "to_s": times[last], "runs_before": len(found.runs),
+                      "provisional_stop_after_s": (runner.bench.stop_after if first_time else
+                                                   found.tau_from["provisional_stop_after_s"]),
+                      "first_tau_s": tau if first_time else found.tau_from["first_tau_s"]}
+    runner.tau = tau
+    runner.doublings = 1
+    runner.keep_longer = False
+    if first_time or STOP_TAUS * tau > runner.bench.stop_after:
+        runner.bench = replace(runner.bench, stop_after=STOP_TAUS * tau)
+
+
+def late_reach(found, times, late):
+    """Distance from wc over which the differential at the late read stays inside the line range, or None.
+
+    The slope comes from the widest pair of runs that share a read inside the step range from
+    GROWTH_FROM_TAUS tau on, carried to the late read by exp(t / tau), because the runs on the late
+    line itself may lie within the noise of one another.
+    """
+    best = None
+    for first, second in combinations(found.runs, 2):
+        if first.separation == second.separation:
+            continue
+        index = read_index(first.series, second.series, found.step_limit)
+        if index is None or times[index] < GROWTH_FROM_TAUS * found.tau:
+            continue
+        width = abs(first.separation - second.separation)
+        if best is None or width > best[0]:
+            best = (width, first, second, index)
+    if best is None:
+        return None
+    _, first, second, index = best
+    if first.series[index] == second.series[index]:
+        return None
+    slope = (second.series[index] - first.series[index]) / (second.separation - first.separation)
+    return found.line_limit / abs(slope * math.exp((times[late] - times[index]) / found.tau))
+
+
+def floor_runs(runner, found, guide, late, times, low, high):
+    """Runs spread over the late line's range about the guide's wc; returns the bracket ends they leave.
+
+    Runs the search placed lie within a few floors of one another, where the solver's error is
+    nearly the same from run to run, so their residual understates it. FLOOR_SPREAD places runs at
+    those shares of the range that the late read takes as linear (late_reach) either side of the
+    wc of the first line through three runs, and the floor is then the residual of the line
+    through them all.
+    """
+    reach = late_reach(found, times, late) or found.line_limit / abs(guide.slope)
+    separations = [guide.wc + share * reach for share in FLOOR_SPREAD]
+    for group in runner.run_groups([[s] for s in separations], len(found.runs)):
+        run = group[0]
+        run.phase = "floor"
+        found.runs.append(run)
+        if run.outcome == CAPTURE and run.separation < high.separation:
+            high = run
+        elif run.outcome != CAPTURE and run.separation > low.separation:
+            low = run
+    return low, high
+
+
+def search(runner, prior=None, tau=None, run_limit=RUN_LIMIT, spread=True, narrowest=NARROWEST):
     """wc from the master differential, ended at a noise floor measured on the runs themselves.
 
     Every run is one instance a deck, classified by its outcome at the stop time as in the
-    bisection, and an instance that settles to neither rail runs once more at twice the stop
-    time and then fails. Its outcome alone moves a bracket end, and every step lies strictly
-    inside the bracket.
+    bisection. Its outcome alone moves a bracket end, and every step lies strictly inside the
+    bracket.
 
-    The master differential is read every tau / 4 after the measured clock edge. Two ranges
-    of it are taken as linear in the separation. Steps use STEP_SHARE of the supply (0.21 V
-    at 0.70 V) and the late line LINE_SHARE (0.105 V). On DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c
-    the differential's even-order term moved the root of two runs placed either side of wc by
-    3 to 4 % of their distance at 0.1 V and by 6 to 8 % at 0.2 to 0.3 V, and its slope
-    divided by exp(t / tau) stayed within 4 % from 2 tau to 11 tau after the edge.
+    tau of the corner is measured by the search itself (corner_tau) unless it is given: until it
+    is, an instance that has not settled runs again at twice the stop time, as often as the
+    runner's doublings allow, and the steps use no tau. Once it is, the stop time becomes STOP_TAUS
+    tau after the edge, and an unsettled instance runs once more from its own growth and then fails.
+
+    The master differential is read on the fixed grid of read_times. Two ranges of it are taken
+    as linear in the separation. Steps use STEP_SHARE of the supply (0.21 V at 0.70 V) and the
+    late line LINE_SHARE (0.105 V). On DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c the differential's
+    even-order term moved the root of two runs placed either side of wc by 3 to 4 % of their
+    distance at 0.1 V and by 6 to 8 % at 0.2 to 0.3 V, and its slope divided by exp(t / tau)
+    stayed within 4 % from 2 tau to 11 tau after the edge.
 
     Each step is the first of these that lies inside the bracket:
 
     * the wc of the late line (below) once three runs are on it,
     * the root of the line through the two runs that stay inside the step range longest, at
-      the latest read they share, with the slope carried by exp(t / tau) to the last read at
-      which the nearer of them is still inside the range and the root taken from that run
-      there (shared reads from 2 tau on),
+      the latest read they share; from 2 tau on, once tau is known, the slope is carried by
+      exp(t / tau) to the last read at which the nearer of them is still inside the range and
+      the root is taken from that run there,
     * that root reflected about the bracket end it overshoots,
     * regula falsi on the bracket ends with the Illinois halving,
     * the bracket's midpoint.
 
-    The late line is the least-squares line through every run inside the line range at
-    LATE_TAUS (16 tau) after the edge. At wc the differential still holds an offset of a few
-    millivolts, so the same runs are read one tau earlier as well, and wc is where the two roots
-    meet for a constant offset. Over 51 runs 2e-21 s apart about wc on the cell above
-    (``bench/search_cost.py --scan``), the root read at 15 tau lay 7.7e-20 s (rising data) and
-    3.6e-20 s (falling data) and the one read at 16 tau 2.8e-20 and 1.3e-20 s on the reject side
-    of the corrected wc. Sixteen runs at random within 2e-19 s of wc scattered about the line by
-    5.5e-20 s rms with rising data and by 1.3e-20 s rms with falling data.
+    The late line is the least-squares line through every run inside the line range at the first
+    read from LATE_TAUS (16) tau after the edge. At wc the differential still holds an offset of a
+    few millivolts, so the same runs are read again at the read nearest one tau earlier, and wc is
+    where the two roots meet for a constant offset. Over 51 runs 2e-21 s apart about wc on the cell
+    above (``bench/search_cost.py --scan``, reads every tau / 4), the root read at 15 tau lay
+    7.7e-20 s (rising data) and 3.6e-20 s (falling data) and the one read at 16 tau 2.8e-20 and
+    1.3e-20 s on the reject side of the corrected wc. Sixteen runs at random within 2e-19 s of wc
+    scattered about the line by 5.5e-20 s rms with rising data and by 1.3e-20 s rms with falling data.
 
     The floor is the root-mean-square residual of the late line, referred to the separation
     (n - 2 degrees of freedom), or the distance by which its wc lies outside the bracket where
     that is larger. The search ends once LINE_RUNS (five) runs are on the line and one of them
     lies within FLOOR_MULTIPLE (one) floor of its wc, because a further run there would land
-    within the scatter of the runs already made. A bracket that narrows below NARROWEST
-    (1e-22 s) first also ends the search, with at least that floor.
+    within the scatter of the runs already made. A bracket that narrows below narrowest (by default
+    NARROWEST, 1e-22 s) first also ends the search, with at least that floor, at the wc of the line
+    through three runs or, where fewer reached the late read, at the bracket's midpoint: a finer
+    step's search about a known wc needs its wc only to a hundredth of the nearest fit distance.
+
+    With spread, four runs go out over the late line's range (floor_runs) as soon as three runs
+    are on it, so that the line and its floor rest on runs spread over that range and not only
+    on the runs the steps placed within the noise of one another; the search of a finer step
+    about a known wc (spread False) keeps the floor of its own runs.
     """
     bench = runner.bench
     where = label(bench)
-    late = LATE_TAUS * READS_PER_TAU
-    times = bench.reads
-    if len(times) <= late:
-        raise SecantError(f"{where}: the stop time {bench.stop_after:.4e} s after the edge ends before the late read "
-                          f"at {LATE_TAUS} tau ({LATE_TAUS * bench.tau:.4e} s)")
-    found = Secant(bench.name, bench.corner.name, bench.edge, bench.tau, STEP_SHARE * bench.corner.vdd,
+    found = Secant(bench.name, bench.corner.name, bench.edge, tau, STEP_SHARE * bench.corner.vdd,
                    LINE_SHARE * bench.corner.vdd, prior)
+    measuring = tau is None
+    if tau is not None:
+        runner.tau = tau
     before = dict(runner.tally)
 
     low, high = find_ends(runner, found, prior)
     found.sign = orientation(low, high, where)
     kept = [0, 0]
+    line = None
     while True:
-        line = late_line(found.runs, found.line_limit, late, found.sign, times, LINE_RUNS)
-        if line is not None:
-            floor, done = settled(line, found.separations, low.separation, high.separation)
-            if done:
-                break
+        times = grid(runner.bench, found.runs)
+        if measuring:
+            measure_tau(runner, found, times)
+            times = grid(runner.bench, found.runs)
+        guide = None
+        if found.tau is not None:
+            late = index_at(times, LATE_TAUS * found.tau)
+            if late is None:
+                raise SecantError(f"{where}: the stop time {runner.bench.stop_after:.4e} s after the edge ends before "
+                                  f"the late read at {LATE_TAUS} tau ({LATE_TAUS * found.tau:.4e} s)")
+            earlier = nearest_index(times, times[late] - found.tau)
+            line = late_line(found.runs, found.line_limit, late, found.sign, times, LINE_RUNS, earlier)
+            if line is not None:
+                floor, done = settled(line, found.separations, low.separation, high.separation)
+                if done:
+                    break
+            guide = line or late_line(found.runs, found.line_limit, late, found.sign, times, GUIDE_RUNS, earlier)
+            if spread and guide is not None and "floor" not in found.phases:
+                low, high = floor_runs(runner, found, guide, late, times, low, high)
+                continue
         if len(found.runs) >= run_limit:
             raise SecantError(f"{where}: {len(found.runs)} runs and still no run within {FLOOR_MULTIPLE:g} floor of "
-                              f"the late wc; bracket {low.separation:.9e} to {high.separation:.9e} s")
-        guide = line or late_line(found.runs, found.line_limit, late, found.sign, times, GUIDE_RUNS)
-        if high.separation - low.separation < NARROWEST:
-            if guide is None:
-                raise SecantError(f"{where}: bracket {low.separation:.9e} to {high.separation:.9e} s is narrower "
-                                  f"than {NARROWEST:.0e} s before {GUIDE_RUNS} runs reached the late read")
+                              f"the late wc; bracket {low.separation:.9e} to {high.separation:.9e} s"
+                              + ("" if found.tau is not None else "; the corner's tau is not measured"))
+        if high.separation - low.separation < narrowest:
+            # a bracket that narrows first ends the search at the guide's wc, or its midpoint where
+            # fewer than three runs reached the late read
             line = guide
-            floor = max(settled(line, found.separations, low.separation, high.separation)[0], NARROWEST)
+            width = high.separation - low.separation
+            floor = max(settled(line, found.separations, low.separation, high.separation)[0], narrowest) \
+                if line is not None else width
             found.reason = "bracket"
             break
         weights = [0.5 ** max(0, kept[0] - 1), 0.5 ** max(0, kept[1] - 1)]
@@ -476,10 +669,14 @@ def search(runner, prior=None, run_limit=RUN_LIMIT):
 
     found.line, found.floor = line, floor
     found.lo, found.hi = low.separation, high.separation
-    on_line = [run for run in found.runs if run.separation in line.separations]
-    first, second = min(on_line, key=lambda r: r.separation), max(on_line, key=lambda r: r.separation)
-    found.growth_tau = growth_tau(first, second, times, TAU_FROM_TAUS * READS_PER_TAU,
-                                  read_index(first.series, second.series, found.line_limit))
+    found.stop_after = runner.bench.stop_after
+    if line is not None:
+        on_line = [run for run in found.runs if run.separation in line.separations]
+        first, second = min(on_line, key=lambda r: r.separation), max(on_line, key=lambda r: r.separation)
+        earliest = index_at(times, TAU_FROM_TAUS * found.tau)
+        last = read_index(first.series, second.series, found.line_limit)
+        if earliest is not None and last is not None and last > earliest:
+            found.growth_tau = growth_tau(first, second, times, earliest, last)
     found.simulator_runs = {key: runner.tally.get(key, 0) - before.get(key, 0) for key in ("runs", "cached", "run_s")}
     return found
 
@@ -549,68 +746,3 @@ def six_of(distances, count=FIT_SIDE_POINTS):
         index = min((i for i in range(len(ordered)) if ordered[i] not in chosen), key=lambda i: abs(logs[i] - target))
         chosen.append(ordered[index])
     return sorted(chosen)
-
-
-def run_distances(runner, wc, distances, phase, found):
-    """One run at each distance either side of wc, each checked to resolve to its own side."""
-    separations = [(CAPTURE, wc + d) for d in distances[CAPTURE]] + [(REJECT, wc - d) for d in distances[REJECT]]
-    groups = runner.run_groups([[s] for _, s in separations], len(found.runs))
-    runs = []
-    for (side, separation), group in zip(separations, groups):
-        run = group[0]
-        run.phase = phase
-        if run.outcome != side:
-            raise SecantError(f"{label(runner.bench)}: run {separation - wc:+.3e} s from wc gave {run.outcome}")
-        runs.append(run)
-    return runs
-
-
-def converged_point(bench, simulator, tau, stop_after, divisor=1, prior=None, distances=None,
-                    start_floors=FIT_START_FLOORS):
-    """wc, Tp, tau and C on both sides of one data edge at the maximum step over divisor.
-
-    Six distances a side are spread in ln from FIT_START_FLOORS floors out to each side's outer end,
-    read off the search's own runs. A side whose window the fit trims below six points gets the
-    six spread again out to its last kept point, for at most REPLACE_ROUNDS rounds. Given distances
-    (those of another step), they are run as they are, about this step's own wc.
-    """
-    from . import char, recovery
-
-    stepped = bench.with_step(bench.step / divisor) if divisor != 1 else bench
-    runner = SecantRunner(secant_bench(stepped, tau, stop_after), simulator)
-    runner.doublings = 1
-    before = dict(runner.tally)
-    found = search(runner, prior=prior)
-    wc = found.wc
-    where = f"{label(bench)} at step {stepped.step:.4e} s"
-
-    tp_run = runner.run_groups([[char.far_separation(stepped, wc)]], len(found.runs))[0][0]
-    tp_run.phase = "tp"
-    tp = char.tp_of(runner.bench, tp_run.point)
-    points = [run.point for run in found.runs]
-    sign = char.latch_sign(points, wc)
-    start = start_floors * found.floor
-    if distances is None:
-        kept = char.samples_of(runner.bench, points, wc, sign)
-        distances = {side: spread_distances(start, outer_end(kept[side], start)) for side in (CAPTURE, REJECT)}
-    fit_runs = run_distances(runner, wc, distances, "fit", found)
-
-    resolving = char.resolving_side(runner.bench)
-    for round_ in range(REPLACE_ROUNDS + 1):
-        samples = char.samples_of(runner.bench, [run.point for run in fit_runs], wc, sign)
-        fits, errors = recovery.fit_sides(samples[CAPTURE], samples[REJECT], tp, where, resolving,
-                                          nearest=min(min(d) for d in distances.values()))
-        short = {error.side: error.samples for error in errors
-                 if isinstance(error, recovery.TooFewPoints) and len(error.samples) >= 2}
-        if not short or round_ == REPLACE_ROUNDS:
-            break
-        added = {CAPTURE: [], REJECT: []}
-        for side, window in short.items():
-            added[side] = gap_fill([s.distance for s in window], FIT_SIDE_POINTS - len(window))
-            distances[side] = sorted(set(distances[side]) | set(added[side]))
-        fit_runs += run_distances(runner, wc, added, "replacement", found)
-
-    counts = {key: runner.tally.get(key, 0) - before.get(key, 0) for key in ("runs", "cached", "run_s")}
-    return {"wc": wc, "floor": found.floor, "tp": tp, "fits": fits, "errors": [str(error) for error in errors],
-            "distances": distances, "search": found, "counts": counts, "step": stepped.step,
-            "phases": dict(found.phases, tp=1, fit=sum(len(d) for d in distances.values()))}

@@ -44,16 +44,40 @@ def conditions(bench):
 
 
 def serialise_edge(result):
-    """One data edge's search, fit points and run counts, every time in seconds."""
+    """One data edge's search, the corner's tau, fit points and run counts, every time in seconds.
+
+    points are the runs the fit reads (six a side and their replacements); the search's own runs
+    are kept under search_points.
+    """
     found = result["search"]
     return {
         "wc_s": result["wc"], "tp_separation_s": result["tp_separation"], "nearest_s": result["nearest"],
-        "floor_s": found.floor, "floor_reason": found.floor_reason, "stages": found.stages,
-        "bracket_s": found.bracket, "lo_s": found.lo, "hi_s": found.hi, "fit_start": result["fit_start"],
-        "points": [asdict(p) for p in result["points"]], "tp_point": asdict(result["tp_point"]),
+        "floor_s": found.floor, "floor_reason": floor_reason(found), "stages": len(found.runs),
+        "bracket_s": found.hi - found.lo, "lo_s": found.lo, "hi_s": found.hi, "fit_start": result["fit_start"],
+        "points": [asdict(p) for p in result["points"]],
+        "search_points": [dict(asdict(run.point), phase=run.phase) for run in found.runs],
+        "tp_point": asdict(result["tp_point"]),
         "counts": result["counts"], "wall_s": result["wall_s"],
-        "stop_after_s": result["bench"].stop_after, "stop_estimate": result["stop_estimate"],
+        "stop_after_s": result["bench"].stop_after, "corner_tau": corner_tau_entry(found),
     }
+
+
+def floor_reason(found):
+    if found.reason == "bracket":
+        where = "the late line's wc" if found.line is not None else "the bracket's midpoint, no late line"
+        return f"bracket narrowed to {found.hi - found.lo:.1e} s before a run came within a floor of the late wc; {where}"
+    return (f"late line of {len(found.line.separations)} runs at {found.line.time:.4e} s after the edge, "
+            f"a run within one floor of its wc")
+
+
+def corner_tau_entry(found):
+    """The corner's tau as the search measured it, the stop time it set and the late read."""
+    source = found.tau_from or {}
+    return {"tau_s": found.tau, "measured": bool(source), "from_runs_s": source.get("separations_s"),
+            "from_s": source.get("from_s"), "to_s": source.get("to_s"), "runs_before": source.get("runs_before"),
+            "provisional_stop_after_s": source.get("provisional_stop_after_s"), "stop_after_s": found.stop_after,
+            "late_read_s": found.read_time, "offset_v": found.line.offset if found.line is not None else None,
+            "growth_tau_s": found.growth_tau}
 
 
 def char_document(cell, corner, conditions, parts):
@@ -68,7 +92,7 @@ def char_document(cell, corner, conditions, parts):
 
 
 CHAR_EDGE_KEYS = ("wc_s", "nearest_s", "floor_s", "floor_reason", "stages", "bracket_s", "fit_start", "counts",
-                  "convergence", "stop_after_s", "stop_estimate")
+                  "convergence", "stop_after_s", "corner_tau", "search_points")
 
 
 def read_char(build, cell, corner):
@@ -84,6 +108,7 @@ def read_char(build, cell, corner):
             if missing:
                 raise ValueError(f"{edge} data has no {', '.join(missing)}")
             raw["points"] = [Point(**p) for p in raw["points"]]
+            raw["search_points"] = [Point(**{k: v for k, v in p.items() if k != "phase"}) for p in raw["search_points"]]
             raw["tp_point"] = Point(**raw["tp_point"])
         for key in ("corner", "conditions", "delay"):
             if not isinstance(document.get(key), dict):
@@ -118,15 +143,17 @@ def side_entry(fit):
     }
 
 
-def stop_entry(estimate):
-    """The stop-time estimate of one edge, in ps."""
-    return {
-        "tau_ps": estimate["tau_s"] / PS, "side_taus_ps": {side: tau / PS for side, tau in estimate["taus_s"].items()},
-        "tp_ps": estimate["tp_s"] / PS, "deepest_ps": estimate["deepest_s"] / PS,
-        "tr_deepest_ps": estimate["tr_deepest_s"] / PS, "floor_ps": estimate["floor_s"] / PS,
-        "stop_after_ps": estimate["stop_after_s"] / PS,
-        "provisional_stop_after_ps": estimate["provisional_stop_after_s"] / PS,
-    }
+def tau_entry(corner_tau):
+    """The corner's tau of one edge, the stop time it set and the late read, in ps."""
+    def ps(value):
+        return None if value is None else value / PS
+    return {"tau_ps": ps(corner_tau["tau_s"]), "measured": corner_tau["measured"],
+            "from_ps": ps(corner_tau["from_s"]), "to_ps": ps(corner_tau["to_s"]),
+            "runs_before": corner_tau["runs_before"],
+            "provisional_stop_after_ps": ps(corner_tau["provisional_stop_after_s"]),
+            "stop_after_ps": ps(corner_tau["stop_after_s"]), "late_read_ps": ps(corner_tau["late_read_s"]),
+            "offset_mv": None if corner_tau["offset_v"] is None else corner_tau["offset_v"] * 1e3,
+            "growth_tau_ps": ps(corner_tau["growth_tau_s"])}
 
 
 def fit_document(cell, path):
@@ -230,10 +257,10 @@ def edge_entry(raw, tp, fits):
         "sides": sides, "noise_floor_ps": raw["floor_s"] / PS, "floor_reason": raw["floor_reason"],
         "fit_from_ps": raw["nearest_s"] / PS, "fit_start": raw["fit_start"],
         "search_stages": raw["stages"], "bracket_ps": raw["bracket_s"] / PS,
-        "stop_ps": raw["stop_after_s"] / PS, "stop_estimate": stop_entry(raw["stop_estimate"]),
+        "stop_ps": raw["stop_after_s"] / PS, "corner_tau": tau_entry(raw["corner_tau"]),
         "runs": raw["counts"],
         "convergence": raw["convergence"], "points": len(raw["points"]),
-        "multiple_crossings": crossing_counts(raw["points"] + [raw["tp_point"]], raw["wc_s"]),
+        "multiple_crossings": crossing_counts(raw["search_points"] + raw["points"] + [raw["tp_point"]], raw["wc_s"]),
     }
     entry["gate"] = gate(entry)
     return entry

@@ -1,0 +1,135 @@
+"""A converged point by the secant method on a synthetic flip-flop whose law bends far from wc."""
+import math
+from dataclasses import dataclass, replace
+
+import pytest
+
+from ivsyncwindow import char, convergence, secant
+from ivsyncwindow.search import CAPTURE, REJECT
+from test_secant import PS, TAU, VDD, Bench as SecantTestBench, Differential, InlineExecutor, printed
+
+EDGE = 912.5 * PS
+TP = 66.9 * PS
+DELAY = 20 * PS
+WINDOW = 0.9 * PS
+
+
+@dataclass
+class Bench(SecantTestBench):
+    clock_start: float = EDGE - 12.5 * PS
+
+    def with_step(self, step):
+        return replace(self, step=step)
+
+    def deck(self, separations):
+        return tuple(separations), self.stop, self.step
+
+
+class Flop:
+    """Master differential, master crossing and output crossing of one run, from one law.
+
+    Past bend_from the master crossing leaves the law by bend of tau an e-fold, as the output's
+    delay does on the cells, so the fit trims the window there. At half the step wc moves by
+    shift and every crossing by delay_shift.
+    """
+
+    def __init__(self, wc, bend_from=1e-15, bend=0.05, shift=2e-15, delay_shift=0.0, noise=5e-20):
+        self.differential = Differential(wc, noise=noise, seed=3)
+        self.wc, self.bend_from, self.bend, self.shift, self.delay_shift = wc, bend_from, bend, shift, delay_shift
+        self.executor = InlineExecutor()
+        self.decks = []
+
+    def master(self, distance):
+        crossing = TP - DELAY + TAU * math.log(WINDOW / distance)
+        if distance > self.bend_from:
+            crossing += self.bend * TAU * math.log(distance / self.bend_from)
+        return EDGE + max(crossing, 5 * PS)
+
+    def run(self, deck, files, expected, may_fail=(), tally=None):
+        separations, stop, step = deck
+        self.decks.append(deck)
+        [separation] = separations
+        wc = self.wc - (self.shift if step < 0.5 * PS else 0.0)
+        late = self.delay_shift if step < 0.5 * PS else 0.0
+        self.differential.wc = wc
+        reads = secant.read_times(stop - EDGE)
+        series, moved = self.differential.series(separation, reads)
+        distance = max(abs(moved), 1e-30)
+        values = {f"diff_{k}": printed(v) for k, v in enumerate(series)}
+        master = self.master(distance) + late
+        if moved > 0:
+            values.update({"final0": 0.0, "latch0": -VDD, "tout0": master + DELAY, "tfirst0": master + DELAY,
+                           "tlatchn0": master, "tlatchp0": EDGE - 5 * PS})
+        else:
+            values.update({"final0": VDD, "latch0": VDD, "tlatchp0": master})
+        if tally is not None:
+            tally["runs"] = tally.get("runs", 0) + 1
+        return values, f"deck{len(self.decks)}"
+
+
+SETTINGS = {"search": {"stop_doublings": 7}}
+
+
+@pytest.fixture(autouse=True)
+def synthetic_benches(monkeypatch):
+    """The synthetic bench reads the differential itself, so it stands in for the secant bench."""
+    monkeypatch.setattr(secant, "secant_bench",
+                        lambda bench, stop_after=None: bench if stop_after is None else replace(bench, stop_after=stop_after))
+
+
+def bench():
+    return Bench(stop_after=300 * PS, edge_time=EDGE)
+
+
+def test_converged_point_measures_tau_and_reaches_the_fit_with_six_points_a_side():
+    flop = Flop(6.67 * PS)
+    result = char.characterise_edge(bench(), flop, SETTINGS)
+    assert not result["errors"]
+    found = result["search"]
+    assert found.tau == pytest.approx(TAU, rel=0.03)
+    assert found.tau_from["runs_before"] <= len(found.runs)
+    assert result["bench"].stop_after == pytest.approx(secant.STOP_TAUS * found.tau_from["first_tau_s"]) or \
+        result["bench"].stop_after >= secant.STOP_TAUS * found.tau
+    for side in (CAPTURE, REJECT):
+        fit = result["fits"][side]
+        assert len(fit.samples) >= secant.FIT_SIDE_POINTS
+        # the law bends past 1e-15 s, so every sample the fit keeps lies inside it
+        assert fit.samples[-1].distance <= 1e-15 * (1 + 1e-9)
+        assert fit.tau == pytest.approx(TAU, rel=2e-3)
+    start = result["fit_start"]
+    assert start["start_s"] == pytest.approx(char.FIT_START_FLOORS * found.floor)
+    # the first six a side reached out to 1e-14 s and the trimmed window got points in its gaps
+    assert any(start["replaced_s"][side] for side in (CAPTURE, REJECT))
+    phases = {run.phase for run in found.runs}
+    assert "floor" in phases
+
+
+def test_trimmed_side_without_replacements_fails_by_name(monkeypatch):
+    monkeypatch.setattr(char, "REPLACE_ROUNDS", 0)
+    result = char.characterise_edge(bench(), Flop(6.67 * PS), SETTINGS)
+    assert any("points in the fit window" in error for error in result["errors"])
+
+
+def test_half_step_runs_the_full_steps_distances_about_its_own_wc():
+    flop = Flop(6.67 * PS)
+    result = char.characterise_edge(bench(), flop, SETTINGS)
+    report = convergence.check(result["bench"], flop, result, SETTINGS)
+    assert report["divisor"] == 2
+    assert report["wc_shift_ps"] == pytest.approx(-2e-15 / PS, abs=0.01 * result["nearest"] / PS)
+    half = [deck for deck in flop.decks if deck[2] < 0.5 * PS]
+    wc_half = result["wc"] + report["wc_shift_ps"] * PS
+    for side in (CAPTURE, REJECT):
+        direction = 1 if side == CAPTURE else -1
+        for distance in report["sides"][side]["distances_ps"]:
+            assert any(abs(deck[0][0] - (wc_half + direction * distance * PS)) < 1e-26 for deck in half)
+        assert report["sides"][side]["spread"]["tau"] < 1e-3
+    # the finer step's search ends at a hundredth of the nearest fit distance
+    assert report["half_step_search_runs"] < len(result["search"].runs)
+
+
+@pytest.mark.parametrize("delay_shift, passed", [(0.0, True), (0.02 * TP, False)])
+def test_half_step_tp_spread_gates_the_edge(delay_shift, passed):
+    flop = Flop(6.67 * PS, delay_shift=delay_shift)
+    result = char.characterise_edge(bench(), flop, SETTINGS)
+    report = convergence.check(result["bench"], flop, result, SETTINGS)
+    assert (report["worst_by_figure"]["tp"]["spread"] <= 0.01) is passed
