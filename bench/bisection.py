@@ -245,6 +245,7 @@ def characterise_edge(bench, simulator, settings):
         "label": label, "search": found, "wc": wc, "nearest": nearest, "tp": tp, "tp_separation": tp_separation,
         "fits": fits, "errors": errors, "points": points, "tp_point": tp_point, "samples": samples,
         "counts": counts, "latch_sign": sign, "bench": bench, "stop_estimate": estimate,
+        "perturbed_points": perturbed_found.points + perturbed_points,
         "fit_start": {"perturbed_step_s": perturbed_bench.step, "perturbed_wc_s": perturbed_wc,
                       "perturbed_floor_s": perturbed_found.floor, "perturbed_stages": perturbed_found.stages,
                       "base_s": base, "sides": start_table},

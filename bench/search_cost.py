@@ -116,8 +116,8 @@ def bisection_point(bench, simulator, settings):
     full = {"search": {"runs": searched, "cpu_s": run_seconds(simulator, found.points)},
             "tp": {"runs": 1, "cpu_s": run_seconds(simulator, [result["tp_point"]])},
             "fit": {"runs": len(fit_points), "cpu_s": run_seconds(simulator, fit_points)}}
-    rest_cpu = counts["run_s"] - sum(phase["cpu_s"] or 0.0 for phase in full.values())
-    full["perturbed step and probes"] = {"runs": total - searched - 1 - len(fit_points), "cpu_s": rest_cpu}
+    full["perturbed step and probes"] = {"runs": total - searched - 1 - len(fit_points),
+                                         "cpu_s": run_seconds(simulator, result["perturbed_points"])}
     entry = {"method": "bisection", "full": full,
              "half": half_step(result["convergence"], simulator, RecordedBisection.made), "floor_s": found.floor,
              "corner_tau_ps": result["stop_estimate"]["tau_s"] / PS,
