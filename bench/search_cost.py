@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT / "src"))
 sys.path.insert(0, str(ROOT / "bench"))
 
 import bisection  # noqa: E402
-from ivsyncwindow import cells, char, convergence, kit as kitlib, testbench  # noqa: E402
+from ivsyncwindow import cells, char, convergence, kit as kitlib, recovery, testbench  # noqa: E402
 from ivsyncwindow.pool import Simulator  # noqa: E402
 from ivsyncwindow.search import CAPTURE, REJECT  # noqa: E402
 
@@ -49,6 +49,8 @@ def figures(result, report):
         "window_ps": {side: fits[side].window / PS for side in SIDES},
         "fit_from_s": result["nearest"],
         "fit_points": {side: len(fits[side].samples) for side in SIDES},
+        "window_read_s": {side: [fits[side].samples[0].distance, fits[side].samples[recovery.WINDOW_POINTS - 1].distance]
+                          for side in SIDES},
         "half_step_spread": {side: report["sides"][side]["spread"] for side in SIDES},
         "half_step_divisor": report["divisor"],
     }
@@ -198,8 +200,9 @@ def report(args):
               "measured floor (the late line's residual with its four floor runs) and the bisection's final bracket.", "",
               "| cell | corner | data | wc secant (ps) | wc less bisection (s) | floor secant / bisection (s) "
               "| wc difference in secant floors | Tp (%) | tau capture / reject (%) | C capture / reject (%) "
-              "| fit from secant / bisection (s) | half-step tau spread secant / bisection, capture; reject (%) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| fit from secant / bisection (s) | C read from, secant / bisection, capture; reject (s) "
+              "| half-step tau spread secant / bisection, capture; reject (%) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for record in records:
         for point in record["points"]:
             methods = {entry["method"]: entry for entry in point["methods"]}
@@ -207,6 +210,8 @@ def report(args):
                 continue
             new, old = methods["secant"], methods["bisection"]
             shift = new["wc_s"] - old["wc_s"]
+            reads = "; ".join("{:.1e} to {:.1e} / {:.1e} to {:.1e}".format(*new["window_read_s"][side], *old["window_read_s"][side])
+                              for side in SIDES)
             spreads = "; ".join(f"{new['half_step_spread'][side]['tau'] * 100:.3f} / "
                                 f"{old['half_step_spread'][side]['tau'] * 100:.3f}" for side in SIDES)
             lines.append(
@@ -217,7 +222,7 @@ def report(args):
                 f"{percent(new['tau_ps'][REJECT], old['tau_ps'][REJECT])} "
                 f"| {percent(new['window_ps'][CAPTURE], old['window_ps'][CAPTURE])} / "
                 f"{percent(new['window_ps'][REJECT], old['window_ps'][REJECT])} "
-                f"| {new['fit_from_s']:.2e} / {old['fit_from_s']:.2e} | {spreads} |")
+                f"| {new['fit_from_s']:.2e} / {old['fit_from_s']:.2e} | {reads} | {spreads} |")
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"wrote {args.out}")
 

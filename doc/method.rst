@@ -166,45 +166,51 @@ None of the mends ran every deck, so the cell stays listed in ``signoff/pending`
 Search for wc
 -------------
 
-The search starts from plus and minus 60 ps and widens until the two ends capture different values. Each stage then runs P separations inside the bracket side by side, one instance a deck, and keeps the adjacent pair across the flip. Outcomes must stay monotonic in separation, and where they do not the search stops and records the floor. Batch decks of K instances, each repeating both bracket ends, are supported and fall back to one instance a deck at their floor. K = 1 and P = 2 are set from ``bench/deck_size.py`` (``reports/deck_size.md``), which narrows one bracket from plus and minus 60 ps to 1e-15 s with every deck size on DFFHQNx1_ASAP7_75t_R with rising data. Every batch size took more CPU time than single-instance decks at both CI corners (K = 8 took 3.8 and 4.6 times as much) and none reached the depth sooner on two cores. A plain bisection (P = 1) took 28 % (0.70 V) and 14 % (0.50 V) less CPU time than P = 2, but a stage of one separation is always monotonic against its bracket ends, so it can never show the noise floor. P = 2 is the least P that can, and it is kept.
+``ivsyncwindow char`` finds wc by a secant iteration on the master latch's differential (``secant.search``), one instance a deck on ``decks/secant.sp.j2``. Each run is still classified by its outcome at the stop time, a run's outcome alone moves a bracket end, every step lies strictly inside the bracket, and an instance that settles to neither rail is never classified. The deck also reads the master differential on one grid for every corner: from 5 ps after the measured clock edge, 40 reads a doubling of the time, so a read lies within 0.28 tau of any time from 16 tau on whatever tau is, and runs made before tau is known share their reads with later ones (about 280 reads a run at 0.70 V and 480 at 0.40 V).
 
-Instances in one deck share the time steps, and the step itself moves wc: at 0.70 V a 0.1 % change of the maximum step moved wc by 1e-16 s and halving it by 2.2e-15 s. Resolving times near wc are therefore only comparable between runs of the same deck size and step, and every fit point is run one instance a deck about the wc of its own step.
+The differential grows as exp(t/tau) from wc, so its range that is linear in the separation shrinks with time: on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c it is about 8e-15 s either side of wc 100 ps after the edge and 5e-18 s at 200 ps. Each step is the first of these that lies inside the bracket:
 
-An instance that settles to neither rail is never classified. Its deck runs once more at twice the stop time, and then the search fails.
+- the wc of the late line (below) once three runs are on it;
+- the root of the straight line through the two runs that stay inside 0.3 of the supply longest, at the latest read they share; from 2 tau on, once tau is known, its slope is carried by exp(t/tau) to the last read at which the nearer run is still inside the range, and the root is taken from that run there;
+- that root reflected about the bracket end it overshoots;
+- regula falsi on the bracket ends with the Illinois halving;
+- the bracket's midpoint.
 
-The bisection's final bracket (3.44e-20 s on most edges of the release build) is not a measured noise floor. A stage of two separations sees noise only where outcomes stop being monotonic, and the floor reason "not reached" says that they never did. The noise was measured with the secant deck (``decks/secant.sp.j2``) by ``python3 bench/search_cost.py --scan`` on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c. Sixteen runs placed at random (seed 1) within 2e-19 s of wc scattered about the straight line of the master differential 16 tau after the edge by 5.5e-20 s rms with rising data (largest 1.6e-19 s) and 1.3e-20 s rms with falling data, referred to the separation. Fifty-one runs 2e-21 s apart gave 1.2e-20 s with falling data. With rising data they gave 1.1e-19 s (one run 5.3e-19 s off), but their fitted slope over so short a span is a quarter of the random runs' slope, which inflates that figure. The 1e-19 s target is therefore one to ten times the noise, not far above it.
+Beyond about 1 ps from wc the differential is saturated at every read, and the steps are bisections (four to six of them from plus and minus 60 ps).
 
-A secant search on the master differential (``secant.search``) is built to replace the bisection, and ``ivsyncwindow char`` does not use it yet. It runs one instance a deck on ``decks/secant.sp.j2``, which also reads the differential every tau/4 after the edge. Each step is the root of the two runs that stay inside 0.3 of the supply longest, at the latest read they share, and the search ends on a least-squares line through the runs inside 0.15 of the supply 16 tau after the edge. The differential still holds a few millivolts at wc, so the same runs are read one tau earlier and wc is where the two roots meet for a constant offset. The floor is that line's residual referred to the separation, and the search ends once five runs lie on the line and one lies within a floor of its wc. ``secant.converged_point`` then places six points a side in ln from a thousand floors out to 1e-14 s (or to where the search's own runs show the master's slope leaving 1 %), fills the widest gaps of a window that the fit trims below six, and repeats the point at half the step, seeded from the full step's wc and run on its window. ``reports/search_cost.md`` gives 56 and 58 runs a converged point on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c against 178 and 166 today. The line's floor (8.3e-21 and 9.9e-21 s) lies below the noise that the random runs show with rising data, and tau moved from the bisection's by up to 0.24 % with the fit start at a thousand floors and 0.29 % at three thousand, so the method is not switched over yet.
+At wc the differential is not zero: it holds a few millivolts that decay with time (``offset_mv`` in the JSON), so a root read early lies on the reject side. The search ends on the late line, the least-squares line of the differential against the separation through every run inside 0.15 of the supply at the first read from 16 tau after the edge. The same runs are read again at the read nearest one tau earlier, and wc is where the two roots meet for a constant offset.
 
-ngspice 45 keeps 11 significant digits of a number inside a B-source expression. The separation deck writes the data edge's midpoint (near 0.9 ns) as one number in its tanh source, so separations fall on a grid of about 1e-20 s, and two separations closer than that run the same deck. ``bench/bsource_digits.py`` shows it: two midpoints 3e-21 s apart near 0.9 ns, each written as one number, gave the same crossing to 15 printed digits, while the same midpoints written as whole picoseconds plus a remainder, as the secant deck writes them, gave crossings 2.999e-21 s apart. The separation deck keeps its form until the search is replaced, because its cached results would otherwise all change.
+Noise floor
+~~~~~~~~~~~
 
-Stop time
----------
+The floor is the late line's residual, referred to the separation (root mean square, n - 2 degrees of freedom), or the distance by which its wc lies outside the bracket where that is larger. The runs that the steps place lie within a few floors of one another, where the solver's error is nearly the same from run to run: with rising data at tt_0p70v_25c the line through them alone had a residual of 8.3e-21 s, while sixteen runs at random within 2e-19 s of wc scattered about it by 5.5e-20 s (``bench/search_cost.py --scan`` at commit 0eebd7b). So as soon as three runs are on the late line, four more go out at a quarter and a half of the late read's linear range either side of that line's wc. The range comes from the slope of the widest pair of runs that share a read inside 0.3 of the supply from 2 tau on, carried to the late read by exp(t/tau). The search then ends once five runs are on the line and one lies within one floor of its wc, because a further run there would land within the scatter of the runs already made. A bracket narrower than 1e-22 s, which the deck cannot place (it writes the data edge as whole picoseconds plus a remainder), also ends it. On the three edges of ``reports/search_cost.md`` the floor came out 3.3e-20 s (rising data) and 1.1e-20 s (falling data) at tt_0p70v_25c and 4.3e-20 s at tt_0p50v_25c, and wc lay 0.6, 2.4 and 3.7 floors from the bisection's. ``bench/noise_scan.py`` runs the scans about the search's wc again with this search.
 
-No setting is keyed by a corner. The stop time of each corner and data edge must cover the deepest separation the search will run, so it is estimated from that edge's own runs in two parts. The search first runs with a stop time of one clock phase after the measured edge. A deck with an instance that has not settled runs again at twice the stop time, up to four times, and the longer stop time is kept for the stages that follow. Once the bracket is below 1e-17 s, tau is estimated on each side from a straight line through the master crossings of the points within 1000 brackets of wc, and the larger of the two is used. The stop time is then
+The fit starts a thousand floors from wc (``char.FIT_START_FLOORS``): 3.3e-17 and 1.1e-17 s on those edges, where the bisection method's perturbed step had started the fit at 5.6e-17 and 1.0e-17 s.
 
-.. math::
+The corner's tau and the stop time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-   T_{stop} = T_r(d_0) + \tau \ln(d_0 / d_{floor}) + T_p
-
-where d0 is the nearest capture, Tr(d0) its output crossing, d_floor the search's target bracket of 1e-19 s and Tp the clock-to-output delay of the farthest capture. This equals Tp + tau·ln(C/d_floor) with C read at d0, and the last Tp leaves the output and the master time to settle to their rails. The rest of the search, the fit points, the perturbed step and the half-step check all run at this stop time, which the JSON states per edge with its estimate. On the eighteen edges of the release build (``reports/flipflops.md`` and DFFHQNx1_ASAP7_75t_R at tt_0p50v_25c) the estimate came out between 0.0 and 16.3 % above the fitted tau, so the stop time errs long. An instance that still does not settle runs again at twice the stop time.
+No setting is keyed by a corner, and no tau is carried from one corner to another (13.6 ps at 0.70 V is nine times too small at 0.50 V). The search measures tau itself, from the growth of two runs' differentials: read together, they differ by the gain times their separation, so the offset that both hold drops out, and the difference grows as exp(t/tau) while both are inside 0.3 of the supply. Its growth is fitted over the later half of that time, and it counts once the half starts 2 tau after the edge, spans 3 tau and holds eight reads. Of the pairs that qualify the one that stays inside longest is taken, and a later pair that stays inside longer refines tau. On the release run (``reports/supply_column.md``) it was within a few percent of the fitted tau. Until tau is known the stop time is one clock phase after the edge, and a deck whose instance has not settled runs again at twice the stop time, at most seven times (38 ns). From then on the stop time is 28 tau, and only grows when tau is refined. An instance that still has not settled runs once more with the time its own differential needs to grow from its last read to the supply at that tau, and six tau more for the output, and then the search fails. The late read and the step's carry both follow the measured tau.
 
 The points of the first part keep their shorter or longer stop time. The crossings before the stop do not depend on it, because the maximum step and the first step are set by the step and not by the run's length: three separations of DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c (wc + 1e-15 s, wc - 1e-15 s and wc + 1e-12 s) gave the same master and output crossings to every printed digit at stop times of 350, 450 and 900 ps.
 
-The search stops at its target bracket, at its monotonic floor, or at the stage cap derived from the shrink factor.
+Instances in one deck share the time steps, and the step itself moves wc: at 0.70 V a 0.1 % change of the maximum step moved wc by 1e-16 s and halving it by 2.2e-15 s. Resolving times near wc are therefore only comparable between runs of the same step, and every fit point is run one instance a deck about the wc of its own step.
+
+The method before
+~~~~~~~~~~~~~~~~~
+
+Up to commit 0eebd7b the search was a classification bisection, two separations a stage, with a search at a step shortened by a part in a thousand and fit-start probes. That method is kept in ``bench/bisection.py`` for the benchmark and nothing else. ``bench/search_cost.py`` characterises an edge by both methods in one empty build folder (``reports/search_cost.md``): on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c a converged point, with its half-step check, took 57 runs and 55 CPU-seconds with rising data and 59 runs and 57 CPU-seconds with falling data, against 178 and 166 runs and 166 and 161 CPU-seconds, and at tt_0p50v_25c with rising data 60 runs and 155 CPU-seconds against 189 and 376. Tp agreed to the printed digit. tau agreed within 0.1 % on both sides at 0.70 V, and at 0.50 V within 0.08 % on the capture side and 0.25 % on the reject side, where the half step itself moved tau by 0.17 to 0.28 % in both methods. C differs by 0.4 to 3.7 %, because the nearest three of six points a side span a decade, where the bisection's nearest three spanned an eighth of one, and C is read at them.
+
+The bisection method's final bracket (3.44e-20 s on most edges) was not a measured floor: a stage of two separations sees noise only where outcomes stop being monotonic. Its deck wrote the data edge's midpoint as one number in a B-source, and ngspice 45 keeps 11 significant digits of such a number, so separations fell on a grid of about 1e-20 s near 0.9 ns (``bench/bsource_digits.py``: two midpoints 3e-21 s apart written as one number gave the same crossing to 15 printed digits, while written as whole picoseconds plus a remainder, as the secant deck writes them, they gave crossings 2.999e-21 s apart). The separation deck keeps its form for playback and the sample tests, which run at a hundred floors or more from wc.
 
 Fit window
 ----------
 
-The search narrows to 1e-19 s or to its monotonic floor. A second, short search then runs at a maximum step shortened by a part in a thousand, starting a hundred floors either side of wc. Fit points are run at eight distances a decade from a hundred floors out to 1e-14 s on each side, and at four distances a decade out to 3.2e-16 s at the shortened step (or a decade past the first of them, where a high floor puts that farther), each placed about its own step's wc. A step is never compared at a fixed wi, because a 0.1 % change of the step moves wc by about 1e-16 s.
+Six distances a side are spread evenly in ln from the fit start to each side's outer end, one instance a deck about the search's wc. The outer end is read off the search's own runs: the farthest of them whose master slope, the change of crossing per e-fold between neighbouring runs, is still within 1 % of the deepest such slope, or 1e-14 s where the runs give fewer than two slopes. A run that resolves to the other side of wc fails the edge by name.
 
-Where fit points resolve to the other side of wc, the two-separation stages of the search met a floor they could not see. The floor then becomes the farthest such distance and the fit starts at least a hundred floors out. DHLx1_ASAP7_75t_L at ss_0p63v_100c with rising data gave a capture at 1e-17 s, rejects at 1.33e-17 and 1.78e-17 s and captures from 2.37e-17 s on, after a search that had stayed monotonic down to a bracket below 1e-19 s, so its fit starts at 1.78e-15 s.
+The fit then keeps, from the fit start outwards, the points whose master local slope, taken over a decade either side of each point, stays within 1 % of its value at the nearest point. A side left with fewer than six gets new points at the middle in ln of the widest gaps of what it kept, for at most two rounds, so no side reaches the fit with fewer than six points, and otherwise it fails by name, as does a side with a point whose residual exceeds 1 % of its crossing time. The JSON gives the distances, the outer ends and the points added (``fit_start``), and keeps the master's and the output's local slopes side by side. On falling data at tt_0p70v_25c the reject side's outer end came out 1.9e-15 s and three points were added (``reports/search_cost.md``).
 
-The fit starts at the nearest of those distances from which every master crossing (and on the capture side every output crossing) at the shortened step agrees with the base step within 1 % of tau. The same rule serves every cell and corner, and ``config/`` holds no fit start. A cell and edge where even the farthest distance disagrees fails by name.
-
-The window's outer end is where the master's local slope, taken over a decade either side of each point, leaves 1 % of its value at the nearest point. A side with fewer than six points in its window gets a point in every gap of the window and one beyond it, for at most two rounds, and then fails by name, as does a side with a point whose residual exceeds 1 % of its crossing time. The JSON keeps the master's and the output's local slopes side by side.
-
-On DFFLQNx2_ASAP7_75t_SL at tt_0p70v_25c the master's local slope stays within 1 % from the fit start out to 2.4e-15 to 1.3e-14 s, and tau is 7.52 to 7.66 ps (``reports/ci_sample.md``). The output's local slope is 6.1 to 6.8 ps over the same distances, about 13 % below the master's, because the latch-to-output delay falls by about 1 ps for every e-fold toward wc. The output fit read this drift as a cell with no flat stretch and gave a tau 8 % low. On the capture side the three nearest points give C values that spread by 2.9 % (rising data) and 6.7 % (falling data), and that spread is reported with C.
+On DFFLQNx2_ASAP7_75t_SL at tt_0p70v_25c the master's local slope stayed within 1 % from the fit start out to 2.4e-15 to 1.3e-14 s in the bisection method's runs (``reports/ci_sample.md`` at commit ecee147), and the output's local slope was about 13 % below the master's over the same distances, because the latch-to-output delay falls by about 1 ps for every e-fold toward wc. The output fit read this drift as a cell with no flat stretch and gave a tau 8 % low, which is why tau is read on the master.
 
 Tolerance ladder
 ----------------
@@ -214,7 +220,7 @@ Tolerance ladder
 Convergence
 -----------
 
-A short fresh search at half the maximum step starts a hundred floors either side of wc, widens by decades until its ends straddle the flip, narrows to a hundredth of the nearest fit distance, and measures the shift of wc. Six fit points a side, spread over the window, and the Tp separation are then run at half step about the half-step wc, one instance a deck. Tp, tau and C are fitted from them exactly as from the full-step points, the reject side taking its latch-to-output delay from the half-step capture side.
+A secant search at half the maximum step, at the corner's tau and stop time, starts 1e-14 s either side of the full step's wc, widens by decades until its ends straddle the flip, and ends on its late line or once its bracket is a hundredth of the nearest fit distance (at the bracket's midpoint where fewer than three runs reached the late read), without floor runs. It measures the shift of wc. Six of the full step's fit distances a side (all of them where the fit kept six) and the Tp separation are then run at half step about the half-step wc, one instance a deck. Tp, tau and C are fitted from them exactly as from the full-step points at the same distances, the reject side taking its latch-to-output delay from the half-step capture side.
 
 Where the Tp or tau spread is above 1 %, the same distances and the Tp separation run again at a quarter of the maximum step, about the quarter step's own wc. The edge is written if the full step agrees with the quarter step within 1 % in Tp and tau, because the half step is then the outlier, and the half step's spread stays in ``signoff/pending`` as ``ivs:half-step:<cell>:<corner>``, a listed figure. A step effect seen at one step alone is not enough to leave an edge out, as the case of DFFHQNx3_ASAP7_75t_L below shows. A Tp or tau spread above 1 % at the quarter step too leaves the cell at that corner out of the written Liberty file, removes a file that an earlier run wrote there, and is listed in ``signoff/pending`` as ``ivs:convergence:<cell>:<corner>`` with the spread. C is extrapolated to Tm = 0, so its relative change is about Tm/tau (about ten at the window) times that of tau. A C spread above 1 % is therefore listed as ``ivs:window-spread:<cell>:<corner>`` but the edge is still written, because the written window is judged at unseen separations by playback.
 

@@ -4,6 +4,7 @@ import re
 import pytest
 
 from ivsyncwindow import decks, kit as kitlib, testbench
+from ivsyncwindow.kit import Corner
 
 PS = 1e-12
 SEPARATIONS = [-60 * PS, 6.695 * PS, 60 * PS]
@@ -174,3 +175,36 @@ def test_delay_and_capacitance_decks_end_a_third_of_a_step_past_whole_steps(divi
                                                  (1e-9, 1e-9 + 1.1 * 0.5 * PS, 6), (1e-9, 0.5e-9, 4)])
 def test_run_end_counts_whole_steps_past_the_later_time(last, covers, whole):
     assert decks.run_end(last, 0.5 * PS, covers) == pytest.approx(last + (whole + 1 / 3) * 0.5 * PS, rel=1e-15)
+
+
+# the maximum step by supply
+
+RUNG = {"step_ps": 0.5, "options": "", "supply_step_ps": {"0.50": 1.0, "0.40": 2.0}}
+
+
+@pytest.mark.parametrize("vdd, step", [(0.70, 0.5), (0.501, 0.5), (0.50, 1.0), (0.45, 1.0), (0.401, 1.0),
+                                       (0.40, 2.0), (0.35, 2.0)])
+def test_supply_step_is_the_entry_of_the_lowest_supply_at_or_above(vdd, step):
+    assert testbench.supply_step(RUNG, "base", vdd) == step
+
+
+def test_supply_step_entries_in_either_order_give_the_same_step():
+    reversed_rung = dict(RUNG, supply_step_ps={"0.40": 2.0, "0.50": 1.0})
+    for vdd in (0.70, 0.45, 0.40):
+        assert testbench.supply_step(reversed_rung, "base", vdd) == testbench.supply_step(RUNG, "base", vdd)
+
+
+@pytest.mark.parametrize("entries, message", [
+    ({"low": 1.0}, "is not a number"), ({"0.50": "fine"}, "is not a number"), ({"0.50": 0.0}, "not a positive step"),
+    ({"0.50": True}, "not a positive step"), ([1.0], "is not a table")])
+def test_garbled_supply_step_fails_by_name(entries, message):
+    with pytest.raises(ValueError, match=message):
+        testbench.supply_step(dict(RUNG, supply_step_ps=entries), "base", 0.45)
+
+
+def test_separation_bench_takes_the_supply_step_and_delay_benches_the_rung_step():
+    settings = testbench.load_settings()
+    settings["ladder"]["base"] = dict(settings["ladder"]["base"], supply_step_ps={"0.45": 1.5})
+    low = Corner("tt_0p45v_25c", "tt", 0.45, 25.0)
+    assert testbench.conditions(settings, None, low).step_ps == 1.5
+    assert testbench.conditions(settings, None).step_ps == settings["ladder"]["base"]["step_ps"]

@@ -591,7 +591,7 @@ def search(runner, prior=None, tau=None, run_limit=RUN_LIMIT, spread=True, narro
     read from LATE_TAUS (16) tau after the edge. At wc the differential still holds an offset of a
     few millivolts, so the same runs are read again at the read nearest one tau earlier, and wc is
     where the two roots meet for a constant offset. Over 51 runs 2e-21 s apart about wc on the cell
-    above (``bench/search_cost.py --scan``, reads every tau / 4), the root read at 15 tau lay
+    above (``bench/search_cost.py --scan`` at commit 0eebd7b, reads every tau / 4), the root read at 15 tau lay
     7.7e-20 s (rising data) and 3.6e-20 s (falling data) and the one read at 16 tau 2.8e-20 and
     1.3e-20 s on the reject side of the corrected wc. Sixteen runs at random within 2e-19 s of wc
     scattered about the line by 5.5e-20 s rms with rising data and by 1.3e-20 s rms with falling data.

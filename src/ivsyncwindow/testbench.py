@@ -45,14 +45,40 @@ class Conditions:
         return self.step_ps * PS
 
 
-def conditions(settings, cell=None):
-    """Slews, load, phase, and the step and tolerances of the cell's own ladder rung, else the default rung."""
+def supply_step(ladder, name, vdd):
+    """The rung's maximum step at a supply: the entry of supply_step_ps for the lowest supply at or above vdd.
+
+    Without such an entry the rung's own step_ps holds.
+    """
+    step = ladder["step_ps"]
+    entries = ladder.get("supply_step_ps", {})
+    if not isinstance(entries, dict):
+        raise ValueError(f"ladder rung {name!r}: supply_step_ps is not a table of supply to step")
+    chosen = None
+    for supply, value in entries.items():
+        try:
+            supply_v, value_ps = float(supply), float(value)
+        except (TypeError, ValueError):
+            raise ValueError(f"ladder rung {name!r}: supply_step_ps entry {supply!r} = {value!r} is not a number") from None
+        if isinstance(value, bool) or not value_ps > 0:
+            raise ValueError(f"ladder rung {name!r}: supply_step_ps entry {supply!r} = {value!r} is not a positive step")
+        if vdd <= supply_v + 1e-9 and (chosen is None or supply_v < chosen[0]):
+            chosen = (supply_v, value_ps)
+    return step if chosen is None else chosen[1]
+
+
+def conditions(settings, cell=None, corner=None):
+    """Slews, load, phase, and the step and tolerances of the cell's own ladder rung, else the default rung.
+
+    Given a corner, the step is the rung's entry for the corner's supply (supply_step).
+    """
     name = getattr(cell, "ladder", "") or settings["step_ladder"]
     if name not in settings["ladder"]:
         raise KeyError(f"ladder rung {name!r} is not in config/settings.toml")
     ladder = settings["ladder"][name]
+    step = ladder["step_ps"] if corner is None else supply_step(ladder, name, corner.vdd)
     return Conditions(clock_slew_ps=settings["clock_slew_ps"], data_slew_ps=settings["data_slew_ps"],
-                      load_ff=settings["load_ff"], phase_ps=settings["phase_ps"], step_ps=ladder["step_ps"],
+                      load_ff=settings["load_ff"], phase_ps=settings["phase_ps"], step_ps=step,
                       options=ladder["options"])
 
 
@@ -189,4 +215,4 @@ def separation_bench(cell, corner, edge, netlist, kit, conditions, stop_after=No
 
 
 def make_bench(cell, corner, edge, netlist, kit, settings, stop_after=None):
-    return separation_bench(cell, corner, edge, netlist, kit, conditions(settings, cell), stop_after)
+    return separation_bench(cell, corner, edge, netlist, kit, conditions(settings, cell, corner), stop_after)
