@@ -1,13 +1,19 @@
 import math
+import sys
 from dataclasses import dataclass, field, replace
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from ivsyncwindow import convergence, recovery, search, table
-from ivsyncwindow.search import CAPTURE, REJECT, Runner, Search
+from ivsyncwindow import convergence, recovery, table
+from ivsyncwindow.search import CAPTURE, REJECT, Search
 from test_search import Bench as SearchBench, InlineExecutor
+
+# the bisection method's finer-step search, so that these tests judge the report and its gate alone
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+from bisection import BisectionLocate  # noqa: E402
 
 PS = 1e-12
 VDD = 0.7
@@ -77,19 +83,6 @@ class Synthetic:
                 values.update({f"final{index}": VDD, f"latch{index}": VDD, f"tout{index}": 0.0,
                                f"tlatchp{index}": master})
         return values, f"deck{len(self.decks)}"
-
-
-class BisectionLocate:
-    """A finer step's wc by the classification bisection, so that these tests judge the report and its gate alone."""
-
-    def __init__(self, bench, simulator, edge_result, divisor):
-        self.runner = Runner(bench.with_step(bench.step / divisor), simulator)
-        found = search.search_about(self.runner, edge_result["wc"], recovery.FLOOR_MARGIN * edge_result["search"].floor,
-                                    edge_result["nearest"] / recovery.FLOOR_MARGIN, 1, 2)
-        self.wc, self.search_runs, self.floor = found.wc, len(found.points), found.floor
-
-    def run(self, separations):
-        return [p for group in self.runner.run_groups([[s] for s in separations], 0) for p in group]
 
 
 def edge_result(simulator, bench):

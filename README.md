@@ -67,7 +67,7 @@ The project is signed off by the `signoff` command installed on the machine. CI 
 | `decks/` | ngspice deck templates |
 | `templates/` | Liberty template |
 | `config/` | cell list, corners, CI sample, measurement settings and tolerance ladder |
-| `bench/` | benchmarks read by a person choosing settings: the cost of a converged point by the secant and the bisection methods (`search_cost.py`, with the bisection kept in `bisection.py`), the noise scan, the tolerance ladder and deck sizes |
+| `bench/` | benchmarks for choosing settings: the cost of a converged point by the secant and the bisection methods (`search_cost.py`, with the bisection kept in `bisection.py`), the noise scan, the tolerance ladder and deck sizes |
 | `synth/`, `sta/` | the two-flop chain and its Yosys script, the mapping script of the kinds' designs, the equivalence testbench template, and the OpenSTA script |
 | `signoff/` | sign-off configurations, locked limits, pending list |
 | `libs/`, `reports/` | committed Liberty samples and the CI sample report, each naming its generator |
