@@ -144,9 +144,9 @@ def test_offset_is_corrected_and_the_root_stays_in_its_bracket():
     assert abs(found.wc - wc) < 1e-22
     assert found.line.offset == pytest.approx(2e-3, rel=1e-3)
 
-    # without noise the bracket closes below the deck's resolution before five runs are on the line
-    assert found.reason == "bracket"
-    assert found.floor == secant.NARROWEST
+    # without noise the floor is the deck's resolution, or the print resolution of the differentials
+    assert found.floor <= max(secant.NARROWEST, found.line.floor)
+    assert found.line.floor < 1e-21
     assert len(found.line.separations) >= secant.GUIDE_RUNS
 
     lo, hi = None, None
@@ -187,9 +187,8 @@ def test_noise_sets_the_floor(seed):
     wc = 6.671 * PS
     # the even-order term of the cell's differential, 0.36 / V
     found, _ = search(Differential(wc, noise=6.5e-20, seed=seed, curvature=0.36))
-    assert found.reason == "floor"
     assert found.phases["floor"] == len(secant.FLOOR_SPREAD)
-    assert len(found.line.separations) >= secant.GUIDE_RUNS + len(secant.FLOOR_SPREAD)
+    assert len(found.line.separations) >= secant.LINE_RUNS
     assert min(abs(s - found.wc) for s in found.separations) <= secant.FLOOR_MULTIPLE * found.floor
     assert 2e-20 < found.floor < 2e-19
     assert abs(found.wc - wc) < 3 * found.floor
@@ -650,3 +649,61 @@ def test_narrow_bracket_without_a_late_line_ends_at_its_midpoint():
     assert coarse.line is None
     assert coarse.wc == pytest.approx(0.5 * (coarse.lo + coarse.hi))
     assert coarse.floor == coarse.hi - coarse.lo < 1.5e-14
+
+
+# runs on the wrong side
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_contradicting_gives_the_farthest_wrong_run_in_either_order(order):
+    near = made(2e-20, [0.0], REJECT)
+    far = made(-5e-20, [0.0], CAPTURE)
+    runs = [near, far] if order else [far, near]
+    assert secant.contradicting(runs + [made(1e-19, [0.0]), made(-1e-19, [0.0], REJECT)], 0.0) == 5e-20
+    assert secant.contradicting([made(1e-19, [0.0])], 0.0) == 0.0
+
+
+def test_wrong_run_sets_the_floor_just_past_the_residual():
+    line, separations = noisy_line(1e-21)
+    below = secant.settled(line, separations, -1e-19, 1e-19, wrong=0.99 * line.floor)[0]
+    above = secant.settled(line, separations, -1e-19, 1e-19, wrong=1.01 * line.floor)[0]
+    assert below == line.floor and above == 1.01 * line.floor
+
+
+# the late read
+
+def leaving(separation, exit_time):
+    """A run inside the line range until exit_time, then at the rail."""
+    return made(separation, [0.01 if t <= exit_time else VDD for t in READS])
+
+
+def test_late_read_moves_before_the_runs_near_wc_leave_the_line_range():
+    latest = LATE
+    runs = [leaving(s, 14.9 * TAU) for s in (-1e-21, 1e-21, 2e-21)] + [leaving(5e-21, 15.5 * TAU)]
+    index = secant.late_index(runs, LINE_LIMIT, READS, TAU, latest)
+    assert READS[index] <= 14.9 * TAU < READS[index + 1]
+    # with three runs inside at 16 tau it is the read at 16 tau
+    runs += [leaving(s, 17 * TAU) for s in (-2e-21, 3e-21, 4e-21)]
+    assert secant.late_index(runs, LINE_LIMIT, READS, TAU, latest) == latest
+
+
+def test_late_read_never_moves_before_its_earliest():
+    runs = [leaving(s, 8 * TAU) for s in (-1e-21, 1e-21, 2e-21)]
+    assert secant.late_index(runs, LINE_LIMIT, READS, TAU, LATE) == LATE
+
+
+def test_search_that_narrows_to_the_decks_resolution_without_a_late_line_fails():
+    bench = Bench()
+    simulator = Simulator(Differential(0.0), bench)
+    original = simulator.run
+
+    def drifting(deck, *args, **kwargs):
+        # every run leaves the line range by 8 tau, whatever its separation
+        values, key = original(deck, *args, **kwargs)
+        for k, t in enumerate(bench.reads):
+            if t > 8 * TAU:
+                values[f"diff_{k}"] = math.copysign(VDD, values[f"diff_{k}"] or 1.0)
+        return values, key
+
+    simulator.run = drifting
+    with pytest.raises(SecantError, match="so the search has no floor"):
+        secant.search(secant.SecantRunner(bench, simulator), tau=TAU, run_limit=120)

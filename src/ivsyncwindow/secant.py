@@ -18,6 +18,8 @@ LINE_SHARE = 0.15
 GROWTH_FROM_TAUS = 2
 TAU_FROM_TAUS = 5
 LATE_TAUS = 16
+# the late read moves earlier, down to this, where the runs near wc leave the line range before 16 tau
+LATE_FROM_TAUS = 12
 GUIDE_RUNS = 3
 LINE_RUNS = 5
 FLOOR_MULTIPLE = 1.0
@@ -303,13 +305,21 @@ def late_line(runs, limit, index, sign, times=None, count=LINE_RUNS, earlier=Non
     return line
 
 
-def settled(line, separations, low, high, multiple=FLOOR_MULTIPLE):
+def contradicting(runs, wc):
+    """Distance from wc of the farthest run that resolved to the other side of it, or zero."""
+    wrong = [abs(run.separation - wc) for run in runs
+             if run.outcome in (CAPTURE, REJECT) and (run.outcome == CAPTURE) != (run.separation > wc)]
+    return max(wrong, default=0.0)
+
+
+def settled(line, separations, low, high, multiple=FLOOR_MULTIPLE, wrong=0.0):
     """The floor, and whether a run lies within multiple floors of the line's wc, where another run cannot tell more.
 
-    The floor is the line's residual, or the distance by which wc lies outside the bracket
-    where that is larger, because outcomes that contradict the line are noise of that size.
+    The floor is the line's residual, or the distance by which wc lies outside the bracket, or
+    that of the farthest run that resolved to the other side of wc (wrong), where larger, because
+    outcomes that contradict the line are noise of that size.
     """
-    floor = max(line.floor, low - line.wc, line.wc - high)
+    floor = max(line.floor, low - line.wc, line.wc - high, wrong)
     return floor, min(abs(s - line.wc) for s in separations) <= multiple * floor
 
 
@@ -535,14 +545,28 @@ def late_reach(found, times, late):
     return found.line_limit / abs(slope * math.exp((times[late] - times[index]) / found.tau))
 
 
+def late_index(runs, limit, times, tau, latest):
+    """The late read: the latest read from LATE_FROM_TAUS tau up to latest at which GUIDE_RUNS runs are inside limit.
+
+    Where the runs nearest wc all leave the line range before latest (at tt_0p50v_25c with falling
+    data they left it between 14.9 and 16.2 tau, in no order of separation), the line is read
+    before they leave. Where no read from LATE_FROM_TAUS tau holds GUIDE_RUNS runs, it is latest.
+    """
+    earliest = index_at(times, LATE_FROM_TAUS * tau)
+    for index in range(latest, (earliest if earliest is not None else latest) - 1, -1):
+        if sum(1 for run in runs if len(run.series) > index and abs(run.series[index]) <= limit) >= GUIDE_RUNS:
+            return index
+    return latest
+
+
 def floor_runs(runner, found, guide, late, times, low, high):
     """Runs spread over the late line's range about the guide's wc; returns the bracket ends they leave.
 
     Runs the search placed lie within a few floors of one another, where the solver's error is
     nearly the same from run to run, so their residual understates it. FLOOR_SPREAD places runs at
-    those shares of the range that the late read takes as linear (late_reach) either side of the
-    wc of the first line through three runs, and the floor is then the residual of the line
-    through them all.
+    those shares of the range that the read at LATE_TAUS tau takes as linear (late_reach) either
+    side of the wc of the first line through three runs, and the floor is then the residual of
+    the line through them all.
     """
     reach = late_reach(found, times, late) or found.line_limit / abs(guide.slope)
     separations = [guide.wc + share * reach for share in FLOOR_SPREAD]
@@ -550,10 +574,13 @@ def floor_runs(runner, found, guide, late, times, low, high):
         run = group[0]
         run.phase = "floor"
         found.runs.append(run)
-        if run.outcome == CAPTURE and run.separation < high.separation:
-            high = run
-        elif run.outcome != CAPTURE and run.separation > low.separation:
-            low = run
+        # a run outside the bracket, or one that contradicts its end, leaves the bracket as it is
+        # and counts toward the floor (contradicting)
+        if low.separation < run.separation < high.separation:
+            if run.outcome == CAPTURE:
+                high = run
+            else:
+                low = run
     return low, high
 
 
@@ -630,19 +657,21 @@ def search(runner, prior=None, tau=None, run_limit=RUN_LIMIT, spread=True, narro
             times = grid(runner.bench, found.runs)
         guide = None
         if found.tau is not None:
-            late = index_at(times, LATE_TAUS * found.tau)
-            if late is None:
+            latest = index_at(times, LATE_TAUS * found.tau)
+            if latest is None:
                 raise SecantError(f"{where}: the stop time {runner.bench.stop_after:.4e} s after the edge ends before "
                                   f"the late read at {LATE_TAUS} tau ({LATE_TAUS * found.tau:.4e} s)")
+            late = late_index(found.runs, found.line_limit, times, found.tau, latest)
             earlier = nearest_index(times, times[late] - found.tau)
             line = late_line(found.runs, found.line_limit, late, found.sign, times, LINE_RUNS, earlier)
             if line is not None:
-                floor, done = settled(line, found.separations, low.separation, high.separation)
+                floor, done = settled(line, found.separations, low.separation, high.separation,
+                                      wrong=contradicting(found.runs, line.wc))
                 if done:
                     break
             guide = line or late_line(found.runs, found.line_limit, late, found.sign, times, GUIDE_RUNS, earlier)
             if spread and guide is not None and "floor" not in found.phases:
-                low, high = floor_runs(runner, found, guide, late, times, low, high)
+                low, high = floor_runs(runner, found, guide, latest, times, low, high)
                 continue
         if len(found.runs) >= run_limit:
             raise SecantError(f"{where}: {len(found.runs)} runs and still no run within {FLOOR_MULTIPLE:g} floor of "
@@ -653,8 +682,12 @@ def search(runner, prior=None, tau=None, run_limit=RUN_LIMIT, spread=True, narro
             # fewer than three runs reached the late read
             line = guide
             width = high.separation - low.separation
-            floor = max(settled(line, found.separations, low.separation, high.separation)[0], narrowest) \
-                if line is not None else width
+            if line is None and spread:
+                raise SecantError(f"{where}: bracket {low.separation:.9e} to {high.separation:.9e} s is narrower than "
+                                  f"{narrowest:.1e} s before {GUIDE_RUNS} runs were inside the line range at one read "
+                                  f"from {LATE_FROM_TAUS} to {LATE_TAUS} tau, so the search has no floor")
+            floor = max(settled(line, found.separations, low.separation, high.separation,
+                                wrong=contradicting(found.runs, line.wc))[0], narrowest) if line is not None else width
             found.reason = "bracket"
             break
         weights = [0.5 ** max(0, kept[0] - 1), 0.5 ** max(0, kept[1] - 1)]
