@@ -133,3 +133,13 @@ def test_paths_with_a_space_run(kit, tmp_path):
     deck = log("one_fin.sp").replace("{card}", str(card))
     result = ngspice.run(deck, ["idrain"], models / "bsimcmg.osdi", tmp_path / "runs dir")
     assert 1e-5 < -result.values["idrain"] < 1e-4
+
+
+def test_a_long_run_of_missing_measures_is_counted():
+    problems = ["ngspice exit code 1"] + [f"measure diff_{k} is missing" for k in range(400)]
+    short = ngspice.shortened(problems)
+    assert short[0] == "ngspice exit code 1"
+    assert short[1:9] == problems[1:9]
+    assert short[-1] == "392 more measures missing or failed"
+    # at the limit every measure is named
+    assert ngspice.shortened(problems[:9]) == problems[:9]

@@ -56,6 +56,10 @@ def spiceinit(osdi):
     return f"set num_threads=1\nset ngbehavior=hsa\nosdi '{osdi}'\n"
 
 
+# a deck that aborts loses every measure; the message names this many and counts the rest
+MISSING_SHOWN = 8
+
+
 def parse_output(text, expected, may_fail=()):
     values = {}
     failed = []
@@ -81,6 +85,15 @@ def parse_output(text, expected, may_fail=()):
             continue
         problems.append(f"measure {name} " + ("failed" if name in failed else "is missing"))
     return values, failed, problems
+
+
+def shortened(problems, shown=MISSING_SHOWN):
+    """The problems with a long run of missing or failed measures told by its first few and a count."""
+    measures = [problem for problem in problems if problem.startswith("measure ")]
+    if len(measures) <= shown:
+        return problems
+    others = [problem for problem in problems if not problem.startswith("measure ")]
+    return others + measures[:shown] + [f"{len(measures) - shown} more measures missing or failed"]
 
 
 def worker_folder(root):
@@ -115,5 +128,5 @@ def run(deck_text, expected, osdi, runs_root, may_fail=(), timeout=3600):
         (kept / "deck.log").write_text(log)
         tail = "\n".join(log.strip().splitlines()[-15:])
         kind = StepTooSmall if any(STEP_TOO_SMALL.search(problem) for problem in problems) else RunFailed
-        raise kind("; ".join(problems) + f" (deck and log kept in {kept})\n" + tail)
+        raise kind("; ".join(shortened(problems)) + f" (deck and log kept in {kept})\n" + tail)
     return Result(values, failed, log)
