@@ -178,7 +178,7 @@ The differential grows as exp(t/tau) from wc, so its range that is linear in the
 
 Beyond about 1 ps from wc the differential is saturated at every read, and the steps are bisections (four to six of them from plus and minus 60 ps).
 
-At wc the differential is not zero: it holds a few millivolts that decay with time (``offset_mv`` in the JSON), so a root read early lies on the reject side. The search ends on the late line, the least-squares line of the differential against the separation through every run inside 0.15 of the supply at the first read from 16 tau after the edge. The same runs are read again at the read nearest one tau earlier, and wc is where the two roots meet for a constant offset.
+At wc the differential is not zero: it holds a few millivolts that decay with time (``offset_mv`` in the JSON), so a root read early lies on the reject side. The search ends on the late line, the least-squares line of the differential against the separation through every run inside 0.15 of the supply at the late read. That is the first read from 16 tau after the edge, or, where fewer than three runs are still inside the range there, the latest read from 12 tau on that holds three. On DFFHQNx1_ASAP7_75t_R at tt_0p50v_25c with falling data the runs within 2e-20 s of wc all left the range between 14.9 and 16.2 tau in no order of their separation, and the line was read at 15.0 tau. The same runs are read again at the read nearest one tau earlier, and wc is where the two roots meet for a constant offset. A search whose bracket closes below the deck's resolution before three runs share such a read has no floor and fails by name.
 
 Noise floor
 ~~~~~~~~~~~

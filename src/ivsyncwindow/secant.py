@@ -614,8 +614,9 @@ def search(runner, prior=None, tau=None, run_limit=RUN_LIMIT, spread=True, narro
     * regula falsi on the bracket ends with the Illinois halving,
     * the bracket's midpoint.
 
-    The late line is the least-squares line through every run inside the line range at the first
-    read from LATE_TAUS (16) tau after the edge. At wc the differential still holds an offset of a
+    The late line is the least-squares line through every run inside the line range at the late
+    read (late_index): the first read from LATE_TAUS (16) tau after the edge, or earlier, down to
+    LATE_FROM_TAUS tau, where the runs near wc leave the range before. At wc the differential still holds an offset of a
     few millivolts, so the same runs are read again at the read nearest one tau earlier, and wc is
     where the two roots meet for a constant offset. Over 51 runs 2e-21 s apart about wc on the cell
     above (``bench/search_cost.py --scan`` at commit 0eebd7b, reads every tau / 4), the root read at 15 tau lay
