@@ -177,3 +177,17 @@ def test_timed_path_rows_give_the_path_type_and_the_equivalence_run(tmp_path):
     lines = "\n".join(cross_checks(tmp_path, [name]))
     assert f"| {name} | tt_0p70v_25c | max | rise | 38.976 | 38.823 | +0.39 | sync2_reset_falling | 122 of 122 |" in lines
     assert f"| {name} | tt_0p70v_25c | min | fall | 39.269 | 39.495 | -0.57 | sync2_reset_falling | 122 of 122 |" in lines
+
+
+def test_run_cost_counts_cached_runs_without_their_seconds():
+    assert report.run_cost({"runs": 50, "cached": 7, "run_s": 61.4}) == "57 (61, 7 cached)"
+    assert report.run_cost({"runs": 50, "cached": 0, "run_s": 61.4}) == "50 (61)"
+    assert report.run_cost(None) == "-"
+
+
+def test_finer_cost_adds_the_quarter_step_where_it_ran():
+    half = {"half_step_counts": {"runs": 20, "cached": 0, "run_s": 30.0}}
+    assert report.finer_cost(half) == "20 (30)"
+    quarter = dict(half, quarter={"half_step_counts": {"runs": 22, "cached": 1, "run_s": 60.0}})
+    assert report.finer_cost(quarter) == "20 (30) + 23 (60, 1 cached)"
+    assert report.finer_cost({}) == "-"

@@ -121,6 +121,24 @@ def cross_checks(build, names):
     return lines[:-1] if lines[-1] == "" else lines
 
 
+def run_cost(counts):
+    """Runs, fresh and from the cache, with the ngspice seconds of the fresh ones."""
+    if not isinstance(counts, dict) or "runs" not in counts:
+        return "-"
+    total = counts["runs"] + counts.get("cached", 0)
+    cached = f", {counts['cached']} cached" if counts.get("cached") else ""
+    return f"{total} ({counts.get('run_s', 0):.0f}{cached})"
+
+
+def finer_cost(convergence):
+    """Runs of the half step, and of the quarter step where it ran, with their ngspice seconds."""
+    steps = [convergence] + ([convergence["quarter"]] if isinstance(convergence.get("quarter"), dict) else [])
+    counts = [step.get("half_step_counts") for step in steps]
+    if not all(isinstance(count, dict) and "runs" in count for count in counts):
+        return "-"
+    return " + ".join(run_cost(count) for count in counts)
+
+
 def quarter_spreads(convergence):
     if convergence.get("half_step_failure") is not None:
         worst = convergence["worst_by_figure"]
@@ -193,9 +211,9 @@ def render(documents, cells, command, signoff_reports, ci_log=None, absent=(), s
               "and corner are left out of the Liberty file. A C spread above 1 % is listed and written.", "",
               "| cell | corner | data | noise floor (s) | search runs | fit from (s) | corner tau (ps) "
               "| stop after edge | wc shift at half step (fs) | Tp spread (%) | tau spread capture / reject (%) "
-              "| C spread capture / reject (%) | quarter-step Tp / tau spread (%) | Liberty | runs | cached | run time (s) "
-              "| runs with repeated output crossings capture / reject |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| C spread capture / reject (%) | quarter-step Tp / tau spread (%) | Liberty | full step runs (ngspice s) "
+              "| finer step runs (ngspice s) | runs with repeated output crossings capture / reject |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, document in documents.items():
         for corner, entry in document["corners"].items():
             for edge, figures in entry["edges"].items():
@@ -210,7 +228,8 @@ def render(documents, cells, command, signoff_reports, ci_log=None, absent=(), s
                     f"| {figures['stop_ps']:.0f} | {figures['convergence']['wc_shift_ps'] * 1e3:.3f} | {percent(tp_spread)} "
                     f"| {percent(spreads['capture']['spread']['tau'])} / {percent(spreads['reject']['spread']['tau'])} "
                     f"| {percent(spreads['capture']['spread']['window'])} / {percent(spreads['reject']['spread']['window'])} "
-                    f"| {quarter_spreads(figures['convergence'])} | {written} | {runs['runs']} | {runs['cached']} | {runs.get('run_s', 0):.0f} "
+                    f"| {quarter_spreads(figures['convergence'])} | {written} | {run_cost(runs)} "
+                    f"| {finer_cost(figures['convergence'])} "
                     f"| {crossings(figures.get('multiple_crossings'))} |")
 
     lines += ["", "## Delay tables and pin capacitance", "",
