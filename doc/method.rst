@@ -185,7 +185,7 @@ Noise floor
 
 The floor is the late line's residual, referred to the separation (root mean square, n - 2 degrees of freedom), or the distance by which its wc lies outside the bracket where that is larger. The runs that the steps place lie within a few floors of one another, where the solver's error is nearly the same from run to run: with rising data at tt_0p70v_25c the line through them alone had a residual of 8.3e-21 s, while sixteen runs at random within 2e-19 s of wc scattered about it by 5.5e-20 s (``bench/search_cost.py --scan`` at commit 0eebd7b). So as soon as three runs are on the late line, four more go out at a quarter and a half of the late read's linear range either side of that line's wc. The range comes from the slope of the widest pair of runs that share a read inside 0.3 of the supply from 2 tau on, carried to the late read by exp(t/tau). The search then ends once five runs are on the line and one lies within one floor of its wc, because a further run there would land within the scatter of the runs already made. A bracket narrower than 1e-22 s, which the deck cannot place (it writes the data edge as whole picoseconds plus a remainder), also ends it. On the three edges of ``reports/search_cost.md`` the floor came out 3.3e-20 s (rising data) and 1.1e-20 s (falling data) at tt_0p70v_25c and 4.3e-20 s at tt_0p50v_25c, and wc lay 0.6, 2.4 and 3.7 floors from the bisection's. ``bench/noise_scan.py`` repeats those scans about this search's wc (run at commit 8382bd5 on the same cell and corner): 51 runs 2e-21 s apart and 16 at random within 2e-19 s scattered about the late line by 5.7e-20 and 5.8e-20 s with rising data, against a floor of 3.3e-20 s, and by 1.0e-20 and 1.2e-20 s with falling data, against 1.1e-20 s. The floor therefore understates the scatter by up to a factor of 1.7, where the line through the steps' runs alone understated it by a factor of 6.6.
 
-The fit starts a thousand floors from wc (``char.FIT_START_FLOORS``): 3.3e-17 and 1.1e-17 s on those edges, where the bisection method's perturbed step had started the fit at 5.6e-17 and 1.0e-17 s.
+The fit starts a thousand floors from wc (``char.FIT_START_FLOORS``): 3.3e-17 and 1.1e-17 s on those edges, where the bisection method's perturbed step had started the fit at 5.6e-17 and 1.0e-17 s. A run that resolved to the other side of wc lies on a second branch of the cell's response rather than in the scatter, and the fit then starts a hundred times its distance out where that is farther, as the bisection method's contradicting fit points did. DHLx1_ASAP7_75t_L at ss_0p63v_100c with rising data is such a case: a run 6.5e-18 s from wc resolved to the other side, and a thousand times that would have left the fit 0.19 decades below 1e-14 s.
 
 The corner's tau and the stop time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -133,3 +133,19 @@ def test_half_step_tp_spread_gates_the_edge(delay_shift, passed):
     result = char.characterise_edge(bench(), flop, SETTINGS)
     report = convergence.check(result["bench"], flop, result, SETTINGS)
     assert (report["worst_by_figure"]["tp"]["spread"] <= 0.01) is passed
+
+
+def found_with(residual, wrong, wc=0.0, width=1e-22):
+    from types import SimpleNamespace
+
+    line = SimpleNamespace(floor=residual)
+    return SimpleNamespace(line=line, floor=max(residual, wrong), wrong=wrong, wc=wc, lo=wc - width, hi=wc + width)
+
+
+@pytest.mark.parametrize("residual, wrong, start", [
+    (1e-20, 0.0, 1e-17),
+    (1e-20, 5e-19, 5e-17),    # the run on the other side decides, a hundred times its distance out
+    (1e-19, 2e-19, 1e-16),    # the scatter decides, a thousand floors out
+])
+def test_fit_start_from_the_scatter_or_a_run_on_the_other_side(residual, wrong, start):
+    assert char.fit_start(found_with(residual, wrong)) == pytest.approx(start)

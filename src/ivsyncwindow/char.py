@@ -6,8 +6,10 @@ from .search import CAPTURE, REJECT
 from .secant import FIT_SIDE_POINTS, SecantError
 
 PS = 1e-12
-# the fit starts FIT_START_FLOORS floors of the search out from wc (see doc/method.rst)
+# the fit starts FIT_START_FLOORS floors of the search out from wc, or BRANCH_MARGIN times the
+# distance of a run that resolved to the other side of wc where that is farther (see doc/method.rst)
 FIT_START_FLOORS = secant.FIT_START_FLOORS
+BRANCH_MARGIN = 100
 REPLACE_ROUNDS = secant.REPLACE_ROUNDS
 # a finer step's search ends once its bracket is this share of the nearest fit distance, where a
 # wc error of half the bracket moves the nearest crossing by half a percent of tau
@@ -94,6 +96,19 @@ def located(bench, simulator, divisor=1, prior=None, tau=None, stop_after=None, 
     return runner, found, tp_run
 
 
+def fit_start(found, start_floors=FIT_START_FLOORS):
+    """The fit start: start_floors times the floor left when runs on the wrong side of wc are set aside, or
+    BRANCH_MARGIN times the farthest such run's distance, whichever is farther.
+
+    A run that resolves to the other side of wc lies on a second branch of the cell's response, not
+    in the scatter that the floor measures, so it moves the fit start as the bisection method's
+    contradicting fit points did, a hundred times its distance out.
+    """
+    scatter = found.floor if found.wrong < found.floor else max(
+        [found.line.floor if found.line is not None else 0.0, found.lo - found.wc, found.wc - found.hi, 0.0])
+    return max(start_floors * scatter, BRANCH_MARGIN * found.wrong)
+
+
 def converged_point(bench, simulator, doublings=1, start_floors=FIT_START_FLOORS):
     """wc, Tp, tau and C on both sides of one data edge at the bench's maximum step.
 
@@ -108,7 +123,7 @@ def converged_point(bench, simulator, doublings=1, start_floors=FIT_START_FLOORS
     tp = tp_of(runner.bench, tp_run.point)
     search_points = [run.point for run in found.runs]
     sign = latch_sign(search_points, wc)
-    start = start_floors * found.floor
+    start = fit_start(found, start_floors)
     kept = samples_of(runner.bench, search_points, wc, sign)
     outer = {side: secant.outer_end(kept[side], start) for side in (CAPTURE, REJECT)}
     distances = {side: secant.spread_distances(start, outer[side]) for side in (CAPTURE, REJECT)}
@@ -134,7 +149,7 @@ def converged_point(bench, simulator, doublings=1, start_floors=FIT_START_FLOORS
     return {"runner": runner, "search": found, "wc": wc, "tp": tp, "tp_point": tp_run.point, "fits": fits,
             "errors": [str(error) for error in errors], "points": points, "search_points": search_points,
             "samples": samples, "latch_sign": sign, "nearest": nearest, "counts": counts,
-            "fit_start": {"floors": start_floors, "start_s": start, "outer_s": outer,
+            "fit_start": {"floors": start_floors, "start_s": start, "wrong_side_s": found.wrong, "outer_s": outer,
                           "distances_s": distances, "replaced_s": replaced}}
 
 

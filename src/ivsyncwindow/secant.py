@@ -384,6 +384,7 @@ class Secant:
     line: Line | None = None
     floor: float | None = None
     growth_tau: float | None = None
+    wrong: float = 0.0
     tau_from: dict | None = None
     stop_after: float | None = None
     simulator_runs: dict = field(default_factory=dict)
@@ -703,6 +704,7 @@ def search(runner, prior=None, tau=None, run_limit=RUN_LIMIT, spread=True, narro
 
     found.line, found.floor = line, floor
     found.lo, found.hi = low.separation, high.separation
+    found.wrong = contradicting(found.runs, found.wc)
     found.stop_after = runner.bench.stop_after
     if line is not None:
         on_line = [run for run in found.runs if run.separation in line.separations]
