@@ -149,3 +149,15 @@ def found_with(residual, wrong, wc=0.0, width=1e-22):
 ])
 def test_fit_start_from_the_scatter_or_a_run_on_the_other_side(residual, wrong, start):
     assert char.fit_start(found_with(residual, wrong)) == pytest.approx(start)
+
+
+def test_cpu_seconds_read_from_the_cache_entries_and_none_where_one_lacks_them():
+    from types import SimpleNamespace
+
+    entries = {"a": {"run_s": 1.5}, "b": {"run_s": 2.0}, "c": {"values": {}}}
+    simulator = SimpleNamespace(cache=SimpleNamespace(get=entries.get))
+    points = [SimpleNamespace(key=key) for key in ("a", "b")]
+    assert char.cpu_seconds(simulator, points) == 3.5
+    assert char.cpu_seconds(simulator, points + [SimpleNamespace(key="c")]) is None
+    assert char.cpu_seconds(simulator, points + [SimpleNamespace(key="d")]) is None
+    assert char.cpu_seconds(SimpleNamespace(), points) is None

@@ -183,6 +183,7 @@ def test_run_cost_counts_cached_runs_without_their_seconds():
     assert report.run_cost({"runs": 50, "cached": 7, "run_s": 61.4}) == "57 (61, 7 cached)"
     assert report.run_cost({"runs": 50, "cached": 0, "run_s": 61.4}) == "50 (61)"
     assert report.run_cost(None) == "-"
+    assert report.run_cost({"runs": 50, "cached": 7, "run_s": 61.4, "point_s": 70.2}) == "57 (70)"
 
 
 def test_finer_cost_adds_the_quarter_step_where_it_ran():

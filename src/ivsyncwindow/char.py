@@ -65,6 +65,20 @@ def fit_edge(bench, points, wc, nearest, tp_point, label, short=None):
     return tp, fits, messages, samples, sign
 
 
+def cpu_seconds(simulator, points):
+    """ngspice seconds of the runs behind points, read from their cache entries, cached or fresh; None where unknown."""
+    cache = getattr(simulator, "cache", None)
+    if cache is None:
+        return None
+    total = 0.0
+    for point in points:
+        entry = cache.get(point.key)
+        if entry is None or "run_s" not in entry:
+            return None
+        total += entry["run_s"]
+    return total
+
+
 def run_distances(runner, wc, distances, phase, stage):
     """One run at each distance either side of wc, each checked to resolve to its own side."""
     separations = [(CAPTURE, wc + d) for d in distances[CAPTURE]] + [(REJECT, wc - d) for d in distances[REJECT]]
@@ -146,6 +160,7 @@ def converged_point(bench, simulator, doublings=1, start_floors=FIT_START_FLOORS
             replaced[side] += added[side]
         fit_runs += run_distances(runner, wc, added, "replacement", stage + 1 + round_)
     counts = {key: runner.tally.get(key, 0) for key in ("runs", "cached", "failed", "run_s")}
+    counts["point_s"] = cpu_seconds(simulator, search_points + [run.point for run in fit_runs] + [tp_run.point])
     return {"runner": runner, "search": found, "wc": wc, "tp": tp, "tp_point": tp_run.point, "fits": fits,
             "errors": [str(error) for error in errors], "points": points, "search_points": search_points,
             "samples": samples, "latch_sign": sign, "nearest": nearest, "counts": counts,
@@ -181,8 +196,14 @@ class FinerStep:
 
     @property
     def counts(self):
-        """Runs, cached runs and ngspice seconds of this step's search and points so far."""
-        return {key: self.runner.tally.get(key, 0) for key in ("runs", "cached", "run_s")}
+        """Runs, cached runs and ngspice seconds of this step's search and points so far.
+
+        point_s is the ngspice time of every run the step used, read from the cache entries, so that
+        runs found in the cache count as well.
+        """
+        counts = {key: self.runner.tally.get(key, 0) for key in ("runs", "cached", "run_s")}
+        counts["point_s"] = cpu_seconds(self.runner.simulator, self.search_points + self.points)
+        return counts
 
     def run(self, separations):
         """Points of one run at each separation; an outcome on the wrong side is the caller's to judge."""

@@ -122,10 +122,12 @@ def cross_checks(build, names):
 
 
 def run_cost(counts):
-    """Runs, fresh and from the cache, with the ngspice seconds of the fresh ones."""
+    """Runs, fresh and from the cache, with the ngspice seconds of every run where the cache gave them, else of the fresh ones."""
     if not isinstance(counts, dict) or "runs" not in counts:
         return "-"
     total = counts["runs"] + counts.get("cached", 0)
+    if counts.get("point_s") is not None:
+        return f"{total} ({counts['point_s']:.0f})"
     cached = f", {counts['cached']} cached" if counts.get("cached") else ""
     return f"{total} ({counts.get('run_s', 0):.0f}{cached})"
 
