@@ -217,6 +217,8 @@ Tolerance ladder
 
 ``bench/ladder.py`` runs each rung of ``config/settings.toml`` at one cell, corner and edge with its own wc search, and the same distances about that wc, and fits tau on the master crossing as the characterisation does. On DFFHQNx1_ASAP7_75t_R with rising data (``reports/ladder.md``) the half step, the perturbed step and ``reltol=1e-4`` changed tau by at most 0.03 % at tt_0p70v_25c. At tt_0p50v_25c they changed it by at most 0.3 % on the capture side and 0.9 % on the reject side, where the perturbed step also moved the reject-side crossings by 3 to 8 ps between 4e-15 and 1e-14 s, outside the fit window, for a reason not found. The rung with ``reltol=1e-5``, ``abstol=1e-13`` and ``vntol=1e-7`` aborted with "Timestep too small" at 0.70 V and gave crossing times off any line (8 to 9 % residual) at 0.50 V, so the base rung (0.5 ps, ``reltol=1e-3``) is used. A cell may name its own rung in ``config/cells.toml``. ICGx1_ASAP7_75t_SL names the tight rung (``reltol=1e-4``), because with the base rung its rising-ENA crossings at tt_0p70v_25c were not monotonic in distance between 1e-16 and 1e-15 s from wc (the runt fell 94.99 ps after the clock edge at 1.8e-16 s and 87.71 ps at 1e-16 s), and the fit start failed at 4.8 % of tau. GCLK swings while the enable latch is undecided, and the latch's storage node is the NAND's input. With the tight rung the same distances gave crossings that fell monotonically, and the half step of the base rung (0.25 ps) aborted with "Timestep too small" at the start of the measured clock ramp.
 
+A rung may set its maximum step per supply (``supply_step_ps``, the step at supplies at or below each entry's). Separation decks take it and delay decks keep the rung's ``step_ps``. ``bench/step_ladder.py`` runs a converged point at several steps (``reports/step_ladder.md``). On DFFHQNx1_ASAP7_75t_R at tt_0p50v_25c a 2 ps step took 65 and 81 CPU-seconds a point against 167 and 174 at 0.5 ps and kept Tp within 0.04 % and tau within 0.3 %, but moved C by up to 5.1 %, with a half-step C spread of 6.3 %, and at 1 ps both searches ended without a late line. At tt_0p40v_25c a 1 ps step aborted with "Timestep too small" 10.5 ns into the deck on both edges and 4 ps failed the falling-data fit. No entry is set, so the step is 0.5 ps at every supply.
+
 Convergence
 -----------
 
