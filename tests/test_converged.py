@@ -105,7 +105,8 @@ def test_converged_point_measures_tau_and_reaches_the_fit_with_six_points_a_side
 
 
 def test_trimmed_side_without_replacements_fails_by_name(monkeypatch):
-    monkeypatch.setattr(char, "REPLACE_ROUNDS", 0)
+    # one evaluation and no round of added points
+    monkeypatch.setattr(char, "REPLACE_ROUNDS", -1)
     result = char.characterise_edge(bench(), Flop(6.67 * PS), SETTINGS)
     assert any("points in the fit window" in error for error in result["errors"])
 
@@ -139,7 +140,8 @@ def found_with(residual, wrong, wc=0.0, width=1e-22):
     from types import SimpleNamespace
 
     line = SimpleNamespace(floor=residual)
-    return SimpleNamespace(line=line, floor=max(residual, wrong), wrong=wrong, wc=wc, lo=wc - width, hi=wc + width)
+    return SimpleNamespace(line=line, floor=max(residual, wrong), wrong=wrong, wc=wc, lo=wc - width, hi=wc + width,
+                           reason="floor")
 
 
 @pytest.mark.parametrize("residual, wrong, start", [
@@ -161,3 +163,41 @@ def test_cpu_seconds_read_from_the_cache_entries_and_none_where_one_lacks_them()
     assert char.cpu_seconds(simulator, points + [SimpleNamespace(key="c")]) is None
     assert char.cpu_seconds(simulator, points + [SimpleNamespace(key="d")]) is None
     assert char.cpu_seconds(SimpleNamespace(), points) is None
+
+
+def test_fit_start_of_a_search_ended_in_the_noise_is_a_thousand_floors():
+    found = found_with(1e-20, 3e-20)
+    found.reason = "noise"
+    assert char.fit_start(found) == pytest.approx(1000 * found.floor)
+
+
+def law_points(jitter=None, count=13):
+    from ivsyncwindow.recovery import Sample
+
+    samples = []
+    for k in range(count):
+        distance = 1e-17 * 10 ** (k / 4)
+        crossing = 400 * PS - TAU * math.log(distance / 1e-17) + (jitter or {}).get(k, 0.0)
+        samples.append(Sample(distance, crossing, distance, None))
+    return samples
+
+
+def test_side_window_of_a_clean_law_starts_at_the_nearest_point():
+    window = char.side_window(law_points())
+    assert window[0].distance == pytest.approx(1e-17) and len(window) == 13
+
+
+def test_side_window_moves_its_start_past_crossings_that_scatter():
+    # the second point crosses a third of tau early, as at tt_0p40v_25c
+    window = char.side_window(law_points({1: -0.3 * TAU}))
+    assert window[0].distance > 1e-17 * 10 ** 0.25
+    assert window[-1].distance / window[0].distance >= char.WINDOW_SPAN
+    assert char.fits_law(window)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_side_window_without_a_decade_takes_the_longest_lawful_stretch(order):
+    samples = law_points(count=4)
+    shuffled = samples[::-1] if order else samples
+    window = char.side_window(shuffled)
+    assert [sample.distance for sample in window] == [sample.distance for sample in samples]

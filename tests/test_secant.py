@@ -691,19 +691,32 @@ def test_late_read_never_moves_before_its_earliest():
     assert secant.late_index(runs, LINE_LIMIT, READS, TAU, LATE) == LATE
 
 
-def test_search_that_narrows_to_the_decks_resolution_without_a_late_line_fails():
-    bench = Bench()
+def drifting_simulator(bench, leave_taus):
+    """Every run leaves the line range leave_taus tau after the edge, whatever its separation."""
     simulator = Simulator(Differential(0.0), bench)
     original = simulator.run
 
     def drifting(deck, *args, **kwargs):
-        # every run leaves the line range by 8 tau, whatever its separation
         values, key = original(deck, *args, **kwargs)
         for k, t in enumerate(bench.reads):
-            if t > 8 * TAU:
+            if t > leave_taus * TAU:
                 values[f"diff_{k}"] = math.copysign(VDD, values[f"diff_{k}"] or 1.0)
         return values, key
 
     simulator.run = drifting
+    return simulator
+
+
+def test_search_whose_runs_leave_the_range_early_ends_on_a_line_read_before_they_leave():
+    bench = Bench()
+    found = secant.search(secant.SecantRunner(bench, drifting_simulator(bench, 8)), tau=TAU, run_limit=120)
+    assert found.reason == "noise"
+    assert found.line.time <= 8 * TAU
+    assert len(found.line.separations) >= secant.LINE_RUNS
+    assert abs(found.wc) <= 3 * found.floor
+
+
+def test_search_without_any_line_before_the_runs_leave_fails():
+    bench = Bench()
     with pytest.raises(SecantError, match="so the search has no floor"):
-        secant.search(secant.SecantRunner(bench, simulator), tau=TAU, run_limit=120)
+        secant.search(secant.SecantRunner(bench, drifting_simulator(bench, 1.5)), tau=TAU, run_limit=120)

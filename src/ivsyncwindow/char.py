@@ -14,6 +14,8 @@ REPLACE_ROUNDS = secant.REPLACE_ROUNDS
 # a finer step's search ends once its bracket is this share of the nearest fit distance, where a
 # wc error of half the bracket moves the nearest crossing by half a percent of tau
 FINER_SHARE = 1e-2
+# a side's window starts at the nearest point from which it spans a decade
+WINDOW_SPAN = 10.0
 
 
 def latch_sign(points, wc):
@@ -118,18 +120,56 @@ def fit_start(found, start_floors=FIT_START_FLOORS):
     in the scatter that the floor measures, so it moves the fit start as the bisection method's
     contradicting fit points did, a hundred times its distance out.
     """
+    if found.reason == "noise":
+        # outcomes near wc that fall in no order of separation are scatter, not a second branch
+        return start_floors * found.floor
     scatter = found.floor if found.wrong < found.floor else max(
         [found.line.floor if found.line is not None else 0.0, found.lo - found.wc, found.wc - found.hi, 0.0])
     return max(start_floors * scatter, BRANCH_MARGIN * found.wrong)
 
 
+def fits_law(window):
+    """Whether tau fits the window's master crossings with no residual past the fit's own bound."""
+    if len(window) < recovery.MIN_POINTS:
+        return True
+    try:
+        recovery.fit_tau(window, "side", "window")
+    except recovery.FitError:
+        return False
+    return True
+
+
+def side_window(samples, span=WINDOW_SPAN):
+    """The fit's window of one side: the window of the nearest sample from which one spans span in distance.
+
+    Each window is the fit's own (recovery.choose_window): from its first sample out to where the
+    master's local slope leaves 1 % of the slope there. Near wc the local slope can differ from the
+    law's by more than that (a branch, or crossings that scatter by a fraction of tau), so the start
+    moves out to the nearest sample whose window reaches a decade and fits the law within the fit's
+    residual bound. Where none does, the window that spans most is taken, one that fits the law
+    before one that does not, and the nearer on a tie.
+    """
+    ordered = sorted(samples, key=lambda sample: sample.distance)
+    candidates = []
+    for index in range(len(ordered)):
+        window, _ = recovery.choose_window(ordered[index:], ordered[index].distance)
+        reach = window[-1].distance / window[0].distance if window else 0.0
+        lawful = fits_law(window)
+        if reach >= span and lawful:
+            return window
+        candidates.append((lawful, reach, -index, window))
+    return max(candidates, key=lambda candidate: candidate[:3])[3] if candidates else []
+
+
 def converged_point(bench, simulator, doublings=1, start_floors=FIT_START_FLOORS):
     """wc, Tp, tau and C on both sides of one data edge at the bench's maximum step.
 
-    Six distances a side are spread in ln from start_floors floors of the search out to each
-    side's outer end, read off the search's own runs (secant.outer_end). A side whose window the
-    fit trims below six points gets points in the widest gaps of what it kept, for at most
-    REPLACE_ROUNDS rounds, so no side reaches the fit with fewer than six.
+    Six distances a side are spread in ln from the fit start (fit_start) out to each side's outer
+    end, read off the search's own runs (secant.outer_end). Each side's window is the fit's own from
+    the fit start; a window of fewer than six gets points in its widest gaps, and one of a single
+    point, or one that stops growing, moves its start out (side_window) and gets six spread over
+    it, so no side reaches the fit with fewer than six points after REPLACE_ROUNDS + 1 rounds. The
+    fit reads the windows' points alone, as they are.
     """
     runner, found, tp_run = located(bench, simulator, doublings=doublings)
     wc = found.wc
@@ -143,29 +183,52 @@ def converged_point(bench, simulator, doublings=1, start_floors=FIT_START_FLOORS
     distances = {side: secant.spread_distances(start, outer[side]) for side in (CAPTURE, REJECT)}
     stage = len(found.runs) + 1
     fit_runs = run_distances(runner, wc, distances, "fit", stage)
-    nearest = min(min(d) for d in distances.values())
 
+    # a side's window runs from the fit start; where it holds one point, or stops growing as the
+    # gaps are filled, its start moves out (side_window) and six points are spread over the new one
     replaced = {CAPTURE: [], REJECT: []}
-    for round_ in range(REPLACE_ROUNDS + 1):
-        points = [run.point for run in fit_runs]
-        samples = samples_of(runner.bench, points, wc, sign)
-        fits, errors = recovery.fit_sides(samples[CAPTURE], samples[REJECT], tp, where, resolving_side(bench), nearest)
-        short = {error.side: error.samples for error in errors
-                 if isinstance(error, recovery.TooFewPoints) and len(error.samples) >= 2}
-        if not short or round_ == REPLACE_ROUNDS:
+    moved = {CAPTURE: False, REJECT: False}
+    previous = {CAPTURE: None, REJECT: None}
+    for round_ in range(REPLACE_ROUNDS + 2):
+        samples = samples_of(runner.bench, [run.point for run in fit_runs], wc, sign)
+        windows = {}
+        for side in (CAPTURE, REJECT):
+            ordered = sorted(samples[side], key=lambda sample: sample.distance)
+            if not moved[side]:
+                near = recovery.choose_window(ordered, start)[0]
+                stalled = previous[side] is not None and len(near) <= previous[side]
+                if len(near) < 2 or (len(near) < FIT_SIDE_POINTS and stalled):
+                    moved[side] = True
+            windows[side] = side_window(ordered) if moved[side] else near
+            previous[side] = len(windows[side])
+        short = {side: window for side, window in windows.items() if 2 <= len(window) < FIT_SIDE_POINTS}
+        if not short or round_ == REPLACE_ROUNDS + 1:
             break
         added = {CAPTURE: [], REJECT: []}
         for side, window in short.items():
-            added[side] = secant.gap_fill([s.distance for s in window], FIT_SIDE_POINTS - len(window))
+            done = [sample.distance for sample in samples[side]]
+            if moved[side]:
+                wanted = secant.spread_distances(window[0].distance, window[-1].distance)
+            else:
+                wanted = secant.gap_fill([sample.distance for sample in window], FIT_SIDE_POINTS - len(window))
+            added[side] = [distance for distance in wanted if not any(abs(distance / other - 1) < 1e-6 for other in done)]
             replaced[side] += added[side]
         fit_runs += run_distances(runner, wc, added, "replacement", stage + 1 + round_)
+
+    chosen = {sample.separation for window in windows.values() for sample in window}
+    points = [run.point for run in fit_runs if run.separation in chosen]
+    fits, errors = recovery.fit_sides(windows[CAPTURE], windows[REJECT], tp, where, resolving_side(bench))
+    nearest = min((window[0].distance for window in windows.values() if window), default=start)
     counts = {key: runner.tally.get(key, 0) for key in ("runs", "cached", "failed", "run_s")}
     counts["point_s"] = cpu_seconds(simulator, search_points + [run.point for run in fit_runs] + [tp_run.point])
     return {"runner": runner, "search": found, "wc": wc, "tp": tp, "tp_point": tp_run.point, "fits": fits,
             "errors": [str(error) for error in errors], "points": points, "search_points": search_points,
-            "samples": samples, "latch_sign": sign, "nearest": nearest, "counts": counts,
+            "fit_points": [run.point for run in fit_runs], "samples": windows, "latch_sign": sign,
+            "nearest": nearest, "counts": counts,
             "fit_start": {"floors": start_floors, "start_s": start, "wrong_side_s": found.wrong, "outer_s": outer,
-                          "distances_s": distances, "replaced_s": replaced}}
+                          "distances_s": distances, "replaced_s": replaced,
+                          "window_s": {side: [window[0].distance, window[-1].distance] if window else None
+                                       for side, window in windows.items()}}}
 
 
 def characterise_edge(bench, simulator, settings):

@@ -208,7 +208,8 @@ def cmd_fit(args):
                 raw = stored["edges"][edge]
                 bench = testbench.make_bench(cell, corner, edge, netlist, kit, settings, raw["stop_after_s"])
                 label = f"{bench.name} {bench.corner.name} {bench.edge} data"
-                tp, fits, errors, *_ = char.fit_edge(bench, raw["points"], raw["wc_s"], raw["nearest_s"],
+                # the characterisation kept only the points of each side's window, which the fit takes as they are
+                tp, fits, errors, *_ = char.fit_edge(bench, raw["points"], raw["wc_s"], None,
                                                      raw["tp_point"], label)
                 if errors or set(fits) != {"capture", "reject"}:
                     cell_failures.extend(f"{name} {corner.name} {edge}: {error}" for error in errors or ["a side has no fit"])

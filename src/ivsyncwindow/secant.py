@@ -560,6 +560,19 @@ def late_index(runs, limit, times, tau, latest):
     return latest
 
 
+def noise_line(found, times, latest):
+    """The late line at the latest read from GROWTH_FROM_TAUS tau up to latest that holds LINE_RUNS runs, or None."""
+    earliest = index_at(times, GROWTH_FROM_TAUS * found.tau) or 0
+    for index in range(latest, earliest - 1, -1):
+        earlier = nearest_index(times, times[index] - found.tau)
+        if earlier >= index:
+            continue
+        line = late_line(found.runs, found.line_limit, index, found.sign, times, LINE_RUNS, earlier)
+        if line is not None:
+            return line
+    return None
+
+
 def floor_runs(runner, found, guide, late, times, low, high):
     """Runs spread over the late line's range about the guide's wc; returns the bracket ends they leave.
 
@@ -684,13 +697,19 @@ def search(runner, prior=None, tau=None, run_limit=RUN_LIMIT, spread=True, narro
             # fewer than three runs reached the late read
             line = guide
             width = high.separation - low.separation
+            found.reason = "bracket"
             if line is None and spread:
-                raise SecantError(f"{where}: bracket {low.separation:.9e} to {high.separation:.9e} s is narrower than "
-                                  f"{narrowest:.1e} s before {GUIDE_RUNS} runs were inside the line range at one read "
-                                  f"from {LATE_FROM_TAUS} to {LATE_TAUS} tau, so the search has no floor")
+                # the runs near wc leave the line range before LATE_FROM_TAUS tau, so the line is read
+                # as late as five of them allow, and its residual is the scatter they show
+                line = noise_line(found, times, latest)
+                found.reason = "noise"
+                if line is None:
+                    raise SecantError(f"{where}: bracket {low.separation:.9e} to {high.separation:.9e} s is narrower "
+                                      f"than {narrowest:.1e} s before {GUIDE_RUNS} runs were inside the line range at "
+                                      f"one read from {LATE_FROM_TAUS} to {LATE_TAUS} tau, and no earlier read from "
+                                      f"{GROWTH_FROM_TAUS} tau holds a line of {LINE_RUNS} runs, so the search has no floor")
             floor = max(settled(line, found.separations, low.separation, high.separation,
                                 wrong=contradicting(found.runs, line.wc))[0], narrowest) if line is not None else width
-            found.reason = "bracket"
             break
         weights = [0.5 ** max(0, kept[0] - 1), 0.5 ** max(0, kept[1] - 1)]
         separation, phase = next_step(found, low, high, guide, weights, times)

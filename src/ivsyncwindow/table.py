@@ -63,6 +63,9 @@ def serialise_edge(result):
 
 
 def floor_reason(found):
+    if found.reason == "noise":
+        return (f"bracket narrowed to {found.hi - found.lo:.1e} s with the runs near wc leaving the line range before "
+                f"12 tau; line of {len(found.line.separations)} runs read at {found.line.time:.4e} s after the edge")
     if found.reason == "bracket":
         where = "the late line's wc" if found.line is not None else "the bracket's midpoint, no late line"
         return f"bracket narrowed to {found.hi - found.lo:.1e} s before a run came within a floor of the late wc; {where}"
