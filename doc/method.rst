@@ -178,7 +178,7 @@ The differential grows as exp(t/tau) from wc, so its range that is linear in the
 
 Beyond about 1 ps from wc the differential is saturated at every read, and the steps are bisections (four to six of them from plus and minus 60 ps).
 
-At wc the differential is not zero: it holds a few millivolts that decay with time (``offset_mv`` in the JSON), so a root read early lies on the reject side. The search ends on the late line, the least-squares line of the differential against the separation through every run inside 0.15 of the supply at the late read. That is the first read from 16 tau after the edge, or, where fewer than three runs are still inside the range there, the latest read from 12 tau on that holds three. On DFFHQNx1_ASAP7_75t_R at tt_0p50v_25c with falling data the runs within 2e-20 s of wc all left the range between 14.9 and 16.2 tau in no order of their separation, and the line was read at 15.0 tau. The same runs are read again at the read nearest one tau earlier, and wc is where the two roots meet for a constant offset. A search whose bracket closes below the deck's resolution before three runs share such a read has no floor and fails by name.
+At wc the differential is not zero: it holds a few millivolts that decay with time (``offset_mv`` in the JSON), so a root read early lies on the reject side. The search ends on the late line, the least-squares line of the differential against the separation through every run inside 0.15 of the supply at the late read. That is the first read from 16 tau after the edge, or, where fewer than three runs are still inside the range there, the latest read from 12 tau on that holds three. On DFFHQNx1_ASAP7_75t_R at tt_0p50v_25c with falling data the runs within 2e-20 s of wc all left the range between 14.9 and 16.2 tau in no order of their separation, and the line was read at 15.0 tau. The same runs are read again at the read nearest one tau earlier, and wc is where the two roots meet for a constant offset. Where the bracket closes below the deck's resolution before three runs share such a read, the line is read at the latest read from 2 tau on that holds five runs, and its residual is the floor (the floor reason says so). On DFFHQNx1_ASAP7_75t_R at tt_0p40v_25c with falling data the runs within 4e-20 s of wc gave captures and rejects in no order of separation, and left the range between 10.3 and 14.1 tau. A search with no such line has no floor and fails by name.
 
 Noise floor
 ~~~~~~~~~~~
@@ -208,7 +208,9 @@ Fit window
 
 Six distances a side are spread evenly in ln from the fit start to each side's outer end, one instance a deck about the search's wc. The outer end is read off the search's own runs: the farthest of them whose master slope, the change of crossing per e-fold between neighbouring runs, is still within 1 % of the deepest such slope, or 1e-14 s where the runs give fewer than two slopes. A run that resolves to the other side of wc fails the edge by name.
 
-The fit then keeps, from the fit start outwards, the points whose master local slope, taken over a decade either side of each point, stays within 1 % of its value at the nearest point. A side left with fewer than six gets new points at the middle in ln of the widest gaps of what it kept, for at most two rounds, so no side reaches the fit with fewer than six points, and otherwise it fails by name, as does a side with a point whose residual exceeds 1 % of its crossing time. The JSON gives the distances, the outer ends and the points added (``fit_start``), and keeps the master's and the output's local slopes side by side. On falling data at tt_0p70v_25c the reject side's outer end came out 1.9e-15 s and three points were added (``reports/search_cost.md``).
+The fit then keeps, from the fit start outwards, the points whose master local slope, taken over a decade either side of each point, stays within 1 % of its value at the nearest point. A side left with fewer than six gets new points at the middle in ln of the widest gaps of what it kept. Where the window holds a single point, or stops growing as its gaps are filled, its start moves out: to the nearest point from which the same window spans a decade and tau fits it with no residual above 1 % of the crossing time (or, where none does, to the start of the longest such window), and six points are spread over that window. No side reaches the fit with fewer than six points after at most three rounds, and otherwise it fails by name, as does a side with a point whose residual exceeds 1 % of its crossing time. The characterisation file keeps only each side's window points, which ``ivsyncwindow fit`` takes as they are, and gives the distances, the outer ends, the windows and the points added (``fit_start``). The JSON keeps the master's and the output's local slopes side by side.
+
+Two edges of the release run needed the moved start. On DFFLQNx2_ASAP7_75t_SL at tt_0p40v_25c with rising data the capture side's crossings near 3e-17 s from wc scattered by a third of tau (a run at 3.48e-17 s crossed 6 ps early), far more than the floor of 2.6e-20 s implies, so the window left the nearest point alone and the start moved to 4.7e-17 s. On DFFHQNx1_ASAP7_75t_R at ff_0p50v_0c with falling data the master's local slope drifted by 1.0 to 1.2 % within half a decade of the fit start at 1.6e-18 s, and the start moved to where a decade held within 1 %. The bisection method's perturbed step had caught such scatter with four more search stages and sixteen probes; here it is caught by the window's own slopes and residuals.
 
 On DFFLQNx2_ASAP7_75t_SL at tt_0p70v_25c the master's local slope stayed within 1 % from the fit start out to 2.4e-15 to 1.3e-14 s in the bisection method's runs (``reports/ci_sample.md`` at commit ecee147), and the output's local slope was about 13 % below the master's over the same distances, because the latch-to-output delay falls by about 1 ps for every e-fold toward wc. The output fit read this drift as a cell with no flat stretch and gave a tau 8 % low, which is why tau is read on the master.
 
