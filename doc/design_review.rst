@@ -175,7 +175,7 @@ The built work was probed before this review: a separate secant prototype on DFF
    * - A secant step read at one fixed time after the clock edge cannot have both reach and accuracy. At 100 ps the master differential of DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c is linear about 8e-15 s either side of wc but its root lies 1.2e-16 s off, and at 200 ps the range is 5e-18 s.
      - medium
      - ``secant.search``, which ``ivsyncwindow char`` runs, reads the differential on a fixed grid of 40 reads a doubling of the time and steps on the pair that stays inside 0.3 of the supply longest, at the latest read they share, carried by exp(t/tau) to the nearer run's last read inside the range. It ends on a least-squares line at 16 tau, corrected for the offset that the differential holds at wc by a second read one tau earlier, through four runs spread over that line's range as well, with its residual as the floor.
-     - ``tests/test_secant.py`` (linear-plus-offset differentials, a saturated pair, equal values, a garbled measure, the read choice in both orders, the floor either side of its multiple, noise that sets the floor); ``tests/test_converged.py`` (a converged point on a synthetic flip-flop); ``bench/search_cost.py`` and ``reports/search_cost.md`` (runs and CPU-seconds per phase of both methods on DFFHQNx1_ASAP7_75t_R: 57, 59 and 60 runs a converged point against 178, 166 and 189, wc within 3.7 floors of the bisection's). Pending row ``ivs:low-supply:search-cost`` for the reject-side tau at 0.50 V.
+     - ``tests/test_secant.py`` (linear-plus-offset differentials, a saturated pair, equal values, a garbled measure, the read choice in both orders, the floor either side of its multiple, noise that sets the floor); ``tests/test_converged.py`` (a converged point on a synthetic flip-flop); ``bench/search_cost.py`` and ``reports/search_cost.md`` (runs and CPU-seconds per phase of both methods on DFFHQNx1_ASAP7_75t_R: 55, 55 and 60 runs a converged point against 178, 166 and 189, wc within 2.5 floors of the bisection's). Pending row ``ivs:low-supply:search-cost`` for the reject-side tau at 0.50 V.
    * - The stop time, read time and step followed a tau carried over from another corner (13.6 ps from 0.70 V against 120 ps at 0.50 V).
      - high
      - The search measures tau at each corner from the growth of the difference of the two runs that stay inside the linear range longest (2 tau on, over at least 3 tau), refines it as longer pairs come, and sets the stop time to 28 tau, which then only grows. Until then an unsettled run doubles its stop time up to seven times; after, it runs once more with the time its own growth needs and then fails. The late read and the step's carry follow the measured tau. The step is still 0.5 ps at every supply.
@@ -183,7 +183,7 @@ The built work was probed before this review: a separate secant prototype on DFF
    * - Six points a side out to a fixed 1e-14 s leave no spare. With falling data at 0.70 V the output's local slope is 9 % short at 6e-15 s, the outer point is trimmed and the side fails.
      - high
      - ``char.converged_point`` spreads six points a side in ln from a thousand floors out to the outer end that the search's own runs give (1e-14 s where they give too few slopes), and adds points in the widest gaps of a window that the fit trims below six, for at most two rounds. The half step runs six of those distances a side about its own wc.
-     - ``tests/test_secant.py`` (the outer end just inside and just past 1 %, runs nearer than the fit start left out, the gap fill, an empty range); ``tests/test_converged.py`` (a law that bends past 1e-15 s: every side reaches the fit with six points, all inside the bend, and fails by name without the added points); the falling-data edges of the CI sample and ``reports/search_cost.md`` (the reject side's outer end at 1.9e-15 s on falling data at tt_0p70v_25c, with three points added).
+     - ``tests/test_secant.py`` (the outer end just inside and just past 1 %, runs nearer than the fit start left out, the gap fill, an empty range); ``tests/test_converged.py`` (a law that bends past 1e-15 s: every side reaches the fit with six points, all inside the bend, and fails by name without the added points); the falling-data edges of the CI sample and the release run of the committed samples, where two edges moved their window's start (``doc/method.rst``, Fit window).
    * - The latch's p read from the shift of Tr at a fixed distance from each offset's own wc is zero on the capture side, and its Tp has no clock edge, so a flipped beta would pass playback.
      - high
      - Not built yet. Td is the shift of the sampling instant: Tp's shift for the flip-flops and the shift of wc itself for the latch and the clock gate, with playback repeating the same measurement.

@@ -183,9 +183,9 @@ At wc the differential is not zero: it holds a few millivolts that decay with ti
 Noise floor
 ~~~~~~~~~~~
 
-The floor is the late line's residual, referred to the separation (root mean square, n - 2 degrees of freedom), or the distance by which its wc lies outside the bracket where that is larger. The runs that the steps place lie within a few floors of one another, where the solver's error is nearly the same from run to run: with rising data at tt_0p70v_25c the line through them alone had a residual of 8.3e-21 s, while sixteen runs at random within 2e-19 s of wc scattered about it by 5.5e-20 s (``bench/search_cost.py --scan`` at commit 0eebd7b). So as soon as three runs are on the late line, four more go out at a quarter and a half of the late read's linear range either side of that line's wc. The range comes from the slope of the widest pair of runs that share a read inside 0.3 of the supply from 2 tau on, carried to the late read by exp(t/tau). The search then ends once five runs are on the line and one lies within one floor of its wc, because a further run there would land within the scatter of the runs already made. A bracket narrower than 1e-22 s, which the deck cannot place (it writes the data edge as whole picoseconds plus a remainder), also ends it. On the three edges of ``reports/search_cost.md`` the floor came out 3.3e-20 s (rising data) and 1.1e-20 s (falling data) at tt_0p70v_25c and 4.3e-20 s at tt_0p50v_25c, and wc lay 0.6, 2.4 and 3.7 floors from the bisection's. ``bench/noise_scan.py`` repeats those scans about this search's wc (run at commit 8382bd5 on the same cell and corner): 51 runs 2e-21 s apart and 16 at random within 2e-19 s scattered about the late line by 5.7e-20 and 5.8e-20 s with rising data, against a floor of 3.3e-20 s, and by 1.0e-20 and 1.2e-20 s with falling data, against 1.1e-20 s. The floor therefore understates the scatter by up to a factor of 1.7, where the line through the steps' runs alone understated it by a factor of 6.6.
+The floor is the late line's residual, referred to the separation (root mean square, n - 2 degrees of freedom), or the distance by which its wc lies outside the bracket where that is larger. The runs that the steps place lie within a few floors of one another, where the solver's error is nearly the same from run to run: with rising data at tt_0p70v_25c the line through them alone had a residual of 8.3e-21 s, while sixteen runs at random within 2e-19 s of wc scattered about it by 5.5e-20 s (``bench/search_cost.py --scan`` at commit 0eebd7b). So as soon as three runs are on the late line, four more go out at a quarter and a half of the late read's linear range either side of that line's wc. The range comes from the slope of the widest pair of runs that share a read inside 0.3 of the supply from 2 tau on, carried to the late read by exp(t/tau). The search then ends once five runs are on the line and one lies within one floor of its wc, because a further run there would land within the scatter of the runs already made. A bracket narrower than 1e-22 s, which the deck cannot place (it writes the data edge as whole picoseconds plus a remainder), also ends it. On the three edges of ``reports/search_cost.md`` the floor came out 6.8e-20 s (rising data) and 1.1e-20 s (falling data) at tt_0p70v_25c and 1.1e-19 s at tt_0p50v_25c, and wc lay 0.4, 2.5 and 1.2 floors from the bisection's. ``bench/noise_scan.py`` repeats those scans about this search's wc (run at commit 8382bd5 on the same cell and corner): 51 runs 2e-21 s apart and 16 at random within 2e-19 s scattered about the late line by 5.7e-20 and 5.8e-20 s with rising data, against a floor of 3.3e-20 s, and by 1.0e-20 and 1.2e-20 s with falling data, against 1.1e-20 s. The floor therefore understates the scatter by up to a factor of 1.7, where the line through the steps' runs alone understated it by a factor of 6.6.
 
-The fit starts a thousand floors from wc (``char.FIT_START_FLOORS``): 3.3e-17 and 1.1e-17 s on those edges, where the bisection method's perturbed step had started the fit at 5.6e-17 and 1.0e-17 s. A run that resolved to the other side of wc lies on a second branch of the cell's response rather than in the scatter, and the fit then starts a hundred times its distance out where that is farther, as the bisection method's contradicting fit points did. DHLx1_ASAP7_75t_L at ss_0p63v_100c with rising data is such a case: a run 6.5e-18 s from wc resolved to the other side, and a thousand times that would have left the fit 0.19 decades below 1e-14 s.
+The fit starts a thousand floors from wc (``char.FIT_START_FLOORS``): 6.8e-17 and 1.1e-17 s at tt_0p70v_25c, where the bisection method's perturbed step had started the fit at 5.6e-17 and 1.0e-17 s. A run that resolved to the other side of wc lies on a second branch of the cell's response rather than in the scatter, and the fit then starts a hundred times its distance out where that is farther, as the bisection method's contradicting fit points did. DHLx1_ASAP7_75t_L at ss_0p63v_100c with rising data is such a case: a run 6.5e-18 s from wc resolved to the other side, and a thousand times that would have left the fit 0.19 decades below 1e-14 s.
 
 The corner's tau and the stop time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -199,7 +199,7 @@ Instances in one deck share the time steps, and the step itself moves wc: at 0.7
 The method before
 ~~~~~~~~~~~~~~~~~
 
-Up to commit 0eebd7b the search was a classification bisection, two separations a stage, with a search at a step shortened by a part in a thousand and fit-start probes. That method is kept in ``bench/bisection.py`` for the benchmark and nothing else. ``bench/search_cost.py`` characterises an edge by both methods in one empty build folder (``reports/search_cost.md``): on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c a converged point, with its half-step check, took 57 runs and 55 CPU-seconds with rising data and 59 runs and 57 CPU-seconds with falling data, against 178 and 166 runs and 166 and 161 CPU-seconds, and at tt_0p50v_25c with rising data 60 runs and 155 CPU-seconds against 189 and 376. Tp agreed to the printed digit. tau agreed within 0.1 % on both sides at 0.70 V, and at 0.50 V within 0.08 % on the capture side and 0.25 % on the reject side, where the half step itself moved tau by 0.17 to 0.28 % in both methods. C differs by 0.4 to 3.7 %, because the nearest three of six points a side span a decade, where the bisection's nearest three spanned an eighth of one, and C is read at them.
+Up to commit 0eebd7b the search was a classification bisection, two separations a stage, with a search at a step shortened by a part in a thousand and fit-start probes. That method is kept in ``bench/bisection.py`` for the benchmark and nothing else. ``bench/search_cost.py`` characterises an edge by both methods in one build folder (``reports/search_cost.md``, runs at commit 7083cf6): on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c a converged point, with its half-step check, took 55 runs and 55 CPU-seconds with rising data and 55 runs and 57 CPU-seconds with falling data, against 178 and 166 runs and 166 and 161 CPU-seconds, and at tt_0p50v_25c with rising data 60 runs and 163 CPU-seconds against 189 and 376. Tp agreed to the printed digit and wc within 2.5 of the secant search's floors. tau agreed within 0.08 % on both sides at 0.70 V, and at 0.50 V within 0.17 % (capture) and 0.11 % (reject), where the bisection's own half step moved tau by 0.25 and 0.17 %. C differs by up to 5.1 %, because the nearest three of six points a side span most of a decade, where the bisection's nearest three spanned an eighth of one, and C is read at them.
 
 The bisection method's final bracket (3.44e-20 s on most edges) was not a measured floor: a stage of two separations sees noise only where outcomes stop being monotonic. Its deck wrote the data edge's midpoint as one number in a B-source, and ngspice 45 keeps 11 significant digits of such a number, so separations fell on a grid of about 1e-20 s near 0.9 ns (``bench/bsource_digits.py``: two midpoints 3e-21 s apart written as one number gave the same crossing to 15 printed digits, while written as whole picoseconds plus a remainder, as the secant deck writes them, they gave crossings 2.999e-21 s apart). The separation deck keeps its form for playback and the sample tests, which run at a hundred floors or more from wc.
 
