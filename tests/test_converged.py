@@ -201,3 +201,39 @@ def test_side_window_without_a_decade_takes_the_longest_lawful_stretch(order):
     shuffled = samples[::-1] if order else samples
     window = char.side_window(shuffled)
     assert [sample.distance for sample in window] == [sample.distance for sample in samples]
+
+
+def test_both_finer_steps_failing_move_the_fit_start_out_once(monkeypatch):
+    from types import SimpleNamespace
+
+    from ivsyncwindow import cli
+
+    calls, checks = [], []
+
+    def characterise(bench, simulator, settings, start_floors=char.FIT_START_FLOORS):
+        calls.append(start_floors)
+        found = SimpleNamespace(tau=TAU, stop_after=28 * TAU, floor=1e-20)
+        return {"errors": [], "search": found, "wc": 0.0, "nearest": start_floors * 1e-20, "tp": TP, "fits": {},
+                "counts": {"runs": 1}, "wall_s": 0.0, "bench": bench, "fit_start": {}}
+
+    def check(bench, simulator, result, settings):
+        checks.append(result["nearest"])
+        if len(checks) == 1:
+            raise convergence.FinerStepsFailed("half step: residual; at the quarter step too: residual")
+        return {"worst": 0.001, "worst_item": "capture tau", "wc_shift_ps": 0.0}
+
+    monkeypatch.setattr(char, "characterise_edge", characterise)
+    monkeypatch.setattr(convergence, "check", check)
+    monkeypatch.setattr(cli.table, "serialise_edge", lambda result: {"fit_start": result["fit_start"]})
+    entry = cli.characterise_edge(bench(), None, SETTINGS)
+    assert calls == [char.FIT_START_FLOORS, char.FIT_START_FLOORS * char.FINER_RETRY]
+    assert "quarter step too" in entry["fit_start"]["moved_by_finer_steps"]
+
+    # a second failure fails the edge
+    checks.clear()
+    calls.clear()
+    monkeypatch.setattr(convergence, "check", lambda *args: (_ for _ in ()).throw(
+        convergence.FinerStepsFailed("again")))
+    with pytest.raises(convergence.FinerStepsFailed):
+        cli.characterise_edge(bench(), None, SETTINGS)
+    assert len(calls) == 2

@@ -10,6 +10,8 @@ PS = 1e-12
 # distance of a run that resolved to the other side of wc where that is farther (see doc/method.rst)
 FIT_START_FLOORS = secant.FIT_START_FLOORS
 BRANCH_MARGIN = 100
+# where the half and the quarter step both fail their own fit, the fit starts this much farther out, once
+FINER_RETRY = 10
 REPLACE_ROUNDS = secant.REPLACE_ROUNDS
 # a finer step's search ends once its bracket is this share of the nearest fit distance, where a
 # wc error of half the bracket moves the nearest crossing by half a percent of tau
@@ -231,10 +233,10 @@ def converged_point(bench, simulator, doublings=1, start_floors=FIT_START_FLOORS
                                        for side, window in windows.items()}}}
 
 
-def characterise_edge(bench, simulator, settings):
+def characterise_edge(bench, simulator, settings, start_floors=FIT_START_FLOORS):
     """The converged point of one data edge at the maximum step, with the figures ivsyncwindow fit reads."""
     started = time.monotonic()
-    point = converged_point(bench, simulator, doublings=settings["search"]["stop_doublings"])
+    point = converged_point(bench, simulator, doublings=settings["search"]["stop_doublings"], start_floors=start_floors)
     found = point["search"]
     return dict(point, label=f"{bench.name} {bench.corner.name} {bench.edge} data", bench=point["runner"].bench,
                 tau=found.tau, tp_separation=far_separation(bench, point["wc"]), wall_s=time.monotonic() - started)

@@ -105,7 +105,17 @@ def characterise_edge(bench, simulator, settings):
         + ", ".join(f"{side} {fit.tau / PS:.3f} ps" for side, fit in result["fits"].items())
         + f", {result['counts']['runs']} runs in {result['wall_s']:.0f} s; convergence at half step")
 
-    report = convergence.check(result["bench"], simulator, result, settings)
+    try:
+        report = convergence.check(result["bench"], simulator, result, settings)
+    except convergence.FinerStepsFailed as error:
+        # both finer steps fail their own fit near the fit start: the crossings there move with the
+        # step by more than the floor shows, so the fit starts farther out, once
+        log(f"{label}: both finer steps failed ({error}); fit start moved {char.FINER_RETRY} times farther out")
+        result = char.characterise_edge(bench, simulator, settings, char.FIT_START_FLOORS * char.FINER_RETRY)
+        if result["errors"]:
+            raise recovery.FitError("; ".join(result["errors"])) from error
+        result["fit_start"]["moved_by_finer_steps"] = str(error)
+        report = convergence.check(result["bench"], simulator, result, settings)
     log(f"{label}: half-step spread {report['worst'] * 100:.3f} % ({report['worst_item']}), "
         f"wc shift {report['wc_shift_ps'] * 1e3:.4f} fs")
     entry = table.serialise_edge(result)

@@ -13,6 +13,10 @@ class ConvergenceError(Exception):
     pass
 
 
+class FinerStepsFailed(ConvergenceError):
+    """The half and the quarter step's own runs or fits both failed."""
+
+
 class FinerStepError(ConvergenceError):
     """The finer step's own runs or fit failed, where the full step's fit of the same distances held."""
 
@@ -60,7 +64,7 @@ def check(bench, simulator, edge_result, settings, locate=char.FinerStep):
         try:
             report = step_report(bench, simulator, edge_result, settings, 4, locate)
         except FinerStepError as quarter_error:
-            raise ConvergenceError(f"{error}; at the quarter step too: {quarter_error}") from quarter_error
+            raise FinerStepsFailed(f"{error}; at the quarter step too: {quarter_error}") from quarter_error
         report["half_step_failure"] = str(error)
         return report
     if gated_misses(report["worst_by_figure"]):
