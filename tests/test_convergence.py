@@ -287,3 +287,13 @@ def test_step_check_never_finds_the_laws_reach(monkeypatch):
     assert table.gate({"convergence": report})["write"]
     _, errors = recovery.fit_sides(result["fits"][CAPTURE].samples, result["fits"][REJECT].samples, TP, "x", CAPTURE)
     assert errors and "nearest sample" in str(errors[0])
+
+
+def test_quarter_step_whose_own_fit_fails_after_a_half_step_miss_leaves_the_edge_undecided():
+    # the half step's tau misses; the quarter step's capture-side runs lie on a branch
+    bench = Bench()
+    simulator = Synthetic(6.67 * PS, 13 * PS, tau_ratio=1.02, quarter={"tau": 1.0},
+                          branches={0.125: (1e-16, 3e-16)})
+    with pytest.raises(convergence.FinerStepsFailed, match="leaves the edge to the quarter step"):
+        convergence.check(bench, simulator, edge_result(simulator, bench), {"search": {"deck_size": 1, "parallel": 2}},
+                          BisectionLocate)

@@ -14,7 +14,7 @@ class ConvergenceError(Exception):
 
 
 class FinerStepsFailed(ConvergenceError):
-    """The half and the quarter step's own runs or fits both failed."""
+    """The edge is left undecided: the quarter step's own runs or fit failed where the half step's failed or missed."""
 
 
 class FinerStepError(ConvergenceError):
@@ -68,7 +68,11 @@ def check(bench, simulator, edge_result, settings, locate=char.FinerStep):
         report["half_step_failure"] = str(error)
         return report
     if gated_misses(report["worst_by_figure"]):
-        report["quarter"] = step_report(bench, simulator, edge_result, settings, 4, locate)
+        try:
+            report["quarter"] = step_report(bench, simulator, edge_result, settings, 4, locate)
+        except FinerStepError as quarter_error:
+            raise FinerStepsFailed(f"the half step's {report['worst_item']} spread {report['worst'] * 100:.2f} % "
+                                   f"leaves the edge to the quarter step, which fails: {quarter_error}") from quarter_error
     return report
 
 
