@@ -71,8 +71,10 @@ def check(bench, simulator, edge_result, settings, locate=char.FinerStep):
         try:
             report["quarter"] = step_report(bench, simulator, edge_result, settings, 4, locate)
         except FinerStepError as quarter_error:
-            raise FinerStepsFailed(f"the half step's {report['worst_item']} spread {report['worst'] * 100:.2f} % "
-                                   f"leaves the edge to the quarter step, which fails: {quarter_error}") from quarter_error
+            missed = ", ".join(f"{item['side']} {name} {item['spread'] * 100:.2f} %"
+                               for name, item in gated_misses(report["worst_by_figure"]).items())
+            raise FinerStepsFailed(f"the half step's spread ({missed}) leaves the edge to the quarter step, which "
+                                   f"fails: {quarter_error}") from quarter_error
     return report
 
 

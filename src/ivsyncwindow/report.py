@@ -202,8 +202,8 @@ def render(documents, cells, command, signoff_reports, ci_log=None, absent=(), s
     lines += ["", "## Search, convergence and run counts", ""]
     if search:
         lines += ["Each secant deck holds one instance, and the two data edges of a corner run side by side.", ""]
-    lines += ["The search is a secant iteration on the master latch's differential (doc/method.rst, The secant "
-              "search). Its noise floor is the residual of the late line, referred to the separation, and the corner's "
+    lines += ["The search is a secant iteration on the master latch's differential (doc/method.rst, Search for "
+              "wc). Its noise floor is the residual of the late line, referred to the separation, and the corner's "
               "tau is measured by the search from the growth of its first runs to stay unresolved. The fit starts a "
               "stated number of floors from wc, with six points a side out to each side's outer end, and the half-step "
               "spread is the relative change of Tp, tau and C fitted at the same six distances a side about the "
