@@ -693,21 +693,22 @@ def search(runner, prior=None, tau=None, run_limit=RUN_LIMIT, spread=True, narro
                               f"the late wc; bracket {low.separation:.9e} to {high.separation:.9e} s"
                               + ("" if found.tau is not None else "; the corner's tau is not measured"))
         if high.separation - low.separation < narrowest:
-            # a bracket that narrows first ends the search at the guide's wc, or its midpoint where
-            # fewer than three runs reached the late read
-            line = guide
+            # a bracket that narrows first ends the search on the late line, or on a line read earlier
+            # (noise_line), or for a finer step on the guide or the bracket's midpoint
             width = high.separation - low.separation
             found.reason = "bracket"
-            if line is None and spread:
-                # the runs near wc leave the line range before LATE_FROM_TAUS tau, so the line is read
-                # as late as five of them allow, and its residual is the scatter they show
+            if spread and line is None:
+                # fewer than five runs are inside the line range at the late read: the runs near wc
+                # left it early, so the line is read as late as five of them allow, and its residual is
+                # the scatter they show; three runs alone give no residual worth the name
                 line = noise_line(found, times, latest)
                 found.reason = "noise"
                 if line is None:
                     raise SecantError(f"{where}: bracket {low.separation:.9e} to {high.separation:.9e} s is narrower "
-                                      f"than {narrowest:.1e} s before {GUIDE_RUNS} runs were inside the line range at "
-                                      f"one read from {LATE_FROM_TAUS} to {LATE_TAUS} tau, and no earlier read from "
-                                      f"{GROWTH_FROM_TAUS} tau holds a line of {LINE_RUNS} runs, so the search has no floor")
+                                      f"than {narrowest:.1e} s before {LINE_RUNS} runs were inside the line range at "
+                                      f"the late read, and no read from {GROWTH_FROM_TAUS} tau holds a line of "
+                                      f"{LINE_RUNS} runs, so the search has no floor")
+            line = line or guide
             floor = max(settled(line, found.separations, low.separation, high.separation,
                                 wrong=contradicting(found.runs, line.wc))[0], narrowest) if line is not None else width
             break
