@@ -246,8 +246,8 @@ The built work was probed before this review: a separate secant prototype on DFF
      - ``tests/test_timedpath.py`` (the phase at 40 % and just either side of it, an arrival that is not a number); ``ivsyncwindow path --written --lib libs`` in CI on the 0.40 V samples.
    * - Found on the temperature corners: the sign-off's own bench finds no operating point for DFFHQNx1_ASAP7_75t_R at -40 C, and the latch's stop-time estimate at tt_0p70v_125c found two capture-side points near wc with falling data, one short of the three it needs.
      - medium
-     - The first is the sign-off bench's and stands as a "tool:" row with the project's checks named in its place. The second leaves the latch out at that corner, listed as ``ivs:char:DHLx1_ASAP7_75t_L:tt_0p70v_125c``.
-     - ``signoff run signoff/tt_temps.toml`` in CI; pending rows ``tt_temps:logic``, ``tt_temps:arcs`` and ``tt_temps:liberty``.
+     - The first is the sign-off bench's and stands as a "tool:" row with the project's checks named in its place. The second was the bisection method's stop-time estimate; the secant search measures the corner's tau from its own runs and characterised the latch at that corner in the release run at commit 3f7f0d6.
+     - ``signoff run signoff/tt_temps.toml`` in CI, with the latch at 125 C among its samples; pending rows ``tt_temps:logic`` and ``tt_temps:arcs``.
    * - Bad inputs tried as a new user would: two ``fit`` processes for different corners lost one corner; a corner named for another supply, temperature or card ran under the wrong name, and a duplicate row overrode the first; ``--tie SI=0.5``, ``SI=2`` and ``SI=nan`` were taken and no char file recorded the tie; ``lib``, ``report`` and ``playback`` crashed on a fitted table of ``{}``, ``{"corners": null}`` or ``[]``; Ctrl-C on ``char`` ran on until every step ended and then printed a traceback; a binary kit reference CSV gave a decode error without the file; a first master net missing from the netlist passed the up-front check; ``playback`` on an empty build named the left-out list; ``latch`` on a null edge printed a ``NoneType`` message; ``--workers -1`` did not name the option; written files and cache entries were mode 0600.
      - medium
      - ``fit`` merges its corners into the fitted table under a lock and reads it again at write time. A corner's name must be the one its card, supply and temperature make, and names are unique. ``--tie`` levels must be 0 or 1 and the char file records the side-input levels. Every reader of a fitted table or left-out list requires a table and names the file. Ctrl-C stops new runs, drops queued steps and keeps the cache (5 s to exit with two workers on the CI sample, 12 runs cached, no char file). The other messages name the file, option or entry. Files are written with the mode the umask gives.

@@ -190,7 +190,7 @@ The fit starts a thousand floors from wc (``char.FIT_START_FLOORS``): 6.8e-17 an
 The corner's tau and the stop time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-No setting is keyed by a corner, and no tau is carried from one corner to another (13.6 ps at 0.70 V is nine times too small at 0.50 V). The search measures tau itself, from the growth of two runs' differentials: read together, they differ by the gain times their separation, so the offset that both hold drops out, and the difference grows as exp(t/tau) while both are inside 0.3 of the supply. Its growth is fitted over the later half of that time, and it counts once the half starts 2 tau after the edge, spans 3 tau and holds eight reads. Of the pairs that qualify the one that stays inside longest is taken, and a later pair that stays inside longer refines tau. On the release run (``reports/supply_column.md``) it was within a few percent of the fitted tau. Until tau is known the stop time is one clock phase after the edge, and a deck whose instance has not settled runs again at twice the stop time, at most seven times (38 ns). From then on the stop time is 28 tau, and only grows when tau is refined. An instance that still has not settled runs once more with the time its own differential needs to grow from its last read to the supply at that tau, and six tau more for the output, and then the search fails. The late read and the step's carry both follow the measured tau.
+No setting is keyed by a corner, and no tau is carried from one corner to another (13.6 ps at 0.70 V is nine times too small at 0.50 V). The search measures tau itself, from the growth of two runs' differentials: read together, they differ by the gain times their separation, so the offset that both hold drops out, and the difference grows as exp(t/tau) while both are inside 0.3 of the supply. Its growth is fitted over the later half of that time, and it counts once the half starts 2 tau after the edge, spans 3 tau and holds eight reads. Of the pairs that qualify the one that stays inside longest is taken, and a later pair that stays inside longer refines tau. Over the 76 edges of the release run of the committed samples it came out between 2.3 % below and 0.8 % above the edge's fitted tau. Until tau is known the stop time is one clock phase after the edge, and a deck whose instance has not settled runs again at twice the stop time, at most seven times (38 ns). From then on the stop time is 28 tau, and only grows when tau is refined. An instance that still has not settled runs once more with the time its own differential needs to grow from its last read to the supply at that tau, and six tau more for the output, and then the search fails. The late read and the step's carry both follow the measured tau.
 
 The points of the first part keep their shorter or longer stop time. The crossings before the stop do not depend on it, because the maximum step and the first step are set by the step and not by the run's length: three separations of DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c (wc + 1e-15 s, wc - 1e-15 s and wc + 1e-12 s) gave the same master and output crossings to every printed digit at stop times of 350, 450 and 900 ps.
 
@@ -210,7 +210,7 @@ Six distances a side are spread evenly in ln from the fit start to each side's o
 
 The fit then keeps, from the fit start outwards, the points whose master local slope, taken over a decade either side of each point, stays within 1 % of its value at the nearest point. A side left with fewer than six gets new points at the middle in ln of the widest gaps of what it kept. Where the window holds a single point, or stops growing as its gaps are filled, its start moves out: to the nearest point from which the same window spans a decade and tau fits it with no residual above 1 % of the crossing time (or, where none does, to the start of the longest such window), and six points are spread over that window. No side reaches the fit with fewer than six points after at most three rounds, and otherwise it fails by name, as does a side with a point whose residual exceeds 1 % of its crossing time. The characterisation file keeps only each side's window points, which ``ivsyncwindow fit`` takes as they are, and gives the distances, the outer ends, the windows and the points added (``fit_start``). The JSON keeps the master's and the output's local slopes side by side.
 
-Two edges of the release run needed the moved start. On DFFLQNx2_ASAP7_75t_SL at tt_0p40v_25c with rising data the capture side's crossings near 3e-17 s from wc scattered by a third of tau (a run at 3.48e-17 s crossed 6 ps early), far more than the floor of 2.6e-20 s implies, so the window left the nearest point alone and the start moved to 4.7e-17 s. On DFFHQNx1_ASAP7_75t_R at ff_0p50v_0c with falling data the master's local slope drifted by 1.0 to 1.2 % within half a decade of the fit start at 1.6e-18 s, and the start moved to where a decade held within 1 %. The bisection method's perturbed step had caught such scatter with four more search stages and sixteen probes; here it is caught by the window's own slopes and residuals.
+One edge of the release run of the committed samples (commit 3f7f0d6) needed the moved start. On DFFLQNx2_ASAP7_75t_SL at tt_0p40v_25c with rising data the capture side's crossings near 3e-17 s from wc scattered by a third of tau (a run at 3.48e-17 s crossed 6 ps early), far more than the floor of 2.6e-20 s implies, so the window from the fit start held the nearest point alone and the start moved to 4.7e-17 s. The bisection method's perturbed step had caught such scatter with four more search stages and sixteen probes; here it is caught by the window's own slopes and residuals, and by the finer steps (Convergence).
 
 On DFFLQNx2_ASAP7_75t_SL at tt_0p70v_25c the master's local slope stayed within 1 % from the fit start out to 2.4e-15 to 1.3e-14 s in the bisection method's runs (``reports/ci_sample.md`` at commit ecee147), and the output's local slope was about 13 % below the master's over the same distances, because the latch-to-output delay falls by about 1 ps for every e-fold toward wc. The output fit read this drift as a cell with no flat stretch and gave a tau 8 % low, which is why tau is read on the master.
 
@@ -225,6 +225,8 @@ Convergence
 -----------
 
 A secant search at half the maximum step, at the corner's tau and stop time, starts 1e-14 s either side of the full step's wc, widens by decades until its ends straddle the flip, and ends on its late line or once its bracket is a hundredth of the nearest fit distance (at the bracket's midpoint where fewer than three runs reached the late read), without floor runs. It measures the shift of wc. Six of the full step's fit distances a side (all of them where the fit kept six) and the Tp separation are then run at half step about the half-step wc, one instance a deck. Tp, tau and C are fitted from them exactly as from the full-step points at the same distances, the reject side taking its latch-to-output delay from the half-step capture side.
+
+Where both finer steps fail their own fit, or the quarter step's fails after the half step's spread missed, the crossings near the fit start move with the step by more than the floor shows, and the edge is characterised once more with the fit start ten times farther out (``char.FINER_RETRY``; the search's runs come from the cache). The JSON names the failure under ``fit_start``. On DFFHQNx1_ASAP7_75t_R at tt_0p40v_25c with falling data the half step's reject-side tau moved by 1.96 % and the quarter step's crossings 4.4e-17 and 6.8e-17 s from wc left the law by 5.5 and 5.7 % of their time, so the fit started at 1.9e-16 s instead of 1.9e-17 s, and the half step then agreed.
 
 Where the Tp or tau spread is above 1 %, the same distances and the Tp separation run again at a quarter of the maximum step, about the quarter step's own wc. The edge is written if the full step agrees with the quarter step within 1 % in Tp and tau, because the half step is then the outlier, and the half step's spread stays in ``signoff/pending`` as ``ivs:half-step:<cell>:<corner>``, a listed figure. A step effect seen at one step alone is not enough to leave an edge out, as the case of DFFHQNx3_ASAP7_75t_L below shows. A Tp or tau spread above 1 % at the quarter step too leaves the cell at that corner out of the written Liberty file, removes a file that an earlier run wrote there, and is listed in ``signoff/pending`` as ``ivs:convergence:<cell>:<corner>`` with the spread. C is extrapolated to Tm = 0, so its relative change is about Tm/tau (about ten at the window) times that of tau. A C spread above 1 % is therefore listed as ``ivs:window-spread:<cell>:<corner>`` but the edge is still written, because the written window is judged at unseen separations by playback.
 
@@ -401,7 +403,7 @@ The same method runs below the nominal supply, with the stop time estimated from
 
 The threshold flavour decides how fast tau grows as the supply falls: from 0.70 to 0.40 V it grows 52 times on the RVT flip-flop, 10 times on the LVT one and 2.8 times on the SLVT one, so that at 0.40 V the SLVT cell resolves 33 times faster than the RVT one. Tp grows far less (66.9 to 326.4 ps on DFFHQNx1_ASAP7_75t_R with rising data), so at 0.45 V and below tau exceeds Tp on the RVT cell. Every low-supply sample passed playback, the balanced latch (within 3.5 % at 0.40 V) and the timed path, and ``signoff/tt_0p50v.toml``, ``signoff/tt_0p40v.toml`` and ``signoff/tt_column.toml`` re-simulate their delay tables. The kit has no tables below 0.70 V, so no table is compared with the kit's there. At 0.40 V the timed path's clock-to-D arrival (249 ps on DFFHQNx1_ASAP7_75t_R) no longer fits 40 % of the usual 300 ps phase, so the path's phase grows in whole 100 ps steps until it does.
 
-At the nominal supply the four cells are characterised at -40 and 125 C as well (``reports/tt_temps.md``). The RVT flip-flop resolves more slowly when cold (tau 16.32 ps at -40 C, 13.65 ps at 25 C and 12.41 ps at 125 C with rising data), while the LVT and SLVT flip-flops resolve more slowly when hot (DFFLQNx2_ASAP7_75t_SL: 6.34, 7.59 and 10.08 ps, the larger side's tau as the Liberty file writes it), so the corner with the largest tau depends on the flavour. The latch at 125 C failed its stop-time estimate with falling data (two capture-side points within 8.4e-15 s of wc, three needed) and stands in ``signoff/pending``. The sign-off's own bench finds no operating point for DFFHQNx1_ASAP7_75t_R at -40 C, so its logic and arcs checks there stand open with a reason that starts with "tool:".
+At the nominal supply the four cells are characterised at -40 and 125 C as well (``reports/tt_temps.md``). The RVT flip-flop resolves more slowly when cold (tau 16.33 ps at -40 C, 13.64 ps at 25 C and 12.41 ps at 125 C with rising data), while the LVT and SLVT flip-flops resolve more slowly when hot (DFFLQNx2_ASAP7_75t_SL: 6.34, 7.60 and 10.08 ps, the larger side's tau as the Liberty file writes it), so the corner with the largest tau depends on the flavour. The latch at 125 C, which the bisection method's stop-time estimate had failed with falling data, is characterised by the secant search (tau 8.07 ps). The sign-off's own bench finds no operating point for DFFHQNx1_ASAP7_75t_R at -40 C, so its logic and arcs checks there stand open with a reason that starts with "tool:".
 
 At 0.50 V the three cards order tau differently by flavour, because each card's corner also sets the temperature (``reports/ff_ss_0p50v.md``). On DFFHQNx1_ASAP7_75t_R the ff card at 0 C is the slowest to resolve (tau 137.89 ps with rising data, against 119.27 ps on tt at 25 C and 64.47 ps on ss at 100 C), on DFFLQNx2_ASAP7_75t_SL the ss card at 100 C (15.28 against 11.63 and 9.51 ps), and the LVT cells lie within 10 % across the three. The corner with the largest tau, which sets a synchronizer's MTBF, is therefore not the slow card at low supply for an RVT cell.
 

@@ -49,7 +49,7 @@ followed by `fit`, `lib`, `latch` and `playback` with the same options. The latc
 
     ivsyncwindow char --build build/release --cells DHLx1_ASAP7_75t_L ICGx1_ASAP7_75t_SL --corners tt_0p70v_25c ff_0p77v_0c ss_0p63v_100c
 
-and `reports/latch.md` is the report of the latch's run. Below the nominal supply, DFFHQNx3_ASAP7_75t_L, DFFLQNx2_ASAP7_75t_SL and DHLx1_ASAP7_75t_L are characterised at tt_0p50v_25c and tt_0p40v_25c and DFFHQNx1_ASAP7_75t_R at tt_0p60v_25c, tt_0p45v_25c and tt_0p40v_25c, each in a build folder of its own (`reports/tt_0p50v.md`, `reports/tt_0p40v.md` and `reports/supply_column.md` name the runs), and `signoff/tt_0p50v.toml`, `signoff/tt_0p40v.toml` and `signoff/tt_column.toml` judge these samples. At the nominal supply the four are characterised at -40 and 125 C too (`reports/tt_temps.md`, `signoff/tt_temps.toml`), except the latch at 125 C, and on the ff and ss cards at 0.50 V (`reports/ff_ss_0p50v.md`, `signoff/ff_0p50v.toml`, `signoff/ss_0p50v.toml`). The kit has no tables at these supplies and temperatures, so their sign-off compares no table with the kit's. The clock gate has no committed sample yet, because its rising-enable crossings failed the fit start at every nominal corner (its row in `signoff/pending` gives the measured misses). Neither has the scan flip-flop, whose decks abort on nodes without capacitance or give crossings too noisy to fit (the method's scan flip-flop table gives the mends tried). The method's Cell kinds section in `doc/method.rst` states where each kind reads Tp and Tr. A build folder of its own keeps these cells out of the CI sign-off, which reads every Liberty file in `build/lib/<corner>/`. `reports/flipflops.md` is the report of that run, and `signoff/pending` lists each cell, edge and corner it left out, with its measured miss.
+and `reports/latch.md` is the report of the latch's run. Below the nominal supply, DFFHQNx3_ASAP7_75t_L, DFFLQNx2_ASAP7_75t_SL and DHLx1_ASAP7_75t_L are characterised at tt_0p50v_25c and tt_0p40v_25c and DFFHQNx1_ASAP7_75t_R at tt_0p60v_25c, tt_0p45v_25c and tt_0p40v_25c, all in one release build folder with the nominal corners (`reports/tt_0p50v.md`, `reports/tt_0p40v.md` and `reports/supply_column.md` name the run), and `signoff/tt_0p50v.toml`, `signoff/tt_0p40v.toml` and `signoff/tt_column.toml` judge these samples. At the nominal supply the four are characterised at -40 and 125 C too (`reports/tt_temps.md`, `signoff/tt_temps.toml`), and on the ff and ss cards at 0.50 V (`reports/ff_ss_0p50v.md`, `signoff/ff_0p50v.toml`, `signoff/ss_0p50v.toml`). The kit has no tables at these supplies and temperatures, so their sign-off compares no table with the kit's. The clock gate has no committed sample yet, because its rising-enable crossings failed the bisection method's fit start at every nominal corner (its row in `signoff/pending` gives the measured misses). Neither has the scan flip-flop, whose decks abort on nodes without capacitance or give crossings too noisy to fit (the method's scan flip-flop table gives the mends tried). The method's Cell kinds section in `doc/method.rst` states where each kind reads Tp and Tr. A build folder of its own keeps these cells out of the CI sign-off, which reads every Liberty file in `build/lib/<corner>/`. `reports/flipflops.md` is the report of that run, and `signoff/pending` lists each cell, edge and corner it left out, with its measured miss.
 
 ## Mapping
 
