@@ -208,3 +208,27 @@ def test_separation_bench_takes_the_supply_step_and_delay_benches_the_rung_step(
     low = Corner("tt_0p45v_25c", "tt", 0.45, 25.0)
     assert testbench.conditions(settings, None, low).step_ps == 1.5
     assert testbench.conditions(settings, None).step_ps == settings["ladder"]["base"]["step_ps"]
+
+
+# each cell's rung in its rendered decks
+
+@pytest.mark.parametrize("name", ["DFFHQNx1_ASAP7_75t_R", "SDFHx2_ASAP7_75t_R", "ICGx1_ASAP7_75t_SL"])
+def test_rendered_secant_deck_takes_the_cells_rung(kit, cells, corner, tmp_path, name):
+    from ivsyncwindow import secant
+
+    settings = testbench.load_settings()
+    rung = settings["ladder"][cells[name].ladder or settings["step_ladder"]]
+    step = testbench.supply_step(rung, cells[name].ladder, corner.vdd)
+    bench = secant.secant_bench(make_bench(kit, cells, corner, tmp_path, name, "rise"), 300 * PS)
+    deck = bench.deck([6.695 * PS])
+    assert re.search(rf"^\.option {re.escape(rung['options'])}$", deck, re.M)
+    tran = re.search(r"^\.tran (\S+) ", deck, re.M)
+    assert float(tran.group(1)) == pytest.approx(step * PS)
+
+
+def test_a_rung_that_is_not_in_the_settings_fails_by_name(cells):
+    from dataclasses import replace
+
+    settings = testbench.load_settings()
+    with pytest.raises(KeyError, match="ladder rung 'absent_rung' is not in config/settings.toml"):
+        testbench.conditions(settings, replace(cells["DFFHQNx1_ASAP7_75t_R"], ladder="absent_rung"))
