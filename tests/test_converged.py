@@ -33,8 +33,10 @@ class Flop:
     shift and every crossing by delay_shift.
     """
 
-    def __init__(self, wc, bend_from=1e-15, bend=0.05, shift=2e-15, delay_shift=0.0, noise=5e-20):
+    def __init__(self, wc, bend_from=1e-15, bend=0.05, shift=2e-15, delay_shift=0.0, noise=5e-20, flipped=None):
         self.differential = Differential(wc, noise=noise, seed=3)
+        # captures whose distance from wc lies in this band resolve as rejects (a second branch)
+        self.flipped = flipped
         self.wc, self.bend_from, self.bend, self.shift, self.delay_shift = wc, bend_from, bend, shift, delay_shift
         self.executor = InlineExecutor()
         self.decks = []
@@ -57,6 +59,8 @@ class Flop:
         distance = max(abs(moved), 1e-30)
         values = {f"diff_{k}": printed(v) for k, v in enumerate(series)}
         master = self.master(distance) + late
+        if self.flipped and self.flipped[0] <= moved <= self.flipped[1]:
+            moved = -moved
         if moved > 0:
             values.update({"final0": 0.0, "latch0": -VDD, "tout0": master + DELAY, "tfirst0": master + DELAY,
                            "tlatchn0": master, "tlatchp0": EDGE - 5 * PS})
@@ -237,3 +241,13 @@ def test_both_finer_steps_failing_move_the_fit_start_out_once(monkeypatch):
     with pytest.raises(convergence.FinerStepsFailed):
         cli.characterise_edge(bench(), None, SETTINGS)
     assert len(calls) == 2
+
+
+def test_fit_run_on_the_other_side_moves_the_fit_start_a_hundred_times_its_distance_out():
+    probe = char.characterise_edge(bench(), Flop(6.67 * PS, bend=0.0), SETTINGS)
+    start = probe["fit_start"]["start_s"]
+    flop = Flop(6.67 * PS, bend=0.0, flipped=(0.9 * start, 1.1 * start))
+    result = char.characterise_edge(bench(), flop, SETTINGS)
+    assert result["fit_start"]["wrong_fit_s"] == pytest.approx(start, rel=1e-6)
+    assert result["fit_start"]["start_s"] == pytest.approx(char.BRANCH_MARGIN * start, rel=1e-6)
+    assert min(sample.distance for window in result["samples"].values() for sample in window) >= 0.99 * 100 * start

@@ -83,15 +83,15 @@ def cpu_seconds(simulator, points):
     return total
 
 
-def run_distances(runner, wc, distances, phase, stage):
-    """One run at each distance either side of wc, each checked to resolve to its own side."""
+def run_distances(runner, wc, distances, phase, stage, strict=True):
+    """One run at each distance either side of wc, each checked to resolve to its own side unless strict is False."""
     separations = [(CAPTURE, wc + d) for d in distances[CAPTURE]] + [(REJECT, wc - d) for d in distances[REJECT]]
     groups = runner.run_groups([[s] for _, s in separations], stage)
     runs = []
     for (side, separation), group in zip(separations, groups):
         run = group[0]
         run.phase = phase
-        if run.outcome != side:
+        if run.outcome != side and (strict or run.outcome not in (CAPTURE, REJECT)):
             raise SecantError(f"{secant.label(runner.bench)} at step {runner.bench.step:.4e} s: run "
                               f"{separation - wc:+.3e} s from wc gave {run.outcome}")
         runs.append(run)
@@ -184,7 +184,16 @@ def converged_point(bench, simulator, doublings=1, start_floors=FIT_START_FLOORS
     outer = {side: secant.outer_end(kept[side], start) for side in (CAPTURE, REJECT)}
     distances = {side: secant.spread_distances(start, outer[side]) for side in (CAPTURE, REJECT)}
     stage = len(found.runs) + 1
-    fit_runs = run_distances(runner, wc, distances, "fit", stage)
+    fit_runs = run_distances(runner, wc, distances, "fit", stage, strict=False)
+
+    # a fit run on the other side of wc is a second branch the search did not meet: the fit starts
+    # BRANCH_MARGIN times its distance out, once, as for a search run on the other side
+    wrong_fit = secant.contradicting(fit_runs, wc)
+    if wrong_fit:
+        start = max(start, BRANCH_MARGIN * wrong_fit)
+        distances = {side: secant.spread_distances(start, max(outer[side], start * 10)) for side in (CAPTURE, REJECT)}
+        fit_runs = run_distances(runner, wc, distances, "fit", stage + 1)
+        stage += 1
 
     # a side's window runs from the fit start; where it holds one point, or stops growing as the
     # gaps are filled, its start moves out (side_window) and six points are spread over the new one
@@ -227,7 +236,8 @@ def converged_point(bench, simulator, doublings=1, start_floors=FIT_START_FLOORS
             "errors": [str(error) for error in errors], "points": points, "search_points": search_points,
             "fit_points": [run.point for run in fit_runs], "samples": windows, "latch_sign": sign,
             "nearest": nearest, "counts": counts,
-            "fit_start": {"floors": start_floors, "start_s": start, "wrong_side_s": found.wrong, "outer_s": outer,
+            "fit_start": {"floors": start_floors, "start_s": start, "wrong_side_s": found.wrong,
+                          "wrong_fit_s": wrong_fit, "outer_s": outer,
                           "distances_s": distances, "replaced_s": replaced,
                           "window_s": {side: [window[0].distance, window[-1].distance] if window else None
                                        for side, window in windows.items()}}}
