@@ -79,7 +79,10 @@ def main():
                 for outcome in outcomes:
                     counts[outcome["outcome"]] = counts.get(outcome["outcome"], 0) + 1
                 nodes = sorted({outcome.get("node") for outcome in outcomes if outcome["outcome"] == "abort"} - {None})
-                record["results"][f"{corner_name} {rung}"] = {"counts": counts, "nodes": nodes, "runs": outcomes}
+                # the record keeps every run that did not resolve; the rest are in the counts
+                record["results"][f"{corner_name} {rung}"] = {
+                    "counts": counts, "nodes": nodes,
+                    "runs": [outcome for outcome in outcomes if outcome["outcome"] not in ("capture", "reject")]}
                 print(f"{args.cell} {corner_name} {rung}: {counts}, aborted on {', '.join(nodes) or 'no node'}", flush=True)
     finally:
         simulator.executor.shutdown()

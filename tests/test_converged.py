@@ -251,3 +251,9 @@ def test_fit_run_on_the_other_side_moves_the_fit_start_a_hundred_times_its_dista
     assert result["fit_start"]["wrong_fit_s"] == pytest.approx(start, rel=1e-6)
     assert result["fit_start"]["start_s"] == pytest.approx(char.BRANCH_MARGIN * start, rel=1e-6)
     assert min(sample.distance for window in result["samples"].values() for sample in window) >= 0.99 * 100 * start
+
+
+@pytest.mark.parametrize("outer, start, end", [(1e-14, 1e-16, 1e-14), (1e-14, 1e-14, 1e-12), (1e-14, 1.2e-14, 1.2e-12),
+                                               (1.0001e-14, 1e-14, 1.0001e-14)])
+def test_a_fit_start_at_or_past_the_outer_end_gets_a_window_two_decades_wide(outer, start, end):
+    assert char.wider(outer, start) == pytest.approx(end)

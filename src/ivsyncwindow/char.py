@@ -18,6 +18,8 @@ REPLACE_ROUNDS = secant.REPLACE_ROUNDS
 FINER_SHARE = 1e-2
 # a side's window starts at the nearest point from which it spans a decade
 WINDOW_SPAN = 10.0
+# a fit start at or past the outer end gets a window this wide
+OUTER_SPAN = 100.0
 
 
 def latch_sign(points, wc):
@@ -163,6 +165,11 @@ def side_window(samples, span=WINDOW_SPAN):
     return max(candidates, key=lambda candidate: candidate[:3])[3] if candidates else []
 
 
+def wider(outer, start):
+    """The outer end, or OUTER_SPAN times the fit start where the outer end is not past it."""
+    return outer if outer > start * (1 + 1e-9) else OUTER_SPAN * start
+
+
 def converged_point(bench, simulator, doublings=1, start_floors=FIT_START_FLOORS):
     """wc, Tp, tau and C on both sides of one data edge at the bench's maximum step.
 
@@ -181,7 +188,8 @@ def converged_point(bench, simulator, doublings=1, start_floors=FIT_START_FLOORS
     sign = latch_sign(search_points, wc)
     start = fit_start(found, start_floors)
     kept = samples_of(runner.bench, search_points, wc, sign)
-    outer = {side: secant.outer_end(kept[side], start) for side in (CAPTURE, REJECT)}
+    # a floor so high that the fit start lies at or past the outer end leaves the window two decades wide
+    outer = {side: wider(secant.outer_end(kept[side], start), start) for side in (CAPTURE, REJECT)}
     distances = {side: secant.spread_distances(start, outer[side]) for side in (CAPTURE, REJECT)}
     stage = len(found.runs) + 1
     fit_runs = run_distances(runner, wc, distances, "fit", stage, strict=False)
@@ -191,7 +199,8 @@ def converged_point(bench, simulator, doublings=1, start_floors=FIT_START_FLOORS
     wrong_fit = secant.contradicting(fit_runs, wc)
     if wrong_fit:
         start = max(start, BRANCH_MARGIN * wrong_fit)
-        distances = {side: secant.spread_distances(start, max(outer[side], start * 10)) for side in (CAPTURE, REJECT)}
+        outer = {side: wider(outer[side], start) for side in (CAPTURE, REJECT)}
+        distances = {side: secant.spread_distances(start, outer[side]) for side in (CAPTURE, REJECT)}
         fit_runs = run_distances(runner, wc, distances, "fit", stage + 1)
         stage += 1
 
