@@ -87,7 +87,7 @@ On the latch's capture side the output follows the data edge while the latch is 
 
 The clock gate's enable latch is open while CLK is low and closes at the rise, and GCLK is CLK and IQ. A stored 1 carries the GCLK pulse, so a rising ENA has its output edge on the capture side and a falling ENA on the reject side, where the old enable keeps the pulse. The latch's metastable level lies below half the supply (0.33 V at tt_0p70v_25c, where the two storage nets stayed within 30 mV of each other from 15 to 70 ps after the clock edge in a run 1e-17 s from wc) but above the NAND's switching level, so GCLK rises to the rail on both sides while the latch is still undecided. Where the latch then resolves to 1 the pulse stays, and GCLK's crossing stops following the resolution: in the search runs of falling ENA at tt_0p70v_25c on the base rung it sat at 47.3 ps after the clock edge from 4e-18 to 1e-16 s from wc, against a Tp of 17.4 ps. Where the latch resolves to 0 the pulse is a runt whose fall is the output's last crossing, and that crossing follows the latch (62 to 134 ps between 5.3e-15 and 4e-18 s from wc in the same runs). The output's Tr is therefore read on the runt side, and the pulse side is read on its storage nets with the runt side's latch-to-output delay. Runs whose output crosses half the supply more than once after the measured edge are counted per side in the JSON (``multiple_crossings``) and in the report. Farther than about 1e-14 s the runt no longer reaches half the supply. Such a run is read on its storage nets plus the latch-to-output delay, as the pulse side is, in the fit and in playback, and the law's reach ends at the first run with no output crossing only where no delay is known. A run whose output ends between the rails is never classified.
 
-With falling ENA the clock gate was characterised at tt_0p70v_25c and ff_0p77v_0c. With rising ENA it failed the fit start at all three nominal corners, so the cell is left out of the committed samples and listed in ``signoff/pending``. At ff_0p77v_0c a step 0.1 % shorter moved the pulse side's crossings by 3.42 ps at 3.2e-16 s from wc and by 0.80 ps (12.3 % of tau) at 1.8e-15 s. The cause was not found. The NAND's stack node ``x0.n_m9_d`` lies between M8, whose gate is the latch node, and M9, whose gate is CLK, so it floats while CLK is low and the latch holds 0. A falling-ENA deck at ss_0p63v_100c aborted with "Timestep too small" on that node, the same kind of abort as on the scan flip-flop's multiplexer.
+With the bisection method the clock gate's rising ENA failed the fit start at all three nominal corners. With the secant search the step decides: at 0.1 ps its half step still moved tau by 3.81 % (falling ENA) and 2.03 % (rising ENA) at ff_0p77v_0c, and a 0.25 ps deck aborted at the start of the measured clock ramp. At 0.05 ps on its separation decks (rung ``gate``, whose ``supply_step_ps`` leaves the delay decks at 0.5 ps) falling ENA gave both sides' tau within 0.1 % of each other at every nominal corner, but rising ENA's half step (0.025 ps) missed 1 % at all three and its quarter step, at about four minutes a run, was not finished, so the cell is still left out and listed in ``signoff/pending`` with these runs. DFFLQNx2_ASAP7_75t_SL, of the same flavour and a similar tau, converges at 0.5 ps, and why the clock gate needs a hundredth of that step is not measured. At ff_0p77v_0c a step 0.1 % shorter moved the pulse side's crossings by 3.42 ps at 3.2e-16 s from wc and by 0.80 ps (12.3 % of tau) at 1.8e-15 s. The cause was not found. The NAND's stack node ``x0.n_m9_d`` lies between M8, whose gate is the latch node, and M9, whose gate is CLK, so it floats while CLK is low and the latch holds 0. A falling-ENA deck at ss_0p63v_100c aborted with "Timestep too small" on that node, the same kind of abort as on the scan flip-flop's multiplexer.
 
 Testbench
 ---------
@@ -161,7 +161,7 @@ The scan flip-flop is not in the committed samples. The three nodes of its multi
    * - ``cshunt=1e-23`` on every rung, under a thousandth of the smallest extracted capacitor of any listed cell (1.31e-20 F) (commit 2752f37)
      - Both kept decks ran (``tests/cases/ngspice/scan_abort_cshunt.log``), the tt_0p70v_25c one even with 1e-24 F. In the full run falling data ran at ff_0p77v_0c and ss_0p63v_100c, but another rising-data deck at tt_0p70v_25c aborted at 787.0 ps on ``x0.n_m0_g``, falling data at tt_0p70v_25c and rising data at ff_0p77v_0c failed the fit start (3.23 % and 13.60 % of tau), and rising data at ss_0p63v_100c kept a single comparable sample. On DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c the shunt moved wc by 0.08 fs and 0.001 fs and Tp by less than 0.001 %, under their half-step shifts, but tau by +0.030, -0.009, -0.142 and +0.085 % (rising data capture and reject, falling data capture and reject), above the half-step spreads on two of the four sides against that run's own (0.082, 0.052, 0.006 and 0.024 %) and on three against those of the run without the shunt (0.041, 0.003, 0.103 and 0.029 %). It was withdrawn.
 
-None of the mends ran every deck, so the cell stays listed in ``signoff/pending`` with these runs. A shunt larger than a thousandth of the cell's smallest extracted capacitor is refused wherever a rung sets one. The ending mend is kept for every cell. It left DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c exactly as the CI run of commit f7ec10d had it (wc, Tp, and tau and C of each side equal to the last digit in the JSON).
+None of the mends ran every deck, so the cell stays listed in ``signoff/pending`` with these runs. A charge tolerance was tried next, because ngspice's OSDI interface puts each BSIM-CMG instance's terminal charges into the truncation-error control, whose charge floor ``chgtol`` is 1e-14 C by default. ``bench/abort_sweep.py`` runs 41 separations from -20 to +20 ps per data edge at each corner and rung (``reports/abort_sweep_SDFHx2.json``). At tt_0p70v_25c 2 of 82 decks aborted on ``x0.n_m2_g`` with the base rung, none with ``chgtol=1e-18`` and 3 with ``chgtol=1e-18`` at 0.25 ps, and no deck aborted at ff_0p77v_0c or ss_0p63v_100c with any of them. A characterisation at tt_0p70v_25c with ``chgtol=1e-18`` still aborted a rising-data deck at 742.6 ps on ``x0.n_m2_g``, so the tolerance is not taken. With the secant search and the base rung the cell is characterised at ff_0p77v_0c (both data edges within the half-step gate, playback within 2.40 ps against 4.44 ps allowed), but ``dfflibmap`` maps nothing onto a library whose only flip-flop has a scan function, so its timed path fails and no Liberty is written. At ss_0p63v_100c a half-step deck aborted at the start of the measured clock ramp. A shunt larger than a thousandth of the cell's smallest extracted capacitor is refused wherever a rung sets one. The ending mend is kept for every cell. It left DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c exactly as the CI run of commit f7ec10d had it (wc, Tp, and tau and C of each side equal to the last digit in the JSON).
 
 Search for wc
 -------------
