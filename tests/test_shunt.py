@@ -93,3 +93,14 @@ def test_other_failures_are_not_step_failures(tmp_path, monkeypatch):
     with pytest.raises(ngspice.RunFailed) as error:
         ngspice.run("* deck\n.end\n", ["final"], tmp_path / "model.osdi", tmp_path / "runs")
     assert not isinstance(error.value, ngspice.StepTooSmall)
+
+
+def test_scan_sweep_deck_aborts_with_the_base_rung_and_runs_with_a_charge_tolerance():
+    expected, may_fail = SeparationBench.expected(1)
+    reads = [f"diff_{k}" for k in range(237)]
+    _, _, problems = ngspice.parse_output(log("scan_sweep_abort.log"), expected + reads, may_fail)
+    assert any('Timestep too small' in problem and 'x0.n_m2_g' in problem for problem in problems)
+    values, _, problems = ngspice.parse_output(log("scan_sweep_chgtol.log"), expected + reads, may_fail)
+    assert problems == []
+    assert values["final0"] == pytest.approx(0.7, abs=1e-3)
+    assert len([name for name in values if name.startswith("diff_")]) == 237
