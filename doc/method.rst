@@ -87,7 +87,7 @@ On the latch's capture side the output follows the data edge while the latch is 
 
 The clock gate's enable latch is open while CLK is low and closes at the rise, and GCLK is CLK and IQ. A stored 1 carries the GCLK pulse, so a rising ENA has its output edge on the capture side and a falling ENA on the reject side, where the old enable keeps the pulse. The latch's metastable level lies below half the supply (0.33 V at tt_0p70v_25c, where the two storage nets stayed within 30 mV of each other from 15 to 70 ps after the clock edge in a run 1e-17 s from wc) but above the NAND's switching level, so GCLK rises to the rail on both sides while the latch is still undecided. Where the latch then resolves to 1 the pulse stays, and GCLK's crossing stops following the resolution: in the search runs of falling ENA at tt_0p70v_25c on the base rung it sat at 47.3 ps after the clock edge from 4e-18 to 1e-16 s from wc, against a Tp of 17.4 ps. Where the latch resolves to 0 the pulse is a runt whose fall is the output's last crossing, and that crossing follows the latch (62 to 134 ps between 5.3e-15 and 4e-18 s from wc in the same runs). The output's Tr is therefore read on the runt side, and the pulse side is read on its storage nets with the runt side's latch-to-output delay. Runs whose output crosses half the supply more than once after the measured edge are counted per side in the JSON (``multiple_crossings``) and in the report. Farther than about 1e-14 s the runt no longer reaches half the supply. Such a run is read on its storage nets plus the latch-to-output delay, as the pulse side is, in the fit and in playback, and the law's reach ends at the first run with no output crossing only where no delay is known. A run whose output ends between the rails is never classified.
 
-With the bisection method the clock gate's rising ENA failed the fit start at all three nominal corners. With the secant search the step decides: at 0.1 ps its half step still moved tau by 3.81 % (falling ENA) and 2.03 % (rising ENA) at ff_0p77v_0c, and a 0.25 ps deck aborted at the start of the measured clock ramp. At 0.05 ps on its separation decks (rung ``gate``, whose ``supply_step_ps`` leaves the delay decks at 0.5 ps) falling ENA gave both sides' tau within 0.1 % of each other at every nominal corner and passed the half-step gate at ff_0p77v_0c and, through the quarter step, at ss_0p63v_100c. Rising ENA did not converge: at ff_0p77v_0c its capture side's tau (5.539 ps against 5.845 ps on the reject side) moved by 3.55 % at 0.025 ps and 5.99 % at 0.0125 ps, and at ss_0p63v_100c by 1.25 and 1.14 %. The cell is still left out and listed in ``signoff/pending`` with these runs. DFFLQNx2_ASAP7_75t_SL, of the same flavour and a similar tau, converges at 0.5 ps, and why the clock gate needs a hundredth of that step is not measured. At ff_0p77v_0c a step 0.1 % shorter moved the pulse side's crossings by 3.42 ps at 3.2e-16 s from wc and by 0.80 ps (12.3 % of tau) at 1.8e-15 s. The cause was not found. The NAND's stack node ``x0.n_m9_d`` lies between M8, whose gate is the latch node, and M9, whose gate is CLK, so it floats while CLK is low and the latch holds 0. A falling-ENA deck at ss_0p63v_100c aborted with "Timestep too small" on that node, the same kind of abort as on the scan flip-flop's multiplexer.
+With the bisection method the clock gate's rising ENA failed the fit start at all three nominal corners. With the secant search the step decides: at 0.1 ps its half step still moved tau by 3.81 % (falling ENA) and 2.03 % (rising ENA) at ff_0p77v_0c, and a 0.25 ps deck aborted at the start of the measured clock ramp. At 0.05 ps on its separation decks (rung ``gate``, whose ``supply_step_ps`` leaves the delay decks at 0.5 ps) falling ENA gave both sides' tau within 0.1 % of each other at every nominal corner and passed the half-step gate at ff_0p77v_0c and tt_0p70v_25c and, through the quarter step, at ss_0p63v_100c. Rising ENA did not converge: at ff_0p77v_0c its capture side's tau (5.539 ps against 5.845 ps on the reject side) moved by 3.55 % at 0.025 ps and 5.99 % at 0.0125 ps, at ss_0p63v_100c by 1.25 and 1.14 % and at tt_0p70v_25c by 1.32 and 2.50 %. The cell is still left out and listed in ``signoff/pending`` with these runs. DFFLQNx2_ASAP7_75t_SL, of the same flavour and a similar tau, converges at 0.5 ps, and why the clock gate needs a hundredth of that step is not measured. At ff_0p77v_0c a step 0.1 % shorter moved the pulse side's crossings by 3.42 ps at 3.2e-16 s from wc and by 0.80 ps (12.3 % of tau) at 1.8e-15 s. The cause was not found. The NAND's stack node ``x0.n_m9_d`` lies between M8, whose gate is the latch node, and M9, whose gate is CLK, so it floats while CLK is low and the latch holds 0. A falling-ENA deck at ss_0p63v_100c aborted with "Timestep too small" on that node, the same kind of abort as on the scan flip-flop's multiplexer.
 
 Testbench
 ---------
