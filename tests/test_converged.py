@@ -143,7 +143,7 @@ def test_half_step_tp_spread_gates_the_edge(delay_shift, passed):
 def found_with(residual, wrong, wc=0.0, width=1e-22):
     from types import SimpleNamespace
 
-    line = SimpleNamespace(floor=residual)
+    line = SimpleNamespace(floor=residual, wc=wc)
     return SimpleNamespace(line=line, floor=max(residual, wrong), wrong=wrong, wc=wc, lo=wc - width, hi=wc + width,
                            reason="floor")
 

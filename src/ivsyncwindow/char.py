@@ -127,8 +127,8 @@ def fit_start(found, start_floors=FIT_START_FLOORS):
     if found.reason == "noise":
         # outcomes near wc that fall in no order of separation are scatter, not a second branch
         return start_floors * found.floor
-    scatter = found.floor if found.wrong < found.floor else max(
-        [found.line.floor if found.line is not None else 0.0, found.lo - found.wc, found.wc - found.hi, 0.0])
+    scatter = found.floor if found.wrong < found.floor else (
+        secant.residual_floor(found.line, found.lo, found.hi) if found.line is not None else 0.0)
     return max(start_floors * scatter, BRANCH_MARGIN * found.wrong)
 
 

@@ -312,6 +312,11 @@ def contradicting(runs, wc):
     return max(wrong, default=0.0)
 
 
+def residual_floor(line, low, high):
+    """The line's residual, or the distance by which its wc lies outside the bracket, where larger."""
+    return max(line.floor, low - line.wc, line.wc - high)
+
+
 def settled(line, separations, low, high, multiple=FLOOR_MULTIPLE, wrong=0.0):
     """The floor, and whether a run lies within multiple floors of the line's wc, where another run cannot tell more.
 
@@ -319,7 +324,7 @@ def settled(line, separations, low, high, multiple=FLOOR_MULTIPLE, wrong=0.0):
     that of the farthest run that resolved to the other side of wc (wrong), where larger, because
     outcomes that contradict the line are noise of that size.
     """
-    floor = max(line.floor, low - line.wc, line.wc - high, wrong)
+    floor = max(residual_floor(line, low, high), wrong)
     return floor, min(abs(s - line.wc) for s in separations) <= multiple * floor
 
 
