@@ -176,8 +176,9 @@ def test_delay_sequence_captures_on_the_metastable_edge(cells, name, active):
         ("ClockEdge", active, None),
         ("ClockEdge", inactive, None), ("DataChange", 1, None), ("ClockEdge", active, 1),
         ("ClockEdge", inactive, None), ("DataChange", 0, None), ("ClockEdge", active, 0)]
-    assert cells[name].capacitance_sequence() == [(active, "master_closed"), (inactive, "master_transparent"),
+    assert cells[name].capacitance_sequence() == [(active, "master_holding_0"), (inactive, "master_transparent"),
                                                   (active, None)]
+    assert cells[name].capacitance_states == ("master_holding_0", "master_transparent", "master_holding_1")
 
 
 @pytest.mark.parametrize("name, clocked_on, timing_type", [(FLOP, "CLK", "rising_edge"),

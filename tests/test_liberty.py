@@ -19,11 +19,13 @@ TABLES = {
 }
 CLOSED = {"rise_capacitance": 0.498, "fall_capacitance": 0.44, "capacitance": 0.469}
 TRANSPARENT = {"rise_capacitance": 0.549, "fall_capacitance": 0.547, "capacitance": 0.548}
+# closed holding 1: the least rise of the three states, and a fall between the others
+HOLDING_1 = {"rise_capacitance": 0.437, "fall_capacitance": 0.459, "capacitance": 0.448}
 
 
-def caps_with(closed=CLOSED, transparent=TRANSPARENT):
-    data = nldm.state_summary({"master_closed": closed, "master_transparent": transparent}, "D",
-                              CELL.capacitance_states)
+def caps_with(closed=CLOSED, transparent=TRANSPARENT, holding_1=HOLDING_1):
+    data = nldm.state_summary({"master_holding_0": closed, "master_transparent": transparent,
+                               "master_holding_1": holding_1}, "D", CELL.capacitance_states)
     return {"CLK": {"rise_capacitance": 0.47, "fall_capacitance": 0.48, "capacitance": 0.475}, "D": data}
 
 
@@ -220,29 +222,34 @@ def test_missing_capacitance_fails(header):
         render(header, caps={"CLK": CAPS["CLK"]})
 
 
-def test_data_pin_takes_the_larger_state_in_both_orders(header):
-    for closed, transparent in ((CLOSED, TRANSPARENT), (TRANSPARENT, CLOSED)):
-        _, _, pins = parsed(render(header, caps=caps_with(closed, transparent)))
+def test_data_pin_takes_the_larger_state_in_every_order(header):
+    for order in ((CLOSED, TRANSPARENT, HOLDING_1), (TRANSPARENT, CLOSED, HOLDING_1),
+                  (HOLDING_1, CLOSED, TRANSPARENT), (CLOSED, HOLDING_1, TRANSPARENT)):
+        _, _, pins = parsed(render(header, caps=caps_with(*order)))
         data = pins["D"]
         assert float(data["capacitance"]) == pytest.approx(0.548)
         assert float(data["rise_capacitance"]) == pytest.approx(0.549)
         assert float(data["fall_capacitance"]) == pytest.approx(0.547)
 
 
-def test_data_pin_ranges_hold_both_states(header):
+def test_data_pin_ranges_hold_every_state(header):
     text = render(header)
-    assert "rise_capacitance_range (0.498, 0.549);" in text
+    assert "rise_capacitance_range (0.437, 0.549);" in text
     assert "fall_capacitance_range (0.44, 0.547);" in text
     _, _, pins = parsed(text)
-    assert list(pins["D"]["rise_capacitance_range"]) == pytest.approx([0.498, 0.549])
+    assert list(pins["D"]["rise_capacitance_range"]) == pytest.approx([0.437, 0.549])
     assert list(pins["D"]["fall_capacitance_range"]) == pytest.approx([0.44, 0.547])
+    # the least fall with the master holding 1 instead
+    low_fall = dict(HOLDING_1, fall_capacitance=0.43)
+    _, _, pins = parsed(render(header, caps=caps_with(holding_1=low_fall)))
+    assert list(pins["D"]["fall_capacitance_range"]) == pytest.approx([0.43, 0.547])
     assert pins["CLK"]["rise_capacitance_range"] is None
 
 
 def test_ranges_follow_the_capacitance_unit(header):
     picofarads = dataclasses.replace(header, capacitive_load_unit=(1.0, "pf"))
     _, _, pins = parsed(render(picofarads))
-    assert list(pins["D"]["rise_capacitance_range"]) == pytest.approx([0.000498, 0.000549])
+    assert list(pins["D"]["rise_capacitance_range"]) == pytest.approx([0.000437, 0.000549])
     assert float(pins["D"]["capacitance"]) == pytest.approx(0.000548)
 
 
@@ -259,8 +266,8 @@ def test_missing_state_fails(header):
 
 def test_garbled_capacitance_fails(header):
     caps = caps_with()
-    caps["D"]["states"]["master_closed"] = dict(CLOSED, fall_capacitance="thin")
-    with pytest.raises(liberty.LibertyError, match="master_closed fall_capacitance"):
+    caps["D"]["states"]["master_holding_1"] = dict(HOLDING_1, fall_capacitance="thin")
+    with pytest.raises(liberty.LibertyError, match="master_holding_1 fall_capacitance"):
         render(header, caps=caps)
     caps = caps_with()
     caps["D"]["rise_capacitance_range"] = [0.549]
@@ -282,10 +289,12 @@ SCAN = cells.load()["SDFHx2_ASAP7_75t_R"]
 def scan_caps(se_closed=1.05, si_closed=0.42):
     caps = caps_with()
     for pin, closed in (("SE", se_closed), ("SI", si_closed)):
-        states = {"master_closed": {"rise_capacitance": closed, "fall_capacitance": closed + 0.01,
-                                    "capacitance": closed + 0.005},
+        states = {"master_holding_0": {"rise_capacitance": closed, "fall_capacitance": closed + 0.01,
+                                       "capacitance": closed + 0.005},
                   "master_transparent": {"rise_capacitance": closed - 0.08, "fall_capacitance": closed - 0.07,
-                                         "capacitance": closed - 0.075}}
+                                         "capacitance": closed - 0.075},
+                  "master_holding_1": {"rise_capacitance": closed - 0.02, "fall_capacitance": closed - 0.01,
+                                       "capacitance": closed - 0.015}}
         caps[pin] = nldm.state_summary(states, pin, SCAN.capacitance_states)
     return caps
 
@@ -334,14 +343,14 @@ DISABLED = {"rise_capacitance": 1.699, "fall_capacitance": 1.682, "capacitance":
 
 
 def kind_caps(cell, pins):
-    """Clock figures (in each stored state where the kind has them), and for each other pin the two
+    """Clock figures (in each stored state where the kind has them), and for each other pin the three
     storage states of the cell's own capacitance deck."""
     caps = {"CLK": {"rise_capacitance": 0.47, "fall_capacitance": 0.48, "capacitance": 0.475}}
     if cell.CLOCK_STATES:
         caps["CLK"] = nldm.state_summary(dict(zip(cell.CLOCK_STATES, (DISABLED, ENABLED))), "CLK", cell.CLOCK_STATES)
-    closed, transparent = cell.capacitance_states
+    states = dict(zip(cell.capacitance_states, (CLOSED, TRANSPARENT, HOLDING_1), strict=True))
     for pin in pins:
-        caps[pin] = nldm.state_summary({closed: CLOSED, transparent: TRANSPARENT}, pin, cell.capacitance_states)
+        caps[pin] = nldm.state_summary(states, pin, cell.capacitance_states)
     return caps
 
 
@@ -434,7 +443,7 @@ def test_clock_gate_pin_roles_capacitance_and_constants(header):
     assert pins["SE"]["clock_gate_test_pin"] == "true"
     assert pins["CLK"]["clock_gate_enable_pin"] is None and pins["ENA"]["clock_gate_test_pin"] is None
     assert float(pins["SE"]["capacitance"]) == pytest.approx(0.548)
-    assert list(pins["SE"]["rise_capacitance_range"]) == pytest.approx([0.498, 0.549])
+    assert list(pins["SE"]["rise_capacitance_range"]) == pytest.approx([0.437, 0.549])
     assert float(pins["ENA"]["ivs_tau_rise"]) == pytest.approx(13.2)
     assert float(pins["ENA"]["ivs_wc_fall"]) == pytest.approx(-2.75)
     assert float(pins["ENA"]["ivs_reach_reject_fall"]) == pytest.approx(2.7e-3)

@@ -131,11 +131,12 @@ def test_output_short_of_its_rail_fails():
 
 CLOSED = {"rise": 0.498, "fall": 0.440}
 TRANSPARENT = {"rise": 0.549, "fall": 0.549}
+HOLDING_1 = {"rise": 0.437, "fall": 0.459}
 
 
-def capacitance_values(events, charge_fc=0.35, tail_share=0.0, closed=None, transparent=None):
+def capacitance_values(events, charge_fc=0.35, tail_share=0.0, closed=None, transparent=None, holding_1=None):
     """Measures of a capacitance deck: charge_fc on every edge, or per edge in fF at 0.7 V for each master state."""
-    states = {"master_closed": closed, "master_transparent": transparent}
+    states = {"master_holding_0": closed, "master_transparent": transparent, "master_holding_1": holding_1}
     values = {"out_lowest": 0.699, "out_highest": 0.7}
     for event in events:
         figures = states.get(event["state"])
@@ -162,27 +163,34 @@ def test_capacitance_is_charge_over_swing():
 
 
 def test_transparent_master_is_written_when_larger():
-    pins = measured_pins(closed=CLOSED, transparent=TRANSPARENT)
+    pins = measured_pins(closed=CLOSED, transparent=TRANSPARENT, holding_1=HOLDING_1)
     data = pins["D"]
     assert data["capacitance"] == pytest.approx(0.549)
     assert data["rise_capacitance"] == pytest.approx(0.549)
     assert data["fall_capacitance"] == pytest.approx(0.549)
-    assert data["states"]["master_closed"] == pytest.approx(
+    assert data["states"]["master_holding_0"] == pytest.approx(
         {"rise_capacitance": 0.498, "fall_capacitance": 0.440, "capacitance": 0.469})
+    assert data["states"]["master_holding_1"] == pytest.approx(
+        {"rise_capacitance": 0.437, "fall_capacitance": 0.459, "capacitance": 0.448})
     assert data["states"]["master_transparent"]["capacitance"] == pytest.approx(0.549)
 
 
 def test_closed_master_is_written_when_larger():
-    pins = measured_pins(closed=TRANSPARENT, transparent=CLOSED)
+    pins = measured_pins(closed=TRANSPARENT, transparent=CLOSED, holding_1=HOLDING_1)
     data = pins["D"]
     assert data["capacitance"] == pytest.approx(0.549)
-    assert data["states"]["master_closed"]["capacitance"] == pytest.approx(0.549)
+    assert data["states"]["master_holding_0"]["capacitance"] == pytest.approx(0.549)
     assert data["states"]["master_transparent"]["capacitance"] == pytest.approx(0.469)
-    assert data["rise_capacitance_range"] == pytest.approx([0.498, 0.549])
+    assert data["rise_capacitance_range"] == pytest.approx([0.437, 0.549])
+    pins = measured_pins(closed=CLOSED, transparent=HOLDING_1, holding_1=TRANSPARENT)
+    assert pins["D"]["states"]["master_holding_1"]["capacitance"] == pytest.approx(0.549)
+    assert pins["D"]["capacitance"] == pytest.approx(0.549)
 
 
 def test_each_edge_takes_its_own_larger_state():
-    pins = measured_pins(closed={"rise": 0.56, "fall": 0.44}, transparent={"rise": 0.52, "fall": 0.50})
+    holding_1 = {"rise": 0.53, "fall": 0.47}
+    pins = measured_pins(closed={"rise": 0.56, "fall": 0.44}, transparent={"rise": 0.52, "fall": 0.50},
+                         holding_1=holding_1)
     data = pins["D"]
     assert data["rise_capacitance"] == pytest.approx(0.56)
     assert data["fall_capacitance"] == pytest.approx(0.50)
@@ -191,22 +199,28 @@ def test_each_edge_takes_its_own_larger_state():
     assert data["rise_capacitance_range"] == pytest.approx([0.52, 0.56])
     assert data["fall_capacitance_range"] == pytest.approx([0.44, 0.50])
 
-    swapped = measured_pins(closed={"rise": 0.52, "fall": 0.50}, transparent={"rise": 0.56, "fall": 0.44})["D"]
+    swapped = measured_pins(closed={"rise": 0.52, "fall": 0.50}, transparent={"rise": 0.56, "fall": 0.44},
+                            holding_1=holding_1)["D"]
     for key in ("capacitance", "rise_capacitance", "fall_capacitance", "rise_capacitance_range",
                 "fall_capacitance_range"):
         assert swapped[key] == pytest.approx(data[key])
 
 
-def test_ranges_hold_both_states():
-    data = measured_pins(closed=CLOSED, transparent=TRANSPARENT)["D"]
-    assert data["rise_capacitance_range"] == pytest.approx([0.498, 0.549])
+def test_ranges_hold_every_state():
+    data = measured_pins(closed=CLOSED, transparent=TRANSPARENT, holding_1=HOLDING_1)["D"]
+    assert data["rise_capacitance_range"] == pytest.approx([0.437, 0.549])
+    assert data["fall_capacitance_range"] == pytest.approx([0.440, 0.549])
+    # the least edge held with 0 in one edge and with 1 in the other, each way round
+    data = measured_pins(closed=HOLDING_1, transparent=TRANSPARENT, holding_1=CLOSED)["D"]
+    assert data["rise_capacitance_range"] == pytest.approx([0.437, 0.549])
     assert data["fall_capacitance_range"] == pytest.approx([0.440, 0.549])
 
 
 def test_a_missing_state_fails():
-    states = {"master_closed": {"rise_capacitance": 0.498, "fall_capacitance": 0.44, "capacitance": 0.469}}
-    with pytest.raises(nldm.CapacitanceError, match="master transparent"):
-        nldm.state_summary(states, "D", ("master_closed", "master_transparent"))
+    states = {"master_holding_0": {"rise_capacitance": 0.498, "fall_capacitance": 0.44, "capacitance": 0.469},
+              "master_transparent": {"rise_capacitance": 0.549, "fall_capacitance": 0.549, "capacitance": 0.549}}
+    with pytest.raises(nldm.CapacitanceError, match="master holding 1"):
+        nldm.state_summary(states, "D", bench().cell.capacitance_states)
 
 
 def test_missing_or_garbled_measure_fails():
@@ -216,13 +230,13 @@ def test_missing_or_garbled_measure_fails():
     del values["q_d_fall_master_transparent"]
     with pytest.raises(nldm.CapacitanceError, match="q_d_fall_master_transparent"):
         testbench_.capacitance_values(values, events, phase)
-    values = dict(capacitance_values(events), tail_d_rise_master_closed=float("nan"))
-    with pytest.raises(nldm.CapacitanceError, match="tail_d_rise_master_closed"):
+    values = dict(capacitance_values(events), tail_d_rise_master_holding_1=float("nan"))
+    with pytest.raises(nldm.CapacitanceError, match="tail_d_rise_master_holding_1"):
         testbench_.capacitance_values(values, events, phase)
 
 
 def test_capacitance_of_the_wrong_sign_fails():
-    with pytest.raises(nldm.CapacitanceError, match="D rise with the master closed"):
+    with pytest.raises(nldm.CapacitanceError, match="D rise with the master holding 0"):
         measured_pins(charge_fc=-0.35)
 
 
@@ -274,7 +288,8 @@ def test_charge_tail_is_its_own_capacitance_error():
 
 
 def second_deck(scale=1.0):
-    return measured_pins(closed=CLOSED, transparent={edge: scale * value for edge, value in TRANSPARENT.items()})
+    return measured_pins(closed=CLOSED, transparent={edge: scale * value for edge, value in TRANSPARENT.items()},
+                         holding_1=HOLDING_1)
 
 
 def test_second_deck_within_two_percent_passes():
@@ -299,11 +314,11 @@ def test_second_deck_past_two_percent_fails():
 
 
 def test_second_deck_checks_the_written_state():
-    pins = measured_pins(closed=TRANSPARENT, transparent=CLOSED)
-    moved = measured_pins(closed=TRANSPARENT, transparent={"rise": 0.6, "fall": 0.6})
-    assert delaychar.check_capacitance(bench(), pins, moved, 40.0)["state"] == "master_closed"
-    moved = measured_pins(closed={"rise": 0.6, "fall": 0.6}, transparent=CLOSED)
-    with pytest.raises(nldm.CapacitanceError, match="master closed"):
+    pins = measured_pins(closed=TRANSPARENT, transparent=CLOSED, holding_1=HOLDING_1)
+    moved = measured_pins(closed=TRANSPARENT, transparent={"rise": 0.6, "fall": 0.6}, holding_1=HOLDING_1)
+    assert delaychar.check_capacitance(bench(), pins, moved, 40.0)["state"] == "master_holding_0"
+    moved = measured_pins(closed={"rise": 0.6, "fall": 0.6}, transparent=CLOSED, holding_1=HOLDING_1)
+    with pytest.raises(nldm.CapacitanceError, match="master holding 0"):
         delaychar.check_capacitance(bench(), pins, moved, 40.0)
 
 
@@ -332,7 +347,8 @@ def capacitance_run(testbench_, scale):
         events = testbench_.capacitance_deck(2 * testbench_.windows.gap_ps, 0, slew)[3]
         factor = 1.0 if slew == testbench_.data_slew_ps else scale
         return capacitance_values(events, closed=CLOSED,
-                                  transparent={edge: factor * value for edge, value in TRANSPARENT.items()})
+                                  transparent={edge: factor * value for edge, value in TRANSPARENT.items()},
+                                  holding_1=HOLDING_1)
     return outcome
 
 
@@ -562,28 +578,43 @@ def ramps(points):
 
 
 @pytest.mark.parametrize("name, closed_level", [("DFFHQNx1_ASAP7_75t_R", 0.7), ("DFFLQNx2_ASAP7_75t_SL", 0.0)])
-def test_capacitance_deck_moves_data_in_both_clock_states(name, closed_level):
+def test_capacitance_deck_moves_data_in_each_stored_state(name, closed_level):
     text = bench(name).capacitance_deck(195.6)[0]
     clock = pwl(text, "VCLK")
     data = ramps(pwl(text, "VD"))
     transparent_level = 0.7 - closed_level
     states = [(direction, level(clock, start), level(clock, end)) for start, end, direction in data]
+    # held 0, open, D set high while open, held 1
     assert states == [("rise", closed_level, closed_level), ("fall", closed_level, closed_level),
-                      ("rise", transparent_level, transparent_level), ("fall", transparent_level, transparent_level)]
+                      ("rise", transparent_level, transparent_level), ("fall", transparent_level, transparent_level),
+                      ("rise", transparent_level, transparent_level),
+                      ("fall", closed_level, closed_level), ("rise", closed_level, closed_level)]
 
     windows = {match.group(1): (float(match.group(2)), float(match.group(3))) for match in
                re.finditer(r"^\.measure tran q_(d_\w+) integ i\(vd\) from=(\S+) to=(\S+)", text, re.M)}
-    assert list(windows) == ["d_rise_master_closed", "d_fall_master_closed",
-                             "d_rise_master_transparent", "d_fall_master_transparent"]
-    for (start, end), ramp in zip(windows.values(), data):
+    assert list(windows) == ["d_rise_master_holding_0", "d_fall_master_holding_0",
+                             "d_rise_master_transparent", "d_fall_master_transparent",
+                             "d_fall_master_holding_1", "d_rise_master_holding_1"]
+    for (start, end), ramp in zip(windows.values(), data[:4] + data[5:]):
         assert start == pytest.approx(ramp[0])
         for clock_start, clock_end, _ in ramps(clock):
             assert clock_end <= start or clock_start >= end
 
+    # the level D has at each closing edge is the one the closed state holds
+    closing = [start for start, _, direction in ramps(clock) if level(clock, start) == transparent_level]
+    assert [level(pwl(text, "VD"), start) for start in closing] == [0.0, 0.0, 0.7]
+
     quiet = re.search(r"^\.measure tran out_lowest min v\(out\) from=(\S+) to=(\S+)", text, re.M)
-    assert float(quiet.group(1)) <= data[0][0] and float(quiet.group(2)) >= max(end for _, end in windows.values())
-    assert [direction for _, _, direction in ramps(clock)] == (["rise", "fall", "rise"] if closed_level
-                                                               else ["fall", "rise", "fall"])
+    assert float(quiet.group(1)) <= data[0][0]
+    assert float(quiet.group(2)) >= max(end for key, (_, end) in windows.items() if "holding_1" not in key)
+    assert float(quiet.group(2)) < closing[-1]
+    closed, opened = ("rise", "fall") if closed_level else ("fall", "rise")
+    assert [direction for _, _, direction in ramps(clock)] == [closed, opened, closed, opened, closed]
+    # the clock's charge is read on the second and third edges only
+    clock_windows = re.findall(r"^\.measure tran q_(clk_\w+) integ", text, re.M)
+    assert clock_windows == [f"clk_{opened}", f"clk_{closed}"]
+    stop = float(re.search(r"^\.tran \S+ (\S+)", text, re.M).group(1))
+    assert stop > max(end for _, end in windows.values())
 
 
 @pytest.mark.parametrize("name, ports, closed_level", [
@@ -593,11 +624,17 @@ def test_capacitance_deck_moves_data_in_both_clock_states(name, closed_level):
 def test_latch_kinds_move_their_inputs_with_the_latch_closed_and_open(name, ports, closed_level):
     text, _, _, events, _ = bench(name, ports=ports).capacitance_deck(195.6)
     clock = pwl(text, "VCLK")
+    data = pwl(text, "VD")
     inputs = [event for event in events if event["pin"] != "CLK"]
     for event in inputs:
-        held = closed_level if event["state"] == "latch_closed" else 0.7 - closed_level
+        held = 0.7 - closed_level if event["state"] == "latch_transparent" else closed_level
         assert level(clock, event["start"]) == held and level(clock, event["end"]) == held
-    assert {event["state"] for event in inputs} == {"latch_closed", "latch_transparent"}
+    assert {event["state"] for event in inputs} == {"latch_holding_0", "latch_transparent", "latch_holding_1"}
+    # the data pin's level at the edge that closes each held state
+    for state, stored in (("latch_holding_0", 0.0), ("latch_holding_1", 0.7)):
+        first = min(event["start"] for event in inputs if event["state"] == state)
+        closing = max(start for start, _, _ in ramps(clock) if start < first)
+        assert level(data, closing) == stored, state
 
 
 def test_clock_gate_reads_its_clock_with_each_stored_enable():

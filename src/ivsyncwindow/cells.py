@@ -88,8 +88,8 @@ class Cell:
               "master_subnodes", "feedback_devices", "tr_reference")
     OPTIONAL = ("side_inputs", "next_state", "ladder")
     REFERENCES = ()
-    # names of the storage loop's closed and open states in the capacitance deck
-    CLOSED = "latch_closed"
+    # names of the storage loop's states in the capacitance deck: closed holding 0, open, closed holding 1
+    HOLDING = ("latch_holding_0", "latch_holding_1")
     TRANSPARENT = "latch_transparent"
     # whether the output holds through the capacitance deck
     HOLDS_OUTPUT = True
@@ -160,13 +160,17 @@ class Cell:
         return f"cell_{self.output_direction(captured_value(edge))}"
 
     def capacitance_sequence(self):
-        """Clock edges of the capacitance deck, each with the storage state in which the data pin toggles after it."""
+        """Clock edges of the capacitance deck, each with the storage state in which the data pin toggles after it.
+
+        The data pin is low at the first edge, so the closed state holds 0. The deck then closes the
+        storage once more with the data pin high, for the state that holds 1.
+        """
         active = self.metastable_edge
-        return [(active, self.CLOSED), (opposite(active), self.TRANSPARENT), (active, None)]
+        return [(active, self.HOLDING[0]), (opposite(active), self.TRANSPARENT), (active, None)]
 
     @property
     def capacitance_states(self):
-        return tuple(state for _, state in self.capacitance_sequence() if state)
+        return tuple(state for _, state in self.capacitance_sequence() if state) + (self.HOLDING[1],)
 
     def clock_capacitance_edges(self):
         """Clock edges after the capacitance sequence: direction, clock state read there, data level set after it."""
@@ -181,7 +185,7 @@ class FlipFlop(Cell):
     """Edge-triggered master-slave flip-flop that captures on its metastable clock edge."""
 
     REFERENCES = (("clock", "clock"),)
-    CLOSED = "master_closed"
+    HOLDING = ("master_holding_0", "master_holding_1")
     TRANSPARENT = "master_transparent"
 
     def delay_arcs(self):

@@ -246,8 +246,11 @@ class DelayBench:
     def capacitance_deck(self, phase_ps, nudge=0, data_slew_ps=None):
         """The data pin toggles after each clock edge of the cell's capacitance sequence that names a state.
 
-        Every edge takes three phases: the edge's own, the data rise and the data fall. The clock's
-        charge is read on every edge but the first.
+        Every such edge takes three phases and two more for each side input: the edge's own, the data
+        rise and the data fall, then each side input away from its tie and back. The clock's charge is
+        read on every edge of the sequence but the first. After the sequence and the clock gate's
+        further clock edges, the storage closes once more with the data pin high, and the data pin
+        falls and rises (then the side inputs toggle) while it holds 1.
         """
         data_slew_ps = data_slew_ps or self.data_slew_ps
         clock_ramp = {direction: self.ramp_ps(self.clock_slew_ps, direction) for direction in ("rise", "fall")}
@@ -262,35 +265,55 @@ class DelayBench:
         per_edge = 3 + 2 * len(sides)
         edges, changes, events = [], [], []
         clock_state = self.cell.CLOCK_STATES[0] if self.cell.CLOCK_STATES else None
+
+        def toggles(time, state, level):
+            """The data pin away from its level and back, then each side input, in the phases after an edge."""
+            first = "fall" if level else "rise"
+            away, back = time + phase, time + 2 * phase
+            changes.extend([(away, data_ramp[first], self.vdd - level), (back, data_ramp[opposite(first)], level)])
+            events.extend([self.charge_event(data, "vd", first, state, away, phase),
+                           self.charge_event(data, "vd", opposite(first), state, back, phase)])
+            for offset, (pin, tie) in enumerate(sides.items()):
+                away = time + (3 + 2 * offset) * phase
+                back = away + phase
+                leaving = "fall" if tie else "rise"
+                side_changes[pin].extend([(away, data_ramp[leaving], self.vdd - tie),
+                                          (back, data_ramp[opposite(leaving)], tie)])
+                events.extend([self.charge_event(pin, f"v{pin.lower()}", leaving, state, away, phase),
+                               self.charge_event(pin, f"v{pin.lower()}", opposite(leaving), state, back, phase)])
+
         for index, (direction, state) in enumerate(self.cell.capacitance_sequence()):
             time = start + per_edge * index * phase
             edges.append((time, direction, clock_ramp[direction]))
             if index:
                 events.append(self.charge_event(clock, "vclk", direction, clock_state, time, phase))
             if state:
-                rise, fall = time + phase, time + 2 * phase
-                changes += [(rise, data_ramp["rise"], self.vdd), (fall, data_ramp["fall"], 0.0)]
-                events += [self.charge_event(data, "vd", "rise", state, rise, phase),
-                           self.charge_event(data, "vd", "fall", state, fall, phase)]
-                for offset, (pin, level) in enumerate(sides.items()):
-                    away = time + (3 + 2 * offset) * phase
-                    back = away + phase
-                    leaving = "fall" if level else "rise"
-                    side_changes[pin] += [(away, data_ramp[leaving], self.vdd - level),
-                                          (back, data_ramp[opposite(leaving)], level)]
-                    events += [self.charge_event(pin, f"v{pin.lower()}", leaving, state, away, phase),
-                               self.charge_event(pin, f"v{pin.lower()}", opposite(leaving), state, back, phase)]
+                toggles(time, state, 0.0)
         # the output may move from the first clock edge of another stored state on
         quiet_to = edges[-1][0] + phase + TAIL_PS
         time = edges[-1][0] + per_edge * phase
+        data_level = 0.0
         for direction, state, level in self.cell.clock_capacitance_edges():
             edges.append((time, direction, clock_ramp[direction]))
             if state:
                 events.append(self.charge_event(clock, "vclk", direction, state, time, phase))
             if level is not None:
                 changes.append((time + phase, data_ramp["rise" if level else "fall"], self.vdd * level))
+                data_level = self.vdd * level
             time += 2 * phase
-        stop = edges[-1][0] + phase + TAIL_PS
+
+        # last, the storage closes with the data pin high and holds 1 while the pins toggle; the clock's
+        # charge on these edges is not read
+        closing = self.cell.metastable_edge
+        if edges[-1][1] == closing:
+            edges.append((time, opposite(closing), clock_ramp[opposite(closing)]))
+            time += phase
+        if not data_level:
+            changes.append((time, data_ramp["rise"], self.vdd))
+            time += phase
+        edges.append((time, closing, clock_ramp[closing]))
+        toggles(time, self.cell.HOLDING[1], self.vdd)
+        stop = time + per_edge * phase + TAIL_PS
         side_sources = {pin: f"PWL({self.data_points(side_changes[pin], level)})" if side_changes[pin] else level
                         for pin, level in sides.items()}
 

@@ -257,9 +257,10 @@ def render(documents, cells, command, signoff_reports, ci_log=None, absent=(), s
                         f"{worst.get('slew_ps')} ps, {worst.get('load_ff')} fF") if worst else "none"
                 lines.append(f"| {name} | {corner} | {edge} | {name_of_table} | {figures['tp_ps']:.3f} | {value:.3f} "
                              f"| {grid} | {miss} |")
-    lines += ["", "The data pin is measured with the storage latch (a flip-flop's master) closed and transparent; the "
-              "larger state mean is written as `capacitance` and both states go into the rise and fall ranges. The "
-              "check deck repeats the written state with twice the data ramp.", "",
+    lines += ["", "The data pin is measured with the storage latch (a flip-flop's master) closed holding 0, "
+              "transparent, and closed holding 1; the largest state mean is written as `capacitance`, the largest "
+              "of each edge as `rise_capacitance` and `fall_capacitance`, and every state goes into the rise and "
+              "fall ranges. The check deck repeats the written state with twice the data ramp.", "",
               "| cell | corner | pin | state | rise (fF) | fall (fF) | capacitance (fF) |", "|---|---|---|---|---|---|---|"]
     for name, document in documents.items():
         for corner, entry in document["corners"].items():
