@@ -128,8 +128,8 @@ The built method was run again at tt_0p70v_25c and its decks' own measures were 
      - ``tests/test_cli.py`` and ``tests/test_convergence.py`` (spreads just past and just inside 1 %, sides in both orders); ``tests/test_sample.py`` (library written exactly where the gate passes, pending rows exactly where it fails) on every CI run.
    * - D capacitance was measured with the master closed only: 0.469 fF was written, 0.549 fF loads the net with the clock low.
      - medium
-     - D is measured in both clock states. The larger is written, both go into the rise and fall ranges, and a second deck with twice the data ramp must agree within 2 %.
-     - ``tests/test_nldm.py`` and ``tests/test_liberty.py`` (larger state in both orders, the 2 % check either side of its limit); the capacitance check of each characterised cell in ``reports/ci_sample.md``.
+     - D is measured with the master transparent and closed on each stored value. The largest is written, every state goes into the rise and fall ranges, and a second deck with twice the data ramp must agree within 2 %.
+     - ``tests/test_nldm.py`` and ``tests/test_liberty.py`` (largest state in every order, the 2 % check either side of its limit); ``tests/test_stored_state_capacitance.py`` (the written ranges of every committed sample against a deck of the test's own, within 5 %); the capacitance check of each characterised cell in ``reports/ci_sample.md``.
    * - A failed ``char`` replaced a good char JSON with null edges and ``fit`` then emptied the table. Errors did not name the file, an unquoted OSDI path broke on a space, and the cache key held absolute paths.
      - medium
      - Files are replaced whole and only by a run that succeeded for that cell and corner. Errors name the file. The OSDI path is quoted. The cache key hashes the deck with each included path replaced by its contents' hash.
@@ -252,3 +252,7 @@ The built work was probed before this review: a separate secant prototype on DFF
      - medium
      - ``fit`` merges its corners into the fitted table under a lock and reads it again at write time. A corner's name must be the one its card, supply and temperature make, and names are unique. ``--tie`` levels must be 0 or 1 and the char file records the side-input levels. Every reader of a fitted table or left-out list requires a table and names the file. Ctrl-C stops new runs, drops queued steps and keeps the cache (5 s to exit with two workers on the CI sample, 12 runs cached, no char file). The other messages name the file, option or entry. Files are written with the mode the umask gives.
      - ``tests/test_cli.py`` (two fits in turn and a writer held at the lock, the tie levels, the tables without corners, ``--workers``, an interrupted char), ``tests/test_kit.py`` (corner names and duplicates), ``tests/test_playback.py``, ``tests/test_latch.py``, ``tests/test_kitref.py``, ``tests/test_cells.py`` and ``tests/test_cache.py`` (file modes under two umasks).
+   * - Found by a direct run: each committed sample's rise range minimum was 12 to 17 % above D's rise holding 1 (commit c44aa2d).
+     - medium
+     - The closed state is read holding 0 and 1, and every state enters the ranges.
+     - ``tests/test_stored_state_capacitance.py``

@@ -144,7 +144,7 @@ The master latch nets of each cell are named in ``config/cells.toml``. They are 
      - M5, M18
      - SE = 0
 
-Every characterisation checks that each feedback device has its gate on the second master net. The scan flip-flop is characterised in functional mode with SE low. SI is held high. With SE and SI both low, the node between the SE and SI pull-down devices (M2 and M5) is left floating, and ngspice aborted on it with "Timestep too small" in separation and delay decks at tt_0p70v_25c. The same decks ran with SI high. Its Liberty file states the scan function (``next_state : "(D & !SE) | (SI & SE)"``) and SE and SI as inputs. Their capacitance comes from the capacitance deck, where each leaves its tie level and returns to it in both master states, after D's own changes.
+Every characterisation checks that each feedback device has its gate on the second master net. The scan flip-flop is characterised in functional mode with SE low. SI is held high. With SE and SI both low, the node between the SE and SI pull-down devices (M2 and M5) is left floating, and ngspice aborted on it with "Timestep too small" in separation and delay decks at tt_0p70v_25c. The same decks ran with SI high. Its Liberty file states the scan function (``next_state : "(D & !SE) | (SI & SE)"``) and SE and SI as inputs. Their capacitance comes from the capacitance deck, where each leaves its tie level and returns to it in each of the three master states, after D's own changes.
 
 The scan flip-flop is not in the committed samples. The three nodes of its multiplexer's NMOS stack (``noxref_15``, ``noxref_17`` and ``noxref_21``) are the only nodes of the cell without an extracted network, and the gate end of its SE network (``x0.n_m2_g``) has no capacitance of its own. With SE low, CLK low and D low, ``noxref_17`` is held only by sub-threshold current through a pass device, and ngspice aborted there with "Timestep too small". Three mends were tried, in this order, on the base rung at the three nominal corners:
 
@@ -263,7 +263,7 @@ Clock-to-output ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_tra
 
 The clock gate's CLK arc has no ``when``. Every grid cell is probed at its centre. Where bilinear interpolation misses the direct run by more than 2.5 % or 1 ps (half the arc bound of 5 % or 2 ps), an index value is added in that interval and the table is measured again, for at most three rounds.
 
-CLK and D capacitance is charge over swing: the source current is integrated over each transition of a 20 ps ramp, less leakage, and divided by the supply. D is measured in both clock states, with the master latch closed and with it transparent, because the transparent master loads the driving net more (0.545 fF against 0.469 fF on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c). ``capacitance`` is the larger state's mean of rise and fall, ``rise_capacitance`` and ``fall_capacitance`` the larger of each edge, and ``rise_capacitance_range`` and ``fall_capacitance_range`` hold both states. The written state is measured again in a second deck with twice the data ramp, and a difference above 2 % fails the cell and corner. The latch and the clock gate name their states ``latch_closed`` and ``latch_transparent``. The latch's output follows D while it is open, so its capacitance deck does not require the output to hold. Each toggle's phase starts at twice the deck gap (two delays of the cell), and where a pin still draws more than 1 % of its charge in the last quarter of its phase the deck runs again with every phase doubled, at most three times. The clock gate's delays are short (a gap of 18 ps at tt_0p70v_25c), and its ENA fall with the latch closed still drew 6.3 % of its charge in the last quarter of a 36 ps phase, through the stack behind the NOR of ENA and SE. The clock gate's CLK is read with the enable stored as 0 and, on a further rise and fall after ENA is set while the latch is open, with 1 stored, because the clock then also drives the NAND whose output swings. At tt_0p70v_25c it drew 1.69 fF with 0 stored and 2.25 fF with 1 stored. ``capacitance`` is the larger, and both states go into the ranges, as for the data pin.
+CLK and D capacitance is charge over swing: the source current is integrated over each transition of a 20 ps ramp, less leakage, and divided by the supply. D is read in three states of the master latch (of the latch itself in the latch and the clock gate): closed holding 0, transparent, and closed holding 1. The deck's first clock edge closes the storage with D low, and D rises and falls; the next edge opens it, and D rises and falls again. After the sequence's last edge, and after the clock gate's further clock edges, the storage is opened if it is closed, D is set high, the storage closes, and D falls and rises while it holds 1. The clock's charge is not read on these last edges. The transparent master loads the driving net most, and the stored value moves the closed state's figures: on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c D's rise drew 0.546 fF transparent, 0.499 fF holding 0 and 0.438 fF holding 1, and its fall 0.545, 0.439 and 0.462 fF (release run at commit b0155a9). ``capacitance`` is the largest state's mean of rise and fall, ``rise_capacitance`` and ``fall_capacitance`` the largest of each edge, and ``rise_capacitance_range`` and ``fall_capacitance_range`` span every state. The written state is measured again in a second deck with twice the data ramp, and a difference above 2 % fails the cell and corner. The states are named ``master_holding_0``, ``master_transparent`` and ``master_holding_1``, and in the latch and the clock gate ``latch_holding_0``, ``latch_transparent`` and ``latch_holding_1``. The latch's output follows D while it is open, so its capacitance deck does not require the output to hold. Each toggle's phase starts at twice the deck gap (two delays of the cell), and where a pin still draws more than 1 % of its charge in the last quarter of its phase the deck runs again with every phase doubled, at most three times. The clock gate's delays are short (a gap of 18 ps at tt_0p70v_25c), and its ENA fall with the latch closed still drew 6.3 % of its charge in the last quarter of a 36 ps phase, through the stack behind the NOR of ENA and SE. The clock gate's CLK is read with the enable stored as 0 and, on a further rise and fall after ENA is set while the latch is open, with 1 stored, because the clock then also drives the NAND whose output swings. At tt_0p70v_25c it drew 1.69 fF with 0 stored and 2.25 fF with 1 stored. ``capacitance`` is the larger, and both states go into the ranges, as every state does for the data pin.
 
 Outputs
 -------
@@ -336,9 +336,9 @@ The mapped netlist must hold only cells of the libraries read and the cell under
 
 The timed path runs from the first cell's clock pin through its output into the second cell's data pin. For the flip-flops it is ``synth/sync2.v`` mapped by ``synth/sync2.tcl`` (``dfflibmap`` and no ``abc``) into the two cells alone, QN of the first into D of the second, so no kit gate sits in the path. The RTL keeps the second stage and the output inverted, because ``dfflibmap`` maps a flip-flop onto the QN-only cell with an inverter after QN, and ``opt`` then removes the inverters in pairs. For the latch it is the two latches of ``latch_pair``. OpenSTA (``sta/sync2.tcl``) reads the written Liberty (and the kit's gate libraries where the design holds gates), sets a 20 ps transition on an ideal clock that rises at 0 and falls at half the period, and reports the arrival at the second cell's data pin for both transitions from the launching edge (the fall at half the period for DFFLQNx2_ASAP7_75t_SL), as a max and a min path. ``decks/sync2.sp.j2`` runs the two cells from the kit netlist with the same clock ramp. Each of the four arrivals must be within 10 % of ngspice.
 
-The max path loads the second cell's data pin with ``rise_capacitance`` or ``fall_capacitance`` and the min path with the lower end of ``rise_capacitance_range`` or ``fall_capacitance_range``, as OpenSTA reads ranges. The written capacitance stays the larger state's, because data that arrives late in the cycle, the setup-critical case, sees that state. In a flip-flop's timed path the data pin moves just after the capture edge, while the master is closed, which is the lower end of the range (on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c 0.499 and 0.439 fF closed against 0.546 and 0.545 fF transparent, rise and fall), so there the min path is the one matched in state. In the latch's path the second latch is open when its data pin moves, so the max path is matched in state (0.567 fF transparent against 0.520 and 0.456 fF closed on DHLx1_ASAP7_75t_L), yet it reads further from ngspice than the min path. The cause was not measured.
+The max path loads the second cell's data pin with ``rise_capacitance`` or ``fall_capacitance`` and the min path with the lower end of ``rise_capacitance_range`` or ``fall_capacitance_range``, as OpenSTA reads ranges. The written capacitance stays the larger state's, because data that arrives late in the cycle, the setup-critical case, sees that state. In a flip-flop's timed path the data pin moves once, just after the capture edge, away from the value that the closed master holds: its rise sees the state holding 0 and its fall the state holding 1 (on DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c 0.499 and 0.462 fF). The lower ends of the ranges come from the pin moving back to the value held (0.438 fF rising with 1 held, 0.439 fF falling with 0 held), and the transparent master draws 0.546 and 0.545 fF, so neither path is matched in state there: both moves lie between the ends of their range. In the latch's path the second latch is open when its data pin moves, so the max path is matched in state (0.567 fF transparent against 0.455 to 0.520 fF closed on DHLx1_ASAP7_75t_L at tt_0p70v_25c), yet it reads further from ngspice than the min path. The cause was not measured.
 
-.. list-table:: Timed path against ngspice, release run of ``reports/flipflops.md`` and ``reports/latch.md`` (tt_0p50v_25c from ``ivsyncwindow path --written --lib libs``)
+.. list-table:: Timed path against ngspice at the nominal corners (DFFHQNx1_ASAP7_75t_R also at tt_0p50v_25c), ``ivsyncwindow path --written`` on the release build at commit b0155a9 of ``reports/flipflops.md`` and ``reports/latch.md``
    :header-rows: 1
 
    * - Cell
@@ -348,19 +348,19 @@ The max path loads the second cell's data pin with ``rise_capacitance`` or ``fal
    * - DFFHQNx1_ASAP7_75t_R
      - four
      - +2.12 to +2.94
-     - +0.55 to +2.25
+     - +0.55 to +1.31
    * - DFFHQNx3_ASAP7_75t_L
      - three
      - +0.22 to +0.70
-     - -0.43 to +0.42
+     - -0.43 to +0.03
    * - DFFLQNx2_ASAP7_75t_SL
      - three
      - +0.02 to +0.56
-     - -0.69 to +0.16
+     - -0.77 to -0.34
    * - DHLx1_ASAP7_75t_L
      - three
      - +1.88 to +2.72
-     - +0.62 to +1.91
+     - +0.40 to +1.02
 
 Low supply
 ----------

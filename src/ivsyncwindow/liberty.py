@@ -100,7 +100,7 @@ def positive_capacitance(pin, key, value):
 
 
 def state_figures(figures, pin, names):
-    """The summary of a pin measured in each of the clock states named, checked against its per-state figures."""
+    """The summary of a pin measured in each of the storage states named, checked against its per-state figures."""
     measured = figures.get("states")
     if not isinstance(measured, dict):
         raise LibertyError(f"pin {pin} has no capacitance per clock state")

@@ -209,7 +209,7 @@ def delay_at(tables, table_name, slew_ps, load_ff):
 # pin capacitance
 
 def state_summary(states, where, names):
-    """Figures of a pin measured in each of the clock states named: the larger of each, and the range of each edge."""
+    """Figures of a pin measured in each of the storage states named: the largest of each, and the range of each edge."""
     missing = [state for state in names if not isinstance(states.get(state), dict)]
     if missing:
         listed = " or the ".join(state.replace("_", " ") for state in missing)

@@ -1,6 +1,6 @@
 # ivsyncwindow
 
-ivsyncwindow characterises the metastability of ASAP7 flip-flops, a latch and a clock gate with ngspice, down to supplies well under the kit's nominal, and writes models that timing tools read. For each cell, data edge and corner it finds the critical separation wc on the kit's transistor netlist by a secant search on the master latch's differential, which also measures the corner's tau and its own noise floor, fits tau on each side of wc from the master latch's own crossing and the window C of the recovery law |wi - wc| = C·exp(-Tm/tau) from the output, checks the fit at half the time step, and measures the delay tables of each arc (clock to output, and D to Q for the latch) and pin capacitances (the data pin in both clock states). A cell and corner whose Tp or tau moves by more than 1 % at half the step runs again at a quarter of the step, and is left out of the Liberty file and listed in `signoff/pending` unless the full step agrees with the quarter step within 1 %. The results go to a JSON table and to one Liberty file per cell and corner, with the constants as `define()`d attributes on the data pin.
+ivsyncwindow characterises the metastability of ASAP7 flip-flops, a latch and a clock gate with ngspice, down to supplies well under the kit's nominal, and writes models that timing tools read. For each cell, data edge and corner it finds the critical separation wc on the kit's transistor netlist by a secant search on the master latch's differential, which also measures the corner's tau and its own noise floor, fits tau on each side of wc from the master latch's own crossing and the window C of the recovery law |wi - wc| = C·exp(-Tm/tau) from the output, checks the fit at half the time step, and measures the delay tables of each arc (clock to output, and D to Q for the latch) and pin capacitances (the data pin with its storage latch open, and closed on each stored value). A cell and corner whose Tp or tau moves by more than 1 % at half the step runs again at a quarter of the step, and is left out of the Liberty file and listed in `signoff/pending` unless the full step agrees with the quarter step within 1 %. The results go to a JSON table and to one Liberty file per cell and corner, with the constants as `define()`d attributes on the data pin.
 
 The method follows "Effect of RFI on the Error Probabilities of Synchronizer Circuits" (Li, Zaky and Balmain), sections II and III. Every number comes from the project's own ngspice runs.
 

@@ -10,24 +10,24 @@ A run is taken as current when every file listed under `inputs` in its `report.j
 
 | configuration | run folder | signoff | verdict | written (UTC) | reference items |
 |---|---|---|---|---|---|
-| signoff/tt.toml | build/signoff/tt | 1.6c | SIGNOFF OPEN | 2026-12-21 13:49:37 | tt_0p70v_25c/plain pass: 2.7157 % (at most 25), the median of 924 entries; DFFHQNx1_ASAP7_75t_R is furthest, at 3.97% |
-| signoff/ff.toml | build/signoff/ff | 1.6c | SIGNOFF OPEN | 2026-12-21 13:49:40 | ff_0p77v_0c/plain pass: 1.6147 % (at most 25), the median of 924 entries; DFFHQNx1_ASAP7_75t_R is furthest, at 2.3% |
-| signoff/ss.toml | build/signoff/ss | 1.6c | SIGNOFF OPEN | 2026-12-21 13:49:42 | ss_0p63v_100c/plain pass: 4.3207 % (at most 25), the median of 924 entries; DFFHQNx1_ASAP7_75t_R is furthest, at 6.27% |
+| signoff/tt.toml | build/signoff/tt | 1.6c | SIGNOFF OPEN | 2026-12-22 01:09:09 | tt_0p70v_25c/plain pass: 2.7157 % (at most 25), the median of 924 entries; DFFHQNx1_ASAP7_75t_R is furthest, at 3.97% |
+| signoff/ff.toml | build/signoff/ff | 1.6c | SIGNOFF OPEN | 2026-12-22 01:09:13 | ff_0p77v_0c/plain pass: 1.6147 % (at most 25), the median of 924 entries; DFFHQNx1_ASAP7_75t_R is furthest, at 2.3% |
+| signoff/ss.toml | build/signoff/ss | 1.6c | SIGNOFF OPEN | 2026-12-22 01:09:17 | ss_0p63v_100c/plain pass: 4.3207 % (at most 25), the median of 924 entries; DFFHQNx1_ASAP7_75t_R is furthest, at 6.27% |
 
 Inputs as the runs list them, with the start of their SHA-256:
 
-- `libs/ff_0p77v_0c/DFFHQNx1_ASAP7_75t_R.lib` 8a7237e4064fce56
-- `libs/ff_0p77v_0c/DFFHQNx3_ASAP7_75t_L.lib` 890aa050fb0ff961
-- `libs/ff_0p77v_0c/DFFLQNx2_ASAP7_75t_SL.lib` dc27d78874642a38
-- `libs/ff_0p77v_0c/DHLx1_ASAP7_75t_L.lib` 78f9034a833f43a2
-- `libs/ss_0p63v_100c/DFFHQNx1_ASAP7_75t_R.lib` 2e4a4d3f0eb77f35
-- `libs/ss_0p63v_100c/DFFHQNx3_ASAP7_75t_L.lib` 94099cdbfd4ba1fc
-- `libs/ss_0p63v_100c/DFFLQNx2_ASAP7_75t_SL.lib` ad7d3ec3081d989c
-- `libs/ss_0p63v_100c/DHLx1_ASAP7_75t_L.lib` b492b5de381e9520
-- `libs/tt_0p70v_25c/DFFHQNx1_ASAP7_75t_R.lib` 7510db670862c1cf
-- `libs/tt_0p70v_25c/DFFHQNx3_ASAP7_75t_L.lib` 6739532b2c6eaf20
-- `libs/tt_0p70v_25c/DFFLQNx2_ASAP7_75t_SL.lib` 022d2e6a8709d455
-- `libs/tt_0p70v_25c/DHLx1_ASAP7_75t_L.lib` 78d304694cc45a92
+- `libs/ff_0p77v_0c/DFFHQNx1_ASAP7_75t_R.lib` 4922a9fb9831b65b
+- `libs/ff_0p77v_0c/DFFHQNx3_ASAP7_75t_L.lib` 970ac3da85d6192a
+- `libs/ff_0p77v_0c/DFFLQNx2_ASAP7_75t_SL.lib` e52c3c992418bd9f
+- `libs/ff_0p77v_0c/DHLx1_ASAP7_75t_L.lib` 0e75380a4d8d9c0c
+- `libs/ss_0p63v_100c/DFFHQNx1_ASAP7_75t_R.lib` bdc2d88a25d507a2
+- `libs/ss_0p63v_100c/DFFHQNx3_ASAP7_75t_L.lib` c02b1127d6302d97
+- `libs/ss_0p63v_100c/DFFLQNx2_ASAP7_75t_SL.lib` 9051c5e21b8ae18f
+- `libs/ss_0p63v_100c/DHLx1_ASAP7_75t_L.lib` 4ac66a9edbb81117
+- `libs/tt_0p70v_25c/DFFHQNx1_ASAP7_75t_R.lib` e9ef414a83383608
+- `libs/tt_0p70v_25c/DFFHQNx3_ASAP7_75t_L.lib` 80e424b7acc9efc9
+- `libs/tt_0p70v_25c/DFFLQNx2_ASAP7_75t_SL.lib` ad91541e7e7b6ad1
+- `libs/tt_0p70v_25c/DHLx1_ASAP7_75t_L.lib` bd7259066118215f
 
 The runs record no SHA-256 of these configuration files, so an edit to them since the run is not noticed: `signoff/ff.limits.toml`, `signoff/ff.toml`, `signoff/ss.limits.toml`, `signoff/ss.toml`, `signoff/tt.limits.toml`, `signoff/tt.toml`.
 
