@@ -637,6 +637,35 @@ def test_latch_kinds_move_their_inputs_with_the_latch_closed_and_open(name, port
         assert level(data, closing) == stored, state
 
 
+def test_scan_cell_toggles_its_side_inputs_in_each_stored_state():
+    scan = bench("SDFHx2_ASAP7_75t_R", ports=("VSS", "VDD", "CLK", "SE", "D", "SI", "QN"))
+    text, _, _, events, phase = scan.capacitance_deck(195.6)
+    clock = pwl(text, "VCLK")
+    data = pwl(text, "VD")
+    ties = {"SE": 0.0, "SI": 0.7}
+    ramps_of = {"CLK": ramps(clock), "D": ramps(data)}
+    ramps_of.update({pin: ramps(pwl(text, f"V{pin}")) for pin in ties})
+    states = ("master_holding_0", "master_transparent", "master_holding_1")
+    for pin, tie in ties.items():
+        own = [event for event in events if event["pin"] == pin]
+        assert [event["state"] for event in own] == [state for state in states for _ in range(2)]
+        # away from its tie and back, with no other pin moving in its window (to the printed digit, 1 fs)
+        assert [event["direction"] for event in own] == (["rise", "fall"] if tie == 0.0 else ["fall", "rise"]) * 3
+        assert level(pwl(text, f"V{pin}"), own[-1]["end"]) == tie
+        for event in own:
+            for other, moves in ramps_of.items():
+                if other != pin:
+                    assert all(end <= event["start"] + 1e-15 or start >= event["end"] - 1e-15
+                               for start, end, _ in moves), other
+    # D is high at the edge that closes the state holding 1, and the side inputs sit at their ties there
+    first = min(event["start"] for event in events if event["state"] == "master_holding_1")
+    closing = max(start for start, _, _ in ramps(clock) if start < first)
+    assert level(data, closing) == 0.7
+    assert all(level(pwl(text, f"V{pin}"), closing) == tie for pin, tie in ties.items())
+    names = scan.capacitance_values(capacitance_values(events), events, phase)
+    assert set(names["SE"]["states"]) == set(states) and set(names["SI"]["states"]) == set(states)
+
+
 def test_clock_gate_reads_its_clock_with_each_stored_enable():
     text, names, _, events, _ = bench("ICGx1_ASAP7_75t_SL", ports=("VSS", "VDD", "ENA", "SE", "CLK", "GCLK")
                                       ).capacitance_deck(195.6)
