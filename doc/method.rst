@@ -37,7 +37,7 @@ Times are seconds inside the code. Files carry the unit in the key (``tau_ps``) 
    * - C
      - abs(wi - wc)·exp(Tm / tau) with tau held, evaluated at the three nearest points of the side's window and given as their geometric mean. Their range over C is reported as the spread.
    * - tau, window of an edge
-     - The Liberty attribute ``ivs_tau_<edge>`` is the larger of the two sides' tau and ``ivs_window_<edge>`` the sum of their C, so C·exp(-Tm/tau) never understates the window of either side.
+     - The Liberty attribute ``ivs_tau_<edge>`` is the larger of the two sides' tau and ``ivs_window_<edge>`` the sum of their C, each from its own side's Tr reference (see Cell kinds for the latch), so C·exp(-Tm/tau) never understates the window of either side.
    * - tau, window and reach of a side
      - The Liberty attributes ``ivs_tau_<side>_<edge>``, ``ivs_window_<side>_<edge>`` and ``ivs_reach_<side>_<edge>``, with the side ``capture`` or ``reject``, carry each side's own tau, C and law's reach (see Cross-checks). Like the edge's constants they are written on the data pin in the library's time unit with ten significant digits.
 
@@ -83,7 +83,7 @@ Each row of ``config/cells.toml`` names its kind, and the kind decides the side 
      - the measured clock edge
      - CLK to GCLK with the old enable kept, far on the reject side
 
-On the latch's capture side the output follows the data edge while the latch is still open, so Tr is read from the data edge and Tp is the transparent D-to-Q delay. On the reject side the output never moves and Tr is read from the closing clock edge. The two references differ by the separation, which is wc plus a distance of at most 1e-14 s in the fit window, so the difference is a constant wc that C absorbs. The sides still share one tau, and their agreement is the check. Tp is compared with the written D-to-Q table at the decks' 20 ps slew and 2.88 fF load (``tests/test_libs.py``). In the release build of ``reports/latch.md`` at tt_0p70v_25c Tp was 0.8 % (rising data) and 1.1 % (falling data) below the table, because the decks' data edge is a tanh and the table's a straight ramp of the same 10 % to 90 % time.
+On the latch's capture side the output follows the data edge while the latch is still open, so Tr is read from the data edge and Tp is the transparent D-to-Q delay. On the reject side the output never moves and Tr is read from the closing clock edge. The two references differ by the separation, which is wc plus a distance of at most 1e-14 s in the fit window, so the capture side's C is exp(wc/tau) times what it would be from the closing clock edge. The latch's ``ivs_window_<edge>`` adds this C to the reject side's and so holds for no single Ts reference. With Ts read from the closing clock edge the capture side's window is ``ivs_window_capture_<edge>``·exp(-(Ts + wc - Tp)/tau), and the edge window read that way fails the unseen-point bound with falling data at tt_0p40v_25c. The sides still share one tau, and their agreement is the check. Tp is compared with the written D-to-Q table at the decks' 20 ps slew and 2.88 fF load (``tests/test_libs.py``). In the release build of ``reports/latch.md`` at tt_0p70v_25c Tp was 0.8 % (rising data) and 1.1 % (falling data) below the table, because the decks' data edge is a tanh and the table's a straight ramp of the same 10 % to 90 % time.
 
 The clock gate's enable latch is open while CLK is low and closes at the rise, and GCLK is CLK and IQ. A stored 1 carries the GCLK pulse, so a rising ENA has its output edge on the capture side and a falling ENA on the reject side, where the old enable keeps the pulse. The latch's metastable level lies below half the supply (0.33 V at tt_0p70v_25c, where the two storage nets stayed within 30 mV of each other from 15 to 70 ps after the clock edge in a run 1e-17 s from wc) but above the NAND's switching level, so GCLK rises to the rail on both sides while the latch is still undecided. Where the latch then resolves to 1 the pulse stays, and GCLK's crossing stops following the resolution: in the search runs of falling ENA at tt_0p70v_25c on the base rung it sat at 47.3 ps after the clock edge from 4e-18 to 1e-16 s from wc, against a Tp of 17.4 ps. Where the latch resolves to 0 the pulse is a runt whose fall is the output's last crossing, and that crossing follows the latch (62 to 134 ps between 5.3e-15 and 4e-18 s from wc in the same runs). The output's Tr is therefore read on the runt side, and the pulse side is read on its storage nets with the runt side's latch-to-output delay. Runs whose output crosses half the supply more than once after the measured edge are counted per side in the JSON (``multiple_crossings``) and in the report. Farther than about 1e-14 s the runt no longer reaches half the supply. Such a run is read on its storage nets plus the latch-to-output delay, as the pulse side is, in the fit and in playback, and the law's reach ends at the first run with no output crossing only where no delay is known. A run whose output ends between the rails is never classified.
 
