@@ -11,7 +11,7 @@ On a fresh machine, from the repository root, the first command installs the pac
     python3 -m pip install -e '.[test]' && ivsyncwindow char && ivsyncwindow fit && ivsyncwindow lib && ivsyncwindow playback
     python3 -m pytest -q
 
-The characterisation took 18.5 minutes (888 ngspice runs) and playback 50 s (32 runs) on two cores in the CI run of `reports/ci_sample.md`, and it uses every core it may run on (`--workers N` sets the number of ngspice processes). Tests marked `sample` read the characterised sample and its playback in `build/`, so the first command must have run.
+The characterisation took 9.6 minutes (417 ngspice runs) and playback 35 s (32 runs) on two cores in the CI run of `reports/ci_sample.md`, and it uses every core it may run on (`--workers N` sets the number of ngspice processes). Tests marked `sample` read the characterised sample and its playback in `build/`, so the first command must have run.
 
 ## Tools
 
@@ -49,7 +49,7 @@ followed by `fit`, `lib`, `latch` and `playback` with the same options. The latc
 
     ivsyncwindow char --build build/release --cells DHLx1_ASAP7_75t_L ICGx1_ASAP7_75t_SL --corners tt_0p70v_25c ff_0p77v_0c ss_0p63v_100c
 
-and `reports/latch.md` is the report of the latch's run. Below the nominal supply, DFFHQNx3_ASAP7_75t_L, DFFLQNx2_ASAP7_75t_SL and DHLx1_ASAP7_75t_L are characterised at tt_0p50v_25c and tt_0p40v_25c and DFFHQNx1_ASAP7_75t_R at tt_0p60v_25c, tt_0p45v_25c and tt_0p40v_25c, all in one release build folder with the nominal corners (`reports/tt_0p50v.md`, `reports/tt_0p40v.md` and `reports/supply_column.md` name the run), and `signoff/tt_0p50v.toml`, `signoff/tt_0p40v.toml` and `signoff/tt_column.toml` judge these samples. At the nominal supply the four are characterised at -40 and 125 C too (`reports/tt_temps.md`, `signoff/tt_temps.toml`), and on the ff and ss cards at 0.50 V (`reports/ff_ss_0p50v.md`, `signoff/ff_0p50v.toml`, `signoff/ss_0p50v.toml`). The kit has no tables at these supplies and temperatures, so their sign-off compares no table with the kit's. The clock gate has no committed sample yet, because its rising-enable crossings failed the bisection method's fit start at every nominal corner (its row in `signoff/pending` gives the measured misses). Neither has the scan flip-flop, whose decks abort on nodes without capacitance or give crossings too noisy to fit (the method's scan flip-flop table gives the mends tried). The method's Cell kinds section in `doc/method.rst` states where each kind reads Tp and Tr. A build folder of its own keeps these cells out of the CI sign-off, which reads every Liberty file in `build/lib/<corner>/`. `reports/flipflops.md` is the report of that run, and `signoff/pending` lists each cell, edge and corner it left out, with its measured miss.
+and `reports/latch.md` is the report of the latch's run. Below the nominal supply, DFFHQNx3_ASAP7_75t_L, DFFLQNx2_ASAP7_75t_SL and DHLx1_ASAP7_75t_L are characterised at tt_0p50v_25c and tt_0p40v_25c and DFFHQNx1_ASAP7_75t_R at tt_0p60v_25c, tt_0p45v_25c and tt_0p40v_25c, all in one release build folder with the nominal corners (`reports/tt_0p50v.md`, `reports/tt_0p40v.md` and `reports/supply_column.md` name the run), and `signoff/tt_0p50v.toml`, `signoff/tt_0p40v.toml` and `signoff/tt_column.toml` judge these samples. At the nominal supply the four are characterised at -40 and 125 C too (`reports/tt_temps.md`, `signoff/tt_temps.toml`), and on the ff and ss cards at 0.50 V (`reports/ff_ss_0p50v.md`, `signoff/ff_0p50v.toml`, `signoff/ss_0p50v.toml`). The kit has no tables at these supplies and temperatures, so their sign-off compares no table with the kit's. The clock gate has no committed sample yet: even at a 0.05 ps step its rising-enable tau moves by more than 1 % at both the half and the quarter step at every nominal corner (its row in `signoff/pending` gives the runs). Neither has the scan flip-flop, whose decks abort with "Timestep too small" at tt_0p70v_25c and ss_0p63v_100c, and whose ff_0p77v_0c characterisation passes but whose timed path cannot map onto a library whose only flip-flop has a scan function (its row and the method's scan flip-flop section give the runs and the mends tried). The method's Cell kinds section in `doc/method.rst` states where each kind reads Tp and Tr. A build folder of its own keeps these cells out of the CI sign-off, which reads every Liberty file in `build/lib/<corner>/`. `reports/flipflops.md` is the report of that run, and `signoff/pending` lists each cell, edge and corner it left out, with its measured miss.
 
 ## Mapping
 
