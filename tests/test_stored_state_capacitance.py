@@ -6,7 +6,8 @@ less the leakage read at both ends of its phase, is one reading. The written ran
 must reach the least and the greatest reading, and the written edge capacitance the greatest,
 within the specification's 5 %. The deck is written apart from the characteriser's: its data
 ramp is a straight 20 ps line from rail to rail, its step is 1 ps and it keeps ngspice's default
-tolerances.
+tolerances. It uses the KLU solver, as the characteriser's decks do: on the 0.70 V and 0.40 V samples
+the default solver took twice as long and moved no reading by more than 0.27 %.
 """
 import math
 import os

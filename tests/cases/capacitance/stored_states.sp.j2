@@ -1,5 +1,6 @@
 * D's charge with the master (the latch) closed on 0, open, and closed on 1: the test's own deck,
 * written apart from the characteriser's capacitance deck. {{ cell }} at {{ corner.name }}.
+.option klu
 .temp {{ corner.temp }}
 .include "{{ card }}"
 .include "{{ netlist }}"
